@@ -1,0 +1,174 @@
+"""Quadrature, duty, sensor and settling figures of the whole core's transient."""
+
+import numpy as np
+
+from simq import duty, phase
+
+LANES = 4
+INTERVALS = (("q_after_i", "i", "q"), ("qb_after_ib", "ib", "qb"))
+OUTPUTS = [f"lane{lane}_{name}" for lane in range(LANES) for name in ("i", "ib", "q", "qb")]
+
+
+class MeasureError(phase.WaveformError):
+    pass
+
+
+def _wave(waves, name):
+    if name not in waves or waves[name] is None:
+        raise MeasureError(f"{name}: waveform missing")
+    return waves[name]
+
+
+def _window(start, stop):
+    if not stop > start:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+
+
+def interval_errors(time, reference, delayed, vdd, period, start, stop, name="interval"):
+    """Lag of every rising edge of delayed in the window after the last rising edge of reference, less 90 degrees."""
+    _window(start, stop)
+    try:
+        first = phase.crossings(time, reference, vdd / 2, "rise", f"{name} reference")
+        second = phase.crossings(time, delayed, vdd / 2, "rise", f"{name} delayed")
+    except phase.WaveformError as exc:
+        raise MeasureError(str(exc)) from exc
+    errors = []
+    for edge in second[(second >= start) & (second < stop)]:
+        before = first[first <= edge]
+        if len(before) == 0:
+            raise MeasureError(f"{name}: no reference edge before {edge:.4e} s")
+        lag = edge - before[-1]
+        if lag > period:
+            raise MeasureError(f"{name}: a reference edge is missing before {edge:.4e} s")
+        errors.append(lag / period * 360.0 - 90.0)
+    return np.array(errors)
+
+
+def quadrature(time, waves, vdd, period, start, stop, cycles, lanes=LANES):
+    """Errors of Q after I and QB after IB at every lane, each over at least cycles edges.
+
+    Returns the worst magnitude over every edge, lane and interval, with the mean error of
+    each interval by name (lane0_q_after_i, ...).
+    """
+    means, worst = {}, 0.0
+    for lane in range(lanes):
+        for label, first, second in INTERVALS:
+            name = f"lane{lane}_{label}"
+            errors = interval_errors(time, _wave(waves, f"lane{lane}_{first}"),
+                                     _wave(waves, f"lane{lane}_{second}"), vdd, period,
+                                     start, stop, name)
+            if len(errors) < cycles:
+                raise MeasureError(f"{name}: {len(errors)} edges in the window, fewer than {cycles}")
+            means[name] = float(np.mean(errors))
+            worst = max(worst, float(np.max(np.abs(errors))))
+    return worst, means
+
+
+def duty_range(time, waves, vdd, start, stop, cycles, names=OUTPUTS):
+    """Lowest and highest duty of any whole cycle of any output that starts in the window, in percent."""
+    _window(start, stop)
+    low, high, each = np.inf, -np.inf, {}
+    for name in names:
+        wave = _wave(waves, name)
+        try:
+            starts, shares = duty.cycle_duty(time, wave, vdd / 2, name)
+        except phase.WaveformError as exc:
+            raise MeasureError(str(exc)) from exc
+        shares = shares[(starts >= start) & (starts < stop)]
+        if len(shares) < cycles:
+            raise MeasureError(f"{name}: {len(shares)} whole cycles in the window, fewer than {cycles}")
+        each[name] = 100.0 * float(np.mean(shares))
+        low = min(low, 100.0 * float(np.min(shares)))
+        high = max(high, 100.0 * float(np.max(shares)))
+    return low, high, each
+
+
+def period_mean(time, value, period, start, stop, name="waveform"):
+    """Mean of value over the whole periods that fit in the window, by the trapezoid rule."""
+    _window(start, stop)
+    try:
+        time, value = phase.samples(time, value, name)
+    except phase.WaveformError as exc:
+        raise MeasureError(str(exc)) from exc
+    count = int(np.floor((stop - start) / period + 1e-9))
+    if count < 1:
+        raise MeasureError(f"{name}: the window holds no whole period")
+    end = start + count * period
+    if time[0] > start or time[-1] < end:
+        raise MeasureError(f"{name}: samples span {time[0]:.4e} to {time[-1]:.4e} s, "
+                           f"not the window {start:.4e} to {end:.4e} s")
+    inside = (time > start) & (time < end)
+    grid = np.concatenate(([start], time[inside], [end]))
+    level = np.interp(grid, time, value)
+    return float(np.sum((level[1:] + level[:-1]) * np.diff(grid)) / 2 / (end - start))
+
+
+def latch_reading_deg(time, out, complement, vdd, period, start, stop):
+    """Sensor reading in degrees of q's phase from the mean of the latch output and its complement.
+
+    A latch at 50% reads 0, and every degree of the mean quadrature interval moves its duty by
+    1/180, so the difference of the two means is vdd / 90 a degree.
+    """
+    high = period_mean(time, out, period, start, stop, "latch output")
+    low = period_mean(time, complement, period, start, stop, "latch complement")
+    return 90.0 * (high - low) / vdd
+
+
+def decisions(time, clk8, dec, vdd, start, stop):
+    """The comparator's decision after every rising edge of clk8 in the window, read halfway to the next."""
+    _window(start, stop)
+    try:
+        time, level = phase.samples(time, dec, "dec")
+        edges = phase.crossings(time, clk8, vdd / 2, "rise", "clk8")
+    except phase.WaveformError as exc:
+        raise MeasureError(str(exc)) from exc
+    chosen = np.nonzero((edges >= start) & (edges < stop))[0]
+    chosen = chosen[chosen + 1 < len(edges)]
+    if len(chosen) == 0:
+        raise MeasureError(f"no whole clk8 cycle starts between {start:.4e} and {stop:.4e} s")
+    bits = []
+    for index in chosen:
+        middle = (edges[index] + edges[index + 1]) / 2
+        value = float(np.interp(middle, time, level))
+        if value > 0.8 * vdd:
+            bits.append(1)
+        elif value < 0.2 * vdd:
+            bits.append(0)
+        else:
+            raise MeasureError(f"dec reads {value:.3f} V at {middle:.4e} s, neither 0 nor 1")
+    return edges[chosen], np.array(bits, dtype=int)
+
+
+def block_means(time, value, period, start, cycles, name="waveform"):
+    """Means over successive blocks of cycles periods from start to the end of the samples."""
+    time = np.asarray(time, dtype=float)
+    if len(time) == 0:
+        raise MeasureError(f"{name}: waveform missing")
+    span = cycles * period
+    count = int(np.floor((time[-1] - start) / span + 1e-9))
+    return np.array([period_mean(time, value, period, start + k * span, start + (k + 1) * span, name)
+                     for k in range(count)])
+
+
+def is_flat(means, tolerance, count):
+    """True once the last count changes between block means all lie within tolerance."""
+    means = np.asarray(means, dtype=float)
+    if not tolerance > 0 or count < 1:
+        raise MeasureError("flatness needs a positive tolerance and count")
+    if len(means) < count + 1:
+        return False
+    return bool(np.all(np.abs(np.diff(means[-(count + 1):])) < tolerance))
+
+
+def sensor_offsets(reading_swap0, reading_swap1, error_swap0, error_swap1):
+    """Offsets of the sensor in each swap state, referred to q's phase.
+
+    The sensor reads error + offset with swap 0 and -(error + offset) with swap 1, where
+    error is the mean of lane 0's two interval errors measured at the same time. Offsets that
+    arise after the swap keep their sign in the comparator's frame and so cancel in the sum of
+    the two states.
+    """
+    values = (reading_swap0, reading_swap1, error_swap0, error_swap1)
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError(f"sensor offsets: readings {values} are not all numbers")
+    return reading_swap0 - error_swap0, -reading_swap1 - error_swap1

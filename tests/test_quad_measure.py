@@ -1,0 +1,148 @@
+import numpy as np
+import pytest
+
+from simq import quad_measure as qm
+
+VDD = 1.8
+PERIOD = 1.25e-9
+EDGE = 40e-12
+TIME = np.arange(0, 30 * PERIOD, 2e-12)
+
+
+def clock(delay_deg, duty=0.5, skip=()):
+    """Trapezoid clock rising at delay_deg of every period, high for duty of it."""
+    points_t, points_v = [0.0], [0.0]
+    for cycle in range(-1, 31):
+        if cycle in skip:
+            continue
+        rise = (cycle + delay_deg / 360) * PERIOD
+        fall = rise + duty * PERIOD
+        points_t += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
+        points_v += [0.0, VDD, VDD, 0.0]
+    points_t, points_v = np.array(points_t), np.array(points_v)
+    order = np.argsort(points_t, kind="stable")
+    return np.interp(TIME, points_t[order], points_v[order])
+
+
+def lanes(offsets=None, duties=None):
+    """Sixteen outputs: i at 0, ib at 180, q at 90 + a, qb at 270 + c degrees, by lane."""
+    offsets = offsets or {}
+    duties = duties or {}
+    waves = {}
+    for lane in range(4):
+        a, b, c = offsets.get(lane, (0.0, 0.0, 0.0))
+        for name, delay in (("i", 0.0), ("ib", 180.0 + b), ("q", 90.0 + a), ("qb", 270.0 + c)):
+            key = f"lane{lane}_{name}"
+            waves[key] = clock(delay, duties.get(key, 0.5))
+    return waves
+
+
+def measure(waves, cycles=20):
+    return qm.quadrature(TIME, waves, VDD, PERIOD, 5 * PERIOD, 28 * PERIOD, cycles)
+
+
+def test_known_intervals_are_read_per_lane():
+    worst, means = measure(lanes({0: (1.5, 0.4, -0.7), 3: (-0.3, 0.0, 0.9)}))
+    assert means["lane0_q_after_i"] == pytest.approx(1.5, abs=0.01)
+    assert means["lane0_qb_after_ib"] == pytest.approx(-1.1, abs=0.01)
+    assert means["lane3_qb_after_ib"] == pytest.approx(0.9, abs=0.01)
+    assert means["lane2_q_after_i"] == pytest.approx(0.0, abs=0.01)
+    assert worst == pytest.approx(1.5, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [((1.2, 0, 0), (-1.6, 0, 0)), ((-1.6, 0, 0), (1.2, 0, 0))])
+def test_worst_interval_in_either_order(first, second):
+    worst, _ = measure(lanes({1: first, 2: second}))
+    assert worst == pytest.approx(1.6, abs=0.01)
+
+
+def test_swapped_q_and_qb_read_half_a_period_off():
+    waves = lanes()
+    waves["lane1_q"], waves["lane1_qb"] = waves["lane1_qb"], waves["lane1_q"]
+    worst, means = measure(waves)
+    assert means["lane1_q_after_i"] == pytest.approx(180.0, abs=0.01)
+    assert worst == pytest.approx(180.0, abs=0.01)
+
+
+def test_missing_garbled_and_short_inputs_fail():
+    waves = lanes()
+    del waves["lane2_qb"]
+    with pytest.raises(qm.MeasureError, match="lane2_qb"):
+        measure(waves)
+    waves = lanes()
+    waves["lane0_q"] = waves["lane0_q"].copy()
+    waves["lane0_q"][100] = np.nan
+    with pytest.raises(qm.MeasureError, match="not a number"):
+        measure(waves)
+    with pytest.raises(qm.MeasureError, match="fewer than"):
+        measure(lanes(), cycles=40)
+    waves = lanes()
+    waves["lane3_i"] = clock(0.0, skip=(12,))
+    with pytest.raises(qm.MeasureError, match="missing"):
+        measure(waves)
+
+
+@pytest.mark.parametrize("low_name, high_name", [("lane0_i", "lane3_qb"), ("lane3_qb", "lane0_i")])
+def test_duty_range_in_either_order(low_name, high_name):
+    waves = lanes(duties={low_name: 0.47, high_name: 0.512})
+    low, high, each = qm.duty_range(TIME, waves, VDD, 5 * PERIOD, 28 * PERIOD, 20)
+    assert low == pytest.approx(47.0, abs=0.05)
+    assert high == pytest.approx(51.2, abs=0.05)
+    assert each["lane1_q"] == pytest.approx(50.0, abs=0.05)
+
+
+def test_duty_with_too_few_cycles_fails():
+    with pytest.raises(qm.MeasureError, match="fewer than"):
+        qm.duty_range(TIME, lanes(), VDD, 5 * PERIOD, 10 * PERIOD, 20)
+
+
+@pytest.mark.parametrize("error_deg", [2.0, -0.5])
+def test_latch_reading_is_the_mean_interval_error(error_deg):
+    share = 0.5 + error_deg / 180
+    out = clock(0.0, share)
+    complement = VDD - out
+    reading = qm.latch_reading_deg(TIME, out, complement, VDD, PERIOD, 4 * PERIOD, 20 * PERIOD)
+    assert reading == pytest.approx(error_deg, abs=0.01)
+
+
+def test_period_mean_needs_samples_over_the_window():
+    with pytest.raises(qm.MeasureError, match="span"):
+        qm.period_mean(TIME, clock(0.0), PERIOD, 20 * PERIOD, 40 * PERIOD)
+    with pytest.raises(qm.MeasureError, match="no whole period"):
+        qm.period_mean(TIME, clock(0.0), PERIOD, 2 * PERIOD, 2.5 * PERIOD)
+
+
+def test_decisions_are_read_between_clk8_edges():
+    clk8 = np.interp(TIME, [0, 4 * PERIOD, 4 * PERIOD + EDGE, 8 * PERIOD, 8 * PERIOD + EDGE,
+                            12 * PERIOD, 12 * PERIOD + EDGE, 16 * PERIOD, 16 * PERIOD + EDGE,
+                            20 * PERIOD, 20 * PERIOD + EDGE, 24 * PERIOD, 24 * PERIOD + EDGE],
+                     [0, 0, VDD, VDD, 0, 0, VDD, VDD, 0, 0, VDD, VDD, 0])
+    dec = np.interp(TIME, [0, 4.2 * PERIOD, 4.3 * PERIOD, 12.2 * PERIOD, 12.3 * PERIOD],
+                    [0, 0, VDD, VDD, 0])
+    edges, bits = qm.decisions(TIME, clk8, dec, VDD, 0, 30 * PERIOD)
+    assert list(bits) == [1, 0]
+    assert edges[0] == pytest.approx(4 * PERIOD + EDGE / 2, abs=1e-12)
+    with pytest.raises(qm.MeasureError, match="neither"):
+        qm.decisions(TIME, clk8, np.full_like(TIME, VDD / 2), VDD, 0, 30 * PERIOD)
+    with pytest.raises(qm.MeasureError, match="no whole clk8"):
+        qm.decisions(TIME, clk8, dec, VDD, 25 * PERIOD, 30 * PERIOD)
+
+
+def test_flatness_by_block_means():
+    ramp = 0.9 + 0.01 * np.exp(-TIME / (3 * PERIOD))
+    means = qm.block_means(TIME, ramp, PERIOD, 0.0, 4)
+    assert len(means) == 7
+    assert means[0] > means[-1]
+    assert not qm.is_flat(means[:3], 1e-3, 2)
+    assert qm.is_flat(means, 1e-3, 2)
+    assert not qm.is_flat(means, 1e-6, 2)
+    assert not qm.is_flat(means[:2], 1e-3, 2)
+
+
+def test_sensor_offsets_from_both_swap_states():
+    offsets = qm.sensor_offsets(1.3, -0.8, 1.0, 1.0)
+    assert offsets == pytest.approx((0.3, -0.2))
+    offsets = qm.sensor_offsets(-0.3, -0.2, -0.8, 0.6)
+    assert offsets == pytest.approx((0.5, -0.4))
+    with pytest.raises(qm.MeasureError, match="not all numbers"):
+        qm.sensor_offsets(float("nan"), 0.0, 0.0, 0.0)
