@@ -45,7 +45,7 @@ class Session:
     """
 
     def __init__(self, folder, library=LIBRARY, allow=()):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         self.allow = tuple(word.lower() for word in allow)
         self.log = []
@@ -133,7 +133,7 @@ class Session:
         return self._check(text, status)
 
     def source(self, deck):
-        deck = Path(deck).resolve()
+        deck = Path(self._home, deck).resolve()
         if not deck.is_file():
             raise NgspiceError(f"{deck}: deck missing")
         printed = self.command(f"source {deck}")
