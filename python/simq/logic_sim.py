@@ -117,7 +117,7 @@ def _plant_on_path():
 
 def simulate(folder, test_module, job):
     """Compile once into folder, run one cocotb test module on the job, return its result."""
-    from cocotb_tools.runner import get_runner
+    from cocotb_tools.runner import get_results, get_runner
 
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -138,7 +138,7 @@ def simulate(folder, test_module, job):
         try:
             runner.test(test_module=test_module, hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
                         test_dir=folder, extra_env={"SIMQ_LOGIC_JOB": str(job_path)},
-                        log_file=folder / "sim.log")
+                        results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
         except (RuntimeError, SystemExit) as error:
             if not result_path.exists():
                 raise LogicSimError(f"the simulation failed (see {folder / 'sim.log'})") from error
@@ -150,6 +150,12 @@ def simulate(folder, test_module, job):
         raise LogicSimError(f"{result_path}: garbled result") from error
     if "crash" in result:
         raise LogicSimError(f"the simulation crashed (see {folder / 'sim.log'}):\n{result['crash']}")
+    try:
+        _, failed = get_results(folder / "results.xml")
+    except RuntimeError as error:
+        raise LogicSimError(f"no cocotb results in {folder} (see {folder / 'sim.log'})") from error
+    if failed:
+        raise LogicSimError(f"the cocotb test failed (see {folder / 'sim.log'})")
     return result
 
 

@@ -6,7 +6,7 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange
 
 PCLK_NS = 20
 
@@ -61,6 +61,7 @@ class Plant:
         self.lock_time_us = None
         self.lock_vctrl = None
         self.cycles = 0
+        self.acquire_bands = []
         dut.PSEL.value = 0
         dut.PENABLE.value = 0
         dut.PWRITE.value = 0
@@ -71,6 +72,8 @@ class Plant:
         dut.PRESETn.value = 0
         Clock(dut.pclk, PCLK_NS, unit="ns").start()
         cocotb.start_soon(self._watch_lock())
+        cocotb.start_soon(self._watch_acquire())
+        cocotb.start_soon(self._watch_guard())
 
     # bus
 
@@ -134,7 +137,7 @@ class Plant:
 
     def start_clk8(self, fin):
         self.stop_clk8()
-        self.clk8 = Clock(self.dut.clk8, round(8e12 / fin), unit="ps")
+        self.clk8 = Clock(self.dut.clk8, 2 * round(4e12 / fin), unit="ps")
         self.clk8.start(start_high=False)
 
     def stop_clk8(self):
@@ -193,6 +196,19 @@ class Plant:
             if self.lock_time_us is None:
                 self.lock_time_us = now_us()
                 self.lock_vctrl = None if self.loop is None else float(self.loop.vctrl)
+
+    async def _watch_acquire(self):
+        while True:
+            await FallingEdge(self.dut.preset)
+            if self.dut.band.value.is_resolvable:
+                self.acquire_bands.append(int(self.dut.band.value))
+
+    async def _watch_guard(self):
+        # the guard step moves the band with preset already released
+        while True:
+            await ValueChange(self.dut.band)
+            if str(self.dut.preset.value) == "0" and self.dut.band.value.is_resolvable:
+                self.acquire_bands.append(int(self.dut.band.value))
 
     def check_loop(self):
         if self.loop_error is not None:
@@ -267,12 +283,14 @@ class Plant:
             "vdcc": float(loop.vdcc),
             "phase_deg": float(loop.phase_deg),
             "cycles": self.cycles,
+            "acquire_bands": list(self.acquire_bands),
         }
 
     async def cold_start(self, loop_class, fit, fin, loop_options, *, timeout_us=20.0,
                          flags=(), until="locked", **settings):
         await self.reset()
         self.cycles = 0
+        self.acquire_bands = []
         self.attach(loop_class(fit, fin, **loop_options), fin)
         await self.configure(**settings)
         start_us = await self.start(*flags)

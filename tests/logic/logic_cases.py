@@ -1,0 +1,449 @@
+"""Self-checking logic bench: simq_logic closed around the fitted loop model, case by case."""
+
+import copy
+import traceback
+
+import cocotb
+
+import logic_plant
+
+LOCK_LIMIT_US = 8.0
+PHASE_TOLERANCE_DEG = 0.5
+RATES = (500e6, 650e6, 800e6)
+END_BAND_CASES = {("ss", 800e6): 0, ("ff", 500e6): 7}
+OUT_OF_RANGE = (("ff", 400e6, 7), ("ss", 900e6, 0))
+SLOW_DIE = 1.2
+ID_VALUE = 0x53494D51
+DEFAULTS = {"ID": ID_VALUE, "CTRL": 0, "BAND": 0x404, "TRIM": 0, "STATUS": 0,
+            "TIMING": 0x400708, "LOCK": 0x0840}
+WRITABLE = {"CTRL": 0x3C, "BAND": 0x7, "TRIM": 0xF, "TIMING": 0xFF0FFF, "LOCK": 0xFFFF}
+UNMAPPED = (0x1C, 0x20, 0x40, 0xFC, 0x02, 0x05)
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.checks = []
+        self.figures = {}
+        self.crash = None
+
+    def check(self, name, passed, detail=""):
+        self.checks.append({"check": name, "passed": bool(passed), "detail": detail})
+
+    def record(self, result, *names):
+        for name in names:
+            self.figures[name] = result[name]
+
+    def as_dict(self):
+        return {"name": self.name, "checks": self.checks, "figures": self.figures, "crash": self.crash}
+
+
+def mhz(fin):
+    return f"{fin / 1e6:.0f} MHz"
+
+
+def window(fit):
+    taps = fit["sensor"]["taps"]
+    vdd = fit["vdd"]
+    return {"low": taps["001"] * vdd, "high": taps["010"] * vdd,
+            "inner_low": taps["011"] * vdd, "inner_high": taps["100"] * vdd}
+
+
+def slow_die(fit, factor):
+    slow = copy.deepcopy(fit)
+    for key in ("rise_s", "fall_s"):
+        slow["delay"][key] = [[value * factor for value in row] for row in slow["delay"][key]]
+    return slow
+
+
+def predicted_search(model, fit, fin):
+    """Band that the search should pick and its lock point, from the model alone."""
+    held = dict(trim=0, swap=0, preset=1, pd=0)
+    warm = model.Loop(fit, fin)
+    for _ in range(64):
+        warm.clk8_cycle(band=4, dcc_en=1, sel=0, **held)
+    decisions = {}
+    for band in range(8):
+        loop = copy.deepcopy(warm)
+        for _ in range(24):
+            decision = loop.clk8_cycle(band=band, dcc_en=1, sel=5, **held)
+        decisions[band] = decision
+    band = 0
+    for bit in (4, 2, 1):
+        band = band if decisions[band | bit] else band | bit
+    return band, model.lock_vctrl(fit, fin, band)
+
+
+def guard_factor(model, fit, fin, taps):
+    """Smallest slow-down of the delay table that lands the searched band outside the inner taps."""
+    for step in range(31):
+        factor = 1.0 + 0.02 * step
+        band, hold = predicted_search(model, slow_die(fit, factor), fin)
+        if hold is None:
+            continue
+        if (hold < taps["inner_low"] - 0.01 and band < 7) or (hold > taps["inner_high"] + 0.01 and band > 0):
+            return factor, band, hold
+    return None
+
+
+def lsb_deg(fit, band):
+    table = fit["trim"]
+    row = table["current_a"][table["bands"].index(band)]
+    icp = table["icp_a"][table["bands"].index(band)]
+    return 90.0 * (row[9] - row[8]) / icp
+
+
+def check_lock(case, result, fit):
+    taps = window(fit)
+    case.check("locked", result["locked"], f"lock_us {result['lock_us']}")
+    case.check("no band_fail", not result["band_fail"])
+    case.check("no trim_fail", not result["trim_fail"], f"t0 {result['t0']}, t1 {result['t1']}")
+    vctrl = result["landing_vctrl"]
+    case.check("landing vctrl inside the window", taps["low"] < vctrl < taps["high"], f"{vctrl:.3f} V")
+
+
+def check_phase(case, result, target=90.0):
+    error = result["phase_deg"] - target
+    case.check(f"phase after trim within {PHASE_TOLERANCE_DEG} deg of {target:.2f}",
+               abs(error) <= PHASE_TOLERANCE_DEG, f"{result['phase_deg']:.3f} deg")
+
+
+class Bench:
+    def __init__(self, dut, model, fits):
+        self.plant = logic_plant.Plant(dut)
+        self.model = model
+        self.fits = fits
+        self.cases = []
+        self.cold = {}
+
+    def case(self, name):
+        case = Case(name)
+        self.cases.append(case)
+        return case
+
+    async def cold_start(self, fit, fin, **options):
+        flags = options.pop("flags", ())
+        settings = {k: options.pop(k) for k in list(options) if k in
+                    ("settle_cycles", "decisions", "duty_wait", "lock_count", "loss_count", "band", "trim")}
+        return await self.plant.cold_start(self.model.Loop, fit, fin, options, flags=flags, **settings)
+
+    async def run(self, name, body):
+        case = self.case(name)
+        try:
+            await body(case)
+        except Exception:  # noqa: BLE001
+            case.crash = traceback.format_exc()
+
+    # cases
+
+    async def cold_starts(self):
+        for corner in ("tt", "ss", "ff"):
+            for fin in RATES:
+                async def body(case, corner=corner, fin=fin):
+                    fit = self.fits[corner]
+                    result = await self.cold_start(fit, fin)
+                    self.cold[corner, fin] = result
+                    case.record(result, "lock_us", "band", "trim", "t0", "t1", "landing_vctrl", "phase_deg")
+                    check_lock(case, result, fit)
+                    lock_us = result["lock_us"]
+                    case.check(f"lock within {LOCK_LIMIT_US} us", lock_us is not None and lock_us <= LOCK_LIMIT_US,
+                               f"{lock_us} us")
+                    check_phase(case, result)
+                    if (corner, fin) in END_BAND_CASES:
+                        band = END_BAND_CASES[corner, fin]
+                        case.check(f"locks in end band {band}", result["band"] == band, f"band {result['band']}")
+                await self.run(f"cold start {corner} {mhz(fin)}", body)
+
+    async def starting_bands(self):
+        fit = self.fits["ss"]
+        fin = 800e6
+        for start_band in range(8):
+            async def body(case, start_band=start_band):
+                plant = self.plant
+                await plant.reset()
+                plant.acquire_bands = []
+                plant.attach(self.model.Loop(fit, fin), fin)
+                await plant.configure(band=start_band)
+                first = await plant.start("force_band")
+                await plant.wait_done(first, 4.0)
+                case.check(f"held in band {start_band} before the search",
+                           int(plant.dut.band.value) == start_band, f"band {int(plant.dut.band.value)}")
+                await plant.clear_status()
+                begin = await plant.start()
+                flags = await plant.wait_done(begin, 20.0)
+                result = await plant.results(begin, flags)
+                case.record(result, "lock_us", "band", "trim", "landing_vctrl")
+                check_lock(case, result, fit)
+                reference = self.cold.get(("ss", fin))
+                if reference is not None:
+                    case.check("same band as the cold start", result["band"] == reference["band"],
+                               f"band {result['band']} against {reference['band']}")
+            await self.run(f"ss {mhz(fin)} from starting band {start_band}", body)
+
+    async def out_of_range(self):
+        for corner, fin, end_band in OUT_OF_RANGE:
+            async def body(case, corner=corner, fin=fin, end_band=end_band):
+                fit = self.fits[corner]
+                taps = window(fit)
+                hold = self.model.lock_vctrl(fit, fin, end_band)
+                outside = hold is None or not taps["low"] < hold < taps["high"]
+                case.check(f"premise: band {end_band} holds outside the window",
+                           outside, "no lock point" if hold is None else f"{hold:.3f} V")
+                result = await self.cold_start(fit, fin)
+                case.record(result, "band", "landing_vctrl")
+                case.check("band_fail set", result["band_fail"])
+                case.check("not locked", not result["locked"])
+                case.check(f"ends in band {end_band}", result["band"] == end_band, f"band {result['band']}")
+                status = await self.plant.status()
+                case.check("sequence stopped", not status["busy"])
+                await self.plant.write("STATUS", 0)
+                case.check("a write of 0 keeps band_fail", (await self.plant.status())["band_fail"])
+                await self.plant.write("STATUS", 1 << logic_plant.STATUS["band_fail"])
+                status = await self.plant.status()
+                case.check("a write of 1 clears band_fail", not status["band_fail"])
+                case.check("band_done kept by that write", status["band_done"])
+            await self.run(f"out of range {corner} {mhz(fin)}", body)
+
+    async def trim_ends(self):
+        fit = self.fits["tt"]
+        fin = 650e6
+        case = self.case(f"trim reference tt {mhz(fin)}")
+        try:
+            zero = await self.cold_start(fit, fin, flags=("force_trim",), trim=0)
+            low = await self.cold_start(fit, fin, flags=("force_trim",), trim=-8)
+            band = zero["band"]
+            step = (zero["phase_deg"] - low["phase_deg"]) / -8
+            case.figures.update(phase_at_zero_deg=zero["phase_deg"], lsb_deg=step, band=band)
+            case.check("forced trim runs lock", zero["locked"] and low["locked"])
+            case.check("a larger code moves q earlier by about the fitted step",
+                       abs(step - lsb_deg(fit, band)) < 0.25 * lsb_deg(fit, band),
+                       f"{step:.3f} deg a code against {lsb_deg(fit, band):.3f}")
+        except Exception:  # noqa: BLE001
+            case.crash = traceback.format_exc()
+            return
+
+        # crossing x in codes: phase at zero + error - x * step = 90
+        for label, crossing, fails, end in (("above +7", 9.0, True, 7), ("below -8", -9.5, True, -8),
+                                            ("between -8 and -7", -7.5, False, -8)):
+            async def body(case, crossing=crossing, fails=fails, end=end):
+                error = 90.0 - zero["phase_deg"] + crossing * step
+                result = await self.cold_start(fit, fin, lane0_error_deg=error)
+                case.figures["lane0_error_deg"] = error
+                case.record(result, "band", "trim", "t0", "t1", "phase_deg")
+                case.check(f"both searches end at {end}", result["t0"] == end and result["t1"] == end,
+                           f"t0 {result['t0']}, t1 {result['t1']}")
+                if fails:
+                    case.check("trim_fail set", result["trim_fail"])
+                else:
+                    case.check("no trim_fail at an inward end code", not result["trim_fail"])
+                    case.check("trim set to the end code", result["trim"] == end, f"trim {result['trim']}")
+                case.check("locked", result["locked"])
+            await self.run(f"trim crossing {label}", body)
+
+    async def sensor_offsets(self):
+        fit = self.fits["tt"]
+        fin = 650e6
+        for error, offsets in ((1.0, (1.2, -1.2)), (-1.5, (0.8, -0.4)), (0.6, (-1.6, 1.0))):
+            async def body(case, error=error, offsets=offsets):
+                result = await self.cold_start(fit, fin, lane0_error_deg=error, sensor_offset_deg=offsets)
+                case.record(result, "band", "trim", "t0", "t1", "phase_deg")
+                check_lock(case, result, fit)
+                check_phase(case, result, 90.0 - (offsets[0] + offsets[1]) / 2)
+                step = lsb_deg(fit, result["band"])
+                spread = (offsets[0] - offsets[1]) / step
+                case.check("t0 - t1 follows the offsets", abs(result["t0"] - result["t1"] - spread) <= 1.5,
+                           f"{result['t0'] - result['t1']} codes against {spread:.1f}")
+            await self.run(f"sensor offsets {offsets[0]:+.1f} and {offsets[1]:+.1f} deg, "
+                           f"lane 0 error {error:+.1f} deg", body)
+
+    async def guard_step(self):
+        fit = slow_die(self.fits["tt"], SLOW_DIE)
+        fin = 800e6
+
+        async def body(case):
+            taps = window(fit)
+            result = await self.cold_start(fit, fin)
+            case.record(result, "lock_us", "band", "trim", "landing_vctrl", "acquire_bands")
+            check_lock(case, result, fit)
+            vctrl = result["landing_vctrl"]
+            case.check("landing vctrl inside the inner taps", taps["inner_low"] < vctrl < taps["inner_high"],
+                       f"{vctrl:.3f} V")
+        await self.run(f"guard step, tt delays x {SLOW_DIE} at {mhz(fin)}", body)
+
+        async def moved(case):
+            base = self.fits["tt"]
+            taps = window(base)
+            found = guard_factor(self.model, base, fin, taps)
+            case.check("premise: a slow-down up to 1.6 lands a searched band outside the inner taps",
+                       found is not None)
+            if found is None:
+                return
+            factor, band, hold = found
+            case.figures.update(factor=factor, predicted_band=band, predicted_vctrl=hold)
+            slow = slow_die(base, factor)
+            result = await self.cold_start(slow, fin)
+            case.record(result, "lock_us", "band", "landing_vctrl", "acquire_bands")
+            bands = result["acquire_bands"]
+            case.check("the search picks the predicted band", bands[:1] == [band], f"bands acquired {bands}")
+            toward = 1 if hold < taps["inner_low"] else -1
+            case.check("the guard step moves one band toward the middle",
+                       len(bands) > 1 and bands[1] == band + toward, f"bands acquired {bands}")
+            check_lock(case, result, slow)
+            vctrl = result["landing_vctrl"]
+            case.check("landing vctrl inside the inner taps after the move",
+                       taps["inner_low"] < vctrl < taps["inner_high"], f"{vctrl:.3f} V")
+        await self.run(f"guard step move, tt delays slowed until the search lands outside at {mhz(fin)}", moved)
+
+    async def loss_of_lock(self):
+        fit = self.fits["tt"]
+        before, after = 500e6, 800e6
+        for restart in (True, False):
+            async def body(case, restart=restart):
+                plant = self.plant
+                flags = ("auto_restart",) if restart else ()
+                first = await self.cold_start(fit, before, flags=flags)
+                case.check(f"locked at {mhz(before)}", first["locked"])
+                taps = window(fit)
+                hold = self.model.lock_vctrl(fit, after, first["band"])
+                case.check(f"premise: band {first['band']} holds outside the window at {mhz(after)}",
+                           hold is None or not taps["low"] < hold < taps["high"],
+                           "no lock point" if hold is None else f"{hold:.3f} V")
+                loop = plant.loop
+                plant.lock_time_us = None
+                step_us = logic_plant.now_us()
+                plant.swap_loop(self.model.Loop(fit, after, vctrl=loop.vctrl, vdcc=loop.vdcc), after)
+                await plant.wait_us(2.0)
+                status = await plant.status()
+                case.check("lol set", status["lol"])
+                case.check("locked dropped", not status["locked"])
+                if restart:
+                    flags_now = await plant.wait_done(step_us, 20.0)
+                    result = await plant.results(step_us, flags_now)
+                    case.record(result, "lock_us", "band", "trim", "landing_vctrl")
+                    case.check(f"relocked at {mhz(after)}", result["locked"], f"after {result['lock_us']} us")
+                    case.check("a new band", result["band"] != first["band"],
+                               f"band {first['band']} then {result['band']}")
+                else:
+                    await plant.wait_us(3.0)
+                    status = await plant.status()
+                    case.check("still searching for lock", status["busy"] and not status["locked"])
+                    case.check("no band_fail", not status["band_fail"])
+            await self.run(f"loss of lock, {mhz(before)} to {mhz(after)}, "
+                           f"auto_restart {'on' if restart else 'off'}", body)
+
+    async def clock_missing(self):
+        fit = self.fits["tt"]
+        fin = 650e6
+
+        async def body(case):
+            plant = self.plant
+            first = await self.cold_start(fit, fin, flags=("auto_restart", "irq_en"))
+            case.check("locked before the stop", first["locked"])
+            case.check("no irq while locked", int(plant.dut.irq.value) == 0)
+            loop = plant.loop
+            plant.stop_loop()
+            plant.stop_clk8()
+            await plant.wait_us(0.6)
+            status = await plant.status()
+            case.check("no clk_missing after 0.6 us", not status["clk_missing"])
+            await plant.wait_us(1.4)
+            status = await plant.status()
+            case.check("clk_missing set", status["clk_missing"])
+            case.check("lol set", status["lol"])
+            case.check("locked output low", int(plant.dut.locked.value) == 0)
+            case.check("irq asserted", int(plant.dut.irq.value) == 1)
+            plant.lock_time_us = None
+            begin = logic_plant.now_us()
+            plant.swap_loop(loop, fin)
+            flags = await plant.wait_done(begin, 20.0)
+            result = await plant.results(begin, flags)
+            case.record(result, "lock_us", "band")
+            case.check("relocked once clk8 returns", result["locked"], f"after {result['lock_us']} us")
+            await plant.write("STATUS", 1 << logic_plant.STATUS["clk_missing"])
+            status = await plant.status()
+            case.check("a write of 1 clears clk_missing", not status["clk_missing"])
+            case.check("lol kept by that write", status["lol"])
+            await plant.write("STATUS", 0xFF)
+            await plant.wait_pclk(2)
+            case.check("irq released once cleared", int(plant.dut.irq.value) == 0)
+        await self.run(f"clk8 stopped at tt {mhz(fin)}", body)
+
+    async def registers(self):
+        async def body(case):
+            plant = self.plant
+            await plant.reset()
+            plant.stop_clk8()
+            plant.start_clk8(650e6)
+            await plant.wait_pclk(10)
+            for name, value in DEFAULTS.items():
+                read = await plant.read(name)
+                case.check(f"{name} reset value", read == value, f"0x{read:08x} against 0x{value:08x}")
+            for name, mask in WRITABLE.items():
+                for pattern in (0xFFFFFFFC, 0xA5A5A5A4, 0x5A5A5A58):
+                    error = await plant.write(name, pattern)
+                    read = await plant.read(name)
+                    expected = (pattern & mask) | (DEFAULTS[name] & ~mask)
+                    case.check(f"{name} reads back 0x{pattern:08x}", read == expected and not error,
+                               f"0x{read:08x} against 0x{expected:08x}")
+                await plant.write(name, DEFAULTS[name] if name != "BAND" else 4)
+            for name in ("ID", "STATUS"):
+                error = await plant.write(name, 0xFFFFFFFF)
+                read = await plant.read(name)
+                case.check(f"a write to {name} changes nothing", read == DEFAULTS[name] and not error,
+                           f"0x{read:08x}")
+            before = {name: await plant.read(name) for name in DEFAULTS}
+            for address in UNMAPPED:
+                error = await plant.write(address, 0xFFFFFFFF)
+                case.check(f"write to 0x{address:02x} answers PSLVERR", error)
+                value, error = await plant.read_error(address)
+                case.check(f"read of 0x{address:02x} answers PSLVERR", error and value == 0, f"0x{value:08x}")
+            after = {name: await plant.read(name) for name in DEFAULTS}
+            case.check("unmapped accesses changed nothing", before == after,
+                       ", ".join(f"{k} 0x{after[k]:08x}" for k in after if after[k] != before[k]))
+            _, error = await plant.read_error("STATUS")
+            case.check("a mapped read answers no PSLVERR", not error)
+            case.check("pd high while disabled", int(plant.dut.pd.value) == 1)
+            await plant.write("CTRL", 0x2)
+            await plant.wait_pclk(20)
+            case.check("start ignored while disabled", not (await plant.status())["busy"])
+            await plant.write("CTRL", 0x1)
+            await plant.wait_pclk(4)
+            case.check("pd low once enabled", int(plant.dut.pd.value) == 0)
+        await self.run("registers", body)
+
+    async def forced(self):
+        fit = self.fits["tt"]
+        fin = 650e6
+
+        async def body(case):
+            reference = self.cold.get(("tt", fin))
+            band = reference["band"] if reference else 4
+            result = await self.cold_start(fit, fin, flags=("force_band", "force_trim"), band=band, trim=-2)
+            case.record(result, "lock_us", "band", "trim", "t0", "t1")
+            dut = self.plant.dut
+            case.check("band output is the forced band", int(dut.band.value) == band, f"band {int(dut.band.value)}")
+            case.check("trim output is the forced code", logic_plant.signed(int(dut.trim.value)) == -2,
+                       f"trim {logic_plant.signed(int(dut.trim.value))}")
+            case.check("BAND and TRIM read the forced values", result["band"] == band and result["trim"] == -2)
+            case.check("no search made", result["t0"] == 0 and result["t1"] == 0,
+                       f"t0 {result['t0']}, t1 {result['t1']}")
+            case.check("locked", result["locked"])
+            status = await self.plant.status()
+            case.check("band_done and trim_done set", status["band_done"] and status["trim_done"])
+            control = await self.plant.read("CTRL")
+            case.check("start cleared itself", not control & logic_plant.CTRL["start"], f"CTRL 0x{control:02x}")
+        await self.run(f"forced band and trim at tt {mhz(fin)}", body)
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    job = logic_plant.job()
+    model = logic_plant.model(job["model"])
+    fits = {corner: model.load_fit(path) for corner, path in job["fits"].items()}
+    bench = Bench(dut, model, fits)
+    for part in (bench.cold_starts, bench.starting_bands, bench.out_of_range, bench.trim_ends,
+                 bench.sensor_offsets, bench.guard_step, bench.loss_of_lock, bench.clock_missing,
+                 bench.registers, bench.forced):
+        await part()
+        logic_plant.write_result({"cases": [case.as_dict() for case in bench.cases], "complete": False})
+    logic_plant.write_result({"cases": [case.as_dict() for case in bench.cases], "complete": True})
