@@ -1,0 +1,423 @@
+Logic
+=====
+
+The SIMQ logic calibrates and watches the analog core. It is synthesisable SystemVerilog in
+``rtl/``, one module a file, with ``simq_logic`` as its top level. The register block
+(``simq_regs``) is an APB3 subordinate on ``pclk``. The sequencer (``simq_ctrl``) runs on
+``clk8``, the input divided by 8 (62.5 to 100 MHz), which exists only once the input buffer
+runs. Enable, power-down, the sticky status bits and the ``clk8`` watchdog
+(``simq_watchdog``) therefore live in the ``pclk`` domain. Levels cross through two-flop
+synchronisers (``simq_sync``), and events through a toggle handshake (``simq_handshake``).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 8 8 70
+
+   * - Port
+     - Width
+     - Direction
+     - Function
+   * - ``pclk``
+     - 1
+     - in
+     - APB clock, 50 MHz by default
+   * - ``PRESETn``
+     - 1
+     - in
+     - APB reset, active low, asserted asynchronously
+   * - ``PSEL``, ``PENABLE``, ``PWRITE``
+     - 1
+     - in
+     - APB3 control
+   * - ``PADDR``
+     - 8
+     - in
+     - byte address
+   * - ``PWDATA``
+     - 32
+     - in
+     - write data
+   * - ``PRDATA``
+     - 32
+     - out
+     - read data, 0 outside a read
+   * - ``PREADY``
+     - 1
+     - out
+     - always 1 (no wait states)
+   * - ``PSLVERR``
+     - 1
+     - out
+     - asserted in the access phase of a transfer to an unmapped address
+   * - ``clk8``
+     - 1
+     - in
+     - sequencer clock from ``simq_div8``
+   * - ``dec``
+     - 1
+     - in
+     - comparator decision, latched by ``simq_sense`` on the rising edge of ``clk8``
+   * - ``band``
+     - 3
+     - out
+     - delay-line band (0 fastest, 7 slowest)
+   * - ``trim``
+     - 4
+     - out
+     - signed trim code, -8 to +7 in two's complement
+   * - ``swap``
+     - 1
+     - out
+     - rotation of the sensor's latch inputs
+   * - ``preset``
+     - 1
+     - out
+     - holds ``vctrl`` at the search voltage and gates the pump
+   * - ``dcc_en``
+     - 1
+     - out
+     - enables the duty integrator
+   * - ``sel``
+     - 3
+     - out
+     - sensor code
+   * - ``pd``
+     - 1
+     - out
+     - power-down of the bias, high while CTRL.enable is 0
+   * - ``locked``
+     - 1
+     - out
+     - lock held and ``clk8`` present
+   * - ``irq``
+     - 1
+     - out
+     - interrupt, CTRL.irq_en and any of STATUS.lol, band_fail, trim_fail and clk_missing
+
+The parameter ``MISSING_CYCLES`` of ``simq_logic`` (default 50) sets the watchdog's limit in
+``pclk`` cycles. The default gives 1 us at 50 MHz and must be scaled with another ``pclk``.
+
+Registers
+---------
+
+Every register is 32 bits wide, and bits not listed read 0 and ignore writes. A transfer to
+any other address, including an address that is not a multiple of 4, answers ``PSLVERR`` and
+changes nothing. A write to a read-only field, or to ID, changes nothing and answers no
+error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 11 12 68
+
+   * - Address
+     - Register
+     - Reset value
+     - Content
+   * - 0x00
+     - ID
+     - 0x53494D51
+     - constant, "SIMQ" in ASCII
+   * - 0x04
+     - CTRL
+     - 0x00000000
+     - enable and the run options
+   * - 0x08
+     - BAND
+     - 0x00000404
+     - forced band and the band in use
+   * - 0x0C
+     - TRIM
+     - 0x00000000
+     - forced trim, the trim in use and the two searched codes
+   * - 0x10
+     - STATUS
+     - 0x00000000
+     - progress and sticky flags
+   * - 0x14
+     - TIMING
+     - 0x00400708
+     - settle cycles, decisions a step and duty wait
+   * - 0x18
+     - LOCK
+     - 0x00000840
+     - lock count and loss count
+
+.. list-table:: Fields
+   :header-rows: 1
+   :widths: 12 10 8 70
+
+   * - Register
+     - Bits
+     - Access
+     - Field
+   * - CTRL
+     - 0
+     - RW
+     - enable. Its low level resets the sequencer asynchronously and sets ``pd``.
+   * - CTRL
+     - 1
+     - W, R
+     - start. A write of 1 together with enable = 1 starts the sequence from the bias step,
+       also while one runs. It reads 1 until the sequencer has taken the request.
+   * - CTRL
+     - 2
+     - RW
+     - auto_restart. A loss of lock, or the return of ``clk8`` after a watchdog event,
+       restarts the sequence.
+   * - CTRL
+     - 3
+     - RW
+     - force_band. The band search and the guard step are skipped and BAND.forced is used.
+   * - CTRL
+     - 4
+     - RW
+     - force_trim. The trim search is skipped and TRIM.forced is used.
+   * - CTRL
+     - 5
+     - RW
+     - irq_en
+   * - BAND
+     - 2:0
+     - RW
+     - forced band (reset 4)
+   * - BAND
+     - 10:8
+     - R
+     - band in use, the found band once STATUS.band_done is set
+   * - TRIM
+     - 3:0
+     - RW
+     - forced trim code (signed)
+   * - TRIM
+     - 11:8
+     - R
+     - trim code in use, the mean of t0 and t1 once STATUS.trim_done is set
+   * - TRIM
+     - 19:16
+     - R
+     - t0, the code found with swap = 0 (signed)
+   * - TRIM
+     - 27:24
+     - R
+     - t1, the code found with swap = 1 (signed)
+   * - STATUS
+     - 0
+     - R
+     - busy, the sequence runs or watches lock
+   * - STATUS
+     - 1
+     - W1C
+     - band_done
+   * - STATUS
+     - 2
+     - W1C
+     - trim_done
+   * - STATUS
+     - 3
+     - R
+     - locked, as the ``locked`` output
+   * - STATUS
+     - 4
+     - W1C
+     - lol, loss of lock or a missing ``clk8``
+   * - STATUS
+     - 5
+     - W1C
+     - band_fail
+   * - STATUS
+     - 6
+     - W1C
+     - trim_fail
+   * - STATUS
+     - 7
+     - W1C
+     - clk_missing
+   * - TIMING
+     - 7:0
+     - RW
+     - settle cycles after every change of band, trim, swap or sel (reset 8, 0 is taken as 1)
+   * - TIMING
+     - 11:8
+     - RW
+     - decisions a step (reset 7, 0 is taken as 1)
+   * - TIMING
+     - 23:16
+     - RW
+     - duty wait in ``clk8`` cycles (reset 64)
+   * - LOCK
+     - 7:0
+     - RW
+     - lock count, in-window decisions before ``locked`` (reset 64, 0 is taken as 1)
+   * - LOCK
+     - 15:8
+     - RW
+     - loss count, out-of-window decisions for a loss of lock (reset 8, 0 is taken as 1)
+
+A sticky bit is cleared by a write of 1 and kept by a write of 0. An event in the same
+``pclk`` cycle as the clear wins. The sequencer takes TIMING, LOCK, the forced values and
+the CTRL options when it takes a start, so they must be written before the start and can't
+change a sequence that runs. The found band, trim, t0 and t1 are synchronised bit by bit and
+must be read after band_done or trim_done.
+
+Sequence
+--------
+
+A step that makes a decision first waits the settle cycles and then takes the majority of
+the given number of decisions (more than half must be 1, so an even count breaks a tie
+toward 0). The settle count must be at least 1, because a decision made on one rising edge
+of ``clk8`` is sampled by the logic on the next.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 56 16 18
+
+   * - Step
+     - Outputs and rule
+     - Cycles (default)
+     - Time at 500 MHz
+   * - bias
+     - ``preset`` = 1, ``sel`` = 000, waits for the bias to start
+     - 24
+     - 0.38 us
+   * - duty
+     - ``dcc_en`` = 1, waits the duty wait
+     - 64
+     - 1.02 us
+   * - band
+     - ``preset`` = 1, ``sel`` = 101. A 3-bit binary search from band 4. A decision of 1
+       (too slow) clears the trial bit.
+     - 3 x 15
+     - 0.72 us
+   * - acquire
+     - ``preset`` = 0, ``sel`` = 011, waits
+     - 24
+     - 0.38 us
+   * - guard
+     - ``sel`` = 011, then 100. Below 0.65 V the band rises by one, above 1.05 V it falls
+       by one, and acquire runs again, at most twice and never back to the band just left.
+     - 2 x 15
+     - 0.48 us
+   * - trim
+     - ``sel`` = 000. A 4-bit binary search with swap = 0 gives t0, then with swap = 1
+       gives t1. The decision is inverted while swap = 1. Trim is set to the mean of t0 and
+       t1, rounded up.
+     - 8 x 15
+     - 1.92 us
+   * - lock
+     - ``sel`` alternates between 001 and 010, 32 decisions each after the settle cycles.
+       ``locked`` is asserted after the lock count of in-window decisions that include both
+       taps.
+     - 2 x 40
+     - 1.28 us
+   * - total
+     -
+     - 387
+     - 6.19 us
+
+Each trim search ends on the highest code whose decision reads late, or on -8, so its
+crossing lies between that code and the next. The mean rounded up is therefore the code
+nearest to the mean of the two crossings. A guard move adds an acquire and a guard step, and
+an end code adds one step to its search.
+
+The lock step goes on once ``locked`` is asserted. The loss count of consecutive decisions
+outside the window clears ``locked`` and sets lol, before the first lock too. With
+auto_restart the sequence then goes back to the band search, and otherwise the lock step
+starts counting again. With ``force_band`` the band step is
+replaced by a wait of the settle cycles at the forced band, with ``preset`` held.
+
+Failures
+--------
+
+band_fail is set only when the band in use is an end band (0 or 7) and filtered ``vctrl`` is
+outside the window (0.5 to 1.2 V) for the loss count of consecutive decisions. It is tested in
+two places. When the guard step would move past an end band, the sensor compares the
+window tap on that side (``sel`` 001 below, 010 above). In the lock step, the same rule
+applies before the first lock. A band_fail ends the sequence with ``preset`` = 1 and
+``dcc_en`` = 0, and auto_restart does not restart it.
+
+trim_fail is set when t0 or t1 ends at an end code (-8 or +7) and one more step at that code
+still points outward (late at +7, early at -8). An end code whose decision points inward is
+no failure. The sequence goes on to the lock step with the trim that the search gave.
+
+The watchdog counts ``pclk`` cycles since the last change of a heartbeat (bit 3 of a
+counter on ``clk8``, slow enough to be sampled at every ``clk8`` rate). After
+``MISSING_CYCLES`` without a change while enabled, it sets clk_missing and lol and holds
+``locked`` low. With auto_restart a start is sent, and it waits in the handshake until
+``clk8`` returns.
+
+Reset
+-----
+
+``PRESETn`` resets every register at once. The sequencer's reset is ``PRESETn`` and
+CTRL.enable, asserted asynchronously and released on ``clk8`` through two flops, so its
+outputs hold ``preset`` = 1, ``band`` = 4, ``trim`` = 0, ``swap`` = 0, ``dcc_en`` = 0 and
+``sel`` = 000 while ``clk8`` is absent, and ``pd`` = 1 while the block is not enabled. The
+handshake's ``clk8`` side is reset by ``PRESETn`` alone, so a start written together with
+enable waits until the sequencer leaves reset, and a start still pending when enable falls is
+taken after the next enable.
+
+Verification
+------------
+
+The reset test (``tests/logic/reset_tb.sv``) runs in Icarus and counts every output bit that
+reads x or z at any time through reset, enable, start, disable and a second reset, with and
+without ``clk8``. It also compares the safe outputs at seven points. With x on ``dec`` it
+counts unknown bits, which shows that the count works (``tests/test_logic_reset.py``). Lint
+(``verilator --lint-only -Wall``) and a Yosys read and synthesis run in
+``tests/test_logic_tools.py``.
+
+The logic bench (``benches/logic.py``) runs the reset test and then the cases of
+``tests/logic/logic_cases.py`` in one Icarus run, with cocotb driving ``clk8`` at an
+eighth of the input rate, ``pclk`` at 50 MHz and ``simq.model.Loop`` on the fits
+``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``. On each falling edge of
+``clk8`` the plant reads the logic's outputs, runs one ``clk8`` cycle of the model, and drives
+its decision just after the next rising edge. Each case is a list of checks, and a check that
+fails is printed as a miss and counted in ``failures``. The bench stops with an error when a
+fit is missing or garbled, when Icarus can't run, or when a case crashes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Case
+     - Checks
+   * - cold start
+     - tt, ss and ff at 500, 650 and 800 MHz: lock within 8 us, no flag, landing inside the
+       window, lane 0's mean interval within 0.5 degree of 90 after trim. ss at 800 MHz must
+       lock in band 0 and ff at 500 MHz in band 7.
+   * - starting band
+     - ss at 800 MHz. Each band is forced through BAND and CTRL.force_band and held for 4 us,
+       then a start without the force must lock in the cold start's band.
+   * - out of range
+     - ff at 400 MHz and ss at 900 MHz, where the model gives the end band no lock point
+       inside the window: band_fail, no lock, end band, sequence stopped, clear on a write of 1.
+   * - trim ends
+     - tt at 650 MHz. The trim step and the untrimmed phase are measured with forced codes,
+       and lane 0's error is set so that the crossing lies above +7, below -8 (trim_fail) and
+       between -8 and -7 (no trim_fail, trim -8).
+   * - sensor offsets
+     - Offsets that differ between the swap states: the mean interval ends at 90 degrees
+       minus the mean of the two offsets, within 0.5 degree, and t0 - t1 follows their
+       difference.
+   * - guard step
+     - tt delays slowed by 1.2 at 800 MHz must land inside the inner taps. A second case slows
+       them until the model's own search lands outside, and the guard must move one band
+       toward the middle.
+   * - loss of lock
+     - A lock at 500 MHz, then 800 MHz without a reset: lol, and with auto_restart a relock in
+       a new band.
+   * - clk8 stopped
+     - clk_missing after 1 us and not after 0.6 us, lol, ``locked`` low, ``irq``, then a
+       relock once ``clk8`` returns.
+   * - registers
+     - Reset values, three patterns through every writable field, writes to ID and STATUS,
+       six unmapped addresses (``PSLVERR``, nothing changed), start ignored while disabled.
+   * - forced
+     - Forced band and trim reach the outputs and the registers with no search made.
+
+The planted fault ``tests/faults/logic_swap.patch`` drops the inversion of the swapped
+decision. The second search then runs to an end code, which the trim, sensor-offset and
+guard cases count as misses.
