@@ -5,20 +5,18 @@ SIMQ duty-cycle correction testbench on spice/simq_dcc.spice with the input buff
 .include ../spice/simq_lane_buffer.spice
 
 .param fin=800e6 duty=0.4 tenable=40n tstop=1.2u
+.param duty_after=0.4 step_cycles=100000 vdcc_start={vdd/2}
 .param period={1/fin} edge=60p
 
 * one clock's loads besides its four lane chains
 .subckt clock_load in vdd vss
 Xdetn det in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; detector input estimate
 Xdetp det in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; detector input estimate
-Xsensen sense in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense input estimate
-Xsensep sense in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sense input estimate
 Xstagen stage in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; delay stage input estimate
 Xstagep stage in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; delay stage input estimate
 Xdividern divider in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; divider input estimate
 Xdividerp divider in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; divider input estimate
 cw_det det vss 5f ; wire estimate, 50 um
-cw_sense sense vss 5f ; wire estimate, 50 um
 cw_stage stage vss 5f ; wire estimate, 50 um
 cw_divider divider vss 5f ; wire estimate, 50 um
 cw_route in vss 40f ; wire estimate, 400 um
@@ -45,7 +43,9 @@ Vload vdd_load 0 {vdd}
 Vss vss 0 0
 
 * stimulus
-Vck source 0 pulse(0 {vdd} {period} {edge} {edge} {duty*period-edge} {period})
+* the second source takes over after step_cycles pulses of the first, which gives the duty step
+Vck source step pulse(0 {vdd} {period} {edge} {edge} {duty*period-edge} {period} {step_cycles})
+Vck_after step 0 pulse(0 {vdd} {(step_cycles+1)*period} {edge} {edge} {duty_after*period-edge} {period})
 Rsource source ck_in 100
 Csource ck_in vss 20f
 Vpd pd 0 0
@@ -62,6 +62,7 @@ Xlanes_ib ib sn vdd_load vss lane_loads
 Xrest_i i vdd_load vss clock_load
 Xrest_ib ib vdd_load vss clock_load
 
+.ic v(vdcc)={vdcc_start}
 .options method=trap
 .tran {period/50} {tstop}
 .meas tran dcc_current avg i(Vdcc) from={tstop-100n} to={tstop}

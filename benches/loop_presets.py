@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Write benches/loop_presets.json: band, lock vctrl and a 30 degree start for each corner and rate.
+"""Write benches/loop_presets.json: band, lock vctrl, a 30 degree start and the settled vdcc for each corner and rate.
 
-The delay table comes from the line bench run by hand at each corner (build/line/CORNER).
+The delay table comes from the line bench run at each corner (build/line/CORNER), and the
+settled vdcc from the DCC bench (benches/dcc.sp) with the 45% input of the top-level benches.
 """
 
+import argparse
 import json
 import subprocess
 import sys
@@ -12,9 +14,16 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import dcc  # noqa: E402
+
+PRESETS = ROOT / "benches" / "loop_presets.json"
+CORNERS = ("tt", "ss", "ff")
 RATES = (500e6, 800e6)
 START_ERROR_DEG = 30.0
 WINDOW_MID = 0.85
+INPUT_DUTY = 0.45
 
 
 def vctrl_for_delay(vctrl, delay, target):
@@ -60,22 +69,60 @@ def choose(table, fin):
                 start_error_deg=round(error, 1))
 
 
-def main():
-    presets = {}
-    sources = {}
-    for corner in ("tt", "ss", "ff"):
+def line_presets():
+    presets, sources = {}, {}
+    for corner in CORNERS:
         subprocess.run([sys.executable, str(ROOT / "benches" / "line.py"), "--corner", corner],
                        check=True, cwd=ROOT, stdout=subprocess.DEVNULL)
         table = json.loads((ROOT / "build" / "line" / corner / "line_table.json").read_text())
         sources[corner] = table.get("source", "schematic")
         for fin in RATES:
             presets[f"{corner}_{fin/1e6:.0f}"] = choose(table, fin)
+    return presets, sources
+
+
+def settled_vdcc(corner, fin):
+    """vdcc at the end of the DCC bench's run from enable, once the duty has settled."""
+    folder = ROOT / "build" / "presets" / f"dcc_{corner}_{fin/1e6:.0f}"
+    figures = dcc.run_case(corner, fin, INPUT_DUTY, folder)
+    # a settling that ends inside the final window leaves vdcc still moving there
+    latest = dcc.TSTOP - dcc.FINAL_WINDOW - dcc.ENABLE_TIME
+    if figures["settle_ns"] > 1e9 * latest:
+        raise SystemExit(f"{corner} {fin/1e6:.0f} MHz: duty settles at {figures['settle_ns']:.0f} ns, "
+                         f"too late for the final window")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--keep-line", action="store_true",
+                        help="keep the band and vctrl presets of the committed file, rerun only the DCC bench")
+    args = parser.parse_args()
+
+    if args.keep_line:
+        old = json.loads(PRESETS.read_text())
+        presets = {key: {name: entry[name] for name in ("band", "vctrl_lock", "vctrl_start",
+                                                        "start_error_deg")}
+                   for key, entry in old["presets"].items()}
+        sources = old["source"]
+    else:
+        presets, sources = line_presets()
+    for corner in CORNERS:
+        for fin in RATES:
+            figures = settled_vdcc(corner, fin)
+            entry = presets[f"{corner}_{fin/1e6:.0f}"]
+            entry["vdcc_settled"] = round(figures["vdcc_v"], 4)
+            entry["duty_settle_ns"] = round(figures["settle_ns"], 1)
+            print(f"{corner} {fin/1e6:.0f} MHz: vdcc {figures['vdcc_v']:.4f} V, "
+                  f"sp {figures['sp_duty_pct']:.2f}%, settled in {figures['settle_ns']:.0f} ns", flush=True)
     out = {
-        "generator": "benches/loop_presets.py from the line bench's delay tables at tt, ss and ff",
+        "generator": "benches/loop_presets.py: band and vctrl from the line bench's delay tables, "
+                     "vdcc_settled from the DCC bench with a 45% input, at tt, ss and ff",
         "source": sources,
+        "dcc_input_duty": INPUT_DUTY,
         "presets": presets,
     }
-    (ROOT / "benches" / "loop_presets.json").write_text(json.dumps(out, indent=1) + "\n")
+    PRESETS.write_text(json.dumps(out, indent=1) + "\n")
     print(json.dumps(presets, indent=1))
     return 0
 

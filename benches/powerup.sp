@@ -12,12 +12,9 @@ SIMQ power-up testbench: input buffer, duty-cycle correction, bias and divider f
 .subckt clock_load in vdd vss
 Xdetn det in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; detector input estimate
 Xdetp det in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; detector input estimate
-Xsensen sense in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense input estimate
-Xsensep sense in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sense input estimate
 Xstagen stage in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; delay stage input estimate
 Xstagep stage in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; delay stage input estimate
 cw_det det vss 5f ; wire estimate, 50 um
-cw_sense sense vss 5f ; wire estimate, 50 um
 cw_stage stage vss 5f ; wire estimate, 50 um
 cw_route in vss 40f ; wire estimate, 400 um
 .ends clock_load
