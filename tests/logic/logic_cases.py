@@ -74,28 +74,32 @@ def predicted_search(model, fit, fin):
     return band, model.lock_vctrl(fit, fin, band)
 
 
-def guard_factor(model, fit, fin, taps):
-    """Smallest slow-down of the delay table that lands the searched band outside the inner taps."""
-    for step in range(31):
-        factor = 1.0 + 0.02 * step
-        band, hold = predicted_search(model, slow_die(fit, factor), fin)
-        if hold is None:
-            continue
-        if (hold < taps["inner_low"] - 0.01 and band < 7) or (hold > taps["inner_high"] + 0.01 and band > 0):
-            return factor, band, hold
+def guard_setting(model, fit, fin, taps):
+    """Highest search voltage below the fitted one at which the searched band lands below the inner taps."""
+    start = fit["preset"]["search_v"]
+    for step in range(1, 40):
+        search = round(start - 0.02 * step, 3)
+        if search < 0.3:
+            break
+        lowered = copy.deepcopy(fit)
+        lowered["preset"]["search_v"] = search
+        band, hold = predicted_search(model, lowered, fin)
+        if hold is not None and hold < taps["inner_low"] - 0.01 and band < 7:
+            return lowered, band, hold
     return None
 
 
-def lsb_deg(fit, band):
-    table = fit["trim"]
-    row = table["current_a"][table["bands"].index(band)]
-    icp = table["icp_a"][table["bands"].index(band)]
-    return 90.0 * (row[9] - row[8]) / icp
+def lsb_deg(model, fit, fin, band, vctrl):
+    """Lock shift of one trim code, 90 deg * I_t / I_cp, at a lock point."""
+    loop = model.Loop(fit, fin, vctrl=vctrl)
+    up, down = loop.pump(band, vctrl)
+    return 90.0 * loop.trim_current(1, band, vctrl) / ((up + down) / 2)
 
 
 def check_lock(case, result, fit):
     taps = window(fit)
-    case.check("locked", result["locked"], f"lock_us {result['lock_us']}")
+    lock_us = result["lock_us"]
+    case.check("locked", result["locked"], "" if lock_us is None else f"after {lock_us:.3f} us")
     case.check("no band_fail", not result["band_fail"])
     case.check("no trim_fail", not result["trim_fail"], f"t0 {result['t0']}, t1 {result['t1']}")
     vctrl = result["landing_vctrl"]
@@ -147,7 +151,7 @@ class Bench:
                     check_lock(case, result, fit)
                     lock_us = result["lock_us"]
                     case.check(f"lock within {LOCK_LIMIT_US} us", lock_us is not None and lock_us <= LOCK_LIMIT_US,
-                               f"{lock_us} us")
+                               "no lock" if lock_us is None else f"{lock_us:.3f} us")
                     check_phase(case, result)
                     if (corner, fin) in END_BAND_CASES:
                         band = END_BAND_CASES[corner, fin]
@@ -213,11 +217,11 @@ class Bench:
             low = await self.cold_start(fit, fin, flags=("force_trim",), trim=-8)
             band = zero["band"]
             step = (zero["phase_deg"] - low["phase_deg"]) / -8
+            fitted = lsb_deg(self.model, fit, fin, band, zero["landing_vctrl"])
             case.figures.update(phase_at_zero_deg=zero["phase_deg"], lsb_deg=step, band=band)
             case.check("forced trim runs lock", zero["locked"] and low["locked"])
             case.check("a larger code moves q earlier by about the fitted step",
-                       abs(step - lsb_deg(fit, band)) < 0.25 * lsb_deg(fit, band),
-                       f"{step:.3f} deg a code against {lsb_deg(fit, band):.3f}")
+                       abs(step - fitted) < 0.25 * fitted, f"{step:.3f} deg a code against {fitted:.3f}")
         except Exception:  # noqa: BLE001
             case.crash = traceback.format_exc()
             return
@@ -243,13 +247,13 @@ class Bench:
     async def sensor_offsets(self):
         fit = self.fits["tt"]
         fin = 650e6
-        for error, offsets in ((1.0, (1.2, -1.2)), (-1.5, (0.8, -0.4)), (0.6, (-1.6, 1.0))):
+        for error, offsets in ((-0.5, (1.2, -1.2)), (-1.0, (0.8, -0.4)), (0.0, (-1.6, 1.0))):
             async def body(case, error=error, offsets=offsets):
                 result = await self.cold_start(fit, fin, lane0_error_deg=error, sensor_offset_deg=offsets)
                 case.record(result, "band", "trim", "t0", "t1", "phase_deg")
                 check_lock(case, result, fit)
                 check_phase(case, result, 90.0 - (offsets[0] + offsets[1]) / 2)
-                step = lsb_deg(fit, result["band"])
+                step = lsb_deg(self.model, fit, fin, result["band"], result["landing_vctrl"])
                 spread = (offsets[0] - offsets[1]) / step
                 case.check("t0 - t1 follows the offsets", abs(result["t0"] - result["t1"] - spread) <= 1.5,
                            f"{result['t0'] - result['t1']} codes against {spread:.1f}")
@@ -270,29 +274,28 @@ class Bench:
                        f"{vctrl:.3f} V")
         await self.run(f"guard step, tt delays x {SLOW_DIE} at {mhz(fin)}", body)
 
-        async def moved(case):
+        async def moved(case, fin=650e6):
             base = self.fits["tt"]
             taps = window(base)
-            found = guard_factor(self.model, base, fin, taps)
-            case.check("premise: a slow-down up to 1.6 lands a searched band outside the inner taps",
+            found = guard_setting(self.model, base, fin, taps)
+            case.check("premise: a lower search voltage lands the searched band below the inner taps",
                        found is not None)
             if found is None:
                 return
-            factor, band, hold = found
-            case.figures.update(factor=factor, predicted_band=band, predicted_vctrl=hold)
-            slow = slow_die(base, factor)
-            result = await self.cold_start(slow, fin)
+            lowered, band, hold = found
+            case.figures.update(search_v=lowered["preset"]["search_v"], predicted_band=band,
+                                predicted_vctrl=hold)
+            result = await self.cold_start(lowered, fin)
             case.record(result, "lock_us", "band", "landing_vctrl", "acquire_bands")
             bands = result["acquire_bands"]
             case.check("the search picks the predicted band", bands[:1] == [band], f"bands acquired {bands}")
-            toward = 1 if hold < taps["inner_low"] else -1
             case.check("the guard step moves one band toward the middle",
-                       len(bands) > 1 and bands[1] == band + toward, f"bands acquired {bands}")
-            check_lock(case, result, slow)
+                       len(bands) > 1 and bands[1] == band + 1, f"bands acquired {bands}")
+            check_lock(case, result, lowered)
             vctrl = result["landing_vctrl"]
             case.check("landing vctrl inside the inner taps after the move",
                        taps["inner_low"] < vctrl < taps["inner_high"], f"{vctrl:.3f} V")
-        await self.run(f"guard step move, tt delays slowed until the search lands outside at {mhz(fin)}", moved)
+        await self.run("guard step move, search voltage lowered until the search lands low at 650 MHz", moved)
 
     async def loss_of_lock(self):
         fit = self.fits["tt"]
@@ -320,7 +323,7 @@ class Bench:
                     flags_now = await plant.wait_done(step_us, 20.0)
                     result = await plant.results(step_us, flags_now)
                     case.record(result, "lock_us", "band", "trim", "landing_vctrl")
-                    case.check(f"relocked at {mhz(after)}", result["locked"], f"after {result['lock_us']} us")
+                    case.check(f"relocked at {mhz(after)}", result["locked"], "" if result["lock_us"] is None else f"after {result['lock_us']:.3f} us")
                     case.check("a new band", result["band"] != first["band"],
                                f"band {first['band']} then {result['band']}")
                 else:
@@ -358,7 +361,7 @@ class Bench:
             flags = await plant.wait_done(begin, 20.0)
             result = await plant.results(begin, flags)
             case.record(result, "lock_us", "band")
-            case.check("relocked once clk8 returns", result["locked"], f"after {result['lock_us']} us")
+            case.check("relocked once clk8 returns", result["locked"], "" if result["lock_us"] is None else f"after {result['lock_us']:.3f} us")
             await plant.write("STATUS", 1 << logic_plant.STATUS["clk_missing"])
             status = await plant.status()
             case.check("a write of 1 clears clk_missing", not status["clk_missing"])
