@@ -153,12 +153,14 @@ class Bench:
                     case.record(result, "lock_us", "band", "trim", "t0", "t1", "landing_vctrl", "phase_deg")
                     check_lock(case, result, fit)
                     lock_us = result["lock_us"]
-                    case.check(f"lock within {LOCK_LIMIT_US} us", lock_us is not None and lock_us <= LOCK_LIMIT_US,
+                    in_time = lock_us is not None and lock_us <= LOCK_LIMIT_US
+                    case.check(f"lock within {LOCK_LIMIT_US} us", in_time,
                                "no lock" if lock_us is None else f"{lock_us:.3f} us")
                     check_phase(case, result)
                     if (corner, fin) in END_BAND_CASES:
                         band = END_BAND_CASES[corner, fin]
-                        case.check(f"locks in end band {band}", result["band"] == band, f"band {result['band']}")
+                        case.check(f"locks in end band {band}", result["band"] == band,
+                                   f"band {result['band']}")
                 await self.run(f"cold start {corner} {mhz(fin)}", body)
 
     async def starting_bands(self):
@@ -427,7 +429,8 @@ class Bench:
             result = await self.cold_start(fit, fin, flags=("force_band", "force_trim"), band=band, trim=-2)
             case.record(result, "lock_us", "band", "trim", "t0", "t1")
             dut = self.plant.dut
-            case.check("band output is the forced band", int(dut.band.value) == band, f"band {int(dut.band.value)}")
+            case.check("band output is the forced band", int(dut.band.value) == band,
+                       f"band {int(dut.band.value)}")
             case.check("trim output is the forced code", logic_plant.signed(int(dut.trim.value)) == -2,
                        f"trim {logic_plant.signed(int(dut.trim.value))}")
             case.check("BAND and TRIM read the forced values", result["band"] == band and result["trim"] == -2)
