@@ -61,6 +61,6 @@ cload_clk8 clk8 0 5f
 cload_dec dec 0 5f
 
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.vdcc)={vdcc_start}
-.options method=trap
+.options method=trap klu
 .tran {period/50} {tstop} 0 {period/50}
 .end

@@ -49,6 +49,7 @@ class Session:
         self.folder.mkdir(parents=True, exist_ok=True)
         self.allow = tuple(word.lower() for word in allow)
         self.log = []
+        self._log_file = open(self.folder / "ngspice.log", "w")
         self._mark = 0
         self._exited = None
         self._started = False
@@ -62,6 +63,7 @@ class Session:
             self._lib = ctypes.CDLL(library, mode=ctypes.RTLD_LOCAL)
         except OSError as exc:
             os.chdir(self._home)
+            self._log_file.close()
             raise NgspiceError(f"cannot load {library}: {exc}") from exc
         self._lib.ngSpice_Command.argtypes = [ctypes.c_char_p]
         self._lib.ngSpice_Command.restype = ctypes.c_int
@@ -74,7 +76,10 @@ class Session:
         self.command("set num_threads=1")
 
     def _print(self, text, ident, user):
-        self.log.append(text.decode(errors="replace"))
+        line = text.decode(errors="replace")
+        self.log.append(line)
+        self._log_file.write(line + "\n")
+        self._log_file.flush()
         return 0
 
     def _status(self, text, ident, user):
@@ -96,16 +101,13 @@ class Session:
     def close(self):
         if self._lib is None:
             return
+        handle = self._lib._handle
+        self._lib = None
         try:
-            self._write_log()
-        finally:
-            handle = self._lib._handle
-            self._lib = None
             _ctypes.dlclose(handle)
+        finally:
+            self._log_file.close()
             os.chdir(self._home)
-
-    def _write_log(self):
-        (self.folder / "ngspice.log").write_text("".join(line + "\n" for line in self.log))
 
     def _check(self, text, status):
         fresh = self.log[self._mark:]
