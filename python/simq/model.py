@@ -622,7 +622,7 @@ def bandwidth_ratio(fit, fin, band, vctrl):
     return 2 / math.pi * gain * (up + down) / 2 / loop.capacitance()
 
 
-def measured_bandwidth_ratio(fit, fin, band, vctrl=None, *, trim=0, step_deg=1.0, cycles=12,
+def measured_bandwidth_ratio(fit, fin, band, vctrl=None, *, trim=0, step_deg=0.2, cycles=12,
                              settle_cycles=200):
     """f_bw / f_in from the model's own response to a small phase step about its lock.
 
@@ -643,7 +643,7 @@ def measured_bandwidth_ratio(fit, fin, band, vctrl=None, *, trim=0, step_deg=1.0
     if gain <= 0:
         raise ModelError(f"band {band} has no delay gain at {held:.3f} V")
     stepped = Loop(fit, fin, vctrl=held - step_deg / 360.0 * reference.period / gain)
-    stepped.halves = reference.halves
+    stepped.halves, stepped.band = reference.halves, band
     errors = []
     for _ in range(cycles + 1):
         errors.append(stepped.delay - reference.delay)
