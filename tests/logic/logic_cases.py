@@ -96,13 +96,13 @@ def lsb_deg(model, fit, fin, band, vctrl):
     return 90.0 * loop.trim_current(1, band, vctrl) / ((up + down) / 2)
 
 
-def after(result):
+def lock_detail(result):
     return "" if result["lock_us"] is None else f"after {result['lock_us']:.3f} us"
 
 
 def check_lock(case, result, fit):
     taps = window(fit)
-    case.check("locked", result["locked"], after(result))
+    case.check("locked", result["locked"], lock_detail(result))
     case.check("no band_fail", not result["band_fail"])
     case.check("no trim_fail", not result["trim_fail"], f"t0 {result['t0']}, t1 {result['t1']}")
     vctrl = result["landing_vctrl"]
@@ -328,7 +328,7 @@ class Bench:
                     flags_now = await plant.wait_done(step_us, 20.0)
                     result = await plant.results(step_us, flags_now)
                     case.record(result, "lock_us", "band", "trim", "landing_vctrl")
-                    case.check(f"relocked at {mhz(after)}", result["locked"], after(result))
+                    case.check(f"relocked at {mhz(after)}", result["locked"], lock_detail(result))
                     case.check("a new band", result["band"] != first["band"],
                                f"band {first['band']} then {result['band']}")
                 else:
@@ -366,7 +366,7 @@ class Bench:
             flags = await plant.wait_done(begin, 20.0)
             result = await plant.results(begin, flags)
             case.record(result, "lock_us", "band")
-            case.check("relocked once clk8 returns", result["locked"], after(result))
+            case.check("relocked once clk8 returns", result["locked"], lock_detail(result))
             await plant.write("STATUS", 1 << logic_plant.STATUS["clk_missing"])
             status = await plant.status()
             case.check("a write of 1 clears clk_missing", not status["clk_missing"])
