@@ -418,6 +418,101 @@ fit is missing or garbled, when Icarus can't run, or when a case crashes.
    * - forced
      - Forced band and trim reach the outputs and the registers with no search made.
 
+Results
+-------
+
+The figures below come from one run of ``benches/logic.py`` by hand, on the model with the
+fits of ``tests/cases`` (block benches on the schematic at each corner). It took 40 s on one
+core and ended with ``failures = 0`` and ``unknown_outputs = 0`` over 33 cases and 234
+checks. The same bench through ``signoff sim signoff/simq.toml logic --corner tt`` met the
+rows logic_bench and logic_reset. The lock time runs from the CTRL write that starts the
+sequence to the rising edge of ``locked``, and the phase is lane 0's mean quadrature interval
+after trim.
+
+.. list-table:: Cold starts with the default timing
+   :header-rows: 1
+   :widths: 10 12 12 8 16 16 14
+
+   * - Corner
+     - Input
+     - Lock
+     - Band
+     - Trim (t0, t1)
+     - Landing vctrl
+     - Phase
+   * - tt
+     - 500 MHz
+     - 6.28 us
+     - 4
+     - 1 (1, 1)
+     - 0.885 V
+     - 90.23 deg
+   * - tt
+     - 650 MHz
+     - 4.83 us
+     - 2
+     - 2 (2, 2)
+     - 0.878 V
+     - 90.05 deg
+   * - tt
+     - 800 MHz
+     - 3.92 us
+     - 1
+     - 2 (2, 2)
+     - 0.916 V
+     - 90.26 deg
+   * - ss
+     - 500 MHz
+     - 6.28 us
+     - 1
+     - 1 (1, 1)
+     - 0.721 V
+     - 90.43 deg
+   * - ss
+     - 650 MHz
+     - 4.83 us
+     - 0
+     - 2 (2, 2)
+     - 0.717 V
+     - 90.27 deg
+   * - ss
+     - 800 MHz
+     - 3.92 us
+     - 0
+     - 4 (4, 4)
+     - 0.967 V
+     - 90.02 deg
+   * - ff
+     - 500 MHz
+     - 6.28 us
+     - 7
+     - 1 (1, 1)
+     - 0.811 V
+     - 90.38 deg
+   * - ff
+     - 650 MHz
+     - 4.83 us
+     - 5
+     - 2 (2, 2)
+     - 0.893 V
+     - 90.24 deg
+   * - ff
+     - 800 MHz
+     - 3.92 us
+     - 3
+     - 3 (3, 3)
+     - 0.888 V
+     - 90.11 deg
+
+The lock time depends only on the cycle count, so it is the same at every corner. At ff and
+400 MHz band 7 would hold at 0.225 V, and at ss and 900 MHz band 0 at 1.253 V, and both set
+band_fail. The trim cases at tt and 650 MHz measured a step of 0.378 degree a code and an
+untrimmed phase of 90.80 degrees. The 1.2 times slower die at 800 MHz landed in band 0 at
+0.895 V with no guard move. The guard move was made with the search voltage lowered to
+0.719 V at 650 MHz, where the search picked band 0 and the guard moved to band 1, which
+landed at 0.720 V.
+
 The planted fault ``tests/faults/logic_swap.patch`` drops the inversion of the swapped
-decision. The second search then runs to an end code, which the trim, sensor-offset and
-guard cases count as misses.
+decision. The second search then runs to an end code. Applied to a copy of the tree, it gave
+``failures = 43`` in the same bench (every cold start, trim, sensor-offset and guard case),
+against 0 for the clean tree.
