@@ -514,5 +514,6 @@ landed at 0.720 V.
 
 The planted fault ``tests/faults/logic_swap.patch`` drops the inversion of the swapped
 decision. The second search then runs to an end code. Applied to a copy of the tree, it gave
-``failures = 43`` in the same bench (every cold start, trim, sensor-offset and guard case),
-against 0 for the clean tree.
+``failures = 43`` in the same bench, with misses in every cold start, starting-band, trim,
+sensor-offset and guard case and in the clk8 case (an ``irq`` from trim_fail), against 0 for
+the clean tree.
