@@ -192,7 +192,12 @@ def sweep(fit, fins, folder, *, timeout_us=20.0, settle_cycles=None, decisions=N
 
 def trim_search(fit, fin, folder, *, band, vctrl, vdcc, timeout_us=20.0, settle_cycles=None,
                 decisions=None, duty_wait=None, **loop_options):
-    """Forced band, trim search only, from the given vctrl and vdcc: t0, t1 and trim."""
+    """Forced band, trim search only, from the given vctrl and vdcc: t0, t1 and trim.
+
+    The logic still runs its bias and duty steps and holds preset for the settle cycles at the
+    forced band, so the fit needs its preset and dcc parts, and vctrl starts again from the
+    search voltage before the acquire step.
+    """
     if not isinstance(band, int) or not 0 <= band <= 7:
         raise ValueError(f"band must be an integer from 0 to 7, not {band!r}")
     for name, value in (("vctrl", vctrl), ("vdcc", vdcc)):
