@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Lane chain testbench at one corner."""
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -62,12 +63,18 @@ def setting():
         folder = Path(os.environ["SIGNOFF_DIR"])
         includes = [f".include {Path(os.environ[key]).resolve()}" for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
         return corner, vdd, folder, includes
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
-    if corner not in kit.CORNERS:
-        raise lm.MeasureError(f"unknown corner {corner!r}; known: {', '.join(kit.CORNERS)}")
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", nargs="?", default="tt", choices=sorted(kit.CORNERS))
+    parser.add_argument("--seed", type=int, help="draw device mismatch with this seed")
+    args = parser.parse_args()
+    corner = args.corner
     vdd = kit.CORNERS[corner]["vdd"]
-    header = kit.header(corner)
-    folder = ROOT / "build" / "lane" / corner
+    if args.seed is None:
+        header = kit.header(corner)
+        folder = ROOT / "build" / "lane" / corner
+    else:
+        header = kit.header(corner, seed=args.seed, mismatch=True)
+        folder = ROOT / "build" / "lane" / f"{corner}_seed{args.seed}"
     includes = [header, f".include {ROOT / 'spice' / 'simq_lane_buffer.spice'}"]
     return corner, vdd, folder, includes
 

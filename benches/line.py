@@ -17,12 +17,20 @@ WINDOW = (0.5, 1.2)
 INNER = (0.65, 1.05)
 SEARCH = 0.95
 FALSE_LOCK_FREQUENCY = 800e6
+LOCK_RATES = (500e6, 800e6)
+# inner points that lock near this span of rates run at their own lock period
+RERUN_RATES = (490e6, 815e6)
 BANDS = range(8)
 OUTPUTS = ("i", "ib", "q", "qb", "d180", "d180b")
 
 # bench clock
 EDGE = 60e-12
 CYCLES = 2.6
+# runs at the lock period take one more cycle and a tighter truncation, because the plain
+# settings read the rise and fall difference up to 1.5 ps off
+LOCK_CYCLES = 3.6
+LOCK_OPTIONS = "trtol=3"
+PLAIN_OPTIONS = "trtol=7"
 
 LOADS = """
 .subckt line_driver in out vdd vss
@@ -40,19 +48,18 @@ cout out vss 10f
 .ends line_lane
 
 .subckt line_gate in vdd vss wn=1 wp=2.5
-xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} ; detector, sense or divider input
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; detector, sense or divider input
+xn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} ; detector or divider input
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*(wp+0.29)} ps={2*(wp+0.29)} ; detector or divider input
 cout out vss 2f
 .ends line_gate
 
-* four lanes, detector, sense, divider input or its dummy, and the route
+* four lanes, detector, divider input or its dummy, and the route
 .subckt line_load in vdd vss
 xlane1 in vdd vss line_lane
 xlane2 in vdd vss line_lane
 xlane3 in vdd vss line_lane
 xlane4 in vdd vss line_lane
 xdetector in vdd vss line_gate wn=1 wp=2.5
-xsense in vdd vss line_gate wn=1 wp=2.5
 xdivider in vdd vss line_gate wn=1 wp=2
 cw_in in vss 40f ; wire estimate, 400 um
 .ends line_load
@@ -97,6 +104,17 @@ def setup():
     return corner, vdd, temp, folder, includes
 
 
+def transient(vdd, cycles=CYCLES):
+    return [
+        f"let width = period/2 - {EDGE:g}",
+        f"alter @vclock[pulse] = [ 0 {vdd} 0 {EDGE:g} {EDGE:g} $&width $&period ]",
+        f"alter @vclockb[pulse] = [ {vdd} 0 0 {EDGE:g} {EDGE:g} $&width $&period ]",
+        "let step = period/50",
+        f"let stop = {cycles}*period",
+        "tran $&step $&stop 0 $&step",
+    ]
+
+
 def deck(includes, vdd, points):
     lines = ["line bench"]
     lines += [f".include {path}" for path in includes]
@@ -122,26 +140,62 @@ def deck(includes, vdd, points):
     lines += ["xnext_d180 d180 vdd vss line_next", "xnext_d180b d180b vdd vss line_next"]
     lines += [".options method=trap klu", ".control", "set wr_singlescale", "let first = 750p"]
     half = vdd / 2
+    lags = [
+        f"meas tran riselag trig v(i) val={half} rise=2 targ v(q) val={half} rise=2",
+        f"meas tran falllag trig v(i) val={half} fall=2 targ v(q) val={half} fall=2",
+        "let lockperiod = 2*(riselag + falllag)",
+    ]
+    locked = [f"option {LOCK_OPTIONS}", *transient(vdd, LOCK_CYCLES), f"option {PLAIN_OPTIONS}", *lags]
+    descending = list(reversed(points))
     for band in BANDS:
         for bit in range(3):
             lines.append(f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}")
-        lines.append("let guess = 1.2*first")
-        for index, point in enumerate(reversed(points)):
-            # the period follows the last delay, so each point runs near the rate it would lock
-            lines += [
-                f"alter vcontrol dc = {point}",
-                "let period = 4*guess",
-                "if period > 6n",
-                "let period = 6n",
-                "end",
-                f"let width = period/2 - {EDGE:g}",
-                f"alter @vclock[pulse] = [ 0 {vdd} 0 {EDGE:g} {EDGE:g} $&width $&period ]",
-                f"alter @vclockb[pulse] = [ {vdd} 0 0 {EDGE:g} {EDGE:g} $&width $&period ]",
-                "let step = period/50",
-                f"let stop = {CYCLES}*period",
-                "tran $&step $&stop 0 $&step",
-                f"meas tran guess trig v(i) val={half} rise=2 targ v(q) val={half} rise=2",
-            ]
+        lines += ["let guess = 1.2*first", "let previous = guess"]
+        for index, point in enumerate(descending):
+            # each point runs near the rate it would lock, at a delay extrapolated from the last two points
+            lines.append(f"alter vcontrol dc = {point}")
+            if index >= 2:
+                slope = (point - descending[index - 1]) / (descending[index - 1] - descending[index - 2])
+                lines += [f"let estimate = guess + (guess - previous)*{slope:.6g}",
+                          "if estimate < guess", "let estimate = guess", "end"]
+            else:
+                lines.append("let estimate = guess")
+            lines += ["let period = 4*estimate", "if period > 6n", "let period = 6n", "end"]
+            if INNER[0] - 1e-9 <= point <= INNER[1] + 1e-9:
+                # a point that locks near the rate span runs at its lock period with tight truncation,
+                # again at the measured lock period if the estimate missed it by more than 2%
+                lines += [
+                    "let lockrun = 0",
+                    f"if period > {1 / RERUN_RATES[1]:.6e}",
+                    f"if period < {1 / RERUN_RATES[0]:.6e}",
+                    "let lockrun = 1",
+                    "end",
+                    "end",
+                    "if lockrun > 0.5",
+                    *locked,
+                    "else",
+                    *transient(vdd),
+                    *lags,
+                    "end",
+                    "let again = 0",
+                    f"if lockperiod > {1 / RERUN_RATES[1]:.6e}",
+                    f"if lockperiod < {1 / RERUN_RATES[0]:.6e}",
+                    "if lockrun < 0.5",
+                    "let again = 1",
+                    "end",
+                    "if abs(period - lockperiod) > 0.02*lockperiod",
+                    "let again = 1",
+                    "end",
+                    "end",
+                    "end",
+                    "if again > 0.5",
+                    "let period = lockperiod",
+                    *locked,
+                    "end",
+                ]
+            else:
+                lines += [*transient(vdd), *lags]
+            lines += ["let previous = guess", "let guess = lockperiod/4"]
             if index == 0:
                 lines.append("let first = guess")
             lines += [
@@ -207,6 +261,14 @@ def main():
             "spacing_ratio": measure.spacing_ratio(window),
             "band_span_min": measure.span_min(window),
         }
+        worst = measure.rise_fall_at_lock(points, table["rise"], table["fall"], INNER, LOCK_RATES, table["period"])
+        figures.update({
+            "rise_fall_pct": 100.0 * abs(worst["share"]),
+            "rise_fall_signed_pct": 100.0 * worst["share"],
+            "rise_fall_band": worst["band"],
+            "rise_fall_vctrl": worst["vctrl"],
+            "rise_fall_rate_mhz": worst["rate"] * 1e-6,
+        })
     except (measure.MeasureError, spice.SimulationError) as exc:
         print(f"line: {exc}", file=sys.stderr)
         return 1

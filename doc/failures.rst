@@ -81,6 +81,28 @@ Delay line supply jitter, three attempts
    difference at lock, so attempt 2 was kept. The line's share stays near 31 ps against its
    15 ps budget.
 
+Rise and fall difference at the lock point
+   The line bench now reports the stage's rise minus fall delay D at the lock point as a share
+   of the period, over every band and inner-window point that locks between 500 and 800 MHz.
+   Run on the schematic under ``signoff sim`` at each corner on 2026-12-21 (sense gate no
+   longer on the clock load), it reads 0.73% at tt (band 2, 1.05 V, 760 MHz), 0.56% at ss
+   (band 0, 0.90 V, 761 MHz) and 0.63% at ff (band 5, 1.05 V, 750 MHz) against the 0.3%
+   row. At tt and ff, in the bands that lock in range, D runs from -3 to -8 ps at 0.65 V to
+   +6 to +10 ps at 1.05 V, so the pull-up follows the degenerated pull-down in level but not
+   in slope over vctrl. At ss the fast bands sit at +4 to +8 ps across the window. A replica
+   ratio only shifts D, and a swing of up to 18 ps can't fit inside the 3.75 ps either side
+   that 0.3% allows at 800 MHz, so the pull-up bias must follow the pull-down's slope over
+   vctrl before the ratio is set. The line is not changed yet and the row stays pending.
+
+Rise and fall difference read off by the bench
+   At 2.6 cycles and the default truncation (trtol=7), D read up to 1.5 ps away from a run of
+   8.6 cycles with reltol=1e-4 and trtol=1 (ff, band 7, 0.95 to 1.05 V). The fall is taken
+   1.5 periods after the operating point, before the stage has settled, and the default step
+   control moves single edges by about 1 ps. Points that lock near 500 to 800 MHz now run at
+   their own lock period for 3.6 cycles with trtol=3, which agreed with the long run within
+   0.3 ps at the points checked (tt band 1, ss band 0, ff band 7). The bench takes about 20%
+   more transient iterations for it at ff.
+
 Charge pump
 -----------
 
@@ -137,6 +159,17 @@ Sizing and bench disagreed
    The sizing deck lacked the driver's other gate loads and split the pfet into other
    fingers, so it gave -3.4 ps of rise and fall difference at ss where the bench gave +2.5 ps.
    The bench now takes the driver copy, loads and finger rule from the sizing script.
+
+Chain mismatch with samples
+   With the kit's mismatch drawn from each sample's seed, five samples at ss (``signoff sim``
+   on the schematic, 2026-12-21, spine loads without the sense gate) gave lane_skew of 9.93,
+   4.78, 4.02, 6.55 and 5.69 ps against the 2 ps row, and lane_rise_fall of 7.39, 3.55,
+   2.50, 4.54 and 5.33 ps against 5 ps. Without mismatch the same bench reads 0.03 ps and
+   0.26 ps at ss, so lane_skew could not fail before. The chains' delay sigma (2.3 to 2.6 ps
+   at ss in the sizing run) is about four times the 0.6 ps that the quadrature budget allows.
+   Sigma falls with the square root of gate area, so the devices that set it need roughly
+   sixteen times their area, paid for in spine load and drive. The chains are not resized
+   yet and both rows stay pending.
 
 Supply-jitter estimator
 -----------------------

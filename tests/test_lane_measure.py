@@ -144,3 +144,10 @@ def test_choice_is_the_lowest_power_that_passes(order):
             dict(candidate="c", stages=3, tt_chain_power_mw=0.12, misses="")]
     assert lane_sizing.choose(rows[::order])["candidate"] == "c"
     assert lane_sizing.choose([rows[0]]) is None
+
+
+def test_spine_stand_ins_are_detector_next_stage_and_divider():
+    from simq import lane_sizing
+    lines = lane_sizing.stand_in_loads("q").splitlines()
+    assert sum(" q 0 0 sky130_fd_pr__nfet_01v8 " in line for line in lines) == 3
+    assert sum(" q vdd vdd sky130_fd_pr__pfet_01v8 " in line for line in lines) == 3

@@ -161,3 +161,74 @@ def test_false_lock_margin():
 def test_band_figures_refuse_bad_tables(call):
     with pytest.raises(measure.MeasureError):
         call()
+
+
+LOCK_VCTRL = [0.5, 0.65, 0.8, 0.95, 1.05, 1.2]
+INNER = (0.65, 1.05)
+RATES = (500e6, 800e6)
+
+
+def lock_band(rise, fall):
+    return [rise] * len(LOCK_VCTRL), [fall] * len(LOCK_VCTRL)
+
+
+def test_rise_fall_known_share_and_period():
+    # mean 350 ps locks at T = 1.4 ns (714 MHz), D = 14 ps is 1% of T
+    rise, fall = lock_band(357e-12, 343e-12)
+    worst = measure.rise_fall_at_lock(LOCK_VCTRL, [rise], [fall], INNER, RATES)
+    assert worst["share"] == pytest.approx(0.01)
+    assert worst["rate"] == pytest.approx(1 / 1.4e-9)
+    assert worst["band"] == 0
+    assert worst["vctrl"] == 0.65
+
+
+def test_rise_fall_keeps_the_sign():
+    rise, fall = lock_band(343e-12, 357e-12)
+    assert measure.rise_fall_at_lock(LOCK_VCTRL, [rise], [fall], INNER, RATES)["share"] == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_rise_fall_picks_the_worst_band_and_point(order):
+    small_rise, small_fall = lock_band(352e-12, 348e-12)
+    large_rise, large_fall = lock_band(352e-12, 348e-12)
+    large_rise[3], large_fall[3] = 340e-12, 360e-12
+    rise, fall = [small_rise, large_rise][::order], [small_fall, large_fall][::order]
+    worst = measure.rise_fall_at_lock(LOCK_VCTRL, rise, fall, INNER, RATES)
+    assert worst["share"] == pytest.approx(-20e-12 / 1.4e-9)
+    assert worst["band"] == (1 if order == 1 else 0)
+    assert worst["vctrl"] == 0.95
+
+
+def test_rise_fall_leaves_out_points_outside_the_window_and_rates():
+    rise, fall = lock_band(352e-12, 348e-12)
+    # 0.5 and 1.2 V lie outside the inner window
+    rise[0], rise[-1] = 400e-12, 400e-12
+    fast_rise, fast_fall = lock_band(200e-12, 150e-12)
+    slow_rise, slow_fall = lock_band(600e-12, 500e-12)
+    worst = measure.rise_fall_at_lock(LOCK_VCTRL, [fast_rise, rise, slow_rise], [fast_fall, fall, slow_fall],
+                                      INNER, RATES)
+    assert worst["share"] == pytest.approx(4e-12 / 1.4e-9)
+    assert worst["band"] == 1
+
+
+def test_rise_fall_checks_the_period_run():
+    rise, fall = lock_band(357e-12, 343e-12)
+    near = [[1.41e-9] * len(LOCK_VCTRL)]
+    assert measure.rise_fall_at_lock(LOCK_VCTRL, [rise], [fall], INNER, RATES, near)["share"] == pytest.approx(0.01)
+    with pytest.raises(measure.MeasureError, match="lock period"):
+        measure.rise_fall_at_lock(LOCK_VCTRL, [rise], [fall], INNER, RATES, [[1.3e-9] * len(LOCK_VCTRL)])
+
+
+@pytest.mark.parametrize("rise, fall, periods", [
+    ([[350e-12] * 6], [[350e-12] * 5], None),
+    ([[350e-12] * 6], [[350e-12] * 6, [350e-12] * 6], None),
+    ([[350e-12] * 5 + [math.nan]], [[350e-12] * 6], None),
+    ([[350e-12] * 6], [[None] + [350e-12] * 5], None),
+    ([[350e-12] * 6], [[350e-12] * 3 + [-1e-12] + [350e-12] * 2], None),
+    ([[350e-12] * 6], [[350e-12] * 6], [[1.4e-9] * 5]),
+    ([], [], None),
+    ([[100e-12] * 6], [[100e-12] * 6], None),
+])
+def test_rise_fall_refuses_bad_tables(rise, fall, periods):
+    with pytest.raises(measure.MeasureError):
+        measure.rise_fall_at_lock(LOCK_VCTRL, rise, fall, INNER, RATES, periods)

@@ -110,9 +110,9 @@ cw_{name} {name} 0 40f ; wire estimate, 400 um
 
 
 def stand_in_loads(name, rail="vdd"):
-    # detector, sense block, next stage and divider each stand in as one lane-sized inverter input
+    # detector, next stage and divider each stand in as one lane-sized inverter input
     lines = []
-    for k in range(4):
+    for k in range(3):
         lines.append(f"xln{k}_{name} load{k}_{name} {name} 0 0 sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 "
                      f"ad=0.435 as=0.435 pd=3.58 ps=3.58 ; stand-in gate load")
         lines.append(f"xlp{k}_{name} load{k}_{name} {name} {rail} {rail} sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 "

@@ -155,3 +155,40 @@ def lock_range_mhz(intervals):
     slowest = max(high for _, high in intervals)
     fastest = min(low for low, _ in intervals)
     return 1e-6 / (4.0 * slowest), 1e-6 / (4.0 * fastest)
+
+
+def rise_fall_at_lock(vctrl, rise, fall, window, rates, periods=None, tolerance=0.03):
+    """Worst (rise - fall) / T of the stage at the lock point T = 4 * mean delay, over the points in window and rates.
+
+    periods, when given, holds the input period each point ran at, which must lie within tolerance of T.
+    """
+    low, high = window
+    slowest, fastest = rates
+    if high <= low or fastest <= slowest or slowest <= 0.0:
+        raise MeasureError(f"window {low} to {high} V or rates {slowest:g} to {fastest:g} Hz is empty")
+    if not rise or len(rise) != len(fall) or (periods is not None and len(periods) != len(rise)):
+        raise MeasureError("rise, fall and period tables need the same bands")
+    worst = None
+    for band in range(len(rise)):
+        rows = [rise[band], fall[band]] + ([periods[band]] if periods is not None else [])
+        if any(len(row) != len(vctrl) for row in rows):
+            raise MeasureError(f"band {band}: tables do not match the {len(vctrl)} control voltages")
+        for k, point in enumerate(vctrl):
+            up, down = rise[band][k], fall[band][k]
+            numbers = all(isinstance(x, (int, float)) and math.isfinite(x) for x in (up, down))
+            if not (numbers and up > 0.0 and down > 0.0):
+                raise MeasureError(f"band {band} at {point} V: rise {up!r} or fall {down!r} is missing or non-positive")
+            if not low - 1e-9 <= point <= high + 1e-9:
+                continue
+            period = 2.0 * (up + down)
+            if not slowest <= 1.0 / period <= fastest:
+                continue
+            if periods is not None and abs(periods[band][k] - period) > tolerance * period:
+                raise MeasureError(f"band {band} at {point} V ran at {periods[band][k]:g} s, "
+                                   f"not near its lock period of {period:g} s")
+            share = (up - down) / period
+            if worst is None or abs(share) > abs(worst["share"]):
+                worst = {"share": share, "band": band, "vctrl": point, "rate": 1.0 / period}
+    if worst is None:
+        raise MeasureError(f"no point locks within {slowest:g} to {fastest:g} Hz with vctrl in {low} to {high} V")
+    return worst
