@@ -19,13 +19,10 @@ cw_l2 l2 vss 10f ; wire estimate, 100 um
 cw_l3 l3 vss 10f ; wire estimate, 100 um
 cw_l4 l4 vss 10f ; wire estimate, 100 um
 
-* detector and sense inputs
+* detector input
 Xdn det in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; detector input estimate
 Xdp det in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; detector input estimate
-Xen sen in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense input estimate
-Xep sen in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sense input estimate
 cw_det det vss 5f ; wire estimate, 50 um
-cw_sen sen vss 5f ; wire estimate, 50 um
 
 * next delay stage and divider
 Xgn stage in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; delay stage input estimate

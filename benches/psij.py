@@ -82,7 +82,7 @@ def input_copies(clock, kinds):
     sizes = {
         "lane": ("1.5", "0.435", "3.58", "3.5", "1.015", "7.58", "lane input copy"),
         "detector": ("1.68", "0.4872", "3.94", "4", "1.16", "8.58", "detector input copy"),
-        "sense": ("1", "0.29", "2.58", "2.5", "0.725", "5.58", "sense input copy"),
+        "sense": ("1.5", "0.435", "3.58", "0.84", "0.2436", "2.26", "sensor input pin copy"),
         "stage": ("2", "0.58", "4.58", "4", "1.16", "8.58", "next stage input copy"),
         "divider": ("1", "0.29", "2.58", "2", "0.58", "4.58", "divider input copy"),
     }
@@ -123,12 +123,14 @@ def circuit(includes, period, band, vctrl, supply=None, ground=None):
         for k in range(LANES):
             lines.append(f"xlane_{clock}{k} {clock} lane_{clock}{k} vdd vss simq_lane_buffer")
             lines.append(f"cload_{clock}{k} lane_{clock}{k} vss 120f")
-        lines.append(input_copies(clock, ("detector", "sense", "divider")))
+            # every lane output carries the sensor's two input pins, lane 0 the sensor and the others its dummy
+            lines.append(input_copies(f"lane_{clock}{k}", ("sense", "sense")))
+        lines.append(input_copies(clock, ("detector", "divider")))
         lines.append(f"cw_{clock} {clock} vss 40f ; wire estimate, 400 um")
 
     # stage 2 replica load
     for clock in ("d180", "d180b"):
-        lines.append(input_copies(clock, ("lane",) * LANES + ("detector", "sense", "stage", "divider")))
+        lines.append(input_copies(clock, ("lane",) * LANES + ("detector", "stage", "divider")))
         lines.append(f"cw_{clock} {clock} vss 10f ; wire estimate, 100 um")
     return "\n".join(lines) + "\n"
 

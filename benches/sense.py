@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Sense block testbench: quadrature and window thresholds, ripple, settling and power."""
+"""Calibration sensor testbench on lane buffers, run by hand."""
 
 import argparse
 import sys
+import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -14,341 +16,463 @@ from simq import kit, spice  # noqa: E402
 from simq import sense_measure as sm  # noqa: E402
 
 EDGE = 60e-12
-START = 1e-9
+CLK8 = 8
+START_CYCLES = 2
 CLK8_DELAY = 0.3e-9
-SEL = {"quadrature": 0, "050": 1, "120": 2, "065": 3, "105": 4}
+SWAP_DELAY = 0.4e-9
+PINS = ("i", "ib", "q", "qb")
+SEL = {"latch": 0, "050": 1, "120": 2, "065": 3, "105": 4, "xor": 5, "latch6": 6, "latch7": 7}
 TAPS = {"050": 10 / 36, "065": 13 / 36, "105": 21 / 36, "120": 24 / 36}
-PHASE_LOW, PHASE_HIGH = 86.0, 94.0
-PHASE_RAMP = 160e-9
-PHASE_HOLD = 60e-9
-FINE_SPAN = 0.8
-WINDOW_SPAN = 0.04
-WINDOW_RAMP = 160e-9
-WINDOW_HOLD = 30e-9
-RIPPLE_PP = 0.1
+PLANT = 4e-12
+# common level of the latch filters near 90 degrees, above half because both outputs are high during a flip
+COMMON = 0.58
+SIGN_DELAYS = 7.5 + 15.0 * np.arange(24)
+RATES = {"tt": (800e6,), "ss": (800e6,), "ff": (800e6, 500e6)}
 
 
 def pwl(name, plus, minus, points):
-    text = " ".join(f"{t:.9e} {v}" for t, v in points)
+    text = " ".join(f"{t:.9e} {v:.6g}" for t, v in points)
     return f"{name} {plus} {minus} pwl({text})"
-
-
-def source(name, node, points):
-    # bench source impedance and pin capacitance
-    return "\n".join([pwl(f"v_{name}", f"src_{name}", "0", points),
-                      f"r_{name} src_{name} {node} 100",
-                      f"c_{name} {node} 0 20f"])
 
 
 def clock_points(edges, first_level, vdd):
     level = first_level
     points = [(0.0, level)]
     for edge in edges:
-        nxt = vdd if level == 0 else 0
-        points += [(edge, level), (edge + EDGE, nxt)]
-        level = nxt
+        other = vdd if level == 0 else 0.0
+        points += [(edge, level), (edge + EDGE, other)]
+        level = other
     return points
 
 
-def quadrature_clocks(period, stop, phase_at, vdd):
-    """i, ib, q and qb sources with q delayed by phase_at(t) degrees after each i edge."""
-    half = period / 2
-    count = int((stop - START) / half) + 1
-    i_edges = START + half * np.arange(count)
-    q_edges = i_edges + np.array([phase_at(t) for t in i_edges]) / 360 * period
-    lines = [source("i", "i", clock_points(i_edges, 0, vdd)),
-             source("ib", "ib", clock_points(i_edges, vdd, vdd)),
-             source("q", "q", clock_points(q_edges, 0, vdd)),
-             source("qb", "qb", clock_points(q_edges, vdd, vdd))]
-    return "\n".join(lines)
+def steps(knots, vdd):
+    """Logic level knots (time, 0 or 1) as source points with 60 ps edges."""
+    points = [(0.0, knots[0][1] * vdd)]
+    for (t, level), (_, before) in zip(knots[1:], knots[:-1]):
+        if level != before:
+            points += [(t, before * vdd), (t + EDGE, level * vdd)]
+    return points
 
 
-def divided_clock(period, stop, vdd):
-    edges = START + CLK8_DELAY + 4 * period * np.arange(int((stop - START) / (4 * period)) + 1)
-    return source("clk8", "clk8", clock_points(edges, 0, vdd))
+class Bench:
+    def __init__(self, corner, seed, frequency, folder):
+        self.corner = corner
+        self.seed = seed
+        self.vdd = kit.CORNERS[corner]["vdd"]
+        self.header = kit.header(corner, seed=seed, mismatch=True)
+        self.period = 1 / frequency
+        self.frequency = frequency
+        self.folder = Path(folder)
+        self.start = START_CYCLES * self.period
+        self.runs = 0
+        self.base = None
+
+    def clk8_edge(self, k):
+        return self.start + CLK8_DELAY + k * CLK8 * self.period
+
+    def clocks(self, stop, delay_at, offsets=None):
+        """Sources of i, ib, q and qb through 100 ohm and 20 fF into lane buffers loaded by 120 fF and the sensor."""
+        offsets = offsets or {}
+        half = self.period / 2
+        count = int((stop - self.start) / half) + 1
+        i_edges = self.start + half * np.arange(count)
+        q_edges = i_edges + np.array([delay_at(t) for t in i_edges])
+        firsts = {"i": (i_edges, 0.0), "ib": (i_edges, self.vdd), "q": (q_edges, 0.0), "qb": (q_edges, self.vdd)}
+        lines = []
+        for pin, (edges, level) in firsts.items():
+            shifted = edges + offsets.get(pin, 0.0)
+            lines += [pwl(f"v_{pin}", f"src_{pin}", "0", clock_points(shifted, level, self.vdd)),
+                      f"r_{pin} src_{pin} in_{pin} 100",
+                      f"c_{pin} in_{pin} 0 20f",
+                      f"xlane_{pin} in_{pin} {pin} vdd 0 simq_lane_buffer",
+                      f"cload_{pin} {pin} 0 120f"]
+        return "\n".join(lines)
+
+    def divided(self, stop):
+        count = int((stop - self.start) / (CLK8 * self.period / 2)) + 1
+        edges = self.start + CLK8_DELAY + CLK8 * self.period / 2 * np.arange(count)
+        return "\n".join([pwl("v_clk8", "src_clk8", "0", clock_points(edges, 0.0, self.vdd)),
+                          "r_clk8 src_clk8 clk8 100",
+                          "c_clk8 clk8 0 20f"])
+
+    def controls(self, code_knots, swap_knots):
+        """sel and swap from the logic, given as (time, code) and (time, swap) knots."""
+        lines = []
+        for bit in range(3):
+            knots = [(t, (code >> bit) & 1) for t, code in code_knots]
+            lines.append(pwl(f"v_sel{bit}", f"sel{bit}", "0", steps(knots, self.vdd)))
+        lines.append(pwl("v_swap", "swap", "0", steps(swap_knots, self.vdd)))
+        return "\n".join(lines)
+
+    def deck(self, body, stop, vectors, data, initial=""):
+        step = self.period / 50
+        lines = ["simq_sense testbench", self.header,
+                 f".include {ROOT / 'spice' / 'simq_lane_buffer.spice'}",
+                 f".include {ROOT / 'spice' / 'simq_sense.spice'}",
+                 "vsup vdd 0 {vdd}",
+                 "vblock vdd vdd_sense 0",
+                 body,
+                 "v_vbn vbn 0 0",
+                 "xsense i ib q qb vctrl swap sel0 sel1 sel2 clk8 vbn dec vdd_sense 0 simq_sense",
+                 # the logic's flop input as the next stage
+                 "xload_n dec_load dec 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
+                 "xload_p dec_load dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+                 initial,
+                 ".save " + " ".join(vectors),
+                 ".options method=trap reltol=1e-4 trtol=1",
+                 f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                 ".control", "set wr_singlescale", "run",
+                 f"wrdata {data} " + " ".join(vectors),
+                 ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+
+    def simulate(self, name, body, stop, vectors, initial=""):
+        text = self.deck(body, stop, vectors, f"{name}.dat", initial)
+        spice.run(text, self.folder, name=name)
+        self.runs += 1
+        rows = spice.read_wrdata(self.folder / f"{name}.dat")
+        if len(rows[0]) != len(vectors) + 1:
+            raise sm.MeasureError(f"{name}.dat has {len(rows[0])} columns, {len(vectors) + 1} expected")
+        columns = [np.array(c) for c in zip(*rows)]
+        # ngspice can write a breakpoint's time twice, so keep the first of each
+        keep = np.concatenate(([True], np.diff(columns[0]) > 0))
+        if keep.sum() < 0.99 * len(keep):
+            raise sm.MeasureError(f"{name}.dat: time runs backwards in more than 1% of rows")
+        columns = [c[keep] for c in columns]
+        return columns[0], dict(zip(vectors, columns[1:]))
+
+    def degrees(self, seconds):
+        return seconds / self.period * 360.0
+
+    def seconds(self, degrees):
+        return degrees / 360.0 * self.period
+
+    def schedule(self, segments, offsets=None):
+        """Sources for (periods, code, swap, phase) segments, with each change 0.4 T after an i edge."""
+        begins = self.start + 0.4 * self.period + self.period * np.cumsum([0] + [s[0] for s in segments[:-1]])
+        stop = begins[-1] + (segments[-1][0] + 0.5) * self.period
+
+        def delay_at(t):
+            k = max(0, np.searchsorted(begins, t, side="right") - 1)
+            return self.seconds(segments[k][3])
+
+        codes = [(0.0 if k == 0 else t, s[1]) for k, (t, s) in enumerate(zip(begins, segments))]
+        swaps = [(0.0 if k == 0 else t, s[2]) for k, (t, s) in enumerate(zip(begins, segments))]
+        body = "\n".join([self.clocks(stop, delay_at, offsets), self.divided(stop), self.controls(codes, swaps),
+                          "v_vctrl vctrl 0 0.85"])
+        return body, begins, stop
+
+    def readings(self, time, wave, begins, segments, positive, negative):
+        """Per segment: mean of positive less negative over all but its first period, and the pin phase."""
+        cycles, measured = sm.interval_phase(time, {pin: wave[f"v({pin})"] for pin in PINS}, self.vdd,
+                                             self.period, "pins")
+        values, phases = [], []
+        for begin, segment in zip(begins, segments):
+            first, count = begin + self.period, segment[0] - 1
+            difference = wave[f"v({positive})"] - wave[f"v({negative})"]
+            values.append(sm.period_mean(time, difference, first, count, self.period, positive) / self.vdd)
+            # cycles whose q and qb edges both fall inside the segment
+            inside = (cycles >= first - 0.5 * self.period) & (cycles <= first + (count - 1.5) * self.period)
+            phases.append(float(measured[inside].mean()) if np.any(inside) else np.nan)
+        return np.array(values), np.array(phases)
+
+    # thresholds of both swap states from the latch's filtered-input difference at two phases
+    def duty(self, label="base", offsets=None, centres=(90.0, 90.0), half=2.0, periods=3, timing=False):
+        points = {swap: (centres[swap] - half, centres[swap] + half) for swap in (0, 1)}
+        segments = [(periods, SEL["latch"], swap, phase) for swap in (0, 1) for phase in points[swap]]
+        body, begins, stop = self.schedule(segments, offsets)
+        probes = ["xsense.lq", "xsense.lqb"] + (["xsense.pa", "xsense.pb", "xsense.pc", "xsense.pd"] if timing else [])
+        vectors = [f"v({pin})" for pin in PINS] + [f"v({p})" for p in probes]
+        time, wave = self.simulate(f"duty_{label}", body, stop, vectors, self.preset())
+        values, phases = self.readings(time, wave, begins, segments, "xsense.lq", "xsense.lqb")
+        result = {}
+        for swap in (0, 1):
+            chosen = slice(2 * swap, 2 * swap + 2)
+            # the logic inverts the swapped reading
+            signed = values[chosen] * (-1 if swap else 1)
+            pin, slope = sm.crossing(phases[chosen], signed, f"{label} swap {swap}")
+            source, _ = sm.crossing(points[swap], signed, f"{label} swap {swap}")
+            result[swap] = {"pin": pin, "source": source, "slope": slope, "values": values[chosen],
+                            "points": points[swap]}
+        if timing:
+            window = (time >= begins[0] + self.period) & (time < begins[1] + periods * self.period - self.period)
+            keys = ("pa", "pb", "pc", "pd", "lq", "lqb")
+            found = sm.latch_timing(time[window], {k: wave[f"v(xsense.{k})"][window] for k in keys}, self.vdd)
+            result["timing"] = {f"pulse_{k}_ps": v * 1e12 for k, v in found.items()}
+        return result
+
+    def thresholds(self):
+        """Both states' thresholds, from a first estimate and a second run centred on it."""
+        if self.base is None:
+            first = self.duty("first")
+            self.base = self.duty("base", centres=(first[0]["source"], first[1]["source"]), half=1.0, timing=True)
+        return self.base
+
+    def sweep(self):
+        figures = {}
+        base = self.thresholds()
+        figures.update(base["timing"])
+        for swap in (0, 1):
+            figures[f"threshold_swap{swap}_deg"] = base[swap]["pin"]
+            figures[f"offset_swap{swap}_deg"] = base[swap]["pin"] - 90.0
+            figures[f"threshold_swap{swap}_source_deg"] = base[swap]["source"]
+            # slope of the comparator's input difference in mV a degree
+            figures[f"slope_swap{swap}_mv_deg"] = base[swap]["slope"] * self.vdd * 1e3
+        figures["residual_deg"] = (base[0]["pin"] + base[1]["pin"]) / 2 - 90.0
+        return figures
+
+    # planted edge offsets, one input at a time
+    def plants(self):
+        base = self.thresholds()
+        figures = {}
+        source_mean = (base[0]["source"] + base[1]["source"]) / 2
+        worst = 0.0
+        for pin in PINS:
+            shift = self.degrees(sm.predicted_shift(pin, PLANT))
+            planted = self.duty(f"plant_{pin}", {pin: PLANT}, [base[swap]["source"] + shift for swap in (0, 1)], 1.0)
+            moved = (planted[0]["source"] + planted[1]["source"]) / 2 - source_mean
+            figures[f"plant_{pin}_shift_deg"] = moved
+            figures[f"plant_{pin}_predicted_deg"] = shift
+            figures[f"plant_{pin}_error_deg"] = moved - shift
+            figures[f"plant_{pin}_residual_deg"] = (planted[0]["pin"] + planted[1]["pin"]) / 2 - 90.0
+            worst = max(worst, abs(moved - shift))
+        figures["plant_error_max_deg"] = worst
+        return figures
+
+    def preset(self, difference=0.0):
+        """Filter nodes at the common level of the latch filters, split by a difference (share of vdd)."""
+        levels = {"flq1": COMMON + difference / 2, "flq": COMMON + difference / 2,
+                  "flqb1": COMMON - difference / 2, "flqb": COMMON - difference / 2}
+        return ".ic " + " ".join(f"v(xsense.{n})={v * self.vdd:.4f}" for n, v in levels.items())
+
+    def difference_at(self, swap, phase):
+        base = self.thresholds()
+        (low, high), values = base[swap]["points"], base[swap]["values"]
+        return values[0] + (values[1] - values[0]) * (phase - low) / (high - low)
+
+    # end-to-end thresholds through the filters and the comparator, ramps up and down in both states
+    def decide(self, span=0.6, count=8, hold=2):
+        base = self.thresholds()
+        figures, segments = {}, []
+        period8 = CLK8 * self.period
+        t = self.clk8_edge(0) - CLK8_DELAY
+        marks = {}
+        for swap in (0, 1):
+            centre = base[swap]["source"]
+            low, high = centre - span, centre + span
+            marks[swap] = (t + hold * period8, t + (hold + count) * period8, t + (hold + 2 * count) * period8)
+            segments.append((swap, t, low, high))
+            t = marks[swap][2]
+        stop = t + self.period
+
+        def phase_at(time):
+            for swap, begin, low, high in reversed(segments):
+                if time >= begin:
+                    ramp, turn, end = marks[swap]
+                    if time < ramp:
+                        return low
+                    if time < turn:
+                        return low + (high - low) * (time - ramp) / (turn - ramp)
+                    return high - (high - low) * (time - turn) / (end - turn)
+            return segments[0][2]
+
+        swaps = [(0.0, 0), (segments[1][1] + SWAP_DELAY, 1)]
+        body = "\n".join([self.clocks(stop, lambda x: self.seconds(phase_at(x))), self.divided(stop),
+                          self.controls([(0.0, SEL["latch"])], swaps), "v_vctrl vctrl 0 0.85"])
+        vectors = ["v(clk8)", "v(dec)"] + [f"v({pin})" for pin in PINS]
+        time, wave = self.simulate("decide", body, stop, vectors, self.preset(self.difference_at(0, segments[0][2])))
+        edges, decided = sm.decisions(time, wave["v(clk8)"], wave["v(dec)"], self.vdd, "decide")
+        cycles, measured = sm.interval_phase(time, {pin: wave[f"v({pin})"] for pin in PINS}, self.vdd,
+                                             self.period, "decide")
+        pin = np.interp(edges, cycles, measured)
+        source = np.array([phase_at(e) for e in edges])
+        found = {}
+        for swap in (0, 1):
+            ramp, turn, end = marks[swap]
+            logic = 1 - decided if swap else decided
+            rising = (edges > ramp) & (edges < turn)
+            falling = (edges >= turn) & (edges < end)
+            pin_mean, lag = sm.two_way_threshold((pin[rising], logic[rising]), (pin[falling], logic[falling]),
+                                                 f"decide swap {swap}")
+            source_mean, _ = sm.two_way_threshold((source[rising], logic[rising]),
+                                                  (source[falling], logic[falling]), f"decide swap {swap}")
+            found[swap] = pin_mean
+            figures[f"decide_swap{swap}_deg"] = pin_mean
+            figures[f"decide_swap{swap}_lag_deg"] = lag
+            # the comparator and filter share of this state's offset
+            figures[f"decide_swap{swap}_comparator_deg"] = source_mean - base[swap]["source"]
+        figures["decide_residual_deg"] = (found[0] + found[1]) / 2 - 90.0
+        figures["decide_step_deg"] = 2 * span / count
+        return figures
+
+    # signs of the latch and xor readings as q's delay steps from 0 to T
+    def signs(self, periods=2):
+        segments = []
+        for delay in SIGN_DELAYS:
+            segments += [(periods, SEL["latch"], 0, delay), (periods, SEL["xor"], 0, delay)]
+        body, begins, stop = self.schedule(segments)
+        vectors = [f"v({pin})" for pin in PINS] + ["v(xsense.lq)", "v(xsense.lqb)", "v(xsense.xr)", "v(xsense.xnr)"]
+        time, wave = self.simulate("signs", body, stop, vectors)
+        table, figures = {}, {}
+        for k, reading in enumerate(("latch", "xor")):
+            positive, negative = (("xsense.lq", "xsense.lqb"), ("xsense.xr", "xsense.xnr"))[k]
+            values = []
+            for begin, segment in list(zip(begins, segments))[k::2]:
+                difference = wave[f"v({positive})"] - wave[f"v({negative})"]
+                values.append(sm.period_mean(time, difference, begin + self.period, segment[0] - 1, self.period,
+                                             reading))
+            read = (np.array(values) > 0).astype(int)
+            expected = (sm.ideal_duty(self.seconds(SIGN_DELAYS), self.period, reading) > 0.5).astype(int)
+            table[reading] = (read, expected)
+            figures[f"signs_{reading}_misses"] = int(np.sum(read != expected))
+        return figures, table
+
+    # both starting states of the latch
+    def starts(self, phase=90.0, periods=4):
+        stop = self.start + periods * self.period
+        traces = {}
+        for state in (0, 1):
+            high, low = ("lq", "lqb") if state else ("lqb", "lq")
+            initial = f".ic v(xsense.{high})={self.vdd} v(xsense.{low})=0"
+            body = "\n".join([self.clocks(stop, lambda t: self.seconds(phase)), self.divided(stop),
+                              self.controls([(0.0, SEL["latch"])], [(0.0, 0)]), "v_vctrl vctrl 0 0.85"])
+            time, wave = self.simulate(f"start_lq{state}", body, stop, ["v(xsense.lq)", "v(i)"], initial)
+            traces[state] = (time, wave["v(xsense.lq)"], wave["v(i)"])
+        (t0, lq0, i0), (t1, lq1, _) = traces[0], traces[1]
+        grid = np.linspace(0, stop, 8000)
+        apart = np.abs(np.interp(grid, t0, lq0) - np.interp(grid, t1, lq1)) > self.vdd / 2
+        if apart[-1]:
+            raise sm.MeasureError("the latch outputs of the two starting states never agree")
+        i_edges = sm.rising_edges(t0, i0, self.vdd / 2, "i")
+        last = grid[np.flatnonzero(apart)[-1]] if np.any(apart) else 0.0
+        start_state = np.interp(self.start / 2, t0, lq0) > self.vdd / 2, np.interp(self.start / 2, t1, lq1) > self.vdd / 2
+        if start_state != (False, True):
+            raise sm.MeasureError("the latch did not hold its starting state before the first edge")
+        return {"start_agree_after_i_edges": int(np.sum(i_edges <= last))}
+
+    # swap switched by the logic after a clk8 edge, the reading followed to the other sign
+    def swap_switch(self, phase=105.0, before=2, after=5):
+        switch = self.clk8_edge(before) + SWAP_DELAY
+        stop = self.clk8_edge(before + after) + self.period
+        body = "\n".join([self.clocks(stop, lambda t: self.seconds(phase)), self.divided(stop),
+                          self.controls([(0.0, SEL["latch"])], [(0.0, 0), (switch, 1)]), "v_vctrl vctrl 0 0.85"])
+        vectors = ["v(clk8)", "v(dec)", "v(xsense.lq)", "v(xsense.lqb)", "v(i)", "v(xsense.flq)",
+                   "v(xsense.flqb)"]
+        time, wave = self.simulate("swap", body, stop, vectors, self.preset(self.difference_at(0, phase)))
+        edges, decided = sm.decisions(time, wave["v(clk8)"], wave["v(dec)"], self.vdd, "swap")
+        figures = {"swap_dec_before": int(decided[before - 1]),
+                   "swap_settle_decisions": sm.settled_after(decided, before, 1 - decided[before - 1], "swap")}
+        i_edges = sm.rising_edges(time, wave["v(i)"], self.vdd / 2, "i")
+        counts = {}
+        for key in ("lq", "lqb"):
+            rises = sm.rising_edges(time, wave[f"v(xsense.{key})"], self.vdd / 2, key)
+            counts[key] = sm.edges_per_period(i_edges[1:], rises, key)
+        figures["swap_edges_min"] = int(min(c.min() for c in counts.values()))
+        figures["swap_edges_max"] = int(max(c.max() for c in counts.values()))
+        return figures
+
+    # every code in turn with the clocks running, power over one clk8 period each
+    def codes(self, phase=90.0):
+        order = list(range(8))
+        segments = [(CLK8 + 1, code, 0, phase) for code in order]
+        body, begins, stop = self.schedule(segments)
+        time, wave = self.simulate("codes", body, stop, ["i(vblock)"])
+        figures = {}
+        for begin, code in zip(begins, order):
+            figures[f"power_code{code}_uw"] = sm.average_power(time, wave["i(vblock)"], self.vdd,
+                                                               begin + self.period,
+                                                               begin + (CLK8 + 1) * self.period,
+                                                               f"code {code}") * 1e6
+        return figures
+    # window codes against vctrl ramps around each tap, clocks held still
+    def windows(self, span=0.04, hold=3, ramp=16):
+        period8 = CLK8 * self.period
+        length = (hold + 2 * ramp) * period8
+        taps = list(TAPS)
+        stop = self.start + length * len(taps) + self.period
+        knots, codes, segments = [], [], {}
+        for k, tap in enumerate(taps):
+            begin = self.start + k * length
+            centre = TAPS[tap] * self.vdd
+            turn = begin + (hold + ramp) * period8
+            knots += [(begin, centre - span), (begin + hold * period8, centre - span), (turn, centre + span),
+                      (begin + length, centre - span)]
+            codes.append((begin - EDGE if k else 0.0, SEL[tap]))
+            segments[tap] = (begin + hold * period8, turn, begin + length)
+        knots = [(0.0, knots[0][1])] + knots
+        # pump ripple, a triangle at twice the input rate
+        times = np.arange(0, stop, self.period / 2)
+        base = np.interp(times, *zip(*knots))
+        shape = np.where(np.arange(len(times)) % 2 == 0, -0.05, 0.05)
+        body = [pwl("v_vctrl", "vctrl", "0", list(zip(times, np.round(base + shape, 6)))),
+                self.divided(stop), self.controls(codes, [(0.0, 0)])]
+        # the clocks are held still, since the edge circuits are gated off in these codes
+        body += [f"v_{pin} {pin} 0 {self.vdd if pin.endswith('b') else 0}" for pin in PINS]
+        time, wave = self.simulate("window", "\n".join(body), stop, ["v(clk8)", "v(dec)"])
+        edges, decided = sm.decisions(time, wave["v(clk8)"], wave["v(dec)"], self.vdd, "window")
+        smooth = np.interp(edges, *zip(*knots))
+        figures = {}
+        for tap, (ramp_start, turn, end) in segments.items():
+            rising = (edges > ramp_start) & (edges < turn)
+            falling = (edges >= turn) & (edges < end)
+            mean, _ = sm.two_way_threshold((smooth[rising], decided[rising]), (smooth[falling], decided[falling]),
+                                           f"tap {tap}")
+            figures[f"tap{tap}_v"] = mean
+            figures[f"tap{tap}_error_mv"] = (mean - TAPS[tap] * self.vdd) * 1e3
+        return figures
 
 
-def level(name, node, value):
-    return f"v_{name} {node} 0 {value}"
-
-
-def program(name, node, knots):
-    return pwl(f"v_{name}", node, "0", knots)
-
-
-def deck(header, body, stop, step, vectors, data):
-    lines = ["simq_sense testbench", header,
-             f".include {ROOT / 'spice' / 'simq_sense.spice'}",
-             "vsup vdd 0 {vdd}",
-             "vblock vdd vdd_sense 0",
-             body,
-             "level_vbn vbn 0 0",
-             "xsense i ib q qb vctrl swap sel0 sel1 sel2 clk8 vbn dec vdd_sense 0 simq_sense",
-             # the logic's flop input as the next stage
-             "xload_n dec_load dec 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42",
-             "xload_p dec_load dec vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58",
-             ".save " + " ".join(vectors),
-             ".options method=trap reltol=1e-4",
-             f".tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-             ".control", "set wr_singlescale", "run",
-             f"wrdata {data} " + " ".join(vectors),
-             ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def sel_levels(code, vdd):
-    return "\n".join(level(f"sel{b}", f"sel{b}", vdd if (code >> b) & 1 else 0) for b in range(3))
-
-
-def filters_at(vdd, phase):
-    # start the quadrature filters at their mean for the phase instead of at the rails
-    xor = vdd * phase / 180
-    levels = {"fx1": xor, "fxor": xor, "fn1": vdd - xor, "fxnor": vdd - xor}
-    return ".ic " + " ".join(f"v(xsense.{n})={v:.4f}" for n, v in levels.items())
-
-
-def simulate(text, folder, name, vectors):
-    spice.run(text, folder, name=name)
-    rows = spice.read_wrdata(Path(folder) / f"{name}.dat")
-    if len(rows[0]) != len(vectors) + 1:
-        raise sm.MeasureError(f"{name}.dat has {len(rows[0])} columns, {len(vectors) + 1} expected")
-    columns = [np.array(c) for c in zip(*rows)]
-    # ngspice can write a breakpoint's time twice, so keep the first of each
-    keep = np.concatenate(([True], np.diff(columns[0]) > 0))
-    if keep.sum() < 0.99 * len(keep):
-        raise sm.MeasureError(f"{name}.dat: time runs backwards in more than 1% of rows")
-    columns = [c[keep] for c in columns]
-    return columns[0], dict(zip(vectors, columns[1:]))
-
-
-def quadrature_threshold(header, vdd, folder, swap, low=PHASE_LOW, high=PHASE_HIGH, frequency=800e6,
-                         name=None):
-    period = 1 / frequency
-    rise_end = START + PHASE_HOLD + PHASE_RAMP
-    stop = rise_end + PHASE_RAMP
-
-    def phase_at(t):
-        if t < START + PHASE_HOLD:
-            return low
-        if t < rise_end:
-            return low + (high - low) * (t - START - PHASE_HOLD) / PHASE_RAMP
-        return high - (high - low) * (t - rise_end) / PHASE_RAMP
-
-    vectors = ["v(clk8)", "v(dec)"]
-    body = "\n".join([quadrature_clocks(period, stop, phase_at, vdd), divided_clock(period, stop, vdd),
-                      level("swap", "swap", vdd * swap), sel_levels(SEL["quadrature"], vdd),
-                      level("vctrl", "vctrl", 0.85), filters_at(vdd, low)])
-    name = name or f"quadrature_swap{swap}"
-    time, wave = simulate(deck(header, body, stop, period / 50, vectors, f"{name}.dat"), folder, name, vectors)
-    edges, decided = sm.decisions(time, wave["v(clk8)"], wave["v(dec)"], vdd, name)
-    if swap:
-        # the logic inverts the decision while swapped
-        decided = 1 - decided
-    phase = np.array([phase_at(t) for t in edges])
-    ramp = edges > START + PHASE_HOLD
-    rising = ramp & (edges < rise_end)
-    falling = edges >= rise_end
-    return sm.two_way_threshold((phase[rising], decided[rising]), (phase[falling], decided[falling]), name)
-
-
-def fine_threshold(header, vdd, folder, swap, centre, name=None):
-    return quadrature_threshold(header, vdd, folder, swap, centre - FINE_SPAN, centre + FINE_SPAN,
-                                name=name or f"quadrature_fine_swap{swap}")
-
-
-def step_response(header, vdd, folder, frequency=800e6, before=89.0, after=91.0):
-    period = 1 / frequency
-    step_time = 150e-9
-    stop = step_time + 150e-9
-    clk8_period = 8 * period
-
-    def phase_at(t):
-        return before if t < step_time else after
-
-    vectors = ["v(clk8)", "v(dec)", "v(xsense.fxor)", "v(xsense.fxnor)", "i(vblock)"]
-    body = "\n".join([quadrature_clocks(period, stop, phase_at, vdd), divided_clock(period, stop, vdd),
-                      level("swap", "swap", 0), sel_levels(SEL["quadrature"], vdd),
-                      level("vctrl", "vctrl", 0.85), filters_at(vdd, before)])
-    time, wave = simulate(deck(header, body, stop, period / 50, vectors, "step.dat"), folder, "step", vectors)
-    difference = wave["v(xsense.fxor)"] - wave["v(xsense.fxnor)"]
-    # the first i edge after the step carries the new phase
-    edge = START + period / 2 * np.ceil((step_time - START) / (period / 2))
-    slope = 4 * vdd / 360
-    figures = {}
-    for label, band_deg in (("0p1deg", 0.1), ("0p02deg", 0.02)):
-        settle, final = sm.settling_time(time, difference, edge, clk8_period, band_deg * slope, "step")
-        figures[f"settle_{label}_ns"] = settle * 1e9
-    figures["step_mv"] = (final - sm.window_means(time, difference, edge - 5 * clk8_period,
-                                                  clk8_period, "step")[1][:4].mean()) * 1e3
-    quiet = (edge - 5 * clk8_period, edge)
-    figures["ripple_800_mv"] = sm.peak_to_peak(time, wave["v(xsense.fxor)"], *quiet, "fxor") * 1e3
-    figures["ripple_diff_800_mv"] = sm.peak_to_peak(time, difference, *quiet, "difference") * 1e3
-    figures["power_uw"] = sm.average_power(time, wave["i(vblock)"], vdd, stop - 10 * clk8_period, stop,
-                                           "vblock") * 1e6
-    return figures
-
-
-def restart_response(header, vdd, folder, frequency=800e6, phase=89.0):
-    """Settling of the filtered difference when code 0 follows a window code, which stops the replica."""
-    period = 1 / frequency
-    stop = 200e-9
-    clk8_period = 8 * period
-    vectors = ["v(xsense.fxor)", "v(xsense.fxnor)"]
-    # a stopped replica drives both filters to vdd
-    start_state = ".ic " + " ".join(f"v(xsense.{n})={vdd:.4f}" for n in ("fx1", "fxor", "fn1", "fxnor"))
-    body = "\n".join([quadrature_clocks(period, stop, lambda t: phase, vdd), divided_clock(period, stop, vdd),
-                      level("swap", "swap", 0), sel_levels(SEL["quadrature"], vdd),
-                      level("vctrl", "vctrl", 0.85), start_state])
-    time, wave = simulate(deck(header, body, stop, period / 50, vectors, "restart.dat"), folder, "restart", vectors)
-    difference = wave["v(xsense.fxor)"] - wave["v(xsense.fxnor)"]
-    slope = 4 * vdd / 360
-    figures = {}
-    for label, band_deg in (("0p1deg", 0.1), ("0p02deg", 0.02)):
-        settle, _ = sm.settling_time(time, difference, START, clk8_period, band_deg * slope, "restart")
-        figures[f"restart_settle_{label}_ns"] = settle * 1e9
-    return figures
-
-
-def ripple(header, vdd, folder, frequency=500e6):
-    period = 1 / frequency
-    stop = 250e-9
-    clk8_period = 8 * period
-    vectors = ["v(clk8)", "v(xsense.fxor)", "v(xsense.fxnor)"]
-    body = "\n".join([quadrature_clocks(period, stop, lambda t: 90.0, vdd), divided_clock(period, stop, vdd),
-                      level("swap", "swap", 0), sel_levels(SEL["quadrature"], vdd),
-                      level("vctrl", "vctrl", 0.85), filters_at(vdd, 90.0)])
-    time, wave = simulate(deck(header, body, stop, period / 50, vectors, "ripple.dat"), folder, "ripple", vectors)
-    window = (stop - 5 * clk8_period, stop)
-    difference = wave["v(xsense.fxor)"] - wave["v(xsense.fxnor)"]
-    edges = sm.rising_edges(time, wave["v(clk8)"], vdd / 2)
-    edges = edges[(edges > window[0]) & (edges < window[1])]
-    sampled = np.interp(edges, time, difference)
-    return {"ripple_500_mv": sm.peak_to_peak(time, wave["v(xsense.fxor)"], *window, "fxor") * 1e3,
-            "ripple_diff_500_mv": sm.peak_to_peak(time, difference, *window, "difference") * 1e3,
-            "ripple_sampled_500_mv": float(np.ptp(sampled)) * 1e3}
-
-
-def window_thresholds(header, vdd, folder, frequency=800e6):
-    period = 1 / frequency
-    codes = list(TAPS)
-    length = WINDOW_HOLD + 2 * WINDOW_RAMP
-    stop = START + length * len(codes)
-    sel_knots = {b: [] for b in range(3)}
-    vctrl_knots = []
-    segments = {}
-    for k, tap in enumerate(codes):
-        begin = START + k * length
-        centre = TAPS[tap] * vdd
-        low, high = centre - WINDOW_SPAN, centre + WINDOW_SPAN
-        vctrl_knots += [(begin, low), (begin + WINDOW_HOLD, low), (begin + WINDOW_HOLD + WINDOW_RAMP, high),
-                        (begin + length, low)]
-        for b in range(3):
-            value = vdd if (SEL[tap] >> b) & 1 else 0
-            sel_knots[b] += [(begin, value), (begin + length - 0.1e-9, value)]
-        segments[tap] = (begin + WINDOW_HOLD, begin + WINDOW_HOLD + WINDOW_RAMP, begin + length)
-    vctrl_knots = [(0.0, vctrl_knots[0][1])] + vctrl_knots
-    # pump ripple, a triangle at twice the input rate
-    times = np.arange(0, stop, period / 2)
-    base = np.interp(times, *zip(*vctrl_knots))
-    shape = np.where(np.arange(len(times)) % 2 == 0, -RIPPLE_PP / 2, RIPPLE_PP / 2)
-    body = [program("vctrl", "vctrl", list(zip(times, np.round(base + shape, 6)))),
-            divided_clock(period, stop, vdd), level("swap", "swap", 0)]
-    for b in range(3):
-        body.append(program(f"sel{b}", f"sel{b}", [(0.0, sel_knots[b][0][1])] + sel_knots[b]))
-    # the loop's clocks are held still here, because with ideal supplies they do not reach
-    # the vctrl path and they would triple the run time
-    body += [level("i", "i", 0), level("ib", "ib", vdd), level("q", "q", 0), level("qb", "qb", vdd)]
-    vectors = ["v(clk8)", "v(dec)", "i(vblock)"]
-    time, wave = simulate(deck(header, "\n".join(body), stop, period / 50, vectors, "window.dat"),
-                          folder, "window", vectors)
-    edges, decided = sm.decisions(time, wave["v(clk8)"], wave["v(dec)"], vdd, "window")
-    smooth = np.interp(edges, *zip(*vctrl_knots))
-    figures = {"power_window_uw": sm.average_power(time, wave["i(vblock)"], vdd, START + WINDOW_HOLD, stop,
-                                                   "vblock") * 1e6}
-    for tap, (ramp, turn, end) in segments.items():
-        rising = (edges > ramp) & (edges < turn)
-        falling = (edges >= turn) & (edges < end)
-        mean, half = sm.two_way_threshold((smooth[rising], decided[rising]), (smooth[falling], decided[falling]),
-                                          f"tap {tap}")
-        figures[f"flip_{tap}_v"] = mean
-        figures[f"flip_{tap}_error_mv"] = (mean - TAPS[tap] * vdd) * 1e3
-        figures[f"flip_{tap}_hysteresis_mv"] = half * 1e3
-    return figures
-
-
-def corner_run(corner, folder, fine=False):
-    vdd = kit.CORNERS[corner]["vdd"]
-    header = kit.header(corner)
-    figures, failures = {}, []
-
-    def attempt(label, measure):
+def run_case(corner, seed, frequency, parts):
+    label = f"{corner}_{frequency / 1e6:.0f}_s{seed}"
+    bench = Bench(corner, seed, frequency, ROOT / "build" / "sense" / label)
+    figures, tables, failures = {}, {}, []
+    began = clock.perf_counter()
+    for part in parts:
         try:
-            figures.update(measure())
+            if part == "signs":
+                found, tables = bench.signs()
+            else:
+                found = getattr(bench, part)()
+            figures.update(found)
         except (spice.SimulationError, sm.MeasureError) as error:
-            failures.append(f"{corner} {label}: {error}")
-
-    for swap in (0, 1):
-        def threshold_figures(swap=swap):
-            # a sweep in 0.5 degree steps, and on request one in 0.1 degree steps around its result
-            mean, half = quadrature_threshold(header, vdd, folder, swap)
-            found = {f"flip_swap{swap}_deg": mean, f"flip_swap{swap}_lag_deg": half}
-            if fine:
-                mean, half = fine_threshold(header, vdd, folder, swap, mean)
-                found.update({f"flip_swap{swap}_fine_deg": mean, f"flip_swap{swap}_fine_lag_deg": half})
-            return found
-        attempt(f"quadrature swap {swap}", threshold_figures)
-    for suffix in ("", "_fine"):
-        pair = [figures.get(f"flip_swap{swap}{suffix}_deg") for swap in (0, 1)]
-        if None not in pair:
-            figures[f"flip_calibrated{suffix}_deg"] = sum(pair) / 2
-    attempt("step", lambda: step_response(header, vdd, folder))
-    attempt("restart", lambda: restart_response(header, vdd, folder))
-    attempt("ripple", lambda: ripple(header, vdd, folder))
-    attempt("window", lambda: window_thresholds(header, vdd, folder))
-    return figures, failures
+            failures.append(f"{label} {part}: {error}")
+    figures["runs"] = bench.runs
+    figures["minutes"] = (clock.perf_counter() - began) / 60
+    return label, figures, tables, failures
 
 
-def mismatch_run(seeds, folder, centre=90.0, swap=0):
-    vdd = kit.CORNERS["tt"]["vdd"]
-    values = []
-    for seed in seeds:
-        header = kit.header("tt", seed=seed, mismatch=True)
-        mean, _ = quadrature_threshold(header, vdd, folder, swap, centre - 4, centre + 4,
-                                       name=f"mismatch_{seed}_swap{swap}")
-        values.append(mean)
-        print(f"sense_mismatch_seed{seed}_swap{swap}_flip_deg = {mean:.4f}", flush=True)
-    return {f"mismatch_swap{swap}_mean_deg": float(np.mean(values)),
-            f"mismatch_swap{swap}_sigma_deg": float(np.std(values, ddof=1)),
-            f"mismatch_swap{swap}_spread_deg": float(np.ptp(values))}
+def print_signs(label, tables):
+    if not tables:
+        return
+    print(f"signs {label}: delay_deg latch expected xor expected")
+    for k, delay in enumerate(SIGN_DELAYS):
+        latch, xor = tables["latch"], tables["xor"]
+        print(f"  {delay:6.1f} {latch[0][k]} {latch[1][k]} {xor[0][k]} {xor[1][k]}")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corners", nargs="*", help="tt, ss or ff; all three unless --mismatch is given")
-    parser.add_argument("--mismatch", type=int, default=0, help="number of mismatch seeds at tt")
-    parser.add_argument("--fine", action="store_true", help="add sweeps in 0.1 degree steps")
-    parser.add_argument("--swap", type=int, choices=(0, 1), default=0, help="swap setting of the mismatch sweeps")
-    parser.add_argument("--centre", type=float, default=90.0, help="centre of the mismatch sweeps in degrees")
+    parser.add_argument("corners", nargs="*", default=list(kit.CORNERS), help="tt, ss or ff")
+    parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3], help="mismatch seeds")
+    parser.add_argument("--parts", nargs="+",
+                        default=["sweep", "plants", "decide", "signs", "starts", "swap_switch", "codes", "windows"])
+    parser.add_argument("--jobs", type=int, default=2, help="concurrent ngspice runs, at most 2")
     args = parser.parse_args()
-    if not args.corners and not args.mismatch:
-        args.corners = list(kit.CORNERS)
-    failures = []
     for corner in args.corners:
         if corner not in kit.CORNERS:
             raise sm.MeasureError(f"unknown corner {corner!r}")
-        figures, missed = corner_run(corner, ROOT / "build" / "sense" / corner, args.fine)
-        for key, value in figures.items():
-            print(f"sense_{key}_{corner} = {value:.4f}", flush=True)
-        failures += missed
-    if args.mismatch:
-        if args.mismatch < 2:
-            raise sm.MeasureError("a spread needs at least two seeds")
-        figures = mismatch_run(range(1, args.mismatch + 1), ROOT / "build" / "sense" / "mismatch", args.centre,
-                               args.swap)
-        for key, value in figures.items():
-            print(f"sense_{key}_tt = {value:.4f}", flush=True)
+    cases = [(corner, seed, rate) for corner in args.corners for rate in RATES[corner] for seed in args.seeds]
+    failures = []
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+        for label, figures, tables, missed in pool.map(lambda case: run_case(*case, args.parts), cases):
+            for key, value in figures.items():
+                print(f"sense_{key}_{label} = {value:.4f}", flush=True)
+            print_signs(label, tables)
+            for line in missed:
+                print(f"sense: {line}", file=sys.stderr, flush=True)
+            failures += missed
     if failures:
-        raise sm.MeasureError("; ".join(failures))
+        raise sm.MeasureError(f"{len(failures)} parts failed")
 
 
 if __name__ == "__main__":

@@ -13,7 +13,7 @@ xdcc dcc_en lane0_i lane0_ib vbn vbp vdcc vdd vss simq_dcc
 xline i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line
 xdet i ib q qb up upb dn dnb vdd vss simq_detector
 xpump up upb dn dnb vbn vbnc vbp vbpc band0 band1 band2 trim0 trim1 trim2 trim3 preset vctrl vdd vss simq_charge_pump
-xsense i ib q qb vctrl swap sel0 sel1 sel2 clk8 vbn dec vdd vss simq_sense
+xsense lane0_i lane0_ib lane0_q lane0_qb vctrl swap sel0 sel1 sel2 clk8 vbn dec vdd vss simq_sense
 xdiv i clk8 vdd vss simq_div8
 
 * divider dummies, so ib, q and qb carry the load that i carries
@@ -40,9 +40,6 @@ cw_r_a3 r_a3 vss 5f ; wire estimate, 50 um
 xrn_a4 r_a4 d180 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; detector input copy
 xrp_a4 r_a4 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; detector input copy
 cw_r_a4 r_a4 vss 5f ; wire estimate, 50 um
-xrn_a5 r_a5 d180 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense input copy
-xrp_a5 r_a5 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sense input copy
-cw_r_a5 r_a5 vss 5f ; wire estimate, 50 um
 xrn_a6 r_a6 d180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; next stage input copy
 xrp_a6 r_a6 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; next stage input copy
 cw_r_a6 r_a6 vss 5f ; wire estimate, 50 um
@@ -64,9 +61,6 @@ cw_r_b3 r_b3 vss 5f ; wire estimate, 50 um
 xrn_b4 r_b4 d180b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; detector input copy
 xrp_b4 r_b4 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; detector input copy
 cw_r_b4 r_b4 vss 5f ; wire estimate, 50 um
-xrn_b5 r_b5 d180b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sense input copy
-xrp_b5 r_b5 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; sense input copy
-cw_r_b5 r_b5 vss 5f ; wire estimate, 50 um
 xrn_b6 r_b6 d180b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; next stage input copy
 xrp_b6 r_b6 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; next stage input copy
 cw_r_b6 r_b6 vss 5f ; wire estimate, 50 um
@@ -91,6 +85,11 @@ xlane3_i i lane3_i vdd vss simq_lane_buffer
 xlane3_ib ib lane3_ib vdd vss simq_lane_buffer
 xlane3_q q lane3_q vdd vss simq_lane_buffer
 xlane3_qb qb lane3_qb vdd vss simq_lane_buffer
+
+* sensor input load on lanes 1 to 3, as lane 0 carries the sensor
+xsload1 lane1_i lane1_ib lane1_q lane1_qb vdd vss simq_sense_load
+xsload2 lane2_i lane2_ib lane2_q lane2_qb vdd vss simq_sense_load
+xsload3 lane3_i lane3_ib lane3_q lane3_qb vdd vss simq_sense_load
 
 * clock spines to the four lanes
 cw_i  i  vss 40f ; wire estimate, 400 um

@@ -21,20 +21,9 @@ xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.
 xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the inverter pull up
 .ends simq_sense_nand3
 
-.subckt simq_sense_nand4 a b c d y vdd vss
-xna y a na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static decode, speed not needed
-xnb na b nb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static decode, speed not needed
-xnc nb c nc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static decode, speed not needed
-xnd nc d vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; static decode, speed not needed
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the inverter pull up
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the inverter pull up
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the inverter pull up
-xpd y d vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the inverter pull up
-.ends simq_sense_nand4
-
 .subckt simq_sense_nor2 a b y vdd vss
-xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, latch only
-xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, latch only
+xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
+xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
 xpa y a pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x for two in series
 xpb pa b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x for two in series
 .ends simq_sense_nor2
@@ -49,58 +38,89 @@ xn a en b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 
 xp a enb b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, on resistance far below the filter's
 .ends simq_sense_tg
 
-.subckt simq_sense_clktg a b en enb vdd vss
-xn a en b vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 3 kohm into 10 fF of replica gate
-xp a enb b vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x n for a flat on resistance
-.ends simq_sense_clktg
+* input slot, y = not(a and sa or b and sb)
+* a is the slot's own clock in the top half of the pull up, b the next phase in the
+* bottom half, so every clock drives one top and one bottom pin across the four slots
+.subckt simq_sense_slot a sa b sb y vdd vss
+xna y a na vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; times the rising edge, area for low offset against pin load
+xnsa na sa vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; static select, as wide as the clock device
+xnb y b nb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as the own clock device
+xnsb nb sb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; same as the own select
+xpa mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; falling edge only, 0.84 to restore the slot within half a period at ss
+xpsa mid sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; bypass while the own clock is idle
+xpb y b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same as the own pull up
+xpsb y sb mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; bypass while the next clock is idle
+cw_y y vss 1f ; wire estimate, 10 um
+.ends simq_sense_slot
 
-.subckt simq_sense_xor i ib q qb xor xnor vdd vss
+* rotation swap on lane 0's clocks
+* own selects i, ib, q, qb into slots a, b, c, d, and next rotates them by one
+* phase (q, qb, ib, i); both low holds every slot output high
+.subckt simq_sense_front i ib q qb own next an bn cn dn vdd vss
+xa i  own q  next an vdd vss simq_sense_slot
+xb ib own qb next bn vdd vss simq_sense_slot
+xc q  own ib next cn vdd vss simq_sense_slot
+xd qb own i  next dn vdd vss simq_sense_slot
+cw_i  i  vss 2f ; wire estimate from the lane output, 20 um
+cw_ib ib vss 2f ; wire estimate from the lane output, 20 um
+cw_q  q  vss 2f ; wire estimate from the lane output, 20 um
+cw_qb qb vss 2f ; wire estimate from the lane output, 20 um
+.ends simq_sense_front
 
-* copy of the loop detector's core
-xn1a xnr i  n1a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, half of each stack
-xn1b n1a qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, half of each stack
-xn1c xnr qb n1c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swapped half
-xn1d n1c i  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swapped half
-xn1e xnr ib n1e vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, half of each stack
-xn1f n1e q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, half of each stack
-xn1g xnr q  n1g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swapped half
-xn1h n1g ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swapped half
-xp1a xnr ib p1a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.4x n for equal pull up
-xp1b p1a qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.4x n for equal pull up
-xp1c xnr qb p1c vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swapped half
-xp1d p1c ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swapped half
-xp1e xnr i  p1e vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.4x n for equal pull up
-xp1f p1e q  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.4x n for equal pull up
-xp1g xnr q  p1g vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swapped half
-xp1h p1g i  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swapped half
+* input load of the sensor for lanes 1 to 3, held as the sensor is outside calibration
+.subckt simq_sense_load i ib q qb vdd vss
+xfront i ib q qb vss vss an bn cn dn vdd vss simq_sense_front
+.ends simq_sense_load
 
-xn2a xr i  n2a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as xnor core
-xn2b n2a q  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as xnor core
-xn2c xr q  n2c vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swapped half
-xn2d n2c i  vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swapped half
-xn2e xr ib n2e vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as xnor core
-xn2f n2e qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; same as xnor core
-xn2g xr qb n2g vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swapped half
-xn2h n2g ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; swapped half
-xp2a xr i  p2a vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as xnor core
-xp2b p2a qb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as xnor core
-xp2c xr qb p2c vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swapped half
-xp2d p2c i  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swapped half
-xp2e xr ib p2e vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as xnor core
-xp2f p2e q  vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as xnor core
-xp2g xr q  p2g vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swapped half
-xp2h p2g ib vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; swapped half
+* rising-edge pulse, p low from the rising clock (falling y) until the two slow
+* inverters on y catch up; dis holds p low, which sets both latch outputs high
+.subckt simq_sense_pulse y dis p vdd vss
+xcn c y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; falling c only, clears before the next edge
+xcp c y vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; rising c is the timed edge
+cw_c c vss 1f ; wire estimate, 10 um
+xwn w y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; restores w while the clock is low
+xwp w y vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel, first half of the pulse width
+xdn cd w vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long channel, second half of the pulse width
+xdp cd w vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; restores cd while the clock is low
+cw_w w vss 1f ; wire estimate, 10 um
+cw_cd cd vss 1f ; wire estimate, 10 um
+xpn1 p c pn vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; timed pulse start, nearest the output
+xpn2 pn cd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as wide as the timed device
+xpnd p dis vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static hold
+xpp1 p c pp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds p high between pulses
+xpp2 p cd pp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; ends the pulse
+xppd pp dis vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 2x the end device it is in series with
+cw_p p vss 1f ; wire estimate, 10 um
+.ends simq_sense_pulse
 
-* output drivers
-xnup xor  xnr vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the detector's up driver
-xpup xor  xnr vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; copy of the detector's up driver
-xndn xnor xr  vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the detector's up driver
-xpdn xnor xr  vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; copy of the detector's up driver
+* latch half, y = not(a and b and c); a and b are the pulses, c the other half
+.subckt simq_sense_half a b c y vdd vss
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; raises y well inside the pulse
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as a
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds y high between pulses
+xnc y c n1 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; feedback switches last, nearest the output
+xna n1 a n2 vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; wide for three in series
+xnb n2 b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; wide for three in series
+.ends simq_sense_half
 
-cw_xnr  xnr  vss 1f ; wire estimate, 10 um
-cw_xr   xr   vss 1f ; wire estimate, 10 um
-cw_xor  xor  vss 2f ; wire estimate, 20 um
-cw_xnor xnor vss 2f ; wire estimate, 20 um
+* band-search gate, y = not(a and b)
+.subckt simq_sense_gate a b y vdd vss
+xna y a na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, light load on the slot output
+xnb na b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, light load on the slot output
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
+.ends simq_sense_gate
+
+* xor of the slots' inverted clocks, y = a xor b
+.subckt simq_sense_xor a b y vdd vss
+xnor a b nr vdd vss simq_sense_nor2
+xna y a na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band search only, 2x min w for the stack
+xnb na b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x min w for the stack
+xnr y nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
+xpa y a pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x for two in series
+xpb y b pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x for two in series
+xpr pa nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x for two in series
+cw_nr nr vss 1f ; wire estimate, 10 um
 .ends simq_sense_xor
 
 .subckt simq_sense_cmpn inp inn clk set reset vdd vss
@@ -135,58 +155,79 @@ xdxr xr clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 
 * vbn is left unconnected because both comparators have clocked tails
 
-* clock inputs
-* each input sees the gates of one n1 p2.5 inverter; the series enable stops
-* the replica outside the quadrature codes, where it would only burn power
-xni  ni  i  ni_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load on the loop's clocks
-xei  ni_s z vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x, so the stack pulls like w=1
-xpi  ni  i  vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; load on the loop's clocks
-xhi  ni  z  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, holds the node high while stopped
-xnib nib ib nib_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load on the loop's clocks
-xeib nib_s z vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x, so the stack pulls like w=1
-xpib nib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; load on the loop's clocks
-xhib nib z  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, holds the node high while stopped
-xnq  nq  q  nq_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load on the loop's clocks
-xeq  nq_s z vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x, so the stack pulls like w=1
-xpq  nq  q  vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; load on the loop's clocks
-xhq  nq  z  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, holds the node high while stopped
-xnqb nqb qb nqb_s vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; load on the loop's clocks
-xeqb nqb_s z vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x, so the stack pulls like w=1
-xpqb nqb qb vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; load on the loop's clocks
-xhqb nqb z  vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, holds the node high while stopped
+* sel decode
+xs0 sel0 s0b vdd vss simq_sense_inv
+xs1 sel1 s1b vdd vss simq_sense_inv
+xs2 sel2 s2b vdd vss simq_sense_inv
+xc1 s2b  s1b  sel0 e1b vdd vss simq_sense_nand3
+xc2 s2b  sel1 s0b  e2b vdd vss simq_sense_nand3
+xc3 s2b  sel1 sel0 e3b vdd vss simq_sense_nand3
+xc4 sel2 s1b  s0b  e4b vdd vss simq_sense_nand3
+xe1 e1b e1 vdd vss simq_sense_inv
+xe2 e2b e2 vdd vss simq_sense_inv
+xe3 e3b e3 vdd vss simq_sense_inv
+xe4 e4b e4 vdd vss simq_sense_inv
 
-* swap control
-xswap1 swap swapb vdd vss simq_sense_inv
-xswap2 swapb swapd vdd vss simq_sense_inv
+* edge circuit enables
+* latch codes 000, 110 and 111, xor code 101
+xc0 s2b s1b s0b e0b vdd vss simq_sense_nand3
+xc6 sel2 sel1 e6b vdd vss simq_sense_nand2
+xcl e0b e6b len vdd vss simq_sense_nand2
+xcli len lenb vdd vss simq_sense_inv
+xc5 sel2 s1b sel0 xenb vdd vss simq_sense_nand3
+xc5i xenb xen vdd vss simq_sense_inv
+xsw swap swapb vdd vss simq_sense_inv
+xown1 len swapb ownl vdd vss simq_sense_nand2
+xown2 ownl xenb own vdd vss simq_sense_nand2
+xnext1 len swap nextb vdd vss simq_sense_nand2
+xnext2 nextb next vdd vss simq_sense_inv
 
-* input swap
-* the input gates invert, so i reaches the replica's ib pin and so on, and
-* every path to the replica holds exactly one inversion
-xsw1 nib ri  swapb swapd vdd vss simq_sense_clktg
-xsw2 nqb ri  swapd swapb vdd vss simq_sense_clktg
-xsw3 ni  rib swapb swapd vdd vss simq_sense_clktg
-xsw4 nq  rib swapd swapb vdd vss simq_sense_clktg
-xsw5 nqb rq  swapb swapd vdd vss simq_sense_clktg
-xsw6 nib rq  swapd swapb vdd vss simq_sense_clktg
-xsw7 nq  rqb swapb swapd vdd vss simq_sense_clktg
-xsw8 ni  rqb swapd swapb vdd vss simq_sense_clktg
-cw_ri  ri  vss 1f ; wire estimate, 10 um
-cw_rib rib vss 1f ; wire estimate, 10 um
-cw_rq  rq  vss 1f ; wire estimate, 10 um
-cw_rqb rqb vss 1f ; wire estimate, 10 um
+* slots a and b set the latch, c and d reset it
+xfront i ib q qb own next an bn cn dn vdd vss simq_sense_front
+xpa an lenb pa vdd vss simq_sense_pulse
+xpb bn lenb pb vdd vss simq_sense_pulse
+xpc cn lenb pc vdd vss simq_sense_pulse
+xpd dn lenb pd vdd vss simq_sense_pulse
 
-* replica detector
-xrep ri rib rq rqb xor xnor vdd vss simq_sense_xor
+* edge-set, edge-reset latch
+xlq  pa pb lqb lq  vdd vss simq_sense_half
+xlqb pc pd lq  lqb vdd vss simq_sense_half
+cw_lq  lq  vss 1f ; wire estimate, 10 um
+cw_lqb lqb vss 1f ; wire estimate, 10 um
+
+* band-search xor
+* every slot carries one gating gate so the four slot loads match; slot d's
+* output is unused
+xga an xen ga vdd vss simq_sense_gate
+xgb bn xen gb vdd vss simq_sense_gate
+xgc cn xen gc vdd vss simq_sense_gate
+xgd dn xen gd vdd vss simq_sense_gate
+cw_gd gd vss 1f ; wire estimate, 10 um
+xxr  ga gc xr  vdd vss simq_sense_xor
+xxnr gb gc xnr vdd vss simq_sense_xor
+cw_xr  xr  vss 2f ; wire estimate, 20 um
+cw_xnr xnr vss 2f ; wire estimate, 20 um
+
+* latch filters
+* 8 ns first pole on 100 kohm keeps the driven resistor's power near 8 uW a side
+xrl1  lq   flq1  vss sky130_fd_pr__res_high_po_0p35 l=99.5 ; 100 kohm, first pole 8 ns
+xcl1  flq1 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; 80 fF, first pole 8 ns
+xrl2  flq1 flq   vss sky130_fd_pr__res_high_po_0p35 l=149.8 ; 150 kohm, second pole
+xcl2  flq  vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 ; 66 fF, second pole 10 ns with the mux and comparator gates
+xrlb1 lqb  flqb1 vss sky130_fd_pr__res_high_po_0p35 l=99.5 ; matched to the lq filter
+xclb1 flqb1 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; matched to the lq filter
+xrlb2 flqb1 flqb vss sky130_fd_pr__res_high_po_0p35 l=149.8 ; matched to the lq filter
+xclb2 flqb vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 ; matched to the lq filter
 
 * xor filters
-xrx1 xor  fx1  vss sky130_fd_pr__res_high_po_0p35 l=19.1 ; 20 kohm, first pole 8 ns
-xcx1 fx1  vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 400 fF, first pole 8 ns
-xrx2 fx1  fxor vss sky130_fd_pr__res_high_po_0p35 l=149.8 ; 150 kohm, 7.5x the first for little interaction
-xcx2 fxor vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 ; 66 fF, second pole 12 ns with the mux and comparator gates
-xrn1 xnor fn1  vss sky130_fd_pr__res_high_po_0p35 l=19.1 ; matched to the xor filter
-xcn1 fn1  vss sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; matched to the xor filter
-xrn2 fn1  fxnor vss sky130_fd_pr__res_high_po_0p35 l=149.8 ; matched to the xor filter
-xcn2 fxnor vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 ; matched to the xor filter
+xrx1  xr   fxr1  vss sky130_fd_pr__res_high_po_0p35 l=99.5 ; same as the latch filters
+xcx1  fxr1 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; same as the latch filters
+xrx2  fxr1 fxr   vss sky130_fd_pr__res_high_po_0p35 l=149.8 ; same as the latch filters
+xcx2  fxr  vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 ; same as the latch filters
+xrxn1 xnr  fxnr1 vss sky130_fd_pr__res_high_po_0p35 l=99.5 ; matched to the xor filter
+xcxn1 fxnr1 vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 ; matched to the xor filter
+xrxn2 fxnr1 fxnr vss sky130_fd_pr__res_high_po_0p35 l=149.8 ; matched to the xor filter
+xcxn2 fxnr vss sky130_fd_pr__cap_mim_m3_1 w=5.6 l=5.6 ; matched to the xor filter
 
 * vctrl filter
 * the filter's total capacitance stays near 5% of the loop capacitor, so it
@@ -246,31 +287,12 @@ xct065 ft065 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; 10 fF, same as the vct
 xct105 ft105 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; 10 fF, same as the vctrl filter
 xct120 ft120 vss sky130_fd_pr__cap_mim_m3_1 w=2.1 l=2.1 ; 10 fF, same as the vctrl filter
 
-* sel decode
-xs0 sel0 s0b vdd vss simq_sense_inv
-xs1 sel1 s1b vdd vss simq_sense_inv
-xs2 sel2 s2b vdd vss simq_sense_inv
-xc1 s2b  s1b  sel0 e1b vdd vss simq_sense_nand3
-xc2 s2b  sel1 s0b  e2b vdd vss simq_sense_nand3
-xc3 s2b  sel1 sel0 e3b vdd vss simq_sense_nand3
-xc4 sel2 s1b  s0b  e4b vdd vss simq_sense_nand3
-xe1 e1b e1 vdd vss simq_sense_inv
-xe2 e2b e2 vdd vss simq_sense_inv
-xe3 e3b e3 vdd vss simq_sense_inv
-xe4 e4b e4 vdd vss simq_sense_inv
-xz  e1b e2b e3b e4b zb vdd vss simq_sense_nand4
-xzi zb z vdd vss simq_sense_inv
-xea z swapb eab vdd vss simq_sense_nand2
-xeb z swapd ebb vdd vss simq_sense_nand2
-xeai eab ea vdd vss simq_sense_inv
-xebi ebb eb vdd vss simq_sense_inv
-
-* comparator input mux, the second swap included
+* comparator input mux
 * both sides carry six gates so their junction loads match
-xmp0 fxor   inp ea eab vdd vss simq_sense_tg
-xmn0 fxnor  inn ea eab vdd vss simq_sense_tg
-xmp1 fxnor  inp eb ebb vdd vss simq_sense_tg
-xmn1 fxor   inn eb ebb vdd vss simq_sense_tg
+xmp0 flq    inp len lenb vdd vss simq_sense_tg
+xmn0 flqb   inn len lenb vdd vss simq_sense_tg
+xmp1 fxr    inp xen xenb vdd vss simq_sense_tg
+xmn1 fxnr   inn xen xenb vdd vss simq_sense_tg
 xmp2 fvctrl inp e1 e1b vdd vss simq_sense_tg
 xmn2 ft050  inn e1 e1b vdd vss simq_sense_tg
 xmp3 fvctrl inp e2 e2b vdd vss simq_sense_tg
