@@ -66,8 +66,9 @@ def run_deck(corner, setting, seed, stop):
 class Core:
     """The running transistor core, advanced a whole number of input cycles at a time."""
 
-    def __init__(self, session, vdd, period):
+    def __init__(self, session, vdd, period, settle_cap=SETTLE_MAX):
         self.session, self.vdd, self.period = session, vdd, period
+        self.settle_cap = settle_cap
         self.cycles = 0
 
     @property
@@ -105,9 +106,13 @@ class Core:
                                   FLAT_V, FLAT_BLOCKS) for key in ("vctrl", "vdcc"))
             if flat:
                 return first
-            if self.cycles - first / self.period >= SETTLE_MAX:
-                raise BenchError(f"vctrl and vdcc were not flat within {SETTLE_MAX} cycles "
-                                 f"from cycle {first / self.period:.0f}")
+            if self.cycles - first / self.period >= self.settle_cap:
+                drift = {key: float(np.max(np.abs(np.diff(qm.block_means(
+                    waves["time"], waves[key], self.period, first, BLOCK, key)[-FLAT_BLOCKS - 1:])))) * 1e3
+                    for key in ("vctrl", "vdcc")}
+                raise BenchError(f"vctrl and vdcc were not flat within {self.settle_cap} cycles from cycle "
+                                 f"{first / self.period:.0f} (last block changes up to {drift['vctrl']:.2f} "
+                                 f"and {drift['vdcc']:.2f} mV against {FLAT_V * 1e3:g} mV)")
             self.advance(BLOCK)
 
 
@@ -166,6 +171,8 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED", 1)),
                         help="mismatch seed when run by hand")
+    parser.add_argument("--settle-cap", type=int, default=SETTLE_MAX,
+                        help="cycles allowed for each settling, for runs by hand beyond the budget")
     args = parser.parse_args()
     corner, vdd, _, _, folder = core_deck.environment(FIN)
     if "SIGNOFF_DIR" not in os.environ:
@@ -188,14 +195,14 @@ def main():
     fit = restricted_fit(corner, band, setting["vctrl_lock"], folder / "fit")
     fitted = clock.time()
 
-    plan = SETTLE_MAX + 2 * READ + SETTLE_MAX + MEASURE + CHECK + 2 * BLOCK
+    plan = 2 * args.settle_cap + 2 * READ + MEASURE + CHECK + 2 * BLOCK
     deck = folder / "quad_run.sp"
     deck.write_text(run_deck(corner, setting, args.seed, plan * period))
     with ngshared.Session(folder) as session:
         session.source(deck)
         session.save([f"v({name})" for name in qm.OUTPUTS]
                      + [f"v({net})" for net in PROBES.values()])
-        core = Core(session, vdd, period)
+        core = Core(session, vdd, period, args.settle_cap)
 
         # settle and read at trim 0
         core.settle(SETTLE_MIN)

@@ -146,3 +146,33 @@ def test_sensor_offsets_from_both_swap_states():
     assert offsets == pytest.approx((0.5, -0.4))
     with pytest.raises(qm.MeasureError, match="not all numbers"):
         qm.sensor_offsets(float("nan"), 0.0, 0.0, 0.0)
+
+
+def test_segments_follow_a_bus_and_merge_short_skews():
+    time = np.linspace(0, 10e-9, 1001)
+    bit0 = np.where((time > 2e-9) & (time < 6e-9), VDD, 0.0)
+    bit1 = np.where(time > 6.02e-9, VDD, 0.0)
+    runs = qm.segments(time, [bit0, bit1], VDD, shortest=0.1e-9)
+    assert [run[2] for run in runs] == [0, 1, 2]
+    assert runs[1][0] == pytest.approx(2e-9, abs=2e-11)
+    assert runs[2][0] == pytest.approx(6e-9, abs=5e-11)
+    assert runs[-1][1] == pytest.approx(10e-9)
+    assert [run[2] for run in qm.segments(time, [bit0, bit1], VDD)] == [0, 1, 0, 2]
+
+
+def test_segments_of_missing_or_garbled_bits_fail():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(qm.MeasureError, match="no bit"):
+        qm.segments(time, [], VDD)
+    with pytest.raises(qm.MeasureError, match="differ in shape"):
+        qm.segments(time, [np.zeros(11), np.zeros(5)], VDD)
+
+
+@pytest.mark.parametrize("code, value", [(0, 0), (7, 7), (8, -8), (15, -1), (12, -4)])
+def test_signed_codes(code, value):
+    assert qm.signed(code) == value
+
+
+def test_signed_code_out_of_range_fails():
+    with pytest.raises(qm.MeasureError, match="does not fit"):
+        qm.signed(16)

@@ -172,3 +172,39 @@ def sensor_offsets(reading_swap0, reading_swap1, error_swap0, error_swap1):
     if not all(np.isfinite(value) for value in values):
         raise MeasureError(f"sensor offsets: readings {values} are not all numbers")
     return reading_swap0 - error_swap0, -reading_swap1 - error_swap1
+
+
+def segments(time, bits, vdd, shortest=0.0):
+    """Runs of constant value of a bus given bit by bit, lowest bit first: (start, stop, value).
+
+    A run shorter than shortest, such as the skew of two bits switching together, is merged
+    into the run before it.
+    """
+    if not bits:
+        raise MeasureError("segments: no bit waveforms")
+    try:
+        time, first = phase.samples(time, bits[0], "bit 0")
+        levels = [first] + [phase.samples(time, wave, f"bit {k}")[1] for k, wave in enumerate(bits[1:], 1)]
+    except phase.WaveformError as exc:
+        raise MeasureError(str(exc)) from exc
+    value = np.zeros(len(time), dtype=int)
+    for k, level in enumerate(levels):
+        value |= (level > vdd / 2).astype(int) << k
+    changes = np.nonzero(np.diff(value))[0] + 1
+    starts = np.concatenate(([0], changes))
+    stops = np.concatenate((changes, [len(time) - 1]))
+    runs = []
+    for begin, end in zip(starts, stops):
+        run = [float(time[begin]), float(time[end]), int(value[begin])]
+        if runs and (run[1] - run[0] < shortest or run[2] == runs[-1][2]):
+            runs[-1][1] = run[1]
+            continue
+        runs.append(run)
+    return [tuple(run) for run in runs]
+
+
+def signed(code, width=4):
+    """Two's complement value of an unsigned code."""
+    if not 0 <= code < 1 << width:
+        raise MeasureError(f"code {code} does not fit in {width} bits")
+    return code - (1 << width) if code >= 1 << (width - 1) else code
