@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors from a preset band and a vctrl 30 degrees off lock."""
+"""Closed loop on transistors from a preset band, vdcc and a vctrl 30 degrees off lock, run until vctrl and vdcc are flat."""
 
 import sys
 import time as clock
@@ -7,37 +7,93 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from simq import core_deck, loop_measure, phase, spice  # noqa: E402
+import numpy as np  # noqa: E402
 
-CYCLES = {500e6: 100, 800e6: 100}
+from simq import core_deck, fit, loop_measure, model, phase, spice  # noqa: E402
+
+BLOCK_CYCLES = loop_measure.BLOCK_CYCLES
+FLAT_BLOCKS = loop_measure.FLAT_BLOCKS
+FLAT_MV = loop_measure.FLAT_MV
+HOLD_CYCLES = loop_measure.HOLD_CYCLES
+# about 6 minutes at one core; a run that is not flat by then fails
+CAP_CYCLES = 200
+DUTY_IN = 0.45
+
+# the vctrl loop alone: trim 0 needs no trim table, and vdcc does not move the model's delay
+MODEL_PARTS = ("delay", "pump", "loop_capacitor", "detector")
+VCTRL_MARGIN = 0.05
+
+
+def model_response(corner, fin, vdd, setting, vctrl_final, cycles, folder):
+    """The model's lane 0 error, a sample a cycle, from the bench's preset, on its own block fits."""
+    band, start = setting["band"], setting["vctrl_start"]
+    volts = (start, setting["vctrl_lock"], vctrl_final)
+    span = (max(0.0, min(volts) - VCTRL_MARGIN), min(vdd, max(volts) + VCTRL_MARGIN))
+    fitted = fit.measure(corner, Path(folder) / "fit", parts=MODEL_PARTS, bands=[band], vctrl=span)
+    fit.write(fitted, Path(folder) / "fit.json")
+    loop = model.Loop(fitted, fin, vctrl=start, vdcc=setting["vdcc_settled"], duty_in=DUTY_IN)
+    times, errors = [loop.time], [loop.phase_deg - 90.0]
+    for _ in range(cycles):
+        loop.run(2, band=band)
+        times.append(loop.time)
+        errors.append(loop.phase_deg - 90.0)
+    return np.array(times), np.array(errors), fitted["run"]
 
 
 def main():
     corner, vdd, temp, fin, folder = core_deck.environment()
+    period = 1.0 / fin
     setting = core_deck.preset(corner, fin)
-    cycles = CYCLES.get(fin, 100)
-    deck = core_deck.core_deck(corner, vdd, fin, setting["band"], setting["vctrl_start"], cycles,
-                               f"simq loop, {corner}, {fin/1e6:.0f} MHz")
+    if "vdcc_settled" not in setting:
+        raise KeyError(f"preset {corner}_{fin/1e6:.0f} has no vdcc_settled; run make presets")
+    deck = core_deck.loop_deck(corner, fin, setting["band"], setting["vctrl_start"],
+                               setting["vdcc_settled"], f"simq loop, {corner}, {fin/1e6:.0f} MHz",
+                               block_cycles=BLOCK_CYCLES, flat_blocks=FLAT_BLOCKS, flat_mv=FLAT_MV,
+                               hold_cycles=HOLD_CYCLES, cap_cycles=CAP_CYCLES)
+
     started = clock.time()
-    figures, _ = spice.run(deck, folder, "loop")
+    found, _ = spice.run(deck, folder, "loop")
     elapsed = clock.time() - started
-    if "supply_current" not in figures:
-        raise spice.SimulationError("supply current was not measured")
-    rows = spice.read_wrdata(Path(folder) / "core.txt")
-    # wrdata writes a time column before every vector
-    rows = [[row[0]] + row[1::2] for row in rows]
-    result = loop_measure.lock_figures(rows, 1.0 / fin, vdd)
+    for name in ("loop_settled", "loop_cycles_run", "supply_current"):
+        if name not in found:
+            raise spice.SimulationError(f"{name} was not printed by the deck")
+    print(f"loop_run_s = {elapsed:.1f}")
+    if found["loop_settled"] <= 0:
+        print(f"cycles_run = {found['loop_cycles_run']:.0f}")
+        raise loop_measure.NotSettled(f"vctrl and vdcc not flat within {CAP_CYCLES} cycles")
+
+    rows = spice.read_wrdata(Path(folder) / "loop.wave")
+    result = loop_measure.loop_figures(rows, period, vdd, BLOCK_CYCLES, FLAT_MV, FLAT_BLOCKS,
+                                       HOLD_CYCLES)
+    if abs(result["cycles_run"] - found["loop_cycles_run"]) > 1:
+        raise phase.WaveformError(f"waveform ends at {result['cycles_run']:.0f} cycles, "
+                                  f"the deck ran {found['loop_cycles_run']:.0f}")
     result["loop_band"] = setting["band"]
     result["loop_vctrl_start_v"] = setting["vctrl_start"]
-    result["loop_run_s"] = elapsed
+    result["loop_vdcc_start_v"] = setting["vdcc_settled"]
+    result["supply_mw"] = -1e3 * vdd * found["supply_current"]
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
+
+    # model against transistors
+    started = clock.time()
+    wave = loop_measure.columns(rows)
+    trajectory = loop_measure.lane0_trajectory(wave, period, vdd)
+    model_time, model_error, fit_run = model_response(
+        corner, fin, vdd, setting, result["vctrl_final_v"], int(result["cycles_run"]) + 2, folder)
+    agreement = loop_measure.step_agreement(trajectory["time"], trajectory["error"], model_time,
+                                            model_error, period, wave["time"][-1] - HOLD_CYCLES * period)
+    print(f"# model fit: {fit_run}")
+    for name, value in agreement.items():
+        print(f"{name} = {value:.6g}")
+    print(f"model_run_s = {clock.time() - started:.1f}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (spice.SimulationError, phase.WaveformError, FileNotFoundError, KeyError) as error:
+    except (spice.SimulationError, phase.WaveformError, fit.FitError, model.ModelError,
+            FileNotFoundError, KeyError, RuntimeError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
         sys.exit(1)

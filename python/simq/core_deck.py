@@ -1,7 +1,8 @@
-"""Decks of the whole transistor core for the loop and power benches."""
+"""Decks of the whole transistor core for the loop and power benches, from benches/loop.sp."""
 
 import json
 import os
+import re
 from pathlib import Path
 
 from simq import kit
@@ -11,6 +12,11 @@ LEAVES = ("simq_bias", "simq_inbuf", "simq_dcc", "simq_delay_line", "simq_detect
           "simq_charge_pump", "simq_sense", "simq_lane_buffer", "simq_div8")
 LANES = [f"lane{lane}_{name}" for lane in range(4) for name in ("i", "ib", "q", "qb")]
 PRESETS = ROOT / "benches" / "loop_presets.json"
+BENCH = ROOT / "benches" / "loop.sp"
+
+# the deck's own models, supply and leaf cells, which the corner's lines replace
+_OWN_MODELS = re.compile(r"^(\.lib .*|\.temp .*|\.param vdd=.*|\.include \.\./spice/(?!simq_core\.)\S+)$",
+                         re.M)
 
 
 def environment(default_fin=800e6):
@@ -39,7 +45,7 @@ def model_lines(corner):
 
 
 def preset(corner, fin):
-    """Band and starting vctrl for this corner and input rate, from the committed presets."""
+    """Band, vctrl and vdcc presets for this corner and input rate, from the committed presets."""
     if not PRESETS.is_file():
         raise FileNotFoundError(f"{PRESETS} is missing; run make presets")
     table = json.loads(PRESETS.read_text())
@@ -49,43 +55,39 @@ def preset(corner, fin):
     return table["presets"][key]
 
 
-def core_deck(corner, vdd, fin, band, vctrl_start, cycles, title, trim=0, duty=0.45,
-              dcc_en=1, probes=()):
-    """Whole core fed through 100 ohm and 20 fF, sixteen outputs into 120 fF."""
-    period = 1.0 / fin
-    edge = 60e-12
-    high = duty * period - edge
-    bits = {f"band{k}": (band >> k) & 1 for k in range(3)}
-    code = trim & 0xF
-    bits.update({f"trim{k}": (code >> k) & 1 for k in range(4)})
-    bits.update(swap=0, preset=0, dcc_en=dcc_en, sel0=0, sel1=0, sel2=0, pd=0)
-    logic = "".join(f"vlogic_{name} {name} 0 {'{vdd}' if level else 0}\n"
-                    for name, level in bits.items())
-    loads = "".join(f"cload_{name} {name} 0 120f\n" for name in LANES)
-    saved = " ".join(f"v({name})" for name in ("lane0_i", "lane0_q", "lane1_i", "lane1_q",
-                                               "lane2_i", "lane2_q", "lane3_i", "lane3_q",
-                                               "xcore.vctrl", "clk8") + tuple(probes))
-    stop = cycles * period
-    return f"""* {title}
-{model_lines(corner)}.include {ROOT / 'spice' / 'simq_core.spice'}
+def loop_deck(corner, fin, band, vctrl_start, vdcc_start, title=None, trim=0, duty=0.45,
+              block_cycles=10, flat_blocks=3, flat_mv=1.0, hold_cycles=20, cap_cycles=200):
+    """benches/loop.sp at this corner with its parameters set."""
+    if not -8 <= trim <= 7:
+        raise ValueError(f"trim code {trim} is outside -8 to 7")
+    if band not in range(8):
+        raise ValueError(f"band {band} is outside 0 to 7")
+    text = BENCH.read_text()
+    first, body = text.split("\n", 1)
+    found = _OWN_MODELS.findall(body)
+    if len(found) != 3 + len(LEAVES):
+        raise RuntimeError(f"{BENCH}: expected the .lib, .temp, vdd and {len(LEAVES)} leaf lines, "
+                           f"found {len(found)}")
+    body = _OWN_MODELS.sub("", body, count=len(found))
+    body = body.replace(".include ../spice/simq_core.spice",
+                        model_lines(corner) + f".include {ROOT / 'spice' / 'simq_core.spice'}")
+    lines = {
+        "fin": f".param fin={fin:g} band={band} trim={trim} vctrl_start={vctrl_start:.4f} "
+               f"vdcc_start={vdcc_start:.4f} duty_in={duty:g}",
+        "block_cycles": f".param block_cycles={block_cycles} flat_blocks={flat_blocks} "
+                        f"flat_mv={flat_mv:g} hold_cycles={hold_cycles} cap_cycles={cap_cycles}",
+    }
+    for name, line in lines.items():
+        body, count = re.subn(rf"^\.param {name}=.*$", line, body, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"{BENCH}: parameter line of {name} not found")
+    return f"{title or first}\n{body.lstrip()}"
 
-vsupply vdd 0 {{vdd}}
-vclock src 0 pulse(0 {{vdd}} {period/4:.6g} {edge:.3g} {edge:.3g} {high:.6g} {period:.6g})
-rsource src ck_in 100
-csource ck_in 0 20f
-{logic}
-xcore ck_in {' '.join(LANES)} clk8 band0 band1 band2 trim0 trim1 trim2 trim3 swap preset dcc_en
-+ sel0 sel1 sel2 pd dec vdd 0 simq_core
-{loads}cload_clk8 clk8 0 5f
-cload_dec dec 0 5f
 
-.ic v(xcore.vctrl)={vctrl_start:.4f} v(xcore.vdcc)={vdd/2:.4f}
-.options method=trap
-.control
-tran {period/50:.4g} {stop:.6g} 0 {period/50:.4g}
-meas tran supply_current avg i(vsupply) from={stop - 20*period:.6g} to={stop:.6g}
-wrdata core.txt {saved}
-quit
-.endc
-.end
-"""
+def core_deck(corner, vdd, fin, band, vctrl_start, cycles, title, trim=0, duty=0.45, hold=20):
+    """The loop deck run for a fixed number of cycles, supply current measured over the last hold."""
+    if cycles <= hold:
+        raise ValueError(f"{cycles} cycles leave nothing before the last {hold}")
+    return loop_deck(corner, fin, band, vctrl_start, vdd / 2, title, trim, duty,
+                     block_cycles=cycles - hold, flat_blocks=0, hold_cycles=hold,
+                     cap_cycles=cycles)
