@@ -21,10 +21,14 @@ FIN = 800e6
 DUTY_IN = 0.45
 
 # cycle plan, in input cycles
+SWEEP_V = 0.04
+SWEEP_TOGGLES = 8
+TOGGLE = 4
+TOGGLE_SKIP = 1
 BLOCK = 8
 SETTLE_MIN = 24
 SETTLE_MAX = 96
-READ = 16
+READ = 12
 READ_SKIP = 2
 CODE_SETTLE_MIN = 16
 MEASURE = 20
@@ -33,6 +37,7 @@ CHECK_DECISIONS = 2
 FLAT_V = 1e-3
 FLAT_BLOCKS = 2
 MODEL_CLK8 = 24
+FIT_SPAN_V = 0.15
 
 LATCH = ("xcore.xsense.lq", "xcore.xsense.lqb")
 FILTERED = ("xcore.xsense.flq", "xcore.xsense.flqb")
@@ -55,7 +60,7 @@ def run_deck(corner, setting, seed, stop):
     body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
     band = setting["band"]
     line = (f".param band0={band & 1} band1={band >> 1 & 1} band2={band >> 2 & 1} "
-            f"vctrl_start={setting['vctrl_lock']:.4f} vdcc_start={setting['vdcc_settled']:.4f} "
+            f"vctrl_start={setting['vctrl_lock'] - SWEEP_V:.4f} vdcc_start={setting['vdcc_settled']:.4f} "
             f"tstop={stop:.6g}")
     body, count = re.subn(r"^\.param band0=.*$", line, body, count=1, flags=re.M)
     if count != 1:
@@ -116,14 +121,18 @@ class Core:
             self.advance(BLOCK)
 
 
+def latch_window(core, waves, start, stop):
+    """Latch reading and lane 0's mean interval error over the whole cycles from start to stop."""
+    reading = qm.latch_reading_deg(waves["time"], waves["latch"], waves["latch_b"], core.vdd,
+                                   core.period, start, stop)
+    _, means = qm.quadrature(waves["time"], waves, core.vdd, core.period, start, stop,
+                             int(round((stop - start) / core.period)) - 1, lanes=1)
+    return reading, (means["lane0_q_after_i"] + means["lane0_qb_after_ib"]) / 2
+
+
 def sensor_window(core, waves, start, stop):
     """Latch reading, lane 0's mean interval error and the decisions between start and stop."""
-    skip = start + READ_SKIP * core.period
-    reading = qm.latch_reading_deg(waves["time"], waves["latch"], waves["latch_b"], core.vdd,
-                                   core.period, skip, stop)
-    _, means = qm.quadrature(waves["time"], waves, core.vdd, core.period, skip, stop,
-                             int(round((stop - skip) / core.period)) - 1, lanes=1)
-    error = (means["lane0_q_after_i"] + means["lane0_qb_after_ib"]) / 2
+    reading, error = latch_window(core, waves, start + READ_SKIP * core.period, stop)
     _, bits = qm.decisions(waves["time"], waves["clk8"], waves["dec"], core.vdd, start, stop)
     filtered = 90.0 * (np.interp(stop, waves["time"], waves["filtered"])
                        - np.interp(stop, waves["time"], waves["filtered_b"])) / core.vdd
@@ -136,8 +145,13 @@ def restricted_fit(corner, band, vctrl, folder):
         from simq import fit
     except ImportError as exc:
         raise BenchError(f"the block fit module simq.fit is missing: {exc}") from exc
-    return fit.measure(corner, folder, bands=[band], vctrl_range=(vctrl - 0.15, vctrl + 0.15),
-                       parts=("delay", "pump", "trim", "detector", "loop_capacitor", "dcc", "sensor"))
+    from simq import model
+
+    # the logic runner steps the model through the reset band before the forced band takes over,
+    # so that band is measured too
+    bands = sorted({band, model.RESET_BAND})
+    return fit.measure(corner, folder, bands=bands, vctrl=(vctrl - FIT_SPAN_V, vctrl + FIT_SPAN_V),
+                       parts=fit.PARTS)
 
 
 def model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets):
@@ -195,7 +209,7 @@ def main():
     fit = restricted_fit(corner, band, setting["vctrl_lock"], folder / "fit")
     fitted = clock.time()
 
-    plan = 2 * args.settle_cap + 2 * READ + MEASURE + CHECK + 2 * BLOCK
+    plan = SWEEP_TOGGLES * TOGGLE + 2 * args.settle_cap + 2 * READ + MEASURE + CHECK + 2 * BLOCK
     deck = folder / "quad_run.sp"
     deck.write_text(run_deck(corner, setting, args.seed, plan * period))
     with ngshared.Session(folder) as session:
@@ -203,6 +217,17 @@ def main():
         session.save([f"v({name})" for name in qm.OUTPUTS]
                      + [f"v({net})" for net in PROBES.values()])
         core = Core(session, vdd, period, args.settle_cap)
+
+        # swap toggled while the loop pulls in from a few degrees late, for the sensor's slope
+        for toggle in range(SWEEP_TOGGLES):
+            core.set_level("vswap", toggle % 2)
+            core.advance(TOGGLE)
+        core.set_level("vswap", 0)
+        waves = core.waves()
+        points = {0: [], 1: []}
+        for toggle in range(1, SWEEP_TOGGLES):
+            start = (toggle * TOGGLE + TOGGLE_SKIP) * period
+            points[toggle % 2].append(latch_window(core, waves, start, (toggle + 1) * TOGGLE * period))
 
         # settle and read at trim 0
         core.settle(SETTLE_MIN)
@@ -219,7 +244,11 @@ def main():
         untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, flat, core.now, 2 * READ - 1)
 
         # fit this sample and search on the model
-        offsets = qm.sensor_offsets(swap0["reading"], swap1["reading"], swap0["error"], swap1["error"])
+        points[0].append((swap0["reading"], swap0["error"]))
+        points[1].append((swap1["reading"], swap1["error"]))
+        lines = [qm.sensor_line([error for _, error in points[swap]], [reading for reading, _ in points[swap]],
+                                f"sensor with swap {swap}") for swap in (0, 1)]
+        offsets = qm.line_offsets(*lines)
         error0 = (swap0["error"] + swap1["error"]) / 2
         own = model_predictions(fit, band, vctrl, vdcc, None, 0.0, offsets)["own_error"]
         lane0_error = error0 - own
@@ -265,6 +294,8 @@ def main():
         "t1": search["t1"],
         "sensor_offset0_deg": offsets[0],
         "sensor_offset1_deg": offsets[1],
+        "sensor_slope0": lines[0][0],
+        "sensor_slope1": lines[1][0],
         "lane0_error_deg": lane0_error,
         "lane0_untrimmed_mean_deg": error0,
         "lane0_trimmed_mean_deg": (means["lane0_q_after_i"] + means["lane0_qb_after_ib"]) / 2,
@@ -293,7 +324,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ngshared.NgspiceError, phase.WaveformError, FileNotFoundError, KeyError,
-            ValueError) as error:
+    except (RuntimeError, phase.WaveformError, FileNotFoundError, KeyError, ValueError) as error:
         print(f"quad bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -77,13 +77,14 @@ def steps(runs):
     acquire = next((k for k, (_, _, f) in enumerate(states) if f["sel"] == SEL_INNER_LOW), None)
     if acquire is None:
         raise quad.BenchError("the logic never reached the acquire step")
-    found = {}
+    found = {"steps": []}
     for k in range(acquire + 1, len(states)):
         start, stop, f = states[k]
         if f["sel"] == 0 and f["trim"] == 0 and f"first{f['swap']}" not in found:
             found[f"first{f['swap']}"] = (start, stop)
         if f["sel"] == 0:
             found[f"t{f['swap']}"] = f["trim"]
+            found["steps"].append((start, stop, f["swap"]))
         if f["sel"] == SEL_WINDOW_LOW:
             found["code"] = f["trim"]
             break
@@ -142,18 +143,21 @@ def main():
         cycles = core.cycles
 
     found = steps(qm.segments(waves["time"], [waves[name] for name in STATE_BITS], vdd, SHORTEST))
-    readings = {}
-    for swap in (0, 1):
-        start, stop = found[f"first{swap}"]
+    # every search step gives the sensor's reading at a known error, the first ones at trim 0
+    points = {0: [], 1: []}
+    untrimmed = []
+    for start, stop, swap in found["steps"]:
         if stop - start < (READ + 1) * period:
-            raise quad.BenchError(f"the first step with swap {swap} lasts {(stop - start) / period:.1f} "
+            raise quad.BenchError(f"a search step at {start:.4e} s lasts {(stop - start) / period:.1f} "
                                   f"cycles, fewer than {READ + 1}")
         end = start + np.floor((stop - start) / period) * period
-        readings[swap] = quad.sensor_window(core, waves, end - READ * period, end)
-
-    offsets = qm.sensor_offsets(readings[0]["reading"], readings[1]["reading"],
-                                readings[0]["error"], readings[1]["error"])
-    error0 = (readings[0]["error"] + readings[1]["error"]) / 2
+        points[swap].append(quad.latch_window(core, waves, end - READ * period, end))
+        if (start, stop) == found[f"first{swap}"]:
+            untrimmed.append(points[swap][-1][1])
+    lines = [qm.sensor_line([error for _, error in points[swap]], [reading for reading, _ in points[swap]],
+                            f"sensor with swap {swap}") for swap in (0, 1)]
+    offsets = qm.line_offsets(*lines)
+    error0 = float(np.mean(untrimmed))
     own = quad.model_predictions(fit, band, setting["vctrl_lock"], setting["vdcc_settled"], None, 0.0,
                                  offsets)["own_error"]
     vctrl = float(np.mean(waves["vctrl"][waves["time"] >= found["first0"][0]]))
@@ -172,6 +176,8 @@ def main():
         "code_difference_lsb": abs(found["code"] - int(search["trim"])),
         "sensor_offset0_deg": offsets[0],
         "sensor_offset1_deg": offsets[1],
+        "sensor_slope0": lines[0][0],
+        "sensor_slope1": lines[1][0],
         "lane0_error_deg": error0 - own,
         "lane0_untrimmed_mean_deg": error0,
         "cycles_run": cycles,
@@ -185,7 +191,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (quad.BenchError, ngshared.NgspiceError, phase.WaveformError, FileNotFoundError, KeyError,
-            ValueError) as error:
+    except (RuntimeError, phase.WaveformError, FileNotFoundError, KeyError, ValueError) as error:
         print(f"trim_live bench failed: {error}", file=sys.stderr)
         sys.exit(1)

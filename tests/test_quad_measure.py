@@ -176,3 +176,31 @@ def test_signed_codes(code, value):
 def test_signed_code_out_of_range_fails():
     with pytest.raises(qm.MeasureError, match="does not fit"):
         qm.signed(16)
+
+
+def test_sensor_line_and_offsets_of_a_compressed_reading():
+    errors = np.array([3.0, 1.8, 1.2, 0.9])
+    line0 = qm.sensor_line(errors, 0.8 * errors + 0.16)
+    line1 = qm.sensor_line(errors, -0.75 * errors - 0.3)
+    assert line0 == pytest.approx((0.8, 0.16))
+    assert line1 == pytest.approx((-0.75, -0.3))
+    offsets = qm.line_offsets(line0, line1)
+    assert offsets == pytest.approx((0.2, 0.4))
+    # the reading with swap 0 crosses zero at -0.2 degrees, where the model reads error + offset = 0
+    assert 0.8 * (-offsets[0]) + 0.16 == pytest.approx(0.0)
+
+
+def test_sensor_line_needs_a_spread_of_good_pairs():
+    with pytest.raises(qm.MeasureError, match="spread"):
+        qm.sensor_line([1.0, 1.2, 1.1], [0.8, 1.0, 0.9])
+    with pytest.raises(qm.MeasureError, match="two or more"):
+        qm.sensor_line([1.0], [0.8])
+    with pytest.raises(qm.MeasureError, match="not a number"):
+        qm.sensor_line([1.0, 3.0], [0.8, float("nan")])
+
+
+def test_line_offsets_refuse_a_reading_of_the_wrong_sense():
+    with pytest.raises(qm.MeasureError, match="swap 0"):
+        qm.line_offsets((-0.8, 0.0), (-0.8, 0.0))
+    with pytest.raises(qm.MeasureError, match="swap 1"):
+        qm.line_offsets((0.8, 0.0), (0.8, 0.0))

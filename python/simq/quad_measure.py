@@ -208,3 +208,35 @@ def signed(code, width=4):
     if not 0 <= code < 1 << width:
         raise MeasureError(f"code {code} does not fit in {width} bits")
     return code - (1 << width) if code >= 1 << (width - 1) else code
+
+
+def sensor_line(errors, readings, name="sensor", span=1.0):
+    """Slope and intercept of the sensor's reading against lane 0's mean interval error.
+
+    The errors must spread over at least span degrees, so that the slope means something.
+    """
+    errors = np.asarray(errors, dtype=float)
+    readings = np.asarray(readings, dtype=float)
+    if errors.shape != readings.shape or errors.ndim != 1 or len(errors) < 2:
+        raise MeasureError(f"{name}: need two or more pairs of error and reading")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(readings))):
+        raise MeasureError(f"{name}: an error or reading is not a number")
+    if np.ptp(errors) < span:
+        raise MeasureError(f"{name}: errors spread over {np.ptp(errors):.2f} degrees, less than {span}")
+    slope, intercept = np.polyfit(errors, readings, 1)
+    return float(slope), float(intercept)
+
+
+def line_offsets(line_swap0, line_swap1):
+    """Offsets referred to q's phase from the sensor's line in each swap state.
+
+    The comparator flips where the reading crosses zero, at an error of -intercept / slope, and
+    the model takes the offset as the negative of that error. The reading must rise with the
+    error in swap 0 and fall with it in swap 1.
+    """
+    (slope0, intercept0), (slope1, intercept1) = line_swap0, line_swap1
+    if not slope0 > 0:
+        raise MeasureError(f"the swap 0 reading falls as the error rises (slope {slope0:.3f})")
+    if not slope1 < 0:
+        raise MeasureError(f"the swap 1 reading rises with the error (slope {slope1:.3f})")
+    return intercept0 / slope0, intercept1 / slope1
