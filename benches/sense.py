@@ -163,49 +163,62 @@ class Bench:
         return body, begins, stop
 
     def readings(self, time, wave, begins, segments, positive, negative):
-        """Per segment: mean of positive less negative over all but its first period, and the pin phase."""
+        """Per segment: means of positive and negative over all but its first period, and the pin phase."""
         cycles, measured = sm.interval_phase(time, {pin: wave[f"v({pin})"] for pin in PINS}, self.vdd,
                                              self.period, "pins")
-        values, phases = [], []
+        means, phases = [], []
         for begin, segment in zip(begins, segments):
             first, count = begin + self.period, segment[0] - 1
-            difference = wave[f"v({positive})"] - wave[f"v({negative})"]
-            values.append(sm.period_mean(time, difference, first, count, self.period, positive) / self.vdd)
+            means.append([sm.period_mean(time, wave[f"v({node})"], first, count, self.period, node) / self.vdd
+                          for node in (positive, negative)])
             # cycles whose q and qb edges both fall inside the segment
             inside = (cycles >= first - 0.5 * self.period) & (cycles <= first + (count - 1.5) * self.period)
             phases.append(float(measured[inside].mean()) if np.any(inside) else np.nan)
-        return np.array(values), np.array(phases)
+        means = np.array(means)
+        return means[:, 0] - means[:, 1], np.array(phases), means
 
     # thresholds of both swap states from the latch's filtered-input difference at two phases
-    def duty(self, label="base", offsets=None, centres=(90.0, 90.0), half=2.0, periods=3, timing=False):
+    def duty(self, label="base", offsets=None, centres=(90.0, 90.0), half=2.0, periods=3, timing=False,
+             settled=False):
         points = {swap: (centres[swap] - half, centres[swap] + half) for swap in (0, 1)}
         segments = [(periods, SEL["latch"], swap, phase) for swap in (0, 1) for phase in points[swap]]
         body, begins, stop = self.schedule(segments, offsets)
         probes = ["xsense.lq", "xsense.lqb"] + (["xsense.pa", "xsense.pb", "xsense.pc", "xsense.pd"] if timing else [])
         vectors = [f"v({pin})" for pin in PINS] + [f"v({p})" for p in probes]
         time, wave = self.simulate(f"duty_{label}", body, stop, vectors, self.preset())
-        values, phases = self.readings(time, wave, begins, segments, "xsense.lq", "xsense.lqb")
+        values, phases, means = self.readings(time, wave, begins, segments, "xsense.lq", "xsense.lqb")
         result = {}
+        if timing:
+            window = (time >= begins[0] + self.period) & (time < begins[1] + periods * self.period - self.period)
+            keys = ("pa", "pb", "pc", "pd", "lq", "lqb")
+            found = sm.latch_timing(time[window], {k: wave[f"v(xsense.{k})"][window] for k in keys}, self.vdd)
+            result["timing"] = {f"pulse_{k}_ps": v * 1e12 for k, v in found.items()}
+        if settled:
+            # The filters load the latch outputs through their first resistors, so each point is run
+            # again on its own from balanced filters, as they stand at the threshold once settled.
+            for k, segment in enumerate(segments):
+                body, single, stop = self.schedule([segment], offsets)
+                common = float(means[k].mean())
+                initial = self.preset((common, common))
+                time, wave = self.simulate(f"duty_{label}_{k}", body, stop, vectors[:6], initial)
+                value, phase, _ = self.readings(time, wave, single, [segment], "xsense.lq", "xsense.lqb")
+                values[k], phases[k] = value[0], phase[0]
         for swap in (0, 1):
             chosen = slice(2 * swap, 2 * swap + 2)
             # the logic inverts the swapped reading
             signed = values[chosen] * (-1 if swap else 1)
             pin, slope = sm.crossing(phases[chosen], signed, f"{label} swap {swap}")
             source, _ = sm.crossing(points[swap], signed, f"{label} swap {swap}")
-            result[swap] = {"pin": pin, "source": source, "slope": slope, "values": values[chosen],
-                            "points": points[swap]}
-        if timing:
-            window = (time >= begins[0] + self.period) & (time < begins[1] + periods * self.period - self.period)
-            keys = ("pa", "pb", "pc", "pd", "lq", "lqb")
-            found = sm.latch_timing(time[window], {k: wave[f"v(xsense.{k})"][window] for k in keys}, self.vdd)
-            result["timing"] = {f"pulse_{k}_ps": v * 1e12 for k, v in found.items()}
+            result[swap] = {"pin": pin, "source": source, "slope": slope, "values": values[chosen], "phases": phases[chosen],
+                            "means": means[chosen], "points": points[swap]}
         return result
 
     def thresholds(self):
         """Both states' thresholds, from a first estimate and a second run centred on it."""
         if self.base is None:
             first = self.duty("first")
-            self.base = self.duty("base", centres=(first[0]["source"], first[1]["source"]), half=1.0, timing=True)
+            self.base = self.duty("base", centres=(first[0]["source"], first[1]["source"]), half=0.5, timing=True,
+                                  settled=True)
         return self.base
 
     def sweep(self):
@@ -229,7 +242,8 @@ class Bench:
         worst = 0.0
         for pin in PINS:
             shift = self.degrees(sm.predicted_shift(pin, PLANT))
-            planted = self.duty(f"plant_{pin}", {pin: PLANT}, [base[swap]["source"] + shift for swap in (0, 1)], 1.0)
+            centres = [base[swap]["source"] + shift for swap in (0, 1)]
+            planted = self.duty(f"plant_{pin}", {pin: PLANT}, centres, 0.5, settled=True)
             moved = (planted[0]["source"] + planted[1]["source"]) / 2 - source_mean
             figures[f"plant_{pin}_shift_deg"] = moved
             figures[f"plant_{pin}_predicted_deg"] = shift
@@ -239,16 +253,16 @@ class Bench:
         figures["plant_error_max_deg"] = worst
         return figures
 
-    def preset(self, difference=0.0):
-        """Filter nodes at the common level of the latch filters, split by a difference (share of vdd)."""
-        levels = {"flq1": COMMON + difference / 2, "flq": COMMON + difference / 2,
-                  "flqb1": COMMON - difference / 2, "flqb": COMMON - difference / 2}
+    def preset(self, means=(COMMON, COMMON)):
+        """Latch filter nodes at given means of lq and lqb (shares of vdd)."""
+        levels = {"flq1": means[0], "flq": means[0], "flqb1": means[1], "flqb": means[1]}
         return ".ic " + " ".join(f"v(xsense.{n})={v * self.vdd:.4f}" for n, v in levels.items())
 
-    def difference_at(self, swap, phase):
+    def means_at(self, swap, phase):
+        """Means of lq and lqb at a source phase, on the line through the two settled points."""
         base = self.thresholds()
-        (low, high), values = base[swap]["points"], base[swap]["values"]
-        return values[0] + (values[1] - values[0]) * (phase - low) / (high - low)
+        (low, high), means = base[swap]["points"], base[swap]["means"]
+        return means[0] + (means[1] - means[0]) * (phase - low) / (high - low)
 
     # end-to-end thresholds through the filters and the comparator, ramps up and down in both states
     def decide(self, span=0.6, count=8, hold=2):
@@ -280,7 +294,7 @@ class Bench:
         body = "\n".join([self.clocks(stop, lambda x: self.seconds(phase_at(x))), self.divided(stop),
                           self.controls([(0.0, SEL["latch"])], swaps), "v_vctrl vctrl 0 0.85"])
         vectors = ["v(clk8)", "v(dec)"] + [f"v({pin})" for pin in PINS]
-        time, wave = self.simulate("decide", body, stop, vectors, self.preset(self.difference_at(0, segments[0][2])))
+        time, wave = self.simulate("decide", body, stop, vectors, self.preset(self.means_at(0, segments[0][2])))
         edges, decided = sm.decisions(time, wave["v(clk8)"], wave["v(dec)"], self.vdd, "decide")
         cycles, measured = sm.interval_phase(time, {pin: wave[f"v({pin})"] for pin in PINS}, self.vdd,
                                              self.period, "decide")
@@ -358,7 +372,7 @@ class Bench:
                           self.controls([(0.0, SEL["latch"])], [(0.0, 0), (switch, 1)]), "v_vctrl vctrl 0 0.85"])
         vectors = ["v(clk8)", "v(dec)", "v(xsense.lq)", "v(xsense.lqb)", "v(i)", "v(xsense.flq)",
                    "v(xsense.flqb)"]
-        time, wave = self.simulate("swap", body, stop, vectors, self.preset(self.difference_at(0, phase)))
+        time, wave = self.simulate("swap", body, stop, vectors, self.preset(self.means_at(0, phase)))
         edges, decided = sm.decisions(time, wave["v(clk8)"], wave["v(dec)"], self.vdd, "swap")
         figures = {"swap_dec_before": int(decided[before - 1]),
                    "swap_settle_decisions": sm.settled_after(decided, before, 1 - decided[before - 1], "swap")}
