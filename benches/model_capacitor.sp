@@ -3,7 +3,7 @@ SIMQ loop model: capacitance on vctrl from a known charge
 .include ../spice/simq_delay_line.spice
 .include ../spice/simq_charge_pump.spice
 
-.param fin=800e6 vstart=0.85 current=10u tcharge=20n
+.param fin=500e6 vstart=0.85 current=20u tcharge=10n
 .param period={1/fin} edge=60p tfirst={4*period} ramp=100p
 
 * supply and bias

@@ -30,7 +30,9 @@ Xpump up upb dn dnb vbn vbnc vbp vbpc band0 band1 band2 trim0 trim1 trim2 trim3 
 
 * with one current held in dump the sweep falls back to gmin stepping, and 1 gohm from every
 * node (1 na at 1 v) cuts the run time by about three
-.options rshunt=1e9
+* at ff and -40 C every point still failed its 50 iterations and stepped gmin for 0.7 s; with 500
+* iterations each point converges from the last, with the same currents
+.options rshunt=1e9 itl1=500 itl2=500 gminsteps=0
 
 .control
 op

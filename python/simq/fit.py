@@ -23,15 +23,15 @@ PARTS = tuple(model.PARTS)
 BANDS = tuple(range(8))
 
 DELAY_POINTS = (0.0, 0.3, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.4)
-PUMP_STEPS = 18
-TRIM_BANDS = (0, 4, 7)
+PUMP_STEPS = 12
+TRIM_BANDS = (0, 7)
 TRIM_VCTRL = 0.85
 RELEASE_BAND = 4
 RELEASE_RATE = 500e6
-RELEASE_CYCLES = 25
+RELEASE_CYCLES = 20
 CAPACITOR_RATE = 500e6
-CAPACITOR_CURRENT = 10e-6
-CAPACITOR_TIME = 20e-9
+CAPACITOR_CURRENT = 20e-6
+CAPACITOR_TIME = 10e-9
 CAPACITOR_VCTRL = 0.85
 DETECTOR_RATES = (800e6,)
 DETECTOR_PHASES = (86.0, 94.0)
@@ -41,7 +41,7 @@ DETECTOR_CYCLES = 14
 DETECTOR_STEPS = 100
 DETECTOR_VCTRL = 0.85
 DCC_RATES = (500e6, 800e6)
-VDCC_POINTS = (0.5, 0.65, 0.8, 0.9, 1.0, 1.15, 1.3)
+VDCC_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 DUTY_IN = 0.45
 DUTY_IN_STEP = 0.1
 INTEGRATOR_DUTIES = (0.4, 0.6)
@@ -377,7 +377,7 @@ def measure_trim(setting, bands):
 def measure_preset(setting, band):
     period = 1 / RELEASE_RATE
     release_time = (RELEASE_CYCLES + 1) * period
-    params = {"fin": RELEASE_RATE, "phase": 90, "trelease": release_time, "tstop": release_time + 16 * period,
+    params = {"fin": RELEASE_RATE, "phase": 90, "trelease": release_time, "tstop": release_time + 12 * period,
               "vstart": 0.5 * setting.vdd - 0.1}
     cases = [{"name": "release", "alters": _band_alters(setting.vdd, band), "step": period / 50,
               "stop": params["tstop"]}]
