@@ -172,7 +172,9 @@ def test_sensor_only_fit_is_nominal_and_loads(tmp_path):
 def test_pump_on_one_band_and_range(tmp_path):
     where = fit.setting("tt", tmp_path)
     table = fit.measure_pump(where, [4], 0.6, 1.1)
-    assert table["vctrl_v"][0] == pytest.approx(0.6) and table["vctrl_v"][-1] == pytest.approx(1.1)
+    # the sweep runs on the vdd / PUMP_STEPS grid and covers the range asked for
+    assert table["vctrl_v"][0] <= 0.6 + 1e-9 and table["vctrl_v"][-1] >= 1.1 - 1e-9
+    assert table["vctrl_v"][-1] - table["vctrl_v"][0] < 0.5 + 2 * 1.8 / fit.PUMP_STEPS
     up, down = table["up_a"][0], table["down_a"][0]
     assert all(50e-6 < i < 300e-6 for i in up + down)
     assert max(abs(a - b) / (a + b) * 2 for a, b in zip(up, down)) < 0.05
