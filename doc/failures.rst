@@ -314,3 +314,30 @@ i to ib lag
 Pulse collapse
    At tt and ff, 800 MHz, 44 units of pull-up steering pushed i's duty below 15% at low
    vdcc and the narrow pulse vanished in the chain. The steering was cut to 22 units.
+
+Loop model
+----------
+
+Pump balance read between clock edges
+   The detector's balance was first read from per-cycle means of the current into a held
+   vctrl, which dropped the time step that straddles each edge of i, where the pump's
+   switching charge lands. The balance then moved with the time step, 89.65 degrees at 100
+   steps a cycle against 90.55 at 400 (tt, 800 MHz, band 4, runs by hand on the schematic).
+   The mean is now taken over whole periods with the current interpolated at both ends of
+   the window, and gives 90.93 degrees at 100 and at 400 steps.
+
+Pump sweep at ff
+   In the first ``make fits`` run every DC point of the pump sweep at ff and -40 C failed its
+   50 iterations and fell back to gmin stepping, 0.7 s a point and 224 s for the sweeps.
+   Turning gmin stepping off alone landed on another solution at vdd (219.1 against
+   214.2 uA of sink current). With 500 iterations and gmin stepping off, each point converges
+   from the last with the same currents to four digits, and the sweeps took 114 s in the
+   second run. The ff fit still takes 276 s, more than the 4 minutes aimed at.
+
+Search voltage below its ratio
+   With the detector running at 90 degrees, the held vctrl settles at 0.918 V at tt, not at
+   9/17 of vdd (0.953 V), and at 0.856 V at ss and 0.968 V at ff (the second ``make fits``
+   run). While preset is high, the steering switches still join vctrl to the collapsed
+   cascode nodes every cycle and draw about 3 uA from the divider. The release then steps
+   vctrl by -41 mV at tt, -36 mV at ss and -49 mV at ff (band 4, 500 MHz). The pump is
+   unchanged, and the model takes both figures as measured.
