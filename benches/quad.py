@@ -21,15 +21,13 @@ FIN = 800e6
 DUTY_IN = 0.45
 
 # cycle plan, in input cycles
-SWEEP_V = 0.04
-SWEEP_TOGGLES = 8
-TOGGLE = 4
-TOGGLE_SKIP = 1
 BLOCK = 8
 SETTLE_MIN = 24
 SETTLE_MAX = 96
-READ = 12
+READ = 16
+READ_SWAPPED = 32
 READ_SKIP = 2
+FILTER_MEAN = 8
 CODE_SETTLE_MIN = 16
 MEASURE = 20
 CHECK = 16
@@ -60,7 +58,7 @@ def run_deck(corner, setting, seed, stop):
     body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
     band = setting["band"]
     line = (f".param band0={band & 1} band1={band >> 1 & 1} band2={band >> 2 & 1} "
-            f"vctrl_start={setting['vctrl_lock'] - SWEEP_V:.4f} vdcc_start={setting['vdcc_settled']:.4f} "
+            f"vctrl_start={setting['vctrl_lock']:.4f} vdcc_start={setting['vdcc_settled']:.4f} "
             f"tstop={stop:.6g}")
     body, count = re.subn(r"^\.param band0=.*$", line, body, count=1, flags=re.M)
     if count != 1:
@@ -130,13 +128,24 @@ def latch_window(core, waves, start, stop):
     return reading, (means["lane0_q_after_i"] + means["lane0_qb_after_ib"]) / 2
 
 
+def filtered_reading(core, waves, stop):
+    """The comparator's input in degrees, from the filtered latch outputs over the last cycles before stop."""
+    start = stop - FILTER_MEAN * core.period
+    high = qm.period_mean(waves["time"], waves["filtered"], core.period, start, stop, "filtered latch output")
+    low = qm.period_mean(waves["time"], waves["filtered_b"], core.period, start, stop, "filtered complement")
+    return 90.0 * (high - low) / core.vdd
+
+
 def sensor_window(core, waves, start, stop):
-    """Latch reading, lane 0's mean interval error and the decisions between start and stop."""
-    reading, error = latch_window(core, waves, start + READ_SKIP * core.period, stop)
+    """Readings of the sensor, lane 0's mean interval error and the decisions between start and stop.
+
+    The filtered reading is what the comparator sees, so it stands for the sensor once the filters
+    have settled. The latch reading is the mean of the filters' inputs over the same cycles, which
+    the filters only reach at rest, because their first resistor loads the latch.
+    """
+    latch, error = latch_window(core, waves, start + READ_SKIP * core.period, stop)
     _, bits = qm.decisions(waves["time"], waves["clk8"], waves["dec"], core.vdd, start, stop)
-    filtered = 90.0 * (np.interp(stop, waves["time"], waves["filtered"])
-                       - np.interp(stop, waves["time"], waves["filtered_b"])) / core.vdd
-    return {"reading": reading, "error": error, "bits": bits, "filtered": float(filtered)}
+    return {"reading": filtered_reading(core, waves, stop), "latch": latch, "error": error, "bits": bits}
 
 
 def restricted_fit(corner, band, vctrl, folder):
@@ -209,7 +218,7 @@ def main():
     fit = restricted_fit(corner, band, setting["vctrl_lock"], folder / "fit")
     fitted = clock.time()
 
-    plan = SWEEP_TOGGLES * TOGGLE + 2 * args.settle_cap + 2 * READ + MEASURE + CHECK + 2 * BLOCK
+    plan = 2 * args.settle_cap + READ + READ_SWAPPED + MEASURE + CHECK + 2 * BLOCK
     deck = folder / "quad_run.sp"
     deck.write_text(run_deck(corner, setting, args.seed, plan * period))
     with ngshared.Session(folder) as session:
@@ -217,17 +226,6 @@ def main():
         session.save([f"v({name})" for name in qm.OUTPUTS]
                      + [f"v({net})" for net in PROBES.values()])
         core = Core(session, vdd, period, args.settle_cap)
-
-        # swap toggled while the loop pulls in from a few degrees late, for the sensor's slope
-        for toggle in range(SWEEP_TOGGLES):
-            core.set_level("vswap", toggle % 2)
-            core.advance(TOGGLE)
-        core.set_level("vswap", 0)
-        waves = core.waves()
-        points = {0: [], 1: []}
-        for toggle in range(1, SWEEP_TOGGLES):
-            start = (toggle * TOGGLE + TOGGLE_SKIP) * period
-            points[toggle % 2].append(latch_window(core, waves, start, (toggle + 1) * TOGGLE * period))
 
         # settle and read at trim 0
         core.settle(SETTLE_MIN)
@@ -237,18 +235,15 @@ def main():
         vdcc = qm.period_mean(waves["time"], waves["vdcc"], period, flat - BLOCK * period, flat)
         core.advance(READ)
         core.set_level("vswap", 1)
-        core.advance(READ)
+        core.advance(READ_SWAPPED)
         waves = core.waves()
         swap0 = sensor_window(core, waves, flat, flat + READ * period)
-        swap1 = sensor_window(core, waves, flat + READ * period, core.now)
-        untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, flat, core.now, 2 * READ - 1)
+        swap1 = sensor_window(core, waves, core.now - READ * period, core.now)
+        untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, flat, core.now,
+                                     READ + READ_SWAPPED - 1)
 
         # fit this sample and search on the model
-        points[0].append((swap0["reading"], swap0["error"]))
-        points[1].append((swap1["reading"], swap1["error"]))
-        lines = [qm.sensor_line([error for _, error in points[swap]], [reading for reading, _ in points[swap]],
-                                f"sensor with swap {swap}") for swap in (0, 1)]
-        offsets = qm.line_offsets(*lines)
+        offsets = qm.sensor_offsets(swap0["reading"], swap1["reading"], swap0["error"], swap1["error"])
         error0 = (swap0["error"] + swap1["error"]) / 2
         own = model_predictions(fit, band, vctrl, vdcc, None, 0.0, offsets)["own_error"]
         lane0_error = error0 - own
@@ -294,18 +289,18 @@ def main():
         "t1": search["t1"],
         "sensor_offset0_deg": offsets[0],
         "sensor_offset1_deg": offsets[1],
-        "sensor_slope0": lines[0][0],
-        "sensor_slope1": lines[1][0],
         "lane0_error_deg": lane0_error,
         "lane0_untrimmed_mean_deg": error0,
         "lane0_trimmed_mean_deg": (means["lane0_q_after_i"] + means["lane0_qb_after_ib"]) / 2,
         "model_trimmed_mean_deg": predicted["error_swap0"],
         "sensor_reading0_deg": swap0["reading"],
         "sensor_reading1_deg": swap1["reading"],
+        "sensor_latch0_deg": swap0["latch"],
+        "sensor_latch1_deg": swap1["latch"],
         "sensor_code_reading0_deg": check0["reading"],
         "sensor_code_reading1_deg": check1["reading"],
-        "sensor_code_filtered0_deg": check0["filtered"],
-        "sensor_code_filtered1_deg": check1["filtered"],
+        "sensor_code_latch0_deg": check0["latch"],
+        "sensor_code_latch1_deg": check1["latch"],
         "sensor_check_failures": failures,
         "vctrl_flat_v": vctrl,
         "vdcc_flat_v": vdcc,

@@ -60,7 +60,10 @@ cload_lane3_qb lane3_qb 0 120f
 cload_clk8 clk8 0 5f
 cload_dec dec 0 5f
 
+* the sensor's filters start balanced, as they would after a long run near 90 degrees
 .ic v(xcore.vctrl)={vctrl_start} v(xcore.vdcc)={vdcc_start}
+.ic v(xcore.xsense.flq1)={vdd/2} v(xcore.xsense.flq)={vdd/2}
+.ic v(xcore.xsense.flqb1)={vdd/2} v(xcore.xsense.flqb)={vdd/2}
 .options method=trap klu
 .tran {period/50} {tstop} 0 {period/50}
 .end

@@ -143,7 +143,7 @@ def main():
         cycles = core.cycles
 
     found = steps(qm.segments(waves["time"], [waves[name] for name in STATE_BITS], vdd, SHORTEST))
-    # every search step gives the sensor's reading at a known error, the first ones at trim 0
+    # every search step gives the settled sensor reading at a known error, the first ones at trim 0
     points = {0: [], 1: []}
     untrimmed = []
     for start, stop, swap in found["steps"]:
@@ -151,7 +151,8 @@ def main():
             raise quad.BenchError(f"a search step at {start:.4e} s lasts {(stop - start) / period:.1f} "
                                   f"cycles, fewer than {READ + 1}")
         end = start + np.floor((stop - start) / period) * period
-        points[swap].append(quad.latch_window(core, waves, end - READ * period, end))
+        error = quad.latch_window(core, waves, end - READ * period, end)[1]
+        points[swap].append((quad.filtered_reading(core, waves, end), error))
         if (start, stop) == found[f"first{swap}"]:
             untrimmed.append(points[swap][-1][1])
     lines = [qm.sensor_line([error for _, error in points[swap]], [reading for reading, _ in points[swap]],
