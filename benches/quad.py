@@ -69,9 +69,10 @@ def run_deck(corner, setting, seed, stop):
 class Core:
     """The running transistor core, advanced a whole number of input cycles at a time."""
 
-    def __init__(self, session, vdd, period, settle_cap=SETTLE_MAX):
+    def __init__(self, session, vdd, period, settle_cap=SETTLE_MAX, vdcc_flat=FLAT_V):
         self.session, self.vdd, self.period = session, vdd, period
         self.settle_cap = settle_cap
+        self.flat = {"vctrl": FLAT_V, "vdcc": vdcc_flat}
         self.cycles = 0
 
     @property
@@ -106,7 +107,7 @@ class Core:
         while True:
             waves = self.waves()
             flat = all(qm.is_flat(qm.block_means(waves["time"], waves[key], self.period, first, BLOCK, key),
-                                  FLAT_V, FLAT_BLOCKS) for key in ("vctrl", "vdcc"))
+                                  self.flat[key], FLAT_BLOCKS) for key in ("vctrl", "vdcc"))
             if flat:
                 return first
             if self.cycles - first / self.period >= self.settle_cap:
@@ -115,7 +116,8 @@ class Core:
                     for key in ("vctrl", "vdcc")}
                 raise BenchError(f"vctrl and vdcc were not flat within {self.settle_cap} cycles from cycle "
                                  f"{first / self.period:.0f} (last block changes up to {drift['vctrl']:.2f} "
-                                 f"and {drift['vdcc']:.2f} mV against {FLAT_V * 1e3:g} mV)")
+                                 f"and {drift['vdcc']:.2f} mV against {self.flat['vctrl'] * 1e3:g} and "
+                                 f"{self.flat['vdcc'] * 1e3:g} mV)")
             self.advance(BLOCK)
 
 
@@ -196,6 +198,8 @@ def main():
                         help="mismatch seed when run by hand")
     parser.add_argument("--settle-cap", type=int, default=SETTLE_MAX,
                         help="cycles allowed for each settling, for runs by hand beyond the budget")
+    parser.add_argument("--vdcc-flat-mv", type=float, default=FLAT_V * 1e3,
+                        help="largest change of vdcc between blocks counted as flat, for diagnosis by hand")
     args = parser.parse_args()
     corner, vdd, _, _, folder = core_deck.environment(FIN)
     if "SIGNOFF_DIR" not in os.environ:
@@ -225,7 +229,7 @@ def main():
         session.source(deck)
         session.save([f"v({name})" for name in qm.OUTPUTS]
                      + [f"v({net})" for net in PROBES.values()])
-        core = Core(session, vdd, period, args.settle_cap)
+        core = Core(session, vdd, period, args.settle_cap, args.vdcc_flat_mv * 1e-3)
 
         # settle and read at trim 0
         core.settle(SETTLE_MIN)
