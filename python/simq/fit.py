@@ -44,7 +44,7 @@ DCC_RATES = (500e6, 800e6)
 VDCC_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 DUTY_IN = 0.45
 DUTY_IN_STEP = 0.1
-INTEGRATOR_DUTIES = (0.4, 0.6)
+INTEGRATOR_DUTIES = (0.45, 0.5, 0.55)
 INTEGRATOR_TIME = 140e-9
 # vdcc kicks by about 0.1 V as the lane outputs start toggling, so the slope is read after this
 INTEGRATOR_SETTLE = 80e-9
@@ -566,7 +566,8 @@ def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, l
         elif part == "loop_capacitor":
             fit[part] = measure_capacitor(where)
         elif part == "detector":
-            fit[part] = measure_detector(where, DETECTOR_RATES, DETECTOR_PHASES)
+            fit[part] = measure_detector(where, DETECTOR_RATES, DETECTOR_PHASES,
+                                         RELEASE_BAND if RELEASE_BAND in bands else bands[0])
         elif part == "dcc":
             fit[part] = measure_dcc(where, DCC_RATES, VDCC_POINTS)
         elif part == "sensor":
