@@ -3,7 +3,7 @@
 
 The tuning curves come from the line bench run by hand at tt (build/line/tt/line_table.json)
 and the lock transient from the loop bench run by hand at tt and 800 MHz
-(build/core/tt_800/core.txt).
+(build/core/tt_800/loop.wave).
 """
 
 import json
@@ -19,7 +19,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from simq import phase, spice  # noqa: E402
+from simq import loop_measure, spice  # noqa: E402
 
 OUT = ROOT / "doc" / "plots"
 
@@ -41,20 +41,21 @@ def tuning(table_path):
     figure.savefig(OUT / "tuning_tt.png")
 
 
-def lock(core_path, period, vdd):
-    rows = spice.read_wrdata(core_path)
-    data = np.array([[row[0]] + row[1::2] for row in rows])
-    time = data[:, 0]
-    rises_i = phase.crossings(time, data[:, 1], vdd / 2)
-    rises_q = phase.crossings(time, data[:, 2], vdd / 2)
-    errors = phase.phase_errors(rises_i, rises_q, period, 90.0)
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.0), dpi=90, sharex=True)
-    top.plot(time * 1e9, data[:, 9], lw=0.6)
-    top.set_ylabel("vctrl (V)")
-    bottom.plot(rises_q[-len(errors):] * 1e9, errors, ".-", ms=2, lw=0.6)
+def lock(wave_path, period, vdd):
+    wave = loop_measure.columns(spice.read_wrdata(wave_path))
+    time = wave["time"]
+    lane = loop_measure.lane_phases(wave, period, vdd, time[0], time[-1])[0]
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.5, 4.4), dpi=90, sharex=True)
+    top.plot(time * 1e9, wave["vctrl"], lw=0.6, label="vctrl")
+    top.plot(time * 1e9, wave["vdcc"], lw=0.6, label="vdcc")
+    top.set_ylabel("V")
+    top.legend(fontsize=7)
+    bottom.plot(lane["time"] * 1e9, lane["q_after_i"] - 90, ".-", ms=2, lw=0.6, label="Q after I")
+    bottom.plot(lane["time"] * 1e9, lane["qb_after_ib"] - 90, ".-", ms=2, lw=0.6, label="QB after IB")
     bottom.axhline(0, color="k", lw=0.5)
-    bottom.set_ylabel("q after i less 90 (deg)")
+    bottom.set_ylabel("less 90 (deg)")
     bottom.set_xlabel("time (ns)")
+    bottom.legend(fontsize=7)
     top.set_title("closed loop on transistors, tt, 800 MHz, lane 0 outputs (schematic)",
                   fontsize=8)
     figure.tight_layout()
@@ -64,7 +65,7 @@ def lock(core_path, period, vdd):
 def main():
     OUT.mkdir(parents=True, exist_ok=True)
     tuning(ROOT / "build" / "line" / "tt" / "line_table.json")
-    lock(ROOT / "build" / "core" / "tt_800" / "core.txt", 1.25e-9, 1.8)
+    lock(ROOT / "build" / "core" / "tt_800" / "loop.wave", 1.25e-9, 1.8)
     return 0
 
 
