@@ -49,7 +49,8 @@ INTEGRATOR_TIME = 140e-9
 # vdcc kicks by about 0.1 V as the lane outputs start toggling, so the slope is read after this
 INTEGRATOR_SETTLE = 80e-9
 
-# the sensor's filters and taps of the present simq_sense, not measured in this fit
+# nominal filter poles and taps of simq_sense, not measured here; the quad bench fits each
+# sample's own sensor offsets
 SENSOR = {
     "nominal": True,
     "latch_poles_s": [8e-9, 12e-9],
@@ -246,7 +247,8 @@ def integrator_rate(duties, slopes):
 
 def measure_delay(setting, bands, points):
     # imported here so that a bench which never measures the line does not need it
-    sys.path.insert(0, str(BENCHES))
+    if str(BENCHES) not in sys.path:
+        sys.path.insert(0, str(BENCHES))
     import line as line_bench
 
     edge = line_bench.EDGE
