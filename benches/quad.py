@@ -30,7 +30,7 @@ READ_SKIP = 2
 FILTER_MEAN = 8
 CODE_SETTLE_MIN = 16
 MEASURE = 20
-CHECK = 16
+CHECK = 24
 CHECK_DECISIONS = 2
 FLAT_V = 1e-3
 FLAT_BLOCKS = 2
@@ -150,6 +150,10 @@ def sensor_window(core, waves, start, stop):
     return {"reading": filtered_reading(core, waves, stop), "latch": latch, "error": error, "bits": bits}
 
 
+def note(text, started):
+    print(f"{clock.time() - started:.0f} s: {text}", file=sys.stderr, flush=True)
+
+
 def restricted_fit(corner, band, vctrl, folder):
     """This corner's loop blocks near lock, measured on this run's own models."""
     try:
@@ -221,6 +225,7 @@ def main():
 
     fit = restricted_fit(corner, band, setting["vctrl_lock"], folder / "fit")
     fitted = clock.time()
+    note("fit measured", started)
 
     plan = 2 * args.settle_cap + READ + READ_SWAPPED + MEASURE + CHECK + 2 * BLOCK
     deck = folder / "quad_run.sp"
@@ -234,6 +239,7 @@ def main():
         # settle and read at trim 0
         core.settle(SETTLE_MIN)
         flat = core.now
+        note(f"flat at cycle {core.cycles}", started)
         waves = core.waves()
         vctrl = qm.period_mean(waves["time"], waves["vctrl"], period, flat - BLOCK * period, flat)
         vdcc = qm.period_mean(waves["time"], waves["vdcc"], period, flat - BLOCK * period, flat)
@@ -255,6 +261,7 @@ def main():
                                        lane0_error_deg=lane0_error, sensor_offset_deg=offsets,
                                        duty_in=DUTY_IN)
         code = int(search["trim"])
+        note(f"code {code} from t0 {search['t0']} and t1 {search['t1']}", started)
         if not -8 <= code <= 7:
             raise BenchError(f"the trim search returned code {code}")
         predicted = model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets)
@@ -263,6 +270,7 @@ def main():
         core.set_trim(code)
         core.settle(CODE_SETTLE_MIN)
         measure_start = core.now
+        note(f"flat at the code at cycle {core.cycles}", started)
         core.advance(MEASURE)
         check1_stop = core.now
         core.set_level("vswap", 0)
@@ -276,11 +284,11 @@ def main():
         check0 = sensor_window(core, waves, check1_stop, core.now)
         cycles = core.cycles
 
-    failures = 0
+    failures, short = 0, []
     for swap, window in ((1, check1), (0, check0)):
         bits = window["bits"][-CHECK_DECISIONS:]
         if len(bits) < CHECK_DECISIONS:
-            raise BenchError(f"only {len(bits)} decisions at the code in swap {swap}")
+            short.append(f"only {len(bits)} decisions at the code in swap {swap}")
         failures += int(np.count_nonzero(bits != predicted["bits"][swap]))
 
     figures = {
@@ -317,6 +325,8 @@ def main():
         figures[f"{name}_deg"] = mean
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if short:
+        raise BenchError("; ".join(short))
     return 0
 
 
