@@ -3,7 +3,7 @@ CORNER ?= tt
 FIN ?= 800e6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test pytest signoff tables presets plots blocks line clean
+.PHONY: setup loop test pytest signoff tables presets fits plots blocks line clean
 
 setup:
 	bash scripts/setup.sh
@@ -28,6 +28,9 @@ tables:
 
 presets:
 	$(PYTHON) benches/loop_presets.py
+
+fits:
+	$(PYTHON) tests/cases/make_fits.py
 
 plots:
 	$(PYTHON) doc/plots.py
