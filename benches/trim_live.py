@@ -25,8 +25,8 @@ WRAPPER = ROOT / "benches" / "trim_live_wrapper.sv"
 FIN = quad.FIN
 
 # logic timing and cycle plan
-SETTLE = 4
-WAIT = 2
+SETTLE = 3
+WAIT = 1
 CHUNK = 8
 CAP = 640
 READ = 16
