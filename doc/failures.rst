@@ -341,3 +341,69 @@ Search voltage below its ratio
    cascode nodes every cycle and draw about 3 uA from the divider. The release then steps
    vctrl by -41 mV at tt, -36 mV at ss and -49 mV at ff (band 4, 500 MHz). The pump is
    unchanged, and the model takes both figures as measured.
+
+Loop
+----
+
+Integrator copies left at the operating point
+   The first loop bench run that waited for vctrl and vdcc to go flat (tt, 800 MHz, vdcc
+   preset to 0.8622 V) lost 100 mV of vdcc within 40 cycles, took lane 0's i to 44.5% duty
+   and was still not flat after 180 cycles. The DCC's dummy node and the pump's dump node,
+   which follow vdcc and vctrl in operation, had been left at the operating point, and the
+   first cycles shared their charge with vdcc. The deck now presets both copies with the
+   nodes that they follow, and the same case went flat after 100 cycles.
+
+Model and transistors disagree on the step response
+   The loop bench compares the model's response from the 30 degree start with the
+   transistors' on the schematic with the latch sensor (commit f589932). The decay constants
+   of lane 0's error are 14.2, 4.1 and 17.7 cycles on transistors at tt, ss and ff and
+   800 MHz, against 6.5, 8.0 and 8.6 cycles in the model, so no single factor is missing.
+   At ss the transistors' vctrl moves about twice as fast as the model's in the first four
+   cycles while lane 0's error lags it by about two cycles. The line's pull-up bias vpc
+   follows vctrl through a diode and a 2 pF capacitor, which gives such a lag, and the model
+   takes the delay as an instant function of vctrl. The switched pump also delivers 0.77 of
+   the gain of its static currents (the fit's own detector runs at tt, 800 MHz, band 4),
+   while the model steps vctrl with the static currents. The agreement row stays open until
+   the model carries both.
+
+Transistor loop bandwidth below the floor at ff
+   The same runs read f_bw/f_in = 1/(2 pi tau) of 0.0090 at ff and 800 MHz (band 4), under
+   the 1/100 floor, where the model gives 0.0185. The bandwidth rows are judged on the model,
+   so they do not see it.
+
+Quadrature bench
+----------------
+
+The runs named here were made by hand with ``benches/quad.py`` and ``benches/trim_live.py`` at
+tt, mismatch seed 1, on the schematic (transistors with estimated wire loads), from the
+committed presets (band 1, vctrl 0.9307 V, vdcc 0.8622 V at 800 MHz).
+
+vdcc not flat within the run's budget
+   vdcc fell from its preset to 0.765 V in the first 40 cycles while lane 0's i went from
+   50.7 to 45.1% duty, and then climbed by 2 to 4 mV every 8 cycles. After 200 cycles it still
+   moved 1.3 mV a block, against the bench's 1 mV, while vctrl had been flat since about
+   cycle 60. The DCC's response from its preset is slow and overshoots, so the duty rows
+   can't be judged within the 5 minutes of a quad run. The bench stops with an error when
+   vdcc is not flat within 96 cycles. The fix belongs to the DCC's gain and damping.
+
+The filters load the latch
+   The first resistor of each latch filter (100 kohm) loads the latch output, so the means of
+   lq and lqb follow the filter's own state until it has settled. From the operating point
+   the filtered difference started 73 degrees off, and over the first 40 cycles the latch
+   means moved with the quadrature error at a slope near 0 in swap 0 and -1.7 in swap 1, so
+   no slope or offset could be fitted from them. The bench now starts both filters at vdd/2
+   and reads the sensor on its filtered outputs at rest, 16 cycles after the start of the
+   reading in swap 0 and 32 cycles after the swap.
+
+One-band fit stopped the trim search
+   ``simq.logic_sim.trim_search`` steps the model through the reset band (4) before the
+   forced band takes over, and the restricted fit held band 1 only, so the model raised
+   ModelError for band 4. The bench measures the reset band as well. The restricted fit of
+   bands 1 and 4 took 121 s, against the minute planned for it.
+
+Event-driven bridges slow the transient
+   One adc_bridge on a static node raised the rejected time points of a 12-cycle run of the
+   core from 130 to 688, cut the median time step from 19.5 to 7.8 ps and made the run 1.5
+   times as long (39 s against 58 s). A ``minbreak`` of 10 ps changed nothing. The live trim
+   deck needs bridges for clk8, dec and the logic's outputs, so it runs at 3.5 to 4.3 s a
+   cycle on this machine, and its 12 minutes hold about 180 cycles.

@@ -204,3 +204,27 @@ def test_line_offsets_refuse_a_reading_of_the_wrong_sense():
         qm.line_offsets((-0.8, 0.0), (-0.8, 0.0))
     with pytest.raises(qm.MeasureError, match="swap 1"):
         qm.line_offsets((0.8, 0.0), (0.8, 0.0))
+
+
+def state(trim, swap, sel):
+    return (trim & 0xF) | swap << 4 | sel << 5
+
+
+def test_live_search_steps_from_the_logic_outputs():
+    import sys
+    from pathlib import Path
+    sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+    import trim_live
+
+    codes = [(0, 0, 0), (0, 0, 3), (0, 0, 0), (4, 0, 0), (2, 0, 0), (3, 0, 0),
+             (0, 1, 0), (-4, 1, 0), (-2, 1, 0), (-1, 1, 0), (1, 0, 1)]
+    runs = [(k * 1e-9, (k + 1) * 1e-9, state(*code)) for k, code in enumerate(codes)]
+    found = trim_live.steps(runs)
+    assert found["first0"] == pytest.approx((2e-9, 3e-9))
+    assert found["first1"] == pytest.approx((6e-9, 7e-9))
+    assert (found["t0"], found["t1"], found["code"]) == (3, -1, 1)
+    assert [swap for _, _, swap in found["steps"]] == [0, 0, 0, 0, 1, 1, 1, 1]
+    with pytest.raises(trim_live.quad.BenchError, match="acquire"):
+        trim_live.steps([run for run in runs if run[2] != state(0, 0, 3)])
+    with pytest.raises(trim_live.quad.BenchError, match="no code"):
+        trim_live.steps(runs[:-1])
