@@ -259,6 +259,168 @@ Decision memory
    With the latch wired to the comparator outputs, its state loaded one side and gave more
    than 0.6 degree of hysteresis. An inverter on each comparator output removed it.
 
+Replica xor replaced by the edge latch
+   The replica XOR on the spines read the mean of rising and falling delays and kept the
+   mismatch of its two halves under the swap (``sense_offset``). It was replaced by an
+   edge-set, edge-reset latch on lane 0's loaded outputs. Four input slots rotate the
+   latch's inputs by one phase under the swap, a rising-edge pulse generator follows each
+   slot, and two NAND3 halves form the latch, whose outputs feed matched two-pole filters
+   (100 kohm and 80 fF, then 150 kohm and 66 fF). Code 101 reads a gated XOR of the same
+   slots through its own matched filters. Lanes 1 to 3 carry the slots as a dummy load
+   (``simq_sense_load``), held with both selects low.
+
+Pulses wider than a quarter period
+   The first pulse generator's delay pair (0.42 um devices, L = 0.6 um) made 456 ps pulses
+   at tt and 800 MHz, so set and reset pulses overlapped by 157 ps. The delay pair is now
+   0.84 um wide with L = 0.25 um.
+
+Slot outputs did not restore at ss
+   With 0.42 um pull-ups in the slots, a slot output rose only to 1.11 V within half a
+   period at ss and no pulse followed. The clock pull-ups are 1.5 um and the select bypasses
+   3 um.
+
+Merged pulses were too slow
+   A trial that merged each pair of pulses in an AND gate ahead of a two-input latch put
+   200 ps between pulse and latch output at ss and left about 20 ps of pulse margin. It was
+   not kept.
+
+Filter current loaded the latch
+   Each first filter resistor draws up to 9 uA from its latch output, which a 0.42 um keeper
+   held high. While the two filters stood at different voltages the latch reading moved by
+   up to 0.03 of the supply (about 3 degrees), and inverters placed between latch and
+   filters showed the same effect on their own edges. The inverters were removed, the
+   keepers are 1 um, and the bench reads each threshold from filters preset level with each
+   other, as they stand at the threshold once settled. Near the threshold the effect is a
+   gain change of the reading and not an offset.
+
+Time step
+   With ``reltol=1e-3`` the latch reading moved by up to 0.004 (0.35 degree) between runs.
+   The bench runs ``reltol=1e-4`` with ``trtol=1``, which agrees with ``reltol=1e-5``
+   within 0.0005.
+
+Small devices mismatch strongly
+   The kit's threshold mismatch grows steeply below about 1 um2 of gate and at L = 0.15 um
+   (about 55 mV sigma for a 0.42 x 0.15 um nfet and 14 mV for 1.5 x 0.15 um). With
+   1.5 x 0.15 um clock devices in the slots and 1 um pulse devices, one seed gave state
+   offsets of -5.8 and +5.0 degrees at ss, and the residual after the rotation was -0.67
+   to +0.64 degree (tt and ss, seed 1). The slot clock devices are now 3 x 0.3 um and the
+   timed pulse devices 2 um, which brought the state offsets to -2.4 to +2.2 degrees.
+
+Band-search xor read late
+   The first gated XOR drove its q input into two XOR gates and the others into one, and
+   its gating gates were 0.42 um. Its sign table at ss and 800 MHz held five misses
+   (reading late from 52.5 to 82.5 degrees and early at 247.5 and 262.5 degrees). Balanced
+   loads (i xor q against i xor qb, with two dummy XORs on ib) and smaller XOR gates left
+   three misses at ff (82.5, 247.5 and 262.5 degrees). The gating gates were then widened
+   to 1 um.
+
+Latch sensor results
+   ``benches/sense.py`` drives the sensor from four lane buffers (sources through 100 ohm
+   and 20 fF, 60 ps edges, 120 fF on every lane output), with the kit's mismatch on and
+   seeds 1 to 3, on the schematic. A state's threshold is the phase, as the mean of Q after
+   I and QB after IB at the sensor's pins, at which the latch's filter-input difference is
+   zero with balanced filters, found from two settled points 1 degree apart. The residual
+   is the mean of the two states' thresholds less 90 degrees. The comparator is not in
+   these figures. All figures below were run before the gating gates were widened.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner, rate
+        - Seed 1, 2, 3: swap 0 offset (deg)
+        - Swap 1 offset (deg)
+        - Residual (deg)
+        - Least pulse margin, gap (ps)
+      * - tt, 800 MHz
+        - -0.02, -0.83, +0.47
+        - +1.57, +2.15, +1.11
+        - +0.78, +0.66, +0.79
+        - 56, 127
+      * - ss, 800 MHz
+        - -2.38, -1.49, +0.72
+        - +0.56, +1.11, -0.56
+        - -0.91, -0.19, +0.08
+        - 38, 88
+      * - ff, 800 MHz
+        - -1.18, -0.49, +0.45
+        - -0.05, +0.45, +0.94
+        - -0.61, -0.02, +0.69
+        - 56, 154
+      * - ff, 500 MHz
+        - -0.90, -0.19, +0.40
+        - -0.16, +1.21, +0.71
+        - -0.53, +0.51, +0.56
+        - 56, 339
+
+   The pulse margin is the time a pulse stays asserted after the latch's second output has
+   crossed half the supply, and the gap is the least time between a pulse's end and the
+   start of the opposite pulse. The reading's slope was 19.1 to 21.0 mV a degree in both
+   states. Without mismatch the residual was -0.05 degree at tt and -0.97 degree at ss
+   (seed 1 decks with the mismatch switch off).
+
+Residual after the rotation
+   The residual of -0.91 to +0.79 degree misses the 0.2 degree share of the quadrature
+   budget. At ss about -1 degree of it remains without mismatch: pulses from q and qb flip
+   the latch 1 to 2 ps later than pulses from i and ib in both swap states, so the excess
+   follows the clocks and not the latch halves. Its cause was not isolated. At tt all three
+   seeds sit near +0.7 degree while the deck without mismatch gives -0.05 degree. The
+   state offsets also exceed the 0.5 degree share that the untrimmed span allows for the
+   sensor, so a sample can push t0 or t1 to an end code.
+
+Planted edge offsets
+   A 4 ps delay planted on one input at a time moved the mean of the two states'
+   thresholds, in q's programmed phase, by +0.573, +0.575, -0.575 and -0.584 degree for i,
+   ib, q and qb at ss, seed 1, against the +0.576 or -0.576 degree that the latch's
+   definition gives (half the offset, positive for i and ib). The largest error was
+   0.008 degree.
+
+Sign tables
+   With q's delay stepped from 7.5 to 352.5 degrees in 15 degree steps (swap 0), the latch
+   reading matched the ideal latch at every step at tt and ff (800 MHz) and missed once at
+   ss, at 7.5 degrees, where set and reset pulses overlap. It reads late between 90 and
+   180 degrees and again between 270 and 360 degrees.
+
+Start and swap
+   From either starting state of the latch (``.ic`` on lq and lqb), the two runs' latch
+   outputs agreed from the first rising edge of i on, at tt and ss. With the swap switched
+   0.4 ns after a clk8 edge at 105 degrees, the decision took the other sign after 4
+   decisions at tt and ss and 3 at ff. The rotation moves the latch by a quarter period, so
+   the period of the switch holds one toggle of one latch output instead of two.
+
+Sensor power
+   At 800 MHz, seed 1, the sensor's own supply drew these means over one clk8 period in
+   each code. The window codes are those that watch the locked loop, and code 000 runs
+   only while the trim is searched.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Code
+        - tt (uW)
+        - ss (uW)
+        - ff (uW)
+      * - 000, 110, 111 (latch)
+        - 806, 800, 803
+        - 745, 746, 743
+        - 864, 864, 861
+      * - 001, 010, 011, 100 (window)
+        - 47, 35, 25, 29
+        - 43, 37, 27, 28
+        - 56, 44, 29, 32
+      * - 101 (xor)
+        - 658
+        - 580
+        - 834
+
+   The latch codes draw 2.7 times the 0.3 mW share. The first latch design drew 678 uW in
+   code 000 at tt, downsized pulse generators 494 uW, and the slots sized for matching raised
+   it to 806 uW.
+
+Window taps
+   With vctrl ramped through each tap (clocks held still, since the edge circuits are
+   gated off in these codes), the decisions flipped within -17.5 to +2.5 mV of each tap at
+   tt, ss and ff (800 MHz, seed 1), in steps of 2.5 mV.
+
 Input buffer supply jitter, three attempts
 ------------------------------------------
 
@@ -388,8 +550,9 @@ vdcc not flat within the run's budget
 
 The filters load the latch
    The first resistor of each latch filter (100 kohm) loads the latch output, so the means of
-   lq and lqb follow the filter's own state until it has settled. From the operating point
-   the filtered difference started 73 degrees off, and over the first 40 cycles the latch
+   lq and lqb follow the filter's own state until it has settled. In a run that started vctrl
+   40 mV below its preset and toggled the swap every 4 cycles, the filtered difference began
+   73 degrees off at the operating point, and over the first 40 cycles the latch
    means moved with the quadrature error at a slope near 0 in swap 0 and -1.7 in swap 1, so
    no slope or offset could be fitted from them. The bench now starts both filters at vdd/2
    and reads the sensor on its filtered outputs at rest, 16 cycles after the start of the
@@ -407,3 +570,19 @@ Event-driven bridges slow the transient
    times as long (39 s against 58 s). A ``minbreak`` of 10 ps changed nothing. The live trim
    deck needs bridges for clk8, dec and the logic's outputs, so it runs at 3.5 to 4.3 s a
    cycle on this machine, and its 12 minutes hold about 180 cycles.
+
+Model-guided decisions disagree at the code
+   With vdcc counted flat at 2 mV a block (``--vdcc-flat-mv 2``, flat at cycle 160), the sensor
+   read 1.31 degrees in swap 0 and -1.07 in swap 1 at trim 0, against lane 0's mean interval
+   error of 1.69 degrees, which fits offsets of -0.39 and -0.60 degree. The model searched
+   t0 = 3 and t1 = 2 and set code 3, and lane 0's mean interval came to 0.37 degree against
+   the model's 0.61. At the code the filtered readings were -0.31 (swap 0) and -0.63 degree
+   (swap 1), and all four checked decisions differed from the model's, so
+   sensor_check_failures = 4. The sensor's reading does not follow the error with unit slope
+   (it moved 1.6 degrees in swap 0 and 0.4 in swap 1 for 1.3 degrees of error), while the
+   model adds a fixed offset to the error. A slope per swap state in the sensor's fit, or two
+   readings per state in the bench, is needed.
+
+A trim step takes 64 cycles to settle
+   After code 3 was set, vctrl and vdcc were flat again only 64 cycles later, so the run took
+   316 cycles and 890 s in all (85 s of it the restricted fit), against the 5 minutes planned.
