@@ -580,7 +580,8 @@ Model-guided decisions disagree at the code
    (swap 1), and all four checked decisions differed from the model's, so
    sensor_check_failures = 4. The sensor's reading does not follow the error with unit slope
    (it moved 1.6 degrees in swap 0 and 0.4 in swap 1 for 1.3 degrees of error), while the
-   model adds a fixed offset to the error. A slope per swap state in the sensor's fit, or two
+   model adds a fixed offset to the error. The swap 1 reading at trim 0 was taken 32 cycles
+   after the swap, where the filters may still be a few tenths of a degree short. A slope per swap state in the sensor's fit, or two
    readings per state in the bench, is needed.
 
 A trim step takes 64 cycles to settle
