@@ -82,7 +82,7 @@ def input_copies(clock, kinds):
     sizes = {
         "lane": ("1.5", "0.435", "3.58", "3.5", "1.015", "7.58", "lane input copy"),
         "detector": ("1.68", "0.4872", "3.94", "4", "1.16", "8.58", "detector input copy"),
-        "sense": ("1.5", "0.435", "3.58", "0.84", "0.2436", "2.26", "sensor input pin copy"),
+        "sense": ("3", "0.87", "6.58", "1.5", "0.435", "3.58", "sensor input pin copy"),
         "stage": ("2", "0.58", "4.58", "4", "1.16", "8.58", "next stage input copy"),
         "divider": ("1", "0.29", "2.58", "2", "0.58", "4.58", "divider input copy"),
     }
@@ -90,8 +90,10 @@ def input_copies(clock, kinds):
     for k, kind in enumerate(kinds):
         wn, an, pn, wp, ap, pp, reason = sizes[kind]
         node = f"copy_{clock}{k}"
+        # the sensor's clock devices are long for matching
+        ln = "0.3" if kind == "sense" else "0.15"
         lines += [
-            f"xcn_{clock}{k} {node} {clock} vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={an} as={an} pd={pn} ps={pn} ; {reason}",
+            f"xcn_{clock}{k} {node} {clock} vss vss sky130_fd_pr__nfet_01v8 w={wn} l={ln} ad={an} as={an} pd={pn} ps={pn} ; {reason}",
             f"xcp_{clock}{k} {node} {clock} vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={ap} as={ap} pd={pp} ps={pp} ; {reason}",
             f"cw_{node} {node} vss 5f ; wire estimate, 50 um",
         ]

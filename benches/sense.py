@@ -265,7 +265,7 @@ class Bench:
         return means[0] + (means[1] - means[0]) * (phase - low) / (high - low)
 
     # end-to-end thresholds through the filters and the comparator, ramps up and down in both states
-    def decide(self, span=0.6, count=8, hold=2):
+    def decide(self, span=1.5, count=10, hold=2):
         base = self.thresholds()
         figures, segments = {}, []
         period8 = CLK8 * self.period
@@ -370,19 +370,23 @@ class Bench:
         stop = self.clk8_edge(before + after) + self.period
         body = "\n".join([self.clocks(stop, lambda t: self.seconds(phase)), self.divided(stop),
                           self.controls([(0.0, SEL["latch"])], [(0.0, 0), (switch, 1)]), "v_vctrl vctrl 0 0.85"])
-        vectors = ["v(clk8)", "v(dec)", "v(xsense.lq)", "v(xsense.lqb)", "v(i)", "v(xsense.flq)",
-                   "v(xsense.flqb)"]
+        pulses = [f"xsense.p{k}" for k in "abcd"]
+        vectors = ["v(clk8)", "v(dec)", "v(xsense.lq)", "v(i)"] + [f"v({p})" for p in pulses]
         time, wave = self.simulate("swap", body, stop, vectors, self.preset(self.means_at(0, phase)))
         edges, decided = sm.decisions(time, wave["v(clk8)"], wave["v(dec)"], self.vdd, "swap")
         figures = {"swap_dec_before": int(decided[before - 1]),
                    "swap_settle_decisions": sm.settled_after(decided, before, 1 - decided[before - 1], "swap")}
-        i_edges = sm.rising_edges(time, wave["v(i)"], self.vdd / 2, "i")
-        counts = {}
-        for key in ("lq", "lqb"):
-            rises = sm.rising_edges(time, wave[f"v(xsense.{key})"], self.vdd / 2, key)
-            counts[key] = sm.edges_per_period(i_edges[1:], rises, key)
-        figures["swap_edges_min"] = int(min(c.min() for c in counts.values()))
-        figures["swap_edges_max"] = int(max(c.max() for c in counts.values()))
+        i_edges = sm.rising_edges(time, wave["v(i)"], self.vdd / 2, "i")[1:]
+        # every input edge must give its slot one pulse a period, the switch period included
+        counts = [sm.edges_per_period(i_edges, sm.falling_edges(time, wave[f"v({p})"], self.vdd / 2, p), p)
+                  for p in pulses]
+        figures["swap_pulses_min"] = int(min(c.min() for c in counts))
+        figures["swap_pulses_max"] = int(max(c.max() for c in counts))
+        # the rotation moves the latch by a quarter period, so the switch period may hold one toggle
+        toggles = sm.edges_per_period(i_edges, sm.rising_edges(time, wave["v(xsense.lq)"], self.vdd / 2, "lq"), "lq")
+        after_switch = i_edges[:-1] > switch + self.period
+        figures["swap_toggles_after_min"] = int(toggles[after_switch].min())
+        figures["swap_toggles_after_max"] = int(toggles[after_switch].max())
         return figures
 
     # every code in turn with the clocks running, power over one clk8 period each
@@ -470,12 +474,14 @@ def main():
     parser.add_argument("--seeds", type=int, nargs="+", default=[1, 2, 3], help="mismatch seeds")
     parser.add_argument("--parts", nargs="+",
                         default=["sweep", "plants", "decide", "signs", "starts", "swap_switch", "codes", "windows"])
+    parser.add_argument("--rates", type=float, nargs="+", help="input rates in Hz instead of each corner's own")
     parser.add_argument("--jobs", type=int, default=2, help="concurrent ngspice runs, at most 2")
     args = parser.parse_args()
     for corner in args.corners:
         if corner not in kit.CORNERS:
             raise sm.MeasureError(f"unknown corner {corner!r}")
-    cases = [(corner, seed, rate) for corner in args.corners for rate in RATES[corner] for seed in args.seeds]
+    cases = [(corner, seed, rate) for corner in args.corners for rate in (args.rates or RATES[corner])
+             for seed in args.seeds]
     failures = []
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
         for label, figures, tables, missed in pool.map(lambda case: run_case(*case, args.parts), cases):

@@ -105,21 +105,24 @@ xnb n2 b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4
 
 * band-search gate, y = not(a and b)
 .subckt simq_sense_gate a b y vdd vss
-xna y a na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, light load on the slot output
-xnb na b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, light load on the slot output
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
+xna y a na vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives two xor inputs with edges that keep the xor duty
+xnb na b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as wide as the clock device
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives two xor inputs
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; static enable, min w
 .ends simq_sense_gate
 
-* xor of the slots' inverted clocks, y = a xor b
+* xor of the gated slot clocks, y = a xor b, small so the gating gates can drive two of them
 .subckt simq_sense_xor a b y vdd vss
-xnor a b nr vdd vss simq_sense_nor2
-xna y a na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; band search only, 2x min w for the stack
+xnra nr a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
+xnrb nr b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
+xpra nr a pr vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.4x min for two in series
+xprb pr b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.4x min for two in series
+xna y a na vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x min w for the stack
 xnb na b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x min w for the stack
 xnr y nr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w
-xpa y a pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x for two in series
-xpb y b pa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x for two in series
-xpr pa nr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2x for two in series
+xpa y a pa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; band search only, 2.4x min
+xpb y b pa vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same as a
+xpr pa nr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; in series with a or b
 cw_nr nr vss 1f ; wire estimate, 10 um
 .ends simq_sense_xor
 
@@ -196,17 +199,20 @@ cw_lq  lq  vss 1f ; wire estimate, 10 um
 cw_lqb lqb vss 1f ; wire estimate, 10 um
 
 * band-search xor
-* every slot carries one gating gate so the four slot loads match; slot d's
-* output is unused
+* xr is i xor q and xnr is i xor qb; two dummy xors on ib give every gated
+* clock two xor loads, so q's and qb's edges reach xr and xnr alike
 xga an xen ga vdd vss simq_sense_gate
 xgb bn xen gb vdd vss simq_sense_gate
 xgc cn xen gc vdd vss simq_sense_gate
 xgd dn xen gd vdd vss simq_sense_gate
-cw_gd gd vss 1f ; wire estimate, 10 um
 xxr  ga gc xr  vdd vss simq_sense_xor
-xxnr gb gc xnr vdd vss simq_sense_xor
+xxnr ga gd xnr vdd vss simq_sense_xor
+xxd1 gb gc xd1 vdd vss simq_sense_xor
+xxd2 gb gd xd2 vdd vss simq_sense_xor
 cw_xr  xr  vss 2f ; wire estimate, 20 um
 cw_xnr xnr vss 2f ; wire estimate, 20 um
+cw_xd1 xd1 vss 2f ; matches the xr wire
+cw_xd2 xd2 vss 2f ; matches the xr wire
 
 * latch filters
 * 8 ns first pole on 100 kohm keeps the driven resistor's power near 8 uW a side

@@ -208,3 +208,12 @@ def test_average_power_known_answer_and_sign():
         sm.average_power(time, -current, VDD, 0, 20e-9)
     with pytest.raises(sm.MeasureError, match="ends before"):
         sm.average_power(time, current, VDD, 10e-9, 5e-9)
+
+
+def test_falling_edges_of_pulses():
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    value = VDD - square(time, np.array([0.2, 1.2, 2.2]) * PERIOD, 100e-12)
+    falls = sm.falling_edges(time, value, VDD / 2)
+    assert np.allclose(falls, np.array([0.2, 1.2, 2.2]) * PERIOD, atol=1e-12)
+    with pytest.raises(sm.MeasureError, match="missing"):
+        sm.falling_edges(time, None, VDD / 2)

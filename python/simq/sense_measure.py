@@ -16,6 +16,11 @@ def rising_edges(time, clock, level, name="clk8"):
     return phase.crossings(time, clock, level, "rise", name)
 
 
+def falling_edges(time, value, level, name="pulse"):
+    """Times at which value falls through level."""
+    return phase.crossings(time, value, level, "fall", name)
+
+
 def decisions(time, clock, dec, vdd, name="dec"):
     """Edge times of clock and the decision held after each, read just before the next edge."""
     time, dec = phase.samples(time, dec, name)
