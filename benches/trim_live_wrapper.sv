@@ -4,8 +4,7 @@ module trim_live_wrapper #(
     parameter int BAND = 4,
     parameter int SETTLE = 4,
     parameter int WAIT = 2,
-    parameter real PCLK_HALF_NS = 0.5,
-    parameter int PCLK_CYCLES = 24
+    parameter real PCLK_HALF_NS = 1.0
 ) (
     input  logic clk8,
     input  logic dec,
@@ -48,11 +47,14 @@ module trim_live_wrapper #(
   logic       irq;
   logic       live = 1'b0;
 
-  // pclk stops once the registers are written, because every event in Icarus forces a time
-  // point on the analog side
-  initial repeat (2 * PCLK_CYCLES) #(PCLK_HALF_NS) pclk = ~pclk;
+  // pclk stops once the sequence has taken the start, because every event in Icarus forces a
+  // time point on the analog side
+  initial while (live !== 1'b1) #(PCLK_HALF_NS) pclk = ~pclk;
 
-  simq_logic logic_block (
+  // the watchdog's limit is scaled to this pclk, so that it still allows 1 us without clk8
+  simq_logic #(
+      .MISSING_CYCLES(int'(500.0 / PCLK_HALF_NS))
+  ) logic_block (
       .pclk(pclk),
       .PRESETn(PRESETn),
       .PSEL(PSEL),
@@ -95,8 +97,11 @@ module trim_live_wrapper #(
   endtask
 
   // forced band, one decision a step, short settle and no duty wait
+  // the reset is held over two clk8 edges, because the logic's clk8 side is reset through a
+  // synchroniser on clk8, which starts only once the core runs
   initial begin
-    repeat (2) @(posedge pclk);
+    repeat (2) @(posedge clk8);
+    @(posedge pclk);
     PRESETn <= 1'b1;
     write(8'h14, 32'(SETTLE) | (32'd1 << 8));
     write(8'h08, 32'(BAND));
