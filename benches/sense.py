@@ -21,7 +21,7 @@ START_CYCLES = 2
 CLK8_DELAY = 0.3e-9
 SWAP_DELAY = 0.4e-9
 PINS = ("i", "ib", "q", "qb")
-SEL = {"latch": 0, "050": 1, "120": 2, "065": 3, "105": 4, "xor": 5, "latch6": 6, "latch7": 7}
+SEL = {"latch": 0, "050": 1, "120": 2, "065": 3, "105": 4, "xor": 5}
 TAPS = {"050": 10 / 36, "065": 13 / 36, "105": 21 / 36, "120": 24 / 36}
 PLANT = 4e-12
 # common level of the latch filters near 90 degrees, above half because both outputs are high during a flip
@@ -209,7 +209,8 @@ class Bench:
             signed = values[chosen] * (-1 if swap else 1)
             pin, slope = sm.crossing(phases[chosen], signed, f"{label} swap {swap}")
             source, _ = sm.crossing(points[swap], signed, f"{label} swap {swap}")
-            result[swap] = {"pin": pin, "source": source, "slope": slope, "values": values[chosen], "phases": phases[chosen],
+            result[swap] = {"pin": pin, "source": source, "slope": slope, "values": values[chosen],
+                            "phases": phases[chosen],
                             "means": means[chosen], "points": points[swap]}
         return result
 
@@ -359,8 +360,8 @@ class Bench:
             raise sm.MeasureError("the latch outputs of the two starting states never agree")
         i_edges = sm.rising_edges(t0, i0, self.vdd / 2, "i")
         last = grid[np.flatnonzero(apart)[-1]] if np.any(apart) else 0.0
-        start_state = np.interp(self.start / 2, t0, lq0) > self.vdd / 2, np.interp(self.start / 2, t1, lq1) > self.vdd / 2
-        if start_state != (False, True):
+        held = (np.interp(self.start / 2, t0, lq0) > self.vdd / 2, np.interp(self.start / 2, t1, lq1) > self.vdd / 2)
+        if held != (False, True):
             raise sm.MeasureError("the latch did not hold its starting state before the first edge")
         return {"start_agree_after_i_edges": int(np.sum(i_edges <= last))}
 
@@ -377,11 +378,12 @@ class Bench:
         figures = {"swap_dec_before": int(decided[before - 1]),
                    "swap_settle_decisions": sm.settled_after(decided, before, 1 - decided[before - 1], "swap")}
         i_edges = sm.rising_edges(time, wave["v(i)"], self.vdd / 2, "i")[1:]
-        # every input edge must give its slot one pulse a period, the switch period included
-        counts = [sm.edges_per_period(i_edges, sm.falling_edges(time, wave[f"v({p})"], self.vdd / 2, p), p)
-                  for p in pulses]
-        figures["swap_pulses_min"] = int(min(c.min() for c in counts))
-        figures["swap_pulses_max"] = int(max(c.max() for c in counts))
+        # every input edge gives one pulse in whichever slot it is routed to, so the four slots
+        # together must pulse four times a period, the switch period included
+        counts = sum(sm.edges_per_period(i_edges, sm.falling_edges(time, wave[f"v({p})"], self.vdd / 2, p), p)
+                     for p in pulses)
+        figures["swap_pulses_min"] = int(counts.min())
+        figures["swap_pulses_max"] = int(counts.max())
         # the rotation moves the latch by a quarter period, so the switch period may hold one toggle
         toggles = sm.edges_per_period(i_edges, sm.rising_edges(time, wave["v(xsense.lq)"], self.vdd / 2, "lq"), "lq")
         after_switch = i_edges[:-1] > switch + self.period

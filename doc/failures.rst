@@ -328,8 +328,9 @@ Band-search xor read late
    its gating gates were 0.42 um. Its sign table at ss and 800 MHz held five misses
    (reading late from 52.5 to 82.5 degrees and early at 247.5 and 262.5 degrees). Balanced
    loads (i xor q against i xor qb, with two dummy XORs on ib) and smaller XOR gates left
-   three misses at ff (82.5, 247.5 and 262.5 degrees). The gating gates were then widened
-   to 1 um.
+   three misses at ff (82.5, 247.5 and 262.5 degrees). With the gating gates widened to
+   1 um the XOR reading matched the ideal XOR at all 24 steps at tt, ss and ff (800 and
+   500 MHz, seed 1).
 
 Latch sensor results
    ``benches/sense.py`` drives the sensor from four lane buffers (sources through 100 ohm
@@ -338,7 +339,8 @@ Latch sensor results
    I and QB after IB at the sensor's pins, at which the latch's filter-input difference is
    zero with balanced filters, found from two settled points 1 degree apart. The residual
    is the mean of the two states' thresholds less 90 degrees. The comparator is not in
-   these figures. All figures below were run before the gating gates were widened.
+   these figures. They were run before the band-search gating gates were widened, whose
+   outputs are static in the latch codes.
 
    .. list-table::
       :header-rows: 1
@@ -392,17 +394,55 @@ Planted edge offsets
    0.008 degree.
 
 Sign tables
-   With q's delay stepped from 7.5 to 352.5 degrees in 15 degree steps (swap 0), the latch
-   reading matched the ideal latch at every step at tt and ff (800 MHz) and missed once at
-   ss, at 7.5 degrees, where set and reset pulses overlap. It reads late between 90 and
-   180 degrees and again between 270 and 360 degrees.
+   With q's delay stepped from 7.5 to 352.5 degrees in 15 degree steps (swap 0, seed 1,
+   with the widened gating gates), the latch reading matched the ideal latch at every step
+   at tt and ff (800 and 500 MHz) and missed once at ss, at 7.5 degrees, where set and reset
+   pulses overlap. The sign of each reading is that of its filter-input difference.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - q after i (deg)
+        - 7.5 to 82.5
+        - 97.5 to 172.5
+        - 187.5 to 262.5
+        - 277.5 to 352.5
+      * - latch (code 000)
+        - 0
+        - 1
+        - 0
+        - 1
+      * - xor (code 101)
+        - 0
+        - 1
+        - 1
+        - 0
 
 Start and swap
    From either starting state of the latch (``.ic`` on lq and lqb), the two runs' latch
-   outputs agreed from the first rising edge of i on, at tt and ss. With the swap switched
-   0.4 ns after a clk8 edge at 105 degrees, the decision took the other sign after 4
-   decisions at tt and ss and 3 at ff. The rotation moves the latch by a quarter period, so
-   the period of the switch holds one toggle of one latch output instead of two.
+   outputs agreed from the first rising edge of i on, at tt, ss and ff (seed 1). With the
+   swap switched 0.4 ns after a clk8 edge and q at 105 degrees, the decision took the other
+   sign after 4 decisions at tt and ss, 3 at ff and 800 MHz and 2 at ff and 500 MHz.
+
+Edge taken by the swap
+   The swap changes 0.4 ns after a clk8 edge, which at 800 MHz lands on ib's rising edge.
+   Slot c then passes from q, still high, to ib as ib rises, so its output does not move
+   and that edge gives no pulse. The four slots pulsed four times in every period but that
+   one, which held three (ss, seed 1). The lost edge is a reset of a latch that q had reset
+   a quarter period before, so the latch toggled twice in every period after the switch.
+   The rotation itself moves the latch by a quarter period, so the switch period holds one
+   toggle of one output instead of two.
+
+Decision held through the comparator
+   The comparator was not characterised near the threshold. In the end-to-end ramp at tt
+   and 800 MHz, seed 1 (filters preset from the settled latch means, q's phase ramped 1.5
+   degrees either side of each state's latch threshold, ten decisions a ramp), the
+   decision in swap 0 rose 9 decisions in but then held 1 through the whole falling ramp,
+   and in swap 1 it held one value almost throughout. Either the decision has more than
+   2 degrees of hysteresis, or kickback charge on the 66 fF second-pole capacitors, which
+   now sit behind a 100 kohm first pole, builds up between decisions. The first run, with
+   0.45 degree ramps, failed the same way. Decisions on large signals are correct (the
+   swap and window runs). This stays open.
 
 Sensor power
    At 800 MHz, seed 1, the sensor's own supply drew these means over one clk8 period in
@@ -429,14 +469,23 @@ Sensor power
         - 580
         - 834
 
-   The latch codes draw 2.7 times the 0.3 mW share. The first latch design drew 678 uW in
+   At ff and 500 MHz the latch codes drew 560 to 562 uW and the window codes 23 to 41 uW.
+   These figures were taken before the band-search gates were widened, which adds to code
+   101 only. The latch codes draw 2.7 times the 0.3 mW share. The first latch design drew 678 uW in
    code 000 at tt, downsized pulse generators 494 uW, and the slots sized for matching raised
    it to 806 uW.
 
 Window taps
    With vctrl ramped through each tap (clocks held still, since the edge circuits are
    gated off in these codes), the decisions flipped within -17.5 to +2.5 mV of each tap at
-   tt, ss and ff (800 MHz, seed 1), in steps of 2.5 mV.
+   tt, ss and ff (800 and 500 MHz, seed 1), in steps of 2.5 mV.
+
+Run times
+   On one thread a case (corner, rate and seed) took 1.6 to 3.6 minutes for the two state
+   thresholds (six runs), about 8 minutes for the planted offsets (20 runs) and 4 to 7
+   minutes for the sign table. All parts but the comparator ramp took 23.5 minutes at ff
+   and 800 MHz, 27.9 minutes at ff and 500 MHz and 25.7 minutes at ss with the planted
+   offsets, each at seed 1.
 
 Input buffer supply jitter, three attempts
 ------------------------------------------
