@@ -319,7 +319,7 @@ Small devices mismatch strongly
    The kit's threshold mismatch grows steeply below about 1 um2 of gate and at L = 0.15 um
    (about 55 mV sigma for a 0.42 x 0.15 um nfet and 14 mV for 1.5 x 0.15 um). With
    1.5 x 0.15 um clock devices in the slots and 1 um pulse devices, one seed gave state
-   offsets of -5.8 and +5.0 degrees at ss, and the residual after the rotation was -0.67
+   offsets of -7.1 and +5.7 degrees at ss, and the residual after the rotation was -0.67
    to +0.64 degree (tt and ss, seed 1). The slot clock devices are now 3 x 0.3 um and the
    timed pulse devices 2 um, which brought the state offsets to -2.4 to +2.2 degrees.
 
