@@ -240,20 +240,21 @@ DCC bandwidth tracked the input buffer's gain
 
 Duty settling on the present input buffer
    The DCC bench was run again by hand on the present input buffer (schematic, one core a
-   run) at tt, ss and ff: from enable with 40% and 60% inputs at 500 MHz, and at 500 and
-   800 MHz from the settled vdcc with the input stepped from 45 to 55%. f_bw/f_in reads
-   0.0012 to 0.0023, and the duty settles within 0.2% 460 to 800 ns after the step and 740 to
-   930 ns after enable. The slowest case, ss at 500 MHz with a 40% input (1/870, 929 ns), sits
-   at the edge of the cold-start duty wait of 1.0 us, and the 1.2 us run leaves its final
-   value still about 0.1% short. The bandwidth follows the input buffer's duty gain, which is
+   run) at tt, ss and ff and at 500 and 800 MHz: from enable with 40% and 60% inputs, and
+   from the settled vdcc with the input stepped from 45 to 55%. f_bw/f_in reads 0.0011 to
+   0.0023, and the duty settles within 0.2% 460 to 800 ns after the step and 520 to 930 ns
+   after enable. The slowest case, ss at 500 MHz with a 40% input (1/870, 929 ns), sits at
+   the edge of the cold-start duty wait of 1.0 us, and the 1.2 us run leaves its final value
+   still about 0.1% short. The bandwidth follows the input buffer's duty gain, which is
    lowest near the vdcc of a 40% input (about 1.0 V). The DCC was not changed. Raising its
-   current would settle the slow case sooner, but at ff and 800 MHz the DCC (0.0020) is
-   already above 1/5 of the bandwidth that the transistor loop shows there (0.0090), so the
-   loop's bandwidth at ff must rise first.
+   current would settle the slow case sooner, but at ff and 800 MHz the DCC (0.0015 to
+   0.0020) already sits near or above 1/5 of the bandwidth that the transistor loop shows
+   there (0.0090), so the loop's bandwidth at ff must rise first.
 
 Duty residual at ff
-   The same runs leave lane 0's i at 49.3 to 49.5% at ff with 40 and 45% inputs, 0.5 to 0.7%
-   off, against the DCC's 0.4% share of the duty budget.
+   The same runs leave lane 0's i between 49.4 and 49.8% at ff, except 50.4% with a 60%
+   input at 500 MHz, and the loop presets' runs with a 45% input give 49.3 and 49.4%. That
+   is up to 0.7% off, against the DCC's 0.4% share of the duty budget.
 
 Calibration sensor
 ------------------
