@@ -654,3 +654,21 @@ Model-guided decisions disagree at the code
 A trim step takes 64 cycles to settle
    After code 3 was set, vctrl and vdcc were flat again only 64 cycles later, so the run took
    316 cycles and 890 s in all (85 s of it the restricted fit), against the 5 minutes planned.
+
+The live search never started
+   The first wrapper stopped pclk after 24 cycles at 1 GHz and released the APB reset after
+   two pclk cycles. Before clk8 ran, the logic's clk8 side was never reset and its start
+   request read x, so the sequence stayed idle for 460 cycles. A 1 GHz pclk also tripped the
+   watchdog, whose default limit counts 50 pclk cycles. The wrapper now holds the reset over
+   two clk8 edges, runs pclk until the sequence has released preset, and scales the watchdog
+   to 1 us of its pclk.
+
+Live trim against the model-guided code
+   ``benches/trim_live.py`` at tt, seed 1, with three settle cycles and one decision a step,
+   searched t0 = -1 and t1 = -1 and set code -1. The model, fitted from the same run's eight
+   search steps (slopes 0.70 and -0.71 of the sensor's reading against lane 0's error, offsets
+   0.23 and 0.09 degree), searched t0 = -1 and t1 = -2 and chose -1, so code_difference_lsb is
+   0. The run took 384 cycles and 1780 s, against the 12 minutes planned, because of the
+   bridges' time step. Its deck holds other elements than the quad deck, so seed 1 draws
+   another die: lane 0's untrimmed mean interval read -0.59 degree here and 1.69 in the quad
+   run.
