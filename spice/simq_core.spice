@@ -91,6 +91,51 @@ xsload1 lane1_i lane1_ib lane1_q lane1_qb vdd vss simq_sense_load
 xsload2 lane2_i lane2_ib lane2_q lane2_qb vdd vss simq_sense_load
 xsload3 lane3_i lane3_ib lane3_q lane3_qb vdd vss simq_sense_load
 
+* duty integrator input load on every output that lane 0's i and ib do not carry
+* each output sees one steering nfet and one steering pfet gate, as sp and sn do in simq_dcc
+xdccn_lane0_q vss lane0_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane0_q vdd lane0_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane0_q lane0_q vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane0_qb vss lane0_qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane0_qb vdd lane0_qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane0_qb lane0_qb vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane1_i vss lane1_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane1_i vdd lane1_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane1_i lane1_i vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane1_ib vss lane1_ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane1_ib vdd lane1_ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane1_ib lane1_ib vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane1_q vss lane1_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane1_q vdd lane1_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane1_q lane1_q vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane1_qb vss lane1_qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane1_qb vdd lane1_qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane1_qb lane1_qb vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane2_i vss lane2_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane2_i vdd lane2_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane2_i lane2_i vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane2_ib vss lane2_ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane2_ib vdd lane2_ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane2_ib lane2_ib vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane2_q vss lane2_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane2_q vdd lane2_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane2_q lane2_q vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane2_qb vss lane2_qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane2_qb vdd lane2_qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane2_qb lane2_qb vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane3_i vss lane3_i vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane3_i vdd lane3_i vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane3_i lane3_i vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane3_ib vss lane3_ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane3_ib vdd lane3_ib vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane3_ib lane3_ib vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane3_q vss lane3_q vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane3_q vdd lane3_q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane3_q lane3_q vss 3f ; wire estimate, 30 um, as to the duty integrator
+xdccn_lane3_qb vss lane3_qb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+xdccp_lane3_qb vdd lane3_qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_dcc_lane3_qb lane3_qb vss 3f ; wire estimate, 30 um, as to the duty integrator
+
 * clock spines to the four lanes
 cw_i  i  vss 40f ; wire estimate, 400 um
 cw_ib ib vss 40f ; wire estimate, 400 um
