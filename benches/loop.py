@@ -19,9 +19,13 @@ HOLD_CYCLES = loop_measure.HOLD_CYCLES
 CAP_CYCLES = 200
 DUTY_IN = 0.45
 
-# the vctrl loop alone: trim 0 needs no trim table, and vdcc does not move the model's delay
-MODEL_PARTS = ("delay", "pump", "loop_capacitor", "detector")
+# the vctrl loop alone: trim 0 needs no trim table, vdcc does not move the model's delay, and the
+# switched pump's table holds the detector's balance
+MODEL_PARTS = ("delay", "line_lag", "pump", "loop_capacitor", "switched")
 VCTRL_MARGIN = 0.05
+# switched pump phases on the side of lock that the start error lies
+PHASES_LATE = (85.0, 90.0, 95.0, 105.0, 120.0)
+PHASES_EARLY = (60.0, 75.0, 85.0, 90.0, 95.0)
 
 
 def model_response(corner, fin, vdd, setting, vctrl_final, cycles, folder):
@@ -29,7 +33,9 @@ def model_response(corner, fin, vdd, setting, vctrl_final, cycles, folder):
     band, start = setting["band"], setting["vctrl_start"]
     volts = (start, setting["vctrl_lock"], vctrl_final)
     span = (max(0.0, min(volts) - VCTRL_MARGIN), min(vdd, max(volts) + VCTRL_MARGIN))
-    fitted = fit.measure(corner, Path(folder) / "fit", parts=MODEL_PARTS, bands=[band], vctrl=span)
+    phases = PHASES_LATE if setting["start_error_deg"] > 0 else PHASES_EARLY
+    fitted = fit.measure(corner, Path(folder) / "fit", parts=MODEL_PARTS, bands=[band], vctrl=span,
+                         rates=[fin], phases=phases)
     fit.write(fitted, Path(folder) / "fit.json")
     loop = model.Loop(fitted, fin, vctrl=start, vdcc=setting["vdcc_settled"], duty_in=DUTY_IN)
     times, errors = [loop.time], [loop.phase_deg - 90.0]

@@ -276,7 +276,7 @@ def test_fit_files(tmp_path):
         model.load_fit(path)
     path.write_text(json.dumps(ideal_fit()))
     fit = model.load_fit(path)
-    assert fit["parts"] == list(model.PARTS)
+    assert fit["parts"] == [part for part in model.PARTS if part in ideal_fit()]
     with pytest.raises(model.ModelError, match="none of the parts"):
         model.load_fit({"corner": "tt", "vdd": 1.8, "source": "ideal", "run": "test"})
 

@@ -40,6 +40,19 @@ DETECTOR_SETTLE = 10
 DETECTOR_CYCLES = 14
 DETECTOR_STEPS = 100
 DETECTOR_VCTRL = 0.85
+# the pull-up bias vpc follows vctrl through a diode and 2 pF, so the line's delay lags a step of vctrl
+LAG_STEP_V = 0.04
+LAG_SETTLE = 10
+LAG_CYCLES = 30
+LAG_RATE = 500e6
+LAG_BANDS = (0, 4, 7)
+LAG_POINTS = (0.65, 0.85, 1.05)
+# the switched pump's mean current into a held vctrl, with q's phase stepped through one transient
+SWITCHED_PHASES = (60.0, 75.0, 85.0, 90.0, 95.0, 105.0, 120.0)
+SWITCHED_FIRST = 10
+SWITCHED_HOLD = 6
+SWITCHED_RATES = (500e6, 800e6)
+SWITCHED_POINTS = (0.85,)
 DCC_RATES = (500e6, 800e6)
 VDCC_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
 DUTY_IN = 0.45
@@ -89,13 +102,17 @@ def setting(corner=None, folder=None):
     return Setting(corner, vdd, temp, folder, core_deck.model_lines(corner))
 
 
-def deck_text(name, setting, params=None, control=None):
-    """One of the benches/model_*.sp decks with the corner's models, new parameters and a new control block."""
+def deck_text(name, setting, params=None, control=None, sources=None):
+    """One of the benches/model_*.sp decks with the corner's models, new parameters, new source lines and a new control block."""
     path = BENCHES / f"model_{name}.sp"
     if not path.is_file():
         raise FitError(f"{path} is missing")
     title, body = path.read_text().split("\n", 1)
     body = "\n".join(line for line in body.splitlines() if not line.startswith(".include ../spice/"))
+    for element, line in (sources or {}).items():
+        body, count = re.subn(rf"^{element}\s.*$", lambda _: line, body, flags=re.M | re.I)
+        if count != 1:
+            raise FitError(f"{path}: source {element} not found once")
     for key, value in (params or {}).items():
         body, count = re.subn(rf"^(\.param\b.*\b{key}=)\S+", rf"\g<1>{value:.6g}", body, flags=re.M)
         if count != 1:
@@ -243,35 +260,142 @@ def integrator_rate(duties, slopes):
     return rate, -intercept / rate
 
 
+
+def relaxation_fit(series, name="relaxation"):
+    """One time constant shared by every series, each taken as final + amplitude * exp(-t / tau).
+
+    series is a list of (times, values) with times counted from the series' own step. Returns tau
+    and a (final, amplitude) pair a series.
+    """
+    prepared = []
+    for k, (times, values) in enumerate(series):
+        times = np.asarray(times, dtype=float)
+        values = np.asarray(values, dtype=float)
+        if len(times) != len(values) or not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+            raise FitError(f"{name}: series {k} is unequal or not finite")
+        if len(times) < 4:
+            raise FitError(f"{name}: series {k} holds {len(times)} points, at least 4 needed")
+        prepared.append((times, values))
+    if not prepared:
+        raise FitError(f"{name}: no series to fit")
+    span = max(times[-1] for times, _ in prepared)
+    best = None
+    for tau in np.geomspace(span / 2000, span, 400):
+        error, found = 0.0, []
+        for times, values in prepared:
+            basis = np.column_stack([np.ones_like(times), np.exp(-times / tau)])
+            solution, *_ = np.linalg.lstsq(basis, values, rcond=None)
+            error += float(np.sum((basis @ solution - values) ** 2))
+            found.append((float(solution[0]), float(solution[1])))
+        if best is None or error < best[0]:
+            best = (error, tau, found)
+    _, tau, found = best
+    if tau >= span * 0.99:
+        raise FitError(f"{name}: still moving at the end of the run")
+    return float(tau), found
+
+
+def lag_fit(step_time, edges, name="line step"):
+    """Time constant and lagging shares of the delays' response to a step of vctrl.
+
+    edges maps each edge name to the times of its source edges and the delays that follow them.
+    Every delay after the step is taken as d = d_final + (d_before - d_final) * share * exp(-t / tau),
+    with one tau for all edges, so share is the part of the edge's delay change that waits for
+    the lagging node.
+    """
+    starts, series = {}, []
+    for edge, (times, delays) in edges.items():
+        times = np.asarray(times, dtype=float)
+        delays = np.asarray(delays, dtype=float)
+        if len(times) != len(delays) or not (np.all(np.isfinite(times)) and np.all(np.isfinite(delays))):
+            raise FitError(f"{name}: {edge} times and delays are unequal or not finite")
+        # an edge whose transition straddles the step belongs to neither side
+        before, after = delays[times + delays < step_time], times >= step_time
+        if len(before) < 2 or np.count_nonzero(after) < 6:
+            raise FitError(f"{name}: {edge} needs two edges before the step and six after")
+        starts[edge] = float(np.mean(before[-2:]))
+        series.append((times[after] - step_time, delays[after]))
+    tau, found = relaxation_fit(series, name)
+    result = {"tau_s": tau}
+    for edge, (final, lagging) in zip(edges, found):
+        change = starts[edge] - final
+        if abs(change) < 0.2e-12:
+            raise FitError(f"{name}: the {edge} delay moved {change * 1e12:.3f} ps, too little to fit")
+        result[f"{edge}_share"] = lagging / change
+        result[f"{edge}_change_s"] = -change
+    return result
+
+
+def phase_schedule(phases, first, hold):
+    """q's phase at each cycle of a stepped run, and the first cycle of each phase."""
+    schedule, starts = [], []
+    for k, phase in enumerate(phases):
+        starts.append(len(schedule))
+        schedule += [float(phase)] * (first if k == 0 else hold)
+    return schedule, starts
+
+
+def stepped_sources(schedule, period, vdd, edge):
+    """PWL lines for q and qb whose rising edge follows i's by the scheduled phase in each cycle."""
+    points_q, points_qb = [(0.0, 0.0)], [(0.0, vdd)]
+    for n, phase in enumerate(schedule):
+        rise = period * (n + 1) + phase / 360 * period
+        for time, level in ((rise, 0.0), (rise + edge, vdd), (rise + period / 2, vdd),
+                            (rise + period / 2 + edge, 0.0)):
+            points_q.append((time, level))
+            points_qb.append((time, vdd - level))
+
+    def line(element, node, points):
+        pairs = [f"{t:.6e} {v:.4g}" for t, v in points]
+        rows = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
+        return f"{element} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
+
+    return {"Vsq": line("Vsq", "sq", points_q), "Vsqb": line("Vsqb", "sqb", points_qb)}
+
 # block measurements
 
-def measure_delay(setting, bands, points):
+def _line_bench():
     # imported here so that a bench which never measures the line does not need it
     if str(BENCHES) not in sys.path:
         sys.path.insert(0, str(BENCHES))
     import line as line_bench
+    return line_bench
 
+
+def _line_lines(title, setting, period, control_source):
+    """Deck lines of the loaded delay line driven like the line bench, up to .control."""
+    line_bench = _line_bench()
     edge = line_bench.EDGE
-    half = setting.vdd / 2
-    body = ["SIMQ loop model: stage delay against vctrl and band", setting.models, line_bench.LOADS,
+    width = period / 2 - edge
+    body = [title, setting.models, line_bench.LOADS,
             "vsupply vdd 0 {vdd}",
             "vground vss 0 0",
-            f"vclock clocksource 0 pulse(0 {{vdd}} 0 {edge:g} {edge:g} 1.44n 3n)",
-            f"vclockb clockbsource 0 pulse({{vdd}} 0 0 {edge:g} {edge:g} 1.44n 3n)",
+            f"vclock clocksource 0 pulse(0 {{vdd}} 0 {edge:g} {edge:g} {width:.6g} {period:.6g})",
+            f"vclockb clockbsource 0 pulse({{vdd}} 0 0 {edge:g} {edge:g} {width:.6g} {period:.6g})",
             "rclock clocksource clock 100",
             "cclock clock vss 20f",
             "rclockb clockbsource clockb 100",
             "cclockb clockb vss 20f",
             "xdriveri clock i vdd vss line_driver",
             "xdriverib clockb ib vdd vss line_driver",
-            "vcontrol vctrl 0 0.8",
+            f"vcontrol vctrl 0 {control_source}",
             "vband0 band0 0 0",
             "vband1 band1 0 0",
             "vband2 band2 0 0",
             "xline i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line"]
     body += [f"xload_{name} {name} vdd vss line_load" for name in line_bench.OUTPUTS]
     body += ["xnext_d180 d180 vdd vss line_next", "xnext_d180b d180b vdd vss line_next",
-             ".options method=trap klu", ".control", "set wr_singlescale", "let first = 750p"]
+             ".options method=trap klu"]
+    return body
+
+
+def measure_delay(setting, bands, points):
+    line_bench = _line_bench()
+
+    edge = line_bench.EDGE
+    half = setting.vdd / 2
+    body = _line_lines("SIMQ loop model: stage delay against vctrl and band", setting, 3e-9, "0.8")
+    body += [".control", "set wr_singlescale", "let first = 750p"]
     for band in bands:
         body += [f"alter vband{bit} dc = {setting.vdd if (band >> bit) & 1 else 0}" for bit in range(3)]
         body.append("let guess = 1.2*first")
@@ -448,6 +572,125 @@ def measure_detector(setting, rates, phases, band=RELEASE_BAND):
             "vctrl_v": DETECTOR_VCTRL}
 
 
+
+def measure_lag(setting, bands, points, rate=LAG_RATE):
+    """Time constant and lagging shares of the line's delays after a small step of vctrl, per band and point."""
+    period = 1 / rate
+    step_time = (LAG_SETTLE + 0.25) * period
+    stop = (LAG_SETTLE + LAG_CYCLES) * period
+    half = setting.vdd / 2
+    table = {"bands": list(bands), "vctrl_v": list(points), "rate_hz": rate, "step_v": LAG_STEP_V,
+             "tau_s": [], "rise_share": [], "fall_share": []}
+    for band in bands:
+        body = _line_lines("SIMQ loop model: delay line after a step of vctrl", setting, period, "pwl(0 0 1 0)")
+        body += [".control", "set wr_singlescale"]
+        body += [f"alter vband{bit} dc = {setting.vdd if (band >> bit) & 1 else 0}" for bit in range(3)]
+        for k, point in enumerate(points):
+            low, high = point - LAG_STEP_V / 2, point + LAG_STEP_V / 2
+            body += [f"alter @vcontrol[pwl] = [ 0 {low:.6g} {step_time:.6e} {low:.6g} "
+                     f"{step_time + 20e-12:.6e} {high:.6g} ]",
+                     f"tran {period / 50:.6g} {stop:.6g} 0 {period / 50:.6g}",
+                     f"wrdata lag_{band}_{k}.txt v(i) v(q)", "destroy all"]
+        body += [".endc", ".end", ""]
+        spice.run("\n".join(body), setting.folder, f"lag_{band}")
+        rows = {"tau_s": [], "rise_share": [], "fall_share": []}
+        for k, point in enumerate(points):
+            time, columns = wave(setting.folder / f"lag_{band}_{k}.txt", ("i", "q"))
+            edges = {}
+            for edge in ("rise", "fall"):
+                starts = crossings(time, columns["i"], half, edge, "i")
+                ends = crossings(time, columns["q"], half, edge, "q")
+                times, delays = [], []
+                for start in starts[starts > period]:
+                    following = ends[ends > start]
+                    if len(following):
+                        times.append(start)
+                        delays.append(following[0] - start)
+                edges[edge] = (times, delays)
+            found = lag_fit(step_time, edges, f"line step at band {band}, {point:g} V")
+            for key in rows:
+                rows[key].append(found[key])
+        for key in rows:
+            table[key].append(rows[key])
+    return table
+
+
+def switched_table(schedule, starts, means, period, name="switched pump"):
+    """Settled current of each phase and the time constant of the pump's relaxation after each step.
+
+    means holds the mean current of every cycle. The first phase is read from its last cycle, every
+    other from the final value of the relaxation fitted to its cycles.
+    """
+    if len(means) < len(schedule):
+        raise FitError(f"{name}: {len(means)} cycles, {len(schedule)} needed")
+    stops = list(starts[1:]) + [len(schedule)]
+    series = [((np.arange(stop - begin) + 0.5) * period, means[begin:stop])
+              for begin, stop in zip(starts[1:], stops[1:])]
+    tau, found = relaxation_fit(series, name)
+    return [float(means[stops[0] - 1])] + [final for final, _ in found], tau
+
+
+def measure_switched(setting, band, rates, points, phases=SWITCHED_PHASES):
+    """Mean pump current into a held vctrl with the detector switching, against q's phase."""
+    control = []
+    for k, point in enumerate(points):
+        control.append(f"alter vforce dc = {point}")
+        for state, name in (("up", "source"), ("down", "sink")):
+            control += _pump_levels(setting.vdd, band, state=state) + ["op", f"let {name}_{k} = i(vforce)",
+                                                                        f"print {name}_{k}"]
+    found, _ = spice.run(deck_text("pump", setting, control=control), setting.folder, "switched_static")
+    up, down = [], []
+    for k in range(len(points)):
+        if f"source_{k}" not in found or f"sink_{k}" not in found:
+            raise FitError(f"the static pump run printed no current at point {k}")
+        up.append(found[f"source_{k}"])
+        down.append(-found[f"sink_{k}"])
+
+    schedule, starts = phase_schedule(phases, SWITCHED_FIRST, SWITCHED_HOLD)
+    table = {"band": band, "fin_hz": list(rates), "vctrl_v": list(points), "phase_deg": list(phases),
+             "current_a": [], "tau_s": [], "static_up_a": [list(up) for _ in rates],
+             "static_down_a": [list(down) for _ in rates]}
+    for r, rate in enumerate(rates):
+        period = 1 / rate
+        cases = [{"name": f"switched_{r}_{k}",
+                  "alters": _band_alters(setting.vdd, band) + [f"alter vforce dc = {point}"],
+                  "step": period / DETECTOR_STEPS, "stop": (len(schedule) + 1.5) * period}
+                 for k, point in enumerate(points)]
+        text = deck_text("detector", setting, {"fin": rate}, control=transients(cases, "v(i) i(vforce)"),
+                         sources=stepped_sources(schedule, period, setting.vdd, 60e-12))
+        spice.run(text, setting.folder, f"switched_{r}")
+        rows, taus = [], []
+        for k, point in enumerate(points):
+            time, columns = wave(setting.folder / f"switched_{r}_{k}.txt", ("i", "current"))
+            edges = crossings(time, columns["i"], setting.vdd / 2, "rise", "i")
+            if len(edges) < len(schedule) + 1:
+                raise FitError(f"switched run {r}/{k}: {len(edges)} rising edges of i, "
+                               f"{len(schedule) + 1} needed")
+            means = np.array([window_mean(time, columns["current"], edges[n], edges[n + 1])
+                              for n in range(len(schedule))])
+            settled, tau = switched_table(schedule, starts, means, period,
+                                          f"switched pump at {rate / 1e6:.0f} MHz, {point:g} V")
+            rows.append(settled)
+            taus.append(tau)
+        table["current_a"].append(rows)
+        table["tau_s"].append(taus)
+    return table
+
+
+def detector_from_switched(table, rate=DETECTOR_RATES[-1], point=DETECTOR_VCTRL):
+    """The detector part read from a switched table: balance less 90 degrees and the static share."""
+    r = min(range(len(table["fin_hz"])), key=lambda k: abs(table["fin_hz"][k] - rate))
+    k = min(range(len(table["vctrl_v"])), key=lambda k: abs(table["vctrl_v"][k] - point))
+    phases, currents = table["phase_deg"], table["current_a"][r][k]
+    near = sorted(range(len(phases)), key=lambda n: abs(phases[n] - 90))[:3]
+    balance = balance_phase([phases[n] for n in near], [currents[n] for n in near],
+                            f"switched balance at {table['fin_hz'][r] / 1e6:.0f} MHz")
+    up, down = table["static_up_a"][r][k], table["static_down_a"][r][k]
+    static = 180 * down / (up + down) - 90
+    return {"fin_hz": [table["fin_hz"][r]], "offset_deg": [balance - 90 - static], "static_share_deg": static,
+            "band": table["band"], "vctrl_v": table["vctrl_v"][k], "from": "switched"}
+
+
 def measure_dcc(setting, rates, points):
     middle = len(points) // 2
     cases = []
@@ -535,12 +778,15 @@ def delay_points(vdd, vctrl=None):
     return sorted({round(low, 4), round(high, 4)} | {v for v in grid if low < v < high})
 
 
-def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, log=None):
+def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, rates=None, phases=None,
+            log=None):
     """Measure the named parts at one corner and return the fit as a dict.
 
     bands limits the delay, pump, trim and release measurements to those bands, and vctrl, a pair of
     volts, limits the delay and pump tables to that range, so that a bench which needs one band near
-    lock can measure it in well under a minute.
+    lock can measure it in well under a minute. With a subset of bands the line's lag is measured
+    at those bands and the switched pump at the first, both at the ends of the vctrl range. rates
+    and phases choose the input rates of both and the phases of the switched pump.
     """
     unknown = [part for part in parts if part not in PARTS]
     if unknown or not parts:
@@ -559,6 +805,15 @@ def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, l
         started = clock.perf_counter()
         if part == "delay":
             fit[part] = measure_delay(where, bands, points)
+        elif part == "line_lag":
+            fit[part] = measure_lag(where, bands if subset else LAG_BANDS,
+                                    [points[0], points[-1]] if vctrl else LAG_POINTS,
+                                    rates[0] if rates else LAG_RATE)
+        elif part == "switched":
+            band = bands[0] if subset else RELEASE_BAND
+            fit[part] = measure_switched(where, band, list(rates or SWITCHED_RATES),
+                                         [points[0], points[-1]] if vctrl else SWITCHED_POINTS,
+                                         tuple(phases or SWITCHED_PHASES))
         elif part == "pump":
             fit[part] = measure_pump(where, bands, points[0], points[-1])
         elif part == "trim":
@@ -567,6 +822,8 @@ def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, l
             fit[part] = measure_preset(where, RELEASE_BAND if RELEASE_BAND in bands else bands[0])
         elif part == "loop_capacitor":
             fit[part] = measure_capacitor(where)
+        elif part == "detector" and "switched" in fit:
+            fit[part] = detector_from_switched(fit["switched"])
         elif part == "detector":
             fit[part] = measure_detector(where, DETECTOR_RATES, DETECTOR_PHASES,
                                          RELEASE_BAND if RELEASE_BAND in bands else bands[0])

@@ -203,12 +203,60 @@ def _check_sensor(table, vdd):
     return checked
 
 
+def _check_line_lag(table, vdd):
+    path = ["line_lag"]
+    bands = _bands(_get(table, "bands", path), path + ["bands"])
+    points = _axis(_get(table, "vctrl_v", path), path + ["vctrl_v"], minimum=1)
+    _numbers(points, path + ["vctrl_v"], low=0.0, high=vdd)
+    checked = {"bands": bands, "vctrl_v": points,
+               "tau_s": _grid(table, "tau_s", path, bands, points, low=1e-12, high=1e-6)}
+    for key in ("rise_share", "fall_share"):
+        checked[key] = _grid(table, key, path, bands, points, low=-2.0, high=2.0)
+    return checked
+
+
+def _check_switched(table, vdd):
+    path = ["switched"]
+    band = _get(table, "band", path)
+    if isinstance(band, bool) or not isinstance(band, int) or band not in BANDS:
+        raise ModelError(f"{_item(path + ['band'])} is not a band from 0 to 7 ({band!r})")
+    rates = _axis(_get(table, "fin_hz", path), path + ["fin_hz"], minimum=1)
+    _numbers(rates, path + ["fin_hz"], low=1e6)
+    points = _axis(_get(table, "vctrl_v", path), path + ["vctrl_v"], minimum=1)
+    _numbers(points, path + ["vctrl_v"], low=0.0, high=vdd)
+    phases = _axis(_get(table, "phase_deg", path), path + ["phase_deg"])
+    _numbers(phases, path + ["phase_deg"], low=1.0, high=179.0)
+    checked = {"band": band, "fin_hz": rates, "vctrl_v": points, "phase_deg": phases}
+    for key, low, high in (("tau_s", 1e-12, 1e-6), ("static_up_a", 1e-9, 1e-2), ("static_down_a", 1e-9, 1e-2)):
+        rows = _get(table, key, path)
+        if not isinstance(rows, (list, tuple)) or len(rows) != len(rates):
+            raise ModelError(f"{_item(path + [key])} must hold one row a rate ({len(rates)})")
+        checked[key] = [_numbers(row, path + [key, r], len(points), low, high) for r, row in enumerate(rows)]
+    rows = _get(table, "current_a", path)
+    if not isinstance(rows, (list, tuple)) or len(rows) != len(rates):
+        raise ModelError(f"{_item(path + ['current_a'])} must hold one row a rate ({len(rates)})")
+    current = []
+    for r, row in enumerate(rows):
+        if not isinstance(row, (list, tuple)) or len(row) != len(points):
+            raise ModelError(f"{_item(path + ['current_a', r])} must hold one row a vctrl point ({len(points)})")
+        current.append([_numbers(values, path + ["current_a", r, k], len(phases), -1e-2, 1e-2)
+                        for k, values in enumerate(row)])
+        for k, values in enumerate(current[-1]):
+            for n in range(1, len(values)):
+                if values[n] <= values[n - 1]:
+                    raise ModelError(f"{_item(path + ['current_a', r, k, n])}: current does not rise with phase")
+    checked["current_a"] = current
+    return checked
+
+
 PARTS = {
     "delay": _check_delay,
+    "line_lag": _check_line_lag,
     "pump": _check_pump,
     "trim": _check_trim,
     "preset": _check_preset,
     "loop_capacitor": _check_capacitor,
+    "switched": _check_switched,
     "detector": _check_detector,
     "dcc": _check_dcc,
     "sensor": _check_sensor,
@@ -383,6 +431,10 @@ class Loop:
             vdcc = self.fit["dcc"]["preset_v"] if "dcc" in self.fit else self.vdd / 2
         self.vdcc = _number(vdcc, ["vdcc"], 0.0, self.vdd)
 
+        # the line's lagging node and the pump's memory start settled
+        self.lag_vctrl = self.vctrl
+        self._memory = None
+
         self.time = 0.0
         self.dec = 0
         self.halves = 0
@@ -412,10 +464,81 @@ class Loop:
         return self._curves[name]
 
     def delays(self, band=None, vctrl=None):
-        """Stage 1's rise and fall delays (s)."""
+        """Stage 1's rise and fall delays (s), settled at a given vctrl, else on the loop's own state."""
+        band = self.band if band is None else band
+        rise_curve, fall_curve = self._curve("delay", "rise_s", band), self._curve("delay", "fall_s", band)
+        if vctrl is not None or "line_lag" not in self.fit:
+            vctrl = self.vctrl if vctrl is None else vctrl
+            return rise_curve(vctrl), fall_curve(vctrl)
+        _, rise_share, fall_share = self.line_lag(band)
+        result = []
+        for curve, share in ((rise_curve, rise_share), (fall_curve, fall_share)):
+            now = curve(self.vctrl)
+            result.append(now + share * (curve(self.lag_vctrl) - now))
+        return tuple(result)
+
+    def line_lag(self, band=None, vctrl=None):
+        """Time constant (s) of the line's lagging node and the shares of the rise and fall delays that follow it."""
         band = self.band if band is None else band
         vctrl = self.vctrl if vctrl is None else vctrl
-        return self._curve("delay", "rise_s", band)(vctrl), self._curve("delay", "fall_s", band)(vctrl)
+        table = _need(self.fit, "line_lag", "the line's lag")
+        values = []
+        for key in ("tau_s", "rise_share", "fall_share"):
+            rows = [_interpolate(table["vctrl_v"], row, vctrl) for row in table[key]]
+            values.append(_interpolate(table["bands"], rows, band))
+        return tuple(values)
+
+    def switched_deviation(self, phase, vctrl=None):
+        """Settled switched pump current less the static pump's, in degrees of the static slope.
+
+        The static pump gives (I_up + I_dn) / 180 a degree of phase. Beyond the measured phases the
+        deviation falls linearly to zero at 0 and 180 degrees, where one current flows alone.
+        """
+        table = _need(self.fit, "switched", "the switched pump")
+        vctrl = self.vctrl if vctrl is None else vctrl
+        phases = [0.0] + table["phase_deg"] + [180.0]
+        by_rate = []
+        for r in range(len(table["fin_hz"])):
+            by_point = []
+            for k in range(len(table["vctrl_v"])):
+                up, down = table["static_up_a"][r][k], table["static_down_a"][r][k]
+                total = up + down
+                deviations = [0.0] + [180 * current / total - (angle - 180 * down / total)
+                                      for angle, current in zip(table["phase_deg"], table["current_a"][r][k])] + [0.0]
+                by_point.append(_interpolate(phases, deviations, phase))
+            by_rate.append(_interpolate(table["vctrl_v"], by_point, vctrl))
+        return _interpolate(table["fin_hz"], by_rate, self.fin)
+
+    def switched_tau(self, vctrl=None):
+        table = _need(self.fit, "switched", "the switched pump")
+        vctrl = self.vctrl if vctrl is None else vctrl
+        rows = [_interpolate(table["vctrl_v"], row, vctrl) for row in table["tau_s"]]
+        return _interpolate(table["fin_hz"], rows, self.fin)
+
+    def pump_charge(self, lag, step, band=None, vctrl=None, memory=None):
+        """Charge (C) of one half period whose xor pulse follows i's edge by lag, and the pump memory after it.
+
+        Without a switched table this is the static pump with the detector's offset. With one, the
+        pump's deviation from its static currents relaxes toward the settled deviation at this
+        phase, and memory (degrees) carries it between half periods; None starts it settled.
+        """
+        band = self.band if band is None else band
+        up, down = self.pump(band, vctrl)
+        if "switched" not in self.fit:
+            lag = (lag - self.detector_offset_s()) % self.period
+            width = min(lag, self.period - lag)
+            return up * width - down * (step - width), memory
+        lag %= self.period
+        width = min(lag, self.period - lag)
+        target = self.switched_deviation(180.0 * width / step, vctrl)
+        if memory is None:
+            memory, mean = target, target
+        else:
+            tau = self.switched_tau(vctrl)
+            decay = math.exp(-step / tau)
+            mean = target + (memory - target) * tau / step * (1 - decay)
+            memory = target + (memory - target) * decay
+        return up * width - down * (step - width) + (up + down) / 180.0 * mean * step, memory
 
     def pump(self, band=None, vctrl=None):
         """Up (sourced) and down (sunk) pump currents (A), both positive."""
@@ -506,6 +629,7 @@ class Loop:
         self.band, self.swap = band, swap
 
         # vctrl
+        before = self.vctrl
         if preset:
             table = _need(self.fit, "preset", "preset")
             self.vctrl += (table["search_v"] - self.vctrl) * (1 - math.exp(-step / table["tau_s"]))
@@ -515,14 +639,16 @@ class Loop:
                 self.vctrl = min(max(self.vctrl, 0.0), self.vdd)
             if not pd:
                 rise, fall = self.delays()
-                lag = (rise if self.halves % 2 == 0 else fall) - self.detector_offset_s()
-                lag %= self.period
-                width = min(lag, self.period - lag)
-                up, down = self.pump()
-                charge = up * width - down * (step - width) + self.trim_current(trim) * step
-                self.vctrl += charge / self.capacitance()
+                charge, self._memory = self.pump_charge(rise if self.halves % 2 == 0 else fall, step,
+                                                        memory=self._memory)
+                self.vctrl += (charge + self.trim_current(trim) * step) / self.capacitance()
         self.vctrl = min(max(self.vctrl, 0.0), self.vdd)
         self._preset = preset
+
+        # line's lagging node
+        if "line_lag" in self.fit:
+            tau = self.line_lag(band, (before + self.vctrl) / 2)[0]
+            self.lag_vctrl += ((before + self.vctrl) / 2 - self.lag_vctrl) * (1 - math.exp(-step / tau))
 
         # vdcc
         if not dcc_en:
@@ -579,16 +705,24 @@ class Loop:
 
 
 def net_charge(loop, band, vctrl, trim=0):
-    """Charge (C) into vctrl over one input period at a held vctrl."""
+    """Charge (C) into vctrl over one input period at a held vctrl, with the pump settled."""
     period = loop.period
-    rise, fall = loop.delays(band, vctrl)
-    up, down = loop.pump(band, vctrl)
     charge = loop.trim_current(trim, band, vctrl) * period
-    for delay in (rise, fall):
-        lag = (delay - loop.detector_offset_s()) % period
-        width = min(lag, period - lag)
-        charge += up * width - down * (period / 2 - width)
+    for delay in loop.delays(band, vctrl):
+        charge += loop.pump_charge(delay, period / 2, band, vctrl)[0]
     return charge
+
+
+def switched_gain(loop, band, vctrl, span_deg=0.5):
+    """Settled switched pump's slope against phase at a held vctrl, as a share of the static pump's."""
+    if "switched" not in loop.fit:
+        return 1.0
+    gains = []
+    for delay in loop.delays(band, vctrl):
+        phase = 180.0 * min(delay % loop.period, loop.period - delay % loop.period) / (loop.period / 2)
+        rise = loop.switched_deviation(phase + span_deg, vctrl) - loop.switched_deviation(phase - span_deg, vctrl)
+        gains.append(1.0 + rise / (2 * span_deg))
+    return sum(gains) / len(gains)
 
 
 def lock_vctrl(fit, fin, band, trim=0, steps=400):
@@ -619,7 +753,7 @@ def bandwidth_ratio(fit, fin, band, vctrl):
     gain = -(loop._curve("delay", "rise_s", band).slope(vctrl)
              + loop._curve("delay", "fall_s", band).slope(vctrl)) / 2
     up, down = loop.pump(band, vctrl)
-    return 2 / math.pi * gain * (up + down) / 2 / loop.capacitance()
+    return 2 / math.pi * gain * switched_gain(loop, band, vctrl) * (up + down) / 2 / loop.capacitance()
 
 
 def measured_bandwidth_ratio(fit, fin, band, vctrl=None, *, trim=0, step_deg=0.2, cycles=12,
