@@ -346,7 +346,7 @@ def stepped_sources(schedule, period, vdd, edge):
             points_qb.append((time, vdd - level))
 
     def line(element, node, points):
-        pairs = [f"{t:.6e} {v:.4g}" for t, v in points]
+        pairs = [f"{t:.9e} {v:.4g}" for t, v in points]
         rows = [" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8)]
         return f"{element} {node} 0 pwl(" + "\n+ ".join(rows) + ")"
 

@@ -1,0 +1,123 @@
+import math
+
+import numpy as np
+import pytest
+
+from simq import fit
+
+PERIOD = 1.25e-9
+
+
+def step_edges(step_time, tau, shares, changes, count=40, start=300e-12):
+    """Delays a cycle before and after a step, each edge moving by its change with a lagging share."""
+    edges = {}
+    for edge, share, change in zip(("rise", "fall"), shares, changes):
+        times = PERIOD * np.arange(1, count) + (0.0 if edge == "rise" else PERIOD / 2)
+        after = np.clip(times - step_time, 0.0, None)
+        delays = np.where(times >= step_time,
+                          start + change - change * share * np.exp(-after / tau), start)
+        edges[edge] = (times, delays)
+    return edges
+
+
+@pytest.mark.parametrize("tau, shares", [(3e-9, (0.9, 0.1)), (6e-9, (1.2, -0.3))])
+def test_lag_fit_finds_the_time_constant_and_shares(tau, shares):
+    step_time = 10.25 * PERIOD
+    found = fit.lag_fit(step_time, step_edges(step_time, tau, shares, (-10e-12, -12e-12)))
+    assert found["tau_s"] == pytest.approx(tau, rel=0.03)
+    assert found["rise_share"] == pytest.approx(shares[0], abs=0.02)
+    assert found["fall_share"] == pytest.approx(shares[1], abs=0.02)
+    assert found["rise_change_s"] == pytest.approx(-10e-12, rel=0.01)
+
+
+def test_lag_fit_tells_a_doubled_time_constant():
+    step_time = 10.25 * PERIOD
+    single = fit.lag_fit(step_time, step_edges(step_time, 3e-9, (1, 0), (-1e-11, -1e-11)))["tau_s"]
+    double = fit.lag_fit(step_time, step_edges(step_time, 6e-9, (1, 0), (-1e-11, -1e-11)))["tau_s"]
+    assert double / single == pytest.approx(2.0, rel=0.05)
+
+
+def test_edge_straddling_the_step_is_left_out():
+    step_time = 10.1 * PERIOD
+    edges = step_edges(step_time, 3e-9, (1.0, 0.0), (-1e-11, -1e-11))
+    times, delays = edges["rise"]
+    # the edge at 10 periods starts before the step and ends after it, half moved
+    delays = delays.copy()
+    delays[times == 10 * PERIOD] -= 5e-12
+    edges["rise"] = (times, delays)
+    assert fit.lag_fit(step_time, edges)["rise_share"] == pytest.approx(1.0, abs=0.02)
+
+
+def test_lag_fit_refuses_short_flat_or_garbled_runs():
+    step_time = 10.25 * PERIOD
+    good = step_edges(step_time, 3e-9, (1, 0), (-1e-11, -1e-11))
+    with pytest.raises(fit.FitError, match="six after"):
+        fit.lag_fit(step_time, {edge: (t[:13], d[:13]) for edge, (t, d) in good.items()})
+    with pytest.raises(fit.FitError, match="too little"):
+        fit.lag_fit(step_time, step_edges(step_time, 3e-9, (1, 0), (-1e-11, 0.0)))
+    broken = dict(good)
+    broken["fall"] = (good["fall"][0], np.where(good["fall"][0] > 20 * PERIOD, math.nan, good["fall"][1]))
+    with pytest.raises(fit.FitError, match="not finite"):
+        fit.lag_fit(step_time, broken)
+    with pytest.raises(fit.FitError, match="still moving"):
+        fit.lag_fit(step_time, step_edges(step_time, 1e-6, (1, 1), (-1e-11, -1e-11)))
+
+
+def test_relaxation_fit_shares_one_time_constant():
+    times = (np.arange(6) + 0.5) * PERIOD
+    tau = 2 * PERIOD
+    series = [(times, 5.0 + 3.0 * np.exp(-times / tau)), (times, -2.0 - 1.0 * np.exp(-times / tau))]
+    found_tau, found = fit.relaxation_fit(series)
+    assert found_tau == pytest.approx(tau, rel=0.02)
+    assert found[0] == pytest.approx((5.0, 3.0), rel=0.01)
+    assert found[1] == pytest.approx((-2.0, -1.0), rel=0.01)
+    with pytest.raises(fit.FitError, match="at least 4"):
+        fit.relaxation_fit([(times[:3], times[:3])])
+    with pytest.raises(fit.FitError, match="no series"):
+        fit.relaxation_fit([])
+
+
+def test_phase_schedule_and_stepped_sources():
+    schedule, starts = fit.phase_schedule((80.0, 90.0, 100.0), 4, 2)
+    assert schedule == [80.0] * 4 + [90.0] * 2 + [100.0] * 2
+    assert starts == [0, 4, 6]
+    lines = fit.stepped_sources(schedule, PERIOD, 1.8, 60e-12)
+    body = lines["Vsq"].split("pwl(", 1)[1].replace("\n+", " ").rstrip(")")
+    numbers = [float(x) for x in body.split()]
+    times, levels = numbers[0::2], numbers[1::2]
+    assert all(b >= a for a, b in zip(times, times[1:]))
+    rises = [times[k] for k in range(1, len(times)) if levels[k - 1] == 0 and levels[k] == 1.8]
+    assert len(rises) == len(schedule)
+    for n, (rise, phase) in enumerate(zip(rises, schedule)):
+        assert rise - 60e-12 == pytest.approx(PERIOD * (n + 1) + phase / 360 * PERIOD, abs=1e-15)
+    assert lines["Vsqb"].startswith("Vsqb sqb 0 pwl(0.000000000e+00 1.8")
+
+
+def test_switched_table_reads_settled_values():
+    schedule, starts = fit.phase_schedule((80.0, 90.0, 100.0), 6, 6)
+    tau = 1.5 * PERIOD
+    means = []
+    for k, begin in enumerate(starts):
+        final = [-20.0, 1.0, 22.0][k]
+        previous = [-20.0, -20.0, 1.0][k]
+        for n in range(6):
+            means.append(final + (previous - final) * 1.2 * math.exp(-(n + 0.5) * PERIOD / tau)
+                         if k else final)
+    settled, found_tau = fit.switched_table(schedule, starts, np.array(means), PERIOD)
+    assert settled == pytest.approx([-20.0, 1.0, 22.0], abs=0.05)
+    assert found_tau == pytest.approx(tau, rel=0.03)
+    with pytest.raises(fit.FitError, match="cycles"):
+        fit.switched_table(schedule, starts, np.array(means[:-1]), PERIOD)
+
+
+@pytest.mark.parametrize("balance", [88.0, 93.0])
+def test_detector_offset_from_a_switched_table(balance):
+    phases = [80.0, 85.0, 90.0, 95.0, 100.0]
+    table = {"band": 4, "fin_hz": [500e6, 800e6], "vctrl_v": [0.85], "phase_deg": phases,
+             "current_a": [[[0.0] * 5], [[2e-6 * (p - balance) for p in phases]]],
+             "static_up_a": [[100e-6], [102e-6]], "static_down_a": [[100e-6], [98e-6]]}
+    found = fit.detector_from_switched(table)
+    static = 180 * 98 / 200 - 90
+    assert found["static_share_deg"] == pytest.approx(static)
+    assert found["offset_deg"][0] == pytest.approx(balance - 90 - static, abs=1e-9)
+    assert found["fin_hz"] == [800e6]
