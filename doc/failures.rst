@@ -645,7 +645,10 @@ Model-guided decisions disagree at the code
    t0 = 3 and t1 = 2 and set code 3, and lane 0's mean interval came to 0.37 degree against
    the model's 0.61. At the code the filtered readings were -0.31 (swap 0) and -0.63 degree
    (swap 1), and all four checked decisions differed from the model's, so
-   sensor_check_failures = 4. The sensor's reading does not follow the error with unit slope
+   sensor_check_failures = 4. The model's margins were 0.22 and 0.02 degree. In swap 1 the
+   comparator therefore decided 1 with its filtered inputs 0.63 degree (about 13 mV) the
+   other way, which points at an offset or kickback of the comparator toward 1 that neither
+   the fit nor the model carries. The same check at ff (below) failed in the same way. The sensor's reading does not follow the error with unit slope
    (it moved 1.6 degrees in swap 0 and 0.4 in swap 1 for 1.3 degrees of error), while the
    model adds a fixed offset to the error. The swap 1 reading at trim 0 was taken 32 cycles
    after the swap, where the filters may still be a few tenths of a degree short. A slope per swap state in the sensor's fit, or two
@@ -672,3 +675,12 @@ Live trim against the model-guided code
    bridges' time step. Its deck holds other elements than the quad deck, so seed 1 draws
    another die: lane 0's untrimmed mean interval read -0.59 degree here and 1.69 in the quad
    run.
+
+Runs at ss and ff
+   At ss, seed 1, vctrl and vdcc were still not flat after 200 cycles even at 2 mV a block
+   (last changes 2.13 and 1.98 mV), so no trim was searched. At ff, seed 1, with vdcc counted
+   flat at 2 mV (flat at cycle 112), the model set code 1 (t0 = 0, t1 = 1), lane 0's mean
+   interval went from 0.76 to 0.35 degree, and error_deg read 2.49 degrees from lane 2's Q
+   after I (2.17 degrees mean), which the trim of lane 0 can't reach. Duty read 47.41 to
+   51.76%, sensor_check_failures = 4 with filtered readings of -0.07 and -0.26 degree at the
+   code, and the run took 268 cycles and 974 s.
