@@ -604,8 +604,9 @@ Quadrature bench
 ----------------
 
 The runs named here were made by hand with ``benches/quad.py`` and ``benches/trim_live.py`` at
-tt, mismatch seed 1, on the schematic (transistors with estimated wire loads), from the
-committed presets (band 1, vctrl 0.9307 V, vdcc 0.8622 V at 800 MHz).
+tt unless another corner is named, with mismatch seed 1, on the schematic (transistors with
+estimated wire loads), from the committed presets at 800 MHz (band 1, vctrl 0.9307 V, vdcc
+0.8622 V at tt).
 
 vdcc not flat within the run's budget
    vdcc fell from its preset to 0.765 V in the first 40 cycles while lane 0's i went from
