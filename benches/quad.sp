@@ -60,8 +60,10 @@ cload_lane3_qb lane3_qb 0 120f
 cload_clk8 clk8 0 5f
 cload_dec dec 0 5f
 
-* the sensor's filters start balanced, as they would after a long run near 90 degrees
-.ic v(xcore.vctrl)={vctrl_start} v(xcore.vdcc)={vdcc_start}
+* the pump's dump node and the dcc's dummy node follow vctrl and vdcc in operation, so they start
+* with them, and the sensor's filters start balanced, as after a long run near 90 degrees
+.ic v(xcore.vctrl)={vctrl_start} v(xcore.xpump.dump)={vctrl_start}
+.ic v(xcore.vdcc)={vdcc_start} v(xcore.xdcc.dummy)={vdcc_start}
 .ic v(xcore.xsense.flq1)={vdd/2} v(xcore.xsense.flq)={vdd/2}
 .ic v(xcore.xsense.flqb1)={vdd/2} v(xcore.xsense.flqb)={vdd/2}
 .options method=trap klu
