@@ -3,7 +3,7 @@ CORNER ?= tt
 FIN ?= 800e6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test pytest signoff tables presets fits plots blocks line clean
+.PHONY: setup loop test pytest signoff tables presets fits plots blocks line trim_live clean
 
 setup:
 	bash scripts/setup.sh
@@ -46,6 +46,10 @@ blocks:
 
 line:
 	$(PYTHON) benches/line.py --corner $(CORNER)
+
+# the live trim search in d_cosim, about 30 minutes at tt, outside CI
+trim_live:
+	$(PYTHON) benches/trim_live.py --seed 1
 
 clean:
 	rm -rf build
