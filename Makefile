@@ -3,7 +3,7 @@ CORNER ?= tt
 FIN ?= 800e6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test pytest signoff tables presets fits plots blocks line trim_live clean
+.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live clean
 
 setup:
 	bash scripts/setup.sh
@@ -41,11 +41,16 @@ blocks:
 	$(PYTHON) benches/inbuf_sweep.py
 	$(PYTHON) benches/dcc.py --corner tt ss ff
 	for corner in tt ss ff; do $(PYTHON) benches/pump.py $$corner; done
-	$(PYTHON) benches/sense.py
+	$(MAKE) sense
 	$(PYTHON) benches/psij_chain.py
 
 line:
 	$(PYTHON) benches/line.py --corner $(CORNER)
+
+# thresholds at every corner with three seeds, the other parts at seed 1
+sense:
+	$(PYTHON) benches/sense.py --parts sweep
+	$(PYTHON) benches/sense.py --seeds 1 --parts plants decide signs starts swap_switch codes windows
 
 # the live trim search in d_cosim, about 30 minutes at tt, outside CI
 trim_live:
