@@ -42,6 +42,36 @@ def test_trim_search_finds_each_state_crossing(fit, tmp_path):
     assert result["band"] == 2
 
 
+def restricted(fit, band):
+    """One band's tables, with neither the reset band nor the preset and dcc parts."""
+    small = json.loads(json.dumps(fit))
+    for part in ("delay", "pump", "trim"):
+        table = small[part]
+        index = table["bands"].index(band)
+        for key, value in table.items():
+            if key != "bands" and isinstance(value, list) and len(value) == len(table["bands"]):
+                table[key] = [value[index]]
+        table["bands"] = [band]
+    del small["preset"], small["dcc"]
+    return small
+
+
+@pytest.mark.parametrize("band, offsets, expected", [(2, (1.5, -1.5), (6, -2)), (1, (-1.5, 1.5), (-2, 6))])
+def test_trim_search_runs_on_one_band_without_preset_or_dcc(fit, tmp_path, band, offsets, expected):
+    error = 1.0
+    vctrl = 0.85 + math.log(eight_band_fit.delay_s(band, 0.85) * 4 * 800e6) / 0.4287
+    result = logic_sim.trim_search(restricted(fit, band), 800e6, tmp_path, band=band, vctrl=vctrl,
+                                   vdcc=0.7, lane0_error_deg=error, sensor_offset_deg=offsets)
+    assert (result["t0"], result["t1"]) == expected
+    assert result["trim"] == math.ceil(sum(expected) / 2)
+    assert result["vdcc"] == 0.7
+
+
+def test_trim_search_on_a_fit_without_the_band_fails(fit, tmp_path):
+    with pytest.raises(logic_sim.LogicSimError, match="simulation"):
+        logic_sim.trim_search(restricted(fit, 2), 800e6, tmp_path, band=3, vctrl=0.8, vdcc=0.9)
+
+
 def test_sweep_keeps_the_order_of_rates(fit, tmp_path):
     results = logic_sim.sweep(fit, [800e6, 500e6], tmp_path, decisions=1, settle_cycles=4)
     assert [r["fin"] for r in results] == [800e6, 500e6]

@@ -228,3 +228,73 @@ def test_live_search_steps_from_the_logic_outputs():
         trim_live.steps([run for run in runs if run[2] != state(0, 0, 3)])
     with pytest.raises(trim_live.quad.BenchError, match="no code"):
         trim_live.steps(runs[:-1])
+
+
+def comparator_waves(levels_deg, bits):
+    """clk8 rising at cycles 4, 12, 20, with dec and the filtered pair stepped just after each edge."""
+    edges = [4 * PERIOD, 12 * PERIOD, 20 * PERIOD]
+    clk8 = np.zeros_like(TIME)
+    for edge in edges:
+        clk8 += np.interp(TIME, [edge - EDGE, edge, edge + 4 * PERIOD, edge + 4 * PERIOD + EDGE],
+                          [0.0, VDD, VDD, 0.0], left=0.0, right=0.0)
+    dec = np.full_like(TIME, 0.0)
+    difference = np.zeros_like(TIME)
+    for edge, level, bit in zip(edges, levels_deg, bits):
+        after = TIME > edge + 0.5 * PERIOD
+        dec[after] = bit * VDD
+        difference[TIME > edge - 2 * PERIOD] = level * VDD / 90
+    high = VDD / 2 + difference / 2
+    return clk8, dec, high, VDD - high
+
+
+def test_filtered_decisions_read_the_comparator_input_at_each_edge():
+    clk8, dec, high, low = comparator_waves([0.6, -0.1, -0.9], [1, 1, 0])
+    edges, bits, readings = qm.filtered_decisions(TIME, clk8, dec, high, low, VDD, 0, 25 * PERIOD)
+    assert list(bits) == [1, 1]
+    assert readings == pytest.approx([0.6, -0.1], abs=1e-6)
+    assert edges[1] == pytest.approx(12 * PERIOD - EDGE / 2, abs=1e-12)
+    # the pair exchanged reads the negative
+    _, _, readings = qm.filtered_decisions(TIME, clk8, dec, low, high, VDD, 0, 25 * PERIOD)
+    assert readings == pytest.approx([-0.6, 0.1], abs=1e-6)
+
+
+def test_filtered_decisions_of_garbled_filters_fail():
+    clk8, dec, high, low = comparator_waves([0.6, -0.1, -0.9], [1, 1, 0])
+    garbled = high.copy()
+    garbled[50] = np.nan
+    with pytest.raises(qm.MeasureError, match="not a number"):
+        qm.filtered_decisions(TIME, clk8, dec, garbled, low, VDD, 0, 25 * PERIOD)
+    with pytest.raises(qm.MeasureError, match="missing"):
+        qm.filtered_decisions(TIME, clk8, dec, high, None, VDD, 0, 25 * PERIOD)
+
+
+def test_decision_check_counts_only_beyond_the_resolution():
+    readings = [0.5, -0.1, 0.15, 0.8, -0.6]
+    assert qm.decision_check([1, 0, 0, 0, 1], readings, 1, 0.2) == (3, 1)
+    assert qm.decision_check([1, 0, 0, 0, 1], readings, 0, 0.2) == (3, 2)
+    assert qm.decision_check([1, 0, 0, 0, 1], readings, 1, 0.0) == (5, 3)
+    assert qm.decision_check([1, 1], [0.1, -0.15], 0, 0.2) == (0, 0)
+
+
+@pytest.mark.parametrize("bits, readings, expected, message", [
+    ([1, 2], [0.5, 0.5], 1, "not all 0 or 1"),
+    ([1, 0], [0.5], 1, "differ in shape"),
+    ([1, 0], [0.5, float("nan")], 1, "not a number"),
+    ([1, 0], [0.5, 0.5], None, "expected bit"),
+])
+def test_decision_check_of_garbled_input_fails(bits, readings, expected, message):
+    with pytest.raises(qm.MeasureError, match=message):
+        qm.decision_check(bits, readings, expected, 0.2)
+
+
+@pytest.mark.parametrize("slopes", [(0.62, -0.91), (0.91, -0.62)])
+def test_offsets_sit_at_each_state_zero_crossing_whatever_the_slopes(slopes):
+    # readings at trim 0 and at a code 1.2 degrees lower, crossing zero at -0.4 and +0.3 degree
+    errors = np.array([1.7, 0.5])
+    line0 = qm.sensor_line(errors, slopes[0] * (errors + 0.4), span=0.5)
+    line1 = qm.sensor_line(errors, slopes[1] * (errors - 0.3), span=0.5)
+    assert qm.line_offsets(line0, line1) == pytest.approx((0.4, -0.3))
+    # the unit-slope offsets of the trim 0 readings are off by (1 - 1 / k) of the reading
+    unit = qm.sensor_offsets(slopes[0] * 2.1, slopes[1] * 1.4, 1.7, 1.7)
+    assert unit[0] == pytest.approx(0.4 + (slopes[0] - 1) * 2.1)
+    assert unit[1] == pytest.approx(-(slopes[1] * 1.4) - 1.7)

@@ -194,9 +194,9 @@ def trim_search(fit, fin, folder, *, band, vctrl, vdcc, timeout_us=20.0, settle_
                 decisions=None, duty_wait=None, **loop_options):
     """Forced band, trim search only, from the given vctrl and vdcc: t0, t1 and trim.
 
-    The logic still runs its bias and duty steps and holds preset for the settle cycles at the
-    forced band, so the fit needs its preset and dcc parts, and vctrl starts again from the
-    search voltage before the acquire step.
+    The model is held while the logic runs its bias and duty steps and presets vctrl, and starts
+    from vctrl and vdcc at the forced band when preset is released. The fit therefore needs no
+    reset band and no preset part. Without a dcc part the model's vdcc stays at vdcc.
     """
     if not isinstance(band, int) or not 0 <= band <= 7:
         raise ValueError(f"band must be an integer from 0 to 7, not {band!r}")

@@ -240,3 +240,41 @@ def line_offsets(line_swap0, line_swap1):
     if not slope1 < 0:
         raise MeasureError(f"the swap 1 reading rises with the error (slope {slope1:.3f})")
     return intercept0 / slope0, intercept1 / slope1
+
+
+def filtered_decisions(time, clk8, dec, high, low, vdd, start, stop):
+    """Decisions after every clk8 rising edge in the window, with the comparator's input at each edge.
+
+    The input is the filtered latch output less its complement, in degrees of q's phase (vdd / 90
+    a degree), interpolated at the edge on which the comparator decides.
+    """
+    edges, bits = decisions(time, clk8, dec, vdd, start, stop)
+    try:
+        time, high = phase.samples(time, high, "filtered latch output")
+        _, low = phase.samples(time, low, "filtered complement")
+    except phase.WaveformError as exc:
+        raise MeasureError(str(exc)) from exc
+    readings = 90.0 * (np.interp(edges, time, high) - np.interp(edges, time, low)) / vdd
+    return edges, bits, readings
+
+
+def decision_check(bits, readings, expected, resolution):
+    """Checked and failed counts of decisions against an expected bit.
+
+    Only a decision whose comparator input lies beyond resolution (degrees) either side of zero
+    is checked, because nearer zero the comparator's own offset may decide it either way.
+    """
+    bits = np.asarray(bits)
+    readings = np.asarray(readings, dtype=float)
+    if bits.shape != readings.shape or bits.ndim != 1:
+        raise MeasureError("decision check: bits and readings differ in shape")
+    if not np.all(np.isin(bits, (0, 1))):
+        raise MeasureError(f"decision check: bits {bits.tolist()} are not all 0 or 1")
+    if not np.all(np.isfinite(readings)):
+        raise MeasureError("decision check: a reading is not a number")
+    if expected not in (0, 1):
+        raise MeasureError(f"decision check: expected bit {expected!r} is not 0 or 1")
+    if not resolution >= 0:
+        raise MeasureError(f"decision check: resolution {resolution!r} is not a positive number")
+    checked = np.abs(readings) > resolution
+    return int(np.count_nonzero(checked)), int(np.count_nonzero(checked & (bits != expected)))

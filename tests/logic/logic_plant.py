@@ -61,6 +61,7 @@ class Plant:
         self.lock_time_us = None
         self.lock_vctrl = None
         self.cycles = 0
+        self.hold_while_preset = False
         self.acquire_bands = []
         dut.PSEL.value = 0
         dut.PENABLE.value = 0
@@ -178,7 +179,16 @@ class Plant:
         try:
             while True:
                 await FallingEdge(dut.clk8)
-                decision = self.loop.clk8_cycle(**self.outputs())
+                outputs = self.outputs()
+                # a trim search starts the model from a settled core at its forced band, so the
+                # model is held while the logic still presets vctrl (at the reset band at first)
+                if self.hold_while_preset and outputs["preset"]:
+                    continue
+                # the latch reading does not depend on i's duty, so a trim search may run on a fit
+                # without the dcc table, with vdcc held where it started
+                if self.hold_while_preset and "dcc" not in self.loop.fit:
+                    outputs["dcc_en"] = 0
+                decision = self.loop.clk8_cycle(**outputs)
                 if decision not in (0, 1):
                     raise ValueError(f"loop decision {decision!r} is not 0 or 1")
                 self.cycles += 1
@@ -287,9 +297,10 @@ class Plant:
         }
 
     async def cold_start(self, loop_class, fit, fin, loop_options, *, timeout_us=20.0,
-                         flags=(), until="locked", **settings):
+                         flags=(), until="locked", hold_while_preset=False, **settings):
         await self.reset()
         self.cycles = 0
+        self.hold_while_preset = hold_while_preset
         self.acquire_bands = []
         self.attach(loop_class(fit, fin, **loop_options), fin)
         await self.configure(**settings)

@@ -23,7 +23,8 @@ async def runs(dut):
             else:
                 result = await plant.cold_start(model.Loop, fit, entry["fin"], entry["loop"],
                                                 timeout_us=entry["timeout_us"], flags=("force_band",),
-                                                until="trim_done", band=entry["band"], **settings)
+                                                until="trim_done", band=entry["band"],
+                                                hold_while_preset=True, **settings)
             result["fin"] = entry["fin"]
             results.append(result)
     except Exception:  # noqa: BLE001
