@@ -24,8 +24,8 @@ DUTY_IN = 0.45
 MODEL_PARTS = ("delay", "line_lag", "pump", "loop_capacitor", "switched")
 VCTRL_MARGIN = 0.05
 # switched pump phases on the side of lock that the start error lies
-PHASES_LATE = (85.0, 90.0, 95.0, 105.0, 120.0)
-PHASES_EARLY = (60.0, 75.0, 85.0, 90.0, 95.0)
+PHASES_LATE = (85.0, 90.0, 100.0, 120.0)
+PHASES_EARLY = (60.0, 80.0, 90.0, 95.0)
 
 
 def model_response(corner, fin, vdd, setting, vctrl_final, cycles, folder):

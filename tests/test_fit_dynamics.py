@@ -93,21 +93,32 @@ def test_phase_schedule_and_stepped_sources():
     assert lines["Vsqb"].startswith("Vsqb sqb 0 pwl(0.000000000e+00 1.8")
 
 
-def test_switched_table_reads_settled_values():
-    schedule, starts = fit.phase_schedule((80.0, 90.0, 100.0), 6, 6)
+@pytest.mark.parametrize("gain", [50e-6, 100e-6])
+def test_switched_table_reads_the_dump_state(gain):
+    schedule, starts = fit.phase_schedule((90.0, 120.0, 100.0), 8, 8)
     tau = 1.5 * PERIOD
-    means = []
-    for k, begin in enumerate(starts):
-        final = [-20.0, 1.0, 22.0][k]
-        previous = [-20.0, -20.0, 1.0][k]
-        for n in range(6):
-            means.append(final + (previous - final) * 1.2 * math.exp(-(n + 0.5) * PERIOD / tau)
-                         if k else final)
-    settled, found_tau = fit.switched_table(schedule, starts, np.array(means), PERIOD)
-    assert settled == pytest.approx([-20.0, 1.0, 22.0], abs=0.05)
+    settled_offset = {90.0: -0.05, 120.0: -0.45, 100.0: -0.27}
+    settled_current = {90.0: -5e-6, 120.0: 150e-6, 100.0: 20e-6}
+    offsets, currents, offset = [], [], -0.05
+    for n, phase in enumerate(schedule):
+        # the cycle's mean offset, then the current it gives
+        target = settled_offset[phase]
+        if n in starts[1:]:
+            start_offset = offset
+            k = 0
+        if n >= starts[1]:
+            offset = target + (start_offset - target) * math.exp(-(k + 0.5) * PERIOD / tau)
+            k += 1
+        offsets.append(offset)
+        currents.append(settled_current[phase] + gain * (offset - target))
+    settled, found_offsets, found_gain, found_tau = fit.switched_table(schedule, starts, currents, offsets,
+                                                                       PERIOD)
+    assert settled == pytest.approx([-5e-6, 150e-6, 20e-6], abs=0.05e-6)
+    assert found_offsets == pytest.approx([-0.05, -0.45, -0.27], abs=1e-3)
+    assert found_gain == pytest.approx(gain, rel=0.01)
     assert found_tau == pytest.approx(tau, rel=0.03)
     with pytest.raises(fit.FitError, match="cycles"):
-        fit.switched_table(schedule, starts, np.array(means[:-1]), PERIOD)
+        fit.switched_table(schedule, starts, currents[:-1], offsets, PERIOD)
 
 
 @pytest.mark.parametrize("balance", [88.0, 93.0])

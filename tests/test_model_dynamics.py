@@ -20,12 +20,17 @@ def with_lag(fit, tau, rise_share, fall_share, bands=(3, 4)):
     return fit
 
 
-def with_switched(fit, gain=1.0, balance=90.0, tau=1e-12, up=CURRENT, down=CURRENT):
-    """Settled switched current of gain times the static slope about a balance phase."""
+def with_switched(fit, gain=1.0, balance=90.0, tau=1e-12, up=CURRENT, down=CURRENT, dump_gain=0.0):
+    """Settled switched current of gain times the static slope about a balance phase.
+
+    The dump node settles at 1 mV a degree from 90 degrees.
+    """
     fit = copy.deepcopy(fit)
     slope = (up + down) / 180
     fit["switched"] = {"band": 4, "fin_hz": [FIN], "vctrl_v": [0.9], "phase_deg": PHASES,
                        "current_a": [[[gain * slope * (phase - balance) for phase in PHASES]]],
+                       "dump_offset_v": [[[1e-3 * (phase - 90) for phase in PHASES]]],
+                       "dump_gain_a_per_v": [[dump_gain]],
                        "tau_s": [[tau]], "static_up_a": [[up]], "static_down_a": [[down]]}
     return fit
 
@@ -101,21 +106,42 @@ def test_deviation_falls_to_zero_at_the_ends():
     assert loop.switched_deviation(20.0) == pytest.approx(12.5, rel=1e-9)
 
 
-def test_pump_memory_relaxes_toward_the_settled_deviation():
-    tau = 3e-9
-    loop = model.Loop(with_switched(ideal_fit(), 0.5, tau=tau), FIN, vctrl=0.9)
+def test_dump_memory_adds_its_gain_times_its_distance_from_settled():
+    tau, dump_gain = 3e-9, 0.2 * 2 * CURRENT
+    loop = model.Loop(with_switched(ideal_fit(), 0.5, tau=tau, dump_gain=dump_gain), FIN, vctrl=0.9)
     lag = 120.0 / 360 * PERIOD
     width = min(lag, PERIOD - lag)
     static = CURRENT * width - CURRENT * (STEP - width)
-    target = loop.switched_deviation(180.0 * width / STEP)
+    phase = 180.0 * width / STEP
+    target = loop.dump_offset(phase)
+    assert target == pytest.approx(1e-3 * (phase - 90))
+    assert loop.dump_gain() == pytest.approx(180 * 0.2, rel=1e-9)
     charge, memory = loop.pump_charge(lag, STEP, 4, 0.9, memory=0.0)
     decay = math.exp(-STEP / tau)
     assert memory == pytest.approx(target * (1 - decay), rel=1e-9)
     mean = target * (1 - tau / STEP * (1 - decay))
-    assert charge == pytest.approx(static + 2 * CURRENT / 180 * mean * STEP, rel=1e-9)
+    expected = 0.5 * static + 2 * CURRENT / 180 * 180 * 0.2 * (mean - target) * STEP
+    assert charge == pytest.approx(expected, rel=1e-9)
     settled, memory = loop.pump_charge(lag, STEP, 4, 0.9)
-    assert memory == pytest.approx(target)
+    assert memory is None
     assert settled == pytest.approx(0.5 * static, rel=1e-9)
+    held, _ = loop.pump_charge(lag, STEP, 4, 0.9, memory=target)
+    assert held == pytest.approx(settled, rel=1e-9)
+
+
+def test_dump_offset_is_held_beyond_the_measured_phases():
+    loop = model.Loop(with_switched(ideal_fit()), FIN, vctrl=0.9)
+    assert loop.dump_offset(10.0) == pytest.approx(-0.05)
+    assert loop.dump_offset(170.0) == pytest.approx(0.05)
+
+
+def test_slow_dump_slows_the_step_response():
+    quick = responses(with_switched(ideal_fit(), tau=1e-12, dump_gain=2 * 2 * CURRENT), 30.0, 40)
+    slow = responses(with_switched(ideal_fit(), tau=20e-9, dump_gain=2 * 2 * CURRENT), 30.0, 40)
+    for n, error in enumerate(quick):
+        assert error == pytest.approx(30.0 * (1 - LOOP_GAIN) ** n, abs=0.3)
+    # a dump that lags sees its offset behind the phase, so it takes charge away as the phase falls
+    assert slow[10] > quick[10] + 1.0
 
 
 def test_bandwidth_carries_the_switched_gain():
@@ -146,8 +172,10 @@ def lagged(fit):
     (garbled("switched", "tau_s", [[0.0]], switched), "switched.tau_s.0.0"),
     (garbled("switched", "static_up_a", [], switched), "switched.static_up_a"),
     (garbled("switched", "band", 9, switched), "switched.band"),
+    (garbled("switched", "dump_offset_v", [[[0.0] * 7, [0.0] * 7]], switched), "switched.dump_offset_v.0"),
+    (garbled("switched", "dump_gain_a_per_v", [[math.inf]], switched), "switched.dump_gain_a_per_v.0.0"),
     (garbled("switched", "phase_deg", [0.0] + PHASES[1:], switched), "switched.phase_deg.0"),
-    (garbled("line_lag", "rise_share", [[0.8, 3.0], [0.8, 0.8]], lagged), "line_lag.rise_share.0.1"),
+    (garbled("line_lag", "rise_share", [[0.8, 3.5], [0.8, 0.8]], lagged), "line_lag.rise_share.0.1"),
     (garbled("line_lag", "tau_s", [[3e-9, math.nan], [3e-9, 3e-9]], lagged), "line_lag.tau_s.0.1"),
     (garbled("line_lag", "bands", [4, 3], lagged), "line_lag.bands.1"),
 ])
@@ -165,3 +193,12 @@ def test_missing_dynamics_key_is_named():
     del fit["line_lag"]["fall_share"]
     with pytest.raises(model.ModelError, match=r"line_lag\.fall_share is missing"):
         model.load_fit(fit)
+
+
+def test_pump_memory_starts_as_in_lock():
+    fit = with_switched(ideal_fit(), tau=1e-6)
+    loop = model.Loop(fit, FIN, vctrl=LOCK - 30.0 / 360 * PERIOD / GAIN)
+    assert loop.pump_memory == pytest.approx(0.0, abs=1e-12)
+    loop.run(1, band=4, **HOLD)
+    assert 0 < loop.pump_memory < 1e-4
+    assert model.Loop(ideal_fit(), FIN, vctrl=LOCK).pump_memory is None

@@ -47,10 +47,13 @@ LAG_CYCLES = 30
 LAG_RATE = 500e6
 LAG_BANDS = (0, 4, 7)
 LAG_POINTS = (0.65, 0.85, 1.05)
+# outside the control window the delay hardly moves with vctrl, so no share can be read there
+LAG_WINDOW = (0.5, 1.2)
 # the switched pump's mean current into a held vctrl, with q's phase stepped through one transient
 SWITCHED_PHASES = (60.0, 75.0, 85.0, 90.0, 95.0, 105.0, 120.0)
-SWITCHED_FIRST = 10
-SWITCHED_HOLD = 6
+# the pump relaxes for about five cycles after a step of phase at ff, so each phase is held for 12
+SWITCHED_FIRST = 16
+SWITCHED_HOLD = 12
 SWITCHED_RATES = (500e6, 800e6)
 SWITCHED_POINTS = (0.85,)
 DCC_RATES = (500e6, 800e6)
@@ -615,19 +618,40 @@ def measure_lag(setting, bands, points, rate=LAG_RATE):
     return table
 
 
-def switched_table(schedule, starts, means, period, name="switched pump"):
-    """Settled current of each phase and the time constant of the pump's relaxation after each step.
+def switched_table(schedule, starts, currents, offsets, period, name="switched pump"):
+    """Settled current and dump offset of each phase, the current's gain on the offset, and its time constant.
 
-    means holds the mean current of every cycle. The first phase is read from its last cycle, every
-    other from the final value of the relaxation fitted to its cycles.
+    currents and offsets hold the mean pump current and the mean of dump less vctrl in every cycle.
+    The dump node integrates whatever the follower cannot return, and the current follows it as
+    I = I_0(phase) + G * offset. After each step of phase the offset relaxes toward its settled
+    value with one time constant, and the first cycle after a step is left out, because its pulse
+    carries both phases. The first phase is read from its last cycle.
     """
-    if len(means) < len(schedule):
-        raise FitError(f"{name}: {len(means)} cycles, {len(schedule)} needed")
+    currents = np.asarray(currents, dtype=float)
+    offsets = np.asarray(offsets, dtype=float)
+    if len(currents) < len(schedule) or len(offsets) < len(schedule):
+        raise FitError(f"{name}: {min(len(currents), len(offsets))} cycles, {len(schedule)} needed")
     stops = list(starts[1:]) + [len(schedule)]
-    series = [((np.arange(stop - begin) + 0.5) * period, means[begin:stop])
-              for begin, stop in zip(starts[1:], stops[1:])]
-    tau, found = relaxation_fit(series, name)
-    return [float(means[stops[0] - 1])] + [final for final, _ in found], tau
+    blocks = [(begin + 1, stop) for begin, stop in zip(starts[1:], stops[1:])]
+    series = [((np.arange(stop - begin) + 0.5) * period, offsets[begin:stop]) for begin, stop in blocks]
+    tau, found = relaxation_fit(series, f"{name}, dump offset")
+
+    # one gain for every block, each block its own intercept
+    rows, values = [], []
+    for k, (begin, stop) in enumerate(blocks):
+        for n in range(begin, stop):
+            row = [0.0] * (len(blocks) + 1)
+            row[k], row[-1] = 1.0, offsets[n]
+            rows.append(row)
+            values.append(currents[n])
+    solution, *_ = np.linalg.lstsq(np.array(rows), np.array(values), rcond=None)
+    gain = float(solution[-1])
+    if not np.isfinite(gain):
+        raise FitError(f"{name}: no gain of the current on the dump offset")
+    settled_offsets = [float(offsets[stops[0] - 1])] + [final for final, _ in found]
+    settled = [float(currents[stops[0] - 1])] + [float(solution[k] + gain * found[k][0])
+                                                 for k in range(len(blocks))]
+    return settled, settled_offsets, gain, tau
 
 
 def measure_switched(setting, band, rates, points, phases=SWITCHED_PHASES):
@@ -648,7 +672,8 @@ def measure_switched(setting, band, rates, points, phases=SWITCHED_PHASES):
 
     schedule, starts = phase_schedule(phases, SWITCHED_FIRST, SWITCHED_HOLD)
     table = {"band": band, "fin_hz": list(rates), "vctrl_v": list(points), "phase_deg": list(phases),
-             "current_a": [], "tau_s": [], "static_up_a": [list(up) for _ in rates],
+             "current_a": [], "dump_offset_v": [], "dump_gain_a_per_v": [], "tau_s": [],
+             "static_up_a": [list(up) for _ in rates],
              "static_down_a": [list(down) for _ in rates]}
     for r, rate in enumerate(rates):
         period = 1 / rate
@@ -656,24 +681,27 @@ def measure_switched(setting, band, rates, points, phases=SWITCHED_PHASES):
                   "alters": _band_alters(setting.vdd, band) + [f"alter vforce dc = {point}"],
                   "step": period / DETECTOR_STEPS, "stop": (len(schedule) + 1.5) * period}
                  for k, point in enumerate(points)]
-        text = deck_text("detector", setting, {"fin": rate}, control=transients(cases, "v(i) i(vforce)"),
+        text = deck_text("detector", setting, {"fin": rate},
+                         control=transients(cases, "v(i) i(vforce) v(xpump.dump)"),
                          sources=stepped_sources(schedule, period, setting.vdd, 60e-12))
         spice.run(text, setting.folder, f"switched_{r}")
-        rows, taus = [], []
+        found = {key: [] for key in ("current_a", "dump_offset_v", "dump_gain_a_per_v", "tau_s")}
         for k, point in enumerate(points):
-            time, columns = wave(setting.folder / f"switched_{r}_{k}.txt", ("i", "current"))
+            time, columns = wave(setting.folder / f"switched_{r}_{k}.txt", ("i", "current", "dump"))
             edges = crossings(time, columns["i"], setting.vdd / 2, "rise", "i")
             if len(edges) < len(schedule) + 1:
                 raise FitError(f"switched run {r}/{k}: {len(edges)} rising edges of i, "
                                f"{len(schedule) + 1} needed")
-            means = np.array([window_mean(time, columns["current"], edges[n], edges[n + 1])
-                              for n in range(len(schedule))])
-            settled, tau = switched_table(schedule, starts, means, period,
-                                          f"switched pump at {rate / 1e6:.0f} MHz, {point:g} V")
-            rows.append(settled)
-            taus.append(tau)
-        table["current_a"].append(rows)
-        table["tau_s"].append(taus)
+            currents = [window_mean(time, columns["current"], edges[n], edges[n + 1])
+                        for n in range(len(schedule))]
+            offsets = [window_mean(time, columns["dump"], edges[n], edges[n + 1]) - point
+                       for n in range(len(schedule))]
+            values = switched_table(schedule, starts, currents, offsets, period,
+                                    f"switched pump at {rate / 1e6:.0f} MHz, {point:g} V")
+            for key, value in zip(found, values):
+                found[key].append(value)
+        for key, value in found.items():
+            table[key].append(value)
     return table
 
 
@@ -806,8 +834,8 @@ def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, r
         if part == "delay":
             fit[part] = measure_delay(where, bands, points)
         elif part == "line_lag":
-            fit[part] = measure_lag(where, bands if subset else LAG_BANDS,
-                                    [points[0], points[-1]] if vctrl else LAG_POINTS,
+            ends = sorted({min(max(v, LAG_WINDOW[0]), LAG_WINDOW[1]) for v in (points[0], points[-1])})
+            fit[part] = measure_lag(where, bands if subset else LAG_BANDS, ends if vctrl else LAG_POINTS,
                                     rates[0] if rates else LAG_RATE)
         elif part == "switched":
             band = bands[0] if subset else RELEASE_BAND

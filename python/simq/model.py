@@ -211,7 +211,7 @@ def _check_line_lag(table, vdd):
     checked = {"bands": bands, "vctrl_v": points,
                "tau_s": _grid(table, "tau_s", path, bands, points, low=1e-12, high=1e-6)}
     for key in ("rise_share", "fall_share"):
-        checked[key] = _grid(table, key, path, bands, points, low=-2.0, high=2.0)
+        checked[key] = _grid(table, key, path, bands, points, low=-3.0, high=3.0)
     return checked
 
 
@@ -227,7 +227,8 @@ def _check_switched(table, vdd):
     phases = _axis(_get(table, "phase_deg", path), path + ["phase_deg"])
     _numbers(phases, path + ["phase_deg"], low=1.0, high=179.0)
     checked = {"band": band, "fin_hz": rates, "vctrl_v": points, "phase_deg": phases}
-    for key, low, high in (("tau_s", 1e-12, 1e-6), ("static_up_a", 1e-9, 1e-2), ("static_down_a", 1e-9, 1e-2)):
+    for key, low, high in (("tau_s", 1e-12, 1e-6), ("static_up_a", 1e-9, 1e-2), ("static_down_a", 1e-9, 1e-2),
+                           ("dump_gain_a_per_v", -1e-2, 1e-2)):
         rows = _get(table, key, path)
         if not isinstance(rows, (list, tuple)) or len(rows) != len(rates):
             raise ModelError(f"{_item(path + [key])} must hold one row a rate ({len(rates)})")
@@ -246,6 +247,15 @@ def _check_switched(table, vdd):
                 if values[n] <= values[n - 1]:
                     raise ModelError(f"{_item(path + ['current_a', r, k, n])}: current does not rise with phase")
     checked["current_a"] = current
+    rows = _get(table, "dump_offset_v", path)
+    if not isinstance(rows, (list, tuple)) or len(rows) != len(rates):
+        raise ModelError(f"{_item(path + ['dump_offset_v'])} must hold one row a rate ({len(rates)})")
+    checked["dump_offset_v"] = []
+    for r, row in enumerate(rows):
+        if not isinstance(row, (list, tuple)) or len(row) != len(points):
+            raise ModelError(f"{_item(path + ['dump_offset_v', r])} must hold one row a vctrl point ({len(points)})")
+        checked["dump_offset_v"].append([_numbers(values, path + ["dump_offset_v", r, k], len(phases), -vdd, vdd)
+                                         for k, values in enumerate(row)])
     return checked
 
 
@@ -431,9 +441,9 @@ class Loop:
             vdcc = self.fit["dcc"]["preset_v"] if "dcc" in self.fit else self.vdd / 2
         self.vdcc = _number(vdcc, ["vdcc"], 0.0, self.vdd)
 
-        # the line's lagging node and the pump's memory start settled
+        # the line's lagging node starts settled, and the pump as it would be in lock
         self.lag_vctrl = self.vctrl
-        self._memory = None
+        self.pump_memory = self.dump_offset(90.0) if "switched" in self.fit else None
 
         self.time = 0.0
         self.dec = 0
@@ -509,18 +519,38 @@ class Loop:
             by_rate.append(_interpolate(table["vctrl_v"], by_point, vctrl))
         return _interpolate(table["fin_hz"], by_rate, self.fin)
 
-    def switched_tau(self, vctrl=None):
+    def _switched_value(self, key, vctrl, phase=None):
         table = _need(self.fit, "switched", "the switched pump")
         vctrl = self.vctrl if vctrl is None else vctrl
-        rows = [_interpolate(table["vctrl_v"], row, vctrl) for row in table["tau_s"]]
-        return _interpolate(table["fin_hz"], rows, self.fin)
+        by_rate = []
+        for r, row in enumerate(table[key]):
+            if phase is not None:
+                row = [_interpolate(table["phase_deg"], values, phase) for values in row]
+            elif key == "dump_gain_a_per_v":
+                row = [180 * gain / (up + down) for gain, up, down
+                       in zip(row, table["static_up_a"][r], table["static_down_a"][r])]
+            by_rate.append(_interpolate(table["vctrl_v"], row, vctrl))
+        return _interpolate(table["fin_hz"], by_rate, self.fin)
+
+    def switched_tau(self, vctrl=None):
+        """Time constant (s) of the pump's dump node."""
+        return self._switched_value("tau_s", vctrl)
+
+    def dump_offset(self, phase, vctrl=None):
+        """Settled dump node less vctrl (V) at a phase, held beyond the measured phases."""
+        return self._switched_value("dump_offset_v", vctrl, phase)
+
+    def dump_gain(self, vctrl=None):
+        """Gain of the pump current on the dump offset, in degrees of the static slope a volt."""
+        return self._switched_value("dump_gain_a_per_v", vctrl)
 
     def pump_charge(self, lag, step, band=None, vctrl=None, memory=None):
         """Charge (C) of one half period whose xor pulse follows i's edge by lag, and the pump memory after it.
 
         Without a switched table this is the static pump with the detector's offset. With one, the
-        pump's deviation from its static currents relaxes toward the settled deviation at this
-        phase, and memory (degrees) carries it between half periods; None starts it settled.
+        current is the settled switched current at this phase plus the dump gain times the dump
+        node's distance from its settled offset. memory is the dump offset (V), which relaxes
+        toward the settled offset of this phase; None gives the settled pump.
         """
         band = self.band if band is None else band
         up, down = self.pump(band, vctrl)
@@ -530,15 +560,16 @@ class Loop:
             return up * width - down * (step - width), memory
         lag %= self.period
         width = min(lag, self.period - lag)
-        target = self.switched_deviation(180.0 * width / step, vctrl)
-        if memory is None:
-            memory, mean = target, target
-        else:
+        phase = 180.0 * width / step
+        deviation = self.switched_deviation(phase, vctrl)
+        if memory is not None:
+            target = self.dump_offset(phase, vctrl)
             tau = self.switched_tau(vctrl)
             decay = math.exp(-step / tau)
             mean = target + (memory - target) * tau / step * (1 - decay)
+            deviation += self.dump_gain(vctrl) * (mean - target)
             memory = target + (memory - target) * decay
-        return up * width - down * (step - width) + (up + down) / 180.0 * mean * step, memory
+        return up * width - down * (step - width) + (up + down) / 180.0 * deviation * step, memory
 
     def pump(self, band=None, vctrl=None):
         """Up (sourced) and down (sunk) pump currents (A), both positive."""
@@ -639,8 +670,8 @@ class Loop:
                 self.vctrl = min(max(self.vctrl, 0.0), self.vdd)
             if not pd:
                 rise, fall = self.delays()
-                charge, self._memory = self.pump_charge(rise if self.halves % 2 == 0 else fall, step,
-                                                        memory=self._memory)
+                charge, self.pump_memory = self.pump_charge(rise if self.halves % 2 == 0 else fall, step,
+                                                        memory=self.pump_memory)
                 self.vctrl += (charge + self.trim_current(trim) * step) / self.capacitance()
         self.vctrl = min(max(self.vctrl, 0.0), self.vdd)
         self._preset = preset
