@@ -20,22 +20,23 @@ DECK = ROOT / "benches" / "quad.sp"
 FIN = 800e6
 DUTY_IN = 0.45
 
-# cycle plan, in input cycles
-BLOCK = 8
-SETTLE_MIN = 24
-SETTLE_MAX = 96
-READ = 16
-READ_SWAPPED = 32
-READ_SKIP = 2
+# cycle plan, in input cycles, from the probe runs at tt
+SETTLE = 36
+READ = 12
+READ_SWAPPED = 24
+READ_CODE = 52
+MEASURE = 21
 FILTER_MEAN = 8
-CODE_SETTLE_MIN = 16
-MEASURE = 20
-CHECK = 24
-CHECK_DECISIONS = 2
-FLAT_V = 1e-3
-FLAT_BLOCKS = 2
+CHECK_CYCLES = 24
+PROBE_MIN = 3
+SLOPE_SPAN = 0.3
+LEAST_SLOPE = 0.5
+RESOLUTION_DEG = 0.2
+BLOCK = 8
 MODEL_CLK8 = 24
+CHECK_DECISIONS = 2
 FIT_SPAN_V = 0.15
+FIT_PARTS = ("delay", "pump", "trim", "loop_capacitor", "detector", "sensor")
 
 LATCH = ("xcore.xsense.lq", "xcore.xsense.lqb")
 FILTERED = ("xcore.xsense.flq", "xcore.xsense.flqb")
@@ -69,10 +70,8 @@ def run_deck(corner, setting, seed, stop):
 class Core:
     """The running transistor core, advanced a whole number of input cycles at a time."""
 
-    def __init__(self, session, vdd, period, settle_cap=SETTLE_MAX, vdcc_flat=FLAT_V):
+    def __init__(self, session, vdd, period):
         self.session, self.vdd, self.period = session, vdd, period
-        self.settle_cap = settle_cap
-        self.flat = {"vctrl": FLAT_V, "vdcc": vdcc_flat}
         self.cycles = 0
 
     @property
@@ -100,26 +99,6 @@ class Core:
         keep = np.append(np.diff(waves["time"]) > 0, True)
         return {key: value[keep] for key, value in waves.items()}
 
-    def settle(self, minimum):
-        """Run until the block means of vctrl and vdcc are flat; the start of the run is returned."""
-        first = self.now
-        self.advance(minimum)
-        while True:
-            waves = self.waves()
-            flat = all(qm.is_flat(qm.block_means(waves["time"], waves[key], self.period, first, BLOCK, key),
-                                  self.flat[key], FLAT_BLOCKS) for key in ("vctrl", "vdcc"))
-            if flat:
-                return first
-            if self.cycles - first / self.period >= self.settle_cap:
-                drift = {key: float(np.max(np.abs(np.diff(qm.block_means(
-                    waves["time"], waves[key], self.period, first, BLOCK, key)[-FLAT_BLOCKS - 1:])))) * 1e3
-                    for key in ("vctrl", "vdcc")}
-                raise BenchError(f"vctrl and vdcc were not flat within {self.settle_cap} cycles from cycle "
-                                 f"{first / self.period:.0f} (last block changes up to {drift['vctrl']:.2f} "
-                                 f"and {drift['vdcc']:.2f} mV against {self.flat['vctrl'] * 1e3:g} and "
-                                 f"{self.flat['vdcc'] * 1e3:g} mV)")
-            self.advance(BLOCK)
-
 
 def latch_window(core, waves, start, stop):
     """Latch reading and lane 0's mean interval error over the whole cycles from start to stop."""
@@ -138,16 +117,19 @@ def filtered_reading(core, waves, stop):
     return 90.0 * (high - low) / core.vdd
 
 
-def sensor_window(core, waves, start, stop):
-    """Readings of the sensor, lane 0's mean interval error and the decisions between start and stop.
+def sensor_window(core, waves, stop):
+    """The sensor's reading against lane 0's mean interval error, and its last decisions, before stop.
 
-    The filtered reading is what the comparator sees, so it stands for the sensor once the filters
-    have settled. The latch reading is the mean of the filters' inputs over the same cycles, which
-    the filters only reach at rest, because their first resistor loads the latch.
+    The reading is what the comparator sees, the filtered latch outputs over the last cycles. The
+    latch reading beside it is the mean of the filters' inputs over the same cycles.
     """
-    latch, error = latch_window(core, waves, start + READ_SKIP * core.period, stop)
-    _, bits = qm.decisions(waves["time"], waves["clk8"], waves["dec"], core.vdd, start, stop)
-    return {"reading": filtered_reading(core, waves, stop), "latch": latch, "error": error, "bits": bits}
+    start = stop - FILTER_MEAN * core.period
+    latch, error = latch_window(core, waves, start, stop)
+    _, bits, inputs = qm.filtered_decisions(waves["time"], waves["clk8"], waves["dec"], waves["filtered"],
+                                            waves["filtered_b"], core.vdd,
+                                            stop - CHECK_CYCLES * core.period, stop)
+    return {"reading": filtered_reading(core, waves, stop), "latch": latch, "error": error,
+            "bits": bits, "inputs": inputs, "stop": stop}
 
 
 def note(text, started):
@@ -155,18 +137,26 @@ def note(text, started):
 
 
 def restricted_fit(corner, band, vctrl, folder):
-    """This corner's loop blocks near lock, measured on this run's own models."""
+    """This corner's loop blocks at the preset band near lock, measured on this run's own models.
+
+    The trim search holds the model until preset is released at the forced band, and the latch
+    reading does not depend on i's duty, so neither the reset band nor the preset and dcc parts
+    are measured.
+    """
     try:
         from simq import fit
     except ImportError as exc:
         raise BenchError(f"the block fit module simq.fit is missing: {exc}") from exc
-    from simq import model
 
-    # the logic runner steps the model through the reset band before the forced band takes over,
-    # so that band is measured too
-    bands = sorted({band, model.RESET_BAND})
-    return fit.measure(corner, folder, bands=bands, vctrl=(vctrl - FIT_SPAN_V, vctrl + FIT_SPAN_V),
-                       parts=fit.PARTS)
+    return fit.measure(corner, folder, bands=[band], vctrl=(vctrl - FIT_SPAN_V, vctrl + FIT_SPAN_V),
+                       parts=FIT_PARTS)
+
+
+def probe_code(code):
+    """The code read before the final search, at least PROBE_MIN codes from 0 so that each line has a span."""
+    if abs(code) >= PROBE_MIN:
+        return code
+    return -PROBE_MIN if code < 0 else PROBE_MIN
 
 
 def model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets):
@@ -196,14 +186,36 @@ def model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets):
     return predicted
 
 
+def code_step(core, code):
+    """Set a code and swap 0 together, read swap 0 once settled, then swap 1 after as long as at trim 0.
+
+    A code step first kicks vctrl the wrong way and moves lane 0 by up to 2 degrees, and the
+    filters' tail follows it for longer than the swap alone, so the swap 1 reading is taken after
+    the same interval from its swap as at trim 0, where settling errors of the two match.
+    """
+    core.set_trim(code)
+    core.set_level("vswap", 0)
+    core.advance(READ_CODE)
+    swap0 = sensor_window(core, core.waves(), core.now)
+    core.set_level("vswap", 1)
+    core.advance(READ_SWAPPED)
+    swap1 = sensor_window(core, core.waves(), core.now)
+    return swap0, swap1
+
+
+def search(logic_sim, fit, folder, band, vctrl, vdcc, lane0_error, offsets):
+    found = logic_sim.trim_search(fit, FIN, folder, band=band, vctrl=vctrl, vdcc=vdcc,
+                                  lane0_error_deg=lane0_error, sensor_offset_deg=offsets, duty_in=DUTY_IN)
+    code = int(found["trim"])
+    if not -8 <= code <= 7:
+        raise BenchError(f"the trim search returned code {code}")
+    return found, code
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED", 1)),
                         help="mismatch seed when run by hand")
-    parser.add_argument("--settle-cap", type=int, default=SETTLE_MAX,
-                        help="cycles allowed for each settling, for runs by hand beyond the budget")
-    parser.add_argument("--vdcc-flat-mv", type=float, default=FLAT_V * 1e3,
-                        help="largest change of vdcc between blocks counted as flat, for diagnosis by hand")
     args = parser.parse_args()
     corner, vdd, _, _, folder = core_deck.environment(FIN)
     if "SIGNOFF_DIR" not in os.environ:
@@ -227,69 +239,79 @@ def main():
     fitted = clock.time()
     note("fit measured", started)
 
-    plan = 2 * args.settle_cap + READ + READ_SWAPPED + MEASURE + CHECK + 2 * BLOCK
+    plan = SETTLE + READ + 2 * READ_SWAPPED + 2 * (READ_CODE + READ_SWAPPED) + BLOCK
     deck = folder / "quad_run.sp"
     deck.write_text(run_deck(corner, setting, args.seed, plan * period))
     with ngshared.Session(folder) as session:
         session.source(deck)
         session.save([f"v({name})" for name in qm.OUTPUTS]
                      + [f"v({net})" for net in PROBES.values()])
-        core = Core(session, vdd, period, args.settle_cap, args.vdcc_flat_mv * 1e-3)
+        core = Core(session, vdd, period)
 
-        # settle and read at trim 0
-        core.settle(SETTLE_MIN)
-        flat = core.now
-        note(f"flat at cycle {core.cycles}", started)
+        # trim 0 in both swap states
+        core.advance(SETTLE + READ)
         waves = core.waves()
-        vctrl = qm.period_mean(waves["time"], waves["vctrl"], period, flat - BLOCK * period, flat)
-        vdcc = qm.period_mean(waves["time"], waves["vdcc"], period, flat - BLOCK * period, flat)
-        core.advance(READ)
+        swap0 = sensor_window(core, waves, core.now)
+        vctrl = qm.period_mean(waves["time"], waves["vctrl"], period, core.now - BLOCK * period, core.now)
+        vdcc = qm.period_mean(waves["time"], waves["vdcc"], period, core.now - BLOCK * period, core.now)
         core.set_level("vswap", 1)
         core.advance(READ_SWAPPED)
         waves = core.waves()
-        swap0 = sensor_window(core, waves, flat, flat + READ * period)
-        swap1 = sensor_window(core, waves, core.now - READ * period, core.now)
-        untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, flat, core.now,
+        swap1 = sensor_window(core, waves, core.now)
+        untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, SETTLE * period, core.now,
                                      READ + READ_SWAPPED - 1)
+        note("read at trim 0", started)
 
-        # fit this sample and search on the model
-        offsets = qm.sensor_offsets(swap0["reading"], swap1["reading"], swap0["error"], swap1["error"])
+        # first search with the offsets of the trim 0 readings alone
         error0 = (swap0["error"] + swap1["error"]) / 2
-        own = model_predictions(fit, band, vctrl, vdcc, None, 0.0, offsets)["own_error"]
+        own = model_predictions(fit, band, vctrl, vdcc, None, 0.0, (0.0, 0.0))["own_error"]
         lane0_error = error0 - own
-        search = logic_sim.trim_search(fit, FIN, folder / "logic", band=band, vctrl=vctrl, vdcc=vdcc,
-                                       lane0_error_deg=lane0_error, sensor_offset_deg=offsets,
-                                       duty_in=DUTY_IN)
-        code = int(search["trim"])
-        note(f"code {code} from t0 {search['t0']} and t1 {search['t1']}", started)
-        if not -8 <= code <= 7:
-            raise BenchError(f"the trim search returned code {code}")
+        unit = qm.sensor_offsets(swap0["reading"], swap1["reading"], swap0["error"], swap1["error"])
+        first, first_code = search(logic_sim, fit, folder / "logic_first", band, vctrl, vdcc, lane0_error, unit)
+        probe = probe_code(first_code)
+        note(f"first search t0 {first['t0']} t1 {first['t1']}, probe code {probe}", started)
+
+        # both states at the probe code
+        probe0, probe1 = code_step(core, probe)
+
+        # offsets at the zero crossing of each state's line
+        # a line that can't be drawn, or of the wrong sense, fails the bench, but the rows are still
+        # measured at the first search's code so that the failure comes with its figures
+        lines, offsets, sensor_fault = [(float("nan"), float("nan"))] * 2, unit, None
+        try:
+            lines = [qm.sensor_line([before["error"], after["error"]], [before["reading"], after["reading"]],
+                                    f"sensor with swap {swap}", SLOPE_SPAN)
+                     for swap, before, after in ((0, swap0, probe0), (1, swap1, probe1))]
+            offsets = qm.line_offsets(*lines, LEAST_SLOPE)
+        except qm.MeasureError as error:
+            sensor_fault = str(error)
+        found, code = search(logic_sim, fit, folder / "logic", band, vctrl, vdcc, lane0_error, offsets)
+        note(f"code {code} from t0 {found['t0']} and t1 {found['t1']}", started)
         predicted = model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets)
 
-        # the chosen code on the same die, swap 1 then swap 0
-        core.set_trim(code)
-        core.settle(CODE_SETTLE_MIN)
-        measure_start = core.now
-        note(f"flat at the code at cycle {core.cycles}", started)
-        core.advance(MEASURE)
-        check1_stop = core.now
-        core.set_level("vswap", 0)
-        core.advance(CHECK)
+        # the rows in swap 0, at the probe code or after one more step
+        if code == probe:
+            check0, check1 = probe0, probe1
+        else:
+            check0, check1 = code_step(core, code)
+        measure_start = check0["stop"] - MEASURE * period
+        measure_stop = check0["stop"]
         waves = core.waves()
-        trimmed, means = qm.quadrature(waves["time"], waves, vdd, period, measure_start, core.now,
-                                       MEASURE + CHECK - 1)
-        duty_low, duty_high, _ = qm.duty_range(waves["time"], waves, vdd, measure_start, core.now,
-                                               MEASURE + CHECK - 1)
-        check1 = sensor_window(core, waves, measure_start, check1_stop)
-        check0 = sensor_window(core, waves, check1_stop, core.now)
+        trimmed, means = qm.quadrature(waves["time"], waves, vdd, period, measure_start, measure_stop,
+                                       MEASURE - 1)
+        duty_low, duty_high, _ = qm.duty_range(waves["time"], waves, vdd, measure_start, measure_stop,
+                                               MEASURE - 1)
+        drift = np.ptp(qm.block_means(waves["time"], waves["vdcc"], period, SETTLE * period, BLOCK, "vdcc"))
         cycles = core.cycles
 
-    failures, short = 0, []
-    for swap, window in ((1, check1), (0, check0)):
-        bits = window["bits"][-CHECK_DECISIONS:]
+    checked, failures, short = 0, 0, []
+    for swap, window in ((0, check0), (1, check1)):
+        bits, inputs = window["bits"][-CHECK_DECISIONS:], window["inputs"][-CHECK_DECISIONS:]
         if len(bits) < CHECK_DECISIONS:
             short.append(f"only {len(bits)} decisions at the code in swap {swap}")
-        failures += int(np.count_nonzero(bits != predicted["bits"][swap]))
+        counted, failed = qm.decision_check(bits, inputs, predicted["bits"][swap], RESOLUTION_DEG)
+        checked += counted
+        failures += failed
 
     figures = {
         "error_deg": trimmed,
@@ -297,30 +319,46 @@ def main():
         "duty_min_pct": duty_low,
         "duty_max_pct": duty_high,
         "trim_code": code,
-        "t0": search["t0"],
-        "t1": search["t1"],
+        "t0": found["t0"],
+        "t1": found["t1"],
+        "first_t0": first["t0"],
+        "first_t1": first["t1"],
+        "probe_code": probe,
         "sensor_offset0_deg": offsets[0],
         "sensor_offset1_deg": offsets[1],
+        "sensor_slope0": lines[0][0],
+        "sensor_slope1": lines[1][0],
+        "sensor_sense_fault": int(sensor_fault is not None),
+        "sensor_unit_offset0_deg": unit[0],
+        "sensor_unit_offset1_deg": unit[1],
         "lane0_error_deg": lane0_error,
         "lane0_untrimmed_mean_deg": error0,
         "lane0_trimmed_mean_deg": (means["lane0_q_after_i"] + means["lane0_qb_after_ib"]) / 2,
         "model_trimmed_mean_deg": predicted["error_swap0"],
         "sensor_reading0_deg": swap0["reading"],
         "sensor_reading1_deg": swap1["reading"],
+        "sensor_error0_deg": swap0["error"],
+        "sensor_error1_deg": swap1["error"],
+        "sensor_probe_reading0_deg": probe0["reading"],
+        "sensor_probe_reading1_deg": probe1["reading"],
+        "sensor_probe_error0_deg": probe0["error"],
+        "sensor_probe_error1_deg": probe1["error"],
         "sensor_latch0_deg": swap0["latch"],
         "sensor_latch1_deg": swap1["latch"],
         "sensor_code_reading0_deg": check0["reading"],
         "sensor_code_reading1_deg": check1["reading"],
-        "sensor_code_latch0_deg": check0["latch"],
-        "sensor_code_latch1_deg": check1["latch"],
-        "sensor_check_failures": failures,
+        "sensor_code_input0_deg": check0["inputs"][-1],
+        "sensor_code_input1_deg": check1["inputs"][-1],
         "sensor_code_dec0": check0["bits"][-1],
         "sensor_code_dec1": check1["bits"][-1],
         "model_code_dec0": predicted["bits"][0],
         "model_code_dec1": predicted["bits"][1],
-        "vctrl_flat_v": vctrl,
-        "vdcc_flat_v": vdcc,
-        "flat_cycle": flat / period,
+        "sensor_check_resolution_deg": RESOLUTION_DEG,
+        "sensor_checked": checked,
+        "sensor_check_failures": failures,
+        "vctrl_trim0_v": vctrl,
+        "vdcc_trim0_v": vdcc,
+        "vdcc_span_mv": drift * 1e3,
         "cycles_run": cycles,
         "fit_s": fitted - started,
         "run_s": clock.time() - started,
@@ -329,6 +367,8 @@ def main():
         figures[f"{name}_deg"] = mean
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if sensor_fault:
+        short.append(sensor_fault)
     if short:
         raise BenchError("; ".join(short))
     return 0

@@ -199,6 +199,13 @@ def test_sensor_line_needs_a_spread_of_good_pairs():
         qm.sensor_line([1.0, 3.0], [0.8, float("nan")])
 
 
+@pytest.mark.parametrize("lines, swap", [(((0.8, 0.1), (-0.11, 0.5)), 1), (((0.2, 0.1), (-0.9, 0.5)), 0)])
+def test_line_offsets_refuse_a_flat_reading(lines, swap):
+    with pytest.raises(qm.MeasureError, match=f"swap {swap} reading follows"):
+        qm.line_offsets(*lines, least_slope=0.5)
+    assert qm.line_offsets(*lines) == pytest.approx((lines[0][1] / lines[0][0], lines[1][1] / lines[1][0]))
+
+
 def test_line_offsets_refuse_a_reading_of_the_wrong_sense():
     with pytest.raises(qm.MeasureError, match="swap 0"):
         qm.line_offsets((-0.8, 0.0), (-0.8, 0.0))
