@@ -685,3 +685,97 @@ Runs at ss and ff
    after I (2.17 degrees mean), which the trim of lane 0 can't reach. Duty read 47.41 to
    51.76%, sensor_check_failures = 4 with filtered readings of -0.07 and -0.26 degree at the
    code, and the run took 268 cycles and 974 s.
+
+Reset band and preset in the restricted fit
+   ``simq.logic_sim.trim_search`` now holds the model while the logic presets vctrl and starts
+   it from the run's vctrl and vdcc at the forced band once preset is released. The fit then
+   needs the preset band alone and no preset part. The latch reading does not depend on i's
+   duty, so the dcc part is left out as well and the model's vdcc stays where it started. The
+   fit of delay, pump, trim, loop capacitor and detector took 31 s at tt alone and 27 to 60 s
+   beside other runs.
+
+Cycle plan measured on the core
+   A probe run at tt (seed 1, trim 0 and swap 0 for 48 cycles, swap 1 for 32, code 3 for 32,
+   swap 0 for 32) set the plan. Lane 0's mean interval fell from 4.6 to about 0.6 degree within
+   36 to 44 cycles of the preset. The filtered reading needed about 28 cycles after a swap to 1
+   and 8 to 12 after a swap to 0. A step to code 3 first pulled vctrl down by 24 mV, raised the
+   error to 2.8 degrees and settled within about 36 cycles. vdcc fell steadily by about 0.2 mV a
+   cycle (0.865 to 0.838 V over 140 cycles), while every output's duty stayed between 48.7 and
+   50.9%. The bench therefore counts cycles and no longer waits for vdcc to be flat: 48 cycles
+   at trim 0 in swap 0, 24 in swap 1, and at each code 52 cycles in swap 0 and 24 in swap 1.
+   The rows are measured over the last 21 cycles in swap 0 at the chosen code.
+
+Lane 0 moves with the swap
+   In the same probe run lane 0's mean interval stepped from 0.54 to 0.79 degree when the swap
+   was set, at a flat vctrl. The sensor's two states load lane 0's outputs differently, so the
+   error that each state's reading is compared with differs by about 0.25 degree. The rows are
+   taken in swap 0, the state in which the logic leaves the sensor after calibration.
+
+Offsets at each state's zero crossing
+   The sensor's offset in each state is now the error at which that state's reading crosses
+   zero, from a line through the reading at trim 0 and at a probe code. The probe code is the
+   code of a first search on the trim 0 readings alone, moved to at least 3 codes from 0 so that
+   the line has a span. A second search on the crossing offsets gives the code. A line flatter
+   than 0.5, or of the wrong sense, fails the bench, and the rows are then measured at the
+   first search's code. The decisions at the code are compared with the model's only where the
+   comparator's input lies more than 0.2 degree (half a trim step) from zero.
+
+The swapped reading does not follow the error
+   The first runs at tt and ss read swap 1 first after the code step and stopped on a slope of
+   +0.86 (tt) and +0.37 (ss), because the code step's excursion was still in the filters. The
+   bench now sets the code together with swap 0 and reads swap 1 the same 24 cycles after its
+   swap as at trim 0. Even so, the swap 1 reading moved by -0.11 degree a degree of error at tt
+   and by +0.82 at ss, while the swap 0 reading moved by 1.46 (tt) and 2.44 (ss). Both states'
+   readings fall together when the code rises, which a comparator offset or a pickup of vctrl
+   common to both states would give, and the swapped state alone does not show the error. At
+   tt the flat swap 1 line put its crossing at 5.0 degrees, the search ended at t1 = 7 and code
+   5, and lane 0's mean interval went from 0.69 to -1.08 degree (the model gave -1.12). The
+   fault belongs to the sensor. The bench now refuses such a line.
+
+Decisions at the code disagree with the model
+   At tt and ss the comparator decided 0 in both states at the code, in line with its own
+   inputs (-0.52 and -0.98 degree at tt, -0.58 and -0.86 at ss), while the model expected 1 in
+   both, so every decision beyond the 0.2 degree resolution failed (4 of 4). The model's
+   offsets there are those of the trim 0 readings alone, which the readings at the code no
+   longer fit. In the first ff run, whose line was still accepted, the comparator decided 1 in
+   swap 0 with its input at -0.57 degree, against its own input by more than the resolution,
+   as in the earlier ff run.
+
+Runs on the fixed cycle plan
+   One sample (seed 1) at each corner, by hand with ``benches/quad.py`` on the schematic, two
+   runs at a time on a machine whose load average was 3.3 to 3.8 from other jobs. The tt, ss and
+   final ff runs stopped on the swap 1 line after measuring the rows at the first search's
+   code. At ff that code was the probe code (148 cycles), and at tt and ss it took a second
+   code step (224 cycles). The first ff run predates the 0.5 slope limit and searched on its
+   crossing offsets.
+
+   ======================  ========  ========  ============  ========
+   Figure                  tt        ss        ff (first)    ff
+   ======================  ========  ========  ============  ========
+   error_deg               1.90      3.28      1.49          2.49
+   untrimmed_deg           3.11      3.28      3.41          3.41
+   duty_min_pct            48.29     47.65     48.24         48.52
+   duty_max_pct            51.22     50.42     50.65         50.29
+   t0, t1, code            3, 1, 2   2, 0, 1   3, 5, 4       3, 2, 3
+   probe code              3         3         3             3
+   slope swap 0, swap 1    1.46,     2.44,     0.92,         0.92,
+                           -0.11     +0.82     -0.40         -0.40
+   offset swap 0, swap 1   0.46,     0.27,     -0.14,        -0.26,
+   (degree)                -0.15     -0.40     0.46          -0.77
+   lane 0 mean before      0.69      0.65      1.57          1.57
+   lane 0 mean after       -0.09     0.34      -0.46         0.56
+   model after             -0.01     0.32      0.06          0.45
+   checked, failed         4, 4      4, 4      3, 2          4, 0
+   fit, run (s)            32, 481   27, 406   45, 671       43, 449
+   ======================  ========  ========  ============  ========
+
+   The offsets of the tt, ss and final ff runs are those of the trim 0 readings alone, because
+   their lines were refused. After trim the worst interval is lane 2's Q after I at every
+   corner (1.64, 3.20 and 1.86 degrees mean at tt, ss and ff). Lane 0's own two intervals
+   differ by 2.1 degrees at tt, 3.7 at ss and 1.6 at ff, against the 0.4 degree that the budget
+   allows for twice their half difference. vdcc still moved 14 to 21 mV over each run, and
+   duty_min_pct lies below 48.5% at tt and ss. In the final ff run the comparator decided 1 in
+   swap 1 with its input at -0.85 degree, against its own input, and the model expected 1 there
+   as well, so the check passed. The tt run took 224 cycles and 481 s against 5 minutes. A
+   run whose second search returns the probe code takes 148 cycles, about 290 s at tt on an
+   idle machine at 1.7 s a cycle with a 32 s fit.
