@@ -571,6 +571,82 @@ Search voltage below its ratio
    vctrl by -41 mV at tt, -36 mV at ss and -49 mV at ff (band 4, 500 MHz). The pump is
    unchanged, and the model takes both figures as measured.
 
+Line lag on vctrl
+   The line's pull-up bias vpc follows vctrl through the pfet diode and its 2 pF capacitor, so
+   the rise delay follows a step of vctrl late while the fall delay follows it at once. Stepped
+   by 40 mV in ``simq.fit.measure_lag`` (tt, 800 MHz, band 1, in the attempt 2 loop bench's own
+   fit), the lagging node settles with 4.3 ns at 0.59 V and 3.1 ns at 0.98 V. The shares of the
+   delay change that wait for it are 1.22 and 0.83 for the rise and -0.13 and 0.11 for the fall.
+   At ss (800 MHz, band 0) the time constant is 6.7 ns at 0.60 V and 5.0 ns at 1.04 V, with rise
+   shares of 1.51 and 0.89 and fall shares of -0.20 and 0.32. A share above 1 means that the
+   instant part of the delay moves the other way. The model now carries the lagging node as a
+   first-order copy of vctrl and mixes each edge's table delay at vctrl and at that node by its
+   share.
+
+Switched pump against its static currents
+   The mean current into a held vctrl with the detector switching differs from the static
+   currents by more than the detector's offset, and in a different way at each corner. The
+   settled currents at 120 degrees were 56.7 uA at 0.59 V and 40.0 uA at 0.98 V at tt (band 1,
+   800 MHz), 163.7 and 147.8 uA at ss (band 0) and about 28 uA at ff (band 4, still falling
+   after 6 cycles), against 63 to 72 uA from the static currents. These come from the loop
+   bench's own fits in attempts 2 and 3, with q's phase stepped through one transient
+   (``simq.fit.measure_switched``).
+
+Dump node as the pump's memory
+   The dump follower has tails of 10 and 5 uA, so it can't return the 200 uA that the steering
+   sends into dump, and dump integrates the duty's distance from balance until a clamp holds it.
+   The pump's current depends on where dump sits. In a stepped run at ss (800 MHz, band 0,
+   vctrl held at 0.93 V, run by hand) dump fell to 0.48 V within three cycles at 120 degrees.
+   After a step to 100 degrees the pump gave 5.3 uA in the second cycle, against the 19.8 uA
+   reached once dump had climbed back to 0.667 V about five cycles later. In the closed loop at
+   ss this shows as vctrl standing still at 0.93 V for 30 cycles while lane 0's error is still
+   10 degrees. The model now takes I = I_settled(phase) + G (u - u_settled(phase)), where u is
+   dump less vctrl and relaxes toward its settled value u_settled(phase) with one time constant.
+   The settled current and offset of each phase, the gain G and the time constant are fitted
+   from the per-cycle means of the current and of dump in the stepped run.
+
+Model agreement, attempts 2 and 3
+   Each attempt reran ``benches/loop.py`` by hand at the six cases on the schematic, two at a
+   time. The transistor side is the same in both attempts. The decay constants (tau, in
+   cycles) are fitted alike to both responses, and the transistors' bandwidth ratio is
+   1/(2 pi tau). Attempt 2 added the line lag and the settled switched table, held each phase
+   for 6 cycles and let the pump start settled at the starting phase.
+   Attempt 3 added the dump node's memory, started it as in lock, held each phase for 12 cycles,
+   read the line lag inside the control window only (0.5 to 1.2 V) and allowed shares up to 3.
+
+   ======= ============== ============== ========= ========= ============== ============
+   Case    Transistor tau Transistor bw  Attempt 2 Attempt 3 Attempt 3 tau  Attempt 3 run
+   ======= ============== ============== ========= ========= ============== ============
+   tt 800  13.5           0.0118         48.4      36.0      9.53           6.7 min
+   ss 800  4.46           0.0357         48.2      58.6      1.85           4.7 min
+   ff 800  17.9           0.0089         no figure 19.7      16.2           11.5 min
+   tt 500  7.98           0.0200         25.9      32.7      6.46           7.5 min
+   ss 500  5.87           0.0271         no figure 51.1      2.87           5.0 min
+   ff 500  16.1           0.0099         no figure no figure                22.0 min
+   ======= ============== ============== ========= ========= ============== ============
+
+   The attempt columns give step_error_pct in percent, the larger of the decay constants'
+   difference and the trajectories' largest difference. Where there is no figure, the bench
+   printed the transistor figures and then stopped in the model's own fit. In attempt 2 that
+   happened at ff 800 because the pump was still relaxing after 6 cycles at 1.07 V, at ss 500
+   on a rise share of 2.17 at 0.62 V, and at ff 500 on a share of 2e13 at 1.78 V, where the
+   delay does not move. In attempt 3 it happened at ff 500 because dump was still moving after
+   12 cycles at 1.78 V. The row is met at ff 800 alone and stays open, with 19.7% as its best
+   figure.
+
+   Two causes remain. Before the first edge of i reaches the detector, the pump sinks for about
+   three quarters of a cycle, and vctrl falls from its preset by about 100 mV (tt 800, 0.645 to
+   0.547 V) and is back near the preset only after two cycles. The model starts at the first
+   edge, so its response leads the transistors' by about two cycles, which sets most of the
+   trajectory figure at tt. At ss the model's vctrl overshoots to 0.976 V while the transistors'
+   stops at 0.93 V, and the model decays twice as fast, so the dump memory fitted at a held
+   vctrl does not yet carry all that holds the transistor pump back. The restricted fit now takes 72 to 106 s, against the minute aimed
+   at, because the stepped switched run holds each phase for 12 cycles.
+
+Transistor loop bandwidth below the floor at ff 500
+   The same runs read f_bw/f_in = 1/(2 pi tau) of 0.0099 at ff and 500 MHz (band 7), under the
+   1/100 floor, beside the 0.0089 at ff and 800 MHz recorded under Loop.
+
 Loop
 ----
 
