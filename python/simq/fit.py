@@ -45,12 +45,12 @@ LAG_STEP_V = 0.04
 LAG_SETTLE = 10
 LAG_CYCLES = 30
 LAG_RATE = 500e6
-LAG_BANDS = (0, 4, 7)
-LAG_POINTS = (0.65, 0.85, 1.05)
+LAG_BANDS = (0, 7)
+LAG_POINTS = (0.65, 1.05)
 # outside the control window the delay hardly moves with vctrl, so no share can be read there
 LAG_WINDOW = (0.5, 1.2)
 # the switched pump's mean current into a held vctrl, with q's phase stepped through one transient
-SWITCHED_PHASES = (60.0, 75.0, 85.0, 90.0, 95.0, 105.0, 120.0)
+SWITCHED_PHASES = (70.0, 85.0, 90.0, 95.0, 110.0)
 # the pump relaxes for about five cycles after a step of phase at ff, so each phase is held for 12
 SWITCHED_FIRST = 16
 SWITCHED_HOLD = 12
