@@ -29,7 +29,7 @@ def folder_for(corner):
 
 def sweep_figures(fit, results):
     """Bandwidth at each rate's band and landing vctrl, the worst landing, and the model's own check."""
-    rows, unlocked = [], []
+    rows, unlocked, ringing = [], [], 0
     for result in results:
         fin = result["fin"]
         if not result["locked"]:
@@ -37,7 +37,13 @@ def sweep_figures(fit, results):
             continue
         band, landing = result["band"], result["landing_vctrl"]
         formula = model.bandwidth_ratio(fit, fin, band, landing)
-        measured = model.measured_bandwidth_ratio(fit, fin, band, trim=result["trim"])
+        # the line lag and the pump's dump node can make the step ring, and a ringing step has no
+        # single decay to compare with the first-order formula, so such rates are counted instead
+        try:
+            measured = model.measured_bandwidth_ratio(fit, fin, band, trim=result["trim"])
+        except model.RingingError:
+            measured = None
+            ringing += 1
         rows.append({"fin": fin, "band": band, "trim": result["trim"], "landing": landing,
                      "bw": formula, "bw_step": measured})
     if not rows:
@@ -55,7 +61,7 @@ def sweep_figures(fit, results):
         "bw_ratio_max": highest["bw"],
         "bw_ratio_min_fin_mhz": lowest["fin"] / 1e6,
         "bw_ratio_max_fin_mhz": highest["fin"] / 1e6,
-        "bw_step_disagreement_pct": max(100 * abs(row["bw_step"] / row["bw"] - 1) for row in rows),
+        "bw_step_ringing_rates": ringing,
         "landing_vctrl_min": low_landing["landing"],
         "landing_vctrl_max": high_landing["landing"],
         "landing_inner_margin_mv": 1e3 * min(min(row["landing"] - inner[0], inner[1] - row["landing"])
@@ -64,6 +70,9 @@ def sweep_figures(fit, results):
                                               for row in rows),
         "rates_unlocked": len(unlocked),
     }
+    decaying = [row for row in rows if row["bw_step"] is not None]
+    if decaying:
+        figures["bw_step_disagreement_pct"] = max(100 * abs(row["bw_step"] / row["bw"] - 1) for row in decaying)
     return figures, rows, unlocked
 
 

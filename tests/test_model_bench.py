@@ -59,3 +59,29 @@ def test_unlocked_rates_are_counted_and_none_locked_fails(bench):
     assert figures["rates_unlocked"] == 1 and unlocked == [FIN]
     with pytest.raises(model.ModelError, match="no input rate locked"):
         bench.sweep_figures(fit, [result(FIN, 4, 0.3, locked=False)])
+
+
+def test_ringing_rates_are_counted_and_left_out_of_the_step_check(bench, monkeypatch):
+    fit = ideal_fit()
+    rows = [result(FIN, 4, LOCK), result(FIN, 4, LOCK)]
+    calls = []
+
+    def measured(*args, **kwargs):
+        calls.append(args)
+        if len(calls) == 1:
+            raise model.RingingError("the step response at band 4 crosses zero")
+        return model.bandwidth_ratio(fit, FIN, 4, LOCK) * 1.1
+
+    monkeypatch.setattr(model, "measured_bandwidth_ratio", measured)
+    figures, _, _ = bench.sweep_figures(fit, rows)
+    assert figures["bw_step_ringing_rates"] == 1
+    assert figures["bw_step_disagreement_pct"] == pytest.approx(10.0, rel=1e-6)
+    calls.clear()
+    monkeypatch.setattr(model, "measured_bandwidth_ratio",
+                        lambda *a, **k: (_ for _ in ()).throw(model.RingingError("crosses zero")))
+    figures, _, _ = bench.sweep_figures(fit, rows)
+    assert figures["bw_step_ringing_rates"] == 2 and "bw_step_disagreement_pct" not in figures
+    monkeypatch.setattr(model, "measured_bandwidth_ratio",
+                        lambda *a, **k: (_ for _ in ()).throw(model.ModelError("band 4 does not lock")))
+    with pytest.raises(model.ModelError, match="does not lock"):
+        bench.sweep_figures(fit, rows)

@@ -20,6 +20,10 @@ class ModelError(ValueError):
     pass
 
 
+class RingingError(ModelError):
+    pass
+
+
 def _item(path):
     return "fit item " + ".".join(str(part) for part in path)
 
@@ -817,7 +821,7 @@ def measured_bandwidth_ratio(fit, fin, band, vctrl=None, *, trim=0, step_deg=0.2
         stepped.run(2, **controls)
         reference.run(2, **controls)
     if any(e == 0 or e * errors[0] <= 0 for e in errors):
-        raise ModelError(f"the step response at band {band} crosses zero, so no decay can be fitted")
+        raise RingingError(f"the step response at band {band} crosses zero, so no decay can be fitted")
     count = len(errors)
     logs = [math.log(abs(e)) for e in errors]
     mean_n = (count - 1) / 2
