@@ -284,8 +284,8 @@ Replica xor replaced by the edge latch
    latch's inputs by one phase under the swap, a rising-edge pulse generator follows each
    slot, and two NAND3 halves form the latch, whose outputs feed matched two-pole filters
    (100 kohm and 80 fF, then 150 kohm and 66 fF). Code 101 reads a gated XOR of the same
-   slots through its own matched filters. Lanes 1 to 3 carry the slots as a dummy load
-   (``simq_sense_load``), held with both selects low.
+   slots through its own matched filters. Lanes 1 to 3 carry a copy of the input slots
+   (``simq_sense_front``) as a dummy load, held with both selects low.
 
 Pulses wider than a quarter period
    The first pulse generator's delay pair (0.42 um devices, L = 0.6 um) made 456 ps pulses

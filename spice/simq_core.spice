@@ -86,10 +86,11 @@ xlane3_ib ib lane3_ib vdd vss simq_lane_buffer
 xlane3_q q lane3_q vdd vss simq_lane_buffer
 xlane3_qb qb lane3_qb vdd vss simq_lane_buffer
 
-* sensor input load on lanes 1 to 3, as lane 0 carries the sensor
-xsload1 lane1_i lane1_ib lane1_q lane1_qb vdd vss simq_sense_load
-xsload2 lane2_i lane2_ib lane2_q lane2_qb vdd vss simq_sense_load
-xsload3 lane3_i lane3_ib lane3_q lane3_qb vdd vss simq_sense_load
+* sensor input load on lanes 1 to 3, as lane 0 carries the sensor: a copy of its
+* input slots held with both selects low, as the sensor holds them outside calibration
+xsload1 lane1_i lane1_ib lane1_q lane1_qb vss vss sl1_a sl1_b sl1_c sl1_d vdd vss simq_sense_front
+xsload2 lane2_i lane2_ib lane2_q lane2_qb vss vss sl2_a sl2_b sl2_c sl2_d vdd vss simq_sense_front
+xsload3 lane3_i lane3_ib lane3_q lane3_qb vss vss sl3_a sl3_b sl3_c sl3_d vdd vss simq_sense_front
 
 * duty integrator input load on every output that lane 0's i and ib do not carry
 * each output sees one steering nfet and one steering pfet gate, as sp and sn do in simq_dcc

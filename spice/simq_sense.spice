@@ -67,11 +67,6 @@ cw_q  q  vss 2f ; wire estimate from the lane output, 20 um
 cw_qb qb vss 2f ; wire estimate from the lane output, 20 um
 .ends simq_sense_front
 
-* input load of the sensor for lanes 1 to 3, held as the sensor is outside calibration
-.subckt simq_sense_load i ib q qb vdd vss
-xfront i ib q qb vss vss an bn cn dn vdd vss simq_sense_front
-.ends simq_sense_load
-
 * rising-edge pulse, p low from the rising clock (falling y) until the two slow
 * inverters on y catch up; dis holds p low, which sets both latch outputs high
 .subckt simq_sense_pulse y dis p vdd vss
