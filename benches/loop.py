@@ -81,12 +81,18 @@ def main():
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
-    # model against transistors
+    # model against transistors; the transistor figures above stand whatever the model does, and a
+    # model that can't be fitted or run prints no step_error_pct, so row model_agreement has no value
     started = clock.time()
     wave = loop_measure.columns(rows)
     trajectory = loop_measure.lane0_trajectory(wave, period, vdd)
-    model_time, model_error, fit_run = model_response(
-        corner, fin, vdd, setting, result["vctrl_final_v"], int(result["cycles_run"]) + 2, folder)
+    try:
+        model_time, model_error, fit_run = model_response(
+            corner, fin, vdd, setting, result["vctrl_final_v"], int(result["cycles_run"]) + 2, folder)
+    except (fit.FitError, model.ModelError) as error:
+        print(f"loop bench: no model response, so no step_error_pct: {error}", file=sys.stderr)
+        print(f"# no model response: {error}")
+        return 0
     agreement = loop_measure.step_agreement(trajectory["time"], trajectory["error"], model_time,
                                             model_error, period, wave["time"][-1] - HOLD_CYCLES * period)
     print(f"# model fit: {fit_run}")

@@ -79,7 +79,7 @@ cload_dec dec 0 5f
 .save v(lane0_i) v(lane0_ib) v(lane0_q) v(lane0_qb) v(lane1_i) v(lane1_ib) v(lane1_q) v(lane1_qb)
 .save v(lane2_i) v(lane2_ib) v(lane2_q) v(lane2_qb) v(lane3_i) v(lane3_ib) v(lane3_q) v(lane3_qb)
 .save v(xcore.vctrl) v(xcore.vdcc) v(clk8) i(vsupply)
-.options method=trap
+.options method=trap klu
 
 .control
 let period = 1/fin

@@ -275,8 +275,8 @@ def main():
         probe0, probe1 = code_step(core, probe)
 
         # offsets at the zero crossing of each state's line
-        # a line that can't be drawn, or of the wrong sense, fails the bench, but the rows are still
-        # measured at the first search's code so that the failure comes with its figures
+        # a line that can't be drawn, or of the wrong sense, is refused: the rows are then measured at
+        # the first search's code and sensor_sense_fault reads 1
         lines, offsets, sensor_fault = [(float("nan"), float("nan"))] * 2, unit, None
         try:
             lines = [qm.sensor_line([before["error"], after["error"]], [before["reading"], after["reading"]],
@@ -367,8 +367,11 @@ def main():
         figures[f"{name}_deg"] = mean
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    # a refused line is a figure (sensor_sense_fault, row quad_sensor_line), not a stop, so that the
+    # rows measured at the first search's code keep their figures
     if sensor_fault:
-        short.append(sensor_fault)
+        print(f"quad bench: sensor line refused, code from the first search: {sensor_fault}",
+              file=sys.stderr)
     if short:
         raise BenchError("; ".join(short))
     return 0

@@ -792,8 +792,10 @@ Offsets at each state's zero crossing
    zero, from a line through the reading at trim 0 and at a probe code. The probe code is the
    code of a first search on the trim 0 readings alone, moved to at least 3 codes from 0 so that
    the line has a span. A second search on the crossing offsets gives the code. A line flatter
-   than 0.5, or of the wrong sense, fails the bench, and the rows are then measured at the
-   first search's code. The decisions at the code are compared with the model's only where the
+   than 0.5, or of the wrong sense, is refused: the rows are then measured at the first
+   search's code and the bench prints sensor_sense_fault = 1, which the project row
+   quad_sensor_line judges (the bench first stopped there, so that the rows lost their
+   figures). The decisions at the code are compared with the model's only where the
    comparator's input lies more than 0.2 degree (half a trim step) from zero.
 
 The swapped reading does not follow the error

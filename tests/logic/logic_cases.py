@@ -90,10 +90,14 @@ def guard_setting(model, fit, fin, taps):
 
 
 def lsb_deg(model, fit, fin, band, vctrl):
-    """Lock shift of one trim code, 90 deg * I_t / I_cp, at a lock point."""
+    """Lock shift of one trim code, 90 deg * I_t / (I_cp g), at a lock point.
+
+    g is the switched pump's slope against phase as a share of the static pump's (1 without a
+    switched table), since the trim current is balanced by the settled switched pump.
+    """
     loop = model.Loop(fit, fin, vctrl=vctrl)
     up, down = loop.pump(band, vctrl)
-    return 90.0 * loop.trim_current(1, band, vctrl) / ((up + down) / 2)
+    return 90.0 * loop.trim_current(1, band, vctrl) / ((up + down) / 2) / model.switched_gain(loop, band, vctrl)
 
 
 def lock_detail(result):
