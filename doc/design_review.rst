@@ -9,9 +9,9 @@ by one more reviewer (DR-12 to DR-24). The table keeps each finding with its fai
 case, severity, the fix taken, and the test or run that covers it. "Now" marks a test or
 run that exists in this tree; "later" marks one that comes with a part not yet built, and
 that part is listed in ``signoff/pending``. The line, psij, power, loop, lane, power-up,
-model, logic, quad and trim_live benches run in CI through ``signoff run``, and the
-estimator's, model's and logic's tests through pytest. The bias, input buffer, DCC, pump and
-sensor benches run by hand with ``make blocks``.
+model, logic and quad benches run in CI through ``signoff run``, and the estimator's, model's
+and logic's tests through pytest. The bias, input buffer, DCC, pump and sensor benches run by
+hand with ``make blocks`` and ``make sense``, and the trim_live bench with ``make trim_live``.
 
 .. list-table::
    :header-rows: 1
@@ -149,7 +149,7 @@ sensor benches run by hand with ``make blocks``.
        negative about 50% while every later path keeps its offset.
      - Now: the sensor bench (by hand) finds each swap state's threshold and the residual of
        their mean at tt, ss and ff with three seeds, and the quad bench reads the sensor in
-       both states on every sample.
+       both states on every sample (rows quad_sensor_line and quad_sensor_check).
    * - DR-14
      - With mismatch at ss the lanes' i-to-q skew reached 6.9 and 7.8 ps, while row lane_skew
        read 0.02 to 0.04 ps because it ran without mismatch.
@@ -228,8 +228,10 @@ sensor benches run by hand with ``make blocks``.
      - Each sample's run reads its sensor in both swap states, the logic searches on the model
        fitted to those readings, and the same run measures the chosen code. One live search
        in d_cosim at tt checks the code.
-     - Now: the quad bench's time in each CI run's report, and the trim_live bench (row
-       trim_live_match).
+     - Now: the quad bench's time in each CI run's report (row quad_time in
+       ``signoff/pending`` while it exceeds its share), and the trim_live bench, run by hand
+       (``make trim_live``, about 30 minutes at tt), whose one run matched the model-guided
+       code (0 LSB, tt, seed 1).
    * - DR-24
      - For a delay between T/2 and 3T/4 the latch reads too early where the XOR reads too late,
        so a band search on the latch walks to the slow end at ss and 800 MHz.
