@@ -28,14 +28,11 @@ READ_CODE = 52
 MEASURE = 21
 FILTER_MEAN = 8
 CHECK_CYCLES = 24
-PROBE_MIN = 3
-SLOPE_SPAN = 0.3
-LEAST_SLOPE = 0.5
 RESOLUTION_DEG = 0.2
 BLOCK = 8
 MODEL_CLK8 = 24
 CHECK_DECISIONS = 2
-FIT_SPAN_V = 0.15
+FIT_SPAN_V = 0.25
 FIT_PARTS = ("delay", "pump", "trim", "loop_capacitor", "detector", "sensor")
 
 LATCH = ("xcore.xsense.lq", "xcore.xsense.lqb")
@@ -152,13 +149,6 @@ def restricted_fit(corner, band, vctrl, folder):
                        parts=FIT_PARTS)
 
 
-def probe_code(code):
-    """The code read before the final search, at least PROBE_MIN codes from 0 so that each line has a span."""
-    if abs(code) >= PROBE_MIN:
-        return code
-    return -PROBE_MIN if code < 0 else PROBE_MIN
-
-
 def model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets):
     """The model's error at trim 0 and at the code, and its settled decisions at the code in each swap state."""
     from simq import model
@@ -239,7 +229,7 @@ def main():
     fitted = clock.time()
     note("fit measured", started)
 
-    plan = SETTLE + READ + 2 * READ_SWAPPED + 2 * (READ_CODE + READ_SWAPPED) + BLOCK
+    plan = SETTLE + READ + READ_SWAPPED + READ_CODE + READ_SWAPPED + BLOCK
     deck = folder / "quad_run.sp"
     deck.write_text(run_deck(corner, setting, args.seed, plan * period))
     with ngshared.Session(folder) as session:
@@ -262,38 +252,17 @@ def main():
                                      READ + READ_SWAPPED - 1)
         note("read at trim 0", started)
 
-        # first search with the offsets of the trim 0 readings alone
+        # the search on the model with the offsets of the trim 0 readings
         error0 = (swap0["error"] + swap1["error"]) / 2
         own = model_predictions(fit, band, vctrl, vdcc, None, 0.0, (0.0, 0.0))["own_error"]
         lane0_error = error0 - own
-        unit = qm.sensor_offsets(swap0["reading"], swap1["reading"], swap0["error"], swap1["error"])
-        first, first_code = search(logic_sim, fit, folder / "logic_first", band, vctrl, vdcc, lane0_error, unit)
-        probe = probe_code(first_code)
-        note(f"first search t0 {first['t0']} t1 {first['t1']}, probe code {probe}", started)
-
-        # both states at the probe code
-        probe0, probe1 = code_step(core, probe)
-
-        # offsets at the zero crossing of each state's line
-        # a line that can't be drawn, or of the wrong sense, is refused: the rows are then measured at
-        # the first search's code and sensor_sense_fault reads 1
-        lines, offsets, sensor_fault = [(float("nan"), float("nan"))] * 2, unit, None
-        try:
-            lines = [qm.sensor_line([before["error"], after["error"]], [before["reading"], after["reading"]],
-                                    f"sensor with swap {swap}", SLOPE_SPAN)
-                     for swap, before, after in ((0, swap0, probe0), (1, swap1, probe1))]
-            offsets = qm.line_offsets(*lines, LEAST_SLOPE)
-        except qm.MeasureError as error:
-            sensor_fault = str(error)
+        offsets = qm.sensor_offsets(swap0["reading"], swap1["reading"], swap0["error"], swap1["error"])
         found, code = search(logic_sim, fit, folder / "logic", band, vctrl, vdcc, lane0_error, offsets)
         note(f"code {code} from t0 {found['t0']} and t1 {found['t1']}", started)
         predicted = model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets)
 
-        # the rows in swap 0, at the probe code or after one more step
-        if code == probe:
-            check0, check1 = probe0, probe1
-        else:
-            check0, check1 = code_step(core, code)
+        # the rows in swap 0 at the code, then the decisions in swap 1
+        check0, check1 = code_step(core, code)
         measure_start = check0["stop"] - MEASURE * period
         measure_stop = check0["stop"]
         waves = core.waves()
@@ -321,16 +290,8 @@ def main():
         "trim_code": code,
         "t0": found["t0"],
         "t1": found["t1"],
-        "first_t0": first["t0"],
-        "first_t1": first["t1"],
-        "probe_code": probe,
         "sensor_offset0_deg": offsets[0],
         "sensor_offset1_deg": offsets[1],
-        "sensor_slope0": lines[0][0],
-        "sensor_slope1": lines[1][0],
-        "sensor_sense_fault": int(sensor_fault is not None),
-        "sensor_unit_offset0_deg": unit[0],
-        "sensor_unit_offset1_deg": unit[1],
         "lane0_error_deg": lane0_error,
         "lane0_untrimmed_mean_deg": error0,
         "lane0_trimmed_mean_deg": (means["lane0_q_after_i"] + means["lane0_qb_after_ib"]) / 2,
@@ -339,10 +300,6 @@ def main():
         "sensor_reading1_deg": swap1["reading"],
         "sensor_error0_deg": swap0["error"],
         "sensor_error1_deg": swap1["error"],
-        "sensor_probe_reading0_deg": probe0["reading"],
-        "sensor_probe_reading1_deg": probe1["reading"],
-        "sensor_probe_error0_deg": probe0["error"],
-        "sensor_probe_error1_deg": probe1["error"],
         "sensor_latch0_deg": swap0["latch"],
         "sensor_latch1_deg": swap1["latch"],
         "sensor_code_reading0_deg": check0["reading"],
@@ -367,11 +324,6 @@ def main():
         figures[f"{name}_deg"] = mean
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
-    # a refused line is a figure (sensor_sense_fault, row quad_sensor_line), not a stop, so that the
-    # rows measured at the first search's code keep their figures
-    if sensor_fault:
-        print(f"quad bench: sensor line refused, code from the first search: {sensor_fault}",
-              file=sys.stderr)
     if short:
         raise BenchError("; ".join(short))
     return 0

@@ -149,7 +149,7 @@ hand with ``make blocks`` and ``make sense``, and the trim_live bench with ``mak
        negative about 50% while every later path keeps its offset.
      - Now: the sensor bench (by hand) finds each swap state's threshold and the residual of
        their mean at tt, ss and ff with three seeds, and the quad bench reads the sensor in
-       both states on every sample (rows quad_sensor_line and quad_sensor_check).
+       both states on every sample and checks its decisions at the code (row quad_sensor_check).
    * - DR-14
      - With mismatch at ss the lanes' i-to-q skew reached 6.9 and 7.8 ps, while row lane_skew
        read 0.02 to 0.04 ps because it ran without mismatch.

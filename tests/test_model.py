@@ -245,6 +245,21 @@ def changed(fit, part, key, value):
     return broken
 
 
+def dipped_trim(dip_lsb):
+    """The ideal trim table with code -1's current above code 0's by dip_lsb steps, as measured from code 0."""
+    fit = ideal_fit()
+    for row in fit["trim"]["current_a"]:
+        row[7] = dip_lsb * LSB * CURRENT
+    return fit
+
+
+def test_trim_table_takes_a_dead_code_and_refuses_a_falling_step():
+    loop = model.Loop(dipped_trim(0.04), FIN, vctrl=0.9)
+    assert loop.trim_current(-2, 4) < 0 < loop.trim_current(-1, 4) < loop.trim_current(1, 4)
+    with pytest.raises(model.ModelError, match=r"trim\.current_a\.0\.8: trim current falls"):
+        model.load_fit(dipped_trim(0.6))
+
+
 @pytest.mark.parametrize("broken, item", [
     (without(ideal_fit(), "pump", "down_a"), "pump.down_a"),
     (without(ideal_fit(), "delay", "vctrl_v"), "delay.vctrl_v"),

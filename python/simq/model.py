@@ -131,11 +131,17 @@ def _check_trim(table, vdd):
     vctrl = _number(_get(table, "vctrl_v", path), path + ["vctrl_v"], 0.0, vdd)
     current = _grid(table, "current_a", path, bands, codes, low=-1e-3, high=1e-3)
     icp = _numbers(_get(table, "icp_a", path), path + ["icp_a"], len(bands), low=1e-9)
+    # a DAC with mismatch may hold or dip by a fraction of a step at a carry (a dead code); the
+    # table must rise from end to end and no step may fall by more than half the mean step
     for b, row in enumerate(current):
+        if row[-1] <= row[0]:
+            raise ModelError(f"{_item(path + ['current_a', b])}: trim current does not rise "
+                             f"from code {codes[0]} to {codes[-1]}")
+        mean_step = (row[-1] - row[0]) / (len(row) - 1)
         for k in range(1, len(row)):
-            if row[k] <= row[k - 1]:
-                raise ModelError(f"{_item(path + ['current_a', b, k])}: trim current does not rise "
-                                 f"from code {codes[k - 1]} to {codes[k]}")
+            if row[k] - row[k - 1] < -0.5 * mean_step:
+                raise ModelError(f"{_item(path + ['current_a', b, k])}: trim current falls by more than "
+                                 f"half a mean step from code {codes[k - 1]} to {codes[k]}")
     return {"bands": bands, "codes": list(codes), "vctrl_v": vctrl, "current_a": current, "icp_a": icp}
 
 
