@@ -880,9 +880,10 @@ Runs on the fixed cycle plan
 Probe step dropped for CI's time
    In the CI run of 2026-12-22 (04:31 UTC, 8 cores, schematic) the fifteen quad samples took
    146 core-minutes, 441 to 1018 s each, 224 cycles where the second search left the probe
-   code. The crossing line was accepted in 1 of 13 samples that ran (ff sample 5); elsewhere
-   the swap 1 reading moved by -0.40 to +0.82 degree a degree of lane 0's error, or swap 0's
-   by -0.55 to -0.11, and the code came from the first search anyway. The bench now searches
+   code. The crossing line was accepted in 1 (ff sample 5) of the 12 samples whose errors
+   spread far enough to draw it; in the other 11 the swap 1 reading moved by -0.57 to +0.82
+   degree a degree of lane 0's error, or the swap 0 reading fell with it (-0.55 and -0.11),
+   and the code came from the first search anyway. The bench now searches
    once on the offsets of the trim 0 readings and steps to that code, 148 cycles a sample,
    as the calibration is planned. The sensor's slope stays open (``sense_swap_slope``).
 
@@ -903,4 +904,13 @@ Time step of the quad run
    The same tt sample (seed 1, by hand, before the probe step was dropped) with a largest time
    step of T/25 instead of T/50 ran in 416 s against 558 s, but read error_deg 1.849 against
    1.903, duty_min_pct 48.573 against 48.287 and duty_max_pct 50.831 against 51.220. The step
-   stays at T/50; a run at T/100 tells how far the T/50 duties are from converged.
+   stays at T/50. The same run at T/100 read 1.888 degrees, 48.523 and 51.103%, so the T/50
+   duties are not between the other two and carry about 0.3% of numerical spread
+   (``quad_time_step``).
+
+Rows after one code step
+   With the probe step dropped, the fifteen samples were run by hand with the seeds that CI
+   uses, seven at a time (148 cycles each, 384 to 736 s). tt sample 1 took code 2 as before
+   but read error_deg 2.65 against 1.90 after the probe step to 3 and back, and duty_min_pct
+   48.64 against 48.29: with vdcc still drifting, the figures at a code depend on the run's
+   history (``quad_settling``).
