@@ -109,7 +109,9 @@ lane. The runs went flat after 90 (ss) to 150 cycles (ff, 500 MHz), and every ou
 lay between 49.09 and 51.00%. model_agreement runs the model from the same preset on block
 fits made in the same run, and is the larger of the relative difference of the two
 responses' decay constants and the largest difference of their error trajectories as a share
-of the 30 degree step. At ff and 500 MHz the model's own fit stopped (the switched pump's dump
+of the 30 degree step. The transistors' own decay constant gives f_bw/f_in of 0.0089 at ff and
+800 MHz and 0.0099 at ff and 500 MHz (runs by hand, doc/failures.rst), under the floor that
+the model reads as met at 0.0102 (`loop_bandwidth_ff`). At ff and 500 MHz the model's own fit stopped (the switched pump's dump
 offset still moving at 1.78 V), so that run gives no figure and the row reads it as missing.
 
 The slope-based estimator was compared with rippled transients on a ten-stage equal inverter
