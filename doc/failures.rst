@@ -913,4 +913,7 @@ Rows after one code step
    uses, seven at a time (148 cycles each, 384 to 736 s). tt sample 1 took code 2 as before
    but read error_deg 2.65 against 1.90 after the probe step to 3 and back, and duty_min_pct
    48.64 against 48.29: with vdcc still drifting, the figures at a code depend on the run's
-   history (``quad_settling``).
+   history (``quad_settling``). In the CI run that followed, ss sample 2 and tt sample 3 took
+   codes 4 and -1 where the runs by hand took 2 and 0 from the same readings: run by hand,
+   the bench fits the blocks at the kit's corner without the sample's mismatch, and in CI on
+   the sample's own models.

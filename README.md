@@ -78,18 +78,18 @@ Rows measured in the same run that miss, with their figures (each stands in `sig
 
 The quadrature and duty rows come from the quad bench on the schematic with five mismatch
 samples at each corner, 800 MHz, after a trim that the project's logic searched on the model
-fitted in the same run. These figures are from the fifteen samples run by hand with the seeds
-that CI uses (2026-12-22, seven at a time), after the bench dropped its probe step; the CI run
-above ran the earlier bench. Each cell gives the range over the five samples; every row
-misses and stands in `signoff/pending`.
+fitted in the same run to that sample's blocks. These figures are from a second CI run in a
+clean clone (2026-12-22, from 05:58 UTC, after the bench dropped its probe step; its other
+rows repeat the first run's figures). Each cell gives the range over the five samples; every
+row misses and stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
-| quadrature (worst Q after I, QB after IB, four lanes) | at most 2 deg | 2.19 to 3.86 | 3.17 to 5.98 | 1.99 to 3.15 | quad (schematic) |
+| quadrature (worst Q after I, QB after IB, four lanes) | at most 2 deg | 2.19 to 3.79 | 3.17 to 5.98 | 1.99 to 3.15 | quad (schematic) |
 | quadrature_untrimmed (stretch), before trim | | 2.60 to 4.05 | 1.93 to 6.21 | 2.03 to 4.19 | quad (schematic) |
-| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.64 to 49.75 | 47.84 to 48.95 | 48.36 to 49.13 | quad (schematic) |
+| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.64 to 49.72 | 47.84 to 48.95 | 48.36 to 49.13 | quad (schematic) |
 | duty_high (highest of sixteen outputs) | at most 51.5% | 50.77 to 52.02 | 49.98 to 51.46 | 50.29 to 51.34 | quad (schematic) |
-| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 2 | 0 to 3 | 0 to 3 | quad (schematic and model) |
+| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 0 to 3 | 0 to 3 | quad (schematic and model) |
 
 Each quad sample runs the whole core from the preset band, vctrl and vdcc: 48 cycles at trim
 0 in swap 0 and 24 in swap 1, where the sensor's filtered readings give each state's offset
@@ -118,24 +118,25 @@ The slope-based estimator was compared with rippled transients on a ten-stage eq
 chain (tt, 40 mV at 317 and 533 MHz on supply, ground and both, in the same CI run). Four
 sign-of-increment misses remain, all at the last stage, where the increment is 0.2 to 0.4 ps.
 
-Bench times in that run, from its run folders, with eight runs at a time on 8 cores:
+Bench times in the second CI run (05:58 to 06:56 UTC, 58 minutes on 8 cores, eight runs at a
+time), from its run folders:
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| quad | 15 | 145.8 | 17.0 |
-| psij | 6 | 59.4 | 11.0 |
-| loop | 6 | 59.2 | 17.9 |
-| model | 3 | 25.1 | 11.1 |
-| powerup | 3 | 18.5 | 6.5 |
-| line | 3 | 6.1 | 2.3 |
-| power | 2 | 4.1 | 2.4 |
-| logic | 1 | 1.1 | 1.1 |
-| lane | 15 | 1.0 | 0.1 |
+| quad | 15 | 129.9 | 13.6 |
+| psij | 6 | 64.4 | 11.4 |
+| loop | 6 | 52.9 | 15.9 |
+| model | 3 | 24.5 | 10.2 |
+| powerup | 3 | 18.9 | 6.4 |
+| line | 3 | 5.8 | 2.3 |
+| power | 2 | 4.0 | 2.2 |
+| logic | 1 | 0.8 | 0.8 |
+| lane | 15 | 0.8 | 0.1 |
 
-The spec group took 2907 s and the three faults 783 s (two runs at a time), against the
-30 minutes on 8 cores and about 200 core-minutes that CI aims at (``ci_time`` in
-`signoff/pending`). The quad bench has since dropped its probe step, 148 cycles a sample
-instead of up to 224.
+Its spec group took 2708 s and the three faults 602 s (two runs at a time), about 300
+core-minutes of benches under load against the 30 minutes on 8 cores and about 200
+core-minutes that CI aims at, so CI would not land on a 2-core machine within 120 minutes
+(`ci_time` in `signoff/pending`).
 
 ![band tuning at tt](doc/plots/tuning_tt.png)
 ![lock transient at tt](doc/plots/lock_tt.png)
