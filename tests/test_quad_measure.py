@@ -128,15 +128,11 @@ def test_decisions_are_read_between_clk8_edges():
         qm.decisions(TIME, clk8, dec, VDD, 25 * PERIOD, 30 * PERIOD)
 
 
-def test_flatness_by_block_means():
+def test_block_means_of_a_settling_ramp():
     ramp = 0.9 + 0.01 * np.exp(-TIME / (3 * PERIOD))
     means = qm.block_means(TIME, ramp, PERIOD, 0.0, 4)
     assert len(means) == 7
     assert means[0] > means[-1]
-    assert not qm.is_flat(means[:3], 1e-3, 2)
-    assert qm.is_flat(means, 1e-3, 2)
-    assert not qm.is_flat(means, 1e-6, 2)
-    assert not qm.is_flat(means[:2], 1e-3, 2)
 
 
 def test_sensor_offsets_from_both_swap_states():
@@ -197,13 +193,6 @@ def test_sensor_line_needs_a_spread_of_good_pairs():
         qm.sensor_line([1.0], [0.8])
     with pytest.raises(qm.MeasureError, match="not a number"):
         qm.sensor_line([1.0, 3.0], [0.8, float("nan")])
-
-
-@pytest.mark.parametrize("lines, swap", [(((0.8, 0.1), (-0.11, 0.5)), 1), (((0.2, 0.1), (-0.9, 0.5)), 0)])
-def test_line_offsets_refuse_a_flat_reading(lines, swap):
-    with pytest.raises(qm.MeasureError, match=f"swap {swap} reading follows"):
-        qm.line_offsets(*lines, least_slope=0.5)
-    assert qm.line_offsets(*lines) == pytest.approx((lines[0][1] / lines[0][0], lines[1][1] / lines[1][0]))
 
 
 def test_line_offsets_refuse_a_reading_of_the_wrong_sense():

@@ -150,16 +150,6 @@ def block_means(time, value, period, start, cycles, name="waveform"):
                      for k in range(count)])
 
 
-def is_flat(means, tolerance, count):
-    """True once the last count changes between block means all lie within tolerance."""
-    means = np.asarray(means, dtype=float)
-    if not tolerance > 0 or count < 1:
-        raise MeasureError("flatness needs a positive tolerance and count")
-    if len(means) < count + 1:
-        return False
-    return bool(np.all(np.abs(np.diff(means[-(count + 1):])) < tolerance))
-
-
 def sensor_offsets(reading_swap0, reading_swap1, error_swap0, error_swap1):
     """Offsets of the sensor in each swap state, referred to q's phase.
 
@@ -227,23 +217,18 @@ def sensor_line(errors, readings, name="sensor", span=1.0):
     return float(slope), float(intercept)
 
 
-def line_offsets(line_swap0, line_swap1, least_slope=0.0):
+def line_offsets(line_swap0, line_swap1):
     """Offsets referred to q's phase from the sensor's line in each swap state.
 
     The comparator flips where the reading crosses zero, at an error of -intercept / slope, and
     the model takes the offset as the negative of that error. The reading must rise with the
-    error in swap 0 and fall with it in swap 1, by at least least_slope, because a flatter line
-    puts its crossing anywhere.
+    error in swap 0 and fall with it in swap 1.
     """
     (slope0, intercept0), (slope1, intercept1) = line_swap0, line_swap1
     if not slope0 > 0:
         raise MeasureError(f"the swap 0 reading falls as the error rises (slope {slope0:.3f})")
     if not slope1 < 0:
         raise MeasureError(f"the swap 1 reading rises with the error (slope {slope1:.3f})")
-    for swap, slope in ((0, slope0), (1, slope1)):
-        if abs(slope) < least_slope:
-            raise MeasureError(f"the swap {swap} reading follows the error with slope {slope:.3f}, "
-                               f"flatter than {least_slope:g}")
     return intercept0 / slope0, intercept1 / slope1
 
 
