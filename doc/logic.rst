@@ -277,7 +277,7 @@ of ``clk8`` is sampled by the logic on the next.
    * - Step
      - Outputs and rule
      - Cycles (default)
-     - Time at 500 MHz
+     - Time at 500 MHz (computed from the cycles, not a run)
    * - bias
      - ``preset`` = 1, ``sel`` = 000, waits for the bias to start
      - 24
@@ -421,11 +421,12 @@ fit is missing or garbled, when Icarus can't run, or when a case crashes.
 Results
 -------
 
-The figures below come from one run of ``benches/logic.py`` by hand, on the model with the
-fits of ``tests/cases`` (block benches on the schematic at each corner). It took 40 s on one
-core and ended with ``failures = 0`` and ``unknown_outputs = 0`` over 33 cases and 234
-checks. The same bench through ``signoff sim signoff/simq.toml logic --corner tt`` met the
-rows logic_bench and logic_reset. The lock time runs from the CTRL write that starts the
+The figures below come from one run of ``benches/logic.py`` by hand (2026-12-22, after the
+fits of ``tests/cases`` were refitted with the line lag and the switched pump), on the model
+with those fits (block benches on the schematic at each corner). It took 38 s on one core and
+ended with ``failures = 0`` and ``unknown_outputs = 0`` over 33 cases and 234 checks. The two
+CI runs of the same day met the rows logic_bench and logic_reset with the same bench.
+The lock time runs from the CTRL write that starts the
 sequence to the rising edge of ``locked``, and the phase is lane 0's mean quadrature interval
 after trim.
 
@@ -445,72 +446,72 @@ after trim.
      - 6.28 us
      - 4
      - 1 (1, 1)
-     - 0.885 V
-     - 90.23 deg
+     - 0.882 V
+     - 90.49 deg
    * - tt
      - 650 MHz
      - 4.83 us
      - 2
      - 2 (2, 2)
      - 0.878 V
-     - 90.05 deg
+     - 90.03 deg
    * - tt
      - 800 MHz
      - 3.92 us
-     - 1
+     - 0
      - 2 (2, 2)
-     - 0.916 V
-     - 90.26 deg
+     - 0.692 V
+     - 90.02 deg
    * - ss
      - 500 MHz
      - 6.28 us
      - 1
-     - 1 (1, 1)
-     - 0.721 V
-     - 90.43 deg
+     - 3 (3, 3)
+     - 0.723 V
+     - 90.14 deg
    * - ss
      - 650 MHz
      - 4.83 us
      - 0
-     - 2 (2, 2)
-     - 0.717 V
-     - 90.27 deg
+     - 3 (3, 3)
+     - 0.716 V
+     - 90.30 deg
    * - ss
      - 800 MHz
      - 3.92 us
      - 0
      - 4 (4, 4)
-     - 0.967 V
-     - 90.02 deg
+     - 0.964 V
+     - 90.14 deg
    * - ff
      - 500 MHz
      - 6.28 us
      - 7
-     - 1 (1, 1)
-     - 0.811 V
-     - 90.38 deg
+     - 2 (2, 2)
+     - 0.815 V
+     - 90.04 deg
    * - ff
      - 650 MHz
      - 4.83 us
      - 5
      - 2 (2, 2)
-     - 0.893 V
-     - 90.24 deg
+     - 0.894 V
+     - 90.11 deg
    * - ff
      - 800 MHz
      - 3.92 us
      - 3
-     - 3 (3, 3)
+     - 2 (2, 2)
      - 0.888 V
-     - 90.11 deg
+     - 90.14 deg
 
 The lock time depends only on the cycle count, so it is the same at every corner. At ff and
-400 MHz band 7 would hold at 0.225 V, and at ss and 900 MHz band 0 at 1.253 V, and both set
-band_fail. The trim cases at tt and 650 MHz measured a step of 0.378 degree a code and an
-untrimmed phase of 90.80 degrees. The 1.2 times slower die at 800 MHz landed in band 0 at
-0.895 V with no guard move. The guard move was made with the search voltage lowered to
-0.719 V at 650 MHz, where the search picked band 0 and the guard moved to band 1, which
-landed at 0.720 V.
+400 MHz band 7 would hold at 0.245 V, and at ss and 900 MHz band 0 at 1.272 V, and both set
+band_fail. The trim cases at tt and 650 MHz measured a step of 0.524 degree a code, against
+0.489 expected from the trim current and the switched pump's slope, and an untrimmed phase of
+91.04 degrees. The 1.2 times slower die at 800 MHz landed in band 0 at 0.896 V with no guard
+move. The guard move was made with the search voltage lowered to 0.718 V at 650 MHz, where
+the search picked band 0 and the guard moved to band 1, which landed at 0.720 V.
 
 The planted fault ``tests/faults/logic_swap.patch`` drops the inversion of the swapped
 decision. The second search then runs to an end code. Applied to a copy of the tree, it gave
