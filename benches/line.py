@@ -34,17 +34,17 @@ PLAIN_OPTIONS = "trtol=7"
 
 LOADS = """
 .subckt line_driver in out vdd vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fixed driver, pre-driver
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; fixed driver, pre-driver
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; fixed driver, final
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; fixed driver, final
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=1 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; input buffer's driver, pre-driver
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.5225 as=3.045 pd=11.08 ps=22.16 ; input buffer's driver, pre-driver
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; input buffer's driver, final
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.6125 pd=44.32 ps=55.4 ; input buffer's driver, final
 cw_mid mid vss 1f ; wire estimate, 10 um
 .ends line_driver
 
 .subckt line_lane in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; lane buffer input
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; lane buffer input
-cout out vss 10f
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=2 ad=1.247 as=2.494 pd=9.18 ps=18.36 ; lane chain input, about 36 fF with the p side
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; lane chain input
+cout out vss 40f
 .ends line_lane
 
 .subckt line_gate in vdd vss wn=1 wp=2.5
