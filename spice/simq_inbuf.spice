@@ -1,15 +1,15 @@
 .subckt simq_inbuf_driver in inb out outb vdd vss
 * true chain
-Xpn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; shared driver size, pre-driver
-Xpp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; shared driver size, pre-driver
-Xpn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; shared driver size, final
-Xpp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; shared driver size, final
+Xpn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; fanout 4 into the final stage
+Xpp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; 2.33x n, as the final stage
+Xpn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; four 36 ff lane inputs, line, detector and wire
+Xpp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; 2.33x n for equal edges
 
 * complement chain
-Xnn1 midb inb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; shared driver size, pre-driver
-Xnp1 midb inb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; shared driver size, pre-driver
-Xnn2 outb midb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; shared driver size, final
-Xnp2 outb midb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=1 ad=4.06 as=4.06 pd=28.58 ps=28.58 ; shared driver size, final
+Xnn1 midb inb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; as the true chain
+Xnp1 midb inb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; as the true chain
+Xnn2 outb midb vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; as the true chain
+Xnp2 outb midb vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; as the true chain
 .ends simq_inbuf_driver
 
 .subckt simq_inbuf ck_in vdcc i ib vdd vss
