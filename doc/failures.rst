@@ -107,6 +107,28 @@ Rise and fall difference at the lock point
    that 0.3% allows at 800 MHz, so the pull-up bias must follow the pull-down's slope over
    vctrl before the ratio is set. The line is not changed yet and the row stays pending.
 
+Stages with both edges from starved pull-downs, two attempts
+   Both were run on the schematic at tt (1.8 V, 27 C) on 2026-12-22 with the line bench's
+   loads and lock-period runs, at bands 0, 3 and 7 and vctrl from 0.5 to 1.8 V. Attempt 1
+   removed the pull-up bias and put a cross-coupled pfet in series with each half's input
+   pfet, so that one half's starved fall makes the other half's rise. The pfet must charge
+   the band bank and the driver's input, so the rise carried a fixed part that the starved
+   fall did not: D read +125 to +131 ps at band 0 with a 4 um pfet, and with 16 um (24 um
+   input pfet) it ran from -22 ps at 0.5 V to +30 ps at 1.2 V in band 0 and to +120 ps in
+   band 7, while the larger pfets cut the fastest band to 615 MHz. Attempt 2 kept the banked
+   nodes as precharged timing nodes and set a NAND set-reset latch with them, which drives
+   the output drivers. D then held at -40 ps within 3 ps over vctrl in band 0 and within
+   about 12 ps over bands 0 to 7, because each output edge follows one starved fall through
+   the same latch, but the latch's second gate stays in the falling edge (-2.8% of the
+   period at band 0), and the added gates cut the fastest band to 728 MHz at tt. Neither
+   went in. The latch stage would need a fixed rise and fall skew of about 40 ps that
+   tracks the latch over corners, and about 25% more speed.
+
+Longer pull-up pfets
+   The pfet starving device and its diode at L = 0.6 um instead of 0.3 um (widths doubled)
+   made the pull-up stronger and D steeper: -103 to -24 ps over vctrl at band 0 against
+   -8 to +20 ps with L = 0.3 um (tt, schematic, 2026-12-22), so L = 0.3 um was kept.
+
 Rise and fall difference read off by the bench
    At 2.6 cycles and the default truncation (trtol=7), D read up to 1.5 ps away from a run of
    8.6 cycles with reltol=1e-4 and trtol=1 (ff, band 7, 0.95 to 1.05 V). The fall is taken
