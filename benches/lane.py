@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane chain testbench at one corner."""
+"""Lane chain testbench at one corner, or one chain's delays with --chain."""
 
 import argparse
 import os
@@ -11,36 +11,32 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from simq import kit, spice  # noqa: E402
 from simq import lane_measure as lm  # noqa: E402
-from simq.lane_sizing import driver, stand_in_loads  # noqa: E402
+from simq.lane_sizing import CHAINS_PER_CLOCK, spine  # noqa: E402
 
 FREQUENCY = 800e6
 PERIOD = 1 / FREQUENCY
-CYCLES = 10
-SETTLE_CYCLES = 3
 START = 0.5e-9
-EDGE = 60e-12
-CHAINS = 4
 CLOCKS = ("i", "q")
+CYCLES = {"skew": 10, "chain": 6}
+SETTLE_CYCLES = 3
 
 
-def deck(includes):
-    half = PERIOD / 2
-    width = half - EDGE
-    stop = START + CYCLES * PERIOD
+def deck(includes, mode):
     step = PERIOD / 50
+    stop = START + CYCLES[mode] * PERIOD
     body = ["lane chains from the core driver", *includes]
     body.append("vsup vdd 0 {vdd}")
-    body.append("vlane vdd_lane 0 {vdd}")
-    for clock in CLOCKS:
-        delay = START + (PERIOD / 4 if clock == "q" else 0.0)
-        body.append(f"vsrc_{clock} src_{clock} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {PERIOD:.6e})")
-        body.append(driver(clock, f"src_{clock}"))
-        body.append(stand_in_loads(clock))
-        for k in range(CHAINS):
-            supply = "vdd_lane" if (clock, k) == ("i", 0) else "vdd"
-            body.append(f"xlane_{clock}{k} {clock} out_{clock}{k} {supply} 0 simq_lane_buffer")
-            body.append(f"cload_{clock}{k} out_{clock}{k} 0 120f")
-    vectors = ["v(i)", "v(q)"] + [f"v(out_{c}{k})" for c in CLOCKS for k in range(CHAINS)] + ["i(vlane)"]
+    if mode == "chain":
+        body.append(spine("i", "i"))
+        vectors = ["v(i)", "v(out_i_0)"]
+    else:
+        body.append("vlane vdd_lane 0 {vdd}")
+        for clock in CLOCKS:
+            delay = PERIOD / 4 if clock == "q" else 0.0
+            supply = "vdd_lane" if clock == "i" else None
+            body.append(spine(clock, clock, first_supply=supply, delay=delay))
+        vectors = ["v(i)", "v(q)"] + [f"v(out_{c}_{k})" for c in CLOCKS for k in range(CHAINS_PER_CLOCK)]
+        vectors.append("i(vlane)")
     # tight truncation control, because at the default tolerances 50 steps a cycle move
     # edges of identical chains apart by up to 1.5 ps
     body.append(".options method=trap reltol=1e-4 trtol=1")
@@ -55,6 +51,12 @@ def deck(includes):
 
 
 def setting():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", nargs="?", default="tt", choices=sorted(kit.CORNERS))
+    parser.add_argument("--seed", type=int, help="draw device mismatch with this seed")
+    parser.add_argument("--chain", action="store_true", help="rising and falling delay of one chain")
+    args = parser.parse_args()
+    mode = "chain" if args.chain else "skew"
     if "SIGNOFF_DIR" in os.environ:
         for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
             if not Path(os.environ.get(key, "")).is_file():
@@ -62,21 +64,17 @@ def setting():
         corner, vdd, _ = kit.corner_from_env()
         folder = Path(os.environ["SIGNOFF_DIR"])
         includes = [f".include {Path(os.environ[key]).resolve()}" for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST")]
-        return corner, vdd, folder, includes
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("corner", nargs="?", default="tt", choices=sorted(kit.CORNERS))
-    parser.add_argument("--seed", type=int, help="draw device mismatch with this seed")
-    args = parser.parse_args()
+        return mode, vdd, folder, includes
     corner = args.corner
     vdd = kit.CORNERS[corner]["vdd"]
+    name = f"{mode}_{corner}"
     if args.seed is None:
         header = kit.header(corner)
-        folder = ROOT / "build" / "lane" / corner
     else:
         header = kit.header(corner, seed=args.seed, mismatch=True)
-        folder = ROOT / "build" / "lane" / f"{corner}_seed{args.seed}"
-    includes = [header, f".include {ROOT / 'spice' / 'simq_lane_buffer.spice'}"]
-    return corner, vdd, folder, includes
+        name += f"_seed{args.seed}"
+    includes = [header] + [f".include {ROOT / 'spice' / cell}.spice" for cell in ("simq_lane_buffer", "simq_sense")]
+    return mode, vdd, ROOT / "build" / "lane" / name, includes
 
 
 def chain_figures(times, chain_in, chain_out, vdd, after, name):
@@ -102,29 +100,32 @@ def chain_figures(times, chain_in, chain_out, vdd, after, name):
                 edge=max(rise_times + fall_times))
 
 
-def main():
-    corner, vdd, folder, includes = setting()
-    text, vectors = deck(includes)
-    spice.run(text, folder, name="lane")
+def waves(folder, vectors):
     rows = spice.read_wrdata(folder / "lane.dat")
     if len(rows[0]) != len(vectors) + 1:
         raise lm.MeasureError(f"lane.dat has {len(rows[0])} columns, {len(vectors) + 1} expected")
     columns = list(zip(*rows))
-    times = columns[0]
-    wave = dict(zip(vectors, columns[1:]))
-    after = START + SETTLE_CYCLES * PERIOD
+    return columns[0], dict(zip(vectors, columns[1:]))
 
+
+def report_chain(times, wave, vdd, after):
+    chain = chain_figures(times, wave["v(i)"], wave["v(out_i_0)"], vdd, after, "i0")
+    print(f"chain_rise_delay_ps = {lm.mean(chain['rise']) * 1e12:.4f}")
+    print(f"chain_fall_delay_ps = {lm.mean(chain['fall']) * 1e12:.4f}")
+
+
+def report_skew(times, wave, vdd, after):
     chains = {}
     for clock in CLOCKS:
-        for k in range(CHAINS):
+        for k in range(CHAINS_PER_CLOCK):
             name = f"{clock}{k}"
-            chains[name] = chain_figures(times, wave[f"v({clock})"], wave[f"v(out_{name})"], vdd, after, name)
+            chains[name] = chain_figures(times, wave[f"v({clock})"], wave[f"v(out_{clock}_{k})"], vdd, after, name)
     if len({c["inverting"] for c in chains.values()}) != 1:
         raise lm.MeasureError("the chains disagree on inversion")
 
     skews = []
-    for a in range(CHAINS):
-        for b in range(CHAINS):
+    for a in range(CHAINS_PER_CLOCK):
+        for b in range(CHAINS_PER_CLOCK):
             first, second = chains[f"i{a}"], chains[f"q{b}"]
             skews += lm.skew_errors(first["rise"], second["rise"], f"i{a} q{b} rise")
             skews += lm.skew_errors(first["fall"], second["fall"], f"i{a} q{b} fall")
@@ -132,7 +133,7 @@ def main():
     delay = lm.mean([lm.mean(c["rise"] + c["fall"]) for c in chains.values()])
 
     # power window of whole cycles after settling
-    stop = after + (CYCLES - SETTLE_CYCLES - 1) * PERIOD
+    stop = after + (CYCLES["skew"] - SETTLE_CYCLES - 1) * PERIOD
     power = lm.supply_power(times, wave["i(vlane)"], vdd, after, stop, "vlane")
 
     print(f"lane_skew_ps = {abs(lm.worst(skews)) * 1e12:.3f}")
@@ -142,6 +143,18 @@ def main():
     print(f"lane_delay_ps = {delay * 1e12:.2f}")
     print(f"lane_edge_ps = {max(c['edge'] for c in chains.values()) * 1e12:.2f}")
     print(f"lane_inverting = {int(chains['i0']['inverting'])}")
+
+
+def main():
+    mode, vdd, folder, includes = setting()
+    text, vectors = deck(includes, mode)
+    spice.run(text, folder, name="lane")
+    times, wave = waves(folder, vectors)
+    after = START + SETTLE_CYCLES * PERIOD
+    if mode == "chain":
+        report_chain(times, wave, vdd, after)
+    else:
+        report_skew(times, wave, vdd, after)
 
 
 if __name__ == "__main__":

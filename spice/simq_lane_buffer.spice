@@ -1,14 +1,14 @@
 * simq_lane_buffer
-* non-inverting two-stage chain into one 120 fF sampler load
+* non-inverting two-stage chain into the sampler, the sensor's input pins and the duty integrator's gates
 .subckt simq_lane_buffer in out vdd vss
 
 * input stage
-xn1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; input gate limit, four chains per clock
-xp1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; input gate limit, four chains per clock
+xn1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; gate area for delay sigma under 0.6 ps at ss
+xp1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; 1.8x n, with stage 2 for equal rise and fall at ss
 cw_stage1 stage1 vss 1f ; wire estimate, 10 um
 
-* output stage, shared-diffusion fingers
-xn2 out stage1 vss vss sky130_fd_pr__nfet_01v8 w=8.25 l=0.15 nf=2 ad=1.196 as=2.392 pd=8.83 ps=17.66 ; taper 5.5 for 20-80% under 80 ps at ss, lane sizing run 2026-12-21 18:03 UTC
-xp2 out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=18.65 l=0.15 nf=4 ad=2.704 as=4.056 pd=19.81 ps=29.71 ; p/n 2.261 for equal rise and fall at ss, lane sizing run 2026-12-21 18:03 UTC
+* output stage
+xn2 out stage1 vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 nf=3 ad=2.397 as=2.397 pd=17.69 ps=17.69 ; edge under 80 ps at ss into the full load
+xp2 out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=22.05 l=0.15 nf=5 ad=3.837 as=3.837 pd=28.2 ps=28.2 ; 1.78x n, with stage 1 for equal rise and fall at ss
 
 .ends simq_lane_buffer

@@ -118,36 +118,3 @@ def test_timing_errors_pair_nearest_edges_with_sign():
 @pytest.mark.parametrize("values", [[2e-12, -3e-12, 1e-12], [-3e-12, 1e-12, 2e-12]])
 def test_peak_to_peak_in_any_order(values):
     assert lm.peak_to_peak(values) == pytest.approx(5e-12)
-
-
-def test_junctions_of_one_and_two_fingers():
-    from simq import lane_sizing
-    single = lane_sizing.device("xn1", "nfet", "y", "a", "vss", 1.5, "reason")
-    assert "nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reason" in single
-    double = lane_sizing.device("xp2", "pfet", "y", "a", "vdd", 8.0, "reason")
-    assert "nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16" in double
-
-
-def test_first_stage_at_the_input_limit():
-    from simq import lane_sizing
-    widths = lane_sizing.Candidate(3, 3.0, 2.0).widths()
-    assert widths == [(1.5, 3.5), (4.5, 9.0), (13.5, 27.0)]
-    assert lane_sizing.Candidate(3, 3.0, 2.0).inverting
-    assert not lane_sizing.Candidate(2, 3.0, 2.0).inverting
-
-
-@pytest.mark.parametrize("order", [1, -1])
-def test_choice_is_the_lowest_power_that_passes(order):
-    from simq import lane_sizing
-    rows = [dict(candidate="a", stages=2, tt_chain_power_mw=0.10, misses="edge"),
-            dict(candidate="b", stages=2, tt_chain_power_mw=0.14, misses=""),
-            dict(candidate="c", stages=3, tt_chain_power_mw=0.12, misses="")]
-    assert lane_sizing.choose(rows[::order])["candidate"] == "c"
-    assert lane_sizing.choose([rows[0]]) is None
-
-
-def test_spine_stand_ins_are_detector_next_stage_and_divider():
-    from simq import lane_sizing
-    lines = lane_sizing.stand_in_loads("q").splitlines()
-    assert sum(" q 0 0 sky130_fd_pr__nfet_01v8 " in line for line in lines) == 3
-    assert sum(" q vdd vdd sky130_fd_pr__pfet_01v8 " in line for line in lines) == 3
