@@ -108,7 +108,9 @@ def test_sensor_slots_need_four_outputs():
         ls.output_loads("g", ["a", "b", "c"])
 
 
-def test_driver_copy_at_the_resized_size():
-    lines = ls.driver("i", "src").splitlines()
-    widths = [line.split(" w=")[1].split()[0] for line in lines if " w=" in line]
-    assert widths == ["4.5", "10.5", "18", "42"]
+def test_driver_copy_is_the_input_buffer_driver():
+    source = (ls.ROOT / "spice" / "simq_inbuf.spice").read_text()
+    body = source[source.index(".subckt simq_inbuf_driver"):]
+    landed = [line.split(";")[0].split()[5:] for line in body.splitlines()[:6] if line.startswith("Xp")]
+    copy = [line.split(";")[0].split()[5:] for line in ls.driver("i", "src").splitlines() if line.startswith("xd")]
+    assert copy == landed and len(copy) == 4

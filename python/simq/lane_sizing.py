@@ -28,8 +28,8 @@ CHIP_CHAINS = 16
 FINGER = 5.0
 ROUTE_UM = 10
 
-# driver copy at the size the input buffer and line take for 36 fF lane inputs
-DRIVER = ((4.5, 10.5), (18.0, 42.0))
+# copy of simq_inbuf_driver's true chain, (width, fingers) of pre-driver n, p and final n, p
+DRIVER = ((4.5, 2), (10.5, 2), (18.0, 4), (42.0, 8))
 
 MISMATCH_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 
@@ -68,9 +68,9 @@ def fingers(width):
     return max(1, math.ceil(width / FINGER - 1e-9))
 
 
-def device(name, model, drain, gate, rail, width, reason):
+def device(name, model, drain, gate, rail, width, reason, count=None):
     # shared-diffusion junctions: the inner diffusions of nf fingers are shared by two fingers
-    count = fingers(width)
+    count = count or fingers(width)
     finger = width / count
     drains, sources = (count + 1) // 2, (count + 2) // 2
     ad, as_ = drains * finger * 0.29, sources * finger * 0.29
@@ -95,12 +95,12 @@ def subcircuit(candidate):
 
 
 def driver(name, source, rail="vdd"):
-    (pre_n, pre_p), (final_n, final_p) = DRIVER
+    (pre_n, pre_n_fingers), (pre_p, pre_p_fingers), (final_n, final_n_fingers), (final_p, final_p_fingers) = DRIVER
     lines = [f"rs_{name} {source} pin_{name} 100", f"cs_{name} pin_{name} 0 20f"]
-    lines.append(device(f"xdn1_{name}", "nfet", f"pre_{name}", f"pin_{name}", "0", pre_n, "core driver copy"))
-    lines.append(device(f"xdp1_{name}", "pfet", f"pre_{name}", f"pin_{name}", rail, pre_p, "core driver copy"))
-    lines.append(device(f"xdn2_{name}", "nfet", name, f"pre_{name}", "0", final_n, "core driver copy"))
-    lines.append(device(f"xdp2_{name}", "pfet", name, f"pre_{name}", rail, final_p, "core driver copy"))
+    lines.append(device(f"xdn1_{name}", "nfet", f"pre_{name}", f"pin_{name}", "0", pre_n, "core driver copy", pre_n_fingers))
+    lines.append(device(f"xdp1_{name}", "pfet", f"pre_{name}", f"pin_{name}", rail, pre_p, "core driver copy", pre_p_fingers))
+    lines.append(device(f"xdn2_{name}", "nfet", name, f"pre_{name}", "0", final_n, "core driver copy", final_n_fingers))
+    lines.append(device(f"xdp2_{name}", "pfet", name, f"pre_{name}", rail, final_p, "core driver copy", final_p_fingers))
     lines.append(f"cw_{name} {name} 0 40f ; wire estimate, 400 um")
     return "\n".join(lines) + "\n"
 
