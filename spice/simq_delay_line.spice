@@ -36,7 +36,7 @@ xninb nb inb downb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.5
 xnstarveb downb vctrl sourceb vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2x min l for flicker, wide so the resistor sets the slope
 xrdegenerateb sourceb vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; spreads the delay slope over the window
 xnfloorb downb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; floor current, band span 1.4 at tt
-xcdownb downb vdd sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; 12 fF to vdd for the fall's supply jitter, matches the pull-up's drain charge
+xcdownb downb vdd sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; 24 fF to vdd, its charge on the falling node holds rise minus fall flat over vctrl
 xplatchb nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 ; weak latch, 2.5x n
 xnlatchb nb na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak latch, min w
 xbankb nb band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
@@ -48,15 +48,23 @@ xnina na in downa vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xnstarvea downa vctrl sourcea vss sky130_fd_pr__nfet_01v8 w=16 l=0.3 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; 2x min l for flicker, wide so the resistor sets the slope
 xrdegeneratea sourcea vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; spreads the delay slope over the window
 xnfloora downa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; floor current, band span 1.4 at tt
-xcdowna downa vdd sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; 12 fF to vdd for the fall's supply jitter, matches the pull-up's drain charge
+xcdowna downa vdd sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; 24 fF to vdd, its charge on the falling node holds rise minus fall flat over vctrl
 xplatcha na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 ; weak latch, 2.5x n
 xnlatcha na nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak latch, min w
 xbanka na band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
 cw_na na vss 2f ; wire estimate, 20 um
 
 * outputs
-xdrivertrue nb out vdd vss simq_delay_line_driver
-xdrivercomplement na outb vdd vss simq_delay_line_driver
+* a small inverter keeps the driver's 30 fF off the starved nodes and gives it a sharp edge,
+* so the output's rise now follows the fall of the opposite node.
+xnsharpa sa na vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fanout 10 into the pre-driver
+xpsharpa sa na vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 2.33x n, as the driver
+cw_sa sa vss 1f ; wire estimate, 10 um
+xnsharpb sb nb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fanout 10 into the pre-driver
+xpsharpb sb nb vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; 2.33x n, as the driver
+cw_sb sb vss 1f ; wire estimate, 10 um
+xdrivertrue sa out vdd vss simq_delay_line_driver
+xdrivercomplement sb outb vdd vss simq_delay_line_driver
 .ends simq_delay_line_stage
 
 .subckt simq_delay_line i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss
