@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""Supply-induced jitter of the delay line and lane buffers, rippled transients beside the slope-based estimate."""
+"""Supply-induced jitter at the sixteen lane outputs, from a clean ck_in through the input buffer, line and lanes."""
 
 import argparse
+import json
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -18,20 +20,44 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from simq import kit, psij, spice  # noqa: E402
 
+CORE = ROOT / "spice" / "simq_core.spice"
+PRESETS = ROOT / "benches" / "loop_presets.json"
+LEAVES = ("simq_inbuf", "simq_delay_line", "simq_detector", "simq_sense", "simq_lane_buffer", "simq_div8")
+
 RIPPLE_HZ = 533e6
 RIPPLE_PP = 0.04
+CASES = (("in_phase", 0.0), ("anti_phase", 180.0))
 EDGE = 60e-12
-LANES = 4
-START_STEP_DEG = 20.0
-START_STEPS = 6
+STEPS_PER_CYCLE = 200
+ESTIMATE_SETTLE = 2
+ESTIMATE_STEP = 2e-12
+STEP_DEG = 20.0
+STEPS = 6
+SETTLE = 3
 WINDOW = (0.5, 1.2)
-BANDS = range(8)
-SEARCH_POINTS = (0.5, 0.675, 0.85, 1.025, 1.2)
-CLOCKS = ("i", "ib", "q", "qb")
-OUTPUTS = tuple(f"lane_{clock}0" for clock in CLOCKS)
-CHAINS = ([("i", "ib"), "lane_i0"], [("ib", "i"), "lane_ib0"],
-          [("i", "ib"), ("q", "qb"), "lane_q0"], [("ib", "i"), ("qb", "q"), "lane_qb0"])
-BRUTE_STEP = 2e-12
+SEARCH_SPAN = 0.04
+SEARCH_STEPS = 6
+LOCK_TOLERANCE = 0.005
+LANES = [f"lane{lane}_{clock}" for lane in range(4) for clock in ("i", "ib", "q", "qb")]
+
+# blocks of the core that the bench replaces by their input loads and held nodes
+REPLACED = ("xbias", "xdcc", "xpump", "xsense")
+KEPT = ("xinbuf", "xline", "xdet", "xdiv")
+HELD = {"vbn", "vbnc", "vbp", "vbpc", "trim0", "trim1", "trim2", "trim3", "swap", "preset",
+        "dcc_en", "sel0", "sel1", "sel2", "pd", "dec"}
+
+# signal path of each clock through the cells, for the per-node shares
+PATHS = {
+    "i": ["ck_in", "xinbuf.adj", "xinbuf.edge", "xinbuf.edgeb", "xinbuf.true", "xinbuf.xdriver.mid", "i"],
+    # comp is driven from edge as well as from true and can cross first, so ib's path runs through edge
+    "ib": ["ck_in", "xinbuf.adj", "xinbuf.edge", "xinbuf.comp", "xinbuf.xdriver.midb", "ib"],
+}
+PATHS["q"] = PATHS["ib"] + ["xline.xstage1.nb", "xline.xstage1.xdrivertrue.mid", "q"]
+PATHS["qb"] = PATHS["i"] + ["xline.xstage1.na", "xline.xstage1.xdrivercomplement.mid", "qb"]
+
+
+class BenchError(RuntimeError):
+    pass
 
 
 def setting():
@@ -57,168 +83,220 @@ def setting():
 
     # one copy of the cells for every deck of the run, so an edit during the run can't mix versions
     cells = folder / "cells.spice"
-    cells.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() + "\n"
-                             for cell in ("simq_delay_line", "simq_lane_buffer")))
+    cells.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() + "\n" for cell in LEAVES))
     includes = kit.header(args.corner) + f".include {cells}\n"
     return args.corner, vdd, args.fin, folder, includes
 
 
-def driver(clock, period, inverted):
-    delay = period / 4 + (period / 2 if inverted else 0.0)
-    width = period / 2 - EDGE
-    return f"""\
-vsource_{clock} source_{clock} 0 pulse(0 {{vdd}} {delay:.6e} {EDGE:.3e} {EDGE:.3e} {width:.6e} {period:.6e})
-rsource_{clock} source_{clock} pin_{clock} 100
-csource_{clock} pin_{clock} 0 20f
-xdn1_{clock} pre_{clock} pin_{clock} vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; fixed driver copy
-xdp1_{clock} pre_{clock} pin_{clock} vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 nf=1 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; fixed driver copy
-xdn2_{clock} {clock} pre_{clock} vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; fixed driver copy, two fingers
-xdp2_{clock} {clock} pre_{clock} vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16 ; fixed driver copy, two fingers
-cw_pre_{clock} pre_{clock} vss 1f ; wire estimate, 10 um
-"""
+def core_lines(text):
+    """Body of simq_core with the bias, pump, duty integrator and sensor taken out."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"^\.subckt\s+simq_core\b.*?$(.*?)^\.ends\b", joined, re.M | re.S | re.I)
+    if not match:
+        raise BenchError("simq_core subcircuit not found")
+    kept, seen = [], set()
+    for line in match.group(1).splitlines():
+        body = line.split(";")[0].strip()
+        if not body or body.startswith("*"):
+            continue
+        tokens = body.lower().split()
+        name = tokens[0]
+        seen.add(name)
+        if name in REPLACED:
+            continue
+        if name.startswith("x"):
+            nets = [t for t in tokens[1:] if "=" not in t][:-1]
+        else:
+            nets = tokens[1:3]
+
+        # wires of the bias lines go with the bias
+        if name.startswith("c") and HELD & set(nets):
+            continue
+        stray = HELD & set(nets)
+        if stray:
+            raise BenchError(f"{name} of simq_core uses {', '.join(sorted(stray))}, "
+                             "which the bench holds nothing on")
+        kept.append(line.strip())
+    lanes = {f"x{lane}" for lane in LANES}
+    missing = sorted((set(REPLACED) | set(KEPT) | lanes) - seen)
+    if missing:
+        raise BenchError(f"simq_core has no {', '.join(missing)}")
+    return kept
 
 
-def input_copies(clock, kinds):
-    sizes = {
-        "lane": ("1.5", "0.435", "3.58", "3.5", "1.015", "7.58", "lane input copy"),
-        "detector": ("1.68", "0.4872", "3.94", "4", "1.16", "8.58", "detector input copy"),
-        "sense": ("3", "0.87", "6.58", "1.5", "0.435", "3.58", "sensor input pin copy"),
-        "stage": ("2", "0.58", "4.58", "4", "1.16", "8.58", "next stage input copy"),
-        "divider": ("1", "0.29", "2.58", "2", "0.58", "4.58", "divider input copy"),
-    }
-    lines = []
-    for k, kind in enumerate(kinds):
-        wn, an, pn, wp, ap, pp, reason = sizes[kind]
-        node = f"copy_{clock}{k}"
-        # the sensor's clock devices are long for matching
-        ln = "0.3" if kind == "sense" else "0.15"
+def stand_ins():
+    """Input loads of the blocks the bench takes out, as the core puts them on its nets."""
+    lines = ["* duty integrator gates on lane 0's i and ib, one steering nfet and pfet each"]
+    for net in ("lane0_i", "lane0_ib"):
         lines += [
-            f"xcn_{clock}{k} {node} {clock} vss vss sky130_fd_pr__nfet_01v8 w={wn} l={ln} ad={an} as={an} pd={pn} ps={pn} ; {reason}",
-            f"xcp_{clock}{k} {node} {clock} vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={ap} as={ap} pd={pp} ps={pp} ; {reason}",
-            f"cw_{node} {node} vss 5f ; wire estimate, 50 um",
+            f"xdccn_{net} vss {net} vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 "
+            "; copy of the steering nfet",
+            f"xdccp_{net} vdd {net} vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 "
+            "; copy of the steering pfet",
+            f"cw_dcc_{net} {net} vss 3f ; wire estimate, 30 um, as sp and sn",
         ]
+    lines += ["* sensor slots on lane 0, selects low as outside calibration",
+              "xsload0 lane0_i lane0_ib lane0_q lane0_qb vss vss sl0_a sl0_b sl0_c sl0_d vdd vss simq_sense_front",
+              "* pump steering gates on the detector's outputs"]
+    for net in ("dn", "dnb"):
+        lines.append(f"xpumpn_{net} vss {net} vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 "
+                     "pd=8.58 ps=8.58 ; copy of the pump's sink switch")
+    for net in ("up", "upb"):
+        lines.append(f"xpumpp_{net} vdd {net} vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 "
+                     "pd=16.58 ps=16.58 ; copy of the pump's source switch")
+    return lines
+
+
+def circuit(includes, core, period, duty, band, vctrl, vdcc, ripple=None, shift=0.0):
+    """Deck without analysis lines; ripple is (peak, ground phase) or None, shift delays the clock."""
+    lines = [includes.rstrip()]
+
+    # the ripple starts at its zero crossing and the clock moves instead, because a ripple that
+    # starts elsewhere leaves the input buffer's slow bias nodes off their mean for the whole run
+    if ripple:
+        peak, offset = ripple
+        lines += [f"vsupply vdd 0 dc {{vdd}} sin({{vdd}} {peak} {RIPPLE_HZ} 0 0 0)",
+                  f"vground vss 0 dc 0 sin(0 {peak} {RIPPLE_HZ} 0 0 {offset})"]
+    else:
+        lines += ["vsupply vdd 0 {vdd}", "vground vss 0 0"]
+    lines += [
+        f"vclock source 0 pulse(0 {{vdd}} {period / 4 + shift:.6e} {EDGE:.3e} {EDGE:.3e} "
+        f"{duty * period - EDGE:.6e} {period:.6e})",
+        "rsource source ck_in 100",
+        "csource ck_in 0 20f",
+        "* the loop and duty capacitors hold vctrl and vdcc against vss",
+        f"vcontrol vctrl vss {vctrl:.5f}",
+        f"vduty vdcc vss {vdcc:.5f}",
+    ]
+    lines += [f"vband{bit} band{bit} {'vdd' if (band >> bit) & 1 else 'vss'} 0" for bit in range(3)]
+    lines += core + stand_ins()
+    lines += [f"cload_{net} {net} vss 120f" for net in LANES]
+    lines.append("cload_clk8 clk8 vss 5f")
     return "\n".join(lines) + "\n"
 
 
-def circuit(includes, period, band, vctrl, supply=None, ground=None):
-    """Bench deck without analysis lines; supply and ground are (peak, start phase) or None."""
-    lines = [includes]
-    if supply:
-        lines.append(f"vsupply vdd 0 dc {{vdd}} sin({{vdd}} {supply[0]} {RIPPLE_HZ} 0 0 {supply[1]})")
-    else:
-        lines.append("vsupply vdd 0 {vdd}")
-    if ground:
-        lines.append(f"vground vss 0 dc 0 sin(0 {ground[0]} {RIPPLE_HZ} 0 0 {ground[1]})")
-    else:
-        lines.append("vground vss 0 0")
-
-    # the loop capacitor holds vctrl against vss at the ripple frequency, so its stand-in sits on vss
-    lines.append(f"vcontrol vctrl vss {vctrl:.5f}")
-    bits = ["vdd" if (band >> bit) & 1 else "vss" for bit in range(3)]
-
-    lines.append(driver("i", period, False))
-    lines.append(driver("ib", period, True))
-    lines.append(f"xline i ib q qb d180 d180b vctrl {' '.join(bits)} vdd vss simq_delay_line")
-
-    # loads of the four clocks
-    for clock in CLOCKS:
-        for k in range(LANES):
-            lines.append(f"xlane_{clock}{k} {clock} lane_{clock}{k} vdd vss simq_lane_buffer")
-            lines.append(f"cload_{clock}{k} lane_{clock}{k} vss 120f")
-            # every lane output carries the sensor's two input pins, lane 0 the sensor and the others its dummy
-            lines.append(input_copies(f"lane_{clock}{k}", ("sense", "sense")))
-        lines.append(input_copies(clock, ("detector", "divider")))
-        lines.append(f"cw_{clock} {clock} vss 40f ; wire estimate, 400 um")
-
-    # stage 2 replica load
-    for clock in ("d180", "d180b"):
-        lines.append(input_copies(clock, ("lane",) * LANES + ("detector", "stage", "divider")))
-        lines.append(f"cw_{clock} {clock} vss 10f ; wire estimate, 100 um")
-    return "\n".join(lines) + "\n"
+def quarter_delay(data, level, after):
+    """Mean of q's rise after i's rise and q's fall after i's fall, over i's edges past `after`."""
+    delays = []
+    for polarity in ("rising", "falling"):
+        trigger, _ = psij.crossings(data["time"], data["v(i)"], level, polarity, name="i")
+        target, _ = psij.crossings(data["time"], data["v(q)"], level, polarity, name="q")
+        trigger = trigger[trigger > after]
+        index = np.searchsorted(target, trigger)
+        trigger, index = trigger[index < target.size], index[index < target.size]
+        if trigger.size == 0:
+            raise psij.WaveformError(f"no {polarity} edge of q after one of i past {after:.3e} s")
+        delays.append(np.mean(target[index] - trigger))
+    return float(np.mean(delays))
 
 
-def stage_delays(includes, period, vdd, points, folder, name):
-    """i to q delay, mean of rising and falling edges, for each (band, vctrl) point."""
-    # q is counted from the third edge of i on, because its first edges depend on the start-up state
-    level = vdd / 2
-    step = period / 100
-    delays = {}
-    for band in sorted({b for b, _ in points}):
-        indices = [k for k, point in enumerate(points) if point[0] == band]
-        body = [f"psij lock search", circuit(includes, period, band, points[indices[0]][1]),
-                ".options method=trap", ".control"]
-        for k in indices:
-            body += [f"alter vcontrol dc = {points[k][1]:.5f}",
-                     f"tran {step:.4e} {5 * period:.4e} 0 {step:.4e}",
-                     f"meas tran rise_{k} trig v(i) val={level} rise=3 "
-                     f"targ v(q) val={level} td={2.25 * period:.4e} rise=1",
-                     f"meas tran fall_{k} trig v(i) val={level} fall=3 "
-                     f"targ v(q) val={level} td={2.75 * period:.4e} fall=1",
-                     "destroy all"]
-        body += [".endc", ".end"]
-        found, _ = spice.run("\n".join(body) + "\n", folder, name=f"{name}_band{band}")
-        for k in indices:
-            for edge in ("rise", "fall"):
-                if f"{edge}_{k}" not in found:
-                    raise spice.SimulationError(f"lock search: {edge}_{k} not measured (band {band})")
-            delays[k] = (found[f"rise_{k}"] + found[f"fall_{k}"]) / 2
-    return [delays[k] for k in range(len(points))]
+def secant(points, target):
+    """vctrl where the delay meets target, from the two points nearest it."""
+    ordered = sorted(points, key=lambda point: abs(point[1] - target))
+    (v0, d0), (v1, d1) = ordered[:2]
+    if d0 == d1:
+        raise BenchError(f"delay does not move between vctrl {v0:.4f} and {v1:.4f} V")
+    return v0 + (target - d0) * (v1 - v0) / (d1 - d0)
 
 
-def lock_point(includes, period, vdd, folder):
-    """Band and vctrl that give a stage delay of a quarter period, as the loop would lock."""
+def lock_point(run, period, vdd, band, vctrl):
+    """Band, vctrl, delay and noiseless run at which q sits a quarter period after i.
+
+    `run(band, vctrl, name)` gives a noiseless transient. The search starts from the preset
+    and moves one band when the lock falls outside the window, as the band search would.
+    """
     target = period / 4
-    span = {}
-    for band in BANDS:
-        fast, slow = stage_delays(includes, period, vdd, [(band, WINDOW[1]), (band, WINDOW[0])],
-                                  folder, "bands")
-        span[band] = (fast, slow)
-        # slower bands can't hold the target once this one's fastest delay passes it
-        if fast > target:
+    points, tried = [], []
+    for step in range(SEARCH_STEPS):
+        data = run(band, vctrl, f"lock_{step}")
+        delay = quarter_delay(data, vdd / 2, SETTLE * period)
+        if abs(delay - target) <= LOCK_TOLERANCE * period:
+            return band, vctrl, delay, data
+        points.append((vctrl, delay))
+
+        # a long delay wants more current, so a higher vctrl
+        if len(points) == 1:
+            following = vctrl + (SEARCH_SPAN if delay > target else -SEARCH_SPAN)
+        else:
+            following = secant(points, target)
+        if WINDOW[0] <= following <= WINDOW[1]:
+            vctrl = following
+            continue
+        tried.append(f"band {band} wants {following:.3f} V")
+        if len(tried) > 2:
             break
-    holding = [b for b in span if span[b][0] <= target <= span[b][1]]
-    if not holding:
-        raise SystemExit(f"psij: no band holds a stage delay of {target * 1e12:.0f} ps")
-
-    # the band search settles on the band most centred on the target
-    band = min(holding, key=lambda b: abs(np.log(target ** 2 / (span[b][0] * span[b][1]))))
-
-    points = [(band, v) for v in SEARCH_POINTS]
-    delays = np.array(stage_delays(includes, period, vdd, points, folder, "vctrl"))
-    if not (delays.min() <= target <= delays.max()):
-        raise SystemExit(f"psij: band {band} spans {delays.min() * 1e12:.0f} to "
-                         f"{delays.max() * 1e12:.0f} ps, not {target * 1e12:.0f} ps")
-    order = np.argsort(delays)
-    vctrl = float(np.interp(target, delays[order], np.array(SEARCH_POINTS)[order]))
-
-    # one secant step from the interpolated point
-    check = stage_delays(includes, period, vdd, [(band, vctrl)], folder, "check")[0]
-    nearest = int(np.argmin(np.abs(np.array(SEARCH_POINTS) - vctrl)))
-    other = SEARCH_POINTS[nearest]
-    if abs(other - vctrl) > 1e-4:
-        slope = (check - delays[nearest]) / (vctrl - other)
-        vctrl = float(np.clip(vctrl + (target - check) / slope, SEARCH_POINTS[0], SEARCH_POINTS[-1]))
-        check = stage_delays(includes, period, vdd, [(band, vctrl)], folder, "final")[0]
-    return band, vctrl, check
+        band += -1 if following > WINDOW[1] else 1
+        if band not in range(8):
+            break
+        points, vctrl = [], sum(WINDOW) / 2
+    tried.append(f"last delay {delay * 1e12:.1f} ps against {target * 1e12:.1f} ps")
+    raise BenchError(f"no lock inside {WINDOW[0]} to {WINDOW[1]} V after {step + 1} runs: {'; '.join(tried)}")
 
 
-def transient(text, period, cycles, folder, name):
-    stop = cycles * period
-    deck = (f"psij {name}\n{text}\n.options method=trap reltol=1e-4\n.control\nset filetype=binary\n"
-            f"tran {BRUTE_STEP:.3e} {stop:.6e} 0 {BRUTE_STEP:.3e}\nwrite {name}.raw\n.endc\n.end\n")
+def transient(text, period, cycles, folder, name, voltages):
+    step = period / STEPS_PER_CYCLE
+    saves = " ".join(f"v({net})" for net in voltages)
+    deck = (f"psij {name}\n{text}.save {saves}\n.options method=trap\n.control\nset filetype=binary\n"
+            f"tran {step:.3e} {cycles * period:.6e} 0 {step:.3e}\nwrite {name}.raw\n.endc\n.end\n")
     spice.run(deck, folder, name=name)
     return psij.read_raw(Path(folder) / f"{name}.raw")
 
 
-def edge_spread(clean, noisy, node, level, after):
-    clean_times, _ = psij.crossings(clean["time"], clean[f"v({node})"], level, name=node)
-    noisy_times, _ = psij.crossings(noisy["time"], noisy[f"v({node})"], level, name=node)
-    count = min(clean_times.size, noisy_times.size)
+def rising_errors(clean, noisy, net, level, after, least=1, shift=0.0):
+    """Rippled minus noiseless times of a net's rising edges past `after`, at least `least` of them.
+
+    The rippled run's clock starts `shift` later than the noiseless one's.
+    """
+    clean_times, _ = psij.crossings(clean["time"], clean[f"v({net})"], level, "rising", name=net)
+    noisy_times, _ = psij.crossings(noisy["time"], noisy[f"v({net})"], level, "rising", name=net)
     if abs(clean_times.size - noisy_times.size) > 1:
-        raise psij.WaveformError(f"{node}: {noisy_times.size} rippled edges against "
+        raise psij.WaveformError(f"{net}: {noisy_times.size} rippled rising edges against "
                                  f"{clean_times.size} noiseless")
-    error = psij.edge_errors(noisy_times[:count], clean_times[:count], node)
-    return error[clean_times[:count] > after]
+    count = min(clean_times.size, noisy_times.size)
+    keep = clean_times[:count] > after
+    if keep.sum() < least:
+        raise psij.WaveformError(f"{net}: {keep.sum()} rising edges after settling, fewer than {least}")
+    return psij.edge_errors(noisy_times[:count][keep], clean_times[:count][keep] + shift, net)
+
+
+def worst(spreads):
+    """Case and net of the largest spread in {case: {net: spread}}."""
+    if not spreads or not all(spreads.values()):
+        raise BenchError("no spreads to compare")
+    return max(((case, net) for case in spreads for net in spreads[case]),
+               key=lambda key: spreads[key[0]][key[1]])
+
+
+def signed_shares(increments):
+    """Each node's part of the path's spread, signed, so that the parts add up to it.
+
+    `increments` maps the nodes of one path, in order, to their own timing errors against
+    the ripple phase. A node's part is its error at the phase of the path's latest edge
+    less its error at the phase of the earliest.
+    """
+    if not increments:
+        raise BenchError("no increments")
+    rows = [np.asarray(value, dtype=float) for value in increments.values()]
+    if len({row.shape for row in rows}) != 1 or not all(np.all(np.isfinite(row)) for row in rows):
+        raise BenchError("increments of unequal length or not finite")
+    total = np.sum(rows, axis=0)
+    late, early = int(np.argmax(total)), int(np.argmin(total))
+    return {node: float(row[late] - row[early]) for node, row in zip(increments, rows)}
+
+
+def stages(path):
+    """Block of each node of a path: up to i or ib the input buffer, up to q or qb the line."""
+    ends = [max((k for k, node in enumerate(path) if node in clocks), default=-1)
+            for clocks in (("i", "ib"), ("q", "qb"))]
+    if ends[0] < 0:
+        raise BenchError(f"path {' '.join(path)} passes neither i nor ib")
+    return {node: "inbuf" if k <= ends[0] else "line" if k <= ends[1] else "lane"
+            for k, node in enumerate(path)}
+
+
+def path_of(net):
+    lane, clock = net.split("_")
+    return PATHS[clock] + [f"x{net}.stage1", net]
 
 
 def main():
@@ -226,64 +304,118 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / fin
     peak = RIPPLE_PP / 2
+    begun = time.perf_counter()
 
-    band, vctrl, delay = lock_point(includes, period, vdd, folder)
+    presets = json.loads(PRESETS.read_text())
+    key = f"{corner}_{fin / 1e6:.0f}"
+    if key not in presets["presets"]:
+        raise BenchError(f"{PRESETS.name} has no preset {key}")
+    preset = presets["presets"][key]
+    duty = presets["dcc_input_duty"]
+    vdcc = preset["vdcc_settled"]
+    core = core_lines(CORE.read_text())
+
+    # at 800 MHz the edges see three ripple phases, so the start phase is stepped instead
+    fast = fin >= 7e8
+    measured = 3 if fast else 16
+    cycles = SETTLE + measured + 1
+    starts = psij.start_phases(STEP_DEG, STEPS) if fast else [0.0]
+
+    def text_for(band, vctrl, ripple=None, shift=0.0):
+        return circuit(includes, core, period, duty, band, vctrl, vdcc, ripple, shift)
+
+    def noiseless(band, vctrl, name):
+        return transient(text_for(band, vctrl), period, cycles, folder, name, ["i", "q"] + LANES)
+
+    band, vctrl, delay, clean = lock_point(noiseless, period, vdd, preset["band"], preset["vctrl_lock"])
+    search_seconds = time.perf_counter() - begun
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
+    print(f"vdcc_v = {vdcc:.4f}")
     print(f"stage_delay_ps = {delay * 1e12:.2f}")
+    print(f"lock_error_ps = {(delay - period / 4) * 1e12:.2f}")
 
     # rippled transients against the noiseless one
-    settle = 4
-    cycles = settle + (4 if fin >= 7e8 else 16)
-    starts = psij.start_phases(START_STEP_DEG, START_STEPS) if fin >= 7e8 else [0.0]
-    begun = time.perf_counter()
-    clean = transient(circuit(includes, period, band, vctrl), period, cycles, folder, "noiseless")
     spread = {}
-    for case, ground_offset in (("in_phase", 0.0), ("anti_phase", 180.0)):
-        errors = {node: [] for node in OUTPUTS}
+    for case, offset in CASES:
+        errors = {net: [] for net in LANES}
         for start in starts:
-            text = circuit(includes, period, band, vctrl, (peak, start), (peak, start + ground_offset))
-            noisy = transient(text, period, cycles, folder, f"{case}_{start:.0f}")
-            for node in OUTPUTS:
-                errors[node].append(edge_spread(clean, noisy, node, vdd / 2, settle * period))
-        spread[case], _ = psij.peak_to_peak({n: np.concatenate(e) for n, e in errors.items()})
-    brute_seconds = time.perf_counter() - begun
+            shift = start / 360 / RIPPLE_HZ
+            noisy = transient(text_for(band, vctrl, (peak, offset), shift), period, cycles, folder,
+                              f"{case}_{start:.0f}", LANES)
+            for net in LANES:
+                errors[net].append(rising_errors(clean, noisy, net, vdd / 2, SETTLE * period, measured,
+                                                 shift))
+        spread[case], _ = psij.peak_to_peak({net: np.concatenate(e) for net, e in errors.items()})
+    brute_seconds = time.perf_counter() - begun - search_seconds
+    worst_case, worst_net = worst(spread)
 
-    # slope-based estimate of the same outputs
-    estimate = psij.estimate_deck(circuit(includes, period, band, vctrl), CHAINS, period, RIPPLE_HZ,
-                                  RIPPLE_PP, RIPPLE_PP, 0.0, folder / "estimate")
-    estimated, shares = {}, {}
-    for case, ground_offset in (("in_phase", 0.0), ("anti_phase", 180.0)):
-        errors = {node: psij.combine(estimate.basis[node], peak, peak, ground_offset, estimate.phases)
-                  for node in estimate.nodes}
-        estimated[case], _ = psij.peak_to_peak(errors)
-        shares[case], _ = psij.peak_to_peak(
-            {node: psij.combine(estimate.basis[node] - estimate.basis[parent], peak, peak,
-                                ground_offset, estimate.phases)
-             for node, parent in (("q", "i"), ("lane_i0", "i"), ("lane_q0", "q"))})
+    # slope-based estimate along every path
+    estimate = psij.estimate_deck(text_for(band, vctrl), [path_of(net) for net in LANES], period,
+                                  RIPPLE_HZ, RIPPLE_PP, RIPPLE_PP, 0.0, folder / "estimate",
+                                  chapter=False, settle_periods=ESTIMATE_SETTLE, max_step=ESTIMATE_STEP)
+    rising = {}
+    for net in LANES:
+        rising[net] = estimate.slopes[net] > 0
+        if rising[net].sum() != 1:
+            raise BenchError(f"{net}: {rising[net].sum()} rising edges followed in one period")
 
-    rows = []
-    for case in spread:
-        for node in OUTPUTS:
-            rows.append(f"{case:>10}  {node:>9}  {spread[case][node] * 1e12:8.2f}  "
-                        f"{estimated[case][node] * 1e12:11.2f}")
-    table = "      case     output  brute_ps  estimate_ps\n" + "\n".join(rows) + "\n"
-    parts = ["\nestimated spread at the clocks and the stages' own shares, ps"]
-    for case in estimated:
-        parts.append(f"{case:>10}  i {estimated[case]['i'] * 1e12:.2f}  q {estimated[case]['q'] * 1e12:.2f}  "
-                     f"stage 1 {shares[case]['q'] * 1e12:.2f}  lane on i {shares[case]['lane_i0'] * 1e12:.2f}  "
-                     f"lane on q {shares[case]['lane_q0'] * 1e12:.2f}")
-    table += "\n".join(parts) + "\n"
-    (folder / "psij_results.txt").write_text(
-        f"{corner} {fin / 1e6:.0f} MHz, band {band}, vctrl {vctrl:.4f} V, schematic with estimated wires\n"
-        + table)
+    def own(case, net):
+        """Each node's own error on the net's path against the ripple phase."""
+        offset = dict(CASES)[case]
+        path = path_of(net)
+        errors = [psij.combine(estimate.basis[node][rising[net]][0], peak, peak, offset, estimate.phases)
+                  for node in path]
+        return {node: errors[k] - (errors[k - 1] if k else 0.0) for k, node in enumerate(path)}
+
+    estimated = {case: {net: float(np.ptp(sum(own(case, net).values()))) for net in LANES}
+                 for case, _ in CASES}
+    estimate_case, estimate_net = worst(estimated)
+
+    # shares along the transient's worst path
+    path = path_of(worst_net)
+    parts = own(worst_case, worst_net)
+    stage_of = stages(path)
+    stage_share = {stage: float(np.ptp(sum(parts[node] for node in path if stage_of[node] == stage)))
+                   for stage in ("inbuf", "line", "lane")}
+    signed = signed_shares(parts)
+
+    lines = [f"{corner} {fin / 1e6:.0f} MHz, band {band}, vctrl {vctrl:.4f} V, vdcc {vdcc:.4f} V, "
+             f"{duty * 100:.0f}% input, schematic with estimated wires",
+             "      case      output  transient_ps  estimate_ps"]
+    for case, _ in CASES:
+        for net in LANES:
+            lines.append(f"{case:>10}  {net:>10}  {spread[case][net] * 1e12:12.2f}  "
+                         f"{estimated[case][net] * 1e12:11.2f}")
+    lines += ["", f"{worst_case} {worst_net}: each node's own error, peak-to-peak over the ripple phase, "
+              "and its signed part of the output's spread, ps",
+              f"{'node':>36}  stage      own   signed"]
+    for node in path:
+        lines.append(f"{node:>36}  {stage_of[node]:>5}  {np.ptp(parts[node]) * 1e12:7.2f}  "
+                     f"{signed[node] * 1e12:+7.2f}")
+    table = "\n".join(lines) + "\n"
+    (folder / "psij_results.txt").write_text(table)
     print(table, end="")
-    print(f"jitter_pp_ps = {max(max(s.values()) for s in spread.values()) * 1e12:.3f}")
-    print(f"jitter_est_ps = {max(max(s[n] for n in OUTPUTS) for s in estimated.values()) * 1e12:.3f}")
-    print(f"estimator_s = {estimate.seconds:.1f}")
+
+    print(f"jitter_pp_ps = {spread[worst_case][worst_net] * 1e12:.3f}")
+    print(f"worst: {worst_case} {worst_net}")
+    print(f"jitter_est_ps = {estimated[estimate_case][estimate_net] * 1e12:.3f}")
+    print(f"estimate worst: {estimate_case} {estimate_net}")
+    print(f"jitter_est_at_worst_ps = {estimated[worst_case][worst_net] * 1e12:.3f}")
+    for stage, value in stage_share.items():
+        print(f"share_{stage}_ps = {value * 1e12:.3f}")
+    for node in path:
+        print(f"signed_{node.replace('.', '_')}_ps = {signed[node] * 1e12:.3f}")
+    print(f"search_s = {search_seconds:.1f}")
     print(f"brute_s = {brute_seconds:.1f}")
+    print(f"estimator_s = {estimate.seconds:.1f}")
+    print(f"psij_s = {time.perf_counter() - begun:.1f}")
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (BenchError, psij.WaveformError, spice.SimulationError) as error:
+        print(f"psij: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -195,3 +195,220 @@ def test_two_stage_chain_matches_a_rippled_transient(tmp_path):
             assert abs(predicted - measured) < max(0.2 * abs(measured), 0.5e-12)
             checked += 1
         assert checked >= 6
+
+
+@pytest.fixture(scope="module")
+def bench():
+    import importlib.util
+    from pathlib import Path
+
+    path = Path(__file__).resolve().parents[1] / "benches" / "psij.py"
+    spec = importlib.util.spec_from_file_location("psij_bench", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def small_core(extra=""):
+    lanes = "\n".join(f"x{net} {net.split('_')[1]} {net} vdd vss simq_lane_buffer" for net in
+                      [f"lane{lane}_{clock}" for lane in range(4) for clock in ("i", "ib", "q", "qb")])
+    return f""".subckt simq_core ck_in lane0_i clk8
++ band0 band1 band2 pd dec vdd vss
+* bias and input
+xbias pd vbn vbnc vbp vbpc vdd vss simq_bias
+xinbuf ck_in vdcc i ib vdd vss simq_inbuf
+xdcc dcc_en lane0_i lane0_ib vbn vbp vdcc vdd vss simq_dcc
+xline i ib q qb d180 d180b vctrl band0 band1
++ band2 vdd vss simq_delay_line
+xdet i ib q qb up upb dn dnb vdd vss simq_detector
+xpump up upb dn dnb vbn vbnc vbp vbpc band0 band1 band2 trim0 trim1 trim2 trim3 preset vctrl vdd vss simq_charge_pump
+xsense lane0_i lane0_ib lane0_q lane0_qb vctrl swap sel0 sel1 sel2 clk8 vbn dec vdd vss simq_sense
+xdiv i clk8 vdd vss simq_div8
+{lanes}
+xdn_q vss q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ; divider clock gates
+cw_i i vss 40f ; wire estimate
+cw_bias_n vbn vss 20f ; wire estimate
+{extra}
+.ends simq_core
+"""
+
+
+def test_core_keeps_the_signal_path_and_drops_the_replaced_blocks(bench):
+    kept = bench.core_lines(small_core())
+    names = [line.split()[0].lower() for line in kept]
+    assert names[:3] == ["xinbuf", "xline", "xdet"]
+    assert "xdiv" in names and "xlane3_qb" in names and "xdn_q" in names and "cw_i" in names
+    assert not {"xbias", "xdcc", "xpump", "xsense", "cw_bias_n"} & set(names)
+    assert len(names) == 4 + 16 + 2
+    line = next(line for line in kept if line.startswith("xline"))
+    assert line.split()[-1] == "simq_delay_line" and "band2" in line.split()
+
+
+@pytest.mark.parametrize("text, message", [
+    (small_core("xextra q vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15"), "vbp"),
+    (small_core().replace("xdet i", "xdetector i"), "no xdet"),
+    (small_core().replace("xlane2_ib ", "xlane2_x "), "no xlane2_ib"),
+    ("* no core here\n", "not found"),
+])
+def test_core_that_the_bench_can_not_hold_fails(bench, text, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.core_lines(text)
+
+
+def square(edges, rise=40e-12, step=2e-12, stop=12e-9, top=1.8):
+    """Ramps of width `rise` centred on the given (time, rising) edges."""
+    time = np.arange(0.0, stop, step)
+    level = np.zeros_like(time)
+    for when, up in edges:
+        ramp = np.clip((time - when) / rise + 0.5, 0.0, 1.0)
+        level = np.where(time >= when - rise / 2, ramp * top if up else (1 - ramp) * top, level)
+    return time, level
+
+
+def clock(period, first, count, rise_shift=(), fall_shift=(), duty=0.5):
+    edges = []
+    for k in range(count):
+        edges.append((first + k * period + (rise_shift[k] if k < len(rise_shift) else 0.0), True))
+        edges.append((first + (k + duty) * period + (fall_shift[k] if k < len(fall_shift) else 0.0), False))
+    return edges
+
+
+def test_quarter_delay_is_the_mean_of_rise_and_fall_after_settling(bench):
+    period = 1.25e-9
+    time, vi = square(clock(period, 0.2e-9, 8))
+    # q's rise 300 ps and fall 340 ps after i's, and an early start-up rise that is left out
+    edges = [(0.1e-9, True), (0.3e-9, False)] + [
+        (0.2e-9 + k * period + shift, up) for k in range(1, 8)
+        for shift, up in ((300e-12, True), (period / 2 + 340e-12, False))]
+    _, vq = square(edges)
+    data = {"time": time, "v(i)": vi, "v(q)": vq}
+    assert bench.quarter_delay(data, 0.9, 2 * period) == pytest.approx(320e-12, abs=0.5e-12)
+
+
+def test_quarter_delay_without_q_edges_fails(bench):
+    time, vi = square(clock(1.25e-9, 0.2e-9, 8))
+    with pytest.raises(psij.WaveformError):
+        bench.quarter_delay({"time": time, "v(i)": vi, "v(q)": np.zeros_like(vi)}, 0.9, 2.5e-9)
+
+
+def test_secant_meets_a_linear_delay(bench):
+    points = [(0.8, 330e-12), (0.9, 290e-12), (1.2, 200e-12)]
+    assert bench.secant(points, 312.5e-12) == pytest.approx(0.84375)
+    with pytest.raises(bench.BenchError, match="does not move"):
+        bench.secant([(0.8, 3e-10), (0.9, 3e-10)], 2e-10)
+
+
+def test_rising_errors_follow_rising_edges_alone(bench):
+    period = 1e-9
+    rises = [0, 0, 0, 1.5e-12, -2.0e-12, 0.5e-12, 3.0e-12]
+    falls = [0, 0, 0, 9e-12, -9e-12, 9e-12, -9e-12]
+    time, clean = square(clock(period, 0.25e-9, 7))
+    _, noisy = square(clock(period, 0.25e-9, 7, rises, falls))
+    clean_run = {"time": time, "v(out)": clean}
+    noisy_run = {"time": time, "v(out)": noisy}
+    errors = bench.rising_errors(clean_run, noisy_run, "out", 0.9, 3 * period)
+    assert errors == pytest.approx(rises[3:], abs=0.05e-12)
+    # the earlier, unsettled edges are cut by time
+    assert bench.rising_errors(clean_run, noisy_run, "out", 0.9, 5 * period) == pytest.approx(
+        rises[5:], abs=0.05e-12)
+
+
+def test_rising_errors_take_the_clock_shift_out(bench):
+    period, shift = 1e-9, 0.3e-9
+    rises = [0, 0, 0, 2.0e-12, -1.0e-12, 4.0e-12]
+    time, clean = square(clock(period, 0.25e-9, 6))
+    _, noisy = square(clock(period, 0.25e-9 + shift, 6, rises))
+    errors = bench.rising_errors({"time": time, "v(out)": clean}, {"time": time, "v(out)": noisy},
+                                 "out", 0.9, 3 * period, least=3, shift=shift)
+    assert errors == pytest.approx(rises[3:], abs=0.05e-12)
+    with pytest.raises(psij.WaveformError, match="fewer than 4"):
+        bench.rising_errors({"time": time, "v(out)": clean}, {"time": time, "v(out)": noisy},
+                            "out", 0.9, 3 * period, least=4, shift=shift)
+
+
+def test_rising_errors_with_missing_edges_fail(bench):
+    period = 1e-9
+    time, clean = square(clock(period, 0.25e-9, 7))
+    _, noisy = square(clock(period, 0.25e-9, 4))
+    with pytest.raises(psij.WaveformError, match="rising edges against"):
+        bench.rising_errors({"time": time, "v(out)": clean}, {"time": time, "v(out)": noisy},
+                            "out", 0.9, 2 * period)
+    with pytest.raises(psij.WaveformError, match="missing"):
+        bench.rising_errors({"time": time, "v(out)": clean}, {"time": time, "v(out)": None},
+                            "out", 0.9, 2 * period)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_takes_the_largest_spread_in_either_order(bench, order):
+    spreads = {"in_phase": {"lane0_i": 20e-12, "lane3_qb": 31e-12},
+               "anti_phase": {"lane0_i": 45e-12, "lane3_qb": 30e-12}}
+    flipped = {case: dict(list(values.items())[::order]) for case, values in list(spreads.items())[::order]}
+    assert bench.worst(flipped) == ("anti_phase", "lane0_i")
+    spreads["in_phase"]["lane3_qb"] = 46e-12
+    assert bench.worst(spreads) == ("in_phase", "lane3_qb")
+    with pytest.raises(bench.BenchError):
+        bench.worst({})
+
+
+def test_signed_shares_add_up_to_the_spread_and_keep_their_sign(bench):
+    phase = np.radians(np.arange(0.0, 360.0, 5.0))
+    increments = {"a": 10e-12 * np.sin(phase), "b": -4e-12 * np.sin(phase), "c": 3e-12 * np.cos(phase)}
+    shares = bench.signed_shares(increments)
+    total = sum(increments.values())
+    assert sum(shares.values()) == pytest.approx(np.ptp(total), rel=1e-9)
+    assert shares["a"] > 0 > shares["b"]
+    assert shares["a"] == pytest.approx(-2.5 * shares["b"], rel=1e-9)
+    with pytest.raises(bench.BenchError):
+        bench.signed_shares({"a": [1.0, 2.0], "b": [1.0]})
+
+
+def test_stages_split_a_path_at_its_clocks(bench):
+    path = bench.path_of("lane2_q")
+    stage = bench.stages(path)
+    assert path[0] == "ck_in" and path[-1] == "lane2_q"
+    assert stage["ib"] == "inbuf" and stage["xinbuf.adj"] == "inbuf"
+    assert stage["xline.xstage1.nb"] == "line" and stage["q"] == "line"
+    assert stage["xlane2_q.stage1"] == "lane" and stage["lane2_q"] == "lane"
+    assert set(bench.stages(bench.path_of("lane1_i")).values()) == {"inbuf", "lane"}
+    with pytest.raises(bench.BenchError):
+        bench.stages(["ck_in", "q"])
+
+
+def locking_run(period, lock, gain=-400e-12, band_step=60e-12):
+    """Noiseless runs whose i-to-q delay falls linearly with vctrl and rises with the band."""
+    calls = []
+
+    def run(band, vctrl, name):
+        calls.append((band, vctrl))
+        delay = period / 4 + gain * (vctrl - lock) + band_step * (band - 3)
+        time, vi = square(clock(period, 0.2e-9, 8))
+        _, vq = square(clock(period, 0.2e-9 + delay, 8))
+        return {"time": time, "v(i)": vi, "v(q)": vq}
+
+    return run, calls
+
+
+def test_lock_search_meets_a_quarter_period_from_the_preset(bench):
+    period = 1.25e-9
+    run, calls = locking_run(period, lock=0.93)
+    band, vctrl, delay, data = bench.lock_point(run, period, 1.8, 3, 0.85)
+    assert band == 3
+    assert abs(delay - period / 4) <= bench.LOCK_TOLERANCE * period
+    assert vctrl == pytest.approx(0.93, abs=0.01)
+    assert data["v(q)"].size and len(calls) <= 4
+
+
+def test_lock_search_moves_one_band_when_the_preset_band_can_not_lock(bench):
+    period = 1.25e-9
+    # a band's load is 60 ps of delay, 0.15 V of vctrl: band 4 locks at 1.08 V and band 5 past the window
+    run, calls = locking_run(period, lock=0.93)
+    band, vctrl, _, _ = bench.lock_point(run, period, 1.8, 5, 1.15)
+    assert band == 4 and vctrl == pytest.approx(1.08, abs=0.01)
+    assert {call[0] for call in calls} == {4, 5}
+
+
+def test_lock_search_without_a_lock_fails(bench):
+    period = 1.25e-9
+    run, _ = locking_run(period, lock=3.0)
+    with pytest.raises(bench.BenchError, match="no lock"):
+        bench.lock_point(run, period, 1.8, 3, 0.85)

@@ -513,7 +513,8 @@ def _names(entry):
 
 
 def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, ground_phase_deg,
-                  folder, edges="both", phases=DEFAULT_PHASES):
+                  folder, edges="both", phases=DEFAULT_PHASES, chapter=True,
+                  settle_periods=SETTLE_PERIODS, max_step=MAX_STEP):
     """Slope-based supply and ground jitter of a chain, from one noiseless transient.
 
     circuit: deck text without analysis lines, holding its stimulus, a source
@@ -522,15 +523,19 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
         name is the output and whose other names are its complements, which
         the chapter's form holds with it for the later stages. A list of
         such chains (lists) shares one transient.
-    period: stimulus period (s). The transient settles for three periods,
-        and the edges of the first stage in the fourth are followed down
-        the chain.
+    period: stimulus period (s). The transient settles for three periods
+        (settle_periods), and the edges of the first stage in the next are
+        followed down the chain.
     ripple_hz: ripple frequency.
     supply_pp, ground_pp: ripple peak-to-peak amplitudes (V).
     ground_phase_deg: phase of the ground ripple ahead of the supply's.
     folder: where the deck, log and raw file are written.
     edges: "both", "rising" or "falling", the first stage's edges followed.
     phases: ripple start phases (degrees) over which the errors are given.
+    chapter: also give the chapter's frozen form, one small-signal solve
+        an edge and node; a large circuit can leave it out.
+    settle_periods, max_step: periods before the analysis window and the
+        transient's largest step, which set the run's cost.
 
     Returns an Estimate. Its `errors[node]` holds the signed timing error
     (s) of each followed edge against the phase, `increments[node]` the
@@ -558,12 +563,14 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
         raise spice.SimulationError(f"nodes not in the circuit: {', '.join(missing)}")
 
     # noiseless transient
-    start = (SETTLE_PERIODS - 1) * period
-    stop = (SETTLE_PERIODS + 1 + TAIL_PERIODS) * period
+    if settle_periods < 1 or max_step <= 0:
+        raise ValueError("at least one settling period and a positive step")
+    start = (settle_periods - 1) * period
+    stop = (settle_periods + 1 + TAIL_PERIODS) * period
     step = min(period, 1 / ripple_hz) / STEPS_PER_CYCLE
     deck = (f"psij noiseless\n{circuit}\n{_saves(netlist, sorted(probes))}\n"
             f".options method=trap\n.control\nset filetype=binary\n"
-            f"tran {step:.4g} {stop:.6g} {start:.6g} {min(step, MAX_STEP):.4g}\nwrite psij.raw\n.endc\n.end\n")
+            f"tran {step:.4g} {stop:.6g} {start:.6g} {min(step, max_step):.4g}\nwrite psij.raw\n.endc\n.end\n")
     spice.run(deck, folder, name="noiseless")
     data = read_raw(folder / "psij.raw")
     times = data["time"]
@@ -574,7 +581,7 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
     level = float(np.mean(data["v(vdd)"] + data["v(vss)"]) / 2)
 
     # edges followed down each chain
-    window = (SETTLE_PERIODS * period, (SETTLE_PERIODS + 1) * period)
+    window = (settle_periods * period, (settle_periods + 1) * period)
     followed = []
     for chain in chains:
         names = [_names(entry) for entry in chain]
@@ -605,18 +612,20 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
 
     peak_s, peak_g = supply_pp / 2, ground_pp / 2
     result = dict(edge_times={}, slopes={}, basis={}, increments={}, errors={}, chapter={})
-    previous = chapter = None
+    previous = frozen_sum = None
     for node, when, slope, held, k in followed:
         row = network.nodes[node]
         error = timing_error(_interpolate(times, response[row], when), slope[:, None])
 
         # chapter's form: input held, network frozen at the midpoint
-        frozen = []
-        for t_m in when:
-            index = int(np.clip(np.searchsorted(times, t_m), 0, times.size - 1))
-            frozen.append(frozen_response(network, index, omega, held, [row], t_m)[0])
-        own = timing_error(np.array(frozen), slope[:, None])
-        chapter = own if k == 0 else accumulate([chapter, own])[-1]
+        if chapter:
+            frozen = []
+            for t_m in when:
+                index = int(np.clip(np.searchsorted(times, t_m), 0, times.size - 1))
+                frozen.append(frozen_response(network, index, omega, held, [row], t_m)[0])
+            own = timing_error(np.array(frozen), slope[:, None])
+            frozen_sum = own if k == 0 else accumulate([frozen_sum, own])[-1]
+            result["chapter"][node] = combine(frozen_sum, peak_s, peak_g, ground_phase_deg, phases)
 
         share = error if k == 0 else error - previous
         previous = error
@@ -625,7 +634,6 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
         result["basis"][node] = error
         result["increments"][node] = combine(share, peak_s, peak_g, ground_phase_deg, phases)
         result["errors"][node] = combine(error, peak_s, peak_g, ground_phase_deg, phases)
-        result["chapter"][node] = combine(chapter, peak_s, peak_g, ground_phase_deg, phases)
 
     spread, worst = peak_to_peak(result["errors"])
     order = list(dict.fromkeys(item[0] for item in followed))
