@@ -9,6 +9,6 @@ cw_stage1 stage1 vss 1f ; wire estimate, 10 um
 
 * output stage
 xn2 out stage1 vss vss sky130_fd_pr__nfet_01v8 w=12.4 l=0.15 nf=3 ad=2.397 as=2.397 pd=17.69 ps=17.69 ; edge under 80 ps at ss into the full load
-xp2 out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=22.05 l=0.15 nf=5 ad=3.837 as=3.837 pd=28.2 ps=28.2 ; 1.78x n, with stage 1 for equal rise and fall at ss
+xp2 out stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=22.7 l=0.15 nf=5 ad=3.95 as=3.95 pd=28.98 ps=28.98 ; 1.83x n, with stage 1 for equal rise and fall at ss
 
 .ends simq_lane_buffer

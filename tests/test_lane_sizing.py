@@ -21,8 +21,8 @@ def test_junctions_of_one_and_more_fingers():
     assert "nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; reason" in single
     double = ls.device("xp2", "pfet", "y", "a", "vdd", 8.0, "reason")
     assert "nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16" in double
-    five = ls.device("xp2", "pfet", "y", "a", "vdd", 22.05, "reason")
-    assert "nf=5 ad=3.837 as=3.837 pd=28.2 ps=28.2" in five
+    five = ls.device("xp2", "pfet", "y", "a", "vdd", 22.7, "reason")
+    assert "nf=5 ad=3.95 as=3.95 pd=28.98 ps=28.98" in five
 
 
 def test_chain_file_is_the_chosen_candidate():

@@ -59,7 +59,7 @@ class Candidate:
 CANDIDATES = (
     Candidate("gate_limit", ((1.5, 3.5), (8.25, 18.65)),
               "first stage at the input gate limit, taper 5.5 for the edge"),
-    Candidate("matched", ((10.0, 18.0), (12.4, 22.05)),
+    Candidate("matched", ((10.0, 18.0), (12.4, 22.7)),
               "first stage widened for delay sigma, p/n of both stages for equal rise and fall at ss"),
 )
 
