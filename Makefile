@@ -3,7 +3,7 @@ CORNER ?= tt
 FIN ?= 800e6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live clean
+.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live layout layout_plot clean
 
 setup:
 	bash scripts/setup.sh
@@ -11,7 +11,7 @@ setup:
 loop: setup
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_FIN=$(FIN) $(PYTHON) benches/loop.py
 
-test: setup pytest signoff
+test: setup pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -22,6 +22,11 @@ pytest:
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+layout:
+	rm -f build/layout/simq_delay_line.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/simq_delay_line.tcl
+	test -s build/layout/simq_delay_line.gds
 
 tables:
 	$(PYTHON) -m simq.kit_tables --out tables

@@ -1,0 +1,112 @@
+#!/usr/bin/env python3
+"""Fastest stage delay of simq_delay_line: band 0 at the top of the vctrl window, at 800 MHz."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from simq import kit, spice  # noqa: E402
+from simq import line_measure as measure  # noqa: E402
+import line  # noqa: E402
+
+VCTRL = line.WINDOW[1]
+PERIOD = 1.25e-9
+CYCLES = 4
+STEPS = 100
+SIGNALS = ("i", "q", "qb", "d180")
+
+
+def setup():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    parser.add_argument("--netlist", default=str(ROOT / "spice" / "simq_delay_line.spice"))
+    args = parser.parse_args()
+    if "SIGNOFF_HEADER" in os.environ:
+        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if name not in os.environ:
+                raise SystemExit(f"line_fast: {name} is not set beside SIGNOFF_HEADER")
+        corner, vdd, _ = kit.corner_from_env()
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    else:
+        corner = args.corner
+        vdd = kit.CORNERS[corner]["vdd"]
+        folder = ROOT / "build" / "line_fast" / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        header = folder / "header.spice"
+        header.write_text(kit.header(corner))
+        includes = [str(header), str(Path(args.netlist).resolve())]
+    return corner, vdd, folder, includes
+
+
+def deck(includes, vdd):
+    width = PERIOD / 2 - line.EDGE
+    lines = ["fast stage bench"]
+    lines += [f".include {path}" for path in includes]
+    lines.append(line.LOADS)
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        f"vclock clocksource 0 pulse(0 {{vdd}} 0 {line.EDGE:g} {line.EDGE:g} {width:g} {PERIOD:g})",
+        f"vclockb clockbsource 0 pulse({{vdd}} 0 0 {line.EDGE:g} {line.EDGE:g} {width:g} {PERIOD:g})",
+        "rclock clocksource clock 100",
+        "cclock clock vss 20f",
+        "rclockb clockbsource clockb 100",
+        "cclockb clockb vss 20f",
+        "xdriveri clock i vdd vss line_driver",
+        "xdriverib clockb ib vdd vss line_driver",
+        f"vcontrol vctrl 0 {VCTRL}",
+        "vband0 band0 0 0",
+        "vband1 band1 0 0",
+        "vband2 band2 0 0",
+        "xline i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line",
+    ]
+    lines += [f"xload_{name} {name} vdd vss line_load" for name in line.OUTPUTS]
+    lines += ["xnext_d180 d180 vdd vss line_next", "xnext_d180b d180b vdd vss line_next"]
+    step = PERIOD / STEPS
+    lines += [
+        ".options method=trap klu",
+        ".control",
+        "set wr_singlescale",
+        f"tran {step:g} {CYCLES * PERIOD:g} 0 {step:g}",
+        "wrdata fast.txt " + " ".join(f"v({name})" for name in SIGNALS),
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def main():
+    corner, vdd, folder, includes = setup()
+    try:
+        spice.run(deck(includes, vdd), folder, name="line_fast")
+        rows = spice.read_wrdata(folder / "fast.txt")
+        if len(rows[0]) != 1 + len(SIGNALS):
+            raise measure.MeasureError(f"fast.txt: expected {1 + len(SIGNALS)} columns")
+        time = [row[0] for row in rows]
+        wave = {name: [row[1 + k] for row in rows] for k, name in enumerate(SIGNALS)}
+        start = 2 * PERIOD
+        first = measure.stage_delay(time, wave["i"], wave["q"], vdd / 2, start, ("i", "q"))
+        second = measure.stage_delay(time, wave["q"], wave["d180"], vdd / 2, start, ("q", "d180"))
+    except (measure.MeasureError, spice.SimulationError) as exc:
+        print(f"line_fast: {exc}", file=sys.stderr)
+        return 1
+    figures = {
+        "fast_stage_ps": first["mean"] * 1e12,
+        "fast_rise_ps": first["rise"] * 1e12,
+        "fast_fall_ps": first["fall"] * 1e12,
+        "fast_second_ps": second["mean"] * 1e12,
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
