@@ -60,7 +60,9 @@ cw_dummy dummy vss 5f ; wire estimate, 50 um
 
 .ic v(vdcc)={vdcc_start}
 .options method=trap
-.tran {period/50} {tstop}
+* the step may grow to T/5 because the bench counts edges and does not time them; over the
+* 2 us without input the fine step only cost time, and at ss the counts matched a T/50 run
+.tran {period/50} {tstop} 0 {period/5}
 .control
 run
 set wr_singlescale
