@@ -52,8 +52,9 @@ PATHS = {
     # comp is driven from edge as well as from true and can cross first, so ib's path runs through edge
     "ib": ["ck_in", "xinbuf.adj", "xinbuf.edge", "xinbuf.comp", "xinbuf.xdriver.midb", "ib"],
 }
-PATHS["q"] = PATHS["ib"] + ["xline.xstage1.nb", "xline.xstage1.xdrivertrue.mid", "q"]
-PATHS["qb"] = PATHS["i"] + ["xline.xstage1.na", "xline.xstage1.xdrivercomplement.mid", "qb"]
+PATHS["q"] = PATHS["i"] + ["xline.xstage1.na", "xline.xstage1.sa", "xline.xstage1.xdrivertrue.mid", "q"]
+PATHS["qb"] = PATHS["ib"] + ["xline.xstage1.nb", "xline.xstage1.sb", "xline.xstage1.xdrivercomplement.mid", "qb"]
+BOUNDARIES = ("ck_in", "i", "ib", "q", "qb")
 
 
 class BenchError(RuntimeError):
@@ -294,9 +295,11 @@ def stages(path):
             for k, node in enumerate(path)}
 
 
-def path_of(net):
-    lane, clock = net.split("_")
-    return PATHS[clock] + [f"x{net}.stage1", net]
+def path_of(net, inner=True):
+    """Nodes from ck_in to a lane output; without the cells' inner nodes when `inner` is false."""
+    _, clock = net.split("_")
+    path = PATHS[clock] + [f"x{net}.stage1", net]
+    return path if inner else [node for node in path if node in BOUNDARIES or node == net]
 
 
 def main():
@@ -351,9 +354,21 @@ def main():
     worst_case, worst_net = worst(spread)
 
     # slope-based estimate along every path
-    estimate = psij.estimate_deck(text_for(band, vctrl), [path_of(net) for net in LANES], period,
+    def estimate_along(inner):
+        return psij.estimate_deck(text_for(band, vctrl), [path_of(net, inner) for net in LANES], period,
                                   RIPPLE_HZ, RIPPLE_PP, RIPPLE_PP, 0.0, folder / "estimate",
                                   chapter=False, settle_periods=ESTIMATE_SETTLE, max_step=ESTIMATE_STEP)
+
+    inner = True
+    try:
+        estimate = estimate_along(inner)
+    except spice.SimulationError as error:
+        # a cell whose inner nodes were renamed still gets its block's share
+        if "nodes not in the circuit" not in str(error):
+            raise
+        print(f"note: {error}; the shares cover the blocks alone")
+        inner = False
+        estimate = estimate_along(inner)
     rising = {}
     for net in LANES:
         rising[net] = estimate.slopes[net] > 0
@@ -363,7 +378,7 @@ def main():
     def own(case, net):
         """Each node's own error on the net's path against the ripple phase."""
         offset = dict(CASES)[case]
-        path = path_of(net)
+        path = path_of(net, inner)
         errors = [psij.combine(estimate.basis[node][rising[net]][0], peak, peak, offset, estimate.phases)
                   for node in path]
         return {node: errors[k] - (errors[k - 1] if k else 0.0) for k, node in enumerate(path)}
@@ -373,7 +388,7 @@ def main():
     estimate_case, estimate_net = worst(estimated)
 
     # shares along the transient's worst path
-    path = path_of(worst_net)
+    path = path_of(worst_net, inner)
     parts = own(worst_case, worst_net)
     stage_of = stages(path)
     stage_share = {stage: float(np.ptp(sum(parts[node] for node in path if stage_of[node] == stage)))

@@ -366,10 +366,12 @@ def test_stages_split_a_path_at_its_clocks(bench):
     path = bench.path_of("lane2_q")
     stage = bench.stages(path)
     assert path[0] == "ck_in" and path[-1] == "lane2_q"
-    assert stage["ib"] == "inbuf" and stage["xinbuf.adj"] == "inbuf"
-    assert stage["xline.xstage1.nb"] == "line" and stage["q"] == "line"
+    assert stage["i"] == "inbuf" and stage["xinbuf.adj"] == "inbuf"
+    assert stage["xline.xstage1.na"] == "line" and stage["q"] == "line"
     assert stage["xlane2_q.stage1"] == "lane" and stage["lane2_q"] == "lane"
     assert set(bench.stages(bench.path_of("lane1_i")).values()) == {"inbuf", "lane"}
+    assert bench.path_of("lane2_qb", inner=False) == ["ck_in", "ib", "qb", "lane2_qb"]
+    assert bench.stages(bench.path_of("lane2_qb", inner=False))["qb"] == "line"
     with pytest.raises(bench.BenchError):
         bench.stages(["ck_in", "q"])
 
