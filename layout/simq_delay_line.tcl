@@ -3,26 +3,28 @@
 
 # device sizes: name kind w l d g s, each split into equal parts no wider than the row allows
 set stage_nmos {
-    nlatch   n 0.42 0.5  x    y     vss
-    switch0  n 0.5  0.15 low0 band0 vss
-    switch1  n 1    0.15 low1 band1 vss
-    switch2  n 2    0.15 low2 band2 vss
-    nin      n 2    0.15 x    in    down
-    npre     n 1.5  0.15 mid  x     vss
-    nstarve  n 16   0.3  down vctrl source
-    rdegen   r 0.35 0.5  source - vss
-    nfloor   n 0.7  0.5  down vdd   vss
-    nfinal   n 6    0.15 out  mid   vss
+    nlatch   n 0.42 0.5  x     y     vss
+    switch0  n 0.5  0.15 low0  band0 vss
+    switch1  n 1    0.15 low1  band1 vss
+    switch2  n 2    0.15 low2  band2 vss
+    nin      n 2    0.15 x     in    down
+    nsharp   n 1.5  0.15 sharp x     vss
+    npre     n 4.5  0.15 mid   sharp vss
+    nstarve  n 16   0.3  down  vctrl source
+    rdegen   r 0.35 0.52 source -    vss
+    nfloor   n 0.7  0.5  down  vdd   vss
+    nfinal   n 18   0.15 out   mid   vss
 }
 set stage_pmos {
-    platch   p 1.05 0.5  x    y     vdd
-    pin      p 9    0.15 x    in    up
-    ppre     p 3.5  0.15 mid  x     vdd
-    switch0b p 1.25 0.15 up0  band0b vdd
-    switch1b p 2.5  0.15 up1  band1b vdd
-    switch2b p 5    0.15 up2  band2b vdd
-    pstarve  p 25   0.3  up   vpc   vdd
-    pfinal   p 14   0.15 out  mid   vdd
+    platch   p 1.05 0.5  x     y      vdd
+    pin      p 9    0.15 x     in     up
+    psharp   p 3.5  0.15 sharp x      vdd
+    switch0b p 1.25 0.15 up0   band0b vdd
+    switch1b p 2.5  0.15 up1   band1b vdd
+    switch2b p 5    0.15 up2   band2b vdd
+    ppre     p 10.5 0.15 mid   sharp  vdd
+    pstarve  p 25   0.3  up    vpc    vdd
+    pfinal   p 42   0.15 out   mid    vdd
 }
 # bank: name w top bottom; cdown last
 set stage_caps {
@@ -34,15 +36,15 @@ set stage_caps {
     c1b   2.3 x    up1
     c2c   2.3 x    up2
     c2d   2.3 x    up2
-    cdown 2.3 down vdd
+    cdown 3.3 down vdd
 }
 set bias_nmos {
     nband0   n 0.42 0.15 band0b band0 vss
     nband1   n 0.42 0.15 band1b band1 vss
     nband2   n 0.42 0.15 band2b band2 vss
     nreplica n 9.5  0.3  nbias vctrl sreplica
-    rrep1    r 0.35 0.5  sreplica - mreplica
-    rrep2    r 0.35 0.5  mreplica - vss
+    rrep1    r 0.35 0.52 sreplica - mreplica
+    rrep2    r 0.35 0.52 mreplica - vss
     nfloorr  n 0.42 0.6  nbias vdd vss
     nswitchr n 1    0.15 vpc vdd nbias
 }
@@ -58,7 +60,7 @@ set wmax(r) 1
 
 # tracks between the rows, from the nmos side up
 set zone_tracks {
-    band0 band1 band2 vctrl source down vdd x y in inb qb up mid vpc band0b band1b band2b
+    band0 band1 band2 vctrl source down vdd x y in inb q qb up sharp mid vpc band0b band1b band2b
 }
 set bank_tracks {low0 low1 low2 up0 up1 up2}
 set pitch 0.5
@@ -84,19 +86,20 @@ proc centred {x y w h} {
         [grid [expr {$x + $w / 2}]]um [grid [expr {$y + $h / 2}]]um
 }
 
-# via stacks from the lower metal to the upper, kit drawing procs
+# via stacks from the lower metal to the upper, their metal stretched along the tracks
 proc stack {x y from to} {
     set sizes {1 0.26 2 0.28 3 0.32}
+    set grow {1 {0.05 0 0.05 0} 2 {0.05 0 0.05 0.025} 3 {0.05 0 0.005 0.005}}
     for {set k $from} {$k < $to} {incr k} {
-        if {[info exists ::debug_labels] && $::current ne ""} {
-            set pads {1 {0.18 0.13 0.13 0.18} 2 {0.14 0.19 0.19 0.165} 3 {0.21 0.16 0.165 0.165}}
-            lassign [dict get $pads $k] ax ay bx by
-            set m [expr {$k + 1}]
-            puts "RECT metal$k $::current [expr {$x - $ax}] [expr {$y - $ay}] [expr {$x + $ax}] [expr {$y + $ay}]"
-            puts "RECT metal$m $::current [expr {$x - $bx}] [expr {$y - $by}] [expr {$x + $bx}] [expr {$y + $by}]"
-        }
-        centred $x $y [dict get $sizes $k] [dict get $sizes $k]
-        sky130::via${k}_draw
+        set size [dict get $sizes $k]
+        set half [expr {$size / 2}]
+        lassign [dict get $grow $k] lx ly ux uy
+        set upper [expr {$k + 1}]
+        rect via$k [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+        rect metal$k [expr {$x - $half - $lx}] [expr {$y - $half - $ly}] \
+            [expr {$x + $half + $lx}] [expr {$y + $half + $ly}]
+        rect metal$upper [expr {$x - $half - $ux}] [expr {$y - $half - $uy}] \
+            [expr {$x + $half + $ux}] [expr {$y + $half + $uy}]
     }
 }
 
@@ -170,21 +173,30 @@ proc terminal {row net x y jog} {
     reach $net $x
 }
 
+# equal parts of one device, with its gate contact on the track side only
+proc parts {type w} {
+    global wmax
+    if {$type eq "r"} {return 1}
+    return [expr {int(ceil($w / double($wmax($type)) - 1e-9))}]
+}
+
+proc device {type w l {tied 1}} {
+    set part [expr {double($w) / [parts $type $w]}]
+    if {$type eq "r"} {
+        return [make sky130::sky130_fd_pr__res_high_po_0p35 l $l guard 1 viagb [expr {$tied ? 100 : 0}]]
+    } elseif {$type eq "n"} {
+        return [make sky130::sky130_fd_pr__nfet_01v8 w $part l $l nf 1 guard 1 viagb 100 botc 0]
+    }
+    return [make sky130::sky130_fd_pr__pfet_01v8 w $part l $l nf 1 guard 1 viagt 100 topc 0]
+}
+
 # one row of devices from u along the direction dir (+1 or -1); returns the far end
 proc row {devices kind u dir base netmap} {
-    global wmax gap
+    global gap
     foreach {name type w l d g s} $devices {
-        set parts [expr {int(ceil($w / double($wmax($type)) - 1e-9))}]
+        set parts [parts $type $w]
         set part [expr {double($w) / $parts}]
-        if {$type eq "r"} {
-            set parts 1
-            set viagb [expr {[dict get $netmap $s] eq "vss" ? 100 : 0}]
-            set cell [make sky130::sky130_fd_pr__res_high_po_0p35 l $l guard 1 viagb $viagb]
-        } elseif {$type eq "n"} {
-            set cell [make sky130::sky130_fd_pr__nfet_01v8 w $part l $l nf 1 guard 1 viagb 100]
-        } else {
-            set cell [make sky130::sky130_fd_pr__pfet_01v8 w $part l $l nf 1 guard 1 viagt 100]
-        }
+        set cell [device $type $w $l [expr {[dict get $netmap $s] eq "vss"}]]
         lassign [bbox $cell] x1 y1 x2 y2
         set half [expr {($x2 - $x1) / 2}]
         set height [expr {$y2 - $y1}]
@@ -209,16 +221,18 @@ proc row {devices kind u dir base netmap} {
                 }
             } else {
                 set strip [expr {$l / 2 + 0.145}]
-                set pad [expr {$height / 2 - 0.51}]
-                terminal $kind [dict get $netmap $d] [expr {$x + $dir * $strip}] $y \
-                    [expr {$dir * ($outer - $strip)}]
-                terminal $kind [dict get $netmap $s] [expr {$x - $dir * $strip}] $y \
-                    [expr {-$dir * ($outer - $strip)}]
                 if {$kind eq "n"} {
-                    terminal n [dict get $netmap $g] $x [expr {$y + $pad}] 0
+                    set middle [expr {$base + 0.475 + $part / 2}]
+                    set pad [expr {$middle + $part / 2 + 0.275}]
                 } else {
-                    terminal p [dict get $netmap $g] $x [expr {$y - $pad}] 0
+                    set middle [expr {$base - 0.475 - $part / 2}]
+                    set pad [expr {$middle - $part / 2 - 0.32}]
                 }
+                terminal $kind [dict get $netmap $d] [expr {$x + $dir * $strip}] $middle \
+                    [expr {$dir * ($outer - $strip)}]
+                terminal $kind [dict get $netmap $s] [expr {$x - $dir * $strip}] $middle \
+                    [expr {-$dir * ($outer - $strip)}]
+                terminal $kind [dict get $netmap $g] $x $pad 0
             }
             set u [expr {$u + $dir * (2 * $half + $gap($type))}]
         }
@@ -229,7 +243,8 @@ proc row {devices kind u dir base netmap} {
 # bank caps below the bank tracks, turned so the bottom plate's contact faces down
 proc bank {caps u dir top netmap} {
     global bank_y
-    set plate_top [expr {$bank_y - 0.6}]
+    # MIM rules keep every other metal3 1.34 um from a cap
+    set plate_top [expr {$bank_y - 1.5}]
     set nodes {}
     foreach {name w t b} $caps {
         set cell [make sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
@@ -270,7 +285,7 @@ proc bank {caps u dir top netmap} {
             reach $bottom $tab
             lappend nodes [list $topnet $x $plate {}]
         }
-        set u [expr {$u + $dir * ($wide + 0.9)}]
+        set u [expr {$u + $dir * ($wide + 1.3)}]
     }
     return $nodes
 }
@@ -290,7 +305,7 @@ proc clear {x dir y} {
         set candidate [expr {$x + $dir * $k * 0.05}]
         set ok 1
         foreach other $busy {
-            if {abs($other - $candidate) < 0.7} {set ok 0; break}
+            if {abs($other - $candidate) < 0.8} {set ok 0; break}
         }
         if {$ok} {return $candidate}
     }
@@ -302,6 +317,7 @@ proc riser {net x from} {
     set y [track $net]
     rect metal4 [expr {$x - 0.2}] $from [expr {$x + 0.2}] $y
     stack $x $y 2 4
+    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
     reach $net $x
 }
 
@@ -311,19 +327,11 @@ select top cell
 snap internal
 
 proc height {devices type} {
-    global wmax
     set top 0
     foreach {name t w l d g s} $devices {
         if {$t ne $type && !($type eq "n" && $t eq "r")} continue
-        set parts [expr {int(ceil($w / double($wmax($t)) - 1e-9))}]
-        if {$t eq "r"} {
-            set h [expr {2 * (0.595 + 2.31)}]
-        } elseif {$t eq "n"} {
-            set h [expr {double($w) / $parts + 1.57}]
-        } else {
-            set h [expr {double($w) / $parts + 1.66}]
-        }
-        set top [expr {max($top, $h)}]
+        lassign [bbox [device $t $w $l]] x1 y1 x2 y2
+        set top [expr {max($top, $y2 - $y1)}]
     }
     return $top
 }
@@ -351,7 +359,7 @@ proc half_nets {stage half in out} {
     set other [expr {$half eq "a" ? "b" : "a"}]
     set map [dict create vss vss vdd vdd vctrl vctrl vpc vpc band0 band0 band1 band1 band2 band2 \
         band0b band0b band1b band1b band2b band2b in $in out $out]
-    foreach net {down source up mid low0 low1 low2 up0 up1 up2} {
+    foreach net {down source up sharp mid low0 low1 low2 up0 up1 up2} {
         dict set map $net ${stage}_${net}${half}
     }
     dict set map x ${stage}_n${half}
@@ -362,7 +370,7 @@ proc half_nets {stage half in out} {
 # half a runs right of the stage's centre line and half b mirrors it
 proc stage {name centre in inb out outb} {
     global stage_nmos stage_pmos stage_caps rail
-    foreach half {a b} dir {-1 1} input [list $in $inb] output [list $outb $out] {
+    foreach half {a b} dir {-1 1} input [list $in $inb] output [list $out $outb] {
         set map [half_nets $name $half $input $output]
         set start [expr {$centre + $dir * 0.7}]
         set nend [row $::stage_nmos n $start $dir 0 $map]
@@ -416,11 +424,11 @@ proc bias {u} {
 dict set track_y nbias [track x]
 dict set track_y sreplica [track source]
 dict set track_y mreplica [track down]
-foreach net {i q} { dict set track_y $net [track in] }
-foreach net {ib d180b d180} { dict set track_y $net [track inb] }
+foreach net {i d180} { dict set track_y $net [track in] }
+foreach net {ib d180b} { dict set track_y $net [track inb] }
 foreach stage {s1 s2} {
     foreach half {a b} {
-        foreach net {down source up mid} {
+        foreach net {down source up sharp mid} {
             dict set track_y ${stage}_${net}${half} [track $net]
         }
         foreach net {low0 low1 low2 up0 up1 up2} {
@@ -432,26 +440,17 @@ foreach stage {s1 s2} {
 }
 
 proc span {devices} {
-    global wmax gap
+    global gap
     set u 0
     foreach {name type w l d g s} $devices {
-        set parts [expr {$type eq "r" ? 1 : int(ceil($w / double($wmax($type)) - 1e-9))}]
-        set part [expr {double($w) / $parts}]
-        if {$type eq "r"} {
-            set cell [make sky130::sky130_fd_pr__res_high_po_0p35 l $l guard 1 viagb 100]
-        } elseif {$type eq "n"} {
-            set cell [make sky130::sky130_fd_pr__nfet_01v8 w $part l $l nf 1 guard 1 viagb 100]
-        } else {
-            set cell [make sky130::sky130_fd_pr__pfet_01v8 w $part l $l nf 1 guard 1 viagt 100]
-        }
-        lassign [bbox $cell] x1 y1 x2 y2
-        set u [expr {$u + $parts * ($x2 - $x1 + $gap($type))}]
+        lassign [bbox [device $type $w $l]] x1 y1 x2 y2
+        set u [expr {$u + [parts $type $w] * ($x2 - $x1 + $gap($type))}]
     }
     return $u
 }
 set bank_span 0
 foreach {name w t b} $stage_caps {
-    set bank_span [expr {$bank_span + $w + 1.3}]
+    set bank_span [expr {$bank_span + $w + 1.7}]
 }
 set half_span [expr {0.7 + max([span $stage_nmos], [span $stage_pmos], $bank_span)}]
 
@@ -465,6 +464,7 @@ set origin [expr {2.0 + 15.93}]
 place $cell $origin [expr {-0.8 - 15.2}]
 rect metal4 [expr {$bias_end + 0.3}] -10 [expr {$bias_end + 0.7}] [track vpc]
 stack [expr {$bias_end + 0.5}] [track vpc] 2 4
+rect metal3 [expr {$bias_end + 0.25}] [expr {[track vpc] - 0.25}] [expr {$bias_end + 0.75}] [expr {[track vpc] + 0.25}]
 reach vpc [expr {$bias_end + 0.5}]
 set current vdd
 rect metal3 [expr {$bias_end + 1.35}] -1.0 [expr {$bias_end + 1.65}] [track vdd]
@@ -492,7 +492,7 @@ rect nwell 0.5 [expr {$rail(vdd) - $pmos_height - 0.3}] [expr {$right - 0.3}] [e
 dict for {net xs} $reach {
     set y [track $net]
     set current $net
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.1}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.1}]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.14}]
 }
 
 # ports on metal
