@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from simq import kit, spice  # noqa: E402
 from simq import lane_measure as lm  # noqa: E402
-from simq.lane_sizing import CHAINS_PER_CLOCK, spine  # noqa: E402
+from simq.lane_sizing import CHAINS_PER_CLOCK, chain_delays, spine  # noqa: E402
 
 FREQUENCY = 800e6
 PERIOD = 1 / FREQUENCY
@@ -109,9 +109,11 @@ def waves(folder, vectors):
 
 
 def report_chain(times, wave, vdd, after):
-    chain = chain_figures(times, wave["v(i)"], wave["v(out_i_0)"], vdd, after, "i0")
-    print(f"chain_rise_delay_ps = {lm.mean(chain['rise']) * 1e12:.4f}")
-    print(f"chain_fall_delay_ps = {lm.mean(chain['fall']) * 1e12:.4f}")
+    chain_in, chain_out = wave["v(i)"], wave["v(out_i_0)"]
+    inverting = lm.is_inverting(times, chain_in, chain_out, vdd / 2, START / 2)
+    rise, fall = chain_delays(times, chain_in, chain_out, vdd, after, inverting, "i0")
+    print(f"chain_rise_delay_ps = {rise * 1e12:.4f}")
+    print(f"chain_fall_delay_ps = {fall * 1e12:.4f}")
 
 
 def report_skew(times, wave, vdd, after):
