@@ -600,6 +600,44 @@ Pulse collapse
    At tt and ff, 800 MHz, 44 units of pull-up steering pushed i's duty below 15% at low
    vdcc and the narrow pulse vanished in the chain. The steering was cut to 22 units.
 
+i to ib crossing skew, three attempts
+-------------------------------------
+
+The driver was resized to a 4.5/10.5 um pre-driver and an 18/42 um final stage for the heavier
+lane inputs. With ib taken from a split inverter on i's chain, the inbuf bench (schematic,
+2026-12-22) read 2.19 degrees at tt and 800 MHz, and 1.82 to 2.42 degrees over five mismatch
+samples, against 0.2 degree. The split itself leaves the true and complement nodes 10 to 18 ps
+apart. Each attempt below was run with ``benches/inbuf.py`` by hand at 800 MHz; a positive
+figure means ib's edge comes after i's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - i rising, i falling (degrees)
+   * - 1
+     - cross-coupled inverters of 4/9.3 um (then 8/18.6 um) between the pre-driver outputs
+     - tt +1.36 and -1.21, ss +0.74 and -0.43, ff +0.25 and -0.19 (8 um: tt +1.20 and -1.18)
+   * - 2
+     - cross-coupled inverters of 6/14 um between i and ib alone
+     - tt +0.68 and +1.35, ss +1.37 and +1.44, ff -0.79 and +2.22
+   * - 3 (kept)
+     - both pairs
+     - tt -0.02 and +0.09, ss +0.03 and +0.11, ff -0.80 and +0.83; at 500 MHz ff -0.52 and
+       +0.53; tt over five mismatch seeds 0.06 to 0.15 worst
+
+The pre-driver pair alone forces the crossing at the pre-driver outputs, but the final stage's
+rise and fall difference then appears with opposite signs at the two crossings. The output pair
+alone leaves most of the split's skew. With both, what is left at ff is the final stage's rise
+and fall difference at -40 C. Every ratio tried (final pfet 42 and 48 um, pre-driver pfet 10.5
+and 14 um, pair p to n ratio 2.33 and 3) moved tt and ff together, ff by about 0.75 of tt, so
+none brought both under 0.2 degree. Stronger pairs (8/18.6 um at the pre-driver outputs and
+12/28 um at i and ib) narrowed the gap between tt and ff from 0.76 to 0.53 degree, but with
+the pre-driver pfet cut to 7.5 um to centre them, tt read -0.58 and +0.60, ss +0.38 and -0.35
+and ff -1.20 and +1.22. A strong keeper at the split (up to 4/9.3 um) made every corner worse,
+because the split inverter overrides it.
+
 Loop model
 ----------
 
