@@ -4,6 +4,7 @@ SIMQ power-up testbench: input buffer, duty-cycle correction, bias and divider f
 .include ../spice/simq_dcc.spice
 .include ../spice/simq_lane_buffer.spice
 .include ../spice/simq_div8.spice
+.include ../spice/simq_sense.spice
 
 .param vdcc_start=0 enable=0 tclock=2u tstop=2.12u
 .param fin=500e6 period={1/fin} edge=60p
@@ -12,15 +13,16 @@ SIMQ power-up testbench: input buffer, duty-cycle correction, bias and divider f
 .subckt clock_load in vdd vss
 Xdetn det in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; detector input estimate
 Xdetp det in vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; detector input estimate
-Xstagen stage in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; delay stage input estimate
-Xstagep stage in vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; delay stage input estimate
+Xstagen stage in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as the stage input nfet
+Xstagep stage in vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; as the stage input pfet
 cw_det det vss 5f ; wire estimate, 50 um
 cw_stage stage vss 5f ; wire estimate, 50 um
 cw_route in vss 40f ; wire estimate, 400 um
 .ends clock_load
 
-* four lane chains on one clock, lane 0's output brought out
-.subckt lane_loads in lane0 vdd vss
+* four lane chains on one clock with the core's output loads
+* lane 0 feeds the duty integrator itself, lanes 1 to 3 carry copies of its steering gates
+.subckt lane_loads in lane0 lane1 lane2 lane3 vdd vss
 Xlane0 in lane0 vdd vss simq_lane_buffer
 Xlane1 in lane1 vdd vss simq_lane_buffer
 Xlane2 in lane2 vdd vss simq_lane_buffer
@@ -29,6 +31,15 @@ cload0 lane0 vss 120f
 cload1 lane1 vss 120f
 cload2 lane2 vss 120f
 cload3 lane3 vss 120f
+Xsteern1 vss lane1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+Xsteerp1 vdd lane1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+Xsteern2 vss lane2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+Xsteerp2 vdd lane2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+Xsteern3 vss lane3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the steering nfet
+Xsteerp3 vdd lane3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of the steering pfet
+cw_steer1 lane1 vss 3f ; wire estimate, 30 um
+cw_steer2 lane2 vss 3f ; wire estimate, 30 um
+cw_steer3 lane3 vss 3f ; wire estimate, 30 um
 .ends lane_loads
 
 * supplies
@@ -50,8 +61,15 @@ Xdcc dcc_en sp sn vbn vbp vdcc vdd vss simq_dcc
 Xdivider i clk8 vdd vss simq_div8
 
 * loads
-Xlanes_i i sp vdd vss lane_loads
-Xlanes_ib ib sn vdd vss lane_loads
+Xlanes_i i sp i1 i2 i3 vdd vss lane_loads
+Xlanes_ib ib sn ib1 ib2 ib3 vdd vss lane_loads
+
+* the sensor's input slots on every lane's i and ib, selects low as outside calibration;
+* the bench has no q lanes, so those slots see vss
+Xsense0 sp sn vss vss vss vss s0a s0b s0c s0d vdd vss simq_sense_front
+Xsense1 i1 ib1 vss vss vss vss s1a s1b s1c s1d vdd vss simq_sense_front
+Xsense2 i2 ib2 vss vss vss vss s2a s2b s2c s2d vdd vss simq_sense_front
+Xsense3 i3 ib3 vss vss vss vss s3a s3b s3c s3d vdd vss simq_sense_front
 Xrest_i i vdd vss clock_load
 Xrest_ib ib vdd vss clock_load
 Xdummyn dummy ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; divider dummy, gate of its two clocked nfets
