@@ -197,6 +197,23 @@ def test_two_stage_chain_matches_a_rippled_transient(tmp_path):
         assert checked >= 6
 
 
+@pytest.mark.parametrize("settle, step", [(0, 1e-12), (2, 0.0)])
+def test_estimate_without_settling_or_step_fails(tmp_path, settle, step):
+    with pytest.raises(ValueError, match="settling period"):
+        psij.estimate_deck(chain(2), ["n1", "n2"], 4e-9, 533e6, 0.08, 0.0, 0.0, tmp_path,
+                           settle_periods=settle, max_step=step)
+
+
+@pytest.mark.spice
+def test_estimate_without_the_chapter_form_keeps_the_tracked_errors(tmp_path):
+    full = psij.estimate_deck(chain(2), ["n1", "n2"], 4e-9, 533e6, 0.08, 0.0, 0.0, tmp_path / "full")
+    short = psij.estimate_deck(chain(2), ["n1", "n2"], 4e-9, 533e6, 0.08, 0.0, 0.0, tmp_path / "short",
+                               chapter=False)
+    assert short.chapter == {} and set(full.chapter) == {"n1", "n2"}
+    for node in ("n1", "n2"):
+        assert short.basis[node] == pytest.approx(full.basis[node], rel=1e-9, abs=1e-18)
+
+
 @pytest.fixture(scope="module")
 def bench():
     import importlib.util

@@ -549,6 +549,8 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
         raise ValueError("period and ripple frequency must be positive")
     if edges not in ("both", "rising", "falling"):
         raise ValueError(f"edges {edges!r}: use both, rising or falling")
+    if settle_periods < 1 or max_step <= 0:
+        raise ValueError("at least one settling period and a positive step")
     folder = Path(folder)
     omega = 2 * math.pi * ripple_hz
 
@@ -563,8 +565,6 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
         raise spice.SimulationError(f"nodes not in the circuit: {', '.join(missing)}")
 
     # noiseless transient
-    if settle_periods < 1 or max_step <= 0:
-        raise ValueError("at least one settling period and a positive step")
     start = (settle_periods - 1) * period
     stop = (settle_periods + 1 + TAIL_PERIODS) * period
     step = min(period, 1 / ripple_hz) / STEPS_PER_CYCLE
