@@ -36,7 +36,7 @@ STEPS = 6
 SETTLE = 3
 WINDOW = (0.5, 1.2)
 SEARCH_SPAN = 0.04
-SEARCH_STEPS = 6
+SEARCH_STEPS = 8
 LOCK_TOLERANCE = 0.005
 LANES = [f"lane{lane}_{clock}" for lane in range(4) for clock in ("i", "ib", "q", "qb")]
 
@@ -223,15 +223,21 @@ def lock_point(run, period, vdd, band, vctrl):
         if WINDOW[0] <= following <= WINDOW[1]:
             vctrl = following
             continue
-        tried.append(f"band {band} wants {following:.3f} V")
+
+        # the window's end is run once before the band is given up
+        end = min(max(following, WINDOW[0]), WINDOW[1])
+        if vctrl != end:
+            vctrl = end
+            continue
+        tried.append(f"band {band} gives {delay * 1e12:.1f} ps at {end:.2f} V")
         if len(tried) > 2:
             break
         band += -1 if following > WINDOW[1] else 1
         if band not in range(8):
             break
         points, vctrl = [], sum(WINDOW) / 2
-    tried.append(f"last delay {delay * 1e12:.1f} ps against {target * 1e12:.1f} ps")
-    raise BenchError(f"no lock inside {WINDOW[0]} to {WINDOW[1]} V after {step + 1} runs: {'; '.join(tried)}")
+    raise BenchError(f"no lock inside {WINDOW[0]} to {WINDOW[1]} V after {step + 1} runs "
+                     f"({'; '.join(tried) or 'no band tried'}) against {target * 1e12:.1f} ps")
 
 
 def transient(text, period, cycles, folder, name, voltages):

@@ -428,6 +428,7 @@ def test_lock_search_moves_one_band_when_the_preset_band_can_not_lock(bench):
 
 def test_lock_search_without_a_lock_fails(bench):
     period = 1.25e-9
-    run, _ = locking_run(period, lock=3.0)
-    with pytest.raises(bench.BenchError, match="no lock"):
+    run, calls = locking_run(period, lock=3.0)
+    with pytest.raises(bench.BenchError, match=r"no lock .*band 3 gives 1032\.5 ps at 1\.20 V; band 2 gives 972\.5 ps"):
         bench.lock_point(run, period, 1.8, 3, 0.85)
+    assert (3, 1.2) in calls and calls[-1][0] < 3
