@@ -638,6 +638,13 @@ the pre-driver pfet cut to 7.5 um to centre them, tt read -0.58 and +0.60, ss +0
 and ff -1.20 and +1.22. A strong keeper at the split (up to 4/9.3 um) made every corner worse,
 because the split inverter overrides it.
 
+Once the lane chains took their larger inputs (10/18 um), the kept driver read tt -0.67 and
++0.75, ss -0.24 and +0.38 and ff -1.77 and +1.80 at 800 MHz (schematic, 2026-12-22 18:50 UTC).
+A driver scaled by 1.5 (6.75/15.75 and 27/63 um, pairs 6/14 and 9/21 um) read tt -0.05 and
++0.13 and ff -1.05 and +1.06, and with its final pfet at 70 um tt +0.81 and -0.72, ss +1.30
+and -1.14 and ff -0.37 and +0.39. It was not kept, because the line's stage drivers copy the
+input buffer's sizes and no scale brought ff and ss within 0.6 degree together.
+
 Loop model
 ----------
 
