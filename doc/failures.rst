@@ -129,6 +129,25 @@ Longer pull-up pfets
    made the pull-up stronger and D steeper: -103 to -24 ps over vctrl at band 0 against
    -8 to +20 ps with L = 0.3 um (tt, schematic, 2026-12-22), so L = 0.3 um was kept.
 
+Sharpening inverters and the drivers for the new lane inputs
+   The drivers grew to the input buffer's pre-driver of 4.5/10.5 um and final of 18/42 um for
+   four 36 fF lane inputs on each output. With the pre-driver on the starved nodes the line
+   bench read f_high_mhz 772 at ss against 800, and D 0.80% at tt and 0.79% at ss (schematic,
+   2026-12-22). A 1.5/3.5 um inverter between each starved node and its driver took the
+   driver's 30 fF off the node, and with 24 fF instead of 12 fF on each pull-down node D held
+   within 6 ps over vctrl at tt, 0.60% at worst (band 1, 0.95 V), but the fastest band
+   reached only 752 MHz at ss. The charge that the pull-up's inner node dumps onto the rising
+   node and the charge that the pull-down capacitor takes from the falling node set D at low
+   current, and their balance moves with the corner and with every pull-up width. Scaling the
+   whole stage by 1.25 (starving nfet 20 um, pfet 31.25 um, switches 2.5 and 11.25 um) with
+   3/7 um inverters restored the range at ss (835 MHz), but D then reads 1.07% at tt (band 2,
+   0.65 V), 1.37% at ss (band 0, 0.80 V) and 2.01% at ff (band 5, 0.65 V), with D running
+   from +11 to +37 ps at ff and from -20 to -10 ps at ss over the points that lock. A 50%
+   scaling, a 35 fF pull-down capacitor, a weaker latch pfet and a floor built from two
+   copies of the replica's floor device were each tried at ss and moved D by less than the
+   spread between the corners. No pull-up ratio can centre a spread of about 2.5% of the
+   period, so the row stays pending on the replica-biased stage.
+
 Rise and fall difference read off by the bench
    At 2.6 cycles and the default truncation (trtol=7), D read up to 1.5 ps away from a run of
    8.6 cycles with reltol=1e-4 and trtol=1 (ff, band 7, 0.95 to 1.05 V). The fall is taken
