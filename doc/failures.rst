@@ -664,6 +664,16 @@ A driver scaled by 1.5 (6.75/15.75 and 27/63 um, pairs 6/14 and 9/21 um) read tt
 and -1.14 and ff -0.37 and +0.39. It was not kept, because the line's stage drivers copy the
 input buffer's sizes and no scale brought ff and ss within 0.6 degree together.
 
+i stopped toggling at the ends of vdcc
+   With the driver resized, i stopped toggling at ss and 800 MHz for vdcc of 0 to 0.5 V with a
+   40% input and 1.1 V and above with a 60% input (``benches/inbuf_sweep.py``, schematic,
+   2026-12-22 19:00 UTC), because the weak edge's floor current could not finish the adjusted
+   node's ramp within the short half period. Raising the floors from 10 and 20 units to 16 and
+   30 kept i toggling at every vdcc, and 13 and 25 units left it stuck from 0 to 0.3 V with 40%,
+   but both cut the duty gain at ss from 80 to 45 and 59 %/V, and at 13 and 25 units ff at
+   500 MHz no longer reached 50% from a 40% or 60% input (32.4 to 49.5% and 52.2 to 69.1% over
+   the sweep), where the present floors reach it at 1.19 and 0.51 V. The floors were kept.
+
 Loop model
 ----------
 
