@@ -28,6 +28,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/simq_delay_line.tcl
 	test -s build/layout/simq_delay_line.gds
 
+layout_plot: layout
+	$(PYTHON) layout/plot.py
+
 tables:
 	$(PYTHON) -m simq.kit_tables --out tables
 

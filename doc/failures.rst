@@ -1034,3 +1034,44 @@ Rows after one code step
    codes 4 and -1 where the runs by hand took 2 and 0 from the same readings: run by hand,
    the bench fits the blocks at the kit's corner without the sample's mismatch, and in CI on
    the sample's own models.
+
+Delay line layout
+-----------------
+
+The line is drawn by ``layout/simq_delay_line.tcl`` in one row: the bias and band inverters,
+then the two stages, each with its complement half mirrored left of a centre line and its
+true half to the right. In each half the nmos and pmos devices stand in two rows around a
+zone of metal2 tracks, the nmos terminals reaching their tracks on metal1 and the pmos
+terminals on metal3, and the bank's MIM caps lie in a row under the nmos devices. Figures
+below are from ``benches/line_fast.py`` (band 0, vctrl 1.2 V, 800 MHz, seed 1) run through
+``signoff sim signoff/delay_line.toml`` on 2026-12-22 between 18:30 and 19:05 UTC, on the
+extracted line unless marked schematic. Wiring capacitance is Magic's, capacitance only.
+
+Nodes shorted through the cap bank and the switches
+   The first drawing shorted na to nb in each stage and every upper bank node to its lower
+   one: the pmos band switches came down on metal3 at the same place as the nmos switches,
+   and the via stack that joined the bank to nb stood where the pmos latch's gate crossed
+   to na. The nmos and pmos switches now stand at different ends of their rows, each cap's
+   contact to its bank track is moved clear of the switch terminals, and the bank joins its
+   node at the nearest point that keeps 0.8 um from every terminal on the next tracks.
+
+MIM spacing and small metal
+   Magic and KLayout first reported about 1,000 errors: caps 0.9 um apart against 1.2 um
+   between bottom plates and 1.34 um from a cap to other metal3, the generator's unused gate
+   contacts under the metal1 minimum area, lone metal3 in the via stacks, and via metal that
+   overhung the tracks. The caps are now 1.3 um apart and 1.5 um under the bank tracks, each
+   device has its gate contact on the track side only, the stacks carry 0.5 um metal3 pads,
+   and the via metal runs along the tracks, which left zero errors in both decks.
+
+Fast stage far from its row, three layouts
+   The first DRC-clean line read 599 ps at ss. Moving the sharpening inverter and the
+   drivers next to the latch and the input devices, putting the critical tracks in the middle
+   of the zone and closing the track pitch to 0.45 um brought it to 591.3 ps at ss, 477.1 ps
+   at tt and 373.0 ps at ff, against 336.6, 262.0 and 200.2 ps on the schematic and the row's
+   295 ps. The wiring puts 27.6 fF on na and nb, 17.2 fF on downa and downb, 6.7 to 18.8 fF
+   on the bank nodes, 12.7 fF on sa and sb and 35 fF on the driver's mid. With every wiring
+   capacitor removed from the extraction the stage reads 330 ps at ss; removing those of na
+   and nb alone gives 510 ps, of the bank nodes 558 ps, and of sa, sb and mid 483 ps. Every
+   shared net crosses a 9 um zone of 20 tracks between the rows, so each of the nine
+   terminals on na carries 5 to 10 um of stub. The schematic itself misses the row at ss
+   since the sharpening inverters were added (``delay_line:spec:fast_stage``).

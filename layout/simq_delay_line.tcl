@@ -1,41 +1,40 @@
-# magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/simq_delay_line.tcl
-# writes build/layout/simq_delay_line.gds
+# make layout runs this in Magic and writes build/layout/simq_delay_line.gds
 
 # device sizes: name kind w l d g s, each split into equal parts no wider than the row allows
 set stage_nmos {
     nlatch   n 0.42 0.5  x     y     vss
-    switch0  n 0.5  0.15 low0  band0 vss
-    switch1  n 1    0.15 low1  band1 vss
-    switch2  n 2    0.15 low2  band2 vss
     nin      n 2    0.15 x     in    down
     nsharp   n 1.5  0.15 sharp x     vss
     npre     n 4.5  0.15 mid   sharp vss
-    nstarve  n 16   0.3  down  vctrl source
-    rdegen   r 0.35 0.52 source -    vss
-    nfloor   n 0.7  0.5  down  vdd   vss
     nfinal   n 18   0.15 out   mid   vss
+    nstarve  n 16   0.3  down  vctrl source
+    nfloor   n 0.7  0.5  down  vdd   vss
+    rdegen   r 0.35 0.52 source -    vss
+    switch0  n 0.5  0.15 low0  band0 vss
+    switch1  n 1    0.15 low1  band1 vss
+    switch2  n 2    0.15 low2  band2 vss
 }
 set stage_pmos {
     platch   p 1.05 0.5  x     y      vdd
     pin      p 9    0.15 x     in     up
     psharp   p 3.5  0.15 sharp x      vdd
+    ppre     p 10.5 0.15 mid   sharp  vdd
+    pfinal   p 42   0.15 out   mid    vdd
+    pstarve  p 25   0.3  up    vpc    vdd
     switch0b p 1.25 0.15 up0   band0b vdd
     switch1b p 2.5  0.15 up1   band1b vdd
     switch2b p 5    0.15 up2   band2b vdd
-    ppre     p 10.5 0.15 mid   sharp  vdd
-    pstarve  p 25   0.3  up    vpc    vdd
-    pfinal   p 42   0.15 out   mid    vdd
 }
-# bank: name w top bottom; cdown last
+# bank: name w top bottom, the pull-down cap last
 set stage_caps {
-    c0a   1.6 x    low0
-    c1a   2.3 x    low1
-    c2a   2.3 x    low2
-    c2b   2.3 x    low2
     c0b   1.6 x    up0
     c1b   2.3 x    up1
     c2c   2.3 x    up2
     c2d   2.3 x    up2
+    c0a   1.6 x    low0
+    c1a   2.3 x    low1
+    c2a   2.3 x    low2
+    c2b   2.3 x    low2
     cdown 3.3 down vdd
 }
 set bias_nmos {
@@ -60,30 +59,23 @@ set wmax(r) 1
 
 # tracks between the rows, from the nmos side up
 set zone_tracks {
-    band0 band1 band2 vctrl source down vdd x y in inb q qb up sharp mid vpc band0b band1b band2b
+    down source vctrl band0 band1 band2 vdd in inb x y sharp q qb mid up vpc band0b band1b band2b
 }
 set bank_tracks {low0 low1 low2 up0 up1 up2}
-set pitch 0.5
+set pitch 0.45
 set gap(n) 1.0
 set gap(p) 1.2
 set gap(r) 1.0
 
 proc grid {v} { return [expr {round($v * 200) / 200.0}] }
 
-set current ""
 proc rect {layer x1 y1 x2 y2} {
-    if {[info exists ::debug_labels] && $::current ne ""} { puts "RECT $layer $::current $x1 $y1 $x2 $y2" }
     set xa [grid [expr {min($x1, $x2)}]]
     set xb [grid [expr {max($x1, $x2)}]]
     set ya [grid [expr {min($y1, $y2)}]]
     set yb [grid [expr {max($y1, $y2)}]]
     box values ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
-}
-
-proc centred {x y w h} {
-    box values [grid [expr {$x - $w / 2}]]um [grid [expr {$y - $h / 2}]]um \
-        [grid [expr {$x + $w / 2}]]um [grid [expr {$y + $h / 2}]]um
 }
 
 # via stacks from the lower metal to the upper, their metal stretched along the tracks
@@ -139,7 +131,6 @@ proc track {net} {
 # nmos terminals reach the tracks on metal1, pmos terminals on metal3
 proc terminal {row net x y jog} {
     global rail
-    set ::current $net
     if {$net eq "vss"} {
         rect metal1 $x [expr {$y - 0.115}] [expr {$x + $jog}] [expr {$y + 0.115}]
         rect metal1 [expr {$x + $jog - 0.085}] $y [expr {$x + $jog + 0.085}] $rail(vss)
@@ -214,7 +205,6 @@ proc row {devices kind u dir base netmap} {
                 terminal n [dict get $netmap $d] $x [expr {$y + $pin}] 0
                 set bottom [dict get $netmap $s]
                 if {$bottom eq "vss"} {
-                    set ::current vss
                     rect metal1 [expr {$x - 0.085}] [expr {$y - $pin}] [expr {$x + 0.085}] $::rail(vss)
                 } else {
                     terminal n $bottom $x [expr {$y - $pin}] [expr {-$dir * $outer}]
@@ -241,7 +231,7 @@ proc row {devices kind u dir base netmap} {
 }
 
 # bank caps below the bank tracks, turned so the bottom plate's contact faces down
-proc bank {caps u dir top netmap} {
+proc bank {caps u dir netmap} {
     global bank_y
     # MIM rules keep every other metal3 1.34 um from a cap
     set plate_top [expr {$bank_y - 1.5}]
@@ -279,7 +269,6 @@ proc bank {caps u dir top netmap} {
                 }
             }
             if {$tab eq ""} {error "no room for the tab of $name at $x"}
-            set ::current $bottom
             rect metal3 [expr {$tab - 0.15}] $plate_top [expr {$tab + 0.15}] [track $bottom]
             stack $tab [track $bottom] 2 3
             reach $bottom $tab
@@ -290,7 +279,7 @@ proc bank {caps u dir top netmap} {
     return $nodes
 }
 
-# nearest point from x towards dir that keeps 0.7 um from the terminals on the next tracks
+# nearest point from x towards dir that keeps 0.8 um from the terminals on the next tracks
 # and from the pmos terminals that pass the track on metal3
 set passing {}
 proc clear {x dir y} {
@@ -313,7 +302,6 @@ proc clear {x dir y} {
 }
 
 proc riser {net x from} {
-    set ::current $net
     set y [track $net]
     rect metal4 [expr {$x - 0.2}] $from [expr {$x + 0.2}] $y
     stack $x $y 2 4
@@ -367,7 +355,7 @@ proc half_nets {stage half in out} {
     return $map
 }
 
-# half a runs right of the stage's centre line and half b mirrors it
+# half a runs left of the stage's centre line and half b mirrors it
 proc stage {name centre in inb out outb} {
     global stage_nmos stage_pmos stage_caps rail
     foreach half {a b} dir {-1 1} input [list $in $inb] output [list $out $outb] {
@@ -375,7 +363,7 @@ proc stage {name centre in inb out outb} {
         set start [expr {$centre + $dir * 0.7}]
         set nend [row $::stage_nmos n $start $dir 0 $map]
         set pend [row $::stage_pmos p $start $dir $rail(vdd) $map]
-        set nodes [bank $::stage_caps $start $dir 0 $map]
+        set nodes [bank $::stage_caps $start $dir $map]
         set node [dict get $map x]
         set xs {}
         foreach item $nodes {
@@ -387,7 +375,6 @@ proc stage {name centre in inb out outb} {
         lappend xs $join
         set xa [tcl::mathfunc::min {*}$xs]
         set xb [tcl::mathfunc::max {*}$xs]
-        set ::current $node
         rect metal4 [expr {$xa - 0.25}] [expr {$ybar - 0.25}] [expr {$xb + 0.25}] [expr {$ybar + 0.25}]
         riser $node $join $ybar
         foreach item $nodes {
@@ -395,7 +382,6 @@ proc stage {name centre in inb out outb} {
             if {$net ne $node} {
                 riser $net $x $y
                 set shift [expr {$dir * 1.2}]
-                set ::current $bottom
                 rect metal3 [expr {$x + $shift - 0.15}] [expr {$y + 0.5}] [expr {$x + $shift + 0.15}] [track $bottom]
                 stack [expr {$x + $shift}] [track $bottom] 2 3
                 reach $bottom [expr {$x + $shift}]
@@ -458,7 +444,6 @@ set left 0
 set bias_end [bias 2.0]
 
 # vpc capacitor under the bias devices
-set current vpc
 set cell [make sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
 set origin [expr {2.0 + 15.93}]
 place $cell $origin [expr {-0.8 - 15.2}]
@@ -466,7 +451,6 @@ rect metal4 [expr {$bias_end + 0.3}] -10 [expr {$bias_end + 0.7}] [track vpc]
 stack [expr {$bias_end + 0.5}] [track vpc] 2 4
 rect metal3 [expr {$bias_end + 0.25}] [expr {[track vpc] - 0.25}] [expr {$bias_end + 0.75}] [expr {[track vpc] + 0.25}]
 reach vpc [expr {$bias_end + 0.5}]
-set current vdd
 rect metal3 [expr {$bias_end + 1.35}] -1.0 [expr {$bias_end + 1.65}] [track vdd]
 stack [expr {$bias_end + 1.5}] [track vdd] 2 3
 reach vdd [expr {$bias_end + 1.5}]
@@ -478,20 +462,17 @@ stage s2 $s2 q qb d180 d180b
 set right [expr {$s2 + $half_span + 1.0}]
 
 # zone supply joins the top rail at the left end
-set current vdd
 rect metal3 0.85 [track vdd] 1.15 $rail(vdd)
 stack 1.0 [track vdd] 2 3
 stack 1.0 $rail(vdd) 1 3
 reach vdd 1.0
 
 # rails, well and tracks
-set current ""
 rect metal1 $left -0.115 $right 0.115
 rect metal1 $left [expr {$rail(vdd) - 0.115}] $right [expr {$rail(vdd) + 0.115}]
 rect nwell 0.5 [expr {$rail(vdd) - $pmos_height - 0.3}] [expr {$right - 0.3}] [expr {$rail(vdd) + 0.3}]
 dict for {net xs} $reach {
     set y [track $net]
-    set current $net
     rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.14}]
 }
 
@@ -506,13 +487,6 @@ foreach net {i ib q qb d180 d180b vctrl band0 band1 band2} {
 pin vdd metal1 [expr {$left + 0.2}] $rail(vdd)
 pin vss metal1 [expr {$left + 0.2}] 0
 
-if {[info exists ::debug_labels]} {
-    dict for {net xs} $reach {
-        if {$net in {i ib q qb d180 d180b vctrl band0 band1 band2}} continue
-        pin $net metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.1}] [track $net]
-        port make
-    }
-}
 select top cell
 file mkdir build/layout
 gds write build/layout/simq_delay_line.gds
