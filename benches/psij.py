@@ -333,10 +333,16 @@ def main():
     def text_for(band, vctrl, ripple=None, shift=0.0):
         return circuit(includes, core, period, duty, band, vctrl, vdcc, ripple, shift)
 
-    def noiseless(band, vctrl, name):
-        return transient(text_for(band, vctrl), period, cycles, folder, name, ["i", "q"] + LANES)
+    def noiseless(band, vctrl, name, length=cycles):
+        return transient(text_for(band, vctrl), period, length, folder, name, ["i", "q"] + LANES)
 
-    band, vctrl, delay, clean = lock_point(noiseless, period, vdd, preset["band"], preset["vctrl_lock"])
+    # at 500 MHz the search runs short and the noiseless run follows it; at 800 MHz its last run is that run
+    searched = cycles if fast else SETTLE + 2
+    band, vctrl, delay, clean = lock_point(lambda band, vctrl, name: noiseless(band, vctrl, name, searched),
+                                           period, vdd, preset["band"], preset["vctrl_lock"])
+    if searched != cycles:
+        clean = noiseless(band, vctrl, "noiseless")
+        delay = quarter_delay(clean, vdd / 2, SETTLE * period)
     search_seconds = time.perf_counter() - begun
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
