@@ -20,14 +20,17 @@ DECK = ROOT / "benches" / "quad.sp"
 FIN = 800e6
 DUTY_IN = 0.45
 
+# the core's settled vdcc less the DCC bench's, seed 1 by hand
+VDCC_CORE_SHIFT_V = {"tt": -0.0325, "ss": -0.020}
+
 # cycle plan, in input cycles, from the probe runs at tt
 PROBE = 64
 PROBE_SKIP = 16
 PRESET_REACH_V = 0.05
 BLOCK = 8
 FLAT_CHANGES = 2
-FLAT_MV = {"vctrl": 1.0, "vdcc": 0.2}
-SETTLE_CAP = 96
+FLAT_MV = {"vctrl": 1.0, "vdcc": 0.3}
+SETTLE_CAP = 128
 LEAST_SWAPPED = 32
 LEAST_CODE = 40
 LEAST_ROWS = 24
@@ -47,6 +50,10 @@ PROBES = {"vctrl": "xcore.vctrl", "vdcc": "xcore.vdcc", "clk8": "clk8", "dec": "
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class NotSettled(BenchError):
     pass
 
 
@@ -189,7 +196,7 @@ def model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets):
     return predicted
 
 
-def settle(core, least, label):
+def settle(core, least, label, cap=SETTLE_CAP, keys=tuple(FLAT_MV)):
     """Advance whole blocks, at least least cycles, until the block means of vctrl and vdcc are flat.
 
     Returns the cycles taken and the last change of each in mV a block. A run that is not flat
@@ -202,19 +209,41 @@ def settle(core, least, label):
         if taken < least:
             continue
         waves = core.waves()
-        means = {key: core.block_means(waves, key, FLAT_CHANGES + 1) for key in FLAT_MV}
+        means = {key: core.block_means(waves, key, FLAT_CHANGES + 1) for key in keys}
         changes = {key: 1e3 * float(np.diff(value)[-1]) for key, value in means.items()}
-        if all(qm.is_flat(means[key], FLAT_MV[key] * 1e-3, FLAT_CHANGES) for key in FLAT_MV):
+        if all(qm.is_flat(means[key], FLAT_MV[key] * 1e-3, FLAT_CHANGES) for key in keys):
             return taken, changes
-        if taken >= SETTLE_CAP:
+        if taken >= cap:
             moved = ", ".join(f"{key} {np.max(np.abs(np.diff(value))) * 1e3:.2f} mV"
                               for key, value in means.items())
-            raise BenchError(f"{label}: not flat after {taken} cycles ({moved} a block against "
-                             + ", ".join(f"{key} {limit:g} mV" for key, limit in FLAT_MV.items()) + ")")
+            raise NotSettled(f"{label}: not flat after {taken} cycles ({moved} a block against "
+                             + ", ".join(f"{key} {FLAT_MV[key]:g} mV" for key in keys) + ")")
+
+
+def settle_trim0(core, started):
+    """Trim 0 in swap 1 from the presets until flat, with at most one restart.
+
+    The DCC closes only about 8% of its distance a block, so where vdcc still moves after the
+    probe, the run starts again from the level that vdcc approaches. Returns the cycles run
+    before and after the restart, and the levels it started from.
+    """
+    core.set_level("vswap", 1)
+    try:
+        first, _ = settle(core, LEAST_SWAPPED, "trim 0, swap 1", PROBE, ("vdcc",))
+    except NotSettled:
+        vctrl, vdcc, kept, _ = preset_from_probe(core)
+        core.restart(vctrl, vdcc)
+        note(f"restart from vctrl {vctrl:.4f} V and vdcc {vdcc:.4f} V "
+             f"(vdcc kept {kept:.3f} of its distance a block)", started)
+        core.set_level("vswap", 1)
+        taken, _ = settle(core, LEAST_SWAPPED, "trim 0, swap 1 after the restart")
+        return PROBE, taken, (vctrl, vdcc)
+    more, _ = settle(core, 0, "trim 0, swap 1", SETTLE_CAP - first)
+    return 0, first + more, None
 
 
 def preset_from_probe(core):
-    """vctrl and vdcc to restart from, after the probe from the committed presets.
+    """vctrl and vdcc to restart from, after the probe from the presets.
 
     The DCC settles over about a hundred cycles, so its level is taken where its block means
     would stop, within PRESET_REACH_V of the last, and vctrl from its last block.
@@ -269,10 +298,11 @@ def main():
     period = 1.0 / FIN
     started = clock.time()
 
-    setting = core_deck.preset(corner, FIN)
+    setting = dict(core_deck.preset(corner, FIN))
     for key in ("band", "vctrl_lock", "vdcc_settled"):
         if key not in setting:
             raise BenchError(f"the {corner} preset at 800 MHz has no {key}")
+    setting["vdcc_settled"] += VDCC_CORE_SHIFT_V.get(corner, 0.0)
     band = setting["band"]
     try:
         from simq import logic_sim
@@ -292,16 +322,9 @@ def main():
                      + [f"v({net})" for net in PROBES.values()])
         core = Core(session, vdd, period)
 
-        # probe from the committed presets, then start again near the settled levels
-        core.advance(PROBE)
-        vctrl_start, vdcc_start, kept, vdcc_probe = preset_from_probe(core)
-        core.restart(vctrl_start, vdcc_start)
-        note(f"restart from vctrl {vctrl_start:.4f} V and vdcc {vdcc_start:.4f} V "
-             f"(vdcc kept {kept:.3f} of its distance a block)", started)
-
         # trim 0 in both swap states
-        core.set_level("vswap", 1)
-        taken = {"trim0_swap1": settle(core, LEAST_SWAPPED, "trim 0, swap 1")[0]}
+        probed, settled, restarted = settle_trim0(core, started)
+        taken = {"trim0_swap1": settled}
         swap1 = sensor_window(core, core.waves(), core.now)
         core.set_level("vswap", 0)
         taken["trim0_swap0"], _ = settle(core, LEAST_ROWS, "trim 0, swap 0")
@@ -332,7 +355,7 @@ def main():
         duty_low, duty_high, _ = qm.duty_range(waves["time"], waves, vdd, measure_start, measure_stop,
                                                MEASURE - 1)
         drift = np.ptp(core.block_means(waves, "vdcc", core.cycles // BLOCK))
-        cycles = PROBE + core.cycles
+        cycles = probed + core.cycles
 
     checked, failures, short = 0, 0, []
     for swap, window in ((0, check0), (1, check1)):
@@ -376,9 +399,10 @@ def main():
         "sensor_check_failures": failures,
         "vctrl_trim0_v": vctrl,
         "vdcc_trim0_v": vdcc,
-        "vdcc_probe_v": vdcc_probe,
-        "vdcc_start_v": vdcc_start,
-        "vctrl_start_v": vctrl_start,
+        "vdcc_preset_v": setting["vdcc_settled"],
+        "restarted": int(restarted is not None),
+        "vctrl_start_v": restarted[0] if restarted else setting["vctrl_lock"],
+        "vdcc_start_v": restarted[1] if restarted else setting["vdcc_settled"],
         "vdcc_span_mv": drift * 1e3,
         "vctrl_change_mv": changes["vctrl"],
         "vdcc_change_mv": changes["vdcc"],

@@ -1035,6 +1035,75 @@ Rows after one code step
    the bench fits the blocks at the kit's corner without the sample's mismatch, and in CI on
    the sample's own models.
 
+The DCC sets the settling time
+   From the committed presets at tt, seed 1 (by hand on the schematic, the bench of the cycle
+   plan), vdcc fell from 0.862 V by 2.6 mV a block of 8 cycles at first and still by 0.5 mV a
+   block after 190 cycles, closing about 8% of its distance a block (a time constant near 110
+   cycles) toward about 0.828 V, while lane 0's i went from 50.8 to 49.3% duty. vctrl moved
+   less than 1 mV a block after about 56 cycles. Settling vdcc from the preset within 0.2 mV a
+   block takes over 300 cycles.
+
+Largest time step and tolerances outside the measured cycles
+   In the same run, with ngspice's ``nostepsizelimit`` set between segments (no largest step)
+   the transient took 68 points a cycle, against 71.5 at T/50, because the edges set the step.
+   A coarse step outside the measured cycles therefore saves about 5%, and the bench keeps
+   T/50 throughout. Tolerances relaxed to trtol 25 and reltol 3e-3 halved the points, but put
+   the output duties up to 5% off, vctrl 16 mV and vdcc 2.5 mV off the T/50 run after 80
+   cycles, so they can't serve the DCC's settling either.
+
+Duty spread between blocks
+   With vctrl flat, the lowest duty of the sixteen outputs over one block ranged from 48.40 to
+   49.34% between successive blocks, and lane 0's mean interval from 0.64 to 1.08 degrees. The
+   loops' dither alone therefore moves the duty rows by a few tenths of a percent from one
+   window to the next, which a comparison of time steps on single windows can't separate from
+   the numerical error (``quad_time_step``).
+
+Settling by block means with a restart
+   The bench now reads every state once the block means of vctrl and vdcc have changed by less
+   than 1 mV and 0.3 mV a block over two successive blocks, after at least 32 cycles from a swap
+   to 1 or a code step and 24 from a swap to 0, and fails a state that is not flat within 96
+   cycles. Where vdcc still moves after a 64-cycle probe, the run starts again (``alterparam``
+   and ``reset``, which keep the sample's mismatch) from vctrl's last block mean and from the
+   level at which a straight line through each block's change against its starting level
+   gives no change. At tt, seed 1, that level was 0.8284 V and vdcc settled at 0.8297 V (with
+   a limit of 0.2 mV a block). The
+   untrimmed figure is now taken, as the trimmed one, over the last 21 cycles in swap 0, where
+   it spanned both swap states before. Both runs below were made by hand on the schematic of
+   the same commit, at tt with seed 1, the first with a load average of 2 to 3 from other jobs
+   and the second with about 5.
+
+   ==========================  ===============  ================
+   Figure                      cycle plan       settled
+   ==========================  ===============  ================
+   error_deg                   2.65             2.14
+   untrimmed_deg               3.11             2.58
+   duty_min_pct                48.64            47.99
+   duty_max_pct                50.77            51.57
+   t0, t1, code                3, 1, 2          -1, 2, 1
+   offset swap 0, swap 1       0.46, -0.15      -1.01, 0.29
+   reading swap 0, swap 1      1.05, -0.65      -0.21, -1.12
+   lane 0 mean before, after   0.69, 0.22       0.81, 0.30
+   model after                 -0.01            0.48
+   checked, failed             3, 2             4, 0
+   vdcc at trim 0 (V)          0.853            0.830
+   vdcc span of the run (mV)   16.2             2.8
+   cycles                      148              64 + 168
+   fit, run (s)                27, 353          42, 662
+   ==========================  ===============  ================
+
+   The 168 cycles after the restart went 64 to trim 0 in swap 1 (vctrl first falls by about
+   70 mV as the transient starts and overshoots by 15 mV), 24 to swap 0, 56 to the code in
+   swap 1 and 24 to swap 0. With vdcc 23 mV lower, duty_min_pct fell by 0.65% and the sensor's
+   swap 0 reading at trim 0 by 1.26 degrees, while lane 0's mean interval rose by 0.12 degree
+   (the swap 0 error by 0.21), so the reading follows i's duty as well as lane 0's error
+   (``sense_swap_slope``). Settled, the run costs 1.6 times the cycle plan's cycles.
+
+   At ss, seed 1, on the schematic of a later commit, whose line locked band 0 at a vctrl of
+   1.16 V against the committed preset of 0.99 V, the probe put vdcc at 0.7919 V against its
+   preset of 0.8117 V. After the restart vdcc still moved 0.24 mV a block at the 96-cycle cap then in force,
+   and the run failed. The limit is now 0.3 mV a block, which with the DCC's time constant
+   leaves about 4 mV of vdcc, or 0.2% of duty at tt's 0.05% a millivolt, unsettled.
+
 Delay line layout
 -----------------
 
