@@ -594,6 +594,37 @@ stage adds it with the same sign and nearly the same ripple phase. Meeting 10 ps
 a total delay near 200 ps or a stage whose delay grows as the rails spread. It stays open
 in ``signoff/pending``.
 
+With the resized driver and its cross-coupled pairs, the slope-based estimator
+(``simq.psij.estimate_deck`` on the inbuf bench's circuit, ss, 500 MHz, vdcc 0.868 V, 45%
+input, 40 mV pp anti-phase ripple at 533 MHz, schematic, 2026-12-22 19:10 UTC) gives 30.3 ps
+pp at i and 30.9 ps at ib. Each node's own share is spread along the chain rather than held by
+the ramp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Own share (ps pp)
+   * - adj (starved ramp)
+     - 4.1
+   * - edge (first restore)
+     - 9.5
+   * - edgeb
+     - 5.7
+   * - true / comp
+     - 4.4 / 11.4
+   * - driver mid / midb
+     - 5.9 / 4.5
+   * - i / ib
+     - 6.2 / 6.3
+
+The driver without its pairs read 30.3 ps, so the pairs cost no supply rejection. A ramp
+capacitor of half the area (2.1 by 2.1 um on each rail) read 26.3 ps at i and kept i toggling
+at every vdcc at ss and 800 MHz, but at ff and 500 MHz the duty of i stayed within 33.2 to 47.4%
+from a 40% input and 53.3 to 67.4% from a 60% input, so it was not kept. At ff and 500 MHz the
+adjuster must move an edge by a tenth of a 2 ns period, and the ramp that gives that range is
+what carries the adjuster's share at ss.
+
 Slow restore threshold
    The single restore inverter drove 22 um of gate while its input ramped slowly, so its
    output switched far from mid-supply on the slow tail of the ramp. The tail turned rail
