@@ -1131,9 +1131,22 @@ Settling by block means with a restart
 
    At ss, seed 1, on the schematic of a later commit, whose line locked band 0 at a vctrl of
    1.16 V against the committed preset of 0.99 V, the probe put vdcc at 0.7919 V against its
-   preset of 0.8117 V. After the restart vdcc still moved 0.24 mV a block at the 96-cycle cap then in force,
-   and the run failed. The limit is now 0.3 mV a block, which with the DCC's time constant
-   leaves about 4 mV of vdcc, or 0.2% of duty at tt's 0.05% a millivolt, unsettled.
+   preset of 0.8117 V. After the restart vdcc still moved 0.24 mV a block at the cap of 96
+   cycles then in force, and the run failed. The limit is now 0.3 mV a block, which with the
+   DCC's time constant leaves about 4 mV of vdcc, or 0.2% of duty at tt's 0.05% a millivolt,
+   unsettled.
+
+Starting from the core's own vdcc level
+   The core settles vdcc below the DCC bench's level that the committed presets hold, by
+   32.5 mV at tt and about 20 mV at ss (seed 1). The bench now starts vdcc that much lower and
+   restarts only where vdcc still moves more than 0.3 mV a block after the 64-cycle probe. At
+   tt, seed 1, on the schematic of a later commit (after the line's sharpening inverters and
+   the input buffer's cross-coupling), vdcc settled at 0.837 V, 7 mV above its start, without
+   a restart, and the run took 200 cycles (72, 24, 80 and 24 for the four states) and 640 s
+   with a load average of about 4 (fit 51 s). It read error_deg 1.22, untrimmed_deg 1.94 and
+   duty 48.87 to 50.58%, took code -2 (t0 -1, t1 -3), and all 4 checked decisions differed
+   from the model's. The code step of 4 LSB took 80 cycles, so the cap is now 128 cycles a
+   state.
 
 Delay line layout
 -----------------
