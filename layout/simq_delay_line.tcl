@@ -3,11 +3,11 @@
 # device sizes: name kind w l d g s, each split into equal parts no wider than the row allows
 set stage_nmos {
     nlatch   n 0.42 0.5  x     y     vss
-    nin      n 2    0.15 x     in    down
-    nsharp   n 1.5  0.15 sharp x     vss
+    nin      n 2.5  0.15 x     in    down
+    nsharp   n 3    0.15 sharp x     vss
     npre     n 4.5  0.15 mid   sharp vss
     nfinal   n 18   0.15 out   mid   vss
-    nstarve  n 16   0.3  down  vctrl source
+    nstarve  n 20   0.3  down  vctrl source
     nfloor   n 0.7  0.5  down  vdd   vss
     rdegen   r 0.35 0.52 source -    vss
     switch0  n 0.5  0.15 low0  band0 vss
@@ -16,11 +16,11 @@ set stage_nmos {
 }
 set stage_pmos {
     platch   p 1.05 0.5  x     y      vdd
-    pin      p 9    0.15 x     in     up
-    psharp   p 3.5  0.15 sharp x      vdd
+    pin      p 11.25 0.15 x    in     up
+    psharp   p 7    0.15 sharp x      vdd
     ppre     p 10.5 0.15 mid   sharp  vdd
     pfinal   p 42   0.15 out   mid    vdd
-    pstarve  p 25   0.3  up    vpc    vdd
+    pstarve  p 31.25 0.3 up    vpc    vdd
     switch0b p 1.25 0.15 up0   band0b vdd
     switch1b p 2.5  0.15 up1   band1b vdd
     switch2b p 5    0.15 up2   band2b vdd
@@ -41,17 +41,17 @@ set bias_nmos {
     nband0   n 0.42 0.15 band0b band0 vss
     nband1   n 0.42 0.15 band1b band1 vss
     nband2   n 0.42 0.15 band2b band2 vss
-    nreplica n 9.5  0.3  nbias vctrl sreplica
+    nreplica n 11.9 0.3  nbias vctrl sreplica
     rrep1    r 0.35 0.52 sreplica - mreplica
     rrep2    r 0.35 0.52 mreplica - vss
     nfloorr  n 0.42 0.6  nbias vdd vss
-    nswitchr n 1    0.15 vpc vdd nbias
+    nswitchr n 1.25 0.15 vpc vdd nbias
 }
 set bias_pmos {
     pband0   p 1    0.15 band0b band0 vdd
     pband1   p 1    0.15 band1b band1 vdd
     pband2   p 1    0.15 band2b band2 vdd
-    pdiode   p 10   0.3  vpc vpc vdd
+    pdiode   p 12   0.3  vpc vpc vdd
 }
 set wmax(n) 4
 set wmax(p) 5
