@@ -1,5 +1,6 @@
 PYTHON ?= python3
 CORNER ?= tt
+PDK_ROOT ?= /opt/pdk
 FIN ?= 800e6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

@@ -82,28 +82,32 @@ def deck(includes, vdd):
     return "\n".join(lines)
 
 
-def main():
-    corner, vdd, folder, includes = setup()
-    try:
-        spice.run(deck(includes, vdd), folder, name="line_fast")
-        rows = spice.read_wrdata(folder / "fast.txt")
-        if len(rows[0]) != 1 + len(SIGNALS):
-            raise measure.MeasureError(f"fast.txt: expected {1 + len(SIGNALS)} columns")
-        time = [row[0] for row in rows]
-        wave = {name: [row[1 + k] for row in rows] for k, name in enumerate(SIGNALS)}
-        start = 2 * PERIOD
-        first = measure.stage_delay(time, wave["i"], wave["q"], vdd / 2, start, ("i", "q"))
-        second = measure.stage_delay(time, wave["q"], wave["d180"], vdd / 2, start, ("q", "d180"))
-    except (measure.MeasureError, spice.SimulationError) as exc:
-        print(f"line_fast: {exc}", file=sys.stderr)
-        return 1
-    figures = {
+def figures(rows, vdd):
+    """Fast-stage figures in ps from wrdata rows of time and the SIGNALS, after the first two periods."""
+    if not rows or any(len(row) != 1 + len(SIGNALS) for row in rows):
+        raise measure.MeasureError(f"fast.txt: expected {1 + len(SIGNALS)} columns in every row")
+    time = [row[0] for row in rows]
+    wave = {name: [row[1 + k] for row in rows] for k, name in enumerate(SIGNALS)}
+    start = 2 * PERIOD
+    first = measure.stage_delay(time, wave["i"], wave["q"], vdd / 2, start, ("i", "q"))
+    second = measure.stage_delay(time, wave["q"], wave["d180"], vdd / 2, start, ("q", "d180"))
+    return {
         "fast_stage_ps": first["mean"] * 1e12,
         "fast_rise_ps": first["rise"] * 1e12,
         "fast_fall_ps": first["fall"] * 1e12,
         "fast_second_ps": second["mean"] * 1e12,
     }
-    for name, value in figures.items():
+
+
+def main():
+    corner, vdd, folder, includes = setup()
+    try:
+        spice.run(deck(includes, vdd), folder, name="line_fast")
+        found = figures(spice.read_wrdata(folder / "fast.txt"), vdd)
+    except (measure.MeasureError, spice.SimulationError) as exc:
+        print(f"line_fast: {exc}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
         print(f"{name} = {value:.4g}")
     return 0
 
