@@ -1157,7 +1157,7 @@ true half to the right. In each half the nmos and pmos devices stand in two rows
 zone of metal2 tracks, the nmos terminals reaching their tracks on metal1 and the pmos
 terminals on metal3, and the bank's MIM caps lie in a row under the nmos devices. Figures
 below are from ``benches/line_fast.py`` (band 0, vctrl 1.2 V, 800 MHz, seed 1) run through
-``signoff sim signoff/delay_line.toml`` on 2026-12-22 between 18:30 and 19:25 UTC, on the
+``signoff sim signoff/delay_line.toml`` on 2026-12-22 between 18:30 and 19:35 UTC, on the
 extracted line unless marked schematic. Wiring capacitance is Magic's, capacitance only.
 
 Nodes shorted through the cap bank and the switches
@@ -1187,7 +1187,9 @@ Fast stage far from its row, three layouts
    and nb alone gives 510 ps, of the bank nodes 558 ps, and of sa, sb and mid 483 ps. Every
    shared net crosses a 9 um zone of 20 tracks between the rows, so each of the nine
    terminals on na carries 5 to 10 um of stub. Drawn again at the stage's 1.25x sizes with
-   3/7 um sharpening inverters, the line reads 527.9 ps at ss, 434.1 ps at tt and 345.9 ps
-   at ff against 299.9, 236.1 and 181.4 ps on the schematic, with 33.0 fF of wiring on na,
-   19.4 fF on downa, 16.7 fF on sa, 35.9 fF on mid and 7.1 to 21.2 fF on the bank nodes
-   (``delay_line:spec:fast_stage``).
+   3/7 um sharpening inverters, the line read 527.9 ps at ss. Moving the driver's mid track
+   to the pmos edge of the zone, where twelve of its nineteen terminals come from, brought
+   it to 515.4 ps at ss, 426.3 ps at tt and 340.7 ps at ff against 299.9, 236.1 and 181.4 ps
+   on the schematic. The wiring then puts 33.1 fF on na, 19.4 fF on downa, 15.7 fF on sa,
+   31.9 fF on mid and 7.1 to 21.3 fF on the bank nodes (``delay_line:spec:fast_stage``).
+   Pmos parts of 4 um instead of 5 um moved the stage by 1 ps and were not kept.

@@ -59,7 +59,7 @@ set wmax(r) 1
 
 # tracks between the rows, from the nmos side up
 set zone_tracks {
-    down source vctrl band0 band1 band2 vdd in inb x y sharp q qb mid up vpc band0b band1b band2b
+    down source vctrl vdd band0 band1 band2 in inb sharp x y q qb band0b band1b band2b up vpc mid
 }
 set bank_tracks {low0 low1 low2 up0 up1 up2}
 set pitch 0.45
