@@ -1192,4 +1192,7 @@ Fast stage far from its row, three layouts
    it to 515.4 ps at ss, 426.3 ps at tt and 340.7 ps at ff against 299.9, 236.1 and 181.4 ps
    on the schematic. The wiring then puts 33.1 fF on na, 19.4 fF on downa, 15.7 fF on sa,
    31.9 fF on mid and 7.1 to 21.3 fF on the bank nodes (``delay_line:spec:fast_stage``).
-   Pmos parts of 4 um instead of 5 um moved the stage by 1 ps and were not kept.
+   Pmos parts of 4 um instead of 5 um moved the stage by 1 ps and were not kept. Moving the
+   caps under the band switches cut the bank nodes to 2.4 to 9.3 fF but put 36.3 fF on na,
+   for 514.4 ps at ss, and the pull-down cap's joints then met the pmos switch terminals on
+   metal3 (48 Magic errors), so that drawing was not kept either.

@@ -33,10 +33,10 @@ def main():
     view.max_hier()
     box = view.active_cellview().cell.dbbox()
     margin = 0.02 * box.width()
-    view.zoom_box(box.enlarged(db.DVector(margin, margin)))
-    height = max(200, int(args.width * box.height() / box.width()))
+    target = box.enlarged(db.DVector(margin, margin))
+    height = max(200, int(args.width * target.height() / target.width()))
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
-    view.save_image(args.out, args.width, height)
+    view.save_image_with_options(args.out, args.width, height, 0, 0, 0, target, False)
     print(f"plot: wrote {args.out}")
     return 0
 
