@@ -1,6 +1,7 @@
 PYTHON ?= python3
 CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 FIN ?= 800e6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
