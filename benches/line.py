@@ -42,8 +42,8 @@ cw_mid mid vss 1f ; wire estimate, 10 um
 .ends line_driver
 
 .subckt line_lane in vdd vss
-xn out in vss vss sky130_fd_pr__nfet_01v8 w=8.6 l=0.15 nf=2 ad=1.247 as=2.494 pd=9.18 ps=18.36 ; lane chain input, about 36 fF with the p side
-xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74 ; lane chain input
+xn out in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane chain input
+xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane chain input
 cout out vss 40f
 .ends line_lane
 
@@ -66,8 +66,8 @@ cw_in in vss 40f ; wire estimate, 400 um
 
 * gates of one half of a delay stage, standing in for the stage that d180 would drive
 .subckt line_next in vdd vss
-xn down in vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; stage input switch
-xp up in vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 ; stage input switch
+xn down in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; stage input switch
+xp up in vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; stage input switch
 cdown down vss 5f
 cup up vss 5f
 .ends line_next
@@ -75,9 +75,9 @@ cup up vss 5f
 
 
 def vctrl_points(vdd):
-    # 0.1 V steps over the window, coarser outside it where the delay is flat
+    # 0.1 V steps over the window, the floor at 0 V for the presets' slow starts, and vdd
     grid = [round(0.5 + 0.1 * k, 2) for k in range(8)]
-    points = set(grid) | {0.0, 1.5, INNER[0], INNER[1], SEARCH, round(vdd, 3)}
+    points = set(grid) | {0.0, INNER[0], INNER[1], SEARCH, round(vdd, 3)}
     return sorted(points)
 
 

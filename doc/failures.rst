@@ -120,9 +120,11 @@ Stages with both edges from starved pull-downs, two attempts
    the output drivers. D then held at -40 ps within 3 ps over vctrl in band 0 and within
    about 12 ps over bands 0 to 7, because each output edge follows one starved fall through
    the same latch, but the latch's second gate stays in the falling edge (-2.8% of the
-   period at band 0), and the added gates cut the fastest band to 728 MHz at tt. Neither
-   went in. The latch stage would need a fixed rise and fall skew of about 40 ps that
-   tracks the latch over corners, and about 25% more speed.
+   period at band 0), and the added gates cut the fastest band to 728 MHz at tt. At ss and
+   ff (bands 0 and 3) D held at -62 and -33 ps within 6 ps over vctrl and band, so it
+   follows the corner's gate delay, while the fastest band reached only 571 MHz at ss.
+   Neither went in. The latch stage would need a fixed rise and fall skew of about one
+   latch gate that tracks it over corners, and about 50% more speed at ss.
 
 Longer pull-up pfets
    The pfet starving device and its diode at L = 0.6 um instead of 0.3 um (widths doubled)
@@ -140,9 +142,10 @@ Sharpening inverters and the drivers for the new lane inputs
    node and the charge that the pull-down capacitor takes from the falling node set D at low
    current, and their balance moves with the corner and with every pull-up width. Scaling the
    whole stage by 1.25 (starving nfet 20 um, pfet 31.25 um, switches 2.5 and 11.25 um) with
-   3/7 um inverters restored the range at ss (835 MHz), but D then reads 1.07% at tt (band 2,
-   0.65 V), 1.37% at ss (band 0, 0.80 V) and 2.01% at ff (band 5, 0.65 V), with D running
-   from +11 to +37 ps at ff and from -20 to -10 ps at ss over the points that lock. A 50%
+   3/7 um inverters restored the range at ss (834 MHz), but D then reads 1.09% at tt (band 2,
+   0.65 V), 1.38% at ss (band 0, 0.80 V) and 2.02% at ff (band 5, 0.65 V), with D running
+   from +11 to +37 ps at ff and from -20 to -10 ps at ss over the points that lock (line
+   bench by hand with the lane chains' 10/18 um inputs, 2026-12-22 19:06 to 19:12 UTC). A 50%
    scaling, a 35 fF pull-down capacitor, a weaker latch pfet and a floor built from two
    copies of the replica's floor device were each tried at ss and moved D by less than the
    spread between the corners. No pull-up ratio can centre a spread of about 2.5% of the

@@ -36,7 +36,7 @@ xninb nb inb downb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd
 xnstarveb downb vctrl sourceb vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2x min l for flicker, wide so the resistor sets the slope
 xrdegenerateb sourceb vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; spreads the delay slope over the window
 xnfloorb downb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; floor current, band span 1.4 at tt
-xcdownb downb vdd sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; 24 fF to vdd, its charge on the falling node holds rise minus fall flat over vctrl
+xcdownb downb vdd sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; 24 fF to vdd, balances the charge that the pull-up's inner node dumps on a rising node
 xplatchb nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 ; weak latch, 2.5x n
 xnlatchb nb na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak latch, min w
 xbankb nb band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
@@ -48,7 +48,7 @@ xnina na in downa vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=
 xnstarvea downa vctrl sourcea vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2x min l for flicker, wide so the resistor sets the slope
 xrdegeneratea sourcea vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; spreads the delay slope over the window
 xnfloora downa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; floor current, band span 1.4 at tt
-xcdowna downa vdd sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; 24 fF to vdd, its charge on the falling node holds rise minus fall flat over vctrl
+xcdowna downa vdd sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; 24 fF to vdd, balances the charge that the pull-up's inner node dumps on a rising node
 xplatcha na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 ; weak latch, 2.5x n
 xnlatcha na nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak latch, min w
 xbanka na band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
@@ -57,10 +57,10 @@ cw_na na vss 2f ; wire estimate, 20 um
 * outputs
 * a small inverter keeps the driver's 30 fF off the starved nodes and gives it a sharp edge,
 * so the output's rise now follows the fall of the opposite node.
-xnsharpa sa na vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/5 of the pre-driver, for speed at ss
+xnsharpa sa na vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2/3 of the pre-driver, for speed at ss
 xpsharpa sa na vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 2.33x n, as the driver
 cw_sa sa vss 1f ; wire estimate, 10 um
-xnsharpb sb nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 1/5 of the pre-driver, for speed at ss
+xnsharpb sb nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2/3 of the pre-driver, for speed at ss
 xpsharpb sb nb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 2.33x n, as the driver
 cw_sb sb vss 1f ; wire estimate, 10 um
 xdrivertrue sa out vdd vss simq_delay_line_driver
@@ -82,8 +82,8 @@ cw_band2b band2b vss 4f ; wire estimate, 40 um
 
 * pull-up bias
 * a half-scale replica of one pull-down feeds the pfet diode, so the pull-up follows
-* the pull-down over vctrl and corners. its starving nfet is 1.2x half size, which
-* keeps rise and fall equal at the top of the window.
+* the pull-down over vctrl and corners. the replica's 1.2x starving nfet and the 2.6x
+* stage pfet together set the pull-up's strength.
 xnreplica nbias vctrl sourcereplica vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.3 ad=3.451 as=3.451 pd=24.38 ps=24.38 ; 1.2x half of the starving nfet
 xrreplica1 sourcereplica middlereplica vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; two in series, half-scale copy
 xrreplica2 middlereplica vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; two in series, half-scale copy
