@@ -156,8 +156,9 @@ hand with ``make blocks`` and ``make sense``, and the trim_live bench with ``mak
      - high
      - Lane chains sized for a delay sigma of at most 0.6 ps at ss, and every row that rests on
        matching run with mismatch samples.
-     - Now: rows lane_skew and lane_rise_fall with five mismatch samples at tt, ss and ff, and
-       the quad bench. The lanes are not resized yet, so both rows are pending.
+     - Now: rows lane_delay_sigma and lane_fall_sigma (lane_chain bench, 30 mismatch samples
+       at ss), rows lane_skew and lane_rise_fall with five mismatch samples at tt, ss and ff on
+       the core's full output load, and the quad bench.
    * - DR-15
      - At ss and 800 MHz vdcc still ramped after the bench's 100 cycles, i's duty was 46.1%,
        and ib and qb sat 12 degrees early while the lock row read 2.5 degrees.
@@ -175,16 +176,19 @@ hand with ``make blocks`` and ``make sense``, and the trim_live bench with ``mak
      - high
      - The psij bench starts from a clean ck_in through the input buffer, the line and the
        lanes, and the line and input buffer are designed for supply rejection.
-     - Later: row supply_jitter on the reworked psij bench with the estimator's stage shares.
-       The present figure leaves out the input buffer, which ``signoff/pending`` states.
+     - Now: row supply_jitter on the psij bench at tt, ss and ff and at 500 and 800 MHz, from a
+       clean ck_in through 100 ohm and 20 fF into the input buffer, the line at its searched lock
+       and all sixteen loaded lanes, with the estimator's share of each stage printed beside
+       the transient. The row is pending with its figures.
    * - DR-17
      - The input buffer's complement path gives about 10 ps of i-to-ib skew at ff, -40 C and
        500 MHz, 1.8 degrees on QB after IB.
      - medium
      - i and ib cross within 0.2 degree at every corner, and the latch sensor's trim halves
        what is left.
-     - Now: the quad bench measures QB after IB at every lane. Later: an input-buffer figure of
-       crossing skew at every corner and at the crossings.
+     - Now: row inbuf_skew (inbuf bench, five mismatch samples at tt, ss and ff, 500 and
+       800 MHz) and the quad bench, which measures QB after IB at every lane. Later: the
+       input-buffer bench at the crossings of the ranges (``crossings`` in ``signoff/pending``).
    * - DR-18
      - Releasing preset steps vctrl down by 46 to 95 mV, and the cold-start margin rested on the
        plan's table alone.
