@@ -1160,7 +1160,7 @@ true half to the right. In each half the nmos and pmos devices stand in two rows
 zone of metal2 tracks, the nmos terminals reaching their tracks on metal1 and the pmos
 terminals on metal3, and the bank's MIM caps lie in a row under the nmos devices. Figures
 below are from ``benches/line_fast.py`` (band 0, vctrl 1.2 V, 800 MHz, seed 1) run through
-``signoff sim signoff/delay_line.toml`` on 2026-12-22 between 18:30 and 19:35 UTC, on the
+``signoff sim signoff/delay_line.toml`` on 2026-12-22 between 18:30 and 19:50 UTC, on the
 extracted line unless marked schematic. Wiring capacitance is Magic's, capacitance only.
 
 Nodes shorted through the cap bank and the switches
@@ -1198,4 +1198,7 @@ Fast stage far from its row, three layouts
    Pmos parts of 4 um instead of 5 um moved the stage by 1 ps and were not kept. Moving the
    caps under the band switches cut the bank nodes to 2.4 to 9.3 fF but put 36.3 fF on na,
    for 514.4 ps at ss, and the pull-down cap's joints then met the pmos switch terminals on
-   metal3 (48 Magic errors), so that drawing was not kept either.
+   metal3 (48 Magic errors), so that drawing was not kept either. Bringing the tracks 0.5 um
+   from the rows instead of 0.9 um gave the figures that stand: 511.4 ps at ss, 422.7 ps at
+   tt and 337.6 ps at ff, with 32.6 fF of wiring on na, 19.0 fF on downa, 15.4 fF on sa,
+   31.1 fF on mid and 7.1 to 21.2 fF on the bank nodes.

@@ -327,13 +327,13 @@ proc height {devices type} {
 set nmos_top [expr {max([height $stage_nmos n], [height $bias_nmos n])}]
 set pmos_height [expr {max([height $stage_pmos p], [height $bias_pmos p])}]
 set rail(vss) 0
-set y [expr {$nmos_top + 0.9}]
+set y [expr {$nmos_top + 0.5}]
 foreach net $zone_tracks {
     dict set track_y $net $y
     set y [expr {$y + $pitch}]
 }
 set zone_top [expr {$y - $pitch}]
-set pmos_base [expr {$zone_top + 0.9 + $pmos_height}]
+set pmos_base [expr {$zone_top + 0.5 + $pmos_height}]
 set rail(vdd) $pmos_base
 set bank_y -0.8
 foreach net $bank_tracks {
