@@ -698,6 +698,14 @@ A driver scaled by 1.5 (6.75/15.75 and 27/63 um, pairs 6/14 and 9/21 um) read tt
 and -1.14 and ff -0.37 and +0.39. It was not kept, because the line's stage drivers copy the
 input buffer's sizes and no scale brought ff and ss within 0.6 degree together.
 
+The pre-driver pair's pfets were then narrowed, since the line's drivers carry no pair. At
+9.3, 6.5 and 5.3 um the worst of the two crossings at 800 MHz read tt 0.75, 0.21 and 0.23, ss
+0.39, 0.62 and 1.05 and ff 1.80, 1.36 and 1.15 degrees, and 5.3 um (1.33 times the n) was kept.
+At 500 MHz it reads tt 0.14, ss 0.64 and ff 0.72, and tt over five mismatch seeds reads 0.09
+to 0.33 at 800 MHz (schematic, 2026-12-22 19:45 UTC). The same pair with single-finger
+devices read about 0.4 degree less at ss and more at ff, so the junction areas of the pairs
+matter at this scale.
+
 i stopped toggling at the ends of vdcc
    With the driver resized, i stopped toggling at ss and 800 MHz for vdcc of 0 to 0.5 V with a
    40% input and 1.1 V and above with a 60% input (``benches/inbuf_sweep.py``, schematic,

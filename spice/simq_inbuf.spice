@@ -15,9 +15,9 @@ Xnp2 outb midb vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612
 * both levels are coupled, because the split leaves the chains 10 to 18 ps apart and either
 * pair alone left about a degree of i to ib skew at tt.
 Xmn1 mid midb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; near the pre-driver's own n
-Xmp1 mid midb vdd vdd sky130_fd_pr__pfet_01v8 w=9.3 l=0.15 nf=2 ad=1.349 as=2.697 pd=9.88 ps=19.76 ; 2.33x n, as the chain
+Xmp1 mid midb vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 nf=2 ad=0.7685 as=1.537 pd=5.88 ps=11.76 ; 1.33x n, splits the rise and fall difference between ss and ff
 Xmn2 midb mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; near the pre-driver's own n
-Xmp2 midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=9.3 l=0.15 nf=2 ad=1.349 as=2.697 pd=9.88 ps=19.76 ; 2.33x n, as the chain
+Xmp2 midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 nf=2 ad=0.7685 as=1.537 pd=5.88 ps=11.76 ; 1.33x n, splits the rise and fall difference between ss and ff
 Xon1 out outb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; a third of the final stage
 Xop1 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; a third of the final stage
 Xon2 outb out vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; a third of the final stage
