@@ -43,7 +43,7 @@ DETECTOR_VCTRL = 0.85
 # the pull-up bias vpc follows vctrl through a diode and 2 pF, so the line's delay lags a step of vctrl
 LAG_STEP_V = 0.04
 LAG_SETTLE = 10
-LAG_CYCLES = 20
+LAG_CYCLES = 30
 LAG_RATE = 500e6
 LAG_BANDS = (0, 7)
 LAG_POINTS = (0.65, 1.05)
@@ -55,8 +55,8 @@ SWITCHED_PHASES = (70.0, 85.0, 90.0, 95.0, 110.0)
 SWITCHED_FIRST = 16
 SWITCHED_HOLD = 12
 SWITCHED_RATES = (500e6, 800e6)
-# the mean current a cycle reads the same at 50 steps a cycle as at 100, to 0.02 degree of balance
-SWITCHED_STEPS = 50
+# 100 steps a cycle, because at 50 the pump's slope against phase moved by up to 4% (ff, 800 MHz)
+SWITCHED_STEPS = 100
 SWITCHED_POINTS = (0.85,)
 DCC_RATES = (500e6, 800e6)
 VDCC_POINTS = (0.5, 0.7, 0.9, 1.1, 1.3)
