@@ -21,7 +21,7 @@ FIN = 800e6
 DUTY_IN = 0.45
 
 # the core's settled vdcc less the DCC bench's, seed 1 by hand
-VDCC_CORE_SHIFT_V = {"tt": -0.0325, "ss": -0.020}
+VDCC_CORE_SHIFT_V = {"tt": -0.025, "ss": -0.020, "ff": -0.023}
 
 # cycle plan, in input cycles, from the probe runs at tt
 PROBE = 64

@@ -1159,6 +1159,17 @@ Starting from the core's own vdcc level
    from the model's. The code step of 4 LSB took 80 cycles, so the cap is now 128 cycles a
    state.
 
+   At ff, seed 1, on the same schematic, with no core level for ff yet, the probe put vdcc at
+   0.9028 V against its preset of 0.9218 V and the run started again from there. vdcc settled
+   at 0.8985 V, and its last 4 mV took 120 cycles in swap 0 at trim 0, so the run took 344
+   cycles (64 for the probe, then 64, 120, 72 and 24) and 1923 s with a load average of about
+   4 (fit 72 s), beyond the bench's 30-minute limit in CI. It read error_deg 0.78,
+   untrimmed_deg 1.23 and duty 47.86 to 49.98%, took code 2 (t0 1, t1 3), and both checked
+   decisions agreed with the model's. The core levels are now 25 mV (tt, from this commit's
+   run), 20 mV (ss) and 23 mV (ff) below the committed presets, so that a sample near them
+   needs no restart. The restart's own start costs about 64 cycles, because vctrl falls by
+   about 70 mV in the first half cycle and overshoots as the loop recovers.
+
 Delay line layout
 -----------------
 
