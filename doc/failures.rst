@@ -1103,14 +1103,13 @@ Duty spread between blocks
 Settling by block means with a restart
    The bench now reads every state once the block means of vctrl and vdcc have changed by less
    than 1 mV and 0.3 mV a block over two successive blocks, after at least 32 cycles from a swap
-   to 1 or a code step and 24 from a swap to 0, and fails a state that is not flat within 96
-   cycles. Where vdcc still moves after a 64-cycle probe, the run starts again (``alterparam``
+   to 1 or a code step and 24 from a swap to 0, and fails a state that is not flat within its
+   cap of cycles. Where vdcc still moves after a 64-cycle probe, the run starts again (``alterparam``
    and ``reset``, which keep the sample's mismatch) from vctrl's last block mean and from the
    level at which a straight line through each block's change against its starting level
    gives no change. At tt, seed 1, that level was 0.8284 V and vdcc settled at 0.8297 V (with
-   a limit of 0.2 mV a block). The
-   untrimmed figure is now taken, as the trimmed one, over the last 21 cycles in swap 0, where
-   it spanned both swap states before. Both runs below were made by hand on the schematic of
+   a limit of 0.2 mV a block). The untrimmed figure is now taken, as the trimmed one, over the
+   last 21 cycles in swap 0, where it spanned both swap states before. Both runs below were made by hand on the schematic of
    the same commit, at tt with seed 1, the first with a load average of 2 to 3 from other jobs
    and the second with about 5.
 
