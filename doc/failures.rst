@@ -1169,6 +1169,13 @@ Starting from the core's own vdcc level
    needs no restart. The restart's own start costs about 64 cycles, because vctrl falls by
    about 70 mV in the first half cycle and overshoots as the loop recovers.
 
+   At tt, seed 1, on the schematic of the next commit, the run started vdcc at 0.8372 V,
+   settled it at 0.8392 V without a restart, and took 176 cycles (48, 24, 80 and 24) and 497 s
+   with a load average of about 4 (fit 38 s). It read error_deg 1.19, untrimmed_deg 1.66 and
+   duty 49.28 to 50.57%, took code -2 again, and all 4 checked decisions differed from the
+   model's. Other blocks changed between the two tt runs on the later commits, so the 0.4%
+   between their duty_min_pct is not the bench's alone.
+
 Delay line layout
 -----------------
 
