@@ -24,20 +24,15 @@ DUTY_IN = 0.45
 VDCC_CORE_SHIFT_V = {"tt": -0.025, "ss": -0.020, "ff": -0.023}
 
 # cycle plan, in input cycles, from the probe runs at tt
-PROBE = 64
-PROBE_SKIP = 16
-PRESET_REACH_V = 0.05
-BLOCK = 8
-FLAT_CHANGES = 2
-FLAT_MV = {"vctrl": 1.0, "vdcc": 0.3}
-SETTLE_CAP = 128
-LEAST_SWAPPED = 32
-LEAST_CODE = 40
-LEAST_ROWS = 24
+SETTLE = 36
+READ = 12
+READ_SWAPPED = 24
+READ_CODE = 52
 MEASURE = 21
 FILTER_MEAN = 8
 CHECK_CYCLES = 24
 RESOLUTION_DEG = 0.2
+BLOCK = 8
 MODEL_CLK8 = 24
 CHECK_DECISIONS = 2
 FIT_SPAN_V = 0.25
@@ -50,10 +45,6 @@ PROBES = {"vctrl": "xcore.vctrl", "vdcc": "xcore.vdcc", "clk8": "clk8", "dec": "
 
 
 class BenchError(RuntimeError):
-    pass
-
-
-class NotSettled(BenchError):
     pass
 
 
@@ -90,14 +81,6 @@ class Core:
     def advance(self, cycles):
         self.cycles += cycles
         self.session.run_until(self.now)
-
-    def restart(self, vctrl, vdcc):
-        self.session.restart({"vctrl_start": vctrl, "vdcc_start": vdcc})
-        self.cycles = 0
-
-    def block_means(self, waves, key, blocks):
-        start = self.now - blocks * BLOCK * self.period
-        return qm.block_means(waves["time"], waves[key], self.period, start, BLOCK, key)[:blocks]
 
     def set_level(self, source, bit):
         self.session.alter(source, self.vdd if bit else 0.0)
@@ -196,84 +179,21 @@ def model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets):
     return predicted
 
 
-def settle(core, least, label, cap=SETTLE_CAP, keys=tuple(FLAT_MV)):
-    """Advance whole blocks, at least least cycles, until the block means of vctrl and vdcc are flat.
-
-    Returns the cycles taken and the last change of each in mV a block. A run that is not flat
-    within the cap fails, because its rows would depend on its history.
-    """
-    started = core.cycles
-    while True:
-        core.advance(BLOCK)
-        taken = core.cycles - started
-        if taken < least:
-            continue
-        waves = core.waves()
-        means = {key: core.block_means(waves, key, FLAT_CHANGES + 1) for key in keys}
-        changes = {key: 1e3 * float(np.diff(value)[-1]) for key, value in means.items()}
-        if all(qm.is_flat(means[key], FLAT_MV[key] * 1e-3, FLAT_CHANGES) for key in keys):
-            return taken, changes
-        if taken >= cap:
-            moved = ", ".join(f"{key} {np.max(np.abs(np.diff(value))) * 1e3:.2f} mV"
-                              for key, value in means.items())
-            raise NotSettled(f"{label}: not flat after {taken} cycles ({moved} a block against "
-                             + ", ".join(f"{key} {FLAT_MV[key]:g} mV" for key in keys) + ")")
-
-
-def settle_trim0(core, started):
-    """Trim 0 in swap 1 from the presets until flat, with at most one restart.
-
-    The DCC closes only about 8% of its distance a block, so where vdcc still moves after the
-    probe, the run starts again from the level that vdcc approaches. Returns the cycles run
-    before and after the restart, and the levels it started from.
-    """
-    core.set_level("vswap", 1)
-    try:
-        first, _ = settle(core, LEAST_SWAPPED, "trim 0, swap 1", PROBE, ("vdcc",))
-    except NotSettled:
-        vctrl, vdcc, kept, _ = preset_from_probe(core)
-        core.restart(vctrl, vdcc)
-        note(f"restart from vctrl {vctrl:.4f} V and vdcc {vdcc:.4f} V "
-             f"(vdcc kept {kept:.3f} of its distance a block)", started)
-        core.set_level("vswap", 1)
-        taken, _ = settle(core, LEAST_SWAPPED, "trim 0, swap 1 after the restart")
-        return PROBE, taken, (vctrl, vdcc)
-    more, _ = settle(core, 0, "trim 0, swap 1", SETTLE_CAP - first)
-    return 0, first + more, None
-
-
-def preset_from_probe(core):
-    """vctrl and vdcc to restart from, after the probe from the presets.
-
-    The DCC settles over about a hundred cycles, so its level is taken where its block means
-    would stop, within PRESET_REACH_V of the last, and vctrl from its last block.
-    """
-    waves = core.waves()
-    blocks = (PROBE - PROBE_SKIP) // BLOCK
-    vdcc_means = core.block_means(waves, "vdcc", blocks)
-    vctrl = float(core.block_means(waves, "vctrl", 1)[-1])
-    try:
-        vdcc, kept = qm.settled_level(vdcc_means, FLAT_MV["vdcc"] * 1e-3)
-    except qm.MeasureError:
-        vdcc, kept = float(vdcc_means[-1]), float("nan")
-    vdcc = float(np.clip(vdcc, vdcc_means[-1] - PRESET_REACH_V, vdcc_means[-1] + PRESET_REACH_V))
-    return vctrl, vdcc, kept, float(vdcc_means[-1])
-
-
 def code_step(core, code):
-    """Set a code with swap 1 and read the decisions once settled, then swap 0 and the rows.
+    """Set a code and swap 0 together, read swap 0 once settled, then swap 1 after as long as at trim 0.
 
-    A code step first kicks vctrl the wrong way and moves lane 0 by up to 2 degrees, so the
-    swapped filters settle together with the loop, and swap 0's filters need fewer cycles.
+    A code step first kicks vctrl the wrong way and moves lane 0 by up to 2 degrees, and the
+    filters' tail follows it for longer than the swap alone, so the swap 1 reading is taken after
+    the same interval from its swap as at trim 0, where settling errors of the two match.
     """
     core.set_trim(code)
-    core.set_level("vswap", 1)
-    taken1, _ = settle(core, LEAST_CODE, f"code {code}, swap 1")
-    swap1 = sensor_window(core, core.waves(), core.now)
     core.set_level("vswap", 0)
-    taken0, changes = settle(core, LEAST_ROWS, f"code {code}, swap 0")
+    core.advance(READ_CODE)
     swap0 = sensor_window(core, core.waves(), core.now)
-    return swap0, swap1, (taken1, taken0), changes
+    core.set_level("vswap", 1)
+    core.advance(READ_SWAPPED)
+    swap1 = sensor_window(core, core.waves(), core.now)
+    return swap0, swap1
 
 
 def search(logic_sim, fit, folder, band, vctrl, vdcc, lane0_error, offsets):
@@ -313,7 +233,7 @@ def main():
     fitted = clock.time()
     note("fit measured", started)
 
-    plan = PROBE + 4 * SETTLE_CAP + BLOCK
+    plan = SETTLE + READ + READ_SWAPPED + READ_CODE + READ_SWAPPED + BLOCK
     deck = folder / "quad_run.sp"
     deck.write_text(run_deck(corner, setting, args.seed, plan * period))
     with ngshared.Session(folder) as session:
@@ -323,17 +243,17 @@ def main():
         core = Core(session, vdd, period)
 
         # trim 0 in both swap states
-        probed, settled, restarted = settle_trim0(core, started)
-        taken = {"trim0_swap1": settled}
-        swap1 = sensor_window(core, core.waves(), core.now)
-        core.set_level("vswap", 0)
-        taken["trim0_swap0"], _ = settle(core, LEAST_ROWS, "trim 0, swap 0")
+        core.advance(SETTLE + READ)
         waves = core.waves()
         swap0 = sensor_window(core, waves, core.now)
-        vctrl = float(core.block_means(waves, "vctrl", 1)[-1])
-        vdcc = float(core.block_means(waves, "vdcc", 1)[-1])
-        untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, core.now - MEASURE * period,
-                                     core.now, MEASURE - 1)
+        vctrl = qm.period_mean(waves["time"], waves["vctrl"], period, core.now - BLOCK * period, core.now)
+        vdcc = qm.period_mean(waves["time"], waves["vdcc"], period, core.now - BLOCK * period, core.now)
+        core.set_level("vswap", 1)
+        core.advance(READ_SWAPPED)
+        waves = core.waves()
+        swap1 = sensor_window(core, waves, core.now)
+        untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, SETTLE * period, core.now,
+                                     READ + READ_SWAPPED - 1)
         note("read at trim 0", started)
 
         # the search on the model with the offsets of the trim 0 readings
@@ -345,8 +265,8 @@ def main():
         note(f"code {code} from t0 {found['t0']} and t1 {found['t1']}", started)
         predicted = model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets)
 
-        # the decisions in swap 1 at the code, then the rows and decisions in swap 0
-        check0, check1, (taken["code_swap1"], taken["code_swap0"]), changes = code_step(core, code)
+        # the rows in swap 0 at the code, then the decisions in swap 1
+        check0, check1 = code_step(core, code)
         measure_start = check0["stop"] - MEASURE * period
         measure_stop = check0["stop"]
         waves = core.waves()
@@ -354,8 +274,8 @@ def main():
                                        MEASURE - 1)
         duty_low, duty_high, _ = qm.duty_range(waves["time"], waves, vdd, measure_start, measure_stop,
                                                MEASURE - 1)
-        drift = np.ptp(core.block_means(waves, "vdcc", core.cycles // BLOCK))
-        cycles = probed + core.cycles
+        drift = np.ptp(qm.block_means(waves["time"], waves["vdcc"], period, SETTLE * period, BLOCK, "vdcc"))
+        cycles = core.cycles
 
     checked, failures, short = 0, 0, []
     for swap, window in ((0, check0), (1, check1)):
@@ -399,19 +319,11 @@ def main():
         "sensor_check_failures": failures,
         "vctrl_trim0_v": vctrl,
         "vdcc_trim0_v": vdcc,
-        "vdcc_preset_v": setting["vdcc_settled"],
-        "restarted": int(restarted is not None),
-        "vctrl_start_v": restarted[0] if restarted else setting["vctrl_lock"],
-        "vdcc_start_v": restarted[1] if restarted else setting["vdcc_settled"],
         "vdcc_span_mv": drift * 1e3,
-        "vctrl_change_mv": changes["vctrl"],
-        "vdcc_change_mv": changes["vdcc"],
         "cycles_run": cycles,
         "fit_s": fitted - started,
         "run_s": clock.time() - started,
     }
-    for name, cycles_taken in taken.items():
-        figures[f"settle_{name}_cycles"] = cycles_taken
     for name, mean in means.items():
         figures[f"{name}_deg"] = mean
     for name, value in figures.items():

@@ -1176,6 +1176,14 @@ Starting from the core's own vdcc level
    model's. Other blocks changed between the two tt runs on the later commits, so the 0.4%
    between their duty_min_pct is not the bench's alone.
 
+The settled reading does not fit CI
+   At ff, seed 1, the settled run needed a restart and took 344 cycles and 1923 s alone, past
+   the bench's 30 minutes a run before CI's eight-way load is counted, and fifteen samples of
+   500 to 1900 s each would take most of CI's 200 core-minutes. The bench was put back on its
+   cycle plan (148 cycles), started from the core's own vdcc level at each corner, and the
+   flatness test and restart were removed with it. The rows are read early where a sample's
+   vdcc settles away from that level (``quad_settling``), until the DCC settles faster.
+
 Delay line layout
 -----------------
 

@@ -133,57 +133,6 @@ def test_block_means_of_a_settling_ramp():
     means = qm.block_means(TIME, ramp, PERIOD, 0.0, 4)
     assert len(means) == 7
     assert means[0] > means[-1]
-    assert not qm.is_flat(means[:3], 1e-3, 2)
-    assert qm.is_flat(means, 1e-3, 2)
-    assert not qm.is_flat(means, 1e-6, 2)
-    assert not qm.is_flat(means[:2], 1e-3, 2)
-
-
-def test_flatness_refuses_a_bad_tolerance_or_mean():
-    with pytest.raises(qm.MeasureError, match="positive"):
-        qm.is_flat([0.9, 0.9, 0.9], 0.0, 2)
-    with pytest.raises(qm.MeasureError, match="not a number"):
-        qm.is_flat([0.9, float("nan"), 0.9], 1e-3, 2)
-
-
-@pytest.mark.parametrize("start, final", [(0.862, 0.827), (0.80, 0.83)])
-def test_settled_level_of_a_first_order_loop(start, final):
-    means = final + (start - final) * 0.9 ** np.arange(6)
-    level, kept = qm.settled_level(means, 1e-4)
-    assert level == pytest.approx(final, abs=1e-6)
-    assert kept == pytest.approx(0.9, abs=1e-6)
-
-
-def test_settled_level_of_flat_means_is_the_last():
-    level, kept = qm.settled_level([0.8301, 0.8302, 0.8301, 0.8303], 3e-4)
-    assert level == 0.8303
-    assert kept == 0.0
-
-
-@pytest.mark.parametrize("means, match", [([0.8, 0.81], "three"), ([0.8, float("nan"), 0.82], "not a number"),
-                                          ([0.80, 0.81, 0.83, 0.87], "first-order"),
-                                          ([0.80, 0.82, 0.80, 0.82], "first-order")])
-def test_settled_level_refuses_means_that_do_not_settle(means, match):
-    with pytest.raises(qm.MeasureError, match=match):
-        qm.settled_level(means, 1e-3)
-
-
-@pytest.mark.spice
-def test_a_restarted_run_starts_from_the_new_parameter(tmp_path):
-    from simq import ngshared
-
-    deck = tmp_path / "rc.sp"
-    deck.write_text("rc hold, 1 Mohm onto 1 nF from a preset level\n.param start=0.5\n"
-                    "vin in 0 dc 0\nr1 in out 1meg\nc1 out 0 1n\n.ic v(out)={start}\n.tran 10n 5u\n.end\n")
-    with ngshared.Session(tmp_path) as session:
-        session.source(deck)
-        session.run_until(1e-6)
-        assert session.vector("v(out)")[0] == pytest.approx(0.5, abs=1e-4)
-        session.restart({"start": 0.2})
-        reached = session.run_until(1e-6)
-        assert reached < 1.02e-6
-        assert session.vector("v(out)")[0] == pytest.approx(0.2, abs=1e-4)
-        assert session.vector("v(out)")[-1] == pytest.approx(0.2 * np.exp(-reached / 1e-3), abs=1e-4)
 
 
 def test_sensor_offsets_from_both_swap_states():

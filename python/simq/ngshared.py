@@ -190,14 +190,3 @@ class Session:
             raise NgspiceError(f"alterparam {name} would reset the running transient")
         self.command(f"alterparam {name}={value:.9g}")
         self.command("reset")
-
-    def restart(self, values):
-        """Set deck parameters and start the transient again from time 0.
-
-        The circuit keeps the mismatch drawn when the deck was sourced, and every alter made
-        since is lost.
-        """
-        for name, value in values.items():
-            self.command(f"alterparam {name}={value:.9g}")
-        self.command("reset")
-        self._started = False

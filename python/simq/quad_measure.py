@@ -150,41 +150,6 @@ def block_means(time, value, period, start, cycles, name="waveform"):
                      for k in range(count)])
 
 
-def is_flat(means, tolerance, count):
-    """True once the last count changes between block means all lie within tolerance."""
-    means = np.asarray(means, dtype=float)
-    if not tolerance > 0 or count < 1:
-        raise MeasureError("flatness needs a positive tolerance and count")
-    if not np.all(np.isfinite(means)):
-        raise MeasureError("flatness: a block mean is not a number")
-    if len(means) < count + 1:
-        return False
-    return bool(np.all(np.abs(np.diff(means[-(count + 1):])) < tolerance))
-
-
-def settled_level(means, tolerance):
-    """Level that the block means of a first-order loop approach, and the share of the distance left each block.
-
-    Such a loop closes a fixed share of its distance to the settled level every block, so each
-    change is a straight line in the level it starts from and is zero at the settled level.
-    Means that already move less than tolerance a block give the last mean.
-    """
-    means = np.asarray(means, dtype=float)
-    if means.ndim != 1 or len(means) < 3:
-        raise MeasureError("settled level: need three or more block means")
-    if not np.all(np.isfinite(means)):
-        raise MeasureError("settled level: a block mean is not a number")
-    changes = np.diff(means)
-    if np.all(np.abs(changes) < tolerance):
-        return float(means[-1]), 0.0
-    slope, intercept = np.polyfit(means[:-1], changes, 1)
-    kept = 1.0 + slope
-    if not 0.0 < kept < 1.0:
-        raise MeasureError(f"settled level: the block means do not settle as a first-order loop "
-                           f"(each block keeps {kept:.3f} of the distance)")
-    return float(-intercept / slope), float(kept)
-
-
 def sensor_offsets(reading_swap0, reading_swap1, error_swap0, error_swap1):
     """Offsets of the sensor in each swap state, referred to q's phase.
 
