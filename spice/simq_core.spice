@@ -25,44 +25,44 @@ xdn_qb vss qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xdp_qb vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 ; divider clock gates, p side
 
 * stage 2 replica load, so stage 2 loads q and qb as stage 1 loads i and ib
-xrn_a0 r_a0 d180 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; lane input copy
-xrp_a0 r_a0 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; lane input copy
+xrn_a0 r_a0 d180 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane input copy
+xrp_a0 r_a0 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane input copy
 cw_r_a0 r_a0 vss 5f ; wire estimate, 50 um
-xrn_a1 r_a1 d180 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; lane input copy
-xrp_a1 r_a1 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; lane input copy
+xrn_a1 r_a1 d180 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane input copy
+xrp_a1 r_a1 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane input copy
 cw_r_a1 r_a1 vss 5f ; wire estimate, 50 um
-xrn_a2 r_a2 d180 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; lane input copy
-xrp_a2 r_a2 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; lane input copy
+xrn_a2 r_a2 d180 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane input copy
+xrp_a2 r_a2 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane input copy
 cw_r_a2 r_a2 vss 5f ; wire estimate, 50 um
-xrn_a3 r_a3 d180 vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; lane input copy
-xrp_a3 r_a3 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; lane input copy
+xrn_a3 r_a3 d180 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane input copy
+xrp_a3 r_a3 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane input copy
 cw_r_a3 r_a3 vss 5f ; wire estimate, 50 um
 xrn_a4 r_a4 d180 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; detector input copy
 xrp_a4 r_a4 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; detector input copy
 cw_r_a4 r_a4 vss 5f ; wire estimate, 50 um
-xrn_a6 r_a6 d180 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; next stage input copy
-xrp_a6 r_a6 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; next stage input copy
+xrn_a6 r_a6 d180 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; next stage input copy
+xrp_a6 r_a6 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; next stage input copy
 cw_r_a6 r_a6 vss 5f ; wire estimate, 50 um
 xrn_a7 r_a7 d180 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; divider input copy
 xrp_a7 r_a7 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; divider input copy
 cw_r_a7 r_a7 vss 5f ; wire estimate, 50 um
-xrn_b0 r_b0 d180b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; lane input copy
-xrp_b0 r_b0 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; lane input copy
+xrn_b0 r_b0 d180b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane input copy
+xrp_b0 r_b0 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane input copy
 cw_r_b0 r_b0 vss 5f ; wire estimate, 50 um
-xrn_b1 r_b1 d180b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; lane input copy
-xrp_b1 r_b1 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; lane input copy
+xrn_b1 r_b1 d180b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane input copy
+xrp_b1 r_b1 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane input copy
 cw_r_b1 r_b1 vss 5f ; wire estimate, 50 um
-xrn_b2 r_b2 d180b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; lane input copy
-xrp_b2 r_b2 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; lane input copy
+xrn_b2 r_b2 d180b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane input copy
+xrp_b2 r_b2 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane input copy
 cw_r_b2 r_b2 vss 5f ; wire estimate, 50 um
-xrn_b3 r_b3 d180b vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 ; lane input copy
-xrp_b3 r_b3 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=3.5 l=0.15 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; lane input copy
+xrn_b3 r_b3 d180b vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane input copy
+xrp_b3 r_b3 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane input copy
 cw_r_b3 r_b3 vss 5f ; wire estimate, 50 um
 xrn_b4 r_b4 d180b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; detector input copy
 xrp_b4 r_b4 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; detector input copy
 cw_r_b4 r_b4 vss 5f ; wire estimate, 50 um
-xrn_b6 r_b6 d180b vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; next stage input copy
-xrp_b6 r_b6 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; next stage input copy
+xrn_b6 r_b6 d180b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; next stage input copy
+xrp_b6 r_b6 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; next stage input copy
 cw_r_b6 r_b6 vss 5f ; wire estimate, 50 um
 xrn_b7 r_b7 d180b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; divider input copy
 xrp_b7 r_b7 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; divider input copy
