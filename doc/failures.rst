@@ -275,6 +275,18 @@ Lock search counted a start-up edge
    start-up edge, so delays read one period long. It now counts q's edge after i's third
    edge.
 
+Ripple started off its zero crossing
+   With the input buffer in the psij bench, a ripple that started at a non-zero phase left the
+   buffer's slow bias nodes off their mean for the whole run, and ib and qb read 44 ps at tt
+   and 800 MHz. The ripple now starts at its zero crossing and the clock is shifted against it,
+   after which the transient and the estimate agree within 1.6 to 3.2 ps at the six points,
+   the estimate always higher (psij bench by hand, schematic, 2026-12-22).
+
+Estimator too slow for the full path
+   The estimate on the whole path took 151 s and 3.4 GB a run. Leaving out the chapter form,
+   settling two periods and a 2 ps step brought it to about 50 s, and the shares moved by less
+   than 0.2 ps.
+
 Input buffer
 ------------
 
