@@ -839,6 +839,20 @@ Transistor loop bandwidth below the floor at ff 500
    The same runs read f_bw/f_in = 1/(2 pi tau) of 0.0099 at ff and 500 MHz (band 7), under the
    1/100 floor, beside the 0.0089 at ff and 800 MHz recorded under Loop.
 
+Line lag share refused at tt
+   After the line's stage was scaled by 1.25 and given its sharpening inverters, the model
+   bench's line-lag fit at band 7 and 0.65 V read a fall share of -24 at tt, because the fall
+   delay's net change for the 40 mV step was only 0.42 ps while its lagging part was about
+   10 ps. The model's input check refused shares beyond 10, so the CI run of 2026-12-22 from
+   20:40 UTC had no model figures at tt. The check now refuses shares beyond 100, and the
+   model bench at tt passed on a run by hand.
+
+Loop bandwidth under the floor at ff
+   The same CI run read bandwidth_low at 0.00940 at ff on the model, under the 0.01 floor,
+   after the line's 1.25x stage lowered its delay gain. The loop capacitor was cut from 1.5 to
+   1.3 pF, and the model bench by hand read 0.01055 at ff and 0.0158 at tt, with the largest
+   f_bw/f_in at 0.02367 (tt). ss was not rerun.
+
 Loop
 ----
 

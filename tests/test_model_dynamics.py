@@ -175,7 +175,7 @@ def lagged(fit):
     (garbled("switched", "dump_offset_v", [[[0.0] * 7, [0.0] * 7]], switched), "switched.dump_offset_v.0"),
     (garbled("switched", "dump_gain_a_per_v", [[math.inf]], switched), "switched.dump_gain_a_per_v.0.0"),
     (garbled("switched", "phase_deg", [0.0] + PHASES[1:], switched), "switched.phase_deg.0"),
-    (garbled("line_lag", "rise_share", [[0.8, 12.0], [0.8, 0.8]], lagged), "line_lag.rise_share.0.1"),
+    (garbled("line_lag", "rise_share", [[0.8, 120.0], [0.8, 0.8]], lagged), "line_lag.rise_share.0.1"),
     (garbled("line_lag", "tau_s", [[3e-9, math.nan], [3e-9, 3e-9]], lagged), "line_lag.tau_s.0.1"),
     (garbled("line_lag", "bands", [4, 3], lagged), "line_lag.bands.1"),
 ])

@@ -221,9 +221,10 @@ def _check_line_lag(table, vdd):
     checked = {"bands": bands, "vctrl_v": points,
                "tau_s": _grid(table, "tau_s", path, bands, points, low=1e-12, high=1e-6)}
     # a share grows large where an edge's instant and lagging parts nearly cancel, as for the fall
-    # at band 7 and 0.65 V, so only a wild value is refused
+    # at band 7 and 0.65 V (-24 at tt on the 1.25x stage, a 0.42 ps net change with a 10 ps
+    # lagging part), so only a wild value is refused
     for key in ("rise_share", "fall_share"):
-        checked[key] = _grid(table, key, path, bands, points, low=-10.0, high=10.0)
+        checked[key] = _grid(table, key, path, bands, points, low=-100.0, high=100.0)
     return checked
 
 

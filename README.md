@@ -27,122 +27,123 @@ dec, clk8 --> simq_logic (sequencer, band search, guard, trim, lock, APB3 regist
 | Block | File | Job |
 |---|---|---|
 | simq_bias | spice/simq_bias.spice | beta multiplier with start-up, 20 uA at tt |
-| simq_inbuf | spice/simq_inbuf.spice | starved duty adjuster with unstarved legs, complementary driver |
+| simq_inbuf | spice/simq_inbuf.spice | starved duty adjuster with unstarved legs, complementary driver with cross-coupled pairs at the pre-driver outputs and at i and ib |
 | simq_dcc | spice/simq_dcc.spice | duty integrator on lane 0's loaded outputs, mid-supply preset |
-| simq_delay_line | spice/simq_delay_line.spice | two latched starved stages, 3-bit MIM banks, drivers |
+| simq_delay_line | spice/simq_delay_line.spice | two latched starved stages, 3-bit MIM banks, sharpening inverters, drivers equal to the input buffer's; drawn by layout/simq_delay_line.tcl |
 | simq_detector | spice/simq_detector.spice | XOR with equal input structure, complementary pump drive |
-| simq_charge_pump | spice/simq_charge_pump.spice | cascoded steering pump scaled by band, trim DAC, 1.5 pF loop capacitor, preset |
+| simq_charge_pump | spice/simq_charge_pump.spice | cascoded steering pump scaled by band, trim DAC, 1.3 pF loop capacitor, preset |
 | simq_sense | spice/simq_sense.spice | rotation swap, rising-edge latch and band-search xor on lane 0's outputs, window taps, clocked comparator |
-| simq_lane_buffer | spice/simq_lane_buffer.spice | two-stage chain into 120 fF, sized by the slope-based estimate |
+| simq_lane_buffer | spice/simq_lane_buffer.spice | two-stage chain into 120 fF, gate area set by the delay sigma at ss, taper by the slope-based estimate |
 | simq_div8 | spice/simq_div8.spice | three TSPC divide-by-2 stages |
 | simq_core | spice/simq_core.spice | top level |
 
 ## Results
 
-Every figure in the first table comes from one CI run of `make test` in a clean clone
-(2026-12-22, 04:31 to 05:35 UTC, 64 minutes on 8 cores), from the schematic: transistors with
+Every figure in the tables below comes from one CI run of `make test` in a clean clone
+(2026-12-22, 20:40 to 21:49 UTC, 69 minutes on 8 cores), from the schematic: transistors with
 junction areas and estimated wire loads. Rows bandwidth_low, bandwidth_high and cold_start
 come from the sampled loop model fitted in that run to the blocks' simulations, and
-logic_bench and logic_reset from the logic in Icarus. No block is drawn yet, so no figure
-comes from an extracted layout. The verdict of that run was SIGNOFF OPEN: every failing
-item stands in `signoff/pending`, and the three planted faults were caught.
+logic_bench and logic_reset from the logic in Icarus. The delay line is drawn, but its
+extraction is not yet in `signoff/simq.toml`, so no row of the specification comes from an
+extracted layout (`extracted_loop` in `signoff/pending`). The verdict of that run was
+SIGNOFF FAIL: the model bench at tt stopped on a line-lag share of -24 at band 7 and
+0.65 V, which the model's input check refused, so bandwidth_low, bandwidth_high and
+cold_start had no figure at tt and the planted loop capacitor fault could not be caught, and
+the model read bandwidth_low at ff at 0.00940, under its 0.01 floor. After that run the
+check was widened to shares of 100 (a 0.42 ps net change with a 10 ps lagging part) and the
+loop capacitor was cut from 1.5 to 1.3 pF; the model bench was run by hand at tt and ff on
+that state: bandwidth_low 0.0158 and 0.01055, bandwidth_high 0.02367 and 0.01575, and cold_start 6.283 us at tt and ff (2026-12-22, 21:45 to 21:58 UTC, schematic and model); ss was not rerun. Every other failing item stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
-| range_low (lowest rate locked) | at most 500 MHz | 247.3 | 154.6 | 410.4 | line (schematic) |
-| range_high (highest rate locked) | at least 800 MHz | 1096 | 851.4 | 1446 | line (schematic) |
-| band_overlap | at least 10% | 66.37 | 65.26 | 66.24 | line (schematic) |
-| inner_overlap (within 0.65 to 1.05 V) | at least 5% | 49.73 | 45.93 | 49.25 | line (schematic) |
-| false_lock_margin at the search voltage | at least 0% | 32.84 | 8.815 | 53.63 | line (schematic) |
-| power at 800 MHz, sixteen loads | at most 25 mW | 13.68 | 12.50 | | power (schematic) |
-| lock_typical and lock, 500 MHz | at most 5 deg | 0.960 | 2.354 | 0.858 | loop (schematic) |
-| lock_typical and lock, 800 MHz | at most 5 deg | 1.561 | 2.945 | 1.465 | loop (schematic) |
-| bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | 0.01496 | 0.01674 | 0.01018 | model (model) |
-| bandwidth_high (largest f_bw/f_in) | at most 0.05 | 0.02462 | 0.03396 | 0.01570 | model (model) |
-| cold_start (band search and trim, 500 MHz) | at most 8 us | 6.283 | 6.283 | 6.283 | model (model with logic) |
-| logic_bench (failures of 234 checks in 33 cases) | 0 | 0 | | | logic (Icarus) |
+| range_low (lowest rate locked) | at most 500 MHz | 271.6 | 171.5 | 437.6 | line (schematic) |
+| range_high (highest rate locked) | at least 800 MHz | 1063 | 834.4 | 1387 | line (schematic) |
+| band_overlap | at least 10% | 69.3 | 60.8 | 71.74 | line (schematic) |
+| inner_overlap (within 0.65 to 1.05 V) | at least 5% | 52.49 | 41.98 | 55.52 | line (schematic) |
+| false_lock_margin at the search voltage | at least 0% | 39.25 | 19.1 | 57.19 | line (schematic) |
+| power at 800 MHz, sixteen loads | at most 25 mW | 19.62 | 17.97 | | power (schematic) |
+| lock_typical and lock, 500 MHz | at most 5 deg | 2.187 | 0.705 | 3.261 | loop (schematic) |
+| lock_typical and lock, 800 MHz | at most 5 deg | 1.224 | 0.649 | 2.515 | loop (schematic) |
+| bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | no figure | 0.0102 | 0.00940 | model (model) |
+| bandwidth_high (largest f_bw/f_in) | at most 0.05 | no figure | 0.02363 | 0.01402 | model (model) |
+| cold_start (band search and trim, 500 MHz) | at most 8 us | no figure | 6.283 | 6.283 | model (model with logic) |
+| lane_skew, five mismatch samples | at most 2 ps | 0.74 to 0.99 | 0.98 to 1.30 | 0.49 to 0.63 | lane (schematic) |
+| lane_rise_fall, five mismatch samples | at most 5 ps | 2.03 to 2.58 | 0.49 to 1.12 | 2.98 to 3.36 | lane (schematic) |
+| lane_delay_sigma and lane_fall_sigma, 30 samples | at most 0.6 ps | | 0.294 and 0.305 | | lane_chain (schematic) |
+| logic_bench (failures) | 0 | 0 | | | logic (Icarus) |
 | logic_reset (unknown outputs after reset) | 0 | 0 | | | logic (Icarus) |
 | powerup_clk8 (clk8 edges after 2 us without input) | at least 5 | 6 | 6 | 6 | powerup (schematic) |
 
-Rows measured in the same run that miss, with their figures (each stands in `signoff/pending`):
+Rows measured in the same run that miss (each stands in `signoff/pending`). Cells with five
+mismatch samples give their range.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
-| supply_jitter, 500 MHz | at most 40 ps pp | 40.12 | 39.90 | 38.78 | psij (schematic) |
-| supply_jitter, 800 MHz | at most 40 ps pp | 29.85 | 33.14 | 25.95 | psij (schematic) |
-| model_agreement, 800 MHz | at most 20% | 35.9 | 58.6 | 19.8 | loop (model against schematic) |
-| model_agreement, 500 MHz | at most 20% | 31.8 | 51.7 | no figure | loop (model against schematic) |
-| lane_skew, worst of five mismatch samples | at most 2 ps | 6.84 | 9.93 | 4.72 | lane (schematic) |
-| lane_rise_fall, worst of five mismatch samples | at most 5 ps | 9.29 | 7.39 | 4.48 | lane (schematic) |
-| line_rise_fall (stage rise less fall at lock) | at most 0.3% of T | 0.732 | 0.557 | 0.629 | line (schematic) |
+| supply_jitter, 500 MHz | at most 40 ps pp | 42.35 | 43.40 | 40.00 | psij (schematic) |
+| supply_jitter, 800 MHz | at most 40 ps pp | 39.79 | 44.22 | 31.80 | psij (schematic) |
+| quadrature (worst Q after I, QB after IB, four lanes) | at most 2 deg | 1.30 to 3.08 | 0.65 to 1.84 | 1.06 to 5.10 | quad (schematic) |
+| quadrature_untrimmed (stretch), before trim | | 1.59 to 2.52 | 0.84 to 2.59 | 0.91 to 4.64 | quad (schematic) |
+| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.38 to 49.50 | 48.61 to 49.95 | 46.61 to 48.63 | quad (schematic) |
+| duty_high (highest of sixteen outputs) | at most 51.5% | 50.80 to 52.07 | 51.62 to 53.33 | 49.78 to 51.10 | quad (schematic) |
+| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 0 to 2 | 0 to 1 | quad (schematic and model) |
+| line_rise_fall (stage rise less fall at lock) | at most 0.3% of T | 1.085 | 1.383 | 2.023 | line (schematic) |
+| inbuf_skew (i and ib crossing, 500 and 800 MHz) | at most 0.2 deg | 0.10 to 0.34 | 0.84 to 1.21 | 1.09 to 1.19 | inbuf (schematic) |
+| model_agreement, 500 MHz | at most 20% | 50.7 | 34.0 | 27.1 | loop (model against schematic) |
 
-The quadrature and duty rows come from the quad bench on the schematic with five mismatch
-samples at each corner, 800 MHz, after a trim that the project's logic searched on the model
-fitted in the same run to that sample's blocks. These figures are from a second CI run in a
-clean clone (2026-12-22, from 05:58 UTC, after the bench dropped its probe step; its other
-rows repeat the first run's figures). Each cell gives the range over the five samples; every
-row misses and stands in `signoff/pending`.
+At 800 MHz the loop bench's model part gave no response at any corner in that run, which
+`signoff/pending` states with each cause.
 
-| Row | Limit | tt | ss | ff | Bench (source) |
-|---|---|---|---|---|---|
-| quadrature (worst Q after I, QB after IB, four lanes) | at most 2 deg | 2.19 to 3.79 | 3.17 to 5.98 | 1.99 to 3.15 | quad (schematic) |
-| quadrature_untrimmed (stretch), before trim | | 2.60 to 4.05 | 1.93 to 6.21 | 2.03 to 4.19 | quad (schematic) |
-| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.64 to 49.72 | 47.84 to 48.95 | 48.36 to 49.13 | quad (schematic) |
-| duty_high (highest of sixteen outputs) | at most 51.5% | 50.77 to 52.02 | 49.98 to 51.46 | 50.29 to 51.34 | quad (schematic) |
-| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 0 to 3 | 0 to 3 | quad (schematic and model) |
+The psij bench drives a clean ck_in through 100 ohm and 20 fF into the input buffer, with
+vdcc held at its settled value, the line at its searched lock and all sixteen lanes with
+the core's loads, and 40 mV pp of ripple at 533 MHz on vdd and vss in phase and in
+anti-phase. Beside the transient it prints the slope-based estimate and each stage's share.
+The estimate reads 1.6 to 3.2 ps above the transient, and its shares put the input buffer at
+14 to 30 ps and the line at 20 to 36 ps against their 10 and 15 ps budgets (runs by hand on
+the same cells, 2026-12-22 19:05 to 20:31 UTC).
 
-Each quad sample runs the whole core from the preset band, vctrl and vdcc: 48 cycles at trim
-0 in swap 0 and 24 in swap 1, where the sensor's filtered readings give each state's offset
-against lane 0's measured error; the logic (`simq.logic_sim`, Icarus) then searches the trim
-on the model fitted to that run's blocks and offsets, and the same run steps to the chosen
-code for 52 cycles in swap 0 and 24 in swap 1. The rows are measured over the last 21 cycles
-in swap 0, the decisions in both. The live search in d_cosim (`make trim_live`, about 30
-minutes at tt) was run once by hand at tt, seed 1, and chose the model-guided code (0 LSB
-apart).
+The quad bench runs the whole core from the preset band, vctrl and vdcc (started at the
+core's own settled level) for 48 cycles at trim 0 in swap 0 and 24 in swap 1, searches the
+trim with the logic (`simq.logic_sim`, Icarus) on the model fitted to that run's blocks and
+offsets, and steps to the chosen code for 52 cycles in swap 0 and 24 in swap 1. The rows are
+measured over the last 21 cycles in swap 0. The bench reads at these counts and does not
+wait for vdcc to go flat (`quad_settling`).
 
-The loop bench presets the band, vdcc (settled, from the DCC bench) and vctrl 30 degrees off
-lock, and runs the whole transistor core in blocks of 10 cycles until the block means of vctrl
-and vdcc have each moved less than 1 mV for three blocks in a row (at most 200 cycles), then
-20 cycles more. Over those 20 cycles it reports the four rising phases at every lane and the
-duty of all sixteen outputs; the lock figure is the worst of Q after I and QB after IB at any
-lane. The runs went flat after 90 (ss) to 150 cycles (ff, 500 MHz), and every output's duty
-lay between 49.09 and 51.00%. model_agreement runs the model from the same preset on block
-fits made in the same run, and is the larger of the relative difference of the two
-responses' decay constants and the largest difference of their error trajectories as a share
-of the 30 degree step. The transistors' own decay constant gives f_bw/f_in of 0.0089 at ff and
-800 MHz and 0.0099 at ff and 500 MHz (runs by hand, doc/failures.rst), under the floor that
-the model reads as met at 0.0102 (`loop_bandwidth_ff`). At ff and 500 MHz the model's own fit stopped (the switched pump's dump
-offset still moving at 1.78 V), so that run gives no figure and the row reads it as missing.
+The delay line is drawn by `layout/simq_delay_line.tcl` and checked through
+`signoff/delay_line.toml` in the same run. Magic's and the kit's KLayout DRC found no error,
+and its extraction (capacitance only) holds 1626 fF of wiring. LVS stays open because the
+schematic still carries its estimated wire capacitors, although the devices and nets match.
+The fastest stage (band 0, vctrl 1.2 V, 800 MHz) reads 422.7, 511.3 and 337.6 ps at tt, ss
+and ff on the extraction against the 295 ps row, where the schematic reads 299.9 ps at ss,
+so the extracted line runs at about 0.59 of the schematic's speed.
 
-The slope-based estimator was compared with rippled transients on a ten-stage equal inverter
-chain (tt, 40 mV at 317 and 533 MHz on supply, ground and both, in the same CI run). Four
-sign-of-increment misses remain, all at the last stage, where the increment is 0.2 to 0.4 ps.
-
-Bench times in the second CI run (05:58 to 06:56 UTC, 58 minutes on 8 cores, eight runs at a
-time), from its run folders:
+Bench times in that CI run (eight runs at a time on 8 cores), from its run folders:
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| quad | 15 | 129.9 | 13.6 |
-| psij | 6 | 64.4 | 11.4 |
-| loop | 6 | 52.9 | 15.9 |
-| model | 3 | 24.5 | 10.2 |
-| powerup | 3 | 18.9 | 6.4 |
-| line | 3 | 5.8 | 2.3 |
-| power | 2 | 4.0 | 2.2 |
-| logic | 1 | 0.8 | 0.8 |
-| lane | 15 | 0.8 | 0.1 |
+| quad | 15 | 186.6 | 20.4 |
+| loop | 6 | 75.6 | 21.4 |
+| psij | 6 | 36.5 | 7.0 |
+| model | 3 | 25.4 | 11.7 |
+| inbuf | 15 | 24.5 | 2.0 |
+| powerup | 3 | 17.3 | 7.2 |
+| line | 3 | 8.1 | 3.2 |
+| power | 2 | 4.2 | 2.3 |
+| lane | 15 | 3.0 | 0.3 |
+| lane_chain | 30 | 1.1 | 0.1 |
+| logic | 1 | 1.0 | 1.0 |
 
-Its spec group took 2708 s and the three faults 602 s (two runs at a time), about 300
-core-minutes of benches under load against the 30 minutes on 8 cores and about 200
-core-minutes that CI aims at, so CI would not land on a 2-core machine within 120 minutes
-(`ci_time` in `signoff/pending`).
+Its spec group took 3117 s and the three faults 851 s, about 380 core-minutes against the
+30 minutes on 8 cores and about 200 core-minutes that CI aims at (`ci_time`).
 
 ![band tuning at tt](doc/plots/tuning_tt.png)
 ![lock transient at tt](doc/plots/lock_tt.png)
 
-The two plots come from `doc/plots.py`, drawn from the line bench's table and the loop bench's
-waveform at tt (800 MHz for the loop) of the same CI run, on the schematic.
+![delay line layout](doc/plots/layout.png)
+
+The tuning and lock plots come from `doc/plots.py`, drawn from the line bench's table and the
+loop bench's waveform at tt (800 MHz for the loop) of an earlier CI run (2026-12-22 from
+04:31 UTC), on the schematic before the line's drivers and stages were resized. The layout
+plot comes from `layout/plot.py` on the GDS that `make layout` draws.
 
 ## Use
 
@@ -159,7 +160,8 @@ this tree. It runs the benches at tt, ss and ff and holds each figure to the spe
 limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing
 item stands in `signoff/pending`, with its reason.
 
-Other targets: `make tables` (gm/ID and FO4 tables from the kit), `make presets` (the loop
+Other targets: `make layout` (the delay line's GDS from its Magic script, in `build/layout/`),
+`make layout_plot` (`doc/plots/layout.png` from that GDS with KLayout's Python module), `make tables` (gm/ID and FO4 tables from the kit), `make presets` (the loop
 bench's band, start vctrl and settled vdcc from the line and DCC benches), `make fits` (block
 measurements at tt, ss and ff for the logic bench's model, in `tests/cases/`), `make plots`
 (the figures in `doc/plots/` from recorded runs), `make sense` (the sensor bench) and
