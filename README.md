@@ -52,7 +52,7 @@ cold_start had no figure at tt and the planted loop capacitor fault could not be
 the model read bandwidth_low at ff at 0.00940, under its 0.01 floor. After that run the
 check was widened to shares of 100 (a 0.42 ps net change with a 10 ps lagging part) and the
 loop capacitor was cut from 1.5 to 1.3 pF; the model bench was run by hand at tt and ff on
-that state: bandwidth_low 0.0158 and 0.01055, bandwidth_high 0.02367 and 0.01575, and cold_start 6.283 us at tt and ff (2026-12-22, 21:45 to 21:58 UTC, schematic and model); ss was not rerun. Every other failing item stands in `signoff/pending`.
+that state: bandwidth_low 0.0158, 0.01152 and 0.01055, bandwidth_high 0.02367, 0.0267 and 0.01575, and cold_start 6.283 us at tt, ss and ff (2026-12-22, 21:45 to 22:07 UTC, schematic and model). Every other failing item stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
