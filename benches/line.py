@@ -115,22 +115,21 @@ def transient(vdd, cycles=CYCLES):
     ]
 
 
-def deck(includes, vdd, points):
-    lines = ["line bench"]
-    lines += [f".include {path}" for path in includes]
-    lines.append(LOADS)
-    lines += [
+def driven_line(period, control):
+    """Supplies, the two driven clocks, vctrl, the bands, the line and its loads."""
+    width = period / 2 - EDGE
+    lines = [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
-        f"vclock clocksource 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} 1.44n 3n)",
-        f"vclockb clockbsource 0 pulse({{vdd}} 0 0 {EDGE:g} {EDGE:g} 1.44n 3n)",
+        f"vclock clocksource 0 pulse(0 {{vdd}} 0 {EDGE:g} {EDGE:g} {width:.6g} {period:.6g})",
+        f"vclockb clockbsource 0 pulse({{vdd}} 0 0 {EDGE:g} {EDGE:g} {width:.6g} {period:.6g})",
         "rclock clocksource clock 100",
         "cclock clock vss 20f",
         "rclockb clockbsource clockb 100",
         "cclockb clockb vss 20f",
         "xdriveri clock i vdd vss line_driver",
         "xdriverib clockb ib vdd vss line_driver",
-        "vcontrol vctrl 0 0.8",
+        f"vcontrol vctrl 0 {control}",
         "vband0 band0 0 0",
         "vband1 band1 0 0",
         "vband2 band2 0 0",
@@ -138,6 +137,14 @@ def deck(includes, vdd, points):
     ]
     lines += [f"xload_{name} {name} vdd vss line_load" for name in OUTPUTS]
     lines += ["xnext_d180 d180 vdd vss line_next", "xnext_d180b d180b vdd vss line_next"]
+    return lines
+
+
+def deck(includes, vdd, points):
+    lines = ["line bench"]
+    lines += [f".include {path}" for path in includes]
+    lines.append(LOADS)
+    lines += driven_line(3e-9, 0.8)
     lines += [".options method=trap klu", ".control", "set wr_singlescale", "let first = 750p"]
     half = vdd / 2
     lags = [

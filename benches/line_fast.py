@@ -45,29 +45,10 @@ def setup():
 
 
 def deck(includes, vdd):
-    width = PERIOD / 2 - line.EDGE
     lines = ["fast stage bench"]
     lines += [f".include {path}" for path in includes]
     lines.append(line.LOADS)
-    lines += [
-        "vsupply vdd 0 {vdd}",
-        "vground vss 0 0",
-        f"vclock clocksource 0 pulse(0 {{vdd}} 0 {line.EDGE:g} {line.EDGE:g} {width:g} {PERIOD:g})",
-        f"vclockb clockbsource 0 pulse({{vdd}} 0 0 {line.EDGE:g} {line.EDGE:g} {width:g} {PERIOD:g})",
-        "rclock clocksource clock 100",
-        "cclock clock vss 20f",
-        "rclockb clockbsource clockb 100",
-        "cclockb clockb vss 20f",
-        "xdriveri clock i vdd vss line_driver",
-        "xdriverib clockb ib vdd vss line_driver",
-        f"vcontrol vctrl 0 {VCTRL}",
-        "vband0 band0 0 0",
-        "vband1 band1 0 0",
-        "vband2 band2 0 0",
-        "xline i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line",
-    ]
-    lines += [f"xload_{name} {name} vdd vss line_load" for name in line.OUTPUTS]
-    lines += ["xnext_d180 d180 vdd vss line_next", "xnext_d180b d180b vdd vss line_next"]
+    lines += line.driven_line(PERIOD, VCTRL)
     step = PERIOD / STEPS
     lines += [
         ".options method=trap klu",

@@ -370,28 +370,8 @@ def _line_bench():
 def _line_lines(title, setting, period, control_source):
     """Deck lines of the loaded delay line driven like the line bench, up to .control."""
     line_bench = _line_bench()
-    edge = line_bench.EDGE
-    width = period / 2 - edge
-    body = [title, setting.models, line_bench.LOADS,
-            "vsupply vdd 0 {vdd}",
-            "vground vss 0 0",
-            f"vclock clocksource 0 pulse(0 {{vdd}} 0 {edge:g} {edge:g} {width:.6g} {period:.6g})",
-            f"vclockb clockbsource 0 pulse({{vdd}} 0 0 {edge:g} {edge:g} {width:.6g} {period:.6g})",
-            "rclock clocksource clock 100",
-            "cclock clock vss 20f",
-            "rclockb clockbsource clockb 100",
-            "cclockb clockb vss 20f",
-            "xdriveri clock i vdd vss line_driver",
-            "xdriverib clockb ib vdd vss line_driver",
-            f"vcontrol vctrl 0 {control_source}",
-            "vband0 band0 0 0",
-            "vband1 band1 0 0",
-            "vband2 band2 0 0",
-            "xline i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line"]
-    body += [f"xload_{name} {name} vdd vss line_load" for name in line_bench.OUTPUTS]
-    body += ["xnext_d180 d180 vdd vss line_next", "xnext_d180b d180b vdd vss line_next",
-             ".options method=trap klu"]
-    return body
+    return ([title, setting.models, line_bench.LOADS] + line_bench.driven_line(period, control_source)
+            + [".options method=trap klu"])
 
 
 def measure_delay(setting, bands, points):
