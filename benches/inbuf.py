@@ -68,6 +68,7 @@ def gate_copies(node, kind, count=1):
         "divider": ("2", "0.58", "4.58", "1.84", "0.5336", "4.26", "divider clock gates"),
         "sense": ("3", "0.87", "6.58", "1.5", "0.435", "3.58", "sensor input pin"),
         "dcc": ("1", "0.29", "2.58", "2", "0.58", "4.58", "duty integrator steering gate"),
+        "stage": ("2.5", "0.725", "5.58", "11.25", "3.262", "23.08", "stage input switch copy"),
     }
     wn, an, pn, wp, ap, pp, reason = sizes[kind]
     lines = []
@@ -97,14 +98,18 @@ def circuit(includes, vdd, setup):
     for bit in range(3):
         lines.append(f"vband{bit} band{bit} vss {{band{bit}}}")
 
-    lines += ["xinbuf ck_in vdcc i ib vdd vss simq_inbuf",
-              "xline i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line",
+    lines += ["xinbuf ck_in vdcc i ib pre preb vdd vss simq_inbuf",
+              "cw_pre pre vss 10f",
+              "cw_preb preb vss 10f",
+              "xline pre preb q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line",
               "xdet i ib q qb up upb dn dnb vdd vss simq_detector",
               "xdiv i clk8 vdd vss simq_div8"]
     for node in ("up", "upb", "dn", "dnb"):
         lines.append(f"c_{node} {node} vss 5f")
     for clock in ("ib", "q", "qb"):
         lines += gate_copies(clock, "divider")
+    for clock in ("i", "ib"):
+        lines += gate_copies(clock, "stage")
 
     # lanes with the sensor's pins and the duty integrator's gates on their outputs
     for clock in CLOCKS:

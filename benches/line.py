@@ -33,13 +33,24 @@ LOCK_OPTIONS = "trtol=3"
 PLAIN_OPTIONS = "trtol=7"
 
 LOADS = """
-.subckt line_driver in out vdd vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; input buffer's driver, pre-driver
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; input buffer's driver, pre-driver
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; input buffer's driver, final
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; input buffer's driver, final
-cw_mid mid vss 1f ; wire estimate, 10 um
-.ends line_driver
+.subckt line_input in inb out outb mid midb vdd vss
+xpn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; input buffer driver copy
+xpp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; input buffer driver copy
+xpn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; input buffer driver copy
+xpp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; input buffer driver copy
+xnn1 midb inb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; input buffer driver copy
+xnp1 midb inb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; input buffer driver copy
+xnn2 outb midb vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; input buffer driver copy
+xnp2 outb midb vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; input buffer driver copy
+xmn1 mid midb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; input buffer driver copy
+xmp1 mid midb vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 nf=2 ad=0.7685 as=1.537 pd=5.88 ps=11.76 ; input buffer driver copy
+xmn2 midb mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; input buffer driver copy
+xmp2 midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 nf=2 ad=0.7685 as=1.537 pd=5.88 ps=11.76 ; input buffer driver copy
+xon1 out outb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; input buffer driver copy
+xop1 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; input buffer driver copy
+xon2 outb out vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; input buffer driver copy
+xop2 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; input buffer driver copy
+.ends line_input
 
 .subckt line_lane in vdd vss
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane chain input
@@ -127,16 +138,17 @@ def driven_line(period, control):
         "cclock clock vss 20f",
         "rclockb clockbsource clockb 100",
         "cclockb clockb vss 20f",
-        "xdriveri clock i vdd vss line_driver",
-        "xdriverib clockb ib vdd vss line_driver",
+        "xinput clock clockb i ib midi midib vdd vss line_input",
+        "cw_midi midi vss 10f",
+        "cw_midib midib vss 10f",
         f"vcontrol vctrl 0 {control}",
         "vband0 band0 0 0",
         "vband1 band1 0 0",
         "vband2 band2 0 0",
-        "xline i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line",
+        "xline midib midi q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line",
     ]
     lines += [f"xload_{name} {name} vdd vss line_load" for name in OUTPUTS]
-    lines += ["xnext_d180 d180 vdd vss line_next", "xnext_d180b d180b vdd vss line_next"]
+    lines += [f"xnext_{name} {name} vdd vss line_next" for name in ("i", "ib", "d180", "d180b")]
     return lines
 
 

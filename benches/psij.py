@@ -48,13 +48,14 @@ HELD = {"vbn", "vbnc", "vbp", "vbpc", "trim0", "trim1", "trim2", "trim3", "swap"
 
 # signal path of each clock through the cells, for the per-node shares
 PATHS = {
-    "i": ["ck_in", "xinbuf.adj", "xinbuf.edge", "xinbuf.edgeb", "xinbuf.true", "xinbuf.xdriver.mid", "i"],
+    "i": ["ck_in", "xinbuf.adj", "xinbuf.edge", "xinbuf.edgeb", "xinbuf.true", "preb", "i"],
     # comp is driven from edge as well as from true and can cross first, so ib's path runs through edge
-    "ib": ["ck_in", "xinbuf.adj", "xinbuf.edge", "xinbuf.comp", "xinbuf.xdriver.midb", "ib"],
+    "ib": ["ck_in", "xinbuf.adj", "xinbuf.edge", "xinbuf.comp", "pre", "ib"],
 }
-PATHS["q"] = PATHS["i"] + ["xline.xstage1.na", "xline.xstage1.sa", "xline.xstage1.xdrivertrue.mid", "q"]
-PATHS["qb"] = PATHS["ib"] + ["xline.xstage1.nb", "xline.xstage1.sb", "xline.xstage1.xdrivercomplement.mid", "qb"]
-BOUNDARIES = ("ck_in", "i", "ib", "q", "qb")
+# the line starts from the pre-driver outputs, so q follows the complement chain up to pre
+PATHS["q"] = PATHS["ib"][:-1] + ["xline.xstage1.na", "xline.xstage1.sa", "xline.xstage1.xdrivertrue.mid", "q"]
+PATHS["qb"] = PATHS["i"][:-1] + ["xline.xstage1.nb", "xline.xstage1.sb", "xline.xstage1.xdrivercomplement.mid", "qb"]
+BOUNDARIES = ("ck_in", "pre", "preb", "i", "ib", "q", "qb")
 
 
 class BenchError(RuntimeError):
@@ -292,11 +293,11 @@ def signed_shares(increments):
 
 
 def stages(path):
-    """Block of each node of a path: up to i or ib the input buffer, up to q or qb the line."""
+    """Block of each node of a path: up to i, ib, pre or preb the input buffer, up to q or qb the line."""
     ends = [max((k for k, node in enumerate(path) if node in clocks), default=-1)
-            for clocks in (("i", "ib"), ("q", "qb"))]
+            for clocks in (("i", "ib", "pre", "preb"), ("q", "qb"))]
     if ends[0] < 0:
-        raise BenchError(f"path {' '.join(path)} passes neither i nor ib")
+        raise BenchError(f"path {' '.join(path)} passes none of i, ib, pre and preb")
     return {node: "inbuf" if k <= ends[0] else "line" if k <= ends[1] else "lane"
             for k, node in enumerate(path)}
 

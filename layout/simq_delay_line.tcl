@@ -410,8 +410,8 @@ proc bias {u} {
 dict set track_y nbias [track x]
 dict set track_y sreplica [track source]
 dict set track_y mreplica [track down]
-foreach net {i d180} { dict set track_y $net [track in] }
-foreach net {ib d180b} { dict set track_y $net [track inb] }
+foreach net {pre d180} { dict set track_y $net [track in] }
+foreach net {preb d180b} { dict set track_y $net [track inb] }
 foreach stage {s1 s2} {
     foreach half {a b} {
         foreach net {down source up sharp mid} {
@@ -456,7 +456,7 @@ stack [expr {$bias_end + 1.5}] [track vdd] 2 3
 reach vdd [expr {$bias_end + 1.5}]
 
 set s1 [expr {max($bias_end, $origin + 16.0) + 1.0 + $half_span}]
-stage s1 $s1 i ib q qb
+stage s1 $s1 pre preb q qb
 set s2 [expr {$s1 + 2 * $half_span + 1.0}]
 stage s2 $s2 q qb d180 d180b
 set right [expr {$s2 + $half_span + 1.0}]
@@ -481,7 +481,7 @@ proc pin {net layer x y} {
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $net c $layer
 }
-foreach net {i ib q qb d180 d180b vctrl band0 band1 band2} {
+foreach net {pre preb q qb d180 d180b vctrl band0 band1 band2} {
     pin $net metal2 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.1}] [track $net]
 }
 pin vdd metal1 [expr {$left + 0.2}] $rail(vdd)

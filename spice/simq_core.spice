@@ -6,11 +6,13 @@
 
 * bias and input
 xbias pd vbn vbnc vbp vbpc vdd vss simq_bias
-xinbuf ck_in vdcc i ib vdd vss simq_inbuf
+xinbuf ck_in vdcc i ib pre preb vdd vss simq_inbuf
+cw_pre pre vss 10f ; wire estimate, 100 um
+cw_preb preb vss 10f ; wire estimate, 100 um
 xdcc dcc_en lane0_i lane0_ib vbn vbp vdcc vdd vss simq_dcc
 
 * loop
-xline i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line
+xline pre preb q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line
 xdet i ib q qb up upb dn dnb vdd vss simq_detector
 xpump up upb dn dnb vbn vbnc vbp vbpc band0 band1 band2 trim0 trim1 trim2 trim3 preset vctrl vdd vss simq_charge_pump
 xsense lane0_i lane0_ib lane0_q lane0_qb vctrl swap sel0 sel1 sel2 clk8 vbn dec vdd vss simq_sense
@@ -23,6 +25,14 @@ xdn_q vss q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xdp_q vdd q vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 ; divider clock gates, p side
 xdn_qb vss qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; divider clock gates, n side
 xdp_qb vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 ; divider clock gates, p side
+
+* stage input copies, so i and ib carry the load that stage 2 puts on q and qb
+xsn_i s_i i vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; stage input switch copy
+xsp_i s_i i vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; stage input switch copy
+cw_s_i s_i vss 5f ; wire estimate, 50 um
+xsn_ib s_ib ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; stage input switch copy
+xsp_ib s_ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; stage input switch copy
+cw_s_ib s_ib vss 5f ; wire estimate, 50 um
 
 * stage 2 replica load, so stage 2 loads q and qb as stage 1 loads i and ib
 xrn_a0 r_a0 d180 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane input copy

@@ -67,7 +67,7 @@ xdrivertrue sa out vdd vss simq_delay_line_driver
 xdrivercomplement sb outb vdd vss simq_delay_line_driver
 .ends simq_delay_line_stage
 
-.subckt simq_delay_line i ib q qb d180 d180b vctrl band0 band1 band2 vdd vss
+.subckt simq_delay_line pre preb q qb d180 d180b vctrl band0 band1 band2 vdd vss
 
 * band complements
 xnband0 band0b band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min size, static level
@@ -97,6 +97,6 @@ cw_vctrl vctrl vss 6f ; wire estimate, 60 um
 cw_vpc vpc vss 6f ; wire estimate, 60 um
 
 * stages
-xstage1 i ib q qb vctrl vpc band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_stage
+xstage1 pre preb q qb vctrl vpc band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_stage
 xstage2 q qb d180 d180b vctrl vpc band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_stage
 .ends simq_delay_line

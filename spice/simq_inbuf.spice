@@ -1,8 +1,8 @@
-.subckt simq_inbuf_driver in inb out outb vdd vss
+.subckt simq_inbuf_driver in inb out outb mid midb vdd vss
 * true chain
 Xpn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; fanout 4 into the final stage
 Xpp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; 2.33x n, as the final stage
-Xpn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; four 36 ff lane inputs, line, detector and wire
+Xpn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; four lane inputs, the stage input copies, detector and wire
 Xpp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; 2.33x n for equal edges
 
 * complement chain
@@ -24,7 +24,7 @@ Xon2 outb out vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd
 Xop2 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; a third of the final stage
 .ends simq_inbuf_driver
 
-.subckt simq_inbuf ck_in vdcc i ib vdd vss
+.subckt simq_inbuf ck_in vdcc i ib pre preb vdd vss
 * mid-supply reference
 Xrtop vdd vref vss sky130_fd_pr__res_high_po_0p35 l=100 ; 93 kohm, 10 ua in the divider
 Xrbottom vref vss vss sky130_fd_pr__res_high_po_0p35 l=100 ; equal half of the divider
@@ -89,5 +89,7 @@ Xep comp edge vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd
 Xkn true comp vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak feedback, holds the pair complementary
 Xkp true comp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak feedback, holds the pair complementary
 
-Xdriver true comp i ib vdd vss simq_inbuf_driver
+* the delay line takes its input from the pre-driver outputs, one inverter ahead of i and ib,
+* so the final stage's delay is not part of the locked quarter period.
+Xdriver true comp i ib preb pre vdd vss simq_inbuf_driver
 .ends simq_inbuf

@@ -233,9 +233,9 @@ def small_core(extra=""):
 + band0 band1 band2 pd dec vdd vss
 * bias and input
 xbias pd vbn vbnc vbp vbpc vdd vss simq_bias
-xinbuf ck_in vdcc i ib vdd vss simq_inbuf
+xinbuf ck_in vdcc i ib pre preb vdd vss simq_inbuf
 xdcc dcc_en lane0_i lane0_ib vbn vbp vdcc vdd vss simq_dcc
-xline i ib q qb d180 d180b vctrl band0 band1
+xline pre preb q qb d180 d180b vctrl band0 band1
 + band2 vdd vss simq_delay_line
 xdet i ib q qb up upb dn dnb vdd vss simq_detector
 xpump up upb dn dnb vbn vbnc vbp vbpc band0 band1 band2 trim0 trim1 trim2 trim3 preset vctrl vdd vss simq_charge_pump
@@ -383,11 +383,12 @@ def test_stages_split_a_path_at_its_clocks(bench):
     path = bench.path_of("lane2_q")
     stage = bench.stages(path)
     assert path[0] == "ck_in" and path[-1] == "lane2_q"
-    assert stage["i"] == "inbuf" and stage["xinbuf.adj"] == "inbuf"
+    assert stage["pre"] == "inbuf" and stage["xinbuf.adj"] == "inbuf"
     assert stage["xline.xstage1.na"] == "line" and stage["q"] == "line"
     assert stage["xlane2_q.stage1"] == "lane" and stage["lane2_q"] == "lane"
     assert set(bench.stages(bench.path_of("lane1_i")).values()) == {"inbuf", "lane"}
-    assert bench.path_of("lane2_qb", inner=False) == ["ck_in", "ib", "qb", "lane2_qb"]
+    assert bench.path_of("lane2_qb", inner=False) == ["ck_in", "preb", "qb", "lane2_qb"]
+    assert bench.path_of("lane2_i", inner=False) == ["ck_in", "preb", "i", "lane2_i"]
     assert bench.stages(bench.path_of("lane2_qb", inner=False))["qb"] == "line"
     with pytest.raises(bench.BenchError):
         bench.stages(["ck_in", "q"])
