@@ -20,7 +20,7 @@ set stage_pmos {
     psharp   p 7    0.15 sharp x      vdd
     ppre     p 10.5 0.15 mid   sharp  vdd
     pfinal   p 42   0.15 out   mid    vdd
-    pstarve  p 31.25 0.3 up    vpc    vdd
+    pstarve  p 28    0.3 up    vpc    vdd
     switch0b p 1.25 0.15 up0   band0b vdd
     switch1b p 2.5  0.15 up1   band1b vdd
     switch2b p 5    0.15 up2   band2b vdd

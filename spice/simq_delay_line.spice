@@ -30,7 +30,7 @@ xc2d node upper2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; unit
 
 .subckt simq_delay_line_stage in inb out outb vctrl vpc band0 band1 band2 band0b band1b band2b vdd vss
 * true half
-xpstarveb upb vpc vdd vdd sky130_fd_pr__pfet_01v8 w=31.25 l=0.3 ad=9.062 as=9.062 pd=63.08 ps=63.08 ; 2x min l, 2.6x the diode, which centres rise minus fall between ss and ff
+xpstarveb upb vpc vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.3 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 2x min l, 2.33x the diode, which centres rise minus fall with the pre-driver's edges
 xpinb nb inb upb vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; min l switch, 4.5x n
 xninb nb inb downb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; min l switch, small drop at full current
 xnstarveb downb vctrl sourceb vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2x min l for flicker, wide so the resistor sets the slope
@@ -42,7 +42,7 @@ xnlatchb nb na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 
 xbankb nb band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
 cw_nb nb vss 2f ; wire estimate, 20 um
 * complement half
-xpstarvea upa vpc vdd vdd sky130_fd_pr__pfet_01v8 w=31.25 l=0.3 ad=9.062 as=9.062 pd=63.08 ps=63.08 ; 2x min l, 2.6x the diode, which centres rise minus fall between ss and ff
+xpstarvea upa vpc vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.3 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 2x min l, 2.33x the diode, which centres rise minus fall with the pre-driver's edges
 xpina na in upa vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; min l switch, 4.5x n
 xnina na in downa vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; min l switch, small drop at full current
 xnstarvea downa vctrl sourcea vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2x min l for flicker, wide so the resistor sets the slope
@@ -82,14 +82,14 @@ cw_band2b band2b vss 4f ; wire estimate, 40 um
 
 * pull-up bias
 * a half-scale replica of one pull-down feeds the pfet diode, so the pull-up follows
-* the pull-down over vctrl and corners. the replica's 1.2x starving nfet and the 2.6x
+* the pull-down over vctrl and corners. the replica's 1.2x starving nfet and the 2.33x
 * stage pfet together set the pull-up's strength.
 xnreplica nbias vctrl sourcereplica vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.3 ad=3.451 as=3.451 pd=24.38 ps=24.38 ; 1.2x half of the starving nfet
 xrreplica1 sourcereplica middlereplica vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; two in series, half-scale copy
 xrreplica2 middlereplica vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; two in series, half-scale copy
 xnfloorreplica nbias vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, l set for half the floor current
 xnswitchreplica vpc vdd nbias vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; half of the input switch
-xpdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2x min l, the stage pfet is 2.6x this
+xpdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2x min l, the stage pfet is 2.33x this
 * vpc is held to vdd by a large MIM, because the diode alone lets the replica's floor
 * and the vss wire move the pull-up's vgs at ripple frequencies.
 xcvpc vpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 2 pF, pole with the diode well below the ripple
