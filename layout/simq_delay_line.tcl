@@ -1,73 +1,78 @@
 # make layout runs this in Magic and writes build/layout/simq_delay_line.gds
 
-# device sizes: name kind w l d g s, each split into equal parts no wider than the row allows
-set stage_nmos {
-    nlatch   n 0.42 0.5  x     y     vss
-    nin      n 2.5  0.15 x     in    down
-    nsharp   n 3    0.15 sharp x     vss
-    npre     n 4.5  0.15 mid   sharp vss
-    nfinal   n 18   0.15 out   mid   vss
-    nstarve  n 20   0.3  down  vctrl source
-    nfloor   n 0.7  0.5  down  vdd   vss
-    rdegen   r 0.35 0.52 source -    vss
-    switch0  n 0.5  0.15 low0  band0 vss
-    switch1  n 1    0.15 low1  band1 vss
-    switch2  n 2    0.15 low2  band2 vss
-}
+# device sizes: name kind w l nf drain gate source, w the total width
+# the drain takes the inner diffusion strips; a vdd or vss terminal goes to its rail
+# columns pair the upper and lower rows of a tier by position, from the stage's centre line out
 set stage_pmos {
-    platch   p 1.05 0.5  x     y      vdd
-    pin      p 11.25 0.15 x    in     up
-    psharp   p 7    0.15 sharp x      vdd
-    ppre     p 10.5 0.15 mid   sharp  vdd
-    pfinal   p 42   0.15 out   mid    vdd
-    pstarve  p 28    0.3 up    vpc    vdd
-    switch0b p 1.25 0.15 up0   band0b vdd
-    switch1b p 2.5  0.15 up1   band1b vdd
-    switch2b p 5    0.15 up2   band2b vdd
+    platch   p 1.05  0.5  1  x     y      vdd
+    pin      p 11.25 0.15 3  x     in     up
+    psharp   p 7     0.15 2  sharp x      vdd
+    ppre     p 10.5  0.15 3  mid   sharp  vdd
+    pfinal   p 42    0.15 12 out   mid    vdd
 }
-# bank: name w top bottom, the pull-down cap last
-set stage_caps {
+set stage_nmos {
+    nlatch   n 0.42  0.5  1  x     y      vss
+    nin      n 2.5   0.15 2  x     in     down
+    nsharp   n 3     0.15 2  sharp x      vss
+    npre     n 4.5   0.15 2  mid   sharp  vss
+    nfinal   n 18    0.15 8  out   mid    vss
+}
+set stage_pullup {
+    pstarve  p 28    0.3  8  up    vpc    vdd
+    switch0b p 1.25  0.15 1  up0   band0b vdd
+    switch1b p 2.5   0.15 1  up1   band1b vdd
+    switch2b p 5     0.15 2  up2   band2b vdd
+}
+set stage_pulldown {
+    nstarve  n 20    0.3  8  down  vctrl  source
+    nfloor   n 0.7   0.5  1  vss   vdd    down
+    rdegen   r 0.35  0.52 1  vss   -      source
+    switch0  n 0.5   0.15 1  low0  band0  vss
+    switch1  n 1     0.15 1  low1  band1  vss
+    switch2  n 2     0.15 1  low2  band2  vss
+}
+# bank: name w top bottom, from the centre line out
+set stage_upper_caps {
     c0b   1.6 x    up0
     c1b   2.3 x    up1
     c2c   2.3 x    up2
     c2d   2.3 x    up2
+}
+set stage_lower_caps {
+    cdown 3.3 down vdd
     c0a   1.6 x    low0
     c1a   2.3 x    low1
     c2a   2.3 x    low2
     c2b   2.3 x    low2
-    cdown 3.3 down vdd
-}
-set bias_nmos {
-    nband0   n 0.42 0.15 band0b band0 vss
-    nband1   n 0.42 0.15 band1b band1 vss
-    nband2   n 0.42 0.15 band2b band2 vss
-    nreplica n 11.9 0.3  nbias vctrl sreplica
-    rrep1    r 0.35 0.52 sreplica - mreplica
-    rrep2    r 0.35 0.52 mreplica - vss
-    nfloorr  n 0.42 0.6  nbias vdd vss
-    nswitchr n 1.25 0.15 vpc vdd nbias
 }
 set bias_pmos {
-    pband0   p 1    0.15 band0b band0 vdd
-    pband1   p 1    0.15 band1b band1 vdd
-    pband2   p 1    0.15 band2b band2 vdd
-    pdiode   p 12   0.3  vpc vpc vdd
+    pdiode   p 12    0.3  4  vpc    vpc   vdd
+    pband0   p 1     0.15 1  band0b band0 vdd
+    pband1   p 1     0.15 1  band1b band1 vdd
+    pband2   p 1     0.15 1  band2b band2 vdd
 }
-set wmax(n) 4
-set wmax(p) 5
-set wmax(r) 1
+set bias_nmos {
+    nswitchr n 1.25  0.15 1  vpc    vdd   nbias
+    nband0   n 0.42  0.15 1  band0b band0 vss
+    nband1   n 0.42  0.15 1  band1b band1 vss
+    nband2   n 0.42  0.15 1  band2b band2 vss
+}
+set bias_pulldown {
+    nreplica n 11.9  0.3  4  nbias  vctrl sreplica
+    nfloorr  n 0.42  0.6  1  vss    vdd   nbias
+    rrep1    r 0.35  0.52 1  mreplica - sreplica
+    rrep2    r 0.35  0.52 1  vss    -     mreplica
+}
 
-# tracks between the rows, from the nmos side up
-set zone_tracks {
-    down source vctrl vdd band0 band1 band2 in inb sharp x y q qb band0b band1b band2b up vpc mid
-}
-set bank_tracks {low0 low1 low2 up0 up1 up2}
-set pitch 0.45
-set gap(n) 1.0
-set gap(p) 1.2
-set gap(r) 1.0
+set space 1.2
+set pitch 0.6
 
 proc grid {v} { return [expr {round($v * 200) / 200.0}] }
+
+# local coordinates: u runs out from a centre line in the direction dir
+set centre 0
+set dir 1
+proc X {u} { return [expr {$::centre + $::dir * $u}] }
 
 proc rect {layer x1 y1 x2 y2} {
     set xa [grid [expr {min($x1, $x2)}]]
@@ -77,11 +82,29 @@ proc rect {layer x1 y1 x2 y2} {
     box values ${xa}um ${ya}um ${xb}um ${yb}um
     paint $layer
 }
+proc lrect {layer u1 y1 u2 y2} { rect $layer [X $u1] $y1 [X $u2] $y2 }
 
-# via stacks from the lower metal to the upper, their metal stretched along the tracks
-proc stack {x y from to} {
+proc width {layer} { return [dict get {metal1 0.23 metal2 0.34 metal3 0.3 metal4 0.4} $layer] }
+proc hwire {layer u1 u2 y} {
+    set half [expr {[width $layer] / 2}]
+    lrect $layer [expr {min($u1, $u2) - $half}] [expr {$y - $half}] [expr {max($u1, $u2) + $half}] [expr {$y + $half}]
+}
+proc vwire {layer u y1 y2} {
+    set half [expr {[width $layer] / 2}]
+    lrect $layer [expr {$u - $half}] [expr {min($y1, $y2) - $half}] [expr {$u + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# via stacks from the lower metal to the upper
+proc stack {u y from to} {
+    set x [X $u]
     set sizes {1 0.26 2 0.28 3 0.32}
-    set grow {1 {0.05 0 0.05 0} 2 {0.05 0 0.05 0.025} 3 {0.05 0 0.005 0.005}}
+    set grow {1 {0.05 0 0.05 0.05} 2 {0.05 0.05 0.05 0.025} 3 {0.05 0 0.005 0.005}}
+    # metal3 and metal4 pads large enough for the minimum area
+    foreach layer {metal3 metal4} k {3 4} {
+        if {$k >= $from && $k <= $to} {
+            rect $layer [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+        }
+    }
     for {set k $from} {$k < $to} {incr k} {
         set size [dict get $sizes $k]
         set half [expr {$size / 2}]
@@ -110,203 +133,199 @@ proc bbox {cell} {
     return [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
 }
 
-proc place {cell x y {orient 0}} {
+proc place {cell u y {orient 0}} {
+    if {$::dir < 0} {
+        set orient [dict get {0 h 90 90 270 270} $orient]
+    }
     box values 0 0 0 0
-    getcell $cell $orient child 0 0 parent [grid $x]um [grid $y]um
+    getcell $cell $orient child 0 0 parent [grid [X $u]]um [grid $y]um
 }
 
-# points where each net meets its track, for the track lengths
-set reach [dict create]
-proc reach {net x} {
-    global reach
-    dict lappend reach $net $x
-}
+# finger width on the 0.01 um grid, so that the diffusion edges stay on grid
+proc finger {w nf} { return [expr {round(100.0 * $w / $nf) / 100.0}] }
 
-set track_y [dict create]
-proc track {net} {
-    global track_y
-    return [dict get $track_y $net]
-}
-
-# nmos terminals reach the tracks on metal1, pmos terminals on metal3
-proc terminal {row net x y jog} {
-    global rail
-    if {$net eq "vss"} {
-        rect metal1 $x [expr {$y - 0.115}] [expr {$x + $jog}] [expr {$y + 0.115}]
-        rect metal1 [expr {$x + $jog - 0.085}] $y [expr {$x + $jog + 0.085}] $rail(vss)
-        return
-    }
-    if {$net eq "vdd" && $row eq "p"} {
-        rect metal1 $x [expr {$y - 0.115}] [expr {$x + $jog}] [expr {$y + 0.115}]
-        rect metal1 [expr {$x + $jog - 0.085}] $y [expr {$x + $jog + 0.085}] $rail(vdd)
-        return
-    }
-    if {$jog != 0} {
-        rect metal1 $x [expr {$y - 0.115}] [expr {$x + $jog}] [expr {$y + 0.115}]
-    }
-    set x [expr {$x + $jog}]
-    if {[string match *_low* $net] || [string match {*_up[0-9]*} $net]} {
-        set target [track $net]
-        stack $x $y 1 3
-        rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $target
-        stack $x $target 2 3
-    } elseif {$row eq "n"} {
-        set target [track $net]
-        rect metal1 [expr {$x - 0.085}] $y [expr {$x + 0.085}] $target
-        stack $x $target 1 2
-    } else {
-        set target [track $net]
-        stack $x $y 1 3
-        rect metal3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $target
-        stack $x $target 2 3
-        lappend ::passing $x $target
-    }
-    reach $net $x
-}
-
-# equal parts of one device, with its gate contact on the track side only
-proc parts {type w} {
-    global wmax
-    if {$type eq "r"} {return 1}
-    return [expr {int(ceil($w / double($wmax($type)) - 1e-9))}]
-}
-
-proc device {type w l {tied 1}} {
-    set part [expr {double($w) / [parts $type $w]}]
+# rows: guard ring sides with metal1 for the rails
+proc cell {type w l nf rows} {
+    set viab [expr {"bottom" in $rows ? 100 : 0}]
+    set viat [expr {"top" in $rows ? 100 : 0}]
     if {$type eq "r"} {
-        return [make sky130::sky130_fd_pr__res_high_po_0p35 l $l guard 1 viagb [expr {$tied ? 100 : 0}]]
-    } elseif {$type eq "n"} {
-        return [make sky130::sky130_fd_pr__nfet_01v8 w $part l $l nf 1 guard 1 viagb 100 botc 0]
+        return [make sky130::sky130_fd_pr__res_high_po_0p35 l $l guard 1 viagb $viab viagt $viat]
     }
-    return [make sky130::sky130_fd_pr__pfet_01v8 w $part l $l nf 1 guard 1 viagt 100 topc 0]
+    set kit [dict get {n sky130::sky130_fd_pr__nfet_01v8 p sky130::sky130_fd_pr__pfet_01v8} $type]
+    return [make $kit w [finger $w $nf] l $l nf $nf guard 1 topc 1 botc 1 viagb $viab viagt $viat]
 }
 
-# one row of devices from u along the direction dir (+1 or -1); returns the far end
-proc row {devices kind u dir base netmap} {
-    global gap
-    foreach {name type w l d g s} $devices {
-        set parts [parts $type $w]
-        set part [expr {double($w) / $parts}]
-        set cell [device $type $w $l [expr {[dict get $netmap $s] eq "vss"}]]
-        lassign [bbox $cell] x1 y1 x2 y2
-        set half [expr {($x2 - $x1) / 2}]
-        set height [expr {$y2 - $y1}]
-        for {set k 0} {$k < $parts} {incr k} {
-            set x [expr {$u + $dir * $half}]
-            if {$kind eq "n"} {
-                set y [expr {$base + $height / 2}]
+proc extent {type w l nf rows} {
+    lassign [bbox [cell $type $w $l $nf $rows]] x1 y1 x2 y2
+    return [list $x2 $y2]
+}
+
+# via1 on a diffusion strip, its metal1 stretched along the strip
+proc strip_via {u y} {
+    lrect via1 [expr {$u - 0.13}] [expr {$y - 0.13}] [expr {$u + 0.13}] [expr {$y + 0.13}]
+    lrect metal1 [expr {$u - 0.13}] [expr {$y - 0.19}] [expr {$u + 0.13}] [expr {$y + 0.19}]
+}
+
+# one device centred at (u, y); the inner bar faces side (+1 up, -1 down)
+# returns its terminals: gate side strap, bar ends and sizes
+proc device {type w l nf u y rows side nets} {
+    lassign $nets drain gate source
+    set cell [cell $type $w $l $nf $rows]
+    lassign [extent $type $w $l $nf $rows] bx by
+    place $cell $u $y
+    set info [dict create u $u y $y bx $bx by $by type $type]
+    dict set info right [expr {$u + $bx + 0.45}]
+    dict set info left [expr {$u - $bx - 0.45}]
+    if {$type eq "r"} {
+        # terminals on the resistor's metal1 ends, the upper one at side
+        dict set info inner [expr {$y + $side * 1.25}]
+        dict set info outer [expr {$y - $side * 1.25}]
+        foreach end {inner outer} net [list $drain $source] {
+            if {$net eq "vss"} {
+                set tip [expr {$y + ([dict get $info $end] > $y ? 2.31 : -2.31)}]
+                set row [expr {$y + ([dict get $info $end] > $y ? $by : -$by)}]
+                vwire metal1 $u $tip $row
+            }
+        }
+        return $info
+    }
+
+    set wf [finger $w $nf]
+    set hw [expr {$wf / 2}]
+    set step [expr {max($l, $nf > 1 ? 0.19 : $l) + 0.29}]
+    set pad [expr {$type eq "n" ? 0.275 : 0.32}]
+    set padhalf [expr {max(0.145, ($l - 0.04) / 2)}]
+    set interleaved [expr {$nf > 1 && $l < 0.26}]
+    set first [expr {$u - $nf * $step / 2}]
+    set gate [expr {$first - 0.4}]
+    dict set info gate $gate
+    dict set info first $first
+    dict set info step $step
+
+    # gate strap: both pad rows and the side joining them
+    set top [expr {$y + $hw + $pad}]
+    set bottom [expr {$y - $hw - $pad}]
+    foreach row [list $top $bottom] odd {1 0} {
+        set end $gate
+        for {set k 0} {$k < $nf} {incr k} {
+            if {$interleaved && $k % 2 != $odd} continue
+            set end [expr {$first + ($k + 0.5) * $step + $padhalf}]
+        }
+        lrect metal1 [expr {$gate - 0.115}] [expr {$row - 0.115}] $end [expr {$row + 0.115}]
+        dict set info end$odd [expr {$end - 0.13}]
+    }
+    vwire metal1 $gate $bottom $top
+    dict set info top $top
+    dict set info bottom $bottom
+
+    # drain and source strips on metal2 bars
+    if {$hw >= 0.45} {
+        set yin [expr {$y + $side * ($hw - 0.2)}]
+        set yout [expr {$y - $side * ($hw - 0.2)}]
+    } else {
+        set yin $y
+        set yout $y
+    }
+    dict set info inner $yin
+    dict set info outer $yout
+    set columns {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend columns [expr {$first + $j * $step}] }
+    set inners {}
+    set outers {}
+    for {set j 0} {$j <= $nf} {incr j} {
+        if {$j % 2} {lappend inners [lindex $columns $j]} else {lappend outers [lindex $columns $j]}
+    }
+    foreach c $inners {
+        strip_via $c $yin
+    }
+    foreach c $outers {
+        strip_via $c $yout
+    }
+    dict set info inners $inners
+    dict set info outers $outers
+    if {$nf > 1 || $hw >= 0.45} {
+        bar [lindex $inners 0] [lindex $inners end] $yin
+        bar [lindex $outers 0] [lindex $outers end] $yout
+    }
+
+    # rail terminals drop to the guard row on their side
+    foreach net [list $drain $source] strips [list $inners $outers] ybar [list $yin $yout] {
+        if {$net ni {vss vdd}} continue
+        set row [expr {$ybar < $y || ($ybar == $y && "bottom" in $rows && "top" ni $rows) ? $y - $by : $y + $by}]
+        foreach c $strips {
+            # on a single small finger the tie leans away from the other strip
+            if {$nf == 1 && $hw < 0.45} {
+                set lean [expr {$c < $u ? -1 : 1}]
+                lrect metal2 [expr {$c - 0.13 - ($lean < 0 ? 0.085 : 0)}] [expr {min($ybar, $row) - 0.17}] \
+                    [expr {$c + 0.13 + ($lean > 0 ? 0.085 : 0)}] [expr {max($ybar, $row) + 0.17}]
             } else {
-                set y [expr {$base - $height / 2}]
+                vwire metal2 $c $ybar $row
             }
-            place $cell $x $y
-            set outer [expr {$half + 0.25}]
-            if {$type eq "r"} {
-                set pin [expr {(0.205 + $height / 2 - 0.595) / 2}]
-                terminal n [dict get $netmap $d] $x [expr {$y + $pin}] 0
-                set bottom [dict get $netmap $s]
-                if {$bottom eq "vss"} {
-                    rect metal1 [expr {$x - 0.085}] [expr {$y - $pin}] [expr {$x + 0.085}] $::rail(vss)
-                } else {
-                    terminal n $bottom $x [expr {$y - $pin}] [expr {-$dir * $outer}]
-                }
-            } else {
-                set strip [expr {$l / 2 + 0.145}]
-                if {$kind eq "n"} {
-                    set middle [expr {$base + 0.475 + $part / 2}]
-                    set pad [expr {$middle + $part / 2 + 0.275}]
-                } else {
-                    set middle [expr {$base - 0.475 - $part / 2}]
-                    set pad [expr {$middle - $part / 2 - 0.32}]
-                }
-                terminal $kind [dict get $netmap $d] [expr {$x + $dir * $strip}] $middle \
-                    [expr {$dir * ($outer - $strip)}]
-                terminal $kind [dict get $netmap $s] [expr {$x - $dir * $strip}] $middle \
-                    [expr {-$dir * ($outer - $strip)}]
-                terminal $kind [dict get $netmap $g] $x $pad 0
-            }
-            set u [expr {$u + $dir * (2 * $half + $gap($type))}]
+            lrect via1 [expr {$c - 0.13}] [expr {$row - 0.13}] [expr {$c + 0.13}] [expr {$row + 0.13}]
+            lrect metal1 [expr {$c - 0.19}] [expr {$row - 0.13}] [expr {$c + 0.19}] [expr {$row + 0.13}]
         }
     }
-    return $u
+    return $info
 }
 
-# bank caps below the bank tracks, turned so the bottom plate's contact faces down
-proc bank {caps u dir netmap} {
-    global bank_y
-    # MIM rules keep every other metal3 1.34 um from a cap
-    set plate_top [expr {$bank_y - 1.5}]
-    set nodes {}
-    foreach {name w t b} $caps {
-        set cell [make sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
-        set wide [expr {$w + 0.4}]
-        set x [expr {$u + $dir * $wide / 2}]
-        set y [expr {$plate_top - $w / 2 - 0.93}]
-        place $cell $x $y 90
-        set plate [expr {$y + 0.73}]
-        set bottom [dict get $netmap $b]
-        set topnet [dict get $netmap $t]
-        if {$bottom eq "vdd" || $topnet eq [dict get $netmap down]} {
-            lappend nodes [list $topnet $x $plate $bottom]
-        } else {
-            # the tab keeps clear of the switch terminals that come down to the other bank tracks
-            set busy {}
-            foreach net [dict keys $netmap] {
-                set other [dict get $netmap $net]
-                if {[regexp {_(low|up)[0-9]} $other] && $other ne $bottom && [dict exists $::reach $other]} {
-                    lappend busy {*}[dict get $::reach $other]
-                }
-            }
-            set tab {}
-            for {set k 0} {$k < 40} {incr k} {
-                foreach side {1 -1} {
-                    set candidate [expr {$x + $side * $k * 0.05}]
-                    if {abs($candidate - $x) > $wide / 2 - 0.2} continue
-                    set clear 1
-                    foreach b $busy {
-                        if {abs($b - $candidate) < 0.7} {set clear 0}
-                    }
-                    if {$clear && $tab eq ""} {set tab $candidate}
-                }
-            }
-            if {$tab eq ""} {error "no room for the tab of $name at $x"}
-            rect metal3 [expr {$tab - 0.15}] $plate_top [expr {$tab + 0.15}] [track $bottom]
-            stack $tab [track $bottom] 2 3
-            reach $bottom $tab
-            lappend nodes [list $topnet $x $plate {}]
-        }
-        set u [expr {$u + $dir * ($wide + 1.3)}]
+# inner bar out to the right of the device, outer bar to the left or right
+proc bar {from to y} {
+    if {$to >= $from} {
+        lrect metal2 [expr {$from - 0.13}] [expr {$y - 0.17}] [expr {$to + 0.17}] [expr {$y + 0.17}]
+    } else {
+        lrect metal2 [expr {$from + 0.13}] [expr {$y - 0.17}] [expr {$to - 0.17}] [expr {$y + 0.17}]
     }
-    return $nodes
+}
+proc inner_out {info {to ""}} {
+    if {$to eq ""} {set to [dict get $info right]}
+    bar [lindex [dict get $info inners] end] $to [dict get $info inner]
+    return $to
+}
+proc outer_out {info to} {
+    set strips [dict get $info outers]
+    set from [expr {$to > [dict get $info u] ? [lindex $strips end] : [lindex $strips 0]}]
+    bar $from $to [dict get $info outer]
+    return $to
 }
 
-# nearest point from x towards dir that keeps 0.8 um from the terminals on the next tracks
-# and from the pmos terminals that pass the track on metal3
-set passing {}
-proc clear {x dir y} {
-    set busy {}
-    dict for {net xs} $::reach {
-        if {abs([track $net] - $y) < 0.6} { lappend busy {*}$xs }
+# a row of devices from u out, aligned on a rail at y (face +1 above it, -1 below)
+proc row {devices u rail face side rows {flipped {}}} {
+    set placed [dict create]
+    foreach {name type w l nf d g s} $devices {
+        set turn [expr {$name in $flipped ? -$side : $side}]
+        lassign [extent $type $w $l $nf $rows] bx by
+        set uc [expr {$u + $bx}]
+        set yc [expr {$rail + $face * $by}]
+        dict set placed $name [device $type $w $l $nf $uc $yc $rows $turn [list $d $g $s]]
+        set u [expr {$uc + $bx + $::space}]
     }
-    foreach {px py} $::passing {
-        if {$py < $y + 0.3} { lappend busy $px }
-    }
-    for {set k 0} {$k < 600} {incr k} {
-        set candidate [expr {$x + $dir * $k * 0.05}]
-        set ok 1
-        foreach other $busy {
-            if {abs($other - $candidate) < 0.8} {set ok 0; break}
-        }
-        if {$ok} {return $candidate}
-    }
-    error "no clear point from $x"
+    return $placed
 }
 
-proc riser {net x from} {
-    set y [track $net]
-    rect metal4 [expr {$x - 0.2}] $from [expr {$x + 0.2}] $y
-    stack $x $y 2 4
-    rect metal3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-    reach $net $x
+# columns: pmos above nmos, each pair centred on one line
+proc columns {pmos nmos u vdd} {
+    set placed [dict create]
+    foreach {pn pt pw pl pnf pd pg ps} $pmos {nn nt nw nl nnf nd ng ns} $nmos {
+        lassign [extent $pt $pw $pl $pnf top] pbx pby
+        lassign [extent $nt $nw $nl $nnf bottom] nbx nby
+        set half [expr {max($pbx, $nbx)}]
+        set uc [expr {$u + $half}]
+        dict set placed $pn [device $pt $pw $pl $pnf $uc [expr {$vdd - $pby}] top -1 [list $pd $pg $ps]]
+        dict set placed $nn [device $nt $nw $nl $nnf $uc $nby bottom 1 [list $nd $ng $ns]]
+        dict set placed $pn right [expr {$uc + $half + 0.45}]
+        dict set placed $nn right [expr {$uc + $half + 0.45}]
+        set u [expr {$uc + $half + $::space}]
+    }
+    return $placed
+}
+
+proc tallest {devices rows} {
+    set top 0
+    foreach {name type w l nf d g s} $devices {
+        lassign [extent $type $w $l $nf $rows] bx by
+        set top [expr {max($top, 2 * $by)}]
+    }
+    return $top
 }
 
 # layout
@@ -314,177 +333,418 @@ load simq_delay_line -force
 select top cell
 snap internal
 
-proc height {devices type} {
-    set top 0
-    foreach {name t w l d g s} $devices {
-        if {$t ne $type && !($type eq "n" && $t eq "r")} continue
-        lassign [bbox [device $t $w $l]] x1 y1 x2 y2
-        set top [expr {max($top, $y2 - $y1)}]
-    }
-    return $top
-}
+# tiers from the vss rail at y = 0: pull-downs below it, nmos above, the zone, pmos, the vdd rail, pull-ups
+set lower_depth [expr {max([tallest $stage_pulldown top], [tallest $bias_pulldown top])}]
+set nmos_top [expr {max([tallest $stage_nmos bottom], [tallest $bias_nmos bottom])}]
+set pmos_height [expr {max([tallest $stage_pmos top], [tallest $bias_pmos top])}]
+set upper_height [tallest $stage_pullup bottom]
+set level(a) [expr {$nmos_top + 0.45}]
+set level(b) [expr {$level(a) + $pitch}]
+set level(c) [expr {$level(b) + $pitch}]
+set vdd_y [expr {$level(c) + 0.6 + $pmos_height}]
+set upper_top [expr {$vdd_y + 0.6 + $upper_height}]
+set lower_bottom [expr {-0.6 - $lower_depth}]
 
-set nmos_top [expr {max([height $stage_nmos n], [height $bias_nmos n])}]
-set pmos_height [expr {max([height $stage_pmos p], [height $bias_pmos p])}]
-set rail(vss) 0
-set y [expr {$nmos_top + 0.5}]
-foreach net $zone_tracks {
-    dict set track_y $net $y
+# global tracks and the bank routes beside each pull row
+set y [expr {$upper_top + 0.6}]
+foreach net {bank0 bank1 bank2 vpc band0b band1b band2b} {
+    set track(up,$net) $y
     set y [expr {$y + $pitch}]
 }
-set zone_top [expr {$y - $pitch}]
-set pmos_base [expr {$zone_top + 0.5 + $pmos_height}]
-set rail(vdd) $pmos_base
-set bank_y -0.8
-foreach net $bank_tracks {
-    dict set track_y $net $bank_y
-    set bank_y [expr {$bank_y - $pitch}]
+set upper_caps [expr {$y + 1.5}]
+set y [expr {$lower_bottom - 0.6}]
+foreach net {bank0 bank1 bank2 vctrl band0 band1 band2 vddlow} {
+    set track(down,$net) $y
+    set y [expr {$y - $pitch}]
 }
-set bank_y [expr {$bank_y + $pitch}]
+set lower_caps [expr {$y - 1.5}]
+set route(p) [expr {$vdd_y - $pmos_height / 2}]
+set route(n) [expr {$nmos_top / 2}]
 
-# nets of one stage half: the half's own node is x, the other's y
-proc half_nets {stage half in out} {
-    set other [expr {$half eq "a" ? "b" : "a"}]
-    set map [dict create vss vss vdd vdd vctrl vctrl vpc vpc band0 band0 band1 band1 band2 band2 \
-        band0b band0b band1b band1b band2b band2b in $in out $out]
-    foreach net {down source up sharp mid low0 low1 low2 up0 up1 up2} {
-        dict set map $net ${stage}_${net}${half}
-    }
-    dict set map x ${stage}_n${half}
-    dict set map y ${stage}_n${other}
-    return $map
-}
-
-# half a runs left of the stage's centre line and half b mirrors it
-proc stage {name centre in inb out outb} {
-    global stage_nmos stage_pmos stage_caps rail
-    foreach half {a b} dir {-1 1} input [list $in $inb] output [list $out $outb] {
-        set map [half_nets $name $half $input $output]
-        set start [expr {$centre + $dir * 0.7}]
-        set nend [row $::stage_nmos n $start $dir 0 $map]
-        set pend [row $::stage_pmos p $start $dir $rail(vdd) $map]
-        set nodes [bank $::stage_caps $start $dir $map]
-        set node [dict get $map x]
-        set xs {}
-        foreach item $nodes {
-            lassign $item net x y bottom
-            if {$net eq $node} {lappend xs $x; set ybar $y}
+# one bank row of caps from u out; returns each cap's centre
+proc caps {list u near face} {
+    set centres [dict create]
+    foreach {name w t b} $list {
+        set cell [make sky130::sky130_fd_pr__cap_mim_m3_1 w $w l $w]
+        set plate [expr {$w / 2 + 0.2}]
+        set uc [expr {$u + $plate}]
+        # the near edge of the cap is at near; the bottom plate's own contact faces away
+        if {$face > 0} {
+            set yc [expr {$near + 0.73 + $w / 2}]
+            place $cell $uc $yc 270
+            set patch [expr {$yc - 0.73 - $w / 2 + 0.2}]
+        } else {
+            set yc [expr {$near - $w / 2 - 0.73}]
+            place $cell $uc $yc 90
+            set patch [expr {$yc + 0.73 + $w / 2 - 0.2}]
         }
-        # the bank joins its node as near the latch as the other terminals allow
-        set join [clear [lindex $xs 0] $dir [track $node]]
-        lappend xs $join
-        set xa [tcl::mathfunc::min {*}$xs]
-        set xb [tcl::mathfunc::max {*}$xs]
-        rect metal4 [expr {$xa - 0.25}] [expr {$ybar - 0.25}] [expr {$xb + 0.25}] [expr {$ybar + 0.25}]
-        riser $node $join $ybar
-        foreach item $nodes {
-            lassign $item net x y bottom
-            if {$net ne $node} {
-                riser $net $x $y
-                set shift [expr {$dir * 1.2}]
-                rect metal3 [expr {$x + $shift - 0.15}] [expr {$y + 0.5}] [expr {$x + $shift + 0.15}] [track $bottom]
-                stack [expr {$x + $shift}] [track $bottom] 2 3
-                reach $bottom [expr {$x + $shift}]
-            }
-        }
-        set ends($half) [expr {$dir > 0 ? max($nend, $pend) : min($nend, $pend)}]
+        dict set centres $name [list $uc $yc $patch $w]
+        set u [expr {$uc + $plate + 1.4}]
     }
-    return [list $ends(b) $ends(a)]
+    return $centres
 }
 
-proc bias {u} {
-    global rail
-    set map [dict create]
-    foreach net {vss vdd vctrl vpc band0 band1 band2 band0b band1b band2b} {
-        dict set map $net $net
+# a metal3 riser from a point on metal2 to a metal2 track
+# metal3 verticals of the current half, each kept 0.85 um from the others where they overlap
+set busy {}
+proc meets {u from to} {
+    set low [expr {min($from, $to) - 0.5}]
+    set high [expr {max($from, $to) + 0.5}]
+    foreach item $::busy {
+        lassign $item other bottom top
+        if {abs($other - $u) < 0.85 && $top > $low && $bottom < $high} {return 1}
     }
-    foreach net {nbias sreplica mreplica} {
-        dict set map $net $net
-    }
-    set nend [row $::bias_nmos n $u 1 0 $map]
-    set pend [row $::bias_pmos p $u 1 $rail(vdd) $map]
-    return [expr {max($nend, $pend)}]
+    return 0
 }
-
-# placement along the line: bias, stage 1, stage 2
-dict set track_y nbias [track x]
-dict set track_y sreplica [track source]
-dict set track_y mreplica [track down]
-foreach net {pre d180} { dict set track_y $net [track in] }
-foreach net {preb d180b} { dict set track_y $net [track inb] }
-foreach stage {s1 s2} {
-    foreach half {a b} {
-        foreach net {down source up sharp mid} {
-            dict set track_y ${stage}_${net}${half} [track $net]
-        }
-        foreach net {low0 low1 low2 up0 up1 up2} {
-            dict set track_y ${stage}_${net}${half} [track $net]
+proc occupy {u from to} {
+    if {[meets $u $from $to]} {error "metal3 vertical at $u meets another"}
+    lappend ::busy [list $u [expr {min($from, $to)}] [expr {max($from, $to)}]]
+}
+proc clear {u low high from to} {
+    for {set k 0} {$k < 200} {incr k} {
+        foreach sign {1 -1} {
+            set candidate [expr {$u + $sign * $k * 0.05}]
+            if {$candidate < $low || $candidate > $high} continue
+            if {![meets $candidate $from $to]} {return $candidate}
         }
     }
-    dict set track_y ${stage}_na [track x]
-    dict set track_y ${stage}_nb [track y]
+    error "no room for a metal3 vertical near $u"
+}
+proc join_riser {u from to} {
+    occupy $u $from $to
+    stack $u $from 2 3
+    vwire metal3 $u $from $to
+    stack $u $to 2 3
+}
+proc riser {u from to} {
+    occupy $u $from $to
+    stack $u $from 2 3
+    vwire metal3 $u $from $to
+    stack $u $to 2 3
 }
 
-proc span {devices} {
-    global gap
-    set u 0
-    foreach {name type w l d g s} $devices {
-        lassign [bbox [device $type $w $l]] x1 y1 x2 y2
-        set u [expr {$u + [parts $type $w] * ($x2 - $x1 + $gap($type))}]
+# one stage half; dir and centre set the side
+proc half {stage in out} {
+    global level vdd_y track route
+    set ::busy {}
+    set p [columns $::stage_pmos $::stage_nmos 0.6 $vdd_y]
+    set up [row $::stage_pullup 0.6 [expr {$vdd_y + 0.6}] 1 1 {bottom}]
+    set down [row $::stage_pulldown 0.6 -0.6 -1 1 {top} {switch0 switch1 switch2}]
+    set nets [dict create]
+
+    # zone: drains joined on metal2, gates on metal1
+    foreach pair {{platch nlatch} {pin nin} {psharp nsharp} {ppre npre} {pfinal nfinal}} {
+        lassign $pair pn nn
+        set pd [dict get $p $pn]
+        set nd [dict get $p $nn]
+        set join [dict get $pd right]
+        inner_out $pd $join
+        inner_out $nd $join
+        vwire metal2 $join [dict get $nd inner] [dict get $pd inner]
+        dict set nets $nn join $join
+        vwire metal1 [dict get $nd gate] [dict get $nd top] $level(c)
+        vwire metal1 [dict get $pd gate] [dict get $pd bottom] $level(c)
+        hwire metal1 [dict get $nd gate] [dict get $pd gate] $level(c)
+        dict set nets $nn gate [dict get $nd gate]
     }
-    return $u
+    # the two halves' node bars cross the centre line at different levels
+    set latch [dict get $nets nlatch gate]
+    set sharp [dict get $nets nsharp gate]
+    set own [expr {$::dir > 0 ? $level(a) : $level(b)}]
+    hwire metal2 [expr {-$latch}] $sharp $own
+    stack [expr {-$latch}] $own 1 2
+    stack $sharp $own 1 2
+    set turn [dict get $nets nin join]
+    # node x leaves the zone to both banks from over the input pair
+    set low [expr {[dict get $nets nlatch join] + 0.6}]
+    set top [expr {$::upper_caps - 2.0}]
+    set bottom [expr {$::lower_caps + 2.0}]
+    set rise [clear [expr {$turn - 0.9}] $low [expr {$turn - 0.9}] $bottom $top]
+    occupy $rise $bottom $top
+    hwire metal2 [dict get $nets nsharp join] [dict get $nets npre gate] $level(a)
+    stack [dict get $nets npre gate] $level(a) 1 2
+    hwire metal2 [dict get $nets npre join] [dict get $nets nfinal gate] $level(a)
+    stack [dict get $nets nfinal gate] $level(a) 1 2
+
+    # pull-up and pull-down joined to the input pair's outer strips
+    outer_out [dict get $p pin] $turn
+    outer_out [dict get $p nin] $turn
+    set starve [dict get $up pstarve]
+    inner_out $starve $turn
+    join_riser $turn [dict get $p pin outer] [dict get $starve inner]
+    set starve [dict get $down nstarve]
+    inner_out $starve
+    join_riser $turn [dict get $p nin outer] [dict get $starve inner]
+
+    # floor current and degeneration resistor beside the pull-down
+    set floor [dict get $down nfloor]
+    set joint [dict get $starve right]
+    outer_out $floor $joint
+    vwire metal2 $joint [dict get $floor outer] [dict get $starve inner]
+    set resistor [dict get $down rdegen]
+    outer_out $starve [dict get $resistor u]
+    stack [dict get $resistor u] [dict get $starve outer] 1 2
+
+    # gates of the pull rows on metal3 to their tracks
+    foreach {name net} {pstarve vpc switch0b band0b switch1b band1b switch2b band2b} {
+        set d [dict get $up $name]
+        riser_gate $d [dict get $d top] $track(up,$net)
+    }
+    foreach {name net} {nstarve vctrl nfloor vddlow switch0 band0 switch1 band1 switch2 band2} {
+        set d [dict get $down $name]
+        riser_gate $d [dict get $d bottom] $track(down,$net)
+    }
+
+    # caps and their switches
+    set ucaps [caps $::stage_upper_caps 0.6 $::upper_caps 1]
+    set lcaps [caps $::stage_lower_caps 0.6 $::lower_caps -1]
+    foreach bit {0 1 2} names [list {c0b} {c1b} {c2c c2d}] {
+        bank [dict get $up switch${bit}b] $track(up,bank$bit) $ucaps $names $::upper_caps
+    }
+    foreach bit {0 1 2} names [list {c0a} {c1a} {c2a c2b}] {
+        bank [dict get $down switch$bit] $track(down,bank$bit) $lcaps $names $::lower_caps
+    }
+
+    # node x to both banks on metal3, then metal4 along the caps
+    foreach side {up down} list {{c0b c1b c2c c2d} {c0a c1a c2a c2b}} edge [list $::upper_caps $::lower_caps] \
+        caps [list $ucaps $lcaps] {
+        set sign [expr {$side eq "up" ? 1 : -1}]
+        set bar [expr {$edge - $sign * 0.8}]
+        set stop [expr {$edge - $sign * 2.0}]
+        stack $rise $own 2 3
+        vwire metal3 $rise $own $stop
+        stack $rise $stop 3 4
+        lrect metal4 [expr {$rise - 0.25}] $stop [expr {$rise + 0.25}] $bar
+        set us {}
+        foreach name $list {
+            lassign [dict get $caps $name] uc yc patch w
+            vwire metal4 $uc $bar $patch
+            lappend us $uc
+        }
+        lappend us $rise
+        hwire metal4 [tcl::mathfunc::min {*}$us] [tcl::mathfunc::max {*}$us] $bar
+    }
+
+    # pull-down cap on down, its bottom plate on vdd
+    lassign [dict get $lcaps cdown] uc yc patch w
+    set starve [dict get $down nstarve]
+    occupy $uc [dict get $starve inner] [expr {[dict get $starve inner] - 0.3}]
+    stack $uc [dict get $starve inner] 2 4
+    vwire metal4 $uc [dict get $starve inner] $patch
+    set tab [clear [expr {$uc + $w / 2 - 0.3}] [expr {$uc - $w / 2}] [expr {$uc + $w / 2}] $track(down,vddlow) $yc]
+    occupy $tab $track(down,vddlow) $yc
+    vwire metal3 $tab $track(down,vddlow) [expr {$yc + 0.5}]
+    stack $tab $track(down,vddlow) 2 3
+
+    # input and output on metal4
+    set gate [dict get $nets nin gate]
+    stack $gate $level(c) 1 4
+    set final [dict get $nets nfinal join]
+    stack $final $level(b) 2 4
+    return [list $gate $final]
 }
-set bank_span 0
-foreach {name w t b} $stage_caps {
-    set bank_span [expr {$bank_span + $w + 1.7}]
+
+# a gate strap up or down to a metal2 track through metal3
+proc riser_gate {info from to} {
+    set gate [dict get $info gate]
+    set end [dict get $info end[expr {$to > $from ? 1 : 0}]]
+    set u [clear $gate $gate [expr {max($gate, $end)}] $from $to]
+    occupy $u $from $to
+    # the stack stands just past the strap, clear of a small finger's strips
+    set from [expr {$from + ($to > $from ? 0.15 : -0.15)}]
+    vwire metal1 $u [expr {$from + ($to > $from ? -0.3 : 0.3)}] $from
+    stack $u $from 1 3
+    vwire metal3 $u $from $to
+    stack $u $to 2 3
 }
-set half_span [expr {0.7 + max([span $stage_nmos], [span $stage_pmos], $bank_span)}]
 
-set left 0
-set bias_end [bias 2.0]
+# switch drain to its track, along it to the caps, down onto the bottom plates
+proc bank {switch track caps names edge} {
+    set end [dict get $switch right]
+    inner_out $switch $end
+    vwire metal2 $end [dict get $switch inner] $track
+    set us [list $end]
+    foreach name $names {
+        lassign [dict get $caps $name] uc yc patch w
+        set drop [clear $uc [expr {$uc - $w / 2}] [expr {$uc + $w / 2}] $track $yc]
+        occupy $drop $track $yc
+        stack $drop $track 2 3
+        vwire metal3 $drop $track $yc
+        lappend us $drop
+    }
+    hwire metal2 [tcl::mathfunc::min {*}$us] [tcl::mathfunc::max {*}$us] $track
+}
 
-# vpc capacitor under the bias devices
-set cell [make sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
-set origin [expr {2.0 + 15.93}]
-place $cell $origin [expr {-0.8 - 15.2}]
-rect metal4 [expr {$bias_end + 0.3}] -10 [expr {$bias_end + 0.7}] [track vpc]
-stack [expr {$bias_end + 0.5}] [track vpc] 2 4
-rect metal3 [expr {$bias_end + 0.25}] [expr {[track vpc] - 0.25}] [expr {$bias_end + 0.75}] [expr {[track vpc] + 0.25}]
-reach vpc [expr {$bias_end + 0.5}]
-rect metal3 [expr {$bias_end + 1.35}] -1.0 [expr {$bias_end + 1.65}] [track vdd]
-stack [expr {$bias_end + 1.5}] [track vdd] 2 3
-reach vdd [expr {$bias_end + 1.5}]
+# bias columns, rails and the vpc cap at the left end
+set dir 1
+set centre 0
+set vpc_cap [make sky130::sky130_fd_pr__cap_mim_m3_1 w 30 l 30]
+set cap_y [expr {($upper_top + $lower_bottom) / 2}]
+place $vpc_cap 16.73 $cap_y 180
+set bias_left 36.0
+set centre $bias_left
+set p [columns $bias_pmos $bias_nmos 0 $vdd_y]
+set down [row $bias_pulldown 0 -0.6 -1 1 {top}]
 
-set s1 [expr {max($bias_end, $origin + 16.0) + 1.0 + $half_span}]
-stage s1 $s1 pre preb q qb
+foreach {pn nn bit} {pband0 nband0 0 pband1 nband1 1 pband2 nband2 2} {
+    set pd [dict get $p $pn]
+    set nd [dict get $p $nn]
+    set join [dict get $pd right]
+    inner_out $pd $join
+    inner_out $nd $join
+    vwire metal2 $join [dict get $nd inner] [dict get $pd inner]
+    vwire metal1 [dict get $nd gate] [dict get $nd top] $level(c)
+    vwire metal1 [dict get $pd gate] [dict get $pd bottom] $level(c)
+    hwire metal1 [dict get $nd gate] [dict get $pd gate] $level(c)
+    occupy [dict get $nd gate] $level(a) $track(down,band$bit)
+    stack [dict get $nd gate] $level(a) 1 3
+    vwire metal3 [dict get $nd gate] $level(a) $track(down,band$bit)
+    stack [dict get $nd gate] $track(down,band$bit) 2 3
+    riser $join $level(b) $track(up,band${bit}b)
+}
+
+# diode and replica switch: drains on vpc, the diode's gate to its drain
+set pd [dict get $p pdiode]
+set nd [dict get $p nswitchr]
+set join [dict get $pd right]
+inner_out $pd $join
+inner_out $nd $join
+vwire metal2 $join [dict get $nd inner] [dict get $pd inner]
+vwire metal1 [dict get $pd gate] [dict get $pd bottom] $level(c)
+hwire metal2 [dict get $pd gate] $join $level(c)
+stack [dict get $pd gate] $level(c) 1 2
+riser $join $level(b) $track(up,vpc)
+vwire metal1 [dict get $nd gate] [dict get $nd top] $level(a)
+stack [dict get $nd gate] $level(a) 1 3
+set replica [dict get $down nreplica]
+set nbias [dict get $nd right]
+outer_out $nd $nbias
+inner_out $replica $nbias
+riser $nbias [dict get $nd outer] [dict get $replica inner]
+
+# replica floor, its resistors in series
+set floor [dict get $down nfloorr]
+set joint [dict get $replica right]
+outer_out $floor $joint
+vwire metal2 $joint [dict get $floor outer] [dict get $replica inner]
+set first [dict get $down rrep1]
+set second [dict get $down rrep2]
+outer_out $replica [dict get $first u]
+stack [dict get $first u] [dict get $replica outer] 1 2
+stack [dict get $first u] [dict get $first inner] 1 2
+stack [dict get $second u] [dict get $second outer] 1 2
+set mid [expr {([dict get $first u] + [dict get $second u]) / 2}]
+hwire metal2 [dict get $first u] $mid [dict get $first inner]
+vwire metal2 $mid [dict get $first inner] [dict get $second outer]
+hwire metal2 $mid [dict get $second u] [dict get $second outer]
+foreach {name net} {nreplica vctrl nfloorr vddlow} {
+    set d [dict get $down $name]
+    riser_gate $d [dict get $d bottom] $track(down,$net)
+}
+# the replica switch's gate comes up from vddlow on its own metal3
+occupy [dict get $nd gate] $level(a) $track(down,vddlow)
+vwire metal3 [dict get $nd gate] $level(a) $track(down,vddlow)
+stack [dict get $nd gate] $track(down,vddlow) 2 3
+set bias_end [expr {$bias_left + [dict get $p nband2 right] + 2.0}]
+
+# stages: stage 1's true half right of its centre, stage 2 mirrored beyond
+proc span {} {
+    set u 0.6
+    foreach {pn pt pw pl pnf pd pg ps} $::stage_pmos {nn nt nw nl nnf nd ng ns} $::stage_nmos {
+        lassign [extent $pt $pw $pl $pnf top] pbx pby
+        lassign [extent $nt $nw $nl $nnf bottom] nbx nby
+        set u [expr {$u + 2 * max($pbx, $nbx) + $::space}]
+    }
+    set v 0.6
+    foreach {name type w l nf d g s} $::stage_pullup {
+        lassign [extent $type $w $l $nf bottom] bx by
+        set v [expr {$v + 2 * $bx + $::space}]
+    }
+    set t 0.6
+    foreach {name type w l nf d g s} $::stage_pulldown {
+        lassign [extent $type $w $l $nf top] bx by
+        set t [expr {$t + 2 * $bx + $::space}]
+    }
+    set c 0.6
+    foreach {name w top bottom} $::stage_lower_caps {
+        set c [expr {$c + $w + 0.4 + 1.4}]
+    }
+    return [expr {max($u, $v, $t, $c) + 0.4}]
+}
+set half_span [span]
+set s1 [expr {$bias_end + $half_span}]
 set s2 [expr {$s1 + 2 * $half_span + 1.0}]
-stage s2 $s2 q qb d180 d180b
-set right [expr {$s2 + $half_span + 1.0}]
+set right [expr {$s2 + $half_span}]
 
-# zone supply joins the top rail at the left end
-rect metal3 0.85 [track vdd] 1.15 $rail(vdd)
-stack 1.0 [track vdd] 2 3
-stack 1.0 $rail(vdd) 1 3
-reach vdd 1.0
+set ports [dict create]
+foreach {stage centre_x} [list s1 $s1 s2 $s2] {
+    set centre $centre_x
+    foreach half {a b} side {1 -1} {
+        set dir [expr {$stage eq "s1" ? $side : -$side}]
+        if {$stage eq "s1"} {
+            set in [expr {$half eq "a" ? "pre" : "preb"}]
+            set out [expr {$half eq "a" ? "q" : "qb"}]
+        } else {
+            set in [expr {$half eq "a" ? "q" : "qb"}]
+            set out [expr {$half eq "a" ? "d180" : "d180b"}]
+        }
+        lassign [half $stage $in $out] gate final
+        dict set ports $stage$half in [X $gate]
+        dict set ports $stage$half out [X $final]
+    }
+}
+set dir 1
+set centre 0
+
+# q over the pmos row and qb over the nmos row, each from stage 1's output to stage 2's input
+foreach net {q qb} half {a b} tier {p n} {
+    set from [dict get $ports s1$half out]
+    set to [dict get $ports s2$half in]
+    vwire metal4 $from $level(b) $route($tier)
+    vwire metal4 $to $level(c) $route($tier)
+    hwire metal4 $from $to $route($tier)
+}
 
 # rails, well and tracks
-rect metal1 $left -0.115 $right 0.115
-rect metal1 $left [expr {$rail(vdd) - 0.115}] $right [expr {$rail(vdd) + 0.115}]
-rect nwell 0.5 [expr {$rail(vdd) - $pmos_height - 0.3}] [expr {$right - 0.3}] [expr {$rail(vdd) + 0.3}]
-dict for {net xs} $reach {
-    set y [track $net]
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.2}] [expr {$y - 0.14}] [expr {[tcl::mathfunc::max {*}$xs] + 0.2}] [expr {$y + 0.14}]
+set left [expr {$bias_left - 1.0}]
+rect metal1 $left -0.8 $right 0.2
+rect metal1 -1.0 [expr {$vdd_y - 0.2}] $right [expr {$vdd_y + 0.8}]
+rect nwell $left [expr {$vdd_y - $pmos_height - 0.3}] $right [expr {$upper_top + 0.3}]
+foreach key [array names track] {
+    set y $track($key)
+    if {[string match *bank* $key]} continue
+    rect metal2 [expr {$bias_left - 1.7}] [expr {$y - 0.15}] $right [expr {$y + 0.15}]
 }
+
+# vpc cap: top plate up to its track, bottom plate to the vdd rail
+set cap_top [expr {$cap_y + 15.73}]
+set joint [expr {$bias_left - 1.5}]
+rect metal4 30.0 [expr {$track(up,vpc) - 0.2}] $joint [expr {$track(up,vpc) + 0.2}]
+stack $joint $track(up,vpc) 2 4
+rect metal4 -0.8 [expr {$vdd_y + 0.1}] 1.2 [expr {$vdd_y + 0.5}]
+stack -0.6 [expr {$vdd_y + 0.3}] 1 4
+
+# vddlow joins the vdd rail beside the bias
+set joint [expr {$bias_left - 0.6}]
+stack $joint $vdd_y 1 3
+vwire metal3 $joint $vdd_y $track(down,vddlow)
+stack $joint $track(down,vddlow) 2 3
 
 # ports on metal
 proc pin {net layer x y} {
     box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     label $net c $layer
 }
-foreach net {pre preb q qb d180 d180b vctrl band0 band1 band2} {
-    pin $net metal2 [expr {[tcl::mathfunc::min {*}[dict get $reach $net]] - 0.1}] [track $net]
+pin pre metal4 [dict get $ports s1a in] $level(c)
+pin preb metal4 [dict get $ports s1b in] $level(c)
+pin q metal4 [dict get $ports s1a out] $route(p)
+pin qb metal4 [dict get $ports s1b out] $route(n)
+pin d180 metal4 [dict get $ports s2a out] $level(b)
+pin d180b metal4 [dict get $ports s2b out] $level(b)
+foreach net {vctrl band0 band1 band2} {
+    pin $net metal2 [expr {$bias_left - 0.3}] $track(down,$net)
 }
-pin vdd metal1 [expr {$left + 0.2}] $rail(vdd)
+pin vdd metal1 [expr {$left + 0.2}] $vdd_y
 pin vss metal1 [expr {$left + 0.2}] 0
 
 select top cell
