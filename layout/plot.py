@@ -16,7 +16,7 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--gds", default=str(ROOT / "build" / "layout" / "simq_delay_line.gds"))
     parser.add_argument("--out", default=str(ROOT / "doc" / "plots" / "layout.png"))
-    parser.add_argument("--width", type=int, default=2400)
+    parser.add_argument("--width", type=int, default=1200)
     args = parser.parse_args()
 
     gds = Path(args.gds)
