@@ -1265,24 +1265,29 @@ Fast stage far from its row, three layouts
 Wiring of the single-finger row
    On the one-row drawing the wiring read 32.6 and 33.0 fF on na and nb, 15.4 fF on sa, 31.1
    fF on the driver's mid, 36.0 fF on upa and upb, 19.0 fF on downa, 71.3 fF on q with 15.4
-   fF from q to qb, and 1626 fF in all, so the fastest stage read 422.6, 511.3 and 337.6 ps
-   at tt, ss and ff against 236.1, 299.8 and 181.3 ps on the schematic. Each net met its
-   devices through a track that ran the whole stage half (about 100 um). The line is now
-   drawn from the kit's multi-finger devices (shared diffusion, the inner strips on the
-   drain, metal2 bars over the strips, the gate strapped on metal1 round one side), and
-   each stage half is a cluster of five columns from the centre line out (latch, input
-   pair, sharpening inverter, pre-driver, final), each column a pmos over an nmos with the
-   drains joined on one metal2 stub and the gates on one metal1 stub in a 2 um zone. The
-   pull-up source and the pmos band switches stand in a second pmos row above the vdd rail,
-   the pull-down, its floor and resistor and the nmos switches in a second nmos row below
-   the vss rail, the global tracks beyond them and the bank caps beyond the tracks. q runs
-   on metal4 over the pmos rows and qb over the nmos rows, so they never run side by side.
-   Extracted on 2026-12-22 at 23:46 UTC (``signoff extract signoff/delay_line.toml``), the
-   wiring reads 25.4 fF on na and nb, 6.6 fF on sa, 13.7 fF on mid, 10.4 fF on upa, 9.4 fF
-   on downa, 19.7 and 24.7 fF on q and qb with 0.4 fF between them, and 856 fF in all, and
-   the fastest stage reads 353.3, 437.7 and 278.8 ps at tt, ss and ff (runs by hand,
-   23:46 to 23:48 UTC). Both DRC decks report no error, and LVS matches on a copy whose
-   schematic has its cw_ lines removed. Removing all wiring on na and nb from that
-   extraction gives 372.8 ps at ss, and removing that of the bank's bottom plates gives
-   389.8 ps: most of what is left is node x's two metal3 risers to the banks, about 17 um
-   each through the second rows and the tracks, and the bank routes that cross the tracks.
+   fF from q to qb, and 1626 fF in all. Each net met its devices through a track that ran
+   the whole stage half (about 100 um). The line is now drawn from the kit's multi-finger
+   devices (shared diffusion, the inner strips on the drain, metal2 bars over the strips,
+   the gate strapped on metal1 round one side), and each stage half is a cluster of five
+   columns from the centre line out (latch, input pair, sharpening inverter, pre-driver,
+   final), each column a pmos over an nmos with the drains joined on one metal2 stub and
+   the gates on one metal1 stub in a 2 um zone. The pull-up source and the pmos band
+   switches stand in a second pmos row above the vdd rail, the pull-down, its floor and
+   resistor and the nmos switches in a second nmos row below the vss rail, the global
+   tracks beyond them and the bank caps beyond the tracks. q runs on metal4 over the pmos
+   rows and qb over the nmos rows, so they never run side by side. Extracted on 2026-12-22
+   at 23:50 UTC (``signoff extract signoff/delay_line.toml``), the wiring reads 25.4 fF on
+   na and nb, 6.6 fF on sa, 13.7 fF on mid, 10.4 fF on upa, 9.4 fF on downa, 19.7 and 24.7
+   fF on q and qb with 0.4 fF between them, and 856 fF in all. Both DRC decks report no
+   error, and LVS matches on a copy whose schematic has its cw_ lines removed.
+
+   With the line fed from the input buffer's pre-driver outputs (the bench of 23:50 UTC),
+   the fastest stage reads 292.8, 361.1 and 234.1 ps at tt, ss and ff on this extraction,
+   against 360.8, 434.4 and 291.9 ps on the one-row drawing's and 176.6, 224.8 and 137.5
+   ps on the schematic (runs by hand, 23:50 UTC). On the earlier bench, fed through the
+   input buffer's final driver, the one-row drawing read 422.6, 511.3 and 337.6 ps and
+   this one 353.3, 437.7 and 278.8 ps. Removing all wiring on na and nb from this
+   extraction gives 372.8 ps at ss on the earlier bench, and removing that of the bank's
+   bottom plates 389.8 ps: most of what is left is node x's two metal3 risers to the
+   banks, about 17 um each through the second rows and the tracks, and the bank routes
+   that cross the tracks.
