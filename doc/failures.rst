@@ -1276,17 +1276,18 @@ Wiring of the single-finger row
    resistor and the nmos switches in a second nmos row below the vss rail, the global
    tracks beyond them and the bank caps beyond the tracks. q runs on metal4 over the pmos
    rows and qb over the nmos rows, so they never run side by side. Extracted on 2026-12-22
-   at 23:50 UTC (``signoff extract signoff/delay_line.toml``), the wiring reads 25.4 fF on
-   na and nb, 6.6 fF on sa, 13.7 fF on mid, 10.4 fF on upa, 9.4 fF on downa, 19.7 and 24.7
-   fF on q and qb with 0.4 fF between them, and 856 fF in all. Both DRC decks report no
+   at 23:52 UTC (``signoff extract signoff/delay_line.toml``), the wiring reads 25.3 fF on
+   na and nb, 6.6 fF on sa, 13.7 fF on mid, 9.9 fF on upa, 9.4 fF on downa, 19.7 and 24.7
+   fF on q and qb with 0.4 fF between them, and 847 fF in all. Both DRC decks report no
    error, and LVS matches on a copy whose schematic has its cw_ lines removed.
 
-   With the line fed from the input buffer's pre-driver outputs (the bench of 23:50 UTC),
-   the fastest stage reads 292.8, 361.1 and 234.1 ps at tt, ss and ff on this extraction,
-   against 360.8, 434.4 and 291.9 ps on the one-row drawing's and 176.6, 224.8 and 137.5
-   ps on the schematic (runs by hand, 23:50 UTC). On the earlier bench, fed through the
-   input buffer's final driver, the one-row drawing read 422.6, 511.3 and 337.6 ps and
-   this one 353.3, 437.7 and 278.8 ps. Removing all wiring on na and nb from this
+   With the line fed from the input buffer's pre-driver outputs and the pull-up at 28 um,
+   the fastest stage reads 302.1, 372.0 and 241.4 ps at tt, ss and ff on this extraction,
+   against 182.8, 232.3 and 142.5 ps on the schematic (runs by hand, 23:52 UTC). The
+   one-row drawing's extraction, with its 31.25 um pull-up, reads 360.8, 434.4 and 291.9
+   ps on that bench. On the earlier bench, fed through the input buffer's final driver,
+   the one-row drawing read 422.6, 511.3 and 337.6 ps and this one (31.25 um pull-up)
+   353.3, 437.7 and 278.8 ps. Removing all wiring on na and nb from this
    extraction gives 372.8 ps at ss on the earlier bench, and removing that of the bank's
    bottom plates 389.8 ps: most of what is left is node x's two metal3 risers to the
    banks, about 17 um each through the second rows and the tracks, and the bank routes
