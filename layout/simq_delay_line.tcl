@@ -38,8 +38,10 @@ set stage_upper_caps {
     c2c   2.3 x    up2
     c2d   2.3 x    up2
 }
-set stage_lower_caps {
+set stage_down_cap {
     cdown 3.3 down vdd
+}
+set stage_lower_caps {
     c0a   1.6 x    low0
     c1a   2.3 x    low1
     c2a   2.3 x    low2
@@ -333,7 +335,8 @@ load simq_delay_line -force
 select top cell
 snap internal
 
-# tiers from the vss rail at y = 0: pull-downs below it, nmos above, the zone, pmos, the vdd rail, pull-ups
+# rows from the vss rail at y = 0 up: nmos, the zone, pmos, the vdd rail, the upper bank, the pull-ups;
+# below the rail the lower bank, then the pull-downs
 set lower_depth [expr {max([tallest $stage_pulldown top], [tallest $bias_pulldown top])}]
 set nmos_top [expr {max([tallest $stage_nmos bottom], [tallest $bias_nmos bottom])}]
 set pmos_height [expr {max([tallest $stage_pmos top], [tallest $bias_pmos top])}]
@@ -342,24 +345,35 @@ set level(a) [expr {$nmos_top + 0.45}]
 set level(b) [expr {$level(a) + $pitch}]
 set level(c) [expr {$level(b) + $pitch}]
 set vdd_y [expr {$level(c) + 0.6 + $pmos_height}]
-set upper_top [expr {$vdd_y + 0.6 + $upper_height}]
-set lower_bottom [expr {-0.6 - $lower_depth}]
 
-# global tracks and the bank routes beside each pull row
+# each bank stands in a band between the rails of its two rows, with metal1 and metal2 only
+# under the caps; the bottom-plate routes run beside the pull row
+set band 7.0
+set upper_caps [expr {$vdd_y + 0.6}]
+set lower_caps -0.6
+set vdd2_y [expr {$vdd_y + $band}]
+set vss2_y [expr {-$band}]
+foreach k {0 1 2} {
+    set track(up,bank$k) [expr {$vdd2_y - 0.7 - $k * $pitch}]
+    set track(down,bank$k) [expr {$vss2_y + 0.7 + $k * $pitch}]
+}
+set upper_top [expr {$vdd2_y + $upper_height}]
+set lower_bottom [expr {$vss2_y - $lower_depth}]
+
+# global tracks beyond the pull rows, the pull-down cap below them
 set y [expr {$upper_top + 0.6}]
-foreach net {bank0 bank1 bank2 vpc band0b band1b band2b} {
+foreach net {vpc band0b band1b band2b} {
     set track(up,$net) $y
     set y [expr {$y + $pitch}]
 }
-set upper_caps [expr {$y + 1.5}]
 set y [expr {$lower_bottom - 0.6}]
-foreach net {bank0 bank1 bank2 vctrl band0 band1 band2 vddlow} {
+foreach net {vctrl band0 band1 band2 vddlow} {
     set track(down,$net) $y
     set y [expr {$y - $pitch}]
 }
-set lower_caps [expr {$y - 1.5}]
+set down_cap [expr {$y - 1.5}]
 set route(p) [expr {$vdd_y - $pmos_height / 2}]
-set route(n) [expr {$nmos_top / 2}]
+set route(n) [expr {max($nmos_top / 2, 2.5)}]
 
 # one bank row of caps from u out; returns each cap's centre
 proc caps {list u near face} {
@@ -428,8 +442,8 @@ proc half {stage in out} {
     global level vdd_y track route
     set ::busy {}
     set p [columns $::stage_pmos $::stage_nmos 0.6 $vdd_y]
-    set up [row $::stage_pullup 0.6 [expr {$vdd_y + 0.6}] 1 1 {bottom}]
-    set down [row $::stage_pulldown 0.6 -0.6 -1 1 {top} {switch0 switch1 switch2}]
+    set up [row $::stage_pullup 0.6 $::vdd2_y 1 1 {bottom}]
+    set down [row $::stage_pulldown 0.6 $::vss2_y -1 1 {top} {switch0 switch1 switch2}]
     set nets [dict create]
 
     # zone: drains joined on metal2, gates on metal1
@@ -466,15 +480,15 @@ proc half {stage in out} {
     hwire metal2 [dict get $nets npre join] [dict get $nets nfinal gate] $level(a)
     stack [dict get $nets nfinal gate] $level(a) 1 2
 
-    # pull-up and pull-down joined to the input pair's outer strips
-    outer_out [dict get $p pin] $turn
-    outer_out [dict get $p nin] $turn
+    # pull-up and pull-down joined to the input pair's outer strips on metal2 under the banks
     set starve [dict get $up pstarve]
-    inner_out $starve $turn
-    join_riser $turn [dict get $p pin outer] [dict get $starve inner]
+    set side [inner_out $starve]
+    outer_out [dict get $p pin] $side
+    vwire metal2 $side [dict get $p pin outer] [dict get $starve inner]
     set starve [dict get $down nstarve]
-    inner_out $starve
-    join_riser $turn [dict get $p nin outer] [dict get $starve inner]
+    set side [inner_out $starve]
+    outer_out [dict get $p nin] $side
+    vwire metal2 $side [dict get $p nin outer] [dict get $starve inner]
 
     # floor current and degeneration resistor beside the pull-down
     set floor [dict get $down nfloor]
@@ -495,9 +509,11 @@ proc half {stage in out} {
         riser_gate $d [dict get $d bottom] $track(down,$net)
     }
 
-    # caps and their switches
-    set ucaps [caps $::stage_upper_caps 0.6 $::upper_caps 1]
-    set lcaps [caps $::stage_lower_caps 0.6 $::lower_caps -1]
+    # caps beyond the pull-up and pull-down joins, and their switches
+    set start [expr {$side + 0.6}]
+    set ucaps [caps $::stage_upper_caps $start $::upper_caps 1]
+    set lcaps [caps $::stage_lower_caps $start $::lower_caps -1]
+    set dcap [caps $::stage_down_cap 0.6 $::down_cap -1]
     foreach bit {0 1 2} names [list {c0b} {c1b} {c2c c2d}] {
         bank [dict get $up switch${bit}b] $track(up,bank$bit) $ucaps $names $::upper_caps
     }
@@ -526,7 +542,7 @@ proc half {stage in out} {
     }
 
     # pull-down cap on down, its bottom plate on vdd
-    lassign [dict get $lcaps cdown] uc yc patch w
+    lassign [dict get $dcap cdown] uc yc patch w
     set starve [dict get $down nstarve]
     occupy $uc [dict get $starve inner] [expr {[dict get $starve inner] - 0.3}]
     stack $uc [dict get $starve inner] 2 4
@@ -569,7 +585,7 @@ proc bank {switch track caps names edge} {
         set drop [clear $uc [expr {$uc - $w / 2}] [expr {$uc + $w / 2}] $track $yc]
         occupy $drop $track $yc
         stack $drop $track 2 3
-        vwire metal3 $drop $track $yc
+        lrect metal3 [expr {$drop - 0.25}] $track [expr {$drop + 0.25}] $yc
         lappend us $drop
     }
     hwire metal2 [tcl::mathfunc::min {*}$us] [tcl::mathfunc::max {*}$us] $track
@@ -584,7 +600,7 @@ place $vpc_cap 16.73 $cap_y 180
 set bias_left 36.0
 set centre $bias_left
 set p [columns $bias_pmos $bias_nmos 0 $vdd_y]
-set down [row $bias_pulldown 0 -0.6 -1 1 {top}]
+set down [row $bias_pulldown 0 $vss2_y -1 1 {top}]
 
 foreach {pn nn bit} {pband0 nband0 0 pband1 nband1 1 pband2 nband2 2} {
     set pd [dict get $p $pn]
@@ -666,9 +682,10 @@ proc span {} {
         set t [expr {$t + 2 * $bx + $::space}]
     }
     set c 0.6
-    foreach {name w top bottom} $::stage_lower_caps {
+    foreach {name w top bottom} $::stage_upper_caps {
         set c [expr {$c + $w + 0.4 + 1.4}]
     }
+    set c [expr {$c + 8.0}]
     return [expr {max($u, $v, $t, $c) + 0.4}]
 }
 set half_span [span]
@@ -707,8 +724,15 @@ foreach net {q qb} half {a b} tier {p n} {
 
 # rails, well and tracks
 set left [expr {$bias_left - 1.0}]
-rect metal1 $left -0.8 $right 0.2
-rect metal1 -1.0 [expr {$vdd_y - 0.2}] $right [expr {$vdd_y + 0.8}]
+rect metal1 $left -0.2 $right 0.2
+rect metal1 $left [expr {$vss2_y - 0.2}] $right [expr {$vss2_y + 0.2}]
+rect metal1 -1.0 [expr {$vdd_y - 0.2}] $right [expr {$vdd_y + 0.2}]
+rect metal1 $left [expr {$vdd2_y - 0.2}] $right [expr {$vdd2_y + 0.2}]
+# rails of each pair joined across the banks at the ends and on each stage's centre line
+foreach x [list $left $s1 $s2 [expr {$right - 0.2}]] {
+    rect metal1 $x $vss2_y [expr {$x + 0.4}] 0
+    rect metal1 $x $vdd_y [expr {$x + 0.4}] $vdd2_y
+}
 rect nwell $left [expr {$vdd_y - $pmos_height - 0.3}] $right [expr {$upper_top + 0.3}]
 foreach key [array names track] {
     set y $track($key)
@@ -719,10 +743,11 @@ foreach key [array names track] {
 # vpc cap: top plate up to its track, bottom plate to the vdd rail
 set cap_top [expr {$cap_y + 15.73}]
 set joint [expr {$bias_left - 1.5}]
+rect metal4 30.0 [expr {$cap_y + 10}] 30.4 [expr {$track(up,vpc) + 0.2}]
 rect metal4 30.0 [expr {$track(up,vpc) - 0.2}] $joint [expr {$track(up,vpc) + 0.2}]
 stack $joint $track(up,vpc) 2 4
-rect metal4 -0.8 [expr {$vdd_y + 0.1}] 1.2 [expr {$vdd_y + 0.5}]
-stack -0.6 [expr {$vdd_y + 0.3}] 1 4
+rect metal4 -0.8 [expr {$vdd_y - 0.2}] 1.2 [expr {$vdd_y + 0.2}]
+stack -0.6 $vdd_y 1 4
 
 # vddlow joins the vdd rail beside the bias
 set joint [expr {$bias_left - 0.6}]
