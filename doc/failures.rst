@@ -1271,24 +1271,26 @@ Wiring of the single-finger row
    the gate strapped on metal1 round one side), and each stage half is a cluster of five
    columns from the centre line out (latch, input pair, sharpening inverter, pre-driver,
    final), each column a pmos over an nmos with the drains joined on one metal2 stub and
-   the gates on one metal1 stub in a 2 um zone. The pull-up source and the pmos band
-   switches stand in a second pmos row above the vdd rail, the pull-down, its floor and
-   resistor and the nmos switches in a second nmos row below the vss rail, the global
-   tracks beyond them and the bank caps beyond the tracks. q runs on metal4 over the pmos
-   rows and qb over the nmos rows, so they never run side by side. Extracted on 2026-12-22
-   at 23:52 UTC (``signoff extract signoff/delay_line.toml``), the wiring reads 25.3 fF on
-   na and nb, 6.6 fF on sa, 13.7 fF on mid, 9.9 fF on upa, 9.4 fF on downa, 19.7 and 24.7
-   fF on q and qb with 0.4 fF between them, and 847 fF in all. Both DRC decks report no
-   error, and LVS matches on a copy whose schematic has its cw_ lines removed.
+   the gates on one metal1 stub in a 2 um zone. Above the pmos rail a 7 um band holds the
+   pmos half of the bank and a second pmos row holds the pull-up source and the pmos band
+   switches; below the nmos rail the nmos half of the bank and a second nmos row hold the
+   pull-down, its floor and resistor and the nmos switches. Only metal1 and metal2 run
+   under the caps (the pull-up and pull-down joins and the rails), node x reaches each
+   bank by a short metal3 riser and a metal4 bar along the caps' near edge, and the
+   bottom-plate routes run beside the second rows. The global tracks lie beyond the second
+   rows and the pull-down cap beyond the lower tracks. q runs on metal4 over the pmos row
+   and qb over the nmos row, so they never run side by side.
 
-   With the line fed from the input buffer's pre-driver outputs and the pull-up at 28 um,
-   the fastest stage reads 302.1, 372.0 and 241.4 ps at tt, ss and ff on this extraction,
-   against 182.8, 232.3 and 142.5 ps on the schematic (runs by hand, 23:52 UTC). The
-   one-row drawing's extraction, with its 31.25 um pull-up, reads 360.8, 434.4 and 291.9
-   ps on that bench. On the earlier bench, fed through the input buffer's final driver,
-   the one-row drawing read 422.6, 511.3 and 337.6 ps and this one (31.25 um pull-up)
-   353.3, 437.7 and 278.8 ps. Removing all wiring on na and nb from this
-   extraction gives 372.8 ps at ss on the earlier bench, and removing that of the bank's
-   bottom plates 389.8 ps: most of what is left is node x's two metal3 risers to the
-   banks, about 17 um each through the second rows and the tracks, and the bank routes
-   that cross the tracks.
+   Fed from the input buffer's pre-driver outputs and with the pull-up at 28 um, the
+   one-row drawing's extraction (31.25 um pull-up) reads 360.8, 434.4 and 291.9 ps at tt,
+   ss and ff, and the schematic 182.8, 232.3 and 142.5 ps. A first cluster drawing, with
+   the banks beyond the second rows and the tracks, read 302.1, 372.0 and 241.4 ps with
+   25.3 fF on na, because node x rose about 17 um on metal3 through the second rows and
+   the tracks to each bank. With the banks in the bands the extraction of 2026-12-23 at
+   00:05 UTC (``signoff extract signoff/delay_line.toml``) reads 21.7 fF on na and nb, 6.7
+   fF on sa, 13.9 fF on mid, 10.2 fF on upa, 9.8 fF on downa, 2.6 to 5.5 fF on the bank
+   bottom plates, 20.2 and 25.1 fF on q and qb with 0.5 fF between them, and 925 fF in
+   all, and the fastest stage reads 286.3, 355.5 and 228.1 ps at tt, ss and ff (runs by
+   hand, 00:05 UTC). Both DRC decks report no error, and LVS matches on a copy whose
+   schematic has its cw_ lines removed. Removing all wiring on na and nb from that
+   extraction gives 294.2 ps at ss, and removing that of the bank's bottom plates 316.6 ps.
