@@ -1286,11 +1286,11 @@ Wiring of the single-finger row
    ss and ff, and the schematic 182.8, 232.3 and 142.5 ps. A first cluster drawing, with
    the banks beyond the second rows and the tracks, read 302.1, 372.0 and 241.4 ps with
    25.3 fF on na, because node x rose about 17 um on metal3 through the second rows and
-   the tracks to each bank. With the banks in the bands the extraction of 2026-12-23 at
-   00:05 UTC (``signoff extract signoff/delay_line.toml``) reads 21.7 fF on na and nb, 6.7
+   the tracks to each bank. With the banks in the bands the extraction of 2026-12-22 at
+   23:56 UTC (``signoff extract signoff/delay_line.toml``) reads 21.7 fF on na and nb, 6.7
    fF on sa, 13.9 fF on mid, 10.2 fF on upa, 9.8 fF on downa, 2.6 to 5.5 fF on the bank
    bottom plates, 20.2 and 25.1 fF on q and qb with 0.5 fF between them, and 925 fF in
    all, and the fastest stage reads 286.3, 355.5 and 228.1 ps at tt, ss and ff (runs by
-   hand, 00:05 UTC). Both DRC decks report no error, and LVS matches on a copy whose
+   hand, 23:56 UTC). Both DRC decks report no error, and LVS matches on a copy whose
    schematic has its cw_ lines removed. Removing all wiring on na and nb from that
    extraction gives 294.2 ps at ss, and removing that of the bank's bottom plates 316.6 ps.
