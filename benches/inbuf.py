@@ -68,7 +68,7 @@ def gate_copies(node, kind, count=1):
         "divider": ("2", "0.58", "4.58", "1.84", "0.5336", "4.26", "divider clock gates"),
         "sense": ("3", "0.87", "6.58", "1.5", "0.435", "3.58", "sensor input pin"),
         "dcc": ("1", "0.29", "2.58", "2", "0.58", "4.58", "duty integrator steering gate"),
-        "stage": ("2.5", "0.725", "5.58", "11.25", "3.262", "23.08", "stage input switch copy"),
+        "stage": ("4", "1.16", "8.58", "18", "5.22", "36.58", "stage input switch copy"),
     }
     wn, an, pn, wp, ap, pp, reason = sizes[kind]
     lines = []

@@ -77,8 +77,8 @@ cw_in in vss 40f ; wire estimate, 400 um
 
 * gates of one half of a delay stage, standing in for the stage that d180 would drive
 .subckt line_next in vdd vss
-xn down in vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; stage input switch
-xp up in vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; stage input switch
+xn down in vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch
+xp up in vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch
 cdown down vss 5f
 cup up vss 5f
 .ends line_next

@@ -4,29 +4,29 @@
 # the drain takes the inner diffusion strips; a vdd or vss terminal goes to its rail
 # columns pair the upper and lower rows of a tier by position, from the stage's centre line out
 set stage_pmos {
-    platch   p 1.05  0.5  1  x     y      vdd
-    pin      p 11.25 0.15 3  x     in     up
-    psharp   p 7     0.15 2  sharp x      vdd
+    platch   p 1.68  0.5  1  x     y      vdd
+    pin      p 18    0.15 5  x     in     up
+    psharp   p 10.5  0.15 3  sharp x      vdd
     ppre     p 10.5  0.15 3  mid   sharp  vdd
     pfinal   p 42    0.15 12 out   mid    vdd
 }
 set stage_nmos {
-    nlatch   n 0.42  0.5  1  x     y      vss
-    nin      n 2.5   0.15 2  x     in     down
-    nsharp   n 3     0.15 2  sharp x      vss
+    nlatch   n 0.67  0.5  1  x     y      vss
+    nin      n 4     0.15 2  x     in     down
+    nsharp   n 4.5   0.15 2  sharp x      vss
     npre     n 4.5   0.15 2  mid   sharp  vss
     nfinal   n 18    0.15 8  out   mid    vss
 }
 set stage_pullup {
-    pstarve  p 28    0.3  8  up    vpc    vdd
+    pstarve  p 44.8  0.3  12 up    vpc    vdd
     switch0b p 1.25  0.15 1  up0   band0b vdd
     switch1b p 2.5   0.15 1  up1   band1b vdd
     switch2b p 5     0.15 2  up2   band2b vdd
 }
 set stage_pulldown {
-    nstarve  n 20    0.3  8  down  vctrl  source
-    nfloor   n 0.7   0.5  1  vss   vdd    down
-    rdegen   r 0.35  0.52 1  vss   -      source
+    nstarve  n 32    0.3  12 down  vctrl  source
+    nfloor   n 1.12  0.5  1  vss   vdd    down
+    rdegen   r 0.69  0.5  1  vss   -      source
     switch0  n 0.5   0.15 1  low0  band0  vss
     switch1  n 1     0.15 1  low1  band1  vss
     switch2  n 2     0.15 1  low2  band2  vss
@@ -39,7 +39,7 @@ set stage_upper_caps {
     c2d   2.3 x    up2
 }
 set stage_down_cap {
-    cdown 3.3 down vdd
+    cdown 4.2 down vdd
 }
 set stage_lower_caps {
     c0a   1.6 x    low0
@@ -48,22 +48,22 @@ set stage_lower_caps {
     c2b   2.3 x    low2
 }
 set bias_pmos {
-    pdiode   p 12    0.3  4  vpc    vpc   vdd
+    pdiode   p 19.2  0.3  6  vpc    vpc   vdd
     pband0   p 1     0.15 1  band0b band0 vdd
     pband1   p 1     0.15 1  band1b band1 vdd
     pband2   p 1     0.15 1  band2b band2 vdd
 }
 set bias_nmos {
-    nswitchr n 1.25  0.15 1  vpc    vdd   nbias
+    nswitchr n 2     0.15 1  vpc    vdd   nbias
     nband0   n 0.42  0.15 1  band0b band0 vss
     nband1   n 0.42  0.15 1  band1b band1 vss
     nband2   n 0.42  0.15 1  band2b band2 vss
 }
 set bias_pulldown {
-    nreplica n 11.9  0.3  4  nbias  vctrl sreplica
-    nfloorr  n 0.42  0.6  1  vss    vdd   nbias
-    rrep1    r 0.35  0.52 1  mreplica - sreplica
-    rrep2    r 0.35  0.52 1  vss    -     mreplica
+    nreplica n 19.04 0.3  6  nbias  vctrl sreplica
+    nfloorr  n 0.67  0.6  1  vss    vdd   nbias
+    rrep1    r 0.69  0.5  1  mreplica - sreplica
+    rrep2    r 0.69  0.5  1  vss    -     mreplica
 }
 
 set space 1.2
@@ -151,7 +151,8 @@ proc cell {type w l nf rows} {
     set viab [expr {"bottom" in $rows ? 100 : 0}]
     set viat [expr {"top" in $rows ? 100 : 0}]
     if {$type eq "r"} {
-        return [make sky130::sky130_fd_pr__res_high_po_0p35 l $l guard 1 viagb $viab viagt $viat]
+        set width [dict get {0.35 0p35 0.69 0p69 1.41 1p41} $w]
+        return [make sky130::sky130_fd_pr__res_high_po_$width l $l guard 1 viagb $viab viagt $viat]
     }
     set kit [dict get {n sky130::sky130_fd_pr__nfet_01v8 p sky130::sky130_fd_pr__pfet_01v8} $type]
     return [make $kit w [finger $w $nf] l $l nf $nf guard 1 topc 1 botc 1 viagb $viab viagt $viat]

@@ -27,11 +27,11 @@ xdn_qb vss qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xdp_qb vdd qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.84 l=0.15 ad=0.5336 as=0.5336 pd=4.26 ps=4.26 ; divider clock gates, p side
 
 * stage input copies, so i and ib carry the load that stage 2 puts on q and qb
-xsn_i s_i i vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; stage input switch copy
-xsp_i s_i i vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; stage input switch copy
+xsn_i s_i i vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
+xsp_i s_i i vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
 cw_s_i s_i vss 5f ; wire estimate, 50 um
-xsn_ib s_ib ib vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; stage input switch copy
-xsp_ib s_ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; stage input switch copy
+xsn_ib s_ib ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
+xsp_ib s_ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
 cw_s_ib s_ib vss 5f ; wire estimate, 50 um
 
 * stage 2 replica load, so stage 2 loads q and qb as stage 1 loads i and ib
@@ -50,8 +50,8 @@ cw_r_a3 r_a3 vss 5f ; wire estimate, 50 um
 xrn_a4 r_a4 d180 vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; detector input copy
 xrp_a4 r_a4 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; detector input copy
 cw_r_a4 r_a4 vss 5f ; wire estimate, 50 um
-xrn_a6 r_a6 d180 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; next stage input copy
-xrp_a6 r_a6 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; next stage input copy
+xrn_a6 r_a6 d180 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; next stage input copy
+xrp_a6 r_a6 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; next stage input copy
 cw_r_a6 r_a6 vss 5f ; wire estimate, 50 um
 xrn_a7 r_a7 d180 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; divider input copy
 xrp_a7 r_a7 d180 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; divider input copy
@@ -71,8 +71,8 @@ cw_r_b3 r_b3 vss 5f ; wire estimate, 50 um
 xrn_b4 r_b4 d180b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; detector input copy
 xrp_b4 r_b4 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; detector input copy
 cw_r_b4 r_b4 vss 5f ; wire estimate, 50 um
-xrn_b6 r_b6 d180b vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; next stage input copy
-xrp_b6 r_b6 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; next stage input copy
+xrn_b6 r_b6 d180b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; next stage input copy
+xrp_b6 r_b6 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; next stage input copy
 cw_r_b6 r_b6 vss 5f ; wire estimate, 50 um
 xrn_b7 r_b7 d180b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; divider input copy
 xrp_b7 r_b7 d180b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; divider input copy

@@ -30,38 +30,38 @@ xc2d node upper2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; unit
 
 .subckt simq_delay_line_stage in inb out outb vctrl vpc band0 band1 band2 band0b band1b band2b vdd vss
 * true half
-xpstarveb upb vpc vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.3 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 2x min l, 2.33x the diode, which centres rise minus fall with the pre-driver's edges
-xpinb nb inb upb vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; min l switch, 4.5x n
-xninb nb inb downb vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; min l switch, small drop at full current
-xnstarveb downb vctrl sourceb vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2x min l for flicker, wide so the resistor sets the slope
-xrdegenerateb sourceb vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; spreads the delay slope over the window
-xnfloorb downb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; floor current, band span 1.4 at tt
-xcdownb downb vdd sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; 24 fF to vdd, balances the charge that the pull-up's inner node dumps on a rising node
-xplatchb nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 ; weak latch, 2.5x n
-xnlatchb nb na vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak latch, min w
+xpstarveb upb vpc vdd vdd sky130_fd_pr__pfet_01v8 w=44.8 l=0.3 ad=12.992 as=12.992 pd=90.18 ps=90.18 ; 2x min l, 2.33x the diode, which centres rise minus fall with the pre-driver's edges
+xpinb nb inb upb vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; min l switch, 4.5x n
+xninb nb inb downb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; min l switch, small drop at full current
+xnstarveb downb vctrl sourceb vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 2x min l for flicker, wide so the resistor sets the slope
+xrdegenerateb sourceb vss vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; spreads the delay slope over the window, 0.72x the 0.35 um resistor
+xnfloorb downb vdd vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; floor current, band span 1.4 at tt
+xcdownb downb vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; 38 fF to vdd, balances the charge that the pull-up's inner node dumps on a rising node
+xplatchb nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; weak latch, 2.5x n
+xnlatchb nb na vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; weak latch, scaled with the stage
 xbankb nb band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
 cw_nb nb vss 2f ; wire estimate, 20 um
 * complement half
-xpstarvea upa vpc vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.3 ad=8.12 as=8.12 pd=56.58 ps=56.58 ; 2x min l, 2.33x the diode, which centres rise minus fall with the pre-driver's edges
-xpina na in upa vdd sky130_fd_pr__pfet_01v8 w=11.25 l=0.15 ad=3.262 as=3.262 pd=23.08 ps=23.08 ; min l switch, 4.5x n
-xnina na in downa vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; min l switch, small drop at full current
-xnstarvea downa vctrl sourcea vss sky130_fd_pr__nfet_01v8 w=20 l=0.3 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; 2x min l for flicker, wide so the resistor sets the slope
-xrdegeneratea sourcea vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; spreads the delay slope over the window
-xnfloora downa vdd vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; floor current, band span 1.4 at tt
-xcdowna downa vdd sky130_fd_pr__cap_mim_m3_1 w=3.3 l=3.3 ; 24 fF to vdd, balances the charge that the pull-up's inner node dumps on a rising node
-xplatcha na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.05 l=0.5 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 ; weak latch, 2.5x n
-xnlatcha na nb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak latch, min w
+xpstarvea upa vpc vdd vdd sky130_fd_pr__pfet_01v8 w=44.8 l=0.3 ad=12.992 as=12.992 pd=90.18 ps=90.18 ; 2x min l, 2.33x the diode, which centres rise minus fall with the pre-driver's edges
+xpina na in upa vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; min l switch, 4.5x n
+xnina na in downa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; min l switch, small drop at full current
+xnstarvea downa vctrl sourcea vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 2x min l for flicker, wide so the resistor sets the slope
+xrdegeneratea sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; spreads the delay slope over the window, 0.72x the 0.35 um resistor
+xnfloora downa vdd vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; floor current, band span 1.4 at tt
+xcdowna downa vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; 38 fF to vdd, balances the charge that the pull-up's inner node dumps on a rising node
+xplatcha na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; weak latch, 2.5x n
+xnlatcha na nb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; weak latch, scaled with the stage
 xbanka na band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
 cw_na na vss 2f ; wire estimate, 20 um
 
 * outputs
 * a small inverter keeps the driver's 30 fF off the starved nodes and gives it a sharp edge,
 * so the output's rise now follows the fall of the opposite node.
-xnsharpa sa na vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2/3 of the pre-driver, for speed at ss
-xpsharpa sa na vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 2.33x n, as the driver
+xnsharpa sa na vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; as the pre-driver, for speed at ss
+xpsharpa sa na vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 ; 2.33x n, as the driver
 cw_sa sa vss 1f ; wire estimate, 10 um
-xnsharpb sb nb vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; 2/3 of the pre-driver, for speed at ss
-xpsharpb sb nb vdd vdd sky130_fd_pr__pfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 2.33x n, as the driver
+xnsharpb sb nb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; as the pre-driver, for speed at ss
+xpsharpb sb nb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 ; 2.33x n, as the driver
 cw_sb sb vss 1f ; wire estimate, 10 um
 xdrivertrue sa out vdd vss simq_delay_line_driver
 xdrivercomplement sb outb vdd vss simq_delay_line_driver
@@ -84,12 +84,12 @@ cw_band2b band2b vss 4f ; wire estimate, 40 um
 * a half-scale replica of one pull-down feeds the pfet diode, so the pull-up follows
 * the pull-down over vctrl and corners. the replica's 1.2x starving nfet and the 2.33x
 * stage pfet together set the pull-up's strength.
-xnreplica nbias vctrl sourcereplica vss sky130_fd_pr__nfet_01v8 w=11.9 l=0.3 ad=3.451 as=3.451 pd=24.38 ps=24.38 ; 1.2x half of the starving nfet
-xrreplica1 sourcereplica middlereplica vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; two in series, half-scale copy
-xrreplica2 middlereplica vss vss sky130_fd_pr__res_high_po w=0.35 l=0.52 ; two in series, half-scale copy
-xnfloorreplica nbias vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min w, l set for half the floor current
-xnswitchreplica vpc vdd nbias vss sky130_fd_pr__nfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; half of the input switch
-xpdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.3 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; 2x min l, the stage pfet is 2.33x this
+xnreplica nbias vctrl sourcereplica vss sky130_fd_pr__nfet_01v8 w=19.04 l=0.3 ad=5.5216 as=5.5216 pd=38.66 ps=38.66 ; 1.2x half of the starving nfet
+xrreplica1 sourcereplica middlereplica vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; two in series, half-scale copy
+xrreplica2 middlereplica vss vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; two in series, half-scale copy
+xnfloorreplica nbias vdd vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; l set for half the floor current
+xnswitchreplica vpc vdd nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of the input switch
+xpdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.3 ad=5.568 as=5.568 pd=38.98 ps=38.98 ; 2x min l, the stage pfet is 2.33x this
 * vpc is held to vdd by a large MIM, because the diode alone lets the replica's floor
 * and the vss wire move the pull-up's vgs at ripple frequencies.
 xcvpc vpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 2 pF, pole with the diode well below the ripple
