@@ -18,7 +18,7 @@ set stage_nmos {
     nfinal   n 18    0.15 8  out   mid    vss
 }
 set stage_pullup {
-    pstarve  p 44.8  0.3  12 up    vpc    vdd
+    pstarve  p 43    0.3  12 up    vpc    vdd
     switch0b p 1.25  0.15 1  up0   band0b vdd
     switch1b p 2.5   0.15 1  up1   band1b vdd
     switch2b p 5     0.15 2  up2   band2b vdd
@@ -33,19 +33,19 @@ set stage_pulldown {
 }
 # bank: name w top bottom, from the centre line out
 set stage_upper_caps {
-    c0b   1.6 x    up0
-    c1b   2.3 x    up1
-    c2c   2.3 x    up2
-    c2d   2.3 x    up2
+    c0b   2   x    up0
+    c1b   2.8 x    up1
+    c2c   2.8 x    up2
+    c2d   2.8 x    up2
 }
 set stage_down_cap {
     cdown 4.2 down vdd
 }
 set stage_lower_caps {
-    c0a   1.6 x    low0
-    c1a   2.3 x    low1
-    c2a   2.3 x    low2
-    c2b   2.3 x    low2
+    c0a   2   x    low0
+    c1a   2.8 x    low1
+    c2a   2.8 x    low2
+    c2b   2.8 x    low2
 }
 set bias_pmos {
     pdiode   p 19.2  0.3  6  vpc    vpc   vdd

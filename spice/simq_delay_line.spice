@@ -13,24 +13,24 @@ cw_mid mid vss 1f ; wire estimate, 10 um
 * half of every weight returns to vdd, because a bank on vss alone lets anti-phase
 * ripple on the rails move the fall.
 xswitch0 lower0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; lsb half switch, r times half unit c about 20 ps
-xc0a node lower0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 ; half unit of 6 fF, sets the band step with its pair
+xc0a node lower0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; half unit of 9 fF, sets the band step with its pair
 xswitch0b upper0 band0b vdd vdd sky130_fd_pr__pfet_01v8 w=1.25 l=0.15 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; 2.5x the n half switch, same time constant
-xc0b node upper0 sky130_fd_pr__cap_mim_m3_1 w=1.6 l=1.6 ; half unit
+xc0b node upper0 sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; half unit
 xswitch1 lower1 band1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; one unit, same time constant
-xc1a node lower1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; unit of 12.0 fF
+xc1a node lower1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; unit of 18 fF
 xswitch1b upper1 band1b vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; 2.5x n, same time constant
-xc1b node upper1 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; unit
+xc1b node upper1 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; unit
 xswitch2 lower2 band2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two units, same time constant
-xc2a node lower2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; unit
-xc2b node lower2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; unit
+xc2a node lower2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; unit
+xc2b node lower2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; unit
 xswitch2b upper2 band2b vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 2.5x n, same time constant
-xc2c node upper2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; unit
-xc2d node upper2 sky130_fd_pr__cap_mim_m3_1 w=2.3 l=2.3 ; unit
+xc2c node upper2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; unit
+xc2d node upper2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; unit
 .ends simq_delay_line_bank
 
 .subckt simq_delay_line_stage in inb out outb vctrl vpc band0 band1 band2 band0b band1b band2b vdd vss
 * true half
-xpstarveb upb vpc vdd vdd sky130_fd_pr__pfet_01v8 w=44.8 l=0.3 ad=12.992 as=12.992 pd=90.18 ps=90.18 ; 2x min l, 2.33x the diode, which centres rise minus fall with the pre-driver's edges
+xpstarveb upb vpc vdd vdd sky130_fd_pr__pfet_01v8 w=43 l=0.3 ad=12.47 as=12.47 pd=86.58 ps=86.58 ; 2x min l, 2.24x the diode, which centres rise minus fall with the pre-driver's edges
 xpinb nb inb upb vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; min l switch, 4.5x n
 xninb nb inb downb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; min l switch, small drop at full current
 xnstarveb downb vctrl sourceb vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 2x min l for flicker, wide so the resistor sets the slope
@@ -42,7 +42,7 @@ xnlatchb nb na vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 
 xbankb nb band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
 cw_nb nb vss 2f ; wire estimate, 20 um
 * complement half
-xpstarvea upa vpc vdd vdd sky130_fd_pr__pfet_01v8 w=44.8 l=0.3 ad=12.992 as=12.992 pd=90.18 ps=90.18 ; 2x min l, 2.33x the diode, which centres rise minus fall with the pre-driver's edges
+xpstarvea upa vpc vdd vdd sky130_fd_pr__pfet_01v8 w=43 l=0.3 ad=12.47 as=12.47 pd=86.58 ps=86.58 ; 2x min l, 2.24x the diode, which centres rise minus fall with the pre-driver's edges
 xpina na in upa vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; min l switch, 4.5x n
 xnina na in downa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; min l switch, small drop at full current
 xnstarvea downa vctrl sourcea vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 2x min l for flicker, wide so the resistor sets the slope
@@ -82,14 +82,14 @@ cw_band2b band2b vss 4f ; wire estimate, 40 um
 
 * pull-up bias
 * a half-scale replica of one pull-down feeds the pfet diode, so the pull-up follows
-* the pull-down over vctrl and corners. the replica's 1.2x starving nfet and the 2.33x
+* the pull-down over vctrl and corners. the replica's 1.2x starving nfet and the 2.24x
 * stage pfet together set the pull-up's strength.
 xnreplica nbias vctrl sourcereplica vss sky130_fd_pr__nfet_01v8 w=19.04 l=0.3 ad=5.5216 as=5.5216 pd=38.66 ps=38.66 ; 1.2x half of the starving nfet
 xrreplica1 sourcereplica middlereplica vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; two in series, half-scale copy
 xrreplica2 middlereplica vss vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; two in series, half-scale copy
 xnfloorreplica nbias vdd vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; l set for half the floor current
 xnswitchreplica vpc vdd nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of the input switch
-xpdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.3 ad=5.568 as=5.568 pd=38.98 ps=38.98 ; 2x min l, the stage pfet is 2.33x this
+xpdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.3 ad=5.568 as=5.568 pd=38.98 ps=38.98 ; 2x min l, the stage pfet is 2.24x this
 * vpc is held to vdd by a large MIM, because the diode alone lets the replica's floor
 * and the vss wire move the pull-up's vgs at ripple frequencies.
 xcvpc vpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 2 pF, pole with the diode well below the ripple
