@@ -1210,6 +1210,35 @@ The settled reading does not fit CI
    flatness test and restart were removed with it. The rows are read early where a sample's
    vdcc settles away from that level (``quad_settling``), until the DCC settles faster.
 
+Fixed driver delay inside the locked quarter period
+   On the extraction of the one-row drawing the fastest stage read 511 ps at ss, and on the
+   schematic two thirds of its 300 ps were the sharpening inverter, the pre-driver and the
+   final driver into about 250 fF (65, 72 and 65 ps), which no starving current shortens.
+   A two-inverter output from the opposite node gave the same 300 ps, and 1.5x the
+   sharpening inverter and pre-driver saved about 12 ps. The line now takes its first
+   stage from the input buffer's pre-driver outputs (pre, preb), one inverter ahead of i
+   and ib, so the locked i-to-q interval is the stage less the buffer's final stage. The
+   fastest stage read 224.8 ps at ss on the schematic instead of 299.9 ps (line_fast by
+   hand, 2026-12-22). The core puts copies of a stage's input switches on i and ib, so i and
+   ib carry the load that stage 2 puts on q and qb. The stage's rise and fall difference
+   then rose to +3.8% of the period at ss, because the pre-driver's edges are slower than
+   the final stage's; narrowing the pull-up from 2.6x to 2.33x its diode brought it to
+   +1.06, -1.45 and +1.09% at tt, ss and ff (line bench by hand, schematic).
+
+Stage too weak for the extraction's wiring
+   With the line fed from the pre-driver, the compact drawing's extraction still read
+   355.5 ps at ss against 295 ps. Scaling the starving pair, the input switches and the
+   replica by 1.3 in that extraction gave 315.4 ps and by 1.6 with 0.69 um degeneration
+   resistors and the sharpening inverter at the pre-driver's size 277.0 ps. The stage,
+   its floor, latch and pull-down capacitor, the replica and the diode were scaled by 1.6,
+   which left the schematic's slowest band at ff at 711.8 MHz against the 500 MHz that
+   range_low needs. A schematic with the compact drawing's wiring added as capacitors to
+   ground (na 26 fF, q 20 fF and so on, about 6% slower than the extraction it copies)
+   set the band bank: a 24 fF unit brought the slowest band at ff to 386.6 MHz and the
+   stage's rise and fall difference to +3.5%, an 18 fF unit with the pull-up at 2.24x its
+   diode gave 456.9 MHz at ff, 825.8 MHz at the top of ss and -0.67, -1.44 and +2.21% of
+   rise and fall difference at tt, ss and ff (line bench by hand on that schematic).
+
 Delay line layout
 -----------------
 
