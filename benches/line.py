@@ -34,12 +34,12 @@ PLAIN_OPTIONS = "trtol=7"
 
 LOADS = """
 .subckt line_input in inb out outb mid midb vdd vss
-xpn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; input buffer driver copy
-xpp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; input buffer driver copy
+xpn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 nf=2 ad=0.9787 as=1.957 pd=7.33 ps=14.66 ; input buffer driver copy
+xpp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 nf=2 ad=2.284 as=4.567 pd=16.33 ps=32.66 ; input buffer driver copy
 xpn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; input buffer driver copy
 xpp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; input buffer driver copy
-xnn1 midb inb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; input buffer driver copy
-xnp1 midb inb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; input buffer driver copy
+xnn1 midb inb vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 nf=2 ad=0.9787 as=1.957 pd=7.33 ps=14.66 ; input buffer driver copy
+xnp1 midb inb vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 nf=2 ad=2.284 as=4.567 pd=16.33 ps=32.66 ; input buffer driver copy
 xnn2 outb midb vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; input buffer driver copy
 xnp2 outb midb vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; input buffer driver copy
 xmn1 mid midb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; input buffer driver copy

@@ -1,10 +1,10 @@
 * simq_delay_line
 
 .subckt simq_delay_line_driver in out vdd vss
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; same as the input buffer, pre-driver
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; same as the input buffer, pre-driver, p/n 2.33
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; same as the input buffer, four lanes of 36 fF and the core's gates
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; same as the input buffer, final, p/n 2.33
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; fanout 4 into the final stage
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; p/n 2.33, as the final stage
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; as the input buffer, four lane inputs and the core's gates
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; as the input buffer, p/n 2.33
 cw_mid mid vss 1f ; wire estimate, 10 um
 .ends simq_delay_line_driver
 

@@ -1,13 +1,13 @@
 .subckt simq_inbuf_driver in inb out outb mid midb vdd vss
 * true chain
-Xpn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; fanout 4 into the final stage
-Xpp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; 2.33x n, as the final stage
+Xpn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 nf=2 ad=0.9787 as=1.957 pd=7.33 ps=14.66 ; fanout 3 into the final stage and the delay line's first stage
+Xpp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 nf=2 ad=2.284 as=4.567 pd=16.33 ps=32.66 ; 2.33x n, as the final stage
 Xpn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; four lane inputs, the stage input copies, detector and wire
 Xpp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; 2.33x n for equal edges
 
 * complement chain
-Xnn1 midb inb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 pd=5.08 ps=10.16 ; as the true chain
-Xnp1 midb inb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; as the true chain
+Xnn1 midb inb vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 nf=2 ad=0.9787 as=1.957 pd=7.33 ps=14.66 ; as the true chain
+Xnp1 midb inb vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 nf=2 ad=2.284 as=4.567 pd=16.33 ps=32.66 ; as the true chain
 Xnn2 outb midb vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; as the true chain
 Xnp2 outb midb vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; as the true chain
 

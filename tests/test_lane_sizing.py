@@ -112,5 +112,6 @@ def test_driver_copy_is_the_input_buffer_driver():
     source = (ls.ROOT / "spice" / "simq_inbuf.spice").read_text()
     body = source[source.index(".subckt simq_inbuf_driver"):]
     landed = [line.split(";")[0].split()[5:] for line in body.splitlines()[:6] if line.startswith("Xp")]
-    copy = [line.split(";")[0].split()[5:] for line in ls.driver("i", "src").splitlines() if line.startswith("xd")]
+    copy = [line.split(";")[0].split()[5:] for line in ls.driver("i", "src").splitlines()
+            if line.split()[0][:4] in ("xdn1", "xdp1", "xdn2", "xdp2")]
     assert copy == landed and len(copy) == 4

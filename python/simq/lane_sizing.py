@@ -29,7 +29,7 @@ FINGER = 5.0
 ROUTE_UM = 10
 
 # copy of simq_inbuf_driver's true chain, (width, fingers) of pre-driver n, p and final n, p
-DRIVER = ((4.5, 2), (10.5, 2), (18.0, 4), (42.0, 8))
+DRIVER = ((6.75, 2), (15.75, 2), (18.0, 4), (42.0, 8))
 
 MISMATCH_SEEDS = (1, 2, 3, 4, 5, 6, 7, 8)
 
@@ -101,6 +101,10 @@ def driver(name, source, rail="vdd"):
     lines.append(device(f"xdp1_{name}", "pfet", f"pre_{name}", f"pin_{name}", rail, pre_p, "core driver copy", pre_p_fingers))
     lines.append(device(f"xdn2_{name}", "nfet", name, f"pre_{name}", "0", final_n, "core driver copy", final_n_fingers))
     lines.append(device(f"xdp2_{name}", "pfet", name, f"pre_{name}", rail, final_p, "core driver copy", final_p_fingers))
+    # the delay line's first stage hangs on the other chain's pre-driver output, as heavy as this one
+    lines.append(device(f"xdn3_{name}", "nfet", "0", f"pre_{name}", "0", 4.0, "stage input switch copy"))
+    lines.append(device(f"xdp3_{name}", "pfet", rail, f"pre_{name}", rail, 18.0, "stage input switch copy"))
+    lines.append(f"cw_pre_{name} pre_{name} 0 10f ; wire estimate, 100 um")
     lines.append(f"cw_{name} {name} 0 40f ; wire estimate, 400 um")
     return "\n".join(lines) + "\n"
 
