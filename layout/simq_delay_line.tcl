@@ -205,10 +205,20 @@ proc device {type w l nf u y rows side nets} {
     dict set info first $first
     dict set info step $step
 
-    # gate strap: both pad rows and the side joining them
+    # gate strap: the pad row away from the rail, and with interleaved contacts both rows and a side
     set top [expr {$y + $hw + $pad}]
     set bottom [expr {$y - $hw - $pad}]
+    set away [expr {"top" in $rows ? 0 : 1}]
     foreach row [list $top $bottom] odd {1 0} {
+        if {!$interleaved && $odd != $away} {
+            # the unused contacts widen to the metal1 minimum area
+            set wide [expr {max($padhalf, 0.185)}]
+            for {set k 0} {$k < $nf} {incr k} {
+                set c [expr {$first + ($k + 0.5) * $step}]
+                lrect metal1 [expr {$c - $wide}] [expr {$row - 0.115}] [expr {$c + $wide}] [expr {$row + 0.115}]
+            }
+            continue
+        }
         set end $gate
         for {set k 0} {$k < $nf} {incr k} {
             if {$interleaved && $k % 2 != $odd} continue
@@ -217,7 +227,9 @@ proc device {type w l nf u y rows side nets} {
         lrect metal1 [expr {$gate - 0.115}] [expr {$row - 0.115}] $end [expr {$row + 0.115}]
         dict set info end$odd [expr {$end - 0.13}]
     }
-    vwire metal1 $gate $bottom $top
+    if {$interleaved} {
+        vwire metal1 $gate $bottom $top
+    }
     dict set info top $top
     dict set info bottom $bottom
 
