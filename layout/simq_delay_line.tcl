@@ -538,7 +538,7 @@ proc half {stage in out} {
     foreach side {up down} list {{c0b c1b c2c c2d} {c0a c1a c2a c2b}} edge [list $::upper_caps $::lower_caps] \
         caps [list $ucaps $lcaps] {
         set sign [expr {$side eq "up" ? 1 : -1}]
-        set bar [expr {$edge - $sign * 0.8}]
+        set bar [expr {$edge - $sign * 0.55}]
         set stop [expr {$edge - $sign * 2.0}]
         stack $rise $own 2 3
         vwire metal3 $rise $own $stop
