@@ -1292,34 +1292,50 @@ Fast stage far from its row, three layouts
    31.1 fF on mid and 7.1 to 21.2 fF on the bank nodes.
 
 Wiring of the single-finger row
-   On the one-row drawing the wiring read 32.6 and 33.0 fF on na and nb, 15.4 fF on sa, 31.1
-   fF on the driver's mid, 36.0 fF on upa and upb, 19.0 fF on downa, 71.3 fF on q with 15.4
-   fF from q to qb, and 1626 fF in all. Each net met its devices through a track that ran
-   the whole stage half (about 100 um). The line is now drawn from the kit's multi-finger
-   devices (shared diffusion, the inner strips on the drain, metal2 bars over the strips,
-   the gate strapped on metal1 round one side), and each stage half is a cluster of five
-   columns from the centre line out (latch, input pair, sharpening inverter, pre-driver,
-   final), each column a pmos over an nmos with the drains joined on one metal2 stub and
-   the gates on one metal1 stub in a 2 um zone. Above the pmos rail a 7 um band holds the
-   pmos half of the bank and a second pmos row holds the pull-up source and the pmos band
-   switches; below the nmos rail the nmos half of the bank and a second nmos row hold the
-   pull-down, its floor and resistor and the nmos switches. Only metal1 and metal2 run
-   under the caps (the pull-up and pull-down joins and the rails), node x reaches each
-   bank by a short metal3 riser and a metal4 bar along the caps' near edge, and the
-   bottom-plate routes run beside the second rows. The global tracks lie beyond the second
-   rows and the pull-down cap beyond the lower tracks. q runs on metal4 over the pmos row
-   and qb over the nmos row, so they never run side by side.
+   Each net of the one-row drawing met its devices through a track that ran the whole
+   stage half (about 100 um), so its extraction carried 1592 fF of wiring and the fastest
+   stage read 370.8, 441.7 and 301.5 ps at tt, ss and ff against 182.8, 232.3 and 142.5 ps
+   on the schematic (the present tables and bench, line fed from the input buffer's
+   pre-driver). The line is now drawn from the kit's multi-finger devices (shared
+   diffusion, the inner strips on the drain, metal2 bars over the strips, the gate
+   strapped on metal1 on the side away from the rail, and round one side where the
+   contacts alternate). Each stage half is a cluster of five columns from the centre line
+   out (latch, input pair, sharpening inverter, pre-driver, final), each column a pmos over
+   an nmos with the drains joined on one metal2 stub and the gates on one metal1 stub in a
+   2 um zone. Above the pmos rail a 7 um band holds the pmos half of the bank and a second
+   pmos row the pull-up source and the pmos band switches; below the nmos rail the nmos
+   half of the bank and a second nmos row hold the pull-down, its floor and resistor and
+   the nmos switches. Only metal1 and metal2 run under the caps (the rails and the pull-up
+   and pull-down joins), node x reaches each bank by a short metal3 riser and a metal4 bar
+   along the caps' near edge, and the bottom-plate routes run beside the second rows. The
+   global tracks lie beyond the second rows and the pull-down cap beyond the lower tracks.
+   q runs on metal4 over the pmos row and qb over the nmos row, so they never run side by
+   side. The wiring per node of stage 1 (stage 2 within 0.5 fF), in fF, from ``signoff
+   extract signoff/delay_line.toml`` on 2026-12-23 at 00:09 UTC, against the one-row
+   drawing's at 00:03 UTC:
 
-   Fed from the input buffer's pre-driver outputs and with the pull-up at 28 um, the
-   one-row drawing's extraction (31.25 um pull-up) reads 360.8, 434.4 and 291.9 ps at tt,
-   ss and ff, and the schematic 182.8, 232.3 and 142.5 ps. A first cluster drawing, with
-   the banks beyond the second rows and the tracks, read 302.1, 372.0 and 241.4 ps with
-   25.3 fF on na, because node x rose about 17 um on metal3 through the second rows and
-   the tracks to each bank. With the banks in the bands the extraction of 2026-12-22 at
-   23:56 UTC (``signoff extract signoff/delay_line.toml``) reads 21.7 fF on na and nb, 6.7
-   fF on sa, 13.9 fF on mid, 10.2 fF on upa, 9.8 fF on downa, 2.6 to 5.5 fF on the bank
-   bottom plates, 20.2 and 25.1 fF on q and qb with 0.5 fF between them, and 925 fF in
-   all, and the fastest stage reads 286.3, 355.5 and 228.1 ps at tt, ss and ff (runs by
-   hand, 23:56 UTC). Both DRC decks report no error, and LVS matches on a copy whose
-   schematic has its cw_ lines removed. Removing all wiring on na and nb from that
-   extraction gives 294.2 ps at ss, and removing that of the bank's bottom plates 316.6 ps.
+   ====================  ===========  ===========
+   Node                  One row      Now
+   ====================  ===========  ===========
+   na, nb                32.6         21.1
+   sa, sb                15.4         6.7
+   driver mid            31.1         13.9
+   upa, upb              33.7         10.1
+   downa, downb          19.0         9.6
+   q, qb                 70.4, 72.3   20.0, 24.9
+   q to qb               14.8         0.5
+   d180, d180b           37.7, 35.8   13.5, 13.3
+   bank bottom plates    7.1 to 20.6  2.6 to 5.5
+   ====================  ===========  ===========
+
+   The fastest stage now reads 283.6, 352.7 and 225.8 ps at tt, ss and ff (runs by hand,
+   00:09 UTC). Both DRC decks report no error, and LVS matches on a copy whose schematic
+   has its ``cw_`` lines removed, where the planted latch fault fails it. A first cluster
+   drawing with the banks beyond the second rows and the tracks read 372.0 ps at ss with
+   25.3 fF on na, because node x rose about 17 um on metal3 to each bank. Running q over
+   the pull-up row instead of the pmos row (356.1 against 355.5 ps) and widening the
+   rails away from the devices (353.4 against 352.6 ps) were not kept. Removing all wiring
+   on na and nb from the extraction gives 294 ps at ss, on sa and sb 332 ps and on the bank
+   bottom plates 317 ps (the banded drawing before its last 3 ps): what is left on na is
+   the two banks' strapping and their fringe to the bottom plates (about 6 fF), the
+   multi-finger devices' own strips and gate straps, and the zone bars.

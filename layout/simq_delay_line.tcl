@@ -2,7 +2,7 @@
 
 # device sizes: name kind w l nf drain gate source, w the total width
 # the drain takes the inner diffusion strips; a vdd or vss terminal goes to its rail
-# columns pair the upper and lower rows of a tier by position, from the stage's centre line out
+# the pmos and nmos tables pair by position into columns, from the stage's centre line out
 set stage_pmos {
     platch   p 1.68  0.5  1  x     y      vdd
     pin      p 18    0.15 5  x     in     up
@@ -411,7 +411,6 @@ proc caps {list u near face} {
     return $centres
 }
 
-# a metal3 riser from a point on metal2 to a metal2 track
 # metal3 verticals of the current half, each kept 0.85 um from the others where they overlap
 set busy {}
 proc meets {u from to} {
@@ -437,12 +436,7 @@ proc clear {u low high from to} {
     }
     error "no room for a metal3 vertical near $u"
 }
-proc join_riser {u from to} {
-    occupy $u $from $to
-    stack $u $from 2 3
-    vwire metal3 $u $from $to
-    stack $u $to 2 3
-}
+# a metal3 riser from a point on metal2 to a metal2 track
 proc riser {u from to} {
     occupy $u $from $to
     stack $u $from 2 3
@@ -451,7 +445,7 @@ proc riser {u from to} {
 }
 
 # one stage half; dir and centre set the side
-proc half {stage in out} {
+proc half {stage} {
     global level vdd_y track route
     set ::busy {}
     set p [columns $::stage_pmos $::stage_nmos 0.6 $vdd_y]
@@ -676,7 +670,7 @@ vwire metal3 [dict get $nd gate] $level(a) $track(down,vddlow)
 stack [dict get $nd gate] $track(down,vddlow) 2 3
 set bias_end [expr {$bias_left + [dict get $p nband2 right] + 2.0}]
 
-# stages: stage 1's true half right of its centre, stage 2 mirrored beyond
+# stages: half a of stage 1 right of its centre line and half a of stage 2 left of its own, so q stays short
 proc span {} {
     set u 0.6
     foreach {pn pt pw pl pnf pd pg ps} $::stage_pmos {nn nt nw nl nnf nd ng ns} $::stage_nmos {
@@ -694,11 +688,11 @@ proc span {} {
         lassign [extent $type $w $l $nf top] bx by
         set t [expr {$t + 2 * $bx + $::space}]
     }
-    set c 0.6
+    # the banks start beyond the pull-up join
+    set c 8.0
     foreach {name w top bottom} $::stage_upper_caps {
         set c [expr {$c + $w + 0.4 + 1.4}]
     }
-    set c [expr {$c + 8.0}]
     return [expr {max($u, $v, $t, $c) + 0.4}]
 }
 set half_span [span]
@@ -711,14 +705,7 @@ foreach {stage centre_x} [list s1 $s1 s2 $s2] {
     set centre $centre_x
     foreach half {a b} side {1 -1} {
         set dir [expr {$stage eq "s1" ? $side : -$side}]
-        if {$stage eq "s1"} {
-            set in [expr {$half eq "a" ? "pre" : "preb"}]
-            set out [expr {$half eq "a" ? "q" : "qb"}]
-        } else {
-            set in [expr {$half eq "a" ? "q" : "qb"}]
-            set out [expr {$half eq "a" ? "d180" : "d180b"}]
-        }
-        lassign [half $stage $in $out] gate final
+        lassign [half $stage] gate final
         dict set ports $stage$half in [X $gate]
         dict set ports $stage$half out [X $final]
     }
