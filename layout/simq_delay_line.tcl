@@ -353,7 +353,7 @@ snap internal
 set lower_depth [expr {max([tallest $stage_pulldown top], [tallest $bias_pulldown top])}]
 set nmos_top [expr {max([tallest $stage_nmos bottom], [tallest $bias_nmos bottom])}]
 set pmos_height [expr {max([tallest $stage_pmos top], [tallest $bias_pmos top])}]
-set upper_height [tallest $stage_pullup bottom]
+set upper_height [tallest $stage_pullup top]
 set level(a) [expr {$nmos_top + 0.45}]
 set level(b) [expr {$level(a) + $pitch}]
 set level(c) [expr {$level(b) + $pitch}]
@@ -449,7 +449,7 @@ proc half {stage} {
     global level vdd_y track route
     set ::busy {}
     set p [columns $::stage_pmos $::stage_nmos 0.6 $vdd_y]
-    set up [row $::stage_pullup 0.6 $::vdd2_y 1 1 {bottom}]
+    set up [row $::stage_pullup 0.6 $::upper_top -1 -1 {top}]
     set down [row $::stage_pulldown 0.6 $::vss2_y -1 1 {top} {switch0 switch1 switch2}]
     set nets [dict create]
 
@@ -488,14 +488,15 @@ proc half {stage} {
     stack [dict get $nets nfinal gate] $level(a) 1 2
 
     # pull-up and pull-down joined to the input pair's outer strips on metal2 under the banks
+    # the joins stand at the input pair's drain join, since a wide pull device reaches under the next column
     set starve [dict get $up pstarve]
-    set side [inner_out $starve]
-    outer_out [dict get $p pin] $side
-    vwire metal2 $side [dict get $p pin outer] [dict get $starve inner]
+    inner_out $starve
+    outer_out [dict get $p pin] $turn
+    vwire metal2 $turn [dict get $p pin outer] [dict get $starve inner]
     set starve [dict get $down nstarve]
-    set side [inner_out $starve]
-    outer_out [dict get $p nin] $side
-    vwire metal2 $side [dict get $p nin outer] [dict get $starve inner]
+    inner_out $starve
+    outer_out [dict get $p nin] $turn
+    vwire metal2 $turn [dict get $p nin outer] [dict get $starve inner]
 
     # floor current and degeneration resistor beside the pull-down
     set floor [dict get $down nfloor]
@@ -509,7 +510,7 @@ proc half {stage} {
     # gates of the pull rows on metal3 to their tracks
     foreach {name net} {pstarve vpc switch0b band0b switch1b band1b switch2b band2b} {
         set d [dict get $up $name]
-        riser_gate $d [dict get $d top] $track(up,$net)
+        riser_gate $d [dict get $d bottom] $track(up,$net)
     }
     foreach {name net} {nstarve vctrl nfloor vddlow switch0 band0 switch1 band1 switch2 band2} {
         set d [dict get $down $name]
@@ -517,7 +518,7 @@ proc half {stage} {
     }
 
     # caps beyond the pull-up and pull-down joins, and their switches
-    set start [expr {$side + 0.6}]
+    set start [expr {$turn + 0.6}]
     set ucaps [caps $::stage_upper_caps $start $::upper_caps 1]
     set lcaps [caps $::stage_lower_caps $start $::lower_caps -1]
     set dcap [caps $::stage_down_cap 0.6 $::down_cap -1]
@@ -570,12 +571,13 @@ proc half {stage} {
 # a gate strap up or down to a metal2 track through metal3
 proc riser_gate {info from to} {
     set gate [dict get $info gate]
-    set end [dict get $info end[expr {$to > $from ? 1 : 0}]]
+    set out [expr {$from > [dict get $info y] ? 1 : -1}]
+    set end [dict get $info end[expr {$out > 0 ? 1 : 0}]]
     set u [clear $gate $gate [expr {max($gate, $end)}] $from $to]
     occupy $u $from $to
     # the stack stands just past the strap, clear of a small finger's strips
-    set from [expr {$from + ($to > $from ? 0.15 : -0.15)}]
-    vwire metal1 $u [expr {$from + ($to > $from ? -0.3 : 0.3)}] $from
+    set from [expr {$from + $out * 0.15}]
+    vwire metal1 $u [expr {$from - $out * 0.3}] $from
     stack $u $from 1 3
     vwire metal3 $u $from $to
     stack $u $to 2 3
@@ -727,11 +729,11 @@ set left [expr {$bias_left - 1.0}]
 rect metal1 $left -0.2 $right 0.2
 rect metal1 $left [expr {$vss2_y - 0.2}] $right [expr {$vss2_y + 0.2}]
 rect metal1 -1.0 [expr {$vdd_y - 0.2}] $right [expr {$vdd_y + 0.2}]
-rect metal1 $left [expr {$vdd2_y - 0.2}] $right [expr {$vdd2_y + 0.2}]
+rect metal1 $left [expr {$upper_top - 0.2}] $right [expr {$upper_top + 0.2}]
 # rails of each pair joined across the banks at the ends and on each stage's centre line
 foreach x [list $left $s1 $s2 [expr {$right - 0.2}]] {
     rect metal1 $x $vss2_y [expr {$x + 0.4}] 0
-    rect metal1 $x $vdd_y [expr {$x + 0.4}] $vdd2_y
+    rect metal1 $x $vdd_y [expr {$x + 0.4}] $upper_top
 }
 rect nwell $left [expr {$vdd_y - $pmos_height - 0.3}] $right [expr {$upper_top + 0.3}]
 foreach key [array names track] {
