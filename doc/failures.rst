@@ -1328,14 +1328,33 @@ Wiring of the single-finger row
    bank bottom plates    7.1 to 20.6  2.6 to 5.5
    ====================  ===========  ===========
 
-   The fastest stage now reads 283.6, 352.7 and 225.8 ps at tt, ss and ff (runs by hand,
-   00:09 UTC). Both DRC decks report no error, and LVS matches on a copy whose schematic
-   has its ``cw_`` lines removed, where the planted latch fault fails it. A first cluster
-   drawing with the banks beyond the second rows and the tracks read 372.0 ps at ss with
-   25.3 fF on na, because node x rose about 17 um on metal3 to each bank. Running q over
-   the pull-up row instead of the pmos row (356.1 against 355.5 ps) and widening the
+   With the stage at its first sizes the fastest stage read 283.6, 352.7 and 225.8 ps at
+   tt, ss and ff on this drawing (runs by hand, 00:09 UTC). LVS matches on a copy whose
+   schematic has its ``cw_`` lines removed, where the planted latch fault fails it. A first
+   cluster drawing with the banks beyond the second rows and the tracks read 372.0 ps at ss
+   with 25.3 fF on na, because node x rose about 17 um on metal3 to each bank. Running q
+   over the pull-up row instead of the pmos row (356.1 against 355.5 ps) and widening the
    rails away from the devices (353.4 against 352.6 ps) were not kept. Removing all wiring
-   on na and nb from the extraction gives 294 ps at ss, on sa and sb 332 ps and on the bank
-   bottom plates 317 ps (the banded drawing before its last 3 ps): what is left on na is
-   the two banks' strapping and their fringe to the bottom plates (about 6 fF), the
-   multi-finger devices' own strips and gate straps, and the zone bars.
+   on na and nb from that extraction gives 294 ps at ss, on sa and sb 332 ps and on the
+   bank bottom plates 317 ps: what is left on na is the two banks' strapping and their
+   fringe to the bottom plates (about 6 fF), the multi-finger devices' own strips and gate
+   straps, and the zone bars.
+
+   With the stage, its replica and diode scaled by 1.6, the pull joins stand at the input
+   pair's drain join, because the wider pull devices reach under the sharpening inverter's
+   column, whose source bars lie at the same height, and the pull-up row has its rail on
+   its far side, so that the pull-up's drain bar faces the band. ``signoff run
+   signoff/delay_line.toml`` on 2026-12-23 at 00:23 UTC reads the fastest stage at 222.5,
+   279.8 and 178.4 ps at tt, ss and ff on its own extraction, against 152.6, 194.4 and
+   113.8 ps on the schematic, within the 295 ps row. The wiring then reads 23.1 fF on na,
+   7.8 fF on sa, 13.8 fF on mid, 14.2 fF on upa, 13.3 fF on downa, 2.8 to 5.4 fF on the
+   bank bottom plates, 20.9 and 26.0 fF on q and qb with 0.5 fF between them, and 983 fF in
+   all.
+
+Degeneration resistor at 0.5 um
+   The kit's res_high_po_0p69 generator at l = 0.5 um leaves 0.34 um of resistor body
+   between its contact heads, which Magic's rule P+ poly.1a (0.35 um) reports, so the
+   stage's four resistors and the replica's two give six Magic errors while KLayout's deck
+   passes. The generator draws clean from l = 0.52 um (0.36 um of body), as the 0.35 um
+   resistor did. The layout keeps the schematic's 0.5 um until the stage's sizing settles
+   the length.
