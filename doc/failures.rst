@@ -1340,16 +1340,17 @@ Wiring of the single-finger row
    fringe to the bottom plates (about 6 fF), the multi-finger devices' own strips and gate
    straps, and the zone bars.
 
-   With the stage, its replica and diode scaled by 1.6, the pull joins stand at the input
-   pair's drain join, because the wider pull devices reach under the sharpening inverter's
-   column, whose source bars lie at the same height, and the pull-up row has its rail on
-   its far side, so that the pull-up's drain bar faces the band. ``signoff run
-   signoff/delay_line.toml`` on 2026-12-23 at 00:23 UTC reads the fastest stage at 222.5,
-   279.8 and 178.4 ps at tt, ss and ff on its own extraction, against 152.6, 194.4 and
-   113.8 ps on the schematic, within the 295 ps row. The wiring then reads 23.1 fF on na,
-   7.8 fF on sa, 13.8 fF on mid, 14.2 fF on upa, 13.3 fF on downa, 2.8 to 5.4 fF on the
-   bank bottom plates, 20.9 and 26.0 fF on q and qb with 0.5 fF between them, and 983 fF in
-   all.
+   With the stage, its replica and diode scaled by 1.6 and the bank's unit at 18 fF, the
+   pull joins stand at the input pair's drain join, because the wider pull devices reach
+   under the sharpening inverter's column, whose source bars lie at the same height, the
+   pull-up row has its rail on its far side, so that the pull-up's drain bar faces the
+   band, and each band is as tall as its widest cap needs. ``signoff run
+   signoff/delay_line.toml`` on 2026-12-23 at 00:31 UTC reads the fastest stage at 229.2,
+   287.4 and 183.8 ps at tt, ss and ff on its own extraction, against 154.8, 197.0 and
+   115.3 ps on the schematic, within the 295 ps row. The wiring then reads 25.6 fF on na,
+   7.8 fF on sa, 13.8 fF on mid, 13.9 fF on upa, 13.3 fF on downa, 3.1 to 6.2 fF on the
+   bank bottom plates, 21.0 and 26.2 fF on q and qb with 0.5 fF between them, and 1014 fF
+   in all.
 
 Degeneration resistor at 0.5 um
    The kit's res_high_po_0p69 generator at l = 0.5 um leaves 0.34 um of resistor body

@@ -361,7 +361,11 @@ set vdd_y [expr {$level(c) + 0.6 + $pmos_height}]
 
 # each bank stands in a band between the rails of its two rows, with metal1 and metal2 only
 # under the caps; the bottom-plate routes run beside the pull row
-set band 7.0
+set widest 0
+foreach {name w top bottom} [concat $stage_upper_caps $stage_lower_caps] {
+    set widest [expr {max($widest, $w)}]
+}
+set band [expr {0.6 + $widest + 1.66 + 0.5 + 2 * $pitch + 0.7}]
 set upper_caps [expr {$vdd_y + 0.6}]
 set lower_caps -0.6
 set vdd2_y [expr {$vdd_y + $band}]
