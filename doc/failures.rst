@@ -1345,9 +1345,10 @@ Wiring of the single-finger row
    under the sharpening inverter's column, whose source bars lie at the same height, the
    pull-up row has its rail on its far side, so that the pull-up's drain bar faces the
    band, and each band is as tall as its widest cap needs. ``signoff run
-   signoff/delay_line.toml`` on 2026-12-23 at 00:31 UTC reads the fastest stage at 229.2,
-   287.4 and 183.8 ps at tt, ss and ff on its own extraction, against 154.8, 197.0 and
-   115.3 ps on the schematic, within the 295 ps row. The wiring then reads 25.6 fF on na,
+   signoff/delay_line.toml`` on 2026-12-23 at 00:32 UTC, with the input buffer's widened
+   pre-driver in the bench, reads the fastest stage at 231.9, 291.3 and 185.1 ps at tt, ss
+   and ff on its own extraction, against 157.2, 200.2 and 116.7 ps on the schematic (runs
+   by hand), within the 295 ps row. The wiring then reads 25.6 fF on na,
    7.8 fF on sa, 13.8 fF on mid, 13.9 fF on upa, 13.3 fF on downa, 3.1 to 6.2 fF on the
    bank bottom plates, 21.0 and 26.2 fF on q and qb with 0.5 fF between them, and 1014 fF
    in all.
