@@ -18,7 +18,7 @@ set stage_nmos {
     nfinal   n 18    0.15 8  out   mid    vss
 }
 set stage_pullup {
-    pstarve  p 43    0.3  12 up    vpc    vdd
+    pstarve  p 46    0.3  12 up    vpc    vdd
     switch0b p 1.25  0.15 1  up0   band0b vdd
     switch1b p 2.5   0.15 1  up1   band1b vdd
     switch2b p 5     0.15 2  up2   band2b vdd
@@ -26,7 +26,7 @@ set stage_pullup {
 set stage_pulldown {
     nstarve  n 32    0.3  12 down  vctrl  source
     nfloor   n 1.12  0.5  1  vss   vdd    down
-    rdegen   r 0.69  0.5  1  vss   -      source
+    rdegen   r 0.69  0.52 1  vss   -      source
     switch0  n 0.5   0.15 1  low0  band0  vss
     switch1  n 1     0.15 1  low1  band1  vss
     switch2  n 2     0.15 1  low2  band2  vss
@@ -62,8 +62,8 @@ set bias_nmos {
 set bias_pulldown {
     nreplica n 19.04 0.3  6  nbias  vctrl sreplica
     nfloorr  n 0.67  0.6  1  vss    vdd   nbias
-    rrep1    r 0.69  0.5  1  mreplica - sreplica
-    rrep2    r 0.69  0.5  1  vss    -     mreplica
+    rrep1    r 0.69  0.52 1  mreplica - sreplica
+    rrep2    r 0.69  0.52 1  vss    -     mreplica
 }
 
 set space 1.2

@@ -30,11 +30,11 @@ xc2d node upper2 sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8 ; unit
 
 .subckt simq_delay_line_stage in inb out outb vctrl vpc band0 band1 band2 band0b band1b band2b vdd vss
 * true half
-xpstarveb upb vpc vdd vdd sky130_fd_pr__pfet_01v8 w=43 l=0.3 ad=12.47 as=12.47 pd=86.58 ps=86.58 ; 2x min l, 2.24x the diode, which centres rise minus fall with the pre-driver's edges
+xpstarveb upb vpc vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.3 ad=13.34 as=13.34 pd=92.58 ps=92.58 ; 2x min l, 2.4x the diode, which centres rise minus fall with the pre-driver's edges
 xpinb nb inb upb vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; min l switch, 4.5x n
 xninb nb inb downb vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; min l switch, small drop at full current
 xnstarveb downb vctrl sourceb vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 2x min l for flicker, wide so the resistor sets the slope
-xrdegenerateb sourceb vss vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; spreads the delay slope over the window, 0.72x the 0.35 um resistor
+xrdegenerateb sourceb vss vss sky130_fd_pr__res_high_po w=0.69 l=0.52 ; spreads the delay slope over the window, 0.73x the 0.35 um resistor
 xnfloorb downb vdd vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; floor current, band span 1.4 at tt
 xcdownb downb vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; 38 fF to vdd, balances the charge that the pull-up's inner node dumps on a rising node
 xplatchb nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; weak latch, 2.5x n
@@ -42,11 +42,11 @@ xnlatchb nb na vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 
 xbankb nb band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
 cw_nb nb vss 2f ; wire estimate, 20 um
 * complement half
-xpstarvea upa vpc vdd vdd sky130_fd_pr__pfet_01v8 w=43 l=0.3 ad=12.47 as=12.47 pd=86.58 ps=86.58 ; 2x min l, 2.24x the diode, which centres rise minus fall with the pre-driver's edges
+xpstarvea upa vpc vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.3 ad=13.34 as=13.34 pd=92.58 ps=92.58 ; 2x min l, 2.4x the diode, which centres rise minus fall with the pre-driver's edges
 xpina na in upa vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; min l switch, 4.5x n
 xnina na in downa vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; min l switch, small drop at full current
 xnstarvea downa vctrl sourcea vss sky130_fd_pr__nfet_01v8 w=32 l=0.3 ad=9.28 as=9.28 pd=64.58 ps=64.58 ; 2x min l for flicker, wide so the resistor sets the slope
-xrdegeneratea sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; spreads the delay slope over the window, 0.72x the 0.35 um resistor
+xrdegeneratea sourcea vss vss sky130_fd_pr__res_high_po w=0.69 l=0.52 ; spreads the delay slope over the window, 0.73x the 0.35 um resistor
 xnfloora downa vdd vss vss sky130_fd_pr__nfet_01v8 w=1.12 l=0.5 ad=0.3248 as=0.3248 pd=2.82 ps=2.82 ; floor current, band span 1.4 at tt
 xcdowna downa vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; 38 fF to vdd, balances the charge that the pull-up's inner node dumps on a rising node
 xplatcha na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; weak latch, 2.5x n
@@ -82,14 +82,14 @@ cw_band2b band2b vss 4f ; wire estimate, 40 um
 
 * pull-up bias
 * a half-scale replica of one pull-down feeds the pfet diode, so the pull-up follows
-* the pull-down over vctrl and corners. the replica's 1.2x starving nfet and the 2.24x
+* the pull-down over vctrl and corners. the replica's 1.2x starving nfet and the 2.4x
 * stage pfet together set the pull-up's strength.
 xnreplica nbias vctrl sourcereplica vss sky130_fd_pr__nfet_01v8 w=19.04 l=0.3 ad=5.5216 as=5.5216 pd=38.66 ps=38.66 ; 1.2x half of the starving nfet
-xrreplica1 sourcereplica middlereplica vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; two in series, half-scale copy
-xrreplica2 middlereplica vss vss sky130_fd_pr__res_high_po w=0.69 l=0.5 ; two in series, half-scale copy
+xrreplica1 sourcereplica middlereplica vss sky130_fd_pr__res_high_po w=0.69 l=0.52 ; two in series, half-scale copy
+xrreplica2 middlereplica vss vss sky130_fd_pr__res_high_po w=0.69 l=0.52 ; two in series, half-scale copy
 xnfloorreplica nbias vdd vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; l set for half the floor current
 xnswitchreplica vpc vdd nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half of the input switch
-xpdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.3 ad=5.568 as=5.568 pd=38.98 ps=38.98 ; 2x min l, the stage pfet is 2.24x this
+xpdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.3 ad=5.568 as=5.568 pd=38.98 ps=38.98 ; 2x min l, the stage pfet is 2.4x this
 * vpc is held to vdd by a large MIM, because the diode alone lets the replica's floor
 * and the vss wire move the pull-up's vgs at ripple frequencies.
 xcvpc vpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 2 pF, pole with the diode well below the ripple
