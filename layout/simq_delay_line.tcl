@@ -5,9 +5,9 @@
 # the pmos and nmos tables pair by position into columns, from the stage's centre line out
 set stage_pmos {
     platch   p 1.68  0.5  1  x     y      vdd
-    pin      p 18    0.15 5  x     in     up
-    psharp   p 10.5  0.15 3  sharp x      vdd
-    ppre     p 10.5  0.15 3  mid   sharp  vdd
+    pin      p 18    0.15 6  x     in     up
+    psharp   p 10.5  0.15 4  sharp x      vdd
+    ppre     p 10.5  0.15 4  mid   sharp  vdd
     pfinal   p 42    0.15 12 out   mid    vdd
 }
 set stage_nmos {
