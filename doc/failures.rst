@@ -1344,14 +1344,18 @@ Wiring of the single-finger row
    pull joins stand at the input pair's drain join, because the wider pull devices reach
    under the sharpening inverter's column, whose source bars lie at the same height, the
    pull-up row has its rail on its far side, so that the pull-up's drain bar faces the
-   band, and each band is as tall as its widest cap needs. ``signoff run
-   signoff/delay_line.toml`` on 2026-12-23 at 00:32 UTC, with the input buffer's widened
-   pre-driver in the bench, reads the fastest stage at 231.9, 291.3 and 185.1 ps at tt, ss
-   and ff on its own extraction, against 157.2, 200.2 and 116.7 ps on the schematic (runs
-   by hand), within the 295 ps row. The wiring then reads 25.6 fF on na,
-   7.8 fF on sa, 13.8 fF on mid, 13.9 fF on upa, 13.3 fF on downa, 3.1 to 6.2 fF on the
-   bank bottom plates, 21.0 and 26.2 fF on q and qb with 0.5 fF between them, and 1014 fF
-   in all.
+   band, and each band is as tall as its widest cap needs. The input pmos, the sharpening
+   pmos and the pre-driver pmos are drawn with 6, 4 and 4 fingers, an even count, so that
+   no drain strip lies on a device's edge (289.2 against 291.3 ps at ss, 186.3 against
+   185.1 ps at ff). ``signoff run signoff/delay_line.toml`` on 2026-12-23 at 00:44 UTC
+   reads the fastest stage at 230.7, 289.2 and 186.3 ps at tt, ss and ff on its own
+   extraction, against 157.2, 200.2 and 116.7 ps on the schematic (runs by hand), within
+   the 295 ps row. The wiring then reads 25.8 fF on na, 8.1 fF on sa, 13.8 fF on mid, 14.2
+   fF on upa, 13.3 fF on downa, 3.1 to 6.2 fF on the bank bottom plates, 21.2 and 26.6 fF
+   on q and qb with 0.5 fF between them, and 1015 fF in all. Removing all wiring on na and
+   nb from that extraction would give about 250 ps at ss, on the bank bottom plates about
+   263 ps and on sa and sb about 273 ps. Spacing the bottom-plate routes 1 um apart moved
+   the stage by 0.4 ps and was not kept.
 
 Degeneration resistor at 0.5 um
    The kit's res_high_po_0p69 generator at l = 0.5 um leaves 0.34 um of resistor body
