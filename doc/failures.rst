@@ -1347,20 +1347,21 @@ Wiring of the single-finger row
    band, and each band is as tall as its widest cap needs. The input pmos, the sharpening
    pmos and the pre-driver pmos are drawn with 6, 4 and 4 fingers, an even count, so that
    no drain strip lies on a device's edge (289.2 against 291.3 ps at ss, 186.3 against
-   185.1 ps at ff). ``signoff run signoff/delay_line.toml`` on 2026-12-23 at 00:44 UTC
-   reads the fastest stage at 230.7, 289.2 and 186.3 ps at tt, ss and ff on its own
-   extraction, against 157.2, 200.2 and 116.7 ps on the schematic (runs by hand), within
-   the 295 ps row. The wiring then reads 25.8 fF on na, 8.1 fF on sa, 13.8 fF on mid, 14.2
-   fF on upa, 13.3 fF on downa, 3.1 to 6.2 fF on the bank bottom plates, 21.2 and 26.6 fF
-   on q and qb with 0.5 fF between them, and 1015 fF in all. Removing all wiring on na and
-   nb from that extraction would give about 250 ps at ss, on the bank bottom plates about
-   263 ps and on sa and sb about 273 ps. Spacing the bottom-plate routes 1 um apart moved
-   the stage by 0.4 ps and was not kept.
+   185.1 ps at ff, with the 43 um pull-up). With the 46 um pull-up and 0.52 um resistors,
+   ``signoff run signoff/delay_line.toml`` on 2026-12-23 at 00:59 UTC reads SIGNOFF OPEN
+   (both DRC decks clean, lvs and the latch fault open on the ``cw_`` lines) and the
+   fastest stage at 226.7, 284.0 and 183.4 ps at tt, ss and ff on its own extraction,
+   against 154.1, 196.4 and 114.5 ps on the schematic (runs by hand), within the 295 ps
+   row. The wiring then reads 25.8 fF on na, 8.1 fF on sa, 13.8 fF on mid, 14.8 fF on upa,
+   13.4 fF on downa, 3.1 to 6.3 fF on the bank bottom plates, 21.2 and 26.6 fF on q and qb
+   with 0.5 fF between them, and 1021 fF in all. Removing all wiring on na and nb from the
+   extraction of 00:40 UTC gives about 250 ps at ss, on the bank bottom plates about 263 ps
+   and on sa and sb about 273 ps. Spacing the bottom-plate routes 1 um apart moved the stage
+   by 0.4 ps and was not kept.
 
 Degeneration resistor at 0.5 um
    The kit's res_high_po_0p69 generator at l = 0.5 um leaves 0.34 um of resistor body
    between its contact heads, which Magic's rule P+ poly.1a (0.35 um) reports, so the
-   stage's four resistors and the replica's two give six Magic errors while KLayout's deck
-   passes. The generator draws clean from l = 0.52 um (0.36 um of body), as the 0.35 um
-   resistor did. The layout keeps the schematic's 0.5 um until the stage's sizing settles
-   the length.
+   stage's four resistors and the replica's two gave six Magic errors while KLayout's deck
+   passed. The generator draws clean from l = 0.52 um (0.36 um of body), as the 0.35 um
+   resistor did, and the resistors are now 0.52 um long.
