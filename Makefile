@@ -5,7 +5,7 @@ export PDK_ROOT
 FIN ?= 800e6
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live layout layout_plot clean
+.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live layout extract layout_plot clean
 
 setup:
 	bash scripts/setup.sh
@@ -30,13 +30,16 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/simq_delay_line.tcl
 	test -s build/layout/simq_delay_line.gds
 
+extract: layout
+	signoff extract signoff/delay_line.toml
+
 layout_plot: layout
 	$(PYTHON) layout/plot.py
 
 tables:
 	$(PYTHON) -m simq.kit_tables --out tables
 
-presets:
+presets: extract
 	$(PYTHON) benches/loop_presets.py
 
 fits:
@@ -54,7 +57,7 @@ blocks:
 	$(MAKE) sense
 	$(PYTHON) benches/psij_chain.py
 
-line:
+line: extract
 	$(PYTHON) benches/line.py --corner $(CORNER)
 
 # thresholds at every corner with three seeds, the other parts at seed 1

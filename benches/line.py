@@ -95,6 +95,8 @@ def vctrl_points(vdd):
 def setup():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "simq_delay_line.spice"),
+                        help="the line's netlist when run by hand, by default its extraction (make extract)")
     args = parser.parse_args()
     if "SIGNOFF_HEADER" in os.environ:
         for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR"):
@@ -111,8 +113,19 @@ def setup():
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(kit.header(corner))
-        includes = [str(header), str(ROOT / "spice" / "simq_delay_line.spice")]
+        netlist = Path(args.netlist)
+        if not netlist.is_file():
+            raise SystemExit(f"line: {netlist} is missing; make extract writes the line's extraction")
+        includes = [str(header), str(netlist.resolve())]
     return corner, vdd, temp, folder, includes
+
+
+def netlist_source(path):
+    """What the line's netlist is: Magic's extraction or the schematic."""
+    text = Path(path).read_text()
+    if "extracted by Magic" in text:
+        return "extracted line, capacitance only"
+    return "schematic, transistors"
 
 
 def transient(vdd, cycles=CYCLES):
@@ -297,7 +310,7 @@ def main():
         low, high = measure.interpolate(points, delay, 0.75), measure.interpolate(points, delay, 0.95)
         gains.append((low - high) / 0.2)
     result = {
-        "source": "schematic, transistors with estimated wire loads",
+        "source": netlist_source(includes[-1]),
         "corner": corner,
         "vdd": vdd,
         "temp": temp,

@@ -5,7 +5,6 @@ xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 nf=2 ad=0.6525 as=1.305 
 xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 nf=2 ad=1.522 as=3.045 pd=11.08 ps=22.16 ; p/n 2.33, as the final stage
 xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; as the input buffer, four lane inputs and the core's gates
 xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; as the input buffer, p/n 2.33
-cw_mid mid vss 1f ; wire estimate, 10 um
 .ends simq_delay_line_driver
 
 .subckt simq_delay_line_bank node band0 band1 band2 band0b band1b band2b vdd vss
@@ -40,7 +39,6 @@ xcdownb downb vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; 38 fF to vdd, balance
 xplatchb nb na vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; weak latch, 2.5x n
 xnlatchb nb na vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; weak latch, scaled with the stage
 xbankb nb band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
-cw_nb nb vss 2f ; wire estimate, 20 um
 * complement half
 xpstarvea upa vpc vdd vdd sky130_fd_pr__pfet_01v8 w=46 l=0.3 ad=13.34 as=13.34 pd=92.58 ps=92.58 ; 2x min l, 2.4x the diode, which centres rise minus fall with the pre-driver's edges
 xpina na in upa vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; min l switch, 4.5x n
@@ -52,17 +50,14 @@ xcdowna downa vdd sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 ; 38 fF to vdd, balance
 xplatcha na nb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.5 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; weak latch, 2.5x n
 xnlatcha na nb vss vss sky130_fd_pr__nfet_01v8 w=0.67 l=0.5 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 ; weak latch, scaled with the stage
 xbanka na band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_bank
-cw_na na vss 2f ; wire estimate, 20 um
 
 * outputs
 * a small inverter keeps the driver's 30 fF off the starved nodes and gives it a sharp edge,
 * so the output's rise now follows the fall of the opposite node.
 xnsharpa sa na vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; as the pre-driver, for speed at ss
 xpsharpa sa na vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 ; 2.33x n, as the driver
-cw_sa sa vss 1f ; wire estimate, 10 um
 xnsharpb sb nb vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 ; as the pre-driver, for speed at ss
 xpsharpb sb nb vdd vdd sky130_fd_pr__pfet_01v8 w=10.5 l=0.15 ad=3.045 as=3.045 pd=21.58 ps=21.58 ; 2.33x n, as the driver
-cw_sb sb vss 1f ; wire estimate, 10 um
 xdrivertrue sa out vdd vss simq_delay_line_driver
 xdrivercomplement sb outb vdd vss simq_delay_line_driver
 .ends simq_delay_line_stage
@@ -76,9 +71,6 @@ xnband1 band1b band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 xpband1 band1b band1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; min size, static level
 xnband2 band2b band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; min size, static level
 xpband2 band2b band2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; min size, static level
-cw_band0b band0b vss 4f ; wire estimate, 40 um
-cw_band1b band1b vss 4f ; wire estimate, 40 um
-cw_band2b band2b vss 4f ; wire estimate, 40 um
 
 * pull-up bias
 * a half-scale replica of one pull-down feeds the pfet diode, so the pull-up follows
@@ -93,8 +85,6 @@ xpdiode vpc vpc vdd vdd sky130_fd_pr__pfet_01v8 w=19.2 l=0.3 ad=5.568 as=5.568 p
 * vpc is held to vdd by a large MIM, because the diode alone lets the replica's floor
 * and the vss wire move the pull-up's vgs at ripple frequencies.
 xcvpc vpc vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30 ; about 2 pF, pole with the diode well below the ripple
-cw_vctrl vctrl vss 6f ; wire estimate, 60 um
-cw_vpc vpc vss 6f ; wire estimate, 60 um
 
 * stages
 xstage1 pre preb q qb vctrl vpc band0 band1 band2 band0b band1b band2b vdd vss simq_delay_line_stage
