@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
 concrete cases by reading and recomputing. A second reading of the plan and the
 specification added two cases (R2-1 and R2-2). The first transistor loop was then read at a
 review of its netlists, benches and waveforms with five diagnostic runs, and the revised plan
-by one more reviewer (DR-12 to DR-24). The table keeps each finding with its failing
+by one more reviewer (DR-12 to DR-24). Feeding the line from the input buffer's pre-driver,
+taken when the first drawing of the line came out too slow (DR-25), was read by one more
+reviewer on its netlists with runs of that reviewer's own decks (DR-26 to DR-29). The table keeps each finding with its failing
 case, severity, the fix taken, and the test or run that covers it. "Now" marks a test or
 run that exists in this tree; "later" marks one that comes with a part not yet built, and
 that part is listed in ``signoff/pending``. The line, psij, power, loop, lane, lane_chain,
@@ -245,3 +247,47 @@ hand with ``make blocks`` and ``make sense``, and the trim_live bench with ``mak
        the latch serves only the trim.
      - Now: the logic bench's cold starts at ss and 800 MHz from every starting band, and the
        sensor bench's sweep of q's delay from 0 to T with both readings' signs.
+   * - DR-25
+     - On the extraction of the first drawing the fastest stage read 511 ps at ss against the
+       295 ps that 800 MHz needs, and two thirds of the schematic's 300 ps was the sharpening
+       inverter, pre-driver and final driver, which no starving current shortens.
+     - high
+     - The line takes its first stage from the input buffer's pre-driver outputs (pre, preb),
+       so the buffer's final stage leaves the locked quarter period, and i and ib carry copies
+       of a stage's input switches. The stage and its replica are 1.6 times wider, the bank's
+       unit is 18 fF, and the line is drawn from multi-finger clusters.
+     - Now: row fast_stage on the extraction (``signoff/delay_line.toml``), and the line
+       bench's range, overlap and false-lock rows on the extraction at every corner.
+   * - DR-26
+     - With the line fed from pre the DCC sets i's duty but not pre's, which sat 0.9 to 1.8%
+       lower. At ss, 800 MHz and band 1 the stage's rise and fall difference read -1.88% of
+       the period in the core, q and qb read 51.96 and 52.59% of duty without mismatch, six
+       of six mismatch samples left q or qb above 51.5%, and the untrimmed quadrature of
+       -3.6 degrees lay outside the trim's -3.2 to +2.8 (review decks, before the 1.6x stage).
+     - high
+     - A slow duty loop on lane 0's q and qb that steers the stage's pull-up balance, so that
+       both duties sit at 50% and the rise and fall difference follows to zero. Until it is
+       built the pull-up ratio centres the difference on the extraction.
+     - Now: row line_rise_fall (line bench, extraction) and rows duty_low, duty_high and
+       quadrature (quad bench, mismatch samples). Later: the q duty loop
+       (``q_duty_loop`` in ``signoff/pending``).
+   * - DR-27
+     - Lane 0's two quadrature intervals differed by 0.79 degree at ss and 800 MHz, by 1.27
+       degrees for each 1% of i's duty error, and by up to 2.33 degrees over six mismatch
+       samples against 0.90 on the earlier path.
+     - medium
+     - The q duty loop of DR-26, and the quad bench reports both of lane 0's intervals.
+     - Now: the quad bench's Q after I and QB after IB on every lane. Later: the q duty loop.
+   * - DR-28
+     - With 40 mV of anti-phase ripple at 533 MHz at ss and 800 MHz, lane 0's q edge moved
+       44.5 ps peak to peak against 41.2 ps with the line fed from i, the line's share 23 ps
+       against its 15 ps.
+     - medium
+     - The psij bench runs on the new path, with its per-stage shares, at every corner.
+     - Now: row supply_jitter (psij bench, extraction).
+   * - DR-29
+     - pre's edges took 90 to 98 ps from 20 to 80% at ss against 51 to 59 ps on q, so the two
+       stages see different input edges.
+     - low
+     - The input buffer's pre-driver is 1.5 times wider.
+     - Now: the line bench's rise and fall row and the input-buffer bench.
