@@ -27,9 +27,9 @@ dec, clk8 --> simq_logic (sequencer, band search, guard, trim, lock, APB3 regist
 | Block | File | Job |
 |---|---|---|
 | simq_bias | spice/simq_bias.spice | beta multiplier with start-up, 20 uA at tt |
-| simq_inbuf | spice/simq_inbuf.spice | starved duty adjuster with unstarved legs, complementary driver with cross-coupled pairs at the pre-driver outputs and at i and ib |
+| simq_inbuf | spice/simq_inbuf.spice | starved duty adjuster with unstarved legs, complementary driver with cross-coupled pairs at the pre-driver outputs and at i and ib, pre-driver outputs (pre, preb) to the delay line |
 | simq_dcc | spice/simq_dcc.spice | duty integrator on lane 0's loaded outputs, mid-supply preset |
-| simq_delay_line | spice/simq_delay_line.spice | two latched starved stages, 3-bit MIM banks, sharpening inverters, drivers equal to the input buffer's; drawn by layout/simq_delay_line.tcl |
+| simq_delay_line | spice/simq_delay_line.spice | two latched starved stages fed from the input buffer's pre-driver, 3-bit MIM banks of 18 fF units, sharpening inverters, two-inverter drivers; drawn by layout/simq_delay_line.tcl and simulated from its extraction |
 | simq_detector | spice/simq_detector.spice | XOR with equal input structure, complementary pump drive |
 | simq_charge_pump | spice/simq_charge_pump.spice | cascoded steering pump scaled by band, trim DAC, 1.3 pF loop capacitor, preset |
 | simq_sense | spice/simq_sense.spice | rotation swap, rising-edge latch and band-search xor on lane 0's outputs, window taps, clocked comparator |
@@ -108,13 +108,15 @@ offsets, and steps to the chosen code for 52 cycles in swap 0 and 24 in swap 1. 
 measured over the last 21 cycles in swap 0. The bench reads at these counts and does not
 wait for vdcc to go flat (`quad_settling`).
 
-The delay line is drawn by `layout/simq_delay_line.tcl` and checked through
-`signoff/delay_line.toml` in the same run. Magic's and the kit's KLayout DRC found no error,
-and its extraction (capacitance only) holds 1626 fF of wiring. LVS stays open because the
-schematic still carries its estimated wire capacitors, although the devices and nets match.
-The fastest stage (band 0, vctrl 1.2 V, 800 MHz) reads 422.7, 511.3 and 337.6 ps at tt, ss
-and ff on the extraction against the 295 ps row, where the schematic reads 299.9 ps at ss,
-so the extracted line runs at about 0.59 of the schematic's speed.
+The delay line is drawn by `layout/simq_delay_line.tcl` from the kit's multi-finger devices,
+each stage half a cluster of columns with its banks beside the rows, and checked through
+`signoff/delay_line.toml`. `signoff run signoff/delay_line.toml` (2026-12-23, 01:10 UTC) gave
+SIGNOFF PASS: no error in Magic's or the kit's KLayout DRC, an LVS match, the planted latch
+fault caught by LVS, and the fastest stage (band 0, vctrl 1.2 V, 800 MHz) at 226.7, 284.0
+and 183.4 ps at tt, ss and ff on the extraction against the 295 ps row, where the schematic
+reads 196.4 ps at ss. The extraction (capacitance only) holds 1021 fF of wiring, 25.8 fF of it
+on each starved node. `signoff/simq.toml` simulates the line from that extraction in every
+bench.
 
 Bench times in that CI run (eight runs at a time on 8 cores), from its run folders:
 
