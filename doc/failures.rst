@@ -1239,6 +1239,14 @@ Stage too weak for the extraction's wiring
    diode gave 456.9 MHz at ff, 825.8 MHz at the top of ss and -0.67, -1.44 and +2.21% of
    rise and fall difference at tt, ss and ff (line bench by hand on that schematic).
 
+Model bench past its time-out on the extraction
+   With the line simulated from its extraction, the model bench's fits took 14.3 minutes at
+   tt and passed the bench's 15-minute time-out at ff with seven runs at a time (``signoff
+   sim``, 2026-12-23 01:38 to 02:00 UTC), where ss gave bandwidth_low 0.01933,
+   bandwidth_high 0.02894 and cold_start 6.283 us. The model bench now has 30 minutes a
+   run and the loop bench 40, whose run at ss took 735 s there (``model_time``,
+   ``loop_run_time``).
+
 Delay line layout
 -----------------
 
