@@ -37,6 +37,19 @@ def test_lag_fit_tells_a_doubled_time_constant():
     assert double / single == pytest.approx(2.0, rel=0.05)
 
 
+def test_lag_over_before_the_first_edge_gives_no_share():
+    step_time = 10.25 * PERIOD
+    edges = step_edges(step_time, 3e-9, (0.0, 0.0), (-1e-11, -1.2e-11))
+    times, delays = edges["rise"]
+    # numerical noise of 0.05 ps on the first edge after the step, and no lag at all
+    delays = delays.copy()
+    delays[np.argmax(times >= step_time)] += 0.05e-12
+    edges["rise"] = (times, delays)
+    found = fit.lag_fit(step_time, edges)
+    assert found["rise_share"] == 0.0 and found["fall_share"] == 0.0
+    assert found["rise_change_s"] == pytest.approx(-1e-11, rel=0.01)
+
+
 def test_edge_straddling_the_step_is_left_out():
     step_time = 10.1 * PERIOD
     edges = step_edges(step_time, 3e-9, (1.0, 0.0), (-1e-11, -1e-11))
