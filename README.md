@@ -97,9 +97,9 @@ The psij bench drives a clean ck_in through 100 ohm and 20 fF into the input buf
 vdcc held at its settled value, the line at its searched lock and all sixteen lanes with
 the core's loads, and 40 mV pp of ripple at 533 MHz on vdd and vss in phase and in
 anti-phase. Beside the transient it prints the slope-based estimate and each stage's share.
-The estimate reads 1.6 to 3.2 ps above the transient, and its shares put the input buffer at
-14 to 30 ps and the line at 20 to 36 ps against their 10 and 15 ps budgets (runs by hand on
-the same cells, 2026-12-22 19:05 to 20:31 UTC).
+Its shares put the input buffer at 17 to 27 ps and the line at 25 to 41 ps against their
+10 and 15 ps budgets in the CI run above, on the line fed from the pre-driver and simulated
+from its extraction.
 
 The quad bench runs the whole core from the preset band, vctrl and vdcc (started at the
 core's own settled level) for 48 cycles at trim 0 in swap 0 and 24 in swap 1, searches the
