@@ -1247,6 +1247,16 @@ Model bench past its time-out on the extraction
    run and the loop bench 40, whose run at ss took 735 s there (``model_time``,
    ``loop_run_time``).
 
+Line lag fitted from one edge's noise
+   In the CI run of 2026-12-23 from 02:30 UTC the model bench at ff stopped on a line-lag
+   rise share of -4.8e12 (band 2, 1.0 V): the extracted line settles within the cycle of the
+   vctrl step, so the fitted time constant fell far below the first edge after it and its
+   amplitude followed one edge's 0.05 ps of numerical noise. The fit now gives no lagging
+   share where its time constant is under a tenth of the first edge's time, which no edge
+   saw. The model bench at ff then read bandwidth_low 0.009789 at 670 MHz against 0.01, so
+   the loop capacitor was cut from 1.3 to 1.23 pF (24.5 um square) and the planted
+   capacitor fault with it.
+
 Delay line layout
 -----------------
 
