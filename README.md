@@ -39,59 +39,46 @@ dec, clk8 --> simq_logic (sequencer, band search, guard, trim, lock, APB3 regist
 
 ## Results
 
-Every figure in the tables below comes from one CI run of `make test` in a clean clone
-(2026-12-22, 20:40 to 21:49 UTC, 69 minutes on 8 cores), from the schematic: transistors with
-junction areas and estimated wire loads. Rows bandwidth_low, bandwidth_high and cold_start
+Every figure in the table below comes from one CI run of `make test` in a clean clone
+(2026-12-23, from 02:30 UTC, on 8 cores), with the delay line simulated from its extraction
+(Magic, capacitance only) and every other block from its schematic (transistors with
+junction areas and estimated wire loads). Rows bandwidth_low, bandwidth_high and cold_start
 come from the sampled loop model fitted in that run to the blocks' simulations, and
-logic_bench and logic_reset from the logic in Icarus. The delay line is drawn, but its
-extraction is not yet in `signoff/simq.toml`, so no row of the specification comes from an
-extracted layout (`extracted_loop` in `signoff/pending`). The verdict of that run was
-SIGNOFF FAIL: the model bench at tt stopped on a line-lag share of -24 at band 7 and
-0.65 V, which the model's input check refused, so bandwidth_low, bandwidth_high and
-cold_start had no figure at tt and the planted loop capacitor fault could not be caught, and
-the model read bandwidth_low at ff at 0.00940, under its 0.01 floor. After that run the
-check was widened to shares of 100 (a 0.42 ps net change with a 10 ps lagging part) and the
-loop capacitor was cut from 1.5 to 1.3 pF; the model bench was run by hand at tt and ff on
-that state: bandwidth_low 0.0158, 0.01152 and 0.01055, bandwidth_high 0.02367, 0.0267 and 0.01575, and cold_start 6.283 us at tt, ss and ff (2026-12-22, 21:45 to 22:07 UTC, schematic and model). Every other failing item stands in `signoff/pending`.
+logic_bench and logic_reset from the logic in Icarus. Cells with mismatch samples give
+their range; a row's limit holds at every corner where its cells hold. Every row of the
+specification ran at ss on the extracted line in this run. The run's spec group ended in ERROR, so its verdict is not a sign-off: the model bench at ff stopped on a line-lag share of -4.8e12 fitted from one edge's noise, so bandwidth_low, bandwidth_high and cold_start had no figure at ff and the loop bench's model part none there either. The fit was mended after the run, and the model bench by hand at ff then read bandwidth_low 0.009789 against 0.01, bandwidth_high 0.01434 and cold_start 6.283 us (2026-12-23 03:35 UTC, model fitted to the extracted line); the loop capacitor was then cut from 1.3 to 1.23 pF. Every other failing row stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
-| range_low (lowest rate locked) | at most 500 MHz | 271.6 | 171.5 | 437.6 | line (schematic) |
-| range_high (highest rate locked) | at least 800 MHz | 1063 | 834.4 | 1387 | line (schematic) |
-| band_overlap | at least 10% | 69.3 | 60.8 | 71.74 | line (schematic) |
-| inner_overlap (within 0.65 to 1.05 V) | at least 5% | 52.49 | 41.98 | 55.52 | line (schematic) |
-| false_lock_margin at the search voltage | at least 0% | 39.25 | 19.1 | 57.19 | line (schematic) |
-| power at 800 MHz, sixteen loads | at most 25 mW | 19.62 | 17.97 | | power (schematic) |
-| lock_typical and lock, 500 MHz | at most 5 deg | 2.187 | 0.705 | 3.261 | loop (schematic) |
-| lock_typical and lock, 800 MHz | at most 5 deg | 1.224 | 0.649 | 2.515 | loop (schematic) |
-| bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | no figure | 0.0102 | 0.00940 | model (model) |
-| bandwidth_high (largest f_bw/f_in) | at most 0.05 | no figure | 0.02363 | 0.01402 | model (model) |
-| cold_start (band search and trim, 500 MHz) | at most 8 us | no figure | 6.283 | 6.283 | model (model with logic) |
-| lane_skew, five mismatch samples | at most 2 ps | 0.74 to 0.99 | 0.98 to 1.30 | 0.49 to 0.63 | lane (schematic) |
-| lane_rise_fall, five mismatch samples | at most 5 ps | 2.03 to 2.58 | 0.49 to 1.12 | 2.98 to 3.36 | lane (schematic) |
-| lane_delay_sigma and lane_fall_sigma, 30 samples | at most 0.6 ps | | 0.294 and 0.305 | | lane_chain (schematic) |
-| logic_bench (failures) | 0 | 0 | | | logic (Icarus) |
-| logic_reset (unknown outputs after reset) | 0 | 0 | | | logic (Icarus) |
-| powerup_clk8 (clk8 edges after 2 us without input) | at least 5 | 6 | 6 | 6 | powerup (schematic) |
-
-Rows measured in the same run that miss (each stands in `signoff/pending`). Cells with five
-mismatch samples give their range.
-
-| Row | Limit | tt | ss | ff | Bench (source) |
-|---|---|---|---|---|---|
-| supply_jitter, 500 MHz | at most 40 ps pp | 42.35 | 43.40 | 40.00 | psij (schematic) |
-| supply_jitter, 800 MHz | at most 40 ps pp | 39.79 | 44.22 | 31.80 | psij (schematic) |
-| quadrature (worst Q after I, QB after IB, four lanes) | at most 2 deg | 1.30 to 3.08 | 0.65 to 1.84 | 1.06 to 5.10 | quad (schematic) |
-| quadrature_untrimmed (stretch), before trim | | 1.59 to 2.52 | 0.84 to 2.59 | 0.91 to 4.64 | quad (schematic) |
-| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.38 to 49.50 | 48.61 to 49.95 | 46.61 to 48.63 | quad (schematic) |
-| duty_high (highest of sixteen outputs) | at most 51.5% | 50.80 to 52.07 | 51.62 to 53.33 | 49.78 to 51.10 | quad (schematic) |
-| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 0 to 2 | 0 to 1 | quad (schematic and model) |
-| line_rise_fall (stage rise less fall at lock) | at most 0.3% of T | 1.085 | 1.383 | 2.023 | line (schematic) |
-| inbuf_skew (i and ib crossing, 500 and 800 MHz) | at most 0.2 deg | 0.10 to 0.34 | 0.84 to 1.21 | 1.09 to 1.19 | inbuf (schematic) |
-| model_agreement, 500 MHz | at most 20% | 50.7 | 34.0 | 27.1 | loop (model against schematic) |
-
-At 800 MHz the loop bench's model part gave no response at any corner in that run, which
-`signoff/pending` states with each cause.
+| range_low (lowest rate locked) | at most 500 MHz | 276.5 | 177.9 | 422.1 | line (extracted line) |
+| range_high (highest rate locked) | at least 800 MHz | 1128 | 891.4 | 1389 | line (extracted line) |
+| band_overlap | at least 10% | 84.22 | 81.48 | 84.78 | line (extracted line) |
+| inner_overlap (within 0.65 to 1.05 V) | at least 5% | 74.46 | 69.67 | 75.71 | line (extracted line) |
+| false_lock_margin at the search voltage | at least 0% | 44.12 | 27.41 | 58.49 | line (extracted line) |
+| line_rise_fall (stage rise less fall at lock) | at most 0.3% of T | 0.2823 | 1.155 | 0.2685 | line (extracted line) |
+| power at 800 MHz, sixteen loads | at most 25 mW | 21.27 | 19.46 |  | power (extracted line) |
+| lock_typical and lock, 500 MHz | at most 5 deg | 1.054 | 1.93 | 1.886 | loop (extracted line) |
+| lock_typical and lock, 800 MHz | at most 5 deg | 1.999 | 1.087 | 1.045 | loop (extracted line) |
+| model_agreement, 500 MHz | at most 20% | 23.4 | 25.23 | no figure | loop (model against extracted line) |
+| model_agreement, 800 MHz | at most 20% | 52.76 | 49.23 | no figure | loop (model against extracted line) |
+| bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | 0.01627 | 0.01968 | no figure | model (model fitted to the extracted line) |
+| bandwidth_high (largest f_bw/f_in) | at most 0.05 | 0.02165 | 0.02932 | no figure | model (model fitted to the extracted line) |
+| cold_start (band search and trim, 500 MHz) | at most 8 us | 6.283 | 6.283 | no figure | model (model with logic) |
+| supply_jitter, 500 MHz | at most 40 ps pp | 45.27 | 44.73 | 44.97 | psij (extracted line) |
+| supply_jitter, 800 MHz | at most 40 ps pp | 42 | 44.48 | 37.11 | psij (extracted line) |
+| quadrature (worst Q after I, QB after IB, four lanes) | at most 2 deg | 1.624 to 2.187 | 0.9693 to 2.122 | 1.67 to 4.081 | quad (extracted line) |
+| quadrature_untrimmed (stretch), before trim |  | 1.658 to 2.582 | 1.377 to 2.582 | 1.131 to 3.325 | quad (extracted line) |
+| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.17 to 49.61 | 48.49 to 49.92 | 47.76 to 49.26 | quad (extracted line) |
+| duty_high (highest of sixteen outputs) | at most 51.5% | 51.14 to 53.02 | 52.11 to 53.46 | 50.69 to 52.32 | quad (extracted line) |
+| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 1 to 4 | 0 to 4 | quad (extracted line and model) |
+| inbuf_skew (i and ib crossing, 500 and 800 MHz) | at most 0.2 deg | 0.3043 to 0.4442 | 1.285 to 1.633 | 1.484 to 1.586 | inbuf (schematic input buffer, extracted line) |
+| lane_skew, five mismatch samples | at most 2 ps | 0.724 to 1.21 | 0.908 to 1.649 | 0.53 to 0.816 | lane (schematic) |
+| lane_rise_fall, five mismatch samples | at most 5 ps | 2.373 to 2.814 | 1.035 to 1.239 | 3.333 to 3.567 | lane (schematic) |
+| lane_delay_sigma, 30 samples | at most 0.6 ps |  | 0.3823 |  | lane_chain (schematic) |
+| lane_fall_sigma, 30 samples | at most 0.6 ps |  | 0.2841 |  | lane_chain (schematic) |
+| powerup_clk8 (clk8 edges after 2 us without input) | at least 5 | 6 | 6 | 6 | powerup (schematic, no line) |
+| logic_bench (failures) | 0 | 0 |  |  | logic (Icarus) |
+| logic_reset (unknown outputs after reset) | 0 | 0 |  |  | logic (Icarus) |
 
 The psij bench drives a clean ck_in through 100 ohm and 20 fF into the input buffer, with
 vdcc held at its settled value, the line at its searched lock and all sixteen lanes with
@@ -122,20 +109,20 @@ Bench times in that CI run (eight runs at a time on 8 cores), from its run folde
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| quad | 15 | 186.6 | 20.4 |
-| loop | 6 | 75.6 | 21.4 |
-| psij | 6 | 36.5 | 7.0 |
-| model | 3 | 25.4 | 11.7 |
-| inbuf | 15 | 24.5 | 2.0 |
-| powerup | 3 | 17.3 | 7.2 |
-| line | 3 | 8.1 | 3.2 |
-| power | 2 | 4.2 | 2.3 |
+| quad | 15 | 234.9 | 24.0 |
+| loop | 6 | 89.3 | 25.2 |
+| psij | 6 | 62.4 | 13.4 |
+| model | 3 | 47.8 | 20.5 |
+| inbuf | 15 | 35.6 | 2.8 |
+| line | 3 | 29.7 | 12.1 |
+| powerup | 3 | 15.8 | 6.7 |
+| power | 2 | 5.3 | 3.0 |
 | lane | 15 | 3.0 | 0.3 |
-| lane_chain | 30 | 1.1 | 0.1 |
-| logic | 1 | 1.0 | 1.0 |
+| lane_chain | 30 | 1.1 | 0.0 |
+| logic | 1 | 0.9 | 0.9 |
 
-Its spec group took 3117 s and the three faults 851 s, about 380 core-minutes against the
-30 minutes on 8 cores and about 200 core-minutes that CI aims at (`ci_time`).
+The spec group needed more than the 30 minutes on 8 cores and about 200 core-minutes that CI
+aims at (`ci_time`).
 
 ![band tuning at tt](doc/plots/tuning_tt.png)
 ![lock transient at tt](doc/plots/lock_tt.png)
