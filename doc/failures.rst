@@ -1255,7 +1255,8 @@ Line lag fitted from one edge's noise
    share where its time constant is under a tenth of the first edge's time, which no edge
    saw. The model bench at ff then read bandwidth_low 0.009789 at 670 MHz against 0.01, so
    the loop capacitor was cut from 1.3 to 1.23 pF (24.5 um square) and the planted
-   capacitor fault with it.
+   capacitor fault with it, after which the model bench at ff read bandwidth_low 0.01021,
+   bandwidth_high 0.01496 and cold_start 6.283 us (by hand, 2026-12-23 03:51 UTC).
 
 Delay line layout
 -----------------
