@@ -46,7 +46,7 @@ junction areas and estimated wire loads). Rows bandwidth_low, bandwidth_high and
 come from the sampled loop model fitted in that run to the blocks' simulations, and
 logic_bench and logic_reset from the logic in Icarus. Cells with mismatch samples give
 their range; a row's limit holds at every corner where its cells hold. Every row of the
-specification ran at ss on the extracted line in this run. The run's spec group ended in ERROR, so its verdict is not a sign-off: the model bench at ff stopped on a line-lag share of -4.8e12 fitted from one edge's noise, so bandwidth_low, bandwidth_high and cold_start had no figure at ff and the loop bench's model part none there either. The fit was mended after the run, and the model bench by hand at ff then read bandwidth_low 0.009789 against 0.01, bandwidth_high 0.01434 and cold_start 6.283 us (2026-12-23 03:35 UTC, model fitted to the extracted line); the loop capacitor was then cut from 1.3 to 1.23 pF, and the model bench by hand at ff read bandwidth_low 0.01021, bandwidth_high 0.01496 and cold_start 6.283 us (2026-12-23 03:51 UTC, model fitted to the extracted line); tt and ss have not been run on 1.23 pF yet. Every other failing row stands in `signoff/pending`.
+specification ran at ss on the extracted line in this run. The run's spec group ended in ERROR, so its verdict is not a sign-off: the model bench at ff stopped on a line-lag share of -4.8e12 fitted from one edge's noise, so bandwidth_low, bandwidth_high and cold_start had no figure at ff and the loop bench's model part none there either. The fit was mended after the run, and the model bench by hand at ff then read bandwidth_low 0.009789 against 0.01, bandwidth_high 0.01434 and cold_start 6.283 us (2026-12-23 03:35 UTC, model fitted to the extracted line); the loop capacitor was then cut from 1.3 to 1.23 pF, and the model bench by hand at ff read bandwidth_low 0.01021, bandwidth_high 0.01496 and cold_start 6.283 us (2026-12-23 03:51 UTC, model fitted to the extracted line); tt and ss have not been run on 1.23 pF yet. The run took 103 minutes and ended SIGNOFF FAIL: besides the spec group, the planted band-weight fault no longer patched the 18 fF bank (rewritten after the run, not rerun) and the loop capacitor fault could not be caught while bandwidth_high had no figure at ff. Every other failing row stands in `signoff/pending`.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
