@@ -260,7 +260,7 @@ Xsearchpass_n vctrl preset search vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad
 Xsearchpass_p vctrl presetb search vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; preset gate, 2x n
 
 * capacitors
-Xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=24.5 l=24.5 ; 1.23 pf, lifts the least f_bw/f_in at ff over the 1/100 floor on the extracted line
+Xcloop vctrl vss sky130_fd_pr__cap_mim_m3_1 w=23.2 l=23.2 ; 1.09 pf, holds the least f_bw/f_in at ff about 10% over the 1/100 floor on the extracted line
 Xcdump dump vss sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65 ; 0.5 pf, small enough for the follower to slew with vctrl
 
 * wires
