@@ -22,7 +22,8 @@ DUTY_IN = 0.45
 # the vctrl loop alone: trim 0 needs no trim table, vdcc does not move the model's delay, and the
 # switched pump's table holds the detector's balance
 MODEL_PARTS = ("delay", "line_lag", "pump", "loop_capacitor", "switched")
-VCTRL_MARGIN = 0.05
+# the model's first cycles carry vctrl up to 56 mV past the lowest of start, lock and final at ff
+VCTRL_MARGIN = 0.1
 # switched pump phases on the side of lock that the start error lies
 PHASES_LATE = (85.0, 90.0, 100.0, 120.0)
 PHASES_EARLY = (60.0, 80.0, 90.0, 95.0)

@@ -50,6 +50,29 @@ def test_lag_over_before_the_first_edge_gives_no_share():
     assert found["rise_change_s"] == pytest.approx(-1e-11, rel=0.01)
 
 
+# the line's rise and fall delays (ps) a 2 ns cycle before and after a 20 mV step of vctrl at
+# 20.5 ns, ff, band 7 and 0.71 V, from the lag run of the loop bench's model fit on the extracted line
+LAG_FF_RISE = [552.63, 541.39, 537.13, 537.56, 540.24, 539.58, 538.37, 536.56, 540.17, 537.46,
+               530.76, 530.38, 530.65, 532.66, 531.02, 532.15, 530.94, 530.2, 533.94, 533.86,
+               533.82, 532.52, 531.34, 534.19, 530.42, 531.1, 530.19, 532.17, 532.78, 532.34,
+               531.86, 531.85, 530.88, 530.75, 530.72, 531.38, 530.63, 533.06, 533.69]
+LAG_FF_FALL = [536.59, 543.43, 540.94, 542.1, 544.37, 544.54, 540.78, 542.62, 540.13, 540.39,
+               534.79, 537.74, 536.75, 534.82, 532.46, 536.67, 536.21, 537.45, 536.9, 536.7,
+               536.98, 532.69, 536.53, 535.87, 536.42, 536.66, 535.83, 534.01, 536.25, 534.77,
+               533.44, 534.07, 532.4, 532.74, 533.93, 535.9, 535.6, 537.31, 536.02]
+
+
+def test_noisy_edges_of_a_lag_too_short_to_see_give_no_share():
+    step_time = 20.5e-9
+    edges = {"rise": (2.138e-9 + 2e-9 * np.arange(39), 1e-12 * np.array(LAG_FF_RISE)),
+             "fall": (3.1355e-9 + 2e-9 * np.arange(39), 1e-12 * np.array(LAG_FF_FALL))}
+    found = fit.lag_fit(step_time, edges)
+    assert found["tau_s"] < 0.2e-9
+    assert found["rise_share"] == 0.0 and found["fall_share"] == 0.0
+    assert found["rise_change_s"] == pytest.approx(-6.5e-12, abs=0.3e-12)
+    assert found["fall_change_s"] == pytest.approx(-5.9e-12, abs=0.3e-12)
+
+
 def test_edge_straddling_the_step_is_left_out():
     step_time = 10.1 * PERIOD
     edges = step_edges(step_time, 3e-9, (1.0, 0.0), (-1e-11, -1e-11))

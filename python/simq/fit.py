@@ -322,14 +322,13 @@ def lag_fit(step_time, edges, name="line step"):
         series.append((times[after] - step_time, delays[after]))
     tau, found = relaxation_fit(series, name)
     result = {"tau_s": tau}
-    # a time constant far below the first edge after the step means that no edge saw a lag; the
-    # fit's amplitude is then set by one edge's numerical noise and can reach any size
-    first = min(float(times[0]) for times, _ in series)
-    unseen = tau < first / 10
-    for edge, (final, lagging) in zip(edges, found):
+    # a lag that has decayed below 1% by an edge's first sample after the step is not seen by
+    # that edge; its amplitude is then set by the edge's numerical noise and can reach any size
+    for edge, (final, lagging), (times, _) in zip(edges, found, series):
         change = starts[edge] - final
         if abs(change) < 0.2e-12:
             raise FitError(f"{name}: the {edge} delay moved {change * 1e12:.3f} ps, too little to fit")
+        unseen = tau < float(times[0]) / 5
         result[f"{edge}_share"] = 0.0 if unseen else lagging / change
         result[f"{edge}_change_s"] = -change
     return result
