@@ -4,6 +4,7 @@
 import argparse
 import json
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,9 @@ sys.path.insert(0, str(ROOT / "python"))
 
 from simq import kit, spice  # noqa: E402
 from simq import line_measure as measure  # noqa: E402
+
+INBUF = ROOT / "spice" / "simq_inbuf.spice"
+EXTRACTED = ROOT / "build" / "extracted" / "simq_delay_line.spice"
 
 WINDOW = (0.5, 1.2)
 INNER = (0.65, 1.05)
@@ -32,26 +36,7 @@ LOCK_CYCLES = 3.6
 LOCK_OPTIONS = "trtol=3"
 PLAIN_OPTIONS = "trtol=7"
 
-LOADS = """
-.subckt line_input in inb out outb mid midb vdd vss
-xpn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 nf=2 ad=0.9787 as=1.957 pd=7.33 ps=14.66 ; input buffer driver copy
-xpp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 nf=2 ad=2.284 as=4.567 pd=16.33 ps=32.66 ; input buffer driver copy
-xpn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; input buffer driver copy
-xpp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; input buffer driver copy
-xnn1 midb inb vss vss sky130_fd_pr__nfet_01v8 w=6.75 l=0.15 nf=2 ad=0.9787 as=1.957 pd=7.33 ps=14.66 ; input buffer driver copy
-xnp1 midb inb vdd vdd sky130_fd_pr__pfet_01v8 w=15.75 l=0.15 nf=2 ad=2.284 as=4.567 pd=16.33 ps=32.66 ; input buffer driver copy
-xnn2 outb midb vss vss sky130_fd_pr__nfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; input buffer driver copy
-xnp2 outb midb vdd vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=8 ad=6.09 as=7.612 pd=44.32 ps=55.4 ; input buffer driver copy
-xmn1 mid midb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; input buffer driver copy
-xmp1 mid midb vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 nf=2 ad=0.7685 as=1.537 pd=5.88 ps=11.76 ; input buffer driver copy
-xmn2 midb mid vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; input buffer driver copy
-xmp2 midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=5.3 l=0.15 nf=2 ad=0.7685 as=1.537 pd=5.88 ps=11.76 ; input buffer driver copy
-xon1 out outb vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; input buffer driver copy
-xop1 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; input buffer driver copy
-xon2 outb out vss vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.16 ; input buffer driver copy
-xop2 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=14 l=0.15 nf=4 ad=2.03 as=3.045 pd=15.16 ps=22.74 ; input buffer driver copy
-.ends line_input
-
+LOAD_CELLS = """
 .subckt line_lane in vdd vss
 xn out in vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 ; lane chain input
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 nf=4 ad=2.61 as=3.915 pd=19.16 ps=28.74 ; lane chain input
@@ -92,16 +77,17 @@ def vctrl_points(vdd):
     return sorted(points)
 
 
-def setup():
-    parser = argparse.ArgumentParser(description=__doc__)
+def setup(name="line", description=__doc__, netlist=EXTRACTED, argv=None):
+    """Corner, supply, temperature, run folder and includes, from signoff's environment or the command line."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
-    parser.add_argument("--netlist", default=str(ROOT / "build" / "extracted" / "simq_delay_line.spice"),
-                        help="the line's netlist when run by hand, by default its extraction (make extract)")
-    args = parser.parse_args()
+    parser.add_argument("--netlist", default=str(netlist),
+                        help=f"the line's netlist when run by hand, by default {Path(netlist).relative_to(ROOT)}")
+    args = parser.parse_args(argv)
     if "SIGNOFF_HEADER" in os.environ:
-        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if name not in os.environ:
-                raise SystemExit(f"line: {name} is not set beside SIGNOFF_HEADER")
+        for key in ("SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+            if key not in os.environ:
+                raise SystemExit(f"{name}: {key} is not set beside SIGNOFF_HEADER")
         corner, vdd, temp = kit.corner_from_env()
         folder = Path(os.environ["SIGNOFF_DIR"])
         includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
@@ -109,23 +95,50 @@ def setup():
         corner = args.corner
         vdd = kit.CORNERS[corner]["vdd"]
         temp = kit.CORNERS[corner]["temp"]
-        folder = ROOT / "build" / "line" / corner
+        path = Path(args.netlist)
+        if not path.is_file():
+            raise SystemExit(f"{name}: {path} is missing; make extract writes the line's extraction")
+        folder = ROOT / "build" / name / corner
         folder.mkdir(parents=True, exist_ok=True)
         header = folder / "header.spice"
         header.write_text(kit.header(corner))
-        netlist = Path(args.netlist)
-        if not netlist.is_file():
-            raise SystemExit(f"line: {netlist} is missing; make extract writes the line's extraction")
-        includes = [str(header), str(netlist.resolve())]
+        includes = [str(header), str(path.resolve())]
     return corner, vdd, temp, folder, includes
 
 
 def netlist_source(path):
     """What the line's netlist is: Magic's extraction or the schematic."""
-    text = Path(path).read_text()
-    if "extracted by Magic" in text:
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise measure.MeasureError(f"line netlist {path}: {exc.strerror}") from exc
+    # signoff's netlist holds several cells, so the extraction's title must be the line's own
+    if not re.search(r"^\.subckt\s+simq_delay_line\s", text, flags=re.M | re.I):
+        raise measure.MeasureError(f"line netlist {path}: no simq_delay_line subcircuit")
+    if re.search(r"^\*\s*simq_delay_line, extracted by Magic", text, flags=re.M):
         return "extracted line, capacitance only"
     return "schematic, transistors"
+
+
+def driver_copy(path=INBUF):
+    """simq_inbuf_driver read from the input buffer's netlist and renamed line_input."""
+    # renamed, because the model bench's netlist defines simq_inbuf_driver as well
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise measure.MeasureError(f"input buffer netlist {path}: {exc.strerror}") from exc
+    found = re.search(r"^\.subckt\s+simq_inbuf_driver\s.*?^\.ends\b.*?$", text, flags=re.M | re.S | re.I)
+    if not found:
+        raise measure.MeasureError(f"input buffer netlist {path}: no simq_inbuf_driver subcircuit")
+    block = found.group(0)
+    if not re.search(r"^x\S*\s.*sky130_fd_pr__", block, flags=re.M | re.I):
+        raise measure.MeasureError(f"input buffer netlist {path}: simq_inbuf_driver has no transistor")
+    return re.sub(r"\bsimq_inbuf_driver\b", "line_input", block, flags=re.I) + "\n"
+
+
+def loads():
+    """The input buffer's driver and the loads on the line's outputs, as subcircuits."""
+    return driver_copy() + LOAD_CELLS
 
 
 def transient(vdd, cycles=CYCLES):
@@ -168,7 +181,7 @@ def driven_line(period, control):
 def deck(includes, vdd, points):
     lines = ["line bench"]
     lines += [f".include {path}" for path in includes]
-    lines.append(LOADS)
+    lines.append(loads())
     lines += driven_line(3e-9, 0.8)
     lines += [".options method=trap klu", ".control", "set wr_singlescale", "let first = 750p"]
     half = vdd / 2
@@ -257,8 +270,9 @@ def main():
     corner, vdd, temp, folder, includes = setup()
     points = vctrl_points(vdd)
     try:
+        source = netlist_source(includes[-1])
         found, _ = spice.run(deck(includes, vdd, points), folder, name="line")
-    except spice.SimulationError as exc:
+    except (measure.MeasureError, spice.SimulationError) as exc:
         print(f"line: {exc}", file=sys.stderr)
         return 1
 
@@ -310,7 +324,7 @@ def main():
         low, high = measure.interpolate(points, delay, 0.75), measure.interpolate(points, delay, 0.95)
         gains.append((low - high) / 0.2)
     result = {
-        "source": netlist_source(includes[-1]),
+        "source": source,
         "corner": corner,
         "vdd": vdd,
         "temp": temp,

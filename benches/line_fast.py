@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 """Fastest stage delay of simq_delay_line: band 0 at the top of the vctrl window, at 800 MHz."""
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -10,7 +8,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 sys.path.insert(0, str(ROOT / "benches"))
 
-from simq import kit, spice  # noqa: E402
+from simq import spice  # noqa: E402
 from simq import line_measure as measure  # noqa: E402
 import line  # noqa: E402
 
@@ -21,33 +19,10 @@ STEPS = 100
 SIGNALS = ("i", "q", "qb", "d180")
 
 
-def setup():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
-    parser.add_argument("--netlist", default=str(ROOT / "spice" / "simq_delay_line.spice"))
-    args = parser.parse_args()
-    if "SIGNOFF_HEADER" in os.environ:
-        for name in ("SIGNOFF_NETLIST", "SIGNOFF_DIR"):
-            if name not in os.environ:
-                raise SystemExit(f"line_fast: {name} is not set beside SIGNOFF_HEADER")
-        corner, vdd, _ = kit.corner_from_env()
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
-    else:
-        corner = args.corner
-        vdd = kit.CORNERS[corner]["vdd"]
-        folder = ROOT / "build" / "line_fast" / corner
-        folder.mkdir(parents=True, exist_ok=True)
-        header = folder / "header.spice"
-        header.write_text(kit.header(corner))
-        includes = [str(header), str(Path(args.netlist).resolve())]
-    return corner, vdd, folder, includes
-
-
 def deck(includes, vdd):
     lines = ["fast stage bench"]
     lines += [f".include {path}" for path in includes]
-    lines.append(line.LOADS)
+    lines.append(line.loads())
     lines += line.driven_line(PERIOD, VCTRL)
     step = PERIOD / STEPS
     lines += [
@@ -81,7 +56,7 @@ def figures(rows, vdd):
 
 
 def main():
-    corner, vdd, folder, includes = setup()
+    _, vdd, _, folder, includes = line.setup("line_fast", __doc__, ROOT / "spice" / "simq_delay_line.spice")
     try:
         spice.run(deck(includes, vdd), folder, name="line_fast")
         found = figures(spice.read_wrdata(folder / "fast.txt"), vdd)

@@ -114,6 +114,7 @@ def deck_text(name, setting, params=None, control=None, sources=None):
         raise FitError(f"{path} is missing")
     title, body = path.read_text().split("\n", 1)
     body = "\n".join(line for line in body.splitlines() if not line.startswith(".include ../spice/"))
+    body = spice.bench_includes(body, ROOT)
     for element, line in (sources or {}).items():
         body, count = re.subn(rf"^{element}\s.*$", lambda _: line, body, flags=re.M | re.I)
         if count != 1:
@@ -374,7 +375,7 @@ def _line_bench():
 def _line_lines(title, setting, period, control_source):
     """Deck lines of the loaded delay line driven like the line bench, up to .control."""
     line_bench = _line_bench()
-    return ([title, setting.models, line_bench.LOADS] + line_bench.driven_line(period, control_source)
+    return ([title, setting.models, line_bench.loads()] + line_bench.driven_line(period, control_source)
             + [".options method=trap klu"])
 
 
