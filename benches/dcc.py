@@ -38,7 +38,7 @@ def deck(corner, fin, share, tstop, share_after=None, step_time=None, vdcc_start
     vdcc_start = vdd / 2 if vdcc_start is None else vdcc_start
     text = BENCH.read_text()
     title, body = text.split("\n", 1)
-    body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
+    body = spice.bench_includes(body, ROOT)
     lines = (f".param fin={fin:g} duty={share:g} tenable={enable:g} tstop={tstop:g}",
              f".param duty_after={share_after:g} step_cycles={step_cycles} vdcc_start={vdcc_start:.5g}")
     for pattern, line in zip((r"^\.param fin=.*$", r"^\.param duty_after=.*$"), lines):

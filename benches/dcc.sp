@@ -3,6 +3,7 @@ SIMQ duty-cycle correction testbench on spice/simq_dcc.spice with the input buff
 .include ../spice/simq_inbuf.spice
 .include ../spice/simq_dcc.spice
 .include ../spice/simq_lane_buffer.spice
+.include ../benches/stage_input_load.spice
 
 .param fin=800e6 duty=0.4 tenable=40n tstop=1.2u
 .param duty_after=0.4 step_cycles=100000 vdcc_start={vdd/2}
@@ -55,13 +56,9 @@ Venable dcc_en 0 pwl(0 0 {tenable} 0 {tenable+edge} {vdd})
 Xbias pd vbn vbnc vbp vbpc vdd_bias vss simq_bias
 Xinbuf ck_in vdcc i ib pre preb vdd_inbuf vss simq_inbuf
 * the delay line's first stage inputs on the pre-driver outputs
-Xn_pre s_pre pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
-Xp_pre s_pre pre vdd_inbuf vdd_inbuf sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
-cw_s_pre s_pre vss 5f ; wire estimate, 50 um
+Xstage_pre pre vdd_inbuf vss stage_input_load
+Xstage_preb preb vdd_inbuf vss stage_input_load
 cw_pre pre vss 10f ; wire estimate, 100 um
-Xn_preb s_preb preb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
-Xp_preb s_preb preb vdd_inbuf vdd_inbuf sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
-cw_s_preb s_preb vss 5f ; wire estimate, 50 um
 cw_preb preb vss 10f ; wire estimate, 100 um
 Xdcc dcc_en sp sn vbn vbp vdcc vdd_dcc vss simq_dcc
 

@@ -18,7 +18,7 @@ def main():
     args = parser.parse_args()
     path = Path(args.deck).resolve()
     title, body = path.read_text().split("\n", 1)
-    body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
+    body = spice.bench_includes(body, ROOT)
     folder = ROOT / "build" / "deck" / f"{path.stem}_{args.corner}"
     figures, _ = spice.run(f"{title}\n{kit.header(args.corner)}{body}", folder, path.stem)
     if not figures:

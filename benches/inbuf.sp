@@ -1,5 +1,6 @@
 SIMQ input buffer testbench on spice/simq_inbuf.spice
 .include ../spice/simq_inbuf.spice
+.include ../benches/stage_input_load.spice
 
 .param fin=500e6 duty=0.45 vcontrol=0.9
 .param period={1/fin} edge=60p
@@ -49,13 +50,9 @@ Vcontrol vdcc 0 {vcontrol}
 
 Xbuffer ck_in vdcc i ib pre preb vdd vss simq_inbuf
 * the delay line's first stage inputs on the pre-driver outputs
-Xn_pre s_pre pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
-Xp_pre s_pre pre vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
-cw_s_pre s_pre vss 5f ; wire estimate, 50 um
+Xstage_pre pre vdd vss stage_input_load
+Xstage_preb preb vdd vss stage_input_load
 cw_pre pre vss 10f ; wire estimate, 100 um
-Xn_preb s_preb preb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
-Xp_preb s_preb preb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
-cw_s_preb s_preb vss 5f ; wire estimate, 50 um
 cw_preb preb vss 10f ; wire estimate, 100 um
 Xload_i i vddload vss inbuf_load
 Xload_ib ib vddload vss inbuf_load

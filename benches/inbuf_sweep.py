@@ -35,7 +35,7 @@ def deck(corner, frequency, duty, controls):
     period = 1 / frequency
     text = BENCH.read_text()
     body, _ = text.split(".control", 1)
-    body = body.replace("../spice/simq_inbuf.spice", str(NETLIST))
+    body = spice.bench_includes(body.replace("../spice/simq_inbuf.spice", str(NETLIST)), ROOT)
     body = re.sub(r"^\.param fin=.*$", f".param fin={frequency:g} duty={duty:g} vcontrol={controls[0]:g}",
                   body, count=1, flags=re.M)
     title, rest = body.split("\n", 1)
@@ -94,7 +94,7 @@ def ripple_deck(corner, frequency, duty, control, mode, phases, cycles, referenc
     period = 1 / frequency
     text = BENCH.read_text()
     body, _ = text.split(".control", 1)
-    body = body.replace("../spice/simq_inbuf.spice", str(NETLIST))
+    body = spice.bench_includes(body.replace("../spice/simq_inbuf.spice", str(NETLIST)), ROOT)
     body = re.sub(r"^\.param fin=.*$", f".param fin={frequency:g} duty={duty:g} vcontrol={control:g} phase=0",
                   body, count=1, flags=re.M)
     sign = 1 if mode == "in_phase" else -1

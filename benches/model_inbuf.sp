@@ -1,6 +1,7 @@
 SIMQ loop model: duty of lane 0's i against vdcc
 .include ../spice/simq_inbuf.spice
 .include ../spice/simq_lane_buffer.spice
+.include ../benches/stage_input_load.spice
 
 .param fin=800e6 duty=0.45 vcontrol=0.9
 .param period={1/fin} edge=60p
@@ -41,13 +42,9 @@ Csource ck_in 0 20f
 
 Xinbuf ck_in vdcc i ib pre preb vdd 0 simq_inbuf
 * the delay line's first stage inputs on the pre-driver outputs
-Xn_pre s_pre pre 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
-Xp_pre s_pre pre vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
-cw_s_pre s_pre 0 5f ; wire estimate, 50 um
+Xstage_pre pre vdd 0 stage_input_load
+Xstage_preb preb vdd 0 stage_input_load
 cw_pre pre 0 10f ; wire estimate, 100 um
-Xn_preb s_preb preb 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
-Xp_preb s_preb preb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
-cw_s_preb s_preb 0 5f ; wire estimate, 50 um
 cw_preb preb 0 10f ; wire estimate, 100 um
 Xlanes_i i lane0_i vdd 0 model_lanes
 Xlanes_ib ib lane0_ib vdd 0 model_lanes

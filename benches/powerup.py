@@ -31,8 +31,8 @@ def deck(corner, vdcc_start, enable):
         body = re.sub(r"^\.include \.\./spice/.*$", "", body, flags=re.M)
         models = f".include {header}\n.include {netlist}\n"
     else:
-        body = body.replace(".include ../spice/", f".include {ROOT}/spice/")
         models = kit.header(corner)
+    body = spice.bench_includes(body, ROOT)
     body, count = re.subn(r"^\.param vdcc_start=.*$",
                           f".param vdcc_start={vdcc_start:g} enable={enable} tclock={CLOCK_START:g} "
                           f"tstop={CLOCK_START + WINDOW + 20e-9:g}",

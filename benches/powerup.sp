@@ -5,6 +5,7 @@ SIMQ power-up testbench: input buffer, duty-cycle correction, bias and divider f
 .include ../spice/simq_lane_buffer.spice
 .include ../spice/simq_div8.spice
 .include ../spice/simq_sense.spice
+.include ../benches/stage_input_load.spice
 
 .param vdcc_start=0 enable=0 tclock=2u tstop=2.12u
 .param fin=500e6 period={1/fin} edge=60p
@@ -58,13 +59,9 @@ Venable dcc_en 0 {enable*vdd}
 Xbias pd vbn vbnc vbp vbpc vdd vss simq_bias
 Xinbuf ck_in vdcc i ib pre preb vdd vss simq_inbuf
 * the delay line's first stage inputs on the pre-driver outputs
-Xn_pre s_pre pre vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
-Xp_pre s_pre pre vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
-cw_s_pre s_pre vss 5f ; wire estimate, 50 um
+Xstage_pre pre vdd vss stage_input_load
+Xstage_preb preb vdd vss stage_input_load
 cw_pre pre vss 10f ; wire estimate, 100 um
-Xn_preb s_preb preb vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; stage input switch copy
-Xp_preb s_preb preb vdd vdd sky130_fd_pr__pfet_01v8 w=18 l=0.15 ad=5.22 as=5.22 pd=36.58 ps=36.58 ; stage input switch copy
-cw_s_preb s_preb vss 5f ; wire estimate, 50 um
 cw_preb preb vss 10f ; wire estimate, 100 um
 Xdcc dcc_en sp sn vbn vbp vdcc vdd vss simq_dcc
 Xdivider i clk8 vdd vss simq_div8

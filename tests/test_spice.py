@@ -39,3 +39,19 @@ def test_missing_empty_and_garbled_waveforms_fail(tmp_path):
 def test_a_failing_deck_raises(tmp_path):
     with pytest.raises(spice.SimulationError):
         spice.run("* broken\nx1 a b nosuchcell\n.tran 1n 10n\n.end\n", tmp_path)
+
+
+def test_bench_includes_become_absolute(tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "spice" / "cell.spice").write_text("")
+    (tmp_path / "benches" / "load.spice").write_text("")
+    text = "title\n.include ../spice/cell.spice\n.include ../benches/load.spice\n.include /abs/models.spice\n"
+    assert spice.bench_includes(text, tmp_path) == (
+        f"title\n.include {tmp_path}/spice/cell.spice\n.include {tmp_path}/benches/load.spice\n"
+        ".include /abs/models.spice\n")
+
+
+def test_missing_bench_include_fails(tmp_path):
+    with pytest.raises(spice.SimulationError, match="load.spice is missing"):
+        spice.bench_includes(".include ../benches/load.spice\n", tmp_path)

@@ -13,6 +13,17 @@ class SimulationError(RuntimeError):
     pass
 
 
+def bench_includes(text, root):
+    """A bench deck's .include lines, written from benches/ as ../PATH, made absolute under root."""
+    def absolute(found):
+        path = Path(root) / found.group(2)
+        if not path.is_file():
+            raise SimulationError(f"included file {path} is missing")
+        return f"{found.group(1)}{path}"
+
+    return re.sub(r"^(\.include\s+)\.\./(\S+)", absolute, text, flags=re.M | re.I)
+
+
 def write_spiceinit(folder):
     # one thread a run; the machine's cores go to parallel runs
     Path(folder, ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\n")
