@@ -42,19 +42,6 @@ def test_another_cells_extraction_leaves_the_line_a_schematic(tmp_path):
     assert line.netlist_source(cells) == "schematic, transistors"
 
 
-def test_missing_or_garbled_netlist_fails(tmp_path):
-    with pytest.raises(measure.MeasureError, match="line netlist"):
-        line.netlist_source(tmp_path / "absent.spice")
-    empty = tmp_path / "empty.spice"
-    empty.write_text("")
-    with pytest.raises(measure.MeasureError, match="no simq_delay_line"):
-        line.netlist_source(empty)
-    cut = tmp_path / "cut.spice"
-    cut.write_text("* simq_delay_line, extracted by Magic\nX0 q pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n")
-    with pytest.raises(measure.MeasureError, match="no simq_delay_line"):
-        line.netlist_source(cut)
-
-
 # input buffer driver
 
 def test_driver_is_read_from_the_input_buffer():
@@ -76,17 +63,23 @@ def test_a_resized_driver_device_reaches_the_copy(tmp_path):
     assert devices(copy) != devices(line.driver_copy())
 
 
-def test_missing_or_empty_driver_fails(tmp_path):
-    with pytest.raises(measure.MeasureError, match="input buffer netlist"):
-        line.driver_copy(tmp_path / "absent.spice")
-    other = tmp_path / "other.spice"
-    other.write_text(".subckt simq_inbuf ck_in vdcc i ib pre preb vdd vss\n.ends simq_inbuf\n")
-    with pytest.raises(measure.MeasureError, match="no simq_inbuf_driver"):
-        line.driver_copy(other)
-    hollow = tmp_path / "hollow.spice"
-    hollow.write_text(".subckt simq_inbuf_driver in inb out outb mid midb vdd vss\n* nothing\n.ends\n")
-    with pytest.raises(measure.MeasureError, match="no transistor"):
-        line.driver_copy(hollow)
+# missing or garbled netlists
+
+@pytest.mark.parametrize("read, text, message", [
+    (line.netlist_source, None, "line netlist"),
+    (line.netlist_source, "", "no simq_delay_line"),
+    (line.netlist_source, "* simq_delay_line, extracted by Magic\nX0 q pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
+     "no simq_delay_line"),
+    (line.driver_copy, None, "input buffer netlist"),
+    (line.driver_copy, ".subckt simq_inbuf ck_in vdcc i ib pre preb vdd vss\n.ends simq_inbuf\n", "no simq_inbuf_driver"),
+    (line.driver_copy, ".subckt simq_inbuf_driver in inb out outb mid midb vdd vss\n* nothing\n.ends\n", "no transistor"),
+])
+def test_missing_or_garbled_netlist_fails(tmp_path, read, text, message):
+    path = tmp_path / "netlist.spice"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        read(path)
 
 
 # environment
