@@ -1258,6 +1258,19 @@ Line lag fitted from one edge's noise
    capacitor fault with it, after which the model bench at ff read bandwidth_low 0.01021,
    bandwidth_high 0.01496 and cold_start 6.283 us (by hand, 2026-12-23 03:51 UTC).
 
+   The next CI run (on 1.23 pF) read bandwidth_low 0.009928 at ff, so the capacitor was cut
+   to 1.09 pF (23.2 um square), and the model bench at ff read 0.01074 at 670 MHz (by hand,
+   2026-12-23 06:29 UTC). The loop bench's own fit at ff and 500 MHz then stopped on a rise
+   share of -1.3e10 (band 7, 0.71 V): its fall edge came 0.64 ns after the step and its rise
+   1.64 ns after, the delays carried about 2 ps of cycle-to-cycle noise on a 6 ps change, and
+   the fitted time constant of 65 ps sat just above a tenth of the earlier edge. An edge's
+   share is now zero where the time constant is under a fifth of that edge's own first time
+   after the step, so the lag has fallen below 1% before the edge. The loop bench's model
+   span was widened from 50 to 100 mV beyond its start, lock and final vctrl, because the
+   model's first cycles carried vctrl 56 mV below the lowest of them at ff. Its model part
+   then gave step_error_pct 25.75 at ff and 500 MHz, and the model bench at ff read the
+   same figures as before the change.
+
 Delay line layout
 -----------------
 
