@@ -31,7 +31,7 @@ dec, clk8 --> simq_logic (sequencer, band search, guard, trim, lock, APB3 regist
 | simq_dcc | spice/simq_dcc.spice | duty integrator on lane 0's loaded outputs, mid-supply preset |
 | simq_delay_line | spice/simq_delay_line.spice | two latched starved stages fed from the input buffer's pre-driver, 3-bit MIM banks of 18 fF units, sharpening inverters, two-inverter drivers; drawn by layout/simq_delay_line.tcl and simulated from its extraction |
 | simq_detector | spice/simq_detector.spice | XOR with equal input structure, complementary pump drive |
-| simq_charge_pump | spice/simq_charge_pump.spice | cascoded steering pump scaled by band, trim DAC, 1.23 pF loop capacitor, preset |
+| simq_charge_pump | spice/simq_charge_pump.spice | cascoded steering pump scaled by band, trim DAC, 1.09 pF loop capacitor, preset |
 | simq_sense | spice/simq_sense.spice | rotation swap, rising-edge latch and band-search xor on lane 0's outputs, window taps, clocked comparator |
 | simq_lane_buffer | spice/simq_lane_buffer.spice | two-stage chain into 120 fF, gate area set by the delay sigma at ss, taper by the slope-based estimate |
 | simq_div8 | spice/simq_div8.spice | three TSPC divide-by-2 stages |
