@@ -73,6 +73,7 @@ class Core:
     def __init__(self, session, vdd, period):
         self.session, self.vdd, self.period = session, vdd, period
         self.cycles = 0
+        self.seconds = 0.0
 
     @property
     def now(self):
@@ -80,7 +81,9 @@ class Core:
 
     def advance(self, cycles):
         self.cycles += cycles
+        started = clock.perf_counter()
         self.session.run_until(self.now)
+        self.seconds += clock.perf_counter() - started
 
     def set_level(self, source, bit):
         self.session.alter(source, self.vdd if bit else 0.0)
@@ -276,6 +279,7 @@ def main():
                                                MEASURE - 1)
         drift = np.ptp(qm.block_means(waves["time"], waves["vdcc"], period, SETTLE * period, BLOCK, "vdcc"))
         cycles = core.cycles
+        points = len(waves["time"]) / cycles
 
     checked, failures, short = 0, 0, []
     for swap, window in ((0, check0), (1, check1)):
@@ -321,6 +325,8 @@ def main():
         "vdcc_trim0_v": vdcc,
         "vdcc_span_mv": drift * 1e3,
         "cycles_run": cycles,
+        "points_per_cycle": points,
+        "transient_s": core.seconds,
         "fit_s": fitted - started,
         "run_s": clock.time() - started,
     }
