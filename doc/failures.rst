@@ -1210,6 +1210,58 @@ The settled reading does not fit CI
    flatness test and restart were removed with it. The rows are read early where a sample's
    vdcc settles away from that level (``quad_settling``), until the DCC settles faster.
 
+Cost of a sample on the extracted line
+   Two samples at tt (``signoff sim`` with ``--samples 2 --seed 1``, samples 10001 and 10002,
+   2026-12-23 from 06:20 UTC, one run at a time beside other jobs at a load average of 2 to 3)
+   took 311 and 377 s, of which the restricted fit took 45 and 32 s and the trim search about a
+   second. A repeat from 06:56 UTC read the same figures to the last digit and spent 316 and
+   294 s in the transient, at 80.7 and 83.0 accepted time points a cycle over the 148 cycles,
+   so the transient is close to 90% of a sample at about 2 s a cycle. A batch run of sample
+   10002's deck over the first 16 cycles took 1634 time points, 307 of them rejected by the
+   truncation test, and 7208 Newton iterations (4.4 a point) on 6801 equations. Device
+   evaluation took 75% of its analysis time, factoring 11% and solving 3%. Identical runs
+   differed by up to 25% in wall-clock time on the shared machine, so the variants below are
+   compared by their iterations.
+
+Solver options on the core deck
+   Over the same 16 cycles a largest step of T/25 or T/35 took 7236 and 7214 iterations, with
+   more steps rejected, and T/100 took 8011, so the truncation test and not the step limit
+   sets the cost. An itl4 of 20 or 50 gave the same run to the last digit (no step failed to
+   converge), abstol 1e-10 took 7224 iterations and vntol 1e-5 took 7053. ``bypass=1`` kept
+   the iterations and saved no time that three alternating pairs of 8-cycle runs could tell
+   from the machine's noise, and gear integration took 11379. Only a looser truncation test
+   paid: trtol 12 took 5845 iterations, chgtol 3e-14 took 5861 and chgtol 1e-13 took 5012.
+   Against the T/100 run over cycles 7 to 14, the T/50 run read lane 0's Q after I 0.02 degree
+   and the duty of i and q 0.08% off, trtol 12 0.78 degree and up to 0.26%, chgtol 3e-14
+   1.00 degree and 0.35%, and chgtol 1e-13 0.56 degree and 0.23%.
+
+Truncation tolerance of 12 in the whole run
+   Sample 10001 of the runs above, with trtol 12 in the quad deck (the bench run with
+   signoff's header and cells for that sample, 2026-12-23 07:11 UTC), took 70.6 time points a
+   cycle against 80.7, 12% fewer. Its trim 0 readings moved: lane 0's error before trim read
+   -1.70 degrees against -0.83 and untrimmed_deg 2.57 against 1.80, so the search took code -1
+   (t0 -3, t1 0) instead of 0. After trim error_deg read 1.43 against 1.45 degrees and the
+   duty 49.36 to 51.47% against 49.25 to 51.52%, with 4 of 4 checked decisions failing
+   against 3 of 4. The step stays at the default tolerances.
+
+Holding vctrl through the first cycles
+   vctrl fell from its preset of 0.886 V to a mean of 0.817 V over the first cycle (sample
+   10002, 16-cycle batch run) and lane 0's Q after I came within 0.2 degree of zero after 12
+   cycles. A 10 ohm switch from a source at the preset, opened after 2 or 4 cycles, held vctrl
+   there, but vctrl fell by about 15 mV once released. Lane 0 came within 0.2 degree after 5
+   and 9 cycles, then drifted to -0.57 and -0.50 degree at cycle 14 with vctrl's slow rise,
+   against -0.41 degree in the free run. The 36 settling cycles are set by that slow part, so
+   the hold was not kept.
+
+What a sample costs
+   A sample is its 148 cycles at about 80 accepted time points a cycle and 4.4 Newton
+   iterations a point. The cycles are those of the loop's and the filters' settling (cycle
+   plan above), and the points are those that the truncation test asks for at the default
+   tolerances. The only options that cut the points moved lane 0's readings by nearly a
+   degree, which a single run can't tell from the loops' dither (``quad_time_step``). A sample
+   therefore gets markedly cheaper only with a DCC and loop that settle in fewer cycles
+   (``quad_time``).
+
 Fixed driver delay inside the locked quarter period
    On the extraction of the one-row drawing the fastest stage read 511 ps at ss, and on the
    schematic two thirds of its 300 ps were the sharpening inverter, the pre-driver and the
