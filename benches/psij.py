@@ -28,6 +28,7 @@ RIPPLE_HZ = 533e6
 RIPPLE_PP = 0.04
 CASES = (("in_phase", 0.0), ("anti_phase", 180.0))
 EDGE = 60e-12
+OPTIONS = "method=trap klu"
 STEPS_PER_CYCLE = 200
 ESTIMATE_SETTLE = 2
 ESTIMATE_STEP = 2e-12
@@ -149,6 +150,15 @@ def stand_ins():
     return lines
 
 
+def clock_pulse(period, duty, shift, high):
+    return (f"0 {high} {period / 4 + shift:.6e} {EDGE:.3e} {EDGE:.3e} "
+            f"{duty * period - EDGE:.6e} {period:.6e}")
+
+
+def ground_ripple(peak, offset):
+    return f"0 {peak} {RIPPLE_HZ} 0 0 {offset}"
+
+
 def circuit(includes, core, period, duty, band, vctrl, vdcc, ripple=None, shift=0.0):
     """Deck without analysis lines; ripple is (peak, ground phase) or None, shift delays the clock."""
     lines = [includes.rstrip()]
@@ -158,12 +168,11 @@ def circuit(includes, core, period, duty, band, vctrl, vdcc, ripple=None, shift=
     if ripple:
         peak, offset = ripple
         lines += [f"vsupply vdd 0 dc {{vdd}} sin({{vdd}} {peak} {RIPPLE_HZ} 0 0 0)",
-                  f"vground vss 0 dc 0 sin(0 {peak} {RIPPLE_HZ} 0 0 {offset})"]
+                  f"vground vss 0 dc 0 sin({ground_ripple(peak, offset)})"]
     else:
         lines += ["vsupply vdd 0 {vdd}", "vground vss 0 0"]
     lines += [
-        f"vclock source 0 pulse(0 {{vdd}} {period / 4 + shift:.6e} {EDGE:.3e} {EDGE:.3e} "
-        f"{duty * period - EDGE:.6e} {period:.6e})",
+        f"vclock source 0 pulse({clock_pulse(period, duty, shift, '{vdd}')})",
         "rsource source ck_in 100",
         "csource ck_in 0 20f",
         "* the loop and duty capacitors hold vctrl and vdcc against vss",
@@ -244,10 +253,33 @@ def lock_point(run, period, vdd, band, vctrl):
 def transient(text, period, cycles, folder, name, voltages):
     step = period / STEPS_PER_CYCLE
     saves = " ".join(f"v({net})" for net in voltages)
-    deck = (f"psij {name}\n{text}.save {saves}\n.options method=trap\n.control\nset filetype=binary\n"
+    deck = (f"psij {name}\n{text}.save {saves}\n.options {OPTIONS}\n.control\nset filetype=binary\n"
             f"tran {step:.3e} {cycles * period:.6e} 0 {step:.3e}\nwrite {name}.raw\n.endc\n.end\n")
     spice.run(deck, folder, name=name)
     return psij.read_raw(Path(folder) / f"{name}.raw")
+
+
+def rippled(text, period, cycles, folder, runs, voltages, peak, duty, vdd):
+    """Rippled transients of one circuit in one ngspice run, as {name: vectors}.
+
+    `runs` maps each name to its ground ripple phase and clock shift. The sources are altered
+    between transients, which saves parsing and expanding the netlist again for every run.
+    """
+    if not runs:
+        raise BenchError("no rippled runs asked for")
+    step = period / STEPS_PER_CYCLE
+    saves = " ".join(f"v({net})" for net in voltages)
+    control = []
+    for name, (offset, shift) in runs.items():
+        control += [f"alter @vground[sin] = [ {ground_ripple(peak, offset)} ]",
+                    f"alter @vclock[pulse] = [ {clock_pulse(period, duty, shift, vdd)} ]",
+                    f"tran {step:.3e} {cycles * period:.6e} 0 {step:.3e}",
+                    f"write {name}.raw",
+                    "destroy all"]
+    deck = (f"psij rippled\n{text}.save {saves}\n.options {OPTIONS}\n.control\nset filetype=binary\n"
+            + "\n".join(control) + "\n.endc\n.end\n")
+    spice.run(deck, folder, name="rippled")
+    return {name: psij.read_raw(Path(folder) / f"{name}.raw") for name in runs}
 
 
 def rising_errors(clean, noisy, net, level, after, least=1, shift=0.0):
@@ -352,16 +384,18 @@ def main():
     print(f"lock_error_ps = {(delay - period / 4) * 1e12:.2f}")
 
     # rippled transients against the noiseless one
+    runs = {f"{case}_{start:.0f}": (offset, start / 360 / RIPPLE_HZ) for case, offset in CASES
+            for start in starts}
+    noisy = rippled(text_for(band, vctrl, (peak, CASES[0][1])), period, cycles, folder, runs, LANES, peak,
+                    duty, vdd)
     spread = {}
-    for case, offset in CASES:
+    for case, _ in CASES:
         errors = {net: [] for net in LANES}
         for start in starts:
-            shift = start / 360 / RIPPLE_HZ
-            noisy = transient(text_for(band, vctrl, (peak, offset), shift), period, cycles, folder,
-                              f"{case}_{start:.0f}", LANES)
+            name = f"{case}_{start:.0f}"
             for net in LANES:
-                errors[net].append(rising_errors(clean, noisy, net, vdd / 2, SETTLE * period, measured,
-                                                 shift))
+                errors[net].append(rising_errors(clean, noisy[name], net, vdd / 2, SETTLE * period, measured,
+                                                 runs[name][1]))
         spread[case], _ = psij.peak_to_peak({net: np.concatenate(e) for net, e in errors.items()})
     brute_seconds = time.perf_counter() - begun - search_seconds
     worst_case, worst_net = worst(spread)
@@ -370,7 +404,8 @@ def main():
     def estimate_along(inner):
         return psij.estimate_deck(text_for(band, vctrl), [path_of(net, inner) for net in LANES], period,
                                   RIPPLE_HZ, RIPPLE_PP, RIPPLE_PP, 0.0, folder / "estimate",
-                                  chapter=False, settle_periods=ESTIMATE_SETTLE, max_step=ESTIMATE_STEP)
+                                  chapter=False, settle_periods=ESTIMATE_SETTLE, max_step=ESTIMATE_STEP,
+                                  options=OPTIONS)
 
     inner = True
     try:

@@ -514,7 +514,7 @@ def _names(entry):
 
 def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, ground_phase_deg,
                   folder, edges="both", phases=DEFAULT_PHASES, chapter=True,
-                  settle_periods=SETTLE_PERIODS, max_step=MAX_STEP):
+                  settle_periods=SETTLE_PERIODS, max_step=MAX_STEP, options="method=trap"):
     """Slope-based supply and ground jitter of a chain, from one noiseless transient.
 
     circuit: deck text without analysis lines, holding its stimulus, a source
@@ -536,6 +536,7 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
         an edge and node; a large circuit can leave it out.
     settle_periods, max_step: periods before the analysis window and the
         transient's largest step, which set the run's cost.
+    options: the noiseless transient's .options line (klu for a large circuit).
 
     Returns an Estimate. Its `errors[node]` holds the signed timing error
     (s) of each followed edge against the phase, `increments[node]` the
@@ -569,7 +570,7 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
     stop = (settle_periods + 1 + TAIL_PERIODS) * period
     step = min(period, 1 / ripple_hz) / STEPS_PER_CYCLE
     deck = (f"psij noiseless\n{circuit}\n{_saves(netlist, sorted(probes))}\n"
-            f".options method=trap\n.control\nset filetype=binary\n"
+            f".options {options}\n.control\nset filetype=binary\n"
             f"tran {step:.4g} {stop:.6g} {start:.6g} {min(step, max_step):.4g}\nwrite psij.raw\n.endc\n.end\n")
     spice.run(deck, folder, name="noiseless")
     data = read_raw(folder / "psij.raw")
