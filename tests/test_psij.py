@@ -355,6 +355,54 @@ def test_rising_errors_with_missing_edges_fail(bench):
                             "out", 0.9, 2 * period)
 
 
+def rippled_chain(bench, period, offset, shift, clock_source="vclock"):
+    """Two inverters from a clock with the bench's ripple, ground phase and clock shift."""
+    supply = f"vsupply vdd 0 dc {{vdd}} sin({{vdd}} 0.02 {bench.RIPPLE_HZ} 0 0 0)"
+    return (chain(2, supply)
+            .replace("vground vss 0 0", f"vground vss 0 dc 0 sin({bench.ground_ripple(0.02, offset)})")
+            .replace("vin src 0 pulse(0 {vdd} 0.5n 200p 200p 1.8n 4n)",
+                     f"{clock_source} src 0 pulse({bench.clock_pulse(period, 0.5, shift, '{vdd}')})") + "\n")
+
+
+def rising(data, net="n2"):
+    return psij.crossings(data["time"], data[f"v({net})"], 0.9, "rising", name=net)[0]
+
+
+def test_clock_pulse_and_ground_ripple_carry_shift_and_phase(bench):
+    assert bench.clock_pulse(2e-9, 0.45, 1e-10, 1.8) == (
+        f"0 1.8 6.000000e-10 {bench.EDGE:.3e} {bench.EDGE:.3e} {0.9e-9 - bench.EDGE:.6e} 2.000000e-09")
+    assert bench.ground_ripple(0.02, 180.0) == f"0 0.02 {bench.RIPPLE_HZ} 0 0 180.0"
+
+
+@pytest.mark.spice
+def test_rippled_runs_in_one_deck_match_separate_transients(bench, tmp_path):
+    period, late = 2e-9, 150e-12
+    runs = {"in_phase": (0.0, 0.0), "anti_phase_late": (180.0, late)}
+    together = bench.rippled(rippled_chain(bench, period, 0.0, 0.0), period, 5, tmp_path / "together",
+                             runs, ["n2"], 0.02, 0.5, 1.8)
+    for name, (offset, shift) in runs.items():
+        alone = bench.transient(rippled_chain(bench, period, offset, shift), period, 5, tmp_path / name,
+                                name, ["n2"])
+        assert rising(together[name]) == pytest.approx(rising(alone), abs=1e-14)
+
+    # the second run got its own clock and ground, not the first run's again
+    moved = rising(together["anti_phase_late"]) - rising(together["in_phase"])
+    assert np.all(np.abs(moved - late) < 10e-12)
+    assert np.ptp(moved) > 0.2e-12
+
+
+def test_rippled_without_runs_fails(bench, tmp_path):
+    with pytest.raises(bench.BenchError, match="no rippled runs"):
+        bench.rippled("", 2e-9, 5, tmp_path, {}, ["n2"], 0.02, 0.5, 1.8)
+
+
+@pytest.mark.spice
+def test_rippled_without_the_clock_source_fails(bench, tmp_path):
+    text = rippled_chain(bench, 2e-9, 0.0, 0.0, clock_source="vother")
+    with pytest.raises(spice.SimulationError, match="no such device"):
+        bench.rippled(text, 2e-9, 5, tmp_path, {"in_phase": (0.0, 0.0)}, ["n2"], 0.02, 0.5, 1.8)
+
+
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_takes_the_largest_spread_in_either_order(bench, order):
     spreads = {"in_phase": {"lane0_i": 20e-12, "lane3_qb": 31e-12},
