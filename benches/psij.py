@@ -369,11 +369,13 @@ def main():
     def noiseless(band, vctrl, name, length=cycles):
         return transient(text_for(band, vctrl), period, length, folder, name, ["i", "q"] + LANES)
 
-    # at 500 MHz the search runs short and the noiseless run follows it; at 800 MHz its last run is that run
-    searched = cycles if fast else SETTLE + 2
-    band, vctrl, delay, clean = lock_point(lambda band, vctrl, name: noiseless(band, vctrl, name, searched),
-                                           period, vdd, preset["band"], preset["vctrl_lock"])
-    if searched != cycles:
+    # at 500 MHz the tries after the preset's are short and the noiseless run follows them; the
+    # preset's own try runs full length, because the presets mostly lock at once
+    def search_run(band, vctrl, name):
+        return noiseless(band, vctrl, name, cycles if fast or name == "lock_0" else SETTLE + 2)
+
+    band, vctrl, delay, clean = lock_point(search_run, period, vdd, preset["band"], preset["vctrl_lock"])
+    if clean["time"][-1] < (cycles - 0.5) * period:
         clean = noiseless(band, vctrl, "noiseless")
         delay = quarter_delay(clean, vdd / 2, SETTLE * period)
     search_seconds = time.perf_counter() - begun
