@@ -251,12 +251,13 @@ def lock_point(run, period, vdd, band, vctrl):
 
 
 def transient(text, period, cycles, folder, name, voltages):
+    """Vectors of a transient and its log, which holds the circuit's flattened listing."""
     step = period / STEPS_PER_CYCLE
     saves = " ".join(f"v({net})" for net in voltages)
     deck = (f"psij {name}\n{text}.save {saves}\n.options {OPTIONS}\n.control\nset filetype=binary\n"
-            f"tran {step:.3e} {cycles * period:.6e} 0 {step:.3e}\nwrite {name}.raw\n.endc\n.end\n")
-    spice.run(deck, folder, name=name)
-    return psij.read_raw(Path(folder) / f"{name}.raw")
+            f"listing e\ntran {step:.3e} {cycles * period:.6e} 0 {step:.3e}\nwrite {name}.raw\n.endc\n.end\n")
+    _, log = spice.run(deck, folder, name=name)
+    return psij.read_raw(Path(folder) / f"{name}.raw"), log
 
 
 def rippled(text, period, cycles, folder, runs, voltages, peak, duty, vdd):
@@ -366,8 +367,13 @@ def main():
     def text_for(band, vctrl, ripple=None, shift=0.0):
         return circuit(includes, core, period, duty, band, vctrl, vdcc, ripple, shift)
 
+    # the estimator takes its flattened circuit from the last noiseless run, which is the lock
+    listing = []
+
     def noiseless(band, vctrl, name, length=cycles):
-        return transient(text_for(band, vctrl), period, length, folder, name, ["i", "q"] + LANES)
+        data, log = transient(text_for(band, vctrl), period, length, folder, name, ["i", "q"] + LANES)
+        listing[:] = [log]
+        return data
 
     # at 500 MHz the tries after the preset's are short and the noiseless run follows them; the
     # preset's own try runs full length, because the presets mostly lock at once
@@ -407,7 +413,7 @@ def main():
         return psij.estimate_deck(text_for(band, vctrl), [path_of(net, inner) for net in LANES], period,
                                   RIPPLE_HZ, RIPPLE_PP, RIPPLE_PP, 0.0, folder / "estimate",
                                   chapter=False, settle_periods=ESTIMATE_SETTLE, max_step=ESTIMATE_STEP,
-                                  options=OPTIONS)
+                                  options=OPTIONS, listing=listing[0])
 
     inner = True
     try:

@@ -381,14 +381,27 @@ def test_rippled_runs_in_one_deck_match_separate_transients(bench, tmp_path):
     together = bench.rippled(rippled_chain(bench, period, 0.0, 0.0), period, 5, tmp_path / "together",
                              runs, ["n2"], 0.02, 0.5, 1.8)
     for name, (offset, shift) in runs.items():
-        alone = bench.transient(rippled_chain(bench, period, offset, shift), period, 5, tmp_path / name,
-                                name, ["n2"])
+        alone, _ = bench.transient(rippled_chain(bench, period, offset, shift), period, 5, tmp_path / name,
+                                   name, ["n2"])
         assert rising(together[name]) == pytest.approx(rising(alone), abs=1e-14)
 
     # the second run got its own clock and ground, not the first run's again
     moved = rising(together["anti_phase_late"]) - rising(together["in_phase"])
     assert np.all(np.abs(moved - late) < 10e-12)
     assert np.ptp(moved) > 0.2e-12
+
+
+@pytest.mark.spice
+def test_estimate_from_a_noiseless_run_listing_matches_its_own(bench, tmp_path):
+    _, log = bench.transient(chain(2) + "\n", 4e-9, 3, tmp_path / "noiseless", "noiseless", ["n2"])
+    args = (chain(2), ["n1", "n2"], 4e-9, 533e6, 0.08, 0.0, 0.0)
+    own = psij.estimate_deck(*args, tmp_path / "own", chapter=False)
+    given = psij.estimate_deck(*args, tmp_path / "given", chapter=False, listing=log)
+    assert not (tmp_path / "given" / "listing.log").exists()
+    for node in ("n1", "n2"):
+        assert given.basis[node] == pytest.approx(own.basis[node], rel=1e-9, abs=1e-18)
+    with pytest.raises(spice.SimulationError, match="no transistor"):
+        psij.estimate_deck(*args, tmp_path / "garbled", chapter=False, listing="listing e\n1 : garbled\n")
 
 
 def test_rippled_without_runs_fails(bench, tmp_path):

@@ -514,7 +514,7 @@ def _names(entry):
 
 def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, ground_phase_deg,
                   folder, edges="both", phases=DEFAULT_PHASES, chapter=True,
-                  settle_periods=SETTLE_PERIODS, max_step=MAX_STEP, options="method=trap"):
+                  settle_periods=SETTLE_PERIODS, max_step=MAX_STEP, options="method=trap", listing=None):
     """Slope-based supply and ground jitter of a chain, from one noiseless transient.
 
     circuit: deck text without analysis lines, holding its stimulus, a source
@@ -537,6 +537,8 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
     settle_periods, max_step: periods before the analysis window and the
         transient's largest step, which set the run's cost.
     options: the noiseless transient's .options line (klu for a large circuit).
+    listing: the circuit's 'listing e' printout, when a run of the same circuit
+        has printed it already; otherwise a run of its own prints it.
 
     Returns an Estimate. Its `errors[node]` holds the signed timing error
     (s) of each followed edge against the phase, `increments[node]` the
@@ -556,8 +558,9 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
     omega = 2 * math.pi * ripple_hz
 
     # flattened netlist
-    _, listing = spice.run(f"psij listing\n{circuit}\n.control\nlisting e\nop\n.endc\n.end\n",
-                           folder, name="listing")
+    if listing is None:
+        _, listing = spice.run(f"psij listing\n{circuit}\n.control\nlisting e\nop\n.endc\n.end\n",
+                               folder, name="listing")
     netlist = parse_listing(listing)
     probes = {name for chain in chains for entry in chain for name in _names(entry)}
     probes |= {"vdd", "vss"}
