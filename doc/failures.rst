@@ -287,6 +287,22 @@ Estimator too slow for the full path
    settling two periods and a 2 ps step brought it to about 50 s, and the shares moved by less
    than 0.2 ps.
 
+Cheaper psij runs that moved the figures
+   Four ways to shorten a psij run were tried at tt and 800 MHz on the extracted line
+   (2026-12-23, 06:28 to 07:27 UTC), by rerunning the bench's own noiseless and rippled decks
+   with other options and, for the estimator, by the bench itself. Against a reference run at
+   400 steps a clock period, the bench's 200 steps read every output within 0.06 ps, 133 steps
+   moved single outputs by up to 0.21 ps and 100 steps moved lane0_q by 0.48 ps, while the
+   worst output stayed within 0.07 ps in every case. 100 steps cut the rippled runs' time by
+   about 40%. Device bypass (``bypass=1``) cut their device load time by about 13% and moved
+   single outputs by up to 0.15 ps. Reading after two settling periods instead of three moved
+   qb's spread by 0.34 ps and the lock delay by 0.85 ps, so the path has not settled after
+   two. A 3 ps cap on the estimator's run instead of 2 ps moved the line's share by 0.48 ps
+   and the lane's signed part by 0.52 ps with no clear gain in time. None was kept. The
+   changes that were kept leave every figure as it was (KLU, the rippled transients in one
+   ngspice run, the listing taken from the lock run and, at 500 MHz, the preset's lock try run
+   at full length).
+
 Input buffer
 ------------
 
