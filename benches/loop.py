@@ -22,18 +22,28 @@ DUTY_IN = 0.45
 # the vctrl loop alone: trim 0 needs no trim table, vdcc does not move the model's delay, and the
 # switched pump's table holds the detector's balance
 MODEL_PARTS = ("delay", "line_lag", "pump", "loop_capacitor", "switched")
-# the model's first cycles carry vctrl up to 56 mV past the lowest of start, lock and final at ff
-VCTRL_MARGIN = 0.1
+# the model overshoots the lock by up to 56 mV at ff, and the preset's release steps vctrl down
+# by up to 54 mV from the start; past that the fits give out (flat delay below 0.63 V at tt,
+# unsettled switched pump from 1.52 V at ff)
+RELEASE_MARGIN = 0.05
+LOCK_MARGIN = 0.1
 # switched pump phases on the side of lock that the start error lies
 PHASES_LATE = (85.0, 90.0, 100.0, 120.0)
 PHASES_EARLY = (60.0, 80.0, 90.0, 95.0)
 
 
+def model_span(start, lock, final, vdd):
+    """vctrl range of the model's fits: the release step below the start, an overshoot past the lock."""
+    volts = (start, lock, final)
+    below = RELEASE_MARGIN if start <= min(lock, final) else LOCK_MARGIN
+    above = 0.0 if start >= max(lock, final) else LOCK_MARGIN
+    return max(0.0, min(volts) - below), min(vdd, max(volts) + above)
+
+
 def model_response(corner, fin, vdd, setting, vctrl_final, cycles, folder):
     """The model's lane 0 error, a sample a cycle, from the bench's preset, on its own block fits."""
     band, start = setting["band"], setting["vctrl_start"]
-    volts = (start, setting["vctrl_lock"], vctrl_final)
-    span = (max(0.0, min(volts) - VCTRL_MARGIN), min(vdd, max(volts) + VCTRL_MARGIN))
+    span = model_span(start, setting["vctrl_lock"], vctrl_final, vdd)
     phases = PHASES_LATE if setting["start_error_deg"] > 0 else PHASES_EARLY
     fitted = fit.measure(corner, Path(folder) / "fit", parts=MODEL_PARTS, bands=[band], vctrl=span,
                          rates=[fin], phases=phases)

@@ -1339,6 +1339,16 @@ Line lag fitted from one edge's noise
    then gave step_error_pct 25.75 at ff and 500 MHz, and the model bench at ff read the
    same figures as before the change.
 
+   In the CI run of 2026-12-23 from 07:42 UTC the wider span cost two other figures: 100 mV
+   below the start at tt and 500 MHz (0.58 V) the line's fall delay moved 0.16 ps for the lag
+   step, too little to fit, and 100 mV above the start at ff and 800 MHz (1.57 V) the switched
+   pump's dump offset was still moving at the end of its run, as it was at 1.52 V. The
+   overshoot lies past the lock, and the preset's release steps vctrl down from the start,
+   so the span now reaches 50 mV below a start that lies under the lock, nothing above a start
+   that lies over it, and 100 mV past the lock and final. On that run's waveforms the model
+   part gave figures at every corner and rate (25.72 and 57.13% at tt, 20.82 and 32.28% at
+   ff, by hand).
+
 Delay line layout
 -----------------
 

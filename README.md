@@ -39,14 +39,26 @@ dec, clk8 --> simq_logic (sequencer, band search, guard, trim, lock, APB3 regist
 
 ## Results
 
-Every figure in the table below comes from one CI run of `make test` in a clean clone
-(2026-12-23, from 02:30 UTC, on 8 cores), with the delay line simulated from its extraction
-(Magic, capacitance only) and every other block from its schematic (transistors with
-junction areas and estimated wire loads). Rows bandwidth_low, bandwidth_high and cold_start
-come from the sampled loop model fitted in that run to the blocks' simulations, and
-logic_bench and logic_reset from the logic in Icarus. Cells with mismatch samples give
-their range; a row's limit holds at every corner where its cells hold. Every row of the
-specification ran at ss on the extracted line in this run. The run's spec group ended in ERROR, so its verdict is not a sign-off: the model bench at ff stopped on a line-lag share of -4.8e12 fitted from one edge's noise, so bandwidth_low, bandwidth_high and cold_start had no figure at ff and the loop bench's model part none there either. The fit was mended after the run, and the model bench by hand at ff then read bandwidth_low 0.009789 against 0.01, bandwidth_high 0.01434 and cold_start 6.283 us (2026-12-23 03:35 UTC, model fitted to the extracted line); the loop capacitor was then cut from 1.3 to 1.23 pF, and the model bench by hand at ff read bandwidth_low 0.01021, bandwidth_high 0.01496 and cold_start 6.283 us (2026-12-23 03:51 UTC, model fitted to the extracted line); tt and ss have not been run on 1.23 pF yet. The run took 103 minutes and ended SIGNOFF FAIL: besides the spec group, the planted band-weight fault no longer patched the 18 fF bank (rewritten after the run, not rerun) and the loop capacitor fault could not be caught while bandwidth_high had no figure at ff. Every other failing row stands in `signoff/pending`.
+Every figure in the table below comes from one CI run of `.ci/run` in a clean clone
+(2026-12-23, from 07:42 UTC, on 8 cores, commit 6850963), with the delay line simulated from
+its extraction (Magic, capacitance only) and every other block from its schematic
+(transistors with junction areas and estimated wire loads). Rows bandwidth_low,
+bandwidth_high and cold_start come from the sampled loop model fitted in that run to the
+blocks' simulations, and logic_bench and logic_reset from the logic in Icarus. Cells with
+mismatch samples give their range; a row's limit holds at every corner where its cells hold.
+Every row of the specification ran at ss on the extracted line in this run. The run took
+36.6 minutes and 191 core-minutes, and ended SIGNOFF PASS for `signoff/delay_line.toml` and
+SIGNOFF OPEN for `signoff/simq.toml`, with the three planted faults caught and every failing
+row in `signoff/pending`. The clone had no copy of the locked limits beside it, so the lock
+check was not applicable there.
+
+The loop bench's model part gave no figure at tt and 500 MHz and at ff and 800 MHz in that
+run, because its fits were taken 100 mV past the start vctrl, where the line's delay is flat
+(tt) and the switched pump's dump offset does not settle (ff). The fits now reach the
+release step below the start and no further above it, and 100 mV past the lock. Run by hand
+on that run's transistor waveforms, the model part then gave step_error_pct 25.72 and 57.13
+at tt and 20.82 and 32.28 at ff, at 500 and 800 MHz (2026-12-23 08:26 to 08:44 UTC, model
+fitted to the extracted line).
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
@@ -57,20 +69,20 @@ specification ran at ss on the extracted line in this run. The run's spec group 
 | false_lock_margin at the search voltage | at least 0% | 44.12 | 27.41 | 58.49 | line (extracted line) |
 | line_rise_fall (stage rise less fall at lock) | at most 0.3% of T | 0.2823 | 1.155 | 0.2685 | line (extracted line) |
 | power at 800 MHz, sixteen loads | at most 25 mW | 21.27 | 19.46 |  | power (extracted line) |
-| lock_typical and lock, 500 MHz | at most 5 deg | 1.054 | 1.93 | 1.886 | loop (extracted line) |
-| lock_typical and lock, 800 MHz | at most 5 deg | 1.999 | 1.087 | 1.045 | loop (extracted line) |
-| model_agreement, 500 MHz | at most 20% | 23.4 | 25.23 | no figure | loop (model against extracted line) |
-| model_agreement, 800 MHz | at most 20% | 52.76 | 49.23 | no figure | loop (model against extracted line) |
-| bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | 0.01627 | 0.01968 | no figure | model (model fitted to the extracted line) |
-| bandwidth_high (largest f_bw/f_in) | at most 0.05 | 0.02165 | 0.02932 | no figure | model (model fitted to the extracted line) |
-| cold_start (band search and trim, 500 MHz) | at most 8 us | 6.283 | 6.283 | no figure | model (model with logic) |
+| lock_typical and lock, 500 MHz | at most 5 deg | 1.089 | 1.906 | 1.815 | loop (extracted line) |
+| lock_typical and lock, 800 MHz | at most 5 deg | 2.1 | 1.072 | 0.9633 | loop (extracted line) |
+| model_agreement, 500 MHz | at most 20% | no figure | 29.61 | 25.75 | loop (model against extracted line) |
+| model_agreement, 800 MHz | at most 20% | 58.2 | 53.46 | no figure | loop (model against extracted line) |
+| bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | 0.0183 | 0.0223 | 0.01074 | model (model fitted to the extracted line) |
+| bandwidth_high (largest f_bw/f_in) | at most 0.05 | 0.02435 | 0.0332 | 0.01555 | model (model fitted to the extracted line) |
+| cold_start (band search and trim, 500 MHz) | at most 8 us | 6.283 | 6.283 | 6.283 | model (model with logic) |
 | supply_jitter, 500 MHz | at most 40 ps pp | 45.27 | 44.73 | 44.97 | psij (extracted line) |
 | supply_jitter, 800 MHz | at most 40 ps pp | 42 | 44.48 | 37.11 | psij (extracted line) |
-| quadrature (worst Q after I, QB after IB, four lanes) | at most 2 deg | 1.624 to 2.187 | 0.9693 to 2.122 | 1.67 to 4.081 | quad (extracted line) |
-| quadrature_untrimmed (stretch), before trim |  | 1.658 to 2.582 | 1.377 to 2.582 | 1.131 to 3.325 | quad (extracted line) |
-| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.17 to 49.61 | 48.49 to 49.92 | 47.76 to 49.26 | quad (extracted line) |
-| duty_high (highest of sixteen outputs) | at most 51.5% | 51.14 to 53.02 | 52.11 to 53.46 | 50.69 to 52.32 | quad (extracted line) |
-| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 1 to 4 | 0 to 4 | quad (extracted line and model) |
+| quadrature (worst Q after I, QB after IB, four lanes) | at most 2 deg | 1.67 to 2.173 | 0.9772 to 2.228 | 2.045 to 4.392 | quad (extracted line) |
+| quadrature_untrimmed (stretch), before trim |  | 1.347 to 2.521 | 1.346 to 2.646 | 1.043 to 3.122 | quad (extracted line) |
+| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.2 to 49.62 | 48.46 to 49.91 | 47.45 to 49.21 | quad (extracted line) |
+| duty_high (highest of sixteen outputs) | at most 51.5% | 51.04 to 53.03 | 52.19 to 53.44 | 50.68 to 52.81 | quad (extracted line) |
+| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 0 to 4 | 0 to 2 | quad (extracted line and model) |
 | inbuf_skew (i and ib crossing, 500 and 800 MHz) | at most 0.2 deg | 0.3043 to 0.4442 | 1.285 to 1.633 | 1.484 to 1.586 | inbuf (schematic input buffer, extracted line) |
 | lane_skew, five mismatch samples | at most 2 ps | 0.724 to 1.21 | 0.908 to 1.649 | 0.53 to 0.816 | lane (schematic) |
 | lane_rise_fall, five mismatch samples | at most 5 ps | 2.373 to 2.814 | 1.035 to 1.239 | 3.333 to 3.567 | lane (schematic) |
@@ -109,20 +121,24 @@ Bench times in that CI run (eight runs at a time on 8 cores), from its run folde
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| quad | 15 | 234.9 | 24.0 |
-| loop | 6 | 89.3 | 25.2 |
-| psij | 6 | 62.4 | 13.4 |
-| model | 3 | 47.8 | 20.5 |
-| inbuf | 15 | 35.6 | 2.8 |
-| line | 3 | 29.7 | 12.1 |
-| powerup | 3 | 15.8 | 6.7 |
-| power | 2 | 5.3 | 3.0 |
-| lane | 15 | 3.0 | 0.3 |
-| lane_chain | 30 | 1.1 | 0.0 |
-| logic | 1 | 0.9 | 0.9 |
+| quad | 15 | 77.4 | 8.0 |
+| loop | 6 | 32.9 | 9.7 |
+| model | 3 | 16.4 | 7.0 |
+| psij | 6 | 13.4 | 2.8 |
+| inbuf | 15 | 11.0 | 0.9 |
+| line | 3 | 8.3 | 3.2 |
+| powerup | 3 | 4.9 | 2.0 |
+| power | 2 | 1.9 | 1.0 |
+| lane | 15 | 1.2 | 0.1 |
+| lane_chain | 30 | 0.5 | 0.0 |
+| logic | 1 | 0.4 | 0.4 |
 
-The spec group needed more than the 30 minutes on 8 cores and about 200 core-minutes that CI
-aims at (`ci_time`).
+The spec group took 24 minutes and the planted faults 11 minutes. The whole run stayed
+under the 200 core-minutes that CI aims at, but took longer than its 30 minutes on 8 cores
+(`ci_time`). The same benches took about three times as long in the CI run of 2026-12-23
+from 02:30 UTC (quad 235 core-minutes). The quad bench runs a fixed count of cycles and its
+circuit did not change between the runs, so that difference lies in the machine's speed or
+load during the earlier run rather than in the design.
 
 ![band tuning at tt](doc/plots/tuning_tt.png)
 ![lock transient at tt](doc/plots/lock_tt.png)
