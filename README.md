@@ -57,7 +57,7 @@ run, because its fits were taken 100 mV past the start vctrl, where the line's d
 (tt) and the switched pump's dump offset does not settle (ff). The fits now reach the
 release step below the start and no further above it, and 100 mV past the lock. Run by hand
 on that run's transistor waveforms, the model part then gave step_error_pct 25.72 and 57.13
-at tt and 20.82 and 32.28 at ff, at 500 and 800 MHz (2026-12-23 08:26 to 08:44 UTC, model
+at tt and 20.82 and 32.28 at ff, at 500 and 800 MHz (2026-12-23 08:26 to 08:30 UTC, model
 fitted to the extracted line).
 
 | Row | Limit | tt | ss | ff | Bench (source) |
