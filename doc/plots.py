@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """Draw doc/plots/tuning_tt.png and doc/plots/lock_tt.png from recorded runs.
 
-The tuning curves come from the line bench run by hand at tt (build/line/tt/line_table.json)
-and the lock transient from the loop bench run by hand at tt and 800 MHz
-(build/core/tt_800/loop.wave).
+The tuning curves come from the line bench's table at tt and the lock transient from the loop
+bench's waveform at tt and 800 MHz, by default those of the benches run by hand
+(build/line/tt/line_table.json, build/core/tt_800/loop.wave); a CI run's folders can be named.
 """
 
+import argparse
 import json
 import sys
 from pathlib import Path
@@ -41,7 +42,7 @@ def tuning(table_path):
     figure.savefig(OUT / "tuning_tt.png")
 
 
-def lock(wave_path, period, vdd):
+def lock(wave_path, period, vdd, source):
     wave = loop_measure.columns(spice.read_wrdata(wave_path))
     time = wave["time"]
     lane = loop_measure.lane_phases(wave, period, vdd, time[0], time[-1])[0]
@@ -56,16 +57,21 @@ def lock(wave_path, period, vdd):
     bottom.set_ylabel("less 90 (deg)")
     bottom.set_xlabel("time (ns)")
     bottom.legend(fontsize=7)
-    top.set_title("closed loop on transistors, tt, 800 MHz, lane 0 outputs (schematic)",
-                  fontsize=8)
+    top.set_title(f"closed loop on transistors, tt, 800 MHz, lane 0 outputs ({source})", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "lock_tt.png")
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--line-table", default=ROOT / "build" / "line" / "tt" / "line_table.json")
+    parser.add_argument("--loop-wave", default=ROOT / "build" / "core" / "tt_800" / "loop.wave")
+    parser.add_argument("--loop-source", default="extracted line",
+                        help="what the loop run simulated the delay line from")
+    args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning(ROOT / "build" / "line" / "tt" / "line_table.json")
-    lock(ROOT / "build" / "core" / "tt_800" / "loop.wave", 1.25e-9, 1.8)
+    tuning(args.line_table)
+    lock(args.loop_wave, 1.25e-9, 1.8, args.loop_source)
     return 0
 
 

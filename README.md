@@ -146,9 +146,9 @@ load during the earlier run rather than in the design.
 ![delay line layout](doc/plots/layout.png)
 
 The tuning and lock plots come from `doc/plots.py`, drawn from the line bench's table and the
-loop bench's waveform at tt (800 MHz for the loop) of an earlier CI run (2026-12-22 from
-04:31 UTC), on the schematic before the line's drivers and stages were resized. The layout
-plot comes from `layout/plot.py` on the GDS that `make layout` draws.
+loop bench's waveform at tt (800 MHz for the loop) of the CI run of 2026-12-23 from 07:42 UTC,
+on the extracted line (`python3 doc/plots.py --line-table` and `--loop-wave` on that run's
+folders). The layout plot comes from `layout/plot.py` on the GDS that `make layout` draws.
 
 ## Use
 
