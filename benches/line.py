@@ -106,20 +106,6 @@ def setup(name="line", description=__doc__, netlist=EXTRACTED, argv=None):
     return corner, vdd, temp, folder, includes
 
 
-def netlist_source(path):
-    """What the line's netlist is: Magic's extraction or the schematic."""
-    try:
-        text = Path(path).read_text()
-    except OSError as exc:
-        raise measure.MeasureError(f"line netlist {path}: {exc.strerror}") from exc
-    # signoff's netlist holds several cells, so the extraction's title must be the line's own
-    if not re.search(r"^\.subckt\s+simq_delay_line\s", text, flags=re.M | re.I):
-        raise measure.MeasureError(f"line netlist {path}: no simq_delay_line subcircuit")
-    if re.search(r"^\*\s*simq_delay_line, extracted by Magic", text, flags=re.M):
-        return "extracted line, capacitance only"
-    return "schematic, transistors"
-
-
 def driver_copy(path=INBUF):
     """simq_inbuf_driver read from the input buffer's netlist and renamed line_input."""
     # renamed, because the model bench's netlist defines simq_inbuf_driver as well
@@ -270,7 +256,7 @@ def main():
     corner, vdd, temp, folder, includes = setup()
     points = vctrl_points(vdd)
     try:
-        source = netlist_source(includes[-1])
+        source = measure.netlist_source(includes[-1])
         found, _ = spice.run(deck(includes, vdd, points), folder, name="line")
     except (measure.MeasureError, spice.SimulationError) as exc:
         print(f"line: {exc}", file=sys.stderr)

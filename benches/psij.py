@@ -18,7 +18,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from simq import kit, psij, spice  # noqa: E402
+from simq import kit, line_measure, psij, spice  # noqa: E402
 
 CORE = ROOT / "spice" / "simq_core.spice"
 PRESETS = ROOT / "benches" / "loop_presets.json"
@@ -57,6 +57,8 @@ PATHS = {
 PATHS["q"] = PATHS["ib"][:-1] + ["xline.xstage1.na", "xline.xstage1.sa", "xline.xstage1.xdrivertrue.mid", "q"]
 PATHS["qb"] = PATHS["i"][:-1] + ["xline.xstage1.nb", "xline.xstage1.sb", "xline.xstage1.xdrivercomplement.mid", "qb"]
 BOUNDARIES = ("ck_in", "pre", "preb", "i", "ib", "q", "qb")
+# Magic's extraction flattens the line, so its inner nets keep their path with underscores
+FLATTENED = "xline."
 
 
 class BenchError(RuntimeError):
@@ -75,7 +77,7 @@ def setting():
         fin = float(os.environ["SIGNOFF_FIN"])
         folder = Path(os.environ["SIGNOFF_DIR"])
         includes = f".include {os.environ['SIGNOFF_HEADER']}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-        return corner, vdd, fin, folder, includes
+        return corner, vdd, fin, folder, includes, Path(os.environ["SIGNOFF_NETLIST"])
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
     parser.add_argument("--fin", type=float, default=8e8)
@@ -88,7 +90,7 @@ def setting():
     cells = folder / "cells.spice"
     cells.write_text("".join((ROOT / "spice" / f"{cell}.spice").read_text() + "\n" for cell in LEAVES))
     includes = kit.header(args.corner) + f".include {cells}\n"
-    return args.corner, vdd, args.fin, folder, includes
+    return args.corner, vdd, args.fin, folder, includes, cells
 
 
 def core_lines(text):
@@ -335,15 +337,20 @@ def stages(path):
             for k, node in enumerate(path)}
 
 
-def path_of(net, inner=True):
+def path_of(net, inner=True, extracted=False):
     """Nodes from ck_in to a lane output; without the cells' inner nodes when `inner` is false."""
     _, clock = net.split("_")
     path = PATHS[clock] + [f"x{net}.stage1", net]
+    if extracted:
+        path = [FLATTENED + node[len(FLATTENED):].replace(".", "_") if node.startswith(FLATTENED) else node
+                for node in path]
     return path if inner else [node for node in path if node in BOUNDARIES or node == net]
 
 
 def main():
-    corner, vdd, fin, folder, includes = setting()
+    corner, vdd, fin, folder, includes, netlist = setting()
+    source = line_measure.netlist_source(netlist)
+    extracted = source.startswith("extracted")
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / fin
     peak = RIPPLE_PP / 2
@@ -410,7 +417,7 @@ def main():
 
     # slope-based estimate along every path
     def estimate_along(inner):
-        return psij.estimate_deck(text_for(band, vctrl), [path_of(net, inner) for net in LANES], period,
+        return psij.estimate_deck(text_for(band, vctrl), [path_of(net, inner, extracted) for net in LANES], period,
                                   RIPPLE_HZ, RIPPLE_PP, RIPPLE_PP, 0.0, folder / "estimate",
                                   chapter=False, settle_periods=ESTIMATE_SETTLE, max_step=ESTIMATE_STEP,
                                   options=OPTIONS, listing=listing[0])
@@ -434,7 +441,7 @@ def main():
     def own(case, net):
         """Each node's own error on the net's path against the ripple phase."""
         offset = dict(CASES)[case]
-        path = path_of(net, inner)
+        path = path_of(net, inner, extracted)
         errors = [psij.combine(estimate.basis[node][rising[net]][0], peak, peak, offset, estimate.phases)
                   for node in path]
         return {node: errors[k] - (errors[k - 1] if k else 0.0) for k, node in enumerate(path)}
@@ -444,7 +451,7 @@ def main():
     estimate_case, estimate_net = worst(estimated)
 
     # shares along the transient's worst path
-    path = path_of(worst_net, inner)
+    path = path_of(worst_net, inner, extracted)
     parts = own(worst_case, worst_net)
     stage_of = stages(path)
     stage_share = {stage: float(np.ptp(sum(parts[node] for node in path if stage_of[node] == stage)))
@@ -452,7 +459,8 @@ def main():
     signed = signed_shares(parts)
 
     lines = [f"{corner} {fin / 1e6:.0f} MHz, band {band}, vctrl {vctrl:.4f} V, vdcc {vdcc:.4f} V, "
-             f"{duty * 100:.0f}% input, schematic with estimated wires",
+             f"{duty * 100:.0f}% input, delay line {'extracted' if extracted else 'from its schematic'}, "
+             "other cells from their schematics",
              "      case      output  transient_ps  estimate_ps"]
     for case, _ in CASES:
         for net in LANES:

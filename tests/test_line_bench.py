@@ -31,15 +31,15 @@ def test_extraction_and_schematic_are_told_apart(tmp_path):
     extracted = tmp_path / "extracted.spice"
     extracted.write_text(f"* simq_delay_line, extracted by Magic\n.subckt simq_delay_line {LINE_PORTS}\n"
                          "X0 q pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n.ends\n")
-    assert line.netlist_source(extracted) == "extracted line, capacitance only"
-    assert line.netlist_source(ROOT / "spice" / "simq_delay_line.spice") == "schematic, transistors"
+    assert measure.netlist_source(extracted) == "extracted line, capacitance only"
+    assert measure.netlist_source(ROOT / "spice" / "simq_delay_line.spice") == "schematic, transistors"
 
 
 def test_another_cells_extraction_leaves_the_line_a_schematic(tmp_path):
     cells = tmp_path / "cells.spice"
     schematic = (ROOT / "spice" / "simq_delay_line.spice").read_text()
     cells.write_text("* simq_inbuf, extracted by Magic\n.subckt simq_inbuf a\n.ends\n" + schematic)
-    assert line.netlist_source(cells) == "schematic, transistors"
+    assert measure.netlist_source(cells) == "schematic, transistors"
 
 
 # input buffer driver
@@ -66,9 +66,9 @@ def test_a_resized_driver_device_reaches_the_copy(tmp_path):
 # missing or garbled netlists
 
 @pytest.mark.parametrize("read, text, message", [
-    (line.netlist_source, None, "line netlist"),
-    (line.netlist_source, "", "no simq_delay_line"),
-    (line.netlist_source, "* simq_delay_line, extracted by Magic\nX0 q pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
+    (measure.netlist_source, None, "line netlist"),
+    (measure.netlist_source, "", "no simq_delay_line"),
+    (measure.netlist_source, "* simq_delay_line, extracted by Magic\nX0 q pre vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\n",
      "no simq_delay_line"),
     (line.driver_copy, None, "input buffer netlist"),
     (line.driver_copy, ".subckt simq_inbuf ck_in vdcc i ib pre preb vdd vss\n.ends simq_inbuf\n", "no simq_inbuf_driver"),

@@ -455,6 +455,17 @@ def test_stages_split_a_path_at_its_clocks(bench):
         bench.stages(["ck_in", "q"])
 
 
+def test_extracted_line_nodes_take_the_flattened_names(bench):
+    schematic = bench.path_of("lane3_q")
+    extracted = bench.path_of("lane3_q", extracted=True)
+    assert "xline.xstage1.na" in schematic and "xline.xstage1_na" in extracted
+    assert "xline.xstage1_xdrivertrue_mid" in extracted
+    assert "xline.xstage1.xdrivertrue.mid" not in extracted
+    # the input buffer and lanes keep their hierarchy
+    assert [n for n in extracted if not n.startswith("xline")] == [n for n in schematic if not n.startswith("xline")]
+    assert bench.path_of("lane3_qb", inner=False, extracted=True) == ["ck_in", "preb", "qb", "lane3_qb"]
+
+
 def locking_run(period, lock, gain=-400e-12, band_step=60e-12):
     """Noiseless runs whose i-to-q delay falls linearly with vctrl and rises with the band."""
     calls = []

@@ -1,6 +1,8 @@
 """Stage delay of the delay line from waveforms, and the band figures of its delay table."""
 
 import math
+import re
+from pathlib import Path
 
 
 class MeasureError(ValueError):
@@ -192,3 +194,17 @@ def rise_fall_at_lock(vctrl, rise, fall, window, rates, periods=None, tolerance=
     if worst is None:
         raise MeasureError(f"no point locks within {slowest:g} to {fastest:g} Hz with vctrl in {low} to {high} V")
     return worst
+
+
+def netlist_source(path):
+    """What the line's netlist is: Magic's extraction or the schematic."""
+    try:
+        text = Path(path).read_text()
+    except OSError as exc:
+        raise MeasureError(f"line netlist {path}: {exc.strerror}") from exc
+    # signoff's netlist holds several cells, so the extraction's title must be the line's own
+    if not re.search(r"^\.subckt\s+simq_delay_line\s", text, flags=re.M | re.I):
+        raise MeasureError(f"line netlist {path}: no simq_delay_line subcircuit")
+    if re.search(r"^\*\s*simq_delay_line, extracted by Magic", text, flags=re.M):
+        return "extracted line, capacitance only"
+    return "schematic, transistors"
