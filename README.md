@@ -55,10 +55,10 @@ check was not applicable there.
 The loop bench's model part gave no figure at tt and 500 MHz and at ff and 800 MHz in that
 run, because its fits were taken 100 mV past the start vctrl, where the line's delay is flat
 (tt) and the switched pump's dump offset does not settle (ff). The fits now reach the
-release step below the start and no further above it, and 100 mV past the lock. Run by hand
-on that run's transistor waveforms, the model part then gave step_error_pct 25.72 and 57.13
-at tt and 20.82 and 32.28 at ff, at 500 and 800 MHz (2026-12-23 08:26 to 08:30 UTC, model
-fitted to the extracted line).
+release step below the start and no further above it, and 100 mV past the lock. The next CI
+run in a clean clone (2026-12-23, from 08:32 UTC, commit c0a0f46) then gave a model figure at
+every corner and rate, and the model_agreement rows below come from it. That run took 34.7
+minutes and 181 core-minutes and ended as the first did, with every other figure the same.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
@@ -71,8 +71,8 @@ fitted to the extracted line).
 | power at 800 MHz, sixteen loads | at most 25 mW | 21.27 | 19.46 |  | power (extracted line) |
 | lock_typical and lock, 500 MHz | at most 5 deg | 1.089 | 1.906 | 1.815 | loop (extracted line) |
 | lock_typical and lock, 800 MHz | at most 5 deg | 2.1 | 1.072 | 0.9633 | loop (extracted line) |
-| model_agreement, 500 MHz | at most 20% | no figure | 29.61 | 25.75 | loop (model against extracted line) |
-| model_agreement, 800 MHz | at most 20% | 58.2 | 53.46 | no figure | loop (model against extracted line) |
+| model_agreement, 500 MHz | at most 20% | 25.72 | 24.91 | 20.82 | loop (model against extracted line, run from 08:32 UTC) |
+| model_agreement, 800 MHz | at most 20% | 57.13 | 57.26 | 32.28 | loop (model against extracted line, run from 08:32 UTC) |
 | bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | 0.0183 | 0.0223 | 0.01074 | model (model fitted to the extracted line) |
 | bandwidth_high (largest f_bw/f_in) | at most 0.05 | 0.02435 | 0.0332 | 0.01555 | model (model fitted to the extracted line) |
 | cold_start (band search and trim, 500 MHz) | at most 8 us | 6.283 | 6.283 | 6.283 | model (model with logic) |
