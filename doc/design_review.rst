@@ -199,7 +199,10 @@ hand with ``make blocks`` and ``make sense``, and the trim_live bench with ``mak
      - The model takes the measured release step and DCC settling, and the pump is mended if
        the step moves the landing outside the inner taps.
      - Now: the model bench fits the release step at every corner and prints lock_us (row
-       cold_start) and the worst landing vctrl of its 500 to 800 MHz sweep.
+       cold_start) and the worst landing vctrl of its 500 to 800 MHz sweep. On the 1.09 pF
+       capacitor the step reads -47.5, -41.8 and -53.7 mV at tt, ss and ff, and the landing
+       stays 133, 70 and 28 mV inside the inner taps (CI run of 2026-12-23 from 08:32 UTC,
+       model fitted to the extracted line).
    * - DR-19
      - Three divide-by-two copies have four relative states and only one reads the error with
        the right sign, and a swap while they run can add or drop an edge.
