@@ -349,8 +349,7 @@ def path_of(net, inner=True, extracted=False):
 
 def main():
     corner, vdd, fin, folder, includes, netlist = setting()
-    source = line_measure.netlist_source(netlist)
-    extracted = source.startswith("extracted")
+    extracted = line_measure.netlist_source(netlist) == line_measure.EXTRACTED
     folder.mkdir(parents=True, exist_ok=True)
     period = 1 / fin
     peak = RIPPLE_PP / 2

@@ -1349,6 +1349,17 @@ Line lag fitted from one edge's noise
    part gave figures at every corner and rate (25.72 and 57.13% at tt, 20.82 and 32.28% at
    ff, by hand).
 
+Planted faults that the extracted line did not see
+   The band-weight fault patched the line's schematic only, while every bench simulates the
+   line from its extraction, so it could not reach the simulated line. The fault now patches
+   the layout script as well and remakes the layout before the run. With the weights swapped
+   in both views and the 18 fF bank the full band overlap still read 11.9 to 29.4%, while the
+   inner overlap fell to -15.4 to -40.7% (signoff run --only faults, 2026-12-23 from 06:58
+   UTC), so the fault is judged on inner_overlap. The loop capacitor fault, a quarter of the
+   area, would by scaling have lifted bandwidth_high only to about 0.052 on the 1.09 pF
+   capacitor, because 0.34 pF of the 1.43 pF on vctrl is not the capacitor. It is now a width
+   typed with its decimal point one place off, caught at 0.092 at ss.
+
 Delay line layout
 -----------------
 

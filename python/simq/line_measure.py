@@ -4,6 +4,9 @@ import math
 import re
 from pathlib import Path
 
+EXTRACTED = "extracted line, capacitance only"
+SCHEMATIC = "schematic, transistors"
+
 
 class MeasureError(ValueError):
     pass
@@ -206,5 +209,5 @@ def netlist_source(path):
     if not re.search(r"^\.subckt\s+simq_delay_line\s", text, flags=re.M | re.I):
         raise MeasureError(f"line netlist {path}: no simq_delay_line subcircuit")
     if re.search(r"^\*\s*simq_delay_line, extracted by Magic", text, flags=re.M):
-        return "extracted line, capacitance only"
-    return "schematic, transistors"
+        return EXTRACTED
+    return SCHEMATIC

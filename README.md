@@ -59,6 +59,10 @@ release step below the start and no further above it, and 100 mV past the lock. 
 run in a clean clone (2026-12-23, from 08:32 UTC, commit c0a0f46) then gave a model figure at
 every corner and rate, and the model_agreement rows below come from it. That run took 34.7
 minutes and 181 core-minutes and ended as the first did, with every other figure the same.
+In that run the transistor loop's step response had time constants of 10.71 and 15.62 cycles
+at tt (500 and 800 MHz), 7.17 and 10.39 at ss and 15.34 and 13.01 at ff, an f_bw/f_in of
+0.0102 to 0.0222, so the transistors hold the 0.01 floor of bandwidth_low too, by 2% at tt
+and 800 MHz.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
