@@ -52,7 +52,8 @@ def main():
     try:
         reset = logic_sim.reset_test(folder / "reset")
         result = logic_sim.simulate(folder / "bench", "logic_cases",
-                                    {"model": logic_sim.MODEL, "fits": {c: str(p) for c, p in paths.items()}})
+                                    {"model": logic_sim.MODEL, "fits": {c: str(p) for c, p in paths.items()}},
+                                    metastability=True)
     except logic_sim.LogicSimError as error:
         print(f"logic simulation failed: {error}", file=sys.stderr)
         return 1

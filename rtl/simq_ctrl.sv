@@ -92,7 +92,6 @@ module simq_ctrl #(
   logic       guard_moved_up;
   logic       guard_moved_down;
   logic       end_check_high;
-  logic [7:0] outside_run;
 
   // trim search, codes held in offset binary
   logic [1:0] trim_bit;
@@ -105,8 +104,10 @@ module simq_ctrl #(
   logic [3:0] trim_result;
   logic [3:0] trim_mean;
 
-  // lock window
+  // lock window, with one count of outside readings for each tap
   logic [7:0] inside_run;
+  logic [1:0][7:0] outside_run;
+  logic       tap;
   logic [5:0] dwell_count;
   logic       seen_low;
   logic       seen_high;
@@ -124,6 +125,7 @@ module simq_ctrl #(
   assign trim_mean = (t0_offset >> 1) + (trim_result >> 1) + {3'd0, t0_offset[0] | trim_result[0]};
 
   assign window_inside = (sel == SEL_WINDOW_LOW) ? dec : ~dec;
+  assign tap = (sel == SEL_WINDOW_HIGH);
 
   assign busy = (state != IDLE);
   assign t0 = t0_offset ^ CODE_ZERO;
@@ -162,7 +164,7 @@ module simq_ctrl #(
       guard_moved_up <= 1'b0;
       guard_moved_down <= 1'b0;
       end_check_high <= 1'b0;
-      outside_run <= 8'd0;
+      outside_run <= '0;
       trim_bit <= 2'd0;
       trim_offset <= CODE_ZERO;
       t0_offset <= CODE_ZERO;
@@ -283,12 +285,12 @@ module simq_ctrl #(
           END_CHECK:
           if (sampling) begin
             if (dec == end_check_high) begin
-              if (outside_run + 8'd1 >= cfg_loss_count) begin
+              if (outside_run[tap] + 8'd1 >= cfg_loss_count) begin
                 band_fail <= 1'b1;
                 band_done <= 1'b1;
                 idle_begin();
               end else begin
-                outside_run <= outside_run + 8'd1;
+                outside_run[tap] <= outside_run[tap] + 8'd1;
               end
             end else begin
               band_done <= 1'b1;
@@ -331,8 +333,10 @@ module simq_ctrl #(
               dwell_count <= dwell_count + 6'd1;
             end
 
+            // an inside reading clears only its own tap's count, so a count past one dwell
+            // builds up over the dwells at the tap that reads outside
             if (window_inside) begin
-              outside_run <= 8'd0;
+              outside_run[tap] <= 8'd0;
               if (inside_run != 8'hff) inside_run <= inside_run + 8'd1;
               if (sel == SEL_WINDOW_LOW) seen_low <= 1'b1;
               else seen_high <= 1'b1;
@@ -345,8 +349,8 @@ module simq_ctrl #(
               inside_run <= 8'd0;
               seen_low <= 1'b0;
               seen_high <= 1'b0;
-              if (outside_run + 8'd1 >= cfg_loss_count) begin
-                outside_run <= 8'd0;
+              if (outside_run[tap] + 8'd1 >= cfg_loss_count) begin
+                outside_run <= '0;
                 locked <= 1'b0;
                 if (!locked && !cfg_force_band && (band == 3'd0 || band == 3'd7)) begin
                   band_fail <= 1'b1;
@@ -356,7 +360,7 @@ module simq_ctrl #(
                   if (cfg_auto_restart) search_begin();
                 end
               end else begin
-                outside_run <= outside_run + 8'd1;
+                outside_run[tap] <= outside_run[tap] + 8'd1;
               end
             end
           end
@@ -417,7 +421,7 @@ module simq_ctrl #(
     state <= END_CHECK;
     end_check_high <= high;
     sel <= high ? SEL_WINDOW_HIGH : SEL_WINDOW_LOW;
-    outside_run <= 8'd0;
+    outside_run <= '0;
     measure_begin();
   endtask
 
@@ -463,7 +467,7 @@ module simq_ctrl #(
     state <= LOCK;
     sel <= SEL_WINDOW_LOW;
     inside_run <= 8'd0;
-    outside_run <= 8'd0;
+    outside_run <= '0;
     dwell_count <= 6'd0;
     seen_low <= 1'b0;
     seen_high <= 1'b0;

@@ -45,6 +45,7 @@ module simq_logic #(
   logic       clk8_reset_n;
   logic       ctrl_reset_n;
   logic [3:0] heartbeat_count;
+  logic [1:0] heartbeat;
   logic       clk_missing;
 
   logic       busy;
@@ -55,10 +56,14 @@ module simq_logic #(
   logic [4:0] events;
 
   logic [1:0] level_synced;
-  logic [2:0] band_synced;
-  logic [3:0] trim_synced;
-  logic [3:0] t0_synced;
-  logic [3:0] t1_synced;
+  logic [2:0] band_found;
+  logic [3:0] trim_found;
+  logic [3:0] t0_found;
+  logic [3:0] t1_found;
+  logic [2:0] band_read;
+  logic [3:0] trim_read;
+  logic [3:0] t0_read;
+  logic [3:0] t1_read;
 
   // resets asserted at once and released on clk8
   simq_sync clk8_reset_sync (
@@ -104,10 +109,10 @@ module simq_logic #(
       .start_pending,
       .busy(level_synced[0]),
       .locked(level_synced[1] && !clk_missing),
-      .band_now(band_synced),
-      .trim_now(trim_synced),
-      .t0(t0_synced),
-      .t1(t1_synced),
+      .band_now(band_read),
+      .trim_now(trim_read),
+      .t0(t0_read),
+      .t1(t1_read),
       .band_done_event(events[0]),
       .trim_done_event(events[1]),
       .lol_event(events[2]),
@@ -179,7 +184,6 @@ module simq_logic #(
     );
   end
 
-  // the found codes change once a step, so each bit is synchronised alone
   simq_sync #(
       .WIDTH(2)
   ) level_sync (
@@ -189,21 +193,35 @@ module simq_logic #(
       .out(level_synced)
   );
 
-  simq_sync #(
-      .WIDTH(15),
-      .RESET_VALUE({3'd4, 12'd0})
-  ) code_sync (
-      .clk(pclk),
-      .reset_n(PRESETn),
-      .in({band, trim, t0, t1}),
-      .out({band_synced, trim_synced, t0_synced, t1_synced})
-  );
+  // found codes held on clk8 from their done event, so they are still while it crosses
+  always_ff @(posedge clk8 or negedge clk8_reset_n) begin
+    if (!clk8_reset_n) begin
+      band_found <= 3'd4;
+      {trim_found, t0_found, t1_found} <= 12'd0;
+    end else begin
+      if (ctrl_events[0]) band_found <= band;
+      if (ctrl_events[1]) {trim_found, t0_found, t1_found} <= {trim, t0, t1};
+    end
+  end
 
-  // heartbeat slow enough for pclk to sample at the highest clk8 rate
+  // taken on pclk together when the event arrives, never bit by bit
+  always_ff @(posedge pclk or negedge PRESETn) begin
+    if (!PRESETn) begin
+      band_read <= 3'd4;
+      {trim_read, t0_read, t1_read} <= 12'd0;
+    end else begin
+      if (events[0]) band_read <= band_found;
+      if (events[1]) {trim_read, t0_read, t1_read} <= {trim_found, t0_found, t1_found};
+    end
+  end
+
+  // gray heartbeat, one step every 4 clk8 cycles, each bit held 8 cycles for a slow pclk
   always_ff @(posedge clk8 or negedge clk8_reset_n) begin
     if (!clk8_reset_n) heartbeat_count <= 4'd0;
     else heartbeat_count <= heartbeat_count + 4'd1;
   end
+
+  assign heartbeat = {heartbeat_count[3], heartbeat_count[3] ^ heartbeat_count[2]};
 
   simq_watchdog #(
       .MISSING_CYCLES(MISSING_CYCLES)
@@ -211,7 +229,7 @@ module simq_logic #(
       .pclk,
       .reset_n(PRESETn),
       .enable,
-      .heartbeat(heartbeat_count[3]),
+      .heartbeat,
       .missing(clk_missing)
   );
 

@@ -95,7 +95,7 @@ module simq_regs (
       irq_en <= 1'b0;
       band_forced <= 3'd4;
       trim_forced <= 4'd0;
-      settle_cycles <= 8'd8;
+      settle_cycles <= 8'd12;
       decisions <= 4'd7;
       duty_wait <= 8'd64;
       lock_count <= 8'd64;

@@ -12,6 +12,27 @@ module simq_sync #(
 
   logic [WIDTH-1:0] meta;
 
+`ifdef SIMQ_METASTABILITY
+  // simulation only: a bit that changes at the sampling edge may resolve either way, so each
+  // changed bit is taken one cycle late at random, never twice running
+  integer seed = 1;
+  logic [WIDTH-1:0] slipped;
+  logic [WIDTH-1:0] slip;
+
+  always @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
+      meta <= RESET_VALUE;
+      out <= RESET_VALUE;
+      slipped <= '0;
+    end else begin
+      slip = $random(seed);
+      slip = slip & (in ^ meta) & ~slipped;
+      meta <= in ^ slip;
+      out <= meta;
+      slipped <= slip;
+    end
+  end
+`else
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       meta <= RESET_VALUE;
@@ -21,5 +42,6 @@ module simq_sync #(
       out  <= meta;
     end
   end
+`endif
 
 endmodule

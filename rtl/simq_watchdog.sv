@@ -3,20 +3,23 @@
 module simq_watchdog #(
     parameter int MISSING_CYCLES = 50
 ) (
-    input  logic pclk,
-    input  logic reset_n,
-    input  logic enable,
-    input  logic heartbeat,
-    output logic missing
+    input  logic       pclk,
+    input  logic       reset_n,
+    input  logic       enable,
+    input  logic [1:0] heartbeat,
+    output logic       missing
 );
 
   localparam int COUNT_WIDTH = $clog2(MISSING_CYCLES + 1);
 
-  logic                   heartbeat_synced;
-  logic                   heartbeat_last;
+  logic [1:0]             heartbeat_synced;
+  logic [1:0]             heartbeat_last;
   logic [COUNT_WIDTH-1:0] quiet_cycles;
 
-  simq_sync heartbeat_sync (
+  // gray coded, so one bit changes at a time
+  simq_sync #(
+      .WIDTH(2)
+  ) heartbeat_sync (
       .clk(pclk),
       .reset_n(reset_n),
       .in(heartbeat),
@@ -25,7 +28,7 @@ module simq_watchdog #(
 
   always_ff @(posedge pclk or negedge reset_n) begin
     if (!reset_n) begin
-      heartbeat_last <= 1'b0;
+      heartbeat_last <= 2'd0;
       quiet_cycles <= '0;
       missing <= 1'b0;
     end else begin

@@ -115,8 +115,12 @@ def _plant_on_path():
         sys.path[:] = saved
 
 
-def simulate(folder, test_module, job):
-    """Compile once into folder, run one cocotb test module on the job, return its result."""
+def simulate(folder, test_module, job, *, metastability=False):
+    """Compile once into folder, run one cocotb test module on the job, return its result.
+
+    With metastability, every synchroniser takes a changed bit one cycle late at random
+    (SIMQ_METASTABILITY in simq_sync), so a code that crosses bit by bit can tear.
+    """
     from cocotb_tools.runner import get_results, get_runner
 
     folder = Path(folder).resolve()
@@ -132,6 +136,7 @@ def simulate(folder, test_module, job):
     with _plant_on_path():
         try:
             runner.build(sources=rtl_sources(), hdl_toplevel=TOPLEVEL, build_dir=folder / "sim_build",
+                         defines={"SIMQ_METASTABILITY": 1} if metastability else {},
                          always=True, timescale=("1ns", "1ps"), log_file=folder / "build.log")
         except (RuntimeError, SystemExit) as error:
             raise LogicSimError(f"Icarus could not compile rtl/ (see {folder / 'build.log'})") from error

@@ -1,9 +1,11 @@
 """Self-checking logic bench: simq_logic closed around the fitted loop model, case by case."""
 
 import copy
+import math
 import traceback
 
 import cocotb
+from cocotb.triggers import RisingEdge, Timer
 
 import logic_plant
 
@@ -15,9 +17,16 @@ OUT_OF_RANGE = (("ff", 400e6, 7), ("ss", 900e6, 0))
 SLOW_DIE = 1.2
 ID_VALUE = 0x53494D51
 DEFAULTS = {"ID": ID_VALUE, "CTRL": 0, "BAND": 0x404, "TRIM": 0, "STATUS": 0,
-            "TIMING": 0x400708, "LOCK": 0x0840}
+            "TIMING": 0x40070C, "LOCK": 0x0840}
 WRITABLE = {"CTRL": 0x3C, "BAND": 0x7, "TRIM": 0xF, "TIMING": 0xFF0FFF, "LOCK": 0xFFFF}
 UNMAPPED = (0x1C, 0x20, 0x40, 0xFC, 0x02, 0x05)
+LOSS_COUNTS = (8, 32, 33, 255)
+WINDOW_DWELL = 32
+# vctrl leaves the window after a lock in a middle band, or at an end band before the first lock
+LOSS_AFTER_LOCK = {"above": ("tt", 500e6, 800e6), "below": ("tt", 650e6, 400e6)}
+LOSS_AT_END_BAND = {"above": ("ss", 800e6, 900e6, 0), "below": ("ff", 500e6, 400e6, 7)}
+HIGHEST_PCLK_HZ = 200e6
+PCLK_MARGIN = 2
 
 
 class Case:
@@ -102,6 +111,36 @@ def lsb_deg(model, fit, fin, band, vctrl):
 
 def lock_detail(result):
     return "" if result["lock_us"] is None else f"after {result['lock_us']:.3f} us"
+
+
+def settle_cycles(value):
+    return max(1, value & 0xFF)
+
+
+def loss_cycles(count, settle):
+    """Most clk8 cycles that count outside readings at one tap can take, with the taps alternating."""
+    return (math.ceil(count / WINDOW_DWELL) + 1) * 2 * (WINDOW_DWELL + settle)
+
+
+def outside(taps, side, vctrl):
+    return vctrl > taps["high"] if side == "above" else vctrl < taps["low"]
+
+
+def unset_reads(held, reads):
+    """Reads that match no set of codes held at or after the previous read's, and before the read.
+
+    held and reads are (time, codes) pairs in time order, so the reads must follow the held
+    codes in order, skipping some but never going back or showing a mix of two sets.
+    """
+    torn = []
+    index = 0
+    for time, codes in reads:
+        match = next((k for k in range(index, len(held)) if held[k][0] <= time and held[k][1] == codes), None)
+        if match is None:
+            torn.append((time, codes))
+        else:
+            index = match
+    return torn
 
 
 def check_lock(case, result, fit):
@@ -380,6 +419,173 @@ class Bench:
             case.check("irq released once cleared", int(plant.dut.irq.value) == 0)
         await self.run(f"clk8 stopped at tt {mhz(fin)}", body)
 
+    async def loss_counts(self):
+        settle = settle_cycles(DEFAULTS["TIMING"])
+        for count in LOSS_COUNTS:
+            for side, (corner, before, after) in LOSS_AFTER_LOCK.items():
+                async def body(case, count=count, side=side, corner=corner, before=before, after=after):
+                    plant = self.plant
+                    fit = self.fits[corner]
+                    taps = window(fit)
+                    first = await self.cold_start(fit, before, loss_count=count)
+                    case.check(f"locked at {mhz(before)}", first["locked"], lock_detail(first))
+                    hold = self.model.lock_vctrl(fit, after, first["band"])
+                    case.check(f"premise: band {first['band']} holds {side} the window at {mhz(after)}",
+                               hold is None or outside(taps, side, hold),
+                               "no lock point" if hold is None else f"{hold:.3f} V")
+                    loop = plant.loop
+                    begin = logic_plant.now_us()
+                    plant.swap_loop(self.model.Loop(fit, after, vctrl=loop.vctrl, vdcc=loop.vdcc), after)
+                    clk8_us = 8e6 / after
+                    fired = await plant.wait_event("lol", loss_cycles(count, settle) * clk8_us)
+                    vctrl = float(plant.loop.vctrl)
+                    cycles = None if fired is None else (fired - begin) / clk8_us
+                    case.figures.update(band=first["band"], vctrl_at_event=vctrl,
+                                        cycles_to_lol=-1 if cycles is None else round(cycles))
+                    case.check(f"lol within {loss_cycles(count, settle)} clk8 cycles", fired is not None)
+                    if fired is None:
+                        return
+                    case.check(f"vctrl {side} the window at the loss", outside(taps, side, vctrl), f"{vctrl:.3f} V")
+                    case.check(f"no lol before {count} outside readings", cycles >= count,
+                               f"{cycles:.0f} cycles")
+                    await plant.wait_pclk(10)
+                    status = await plant.status()
+                    case.check("STATUS.lol set", status["lol"])
+                    case.check("locked dropped", not status["locked"] and int(plant.dut.locked.value) == 0)
+                    case.check("no band_fail after a lock", not status["band_fail"])
+                await self.run(f"loss count {count}, vctrl {side} the window after a lock, "
+                               f"{corner} {mhz(before)} to {mhz(after)}", body)
+
+        for count in LOSS_COUNTS:
+            for side, (corner, before, after, end_band) in LOSS_AT_END_BAND.items():
+                async def body(case, count=count, side=side, corner=corner, before=before, after=after,
+                               end_band=end_band):
+                    plant = self.plant
+                    fit = self.fits[corner]
+                    taps = window(fit)
+                    hold = self.model.lock_vctrl(fit, after, end_band)
+                    case.check(f"premise: band {end_band} holds {side} the window at {mhz(after)}",
+                               hold is None or outside(taps, side, hold),
+                               "no lock point" if hold is None else f"{hold:.3f} V")
+                    await plant.reset()
+                    plant.cycles = 0
+                    plant.acquire_bands = []
+                    plant.attach(self.model.Loop(fit, before), before)
+                    await plant.configure(loss_count=count, trim=0)
+                    begin = await plant.start("force_trim")
+                    found = await plant.wait_event("band_done", 20.0)
+                    case.check("band search done", found is not None)
+                    if found is None:
+                        return
+                    band = int(plant.dut.band.value)
+                    case.check(f"premise: the search ends in band {end_band}", band == end_band, f"band {band}")
+                    loop = plant.loop
+                    swapped = logic_plant.now_us()
+                    plant.swap_loop(self.model.Loop(fit, after, vctrl=loop.vctrl, vdcc=loop.vdcc), after)
+                    clk8_us = 8e6 / after
+                    fired = await plant.wait_event("band_fail", loss_cycles(count, settle) * clk8_us)
+                    vctrl = float(plant.loop.vctrl)
+                    cycles = None if fired is None else (fired - swapped) / clk8_us
+                    case.figures.update(band=band, vctrl_at_event=vctrl,
+                                        cycles_to_band_fail=-1 if cycles is None else round(cycles))
+                    case.check(f"band_fail within {loss_cycles(count, settle)} clk8 cycles", fired is not None)
+                    await plant.wait_pclk(10)
+                    status = await plant.status()
+                    case.check("never locked", plant.lock_time_us is None)
+                    if fired is None:
+                        return
+                    case.check(f"vctrl {side} the window at the failure", outside(taps, side, vctrl),
+                               f"{vctrl:.3f} V")
+                    case.check(f"no band_fail before {count} outside readings", cycles >= count,
+                               f"{cycles:.0f} cycles")
+                    case.check("STATUS.band_fail set", status["band_fail"])
+                    case.check("sequence stopped", not status["busy"])
+                    case.check("preset held", int(plant.dut.preset.value) == 1)
+                    result = await plant.results(begin, status)
+                    case.check(f"BAND reads end band {end_band}", result["band"] == end_band,
+                               f"band {result['band']}")
+                await self.run(f"loss count {count}, vctrl {side} the window at end band {end_band} "
+                               f"before the first lock, {corner} {mhz(before)} to {mhz(after)}", body)
+
+    async def torn_reads(self):
+        fit = self.fits["tt"]
+        fin = 650e6
+
+        async def body(case):
+            plant = self.plant
+            dut = plant.dut
+            await plant.reset()
+            plant.attach(self.model.Loop(fit, fin), fin)
+            held = []
+            done = []
+
+            def codes():
+                return (logic_plant.signed(int(dut.trim.value)), logic_plant.signed(int(dut.ctrl.t0.value)),
+                        logic_plant.signed(int(dut.ctrl.t1.value)))
+
+            async def watch():
+                while True:
+                    if not held or held[-1][1] != codes():
+                        held.append((logic_plant.now_us(), codes()))
+                    await RisingEdge(dut.clk8)
+                    await Timer(1, "ns")
+                    if int(dut.ctrl.trim_done.value):
+                        done.append(logic_plant.now_us())
+
+            watcher = cocotb.start_soon(watch())
+            await plant.start()
+            tail = []
+
+            def finished():
+                if done:
+                    tail.append(1)
+                return len(tail) > 40
+
+            words = await plant.read_every_cycle("TRIM", finished, 20.0)
+            watcher.cancel()
+            reads = [(time, (logic_plant.signed((w >> 8) & 0xF), logic_plant.signed((w >> 16) & 0xF),
+                             logic_plant.signed((w >> 24) & 0xF))) for time, w in words]
+            torn = unset_reads(held, reads)
+            case.figures.update(reads=len(reads), code_changes=len(held),
+                                read_changes=sum(a[1] != b[1] for a, b in zip(reads, reads[1:])))
+            case.check("trim search finished", bool(done))
+            case.check("the search set at least 8 codes", len(held) >= 8, f"{len(held)} code sets")
+            case.check("every read gives trim, t0 and t1 as they were set together, in order", not torn,
+                       ", ".join(f"trim {t} t0 {a} t1 {b} at {time:.3f} us" for time, (t, a, b) in torn[:3]))
+            final = codes()
+            case.check("the last read gives the found codes", reads[-1:] and reads[-1][1] == final,
+                       f"read {reads[-1][1] if reads else None} against {final}")
+        await self.run(f"TRIM read in every pclk cycle through a trim search, tt {mhz(fin)}", body)
+
+    async def fast_pclk(self):
+        fit = self.fits["tt"]
+        fin = 500e6
+        for factor in (1, PCLK_MARGIN):
+            pclk_hz = factor * HIGHEST_PCLK_HZ
+
+            async def body(case, pclk_hz=pclk_hz, factor=factor):
+                plant = self.plant
+                plant.set_pclk(1e12 / pclk_hz)
+                try:
+                    first = await self.cold_start(fit, fin)
+                    case.check("locked", first["locked"], lock_detail(first))
+                    await plant.wait_us(4.0)
+                    status = await plant.status()
+                    case.check("no clk_missing with clk8 running", not status["clk_missing"])
+                    case.check("no lol", not status["lol"])
+                    case.check("still locked after 4 us", status["locked"])
+                    if factor == 1:
+                        plant.stop_loop()
+                        plant.stop_clk8()
+                        await plant.wait_us(1.0)
+                        status = await plant.status()
+                        case.check("clk_missing within 1 us of a stopped clk8", status["clk_missing"])
+                        case.check("locked output low", int(plant.dut.locked.value) == 0)
+                finally:
+                    plant.set_pclk(logic_plant.PCLK_PS)
+            label = "the highest" if factor == 1 else f"{factor} times the highest"
+            await self.run(f"pclk {pclk_hz / 1e6:.0f} MHz ({label}), tt {mhz(fin)}", body)
+
     async def registers(self):
         async def body(case):
             plant = self.plant
@@ -455,8 +661,8 @@ async def logic_bench(dut):
     fits = {corner: model.load_fit(path) for corner, path in job["fits"].items()}
     bench = Bench(dut, model, fits)
     for part in (bench.cold_starts, bench.starting_bands, bench.out_of_range, bench.trim_ends,
-                 bench.sensor_offsets, bench.guard_step, bench.loss_of_lock, bench.clock_missing,
-                 bench.registers, bench.forced):
+                 bench.sensor_offsets, bench.guard_step, bench.loss_of_lock, bench.loss_counts,
+                 bench.clock_missing, bench.fast_pclk, bench.torn_reads, bench.registers, bench.forced):
         await part()
         logic_plant.write_result({"cases": [case.as_dict() for case in bench.cases], "complete": False})
     logic_plant.write_result({"cases": [case.as_dict() for case in bench.cases], "complete": True})

@@ -6,9 +6,9 @@ import os
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, RisingEdge, Timer, ValueChange
+from cocotb.triggers import FallingEdge, First, RisingEdge, Timer, ValueChange
 
-PCLK_NS = 20
+PCLK_PS = 20000
 
 ADDRESS = {"ID": 0x00, "CTRL": 0x04, "BAND": 0x08, "TRIM": 0x0C, "STATUS": 0x10,
            "TIMING": 0x14, "LOCK": 0x18}
@@ -71,30 +71,40 @@ class Plant:
         dut.dec.value = 0
         dut.clk8.value = 0
         dut.PRESETn.value = 0
-        Clock(dut.pclk, PCLK_NS, unit="ns").start()
+        self.pclk = None
+        self.pclk_ps = None
+        self.set_pclk(PCLK_PS)
         cocotb.start_soon(self._watch_lock())
         cocotb.start_soon(self._watch_acquire())
         cocotb.start_soon(self._watch_guard())
 
-    # bus
+    def set_pclk(self, period_ps):
+        if self.pclk is not None:
+            self.pclk.stop()
+        self.pclk_ps = 2 * round(period_ps / 2)
+        self.pclk = Clock(self.dut.pclk, self.pclk_ps, unit="ps")
+        self.pclk.start()
+
+    # bus, driven a quarter period after each rising edge of pclk
+
+    async def _drive_edge(self):
+        await RisingEdge(self.dut.pclk)
+        await Timer(self.pclk_ps // 4, "ps")
 
     async def _transfer(self, address, data=None):
         dut = self.dut
-        await RisingEdge(dut.pclk)
-        await Timer(1, "ns")
+        await self._drive_edge()
         dut.PSEL.value = 1
         dut.PENABLE.value = 0
         dut.PWRITE.value = int(data is not None)
         dut.PADDR.value = address
         dut.PWDATA.value = 0 if data is None else data
-        await RisingEdge(dut.pclk)
-        await Timer(1, "ns")
+        await self._drive_edge()
         dut.PENABLE.value = 1
         await FallingEdge(dut.pclk)
         value = int(dut.PRDATA.value)
         error = bool(int(dut.PSLVERR.value))
-        await RisingEdge(dut.pclk)
-        await Timer(1, "ns")
+        await self._drive_edge()
         dut.PSEL.value = 0
         dut.PENABLE.value = 0
         dut.PWRITE.value = 0
@@ -126,6 +136,35 @@ class Plant:
 
     async def wait_us(self, microseconds):
         await Timer(round(microseconds * 1e6), "ps")
+
+    async def read_every_cycle(self, name, until, timeout_us):
+        """Back-to-back reads of one register, PRDATA taken in every pclk cycle.
+
+        Reading stops once until() is true or after timeout_us. Returns (time in us, word) pairs.
+        """
+        dut = self.dut
+        words = []
+        begin = now_us()
+        await self._drive_edge()
+        dut.PSEL.value = 1
+        dut.PWRITE.value = 0
+        dut.PADDR.value = ADDRESS[name]
+        dut.PENABLE.value = 0
+        while not until() and now_us() - begin < timeout_us:
+            await FallingEdge(dut.pclk)
+            words.append((now_us(), int(dut.PRDATA.value)))
+            await self._drive_edge()
+            dut.PENABLE.value = 1 - int(dut.PENABLE.value)
+        dut.PSEL.value = 0
+        dut.PENABLE.value = 0
+        return words
+
+    async def wait_event(self, name, timeout_us):
+        """Time (us) of the sequencer's next pulse on name, or None after timeout_us."""
+        pulse = getattr(self.dut.ctrl, name)
+        timeout = Timer(round(timeout_us * 1e6), "ps")
+        fired = await First(RisingEdge(pulse), timeout)
+        return None if fired is timeout else now_us()
 
     # reset and clocks
 
