@@ -8,6 +8,8 @@ The SIMQ logic calibrates and watches the analog core. It is synthesisable Syste
 runs. Enable, power-down, the sticky status bits and the ``clk8`` watchdog
 (``simq_watchdog``) therefore live in the ``pclk`` domain. Levels cross through two-flop
 synchronisers (``simq_sync``), and events through a toggle handshake (``simq_handshake``).
+The found band, trim, t0 and t1 are held on ``clk8`` from their done event and taken on
+``pclk`` together when that event arrives, so they never cross bit by bit.
 
 Ports
 -----
@@ -23,7 +25,7 @@ Ports
    * - ``pclk``
      - 1
      - in
-     - APB clock, 50 MHz by default
+     - APB clock, 25 to 200 MHz (50 MHz by default)
    * - ``PRESETn``
      - 1
      - in
@@ -98,7 +100,12 @@ Ports
      - interrupt, CTRL.irq_en and any of STATUS.lol, band_fail, trim_fail and clk_missing
 
 The parameter ``MISSING_CYCLES`` of ``simq_logic`` (default 50) sets the watchdog's limit in
-``pclk`` cycles. The default gives 1 us at 50 MHz and must be scaled with another ``pclk``.
+``pclk`` cycles. The default gives 1 us at 50 MHz, and for 1 us at another ``pclk`` it is set
+to the ``pclk`` rate in MHz. The watchdog trips falsely only if the limit is shorter than the
+heartbeat's step (4 ``clk8`` cycles, 64 ns at 500 MHz) and the up to 3 ``pclk`` cycles that the
+synchroniser adds. The default holds at every ``pclk`` up to the highest, 200 MHz, where it
+counts 250 ns against 79 ns, and a scaled limit holds with more margin. The lowest ``pclk``
+must see every heartbeat step (40 ns at 800 MHz), which sets the 25 MHz.
 
 Registers
 ---------
@@ -138,7 +145,7 @@ error.
      - progress and sticky flags
    * - 0x14
      - TIMING
-     - 0x00400708
+     - 0x0040070C
      - settle cycles, decisions a step and duty wait
    * - 0x18
      - LOCK
@@ -186,7 +193,7 @@ error.
    * - BAND
      - 10:8
      - R
-     - band in use, the found band once STATUS.band_done is set
+     - found band, taken at each band_done (reset 4)
    * - TRIM
      - 3:0
      - RW
@@ -194,7 +201,7 @@ error.
    * - TRIM
      - 11:8
      - R
-     - trim code in use, the mean of t0 and t1 once STATUS.trim_done is set
+     - found trim code, the mean of t0 and t1 (or the forced code), taken at each trim_done
    * - TRIM
      - 19:16
      - R
@@ -238,7 +245,7 @@ error.
    * - TIMING
      - 7:0
      - RW
-     - settle cycles after every change of band, trim, swap or sel (reset 8, 0 is taken as 1)
+     - settle cycles after every change of band, trim, swap or sel (reset 12, 0 is taken as 1)
    * - TIMING
      - 11:8
      - RW
@@ -259,8 +266,13 @@ error.
 A sticky bit is cleared by a write of 1 and kept by a write of 0. An event in the same
 ``pclk`` cycle as the clear wins. The sequencer takes TIMING, LOCK, the forced values and
 the CTRL options when it takes a start, so they must be written before the start and can't
-change a sequence that runs. The found band, trim, t0 and t1 are synchronised bit by bit and
-must be read after band_done or trim_done.
+change a sequence that runs. BAND.found is taken on band_done, and TRIM's trim, t0 and t1 on
+trim_done, all in the same ``pclk`` cycle as the sticky bit, so a read never mixes two codes.
+During a search they still read the codes of the last search.
+
+The default settle count is 12 because the sensor's filter has its slower pole near 24 ns in
+the circuit, and five time constants (120 ns) are 12 cycles of ``clk8`` at 800 MHz. At lower
+rates the same count waits longer.
 
 Sequence
 --------
@@ -289,8 +301,8 @@ of ``clk8`` is sampled by the logic on the next.
    * - band
      - ``preset`` = 1, ``sel`` = 101. A 3-bit binary search from band 4. A decision of 1
        (too slow) clears the trial bit.
-     - 3 x 15
-     - 0.72 us
+     - 3 x 19
+     - 0.91 us
    * - acquire
      - ``preset`` = 0, ``sel`` = 011, waits
      - 24
@@ -298,54 +310,63 @@ of ``clk8`` is sampled by the logic on the next.
    * - guard
      - ``sel`` = 011, then 100. Below 0.65 V the band rises by one, above 1.05 V it falls
        by one, and acquire runs again, at most twice and never back to the band just left.
-     - 2 x 15
-     - 0.48 us
+     - 2 x 19
+     - 0.61 us
    * - trim
      - ``sel`` = 000. A 4-bit binary search with swap = 0 gives t0, then with swap = 1
        gives t1. The decision is inverted while swap = 1. Trim is set to the mean of t0 and
        t1, rounded up.
-     - 8 x 15
-     - 1.92 us
+     - 8 x 19
+     - 2.43 us
    * - lock
      - ``sel`` alternates between 001 and 010, 32 decisions each after the settle cycles.
        ``locked`` is asserted after the lock count of in-window decisions that include both
        taps.
-     - 2 x 40
-     - 1.28 us
+     - 2 x 44
+     - 1.41 us
    * - total
      -
-     - 387
-     - 6.19 us
+     - 447
+     - 7.15 us
 
 Each trim search ends on the highest code whose decision reads late, or on -8, so its
 crossing lies between that code and the next. The mean rounded up is therefore the code
-nearest to the mean of the two crossings. A guard move adds an acquire and a guard step, and
-an end code adds one step to its search.
+nearest to the mean of the two crossings. A guard move adds an acquire and a guard step, 43
+cycles after a move up and 62 after a move down (0.69 and 0.99 us at 500 MHz), and an end code
+adds one step to its search. A cold start at 500 MHz with a move down would take about
+8.25 us, past the 8 us limit, so the search voltage must land the searched band below the
+upper inner tap there.
 
-The lock step goes on once ``locked`` is asserted. The loss count of consecutive decisions
-outside the window clears ``locked`` and sets lol, before the first lock too. With
-auto_restart the sequence then goes back to the band search, and otherwise the lock step
-starts counting again. With ``force_band`` the band step is
+The lock step goes on once ``locked`` is asserted. Each window tap keeps its own count of
+consecutive decisions outside the window, which only an inside decision at that tap clears.
+When either count reaches the loss count, ``locked`` is cleared and lol is set, before the
+first lock too (except at an end band, below). With auto_restart the sequence then goes back
+to the band search, and otherwise the lock step starts counting again. A tap is read for 32
+of every 88 cycles at the default timing, so with ``vctrl`` outside one end a loss count L
+takes at least L and at most (ceil(L/32) + 1) x 88 cycles, and every loss count from 1 to
+255 fires. With ``force_band`` the band step is
 replaced by a wait of the settle cycles at the forced band, with ``preset`` held.
 
 Failures
 --------
 
 band_fail is set only when the band in use is an end band (0 or 7) and filtered ``vctrl`` is
-outside the window (0.5 to 1.2 V) for the loss count of consecutive decisions. It is tested in
-two places. When the guard step would move past an end band, the sensor compares the
-window tap on that side (``sel`` 001 below, 010 above). In the lock step, the same rule
-applies before the first lock. A band_fail ends the sequence with ``preset`` = 1 and
-``dcc_en`` = 0, and auto_restart does not restart it.
+outside the window (0.5 to 1.2 V) for the loss count of consecutive decisions at one tap. It
+is tested in two places. When the guard step would move past an end band, the sensor
+compares the window tap on that side (``sel`` 001 below, 010 above). In the lock step, the
+same rule applies before the first lock, and band_fail is then set instead of lol. After a
+lock, an end band that loses the window sets lol like any other band. A band_fail ends the
+sequence with ``preset`` = 1 and ``dcc_en`` = 0, and auto_restart does not restart it.
 
 trim_fail is set when t0 or t1 ends at an end code (-8 or +7) and one more step at that code
 still points outward (late at +7, early at -8). An end code whose decision points inward is
 no failure. The sequence goes on to the lock step with the trim that the search gave.
 
-The watchdog counts ``pclk`` cycles since the last change of a heartbeat (bit 3 of a
-counter on ``clk8``, slow enough to be sampled at every ``clk8`` rate). After
-``MISSING_CYCLES`` without a change while enabled, it sets clk_missing and lol and holds
-``locked`` low. With auto_restart a start is sent, and it waits in the handshake until
+The watchdog counts ``pclk`` cycles since the last change of a heartbeat, the Gray code of
+bits 3 and 2 of a counter on ``clk8``. The heartbeat steps every 4 ``clk8`` cycles, and each
+of its bits holds for 8, so one bit changes at a time and a slow ``pclk`` still sees every
+level. After ``MISSING_CYCLES`` without a change while enabled, it sets clk_missing and lol
+and holds ``locked`` low. With auto_restart a start is sent, and it waits in the handshake until
 ``clk8`` returns.
 
 Reset
@@ -371,12 +392,19 @@ counts unknown bits, which shows that the count works (``tests/test_logic_reset.
 
 The logic bench (``benches/logic.py``) runs the reset test and then the cases of
 ``tests/logic/logic_cases.py`` in one Icarus run, with cocotb driving ``clk8`` at an
-eighth of the input rate, ``pclk`` at 50 MHz and ``simq.model.Loop`` on the fits
-``tests/cases/fit_tt.json``, ``fit_ss.json`` and ``fit_ff.json``. On each falling edge of
-``clk8`` the plant reads the logic's outputs, runs one ``clk8`` cycle of the model, and drives
-its decision just after the next rising edge. Each case is a list of checks, and a check that
-fails is printed as a miss and counted in ``failures``. The bench stops with an error when a
-fit is missing or garbled, when Icarus can't run, or when a case crashes.
+eighth of the input rate, ``pclk`` at 50 MHz unless a case says otherwise and
+``simq.model.Loop`` on the fits ``tests/cases/fit_tt.json``, ``fit_ss.json`` and
+``fit_ff.json``. On each falling edge of ``clk8`` the plant reads the logic's outputs, runs
+one ``clk8`` cycle of the model, and drives its decision just after the next rising edge.
+Each case is a list of checks, and a check that fails is printed as a miss and counted in
+``failures``. The bench stops with an error when a fit is missing or garbled, when Icarus
+can't run, or when a case crashes.
+
+The bench compiles the logic with ``SIMQ_METASTABILITY`` defined. Every synchroniser then
+takes each changed bit one cycle late at random (a fixed seed, never twice running), as a
+flop that samples a changing input may resolve either way. A code that crosses bit by bit
+then reads torn for a cycle, where the plain simulation moves all bits on the same edge. The
+reset test, lint and synthesis see the plain synchroniser.
 
 .. list-table::
    :header-rows: 1
@@ -409,9 +437,28 @@ fit is missing or garbled, when Icarus can't run, or when a case crashes.
    * - loss of lock
      - A lock at 500 MHz, then 800 MHz without a reset: lol, and with auto_restart a relock in
        a new band.
+   * - loss counts after a lock
+     - Loss counts 8, 32, 33 and 255 at tt. A lock at 500 MHz then 800 MHz (band 4, ``vctrl``
+       above the window) and a lock at 650 MHz then 400 MHz (band 2, below): lol within
+       (ceil(L/32) + 1) x 88 cycles and not before L, ``vctrl`` outside that end, ``locked``
+       low, no band_fail.
+   * - loss counts at an end band
+     - The same loss counts before the first lock, with the rate changed on band_done and the
+       trim forced: ss 800 to 900 MHz in band 0 (above) and ff 500 to 400 MHz in band 7
+       (below). band_fail within the same cycles and not before L, never locked, sequence
+       stopped with ``preset`` held, BAND reads the end band.
    * - clk8 stopped
      - clk_missing after 1 us and not after 0.6 us, lol, ``locked`` low, ``irq``, then a
        relock once ``clk8`` returns.
+   * - fast pclk
+     - tt at 500 MHz with ``pclk`` at 200 MHz (the highest) and 400 MHz (twice that), and the
+       default ``MISSING_CYCLES``: lock, then 4 us with no clk_missing and no lol. At 200 MHz a
+       stopped ``clk8`` must then set clk_missing within 1 us.
+   * - torn reads
+     - tt at 650 MHz. TRIM is read in back-to-back transfers and sampled in every ``pclk``
+       cycle from the start to 40 cycles after trim_done. Every read must give a trim, t0 and
+       t1 that the sequencer held together, in the order held, and the last read the found
+       codes.
    * - registers
      - Reset values, three patterns through every writable field, writes to ID and STATUS,
        six unmapped addresses (``PSLVERR``, nothing changed), start ignored while disabled.
