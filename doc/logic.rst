@@ -261,14 +261,15 @@ error.
    * - LOCK
      - 15:8
      - RW
-     - loss count, out-of-window decisions for a loss of lock (reset 8, 0 is taken as 1)
+     - loss count, consecutive out-of-window decisions at one tap for a loss of lock (reset 8,
+       0 is taken as 1)
 
 A sticky bit is cleared by a write of 1 and kept by a write of 0. An event in the same
 ``pclk`` cycle as the clear wins. The sequencer takes TIMING, LOCK, the forced values and
 the CTRL options when it takes a start, so they must be written before the start and can't
-change a sequence that runs. BAND.found is taken on band_done, and TRIM's trim, t0 and t1 on
-trim_done, all in the same ``pclk`` cycle as the sticky bit, so a read never mixes two codes.
-During a search they still read the codes of the last search.
+change a sequence that runs. The found band is taken on band_done, and the found trim, t0
+and t1 on trim_done, in the same ``pclk`` cycle as the sticky bit, so a read never mixes two
+codes. During a search they still read the codes of the search before.
 
 The default settle count is 12 because the sensor's filter has its slower pole near 24 ns in
 the circuit, and five time constants (120 ns) are 12 cycles of ``clk8`` at 800 MHz. At lower
