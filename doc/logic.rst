@@ -367,8 +367,8 @@ The watchdog counts ``pclk`` cycles since the last change of a heartbeat, the Gr
 bits 3 and 2 of a counter on ``clk8``. The heartbeat steps every 4 ``clk8`` cycles, and each
 of its bits holds for 8, so one bit changes at a time and a slow ``pclk`` still sees every
 level. After ``MISSING_CYCLES`` without a change while enabled, it sets clk_missing and lol
-and holds ``locked`` low. With auto_restart a start is sent, and it waits in the handshake until
-``clk8`` returns.
+and holds ``locked`` low. With auto_restart a start is sent, and it waits in the handshake
+until ``clk8`` returns.
 
 Reset
 -----
@@ -469,14 +469,12 @@ reset test, lint and synthesis see the plain synchroniser.
 Results
 -------
 
-The figures below come from one run of ``benches/logic.py`` by hand (2026-12-22, after the
-fits of ``tests/cases`` were refitted with the line lag and the switched pump), on the model
-with those fits (block benches on the schematic at each corner). It took 38 s on one core and
-ended with ``failures = 0`` and ``unknown_outputs = 0`` over 33 cases and 234 checks. The two
-CI runs of the same day met the rows logic_bench and logic_reset with the same bench.
-The lock time runs from the CTRL write that starts the
-sequence to the rising edge of ``locked``, and the phase is lane 0's mean quadrature interval
-after trim.
+The figures below come from one run of ``signoff sim signoff/simq.toml logic --corner tt``
+(2026-12-23 from 18:57 UTC, commit 43699c5), on the model with the fits of ``tests/cases``
+(block benches on the schematic at each corner, from 2026-12-22). It took 45 s on one core
+and ended with ``failures = 0`` and ``unknown_outputs = 0`` over 52 cases and 400 checks. The
+lock time runs from the CTRL write that starts the sequence to the rising edge of
+``locked``, and the phase is lane 0's mean quadrature interval after trim.
 
 .. list-table:: Cold starts with the default timing
    :header-rows: 1
@@ -491,63 +489,63 @@ after trim.
      - Phase
    * - tt
      - 500 MHz
-     - 6.28 us
+     - 7.26 us
      - 4
      - 1 (1, 1)
      - 0.882 V
      - 90.49 deg
    * - tt
      - 650 MHz
-     - 4.83 us
+     - 5.57 us
      - 2
      - 2 (2, 2)
      - 0.878 V
      - 90.03 deg
    * - tt
      - 800 MHz
-     - 3.92 us
+     - 4.53 us
      - 0
      - 2 (2, 2)
      - 0.692 V
      - 90.02 deg
    * - ss
      - 500 MHz
-     - 6.28 us
+     - 7.26 us
      - 1
      - 3 (3, 3)
      - 0.723 V
      - 90.14 deg
    * - ss
      - 650 MHz
-     - 4.83 us
+     - 5.57 us
      - 0
      - 3 (3, 3)
      - 0.716 V
      - 90.30 deg
    * - ss
      - 800 MHz
-     - 3.92 us
+     - 4.53 us
      - 0
      - 4 (4, 4)
      - 0.964 V
      - 90.14 deg
    * - ff
      - 500 MHz
-     - 6.28 us
+     - 7.26 us
      - 7
      - 2 (2, 2)
      - 0.815 V
      - 90.04 deg
    * - ff
      - 650 MHz
-     - 4.83 us
+     - 5.57 us
      - 5
      - 2 (2, 2)
      - 0.894 V
      - 90.11 deg
    * - ff
      - 800 MHz
-     - 3.92 us
+     - 4.53 us
      - 3
      - 2 (2, 2)
      - 0.888 V
@@ -561,8 +559,50 @@ band_fail. The trim cases at tt and 650 MHz measured a step of 0.524 degree a co
 move. The guard move was made with the search voltage lowered to 0.718 V at 650 MHz, where
 the search picked band 0 and the guard moved to band 1, which landed at 0.720 V.
 
+The loss-count cases read the cycles below from the rate change to the lol or band_fail
+pulse, at the new rate's ``clk8``.
+
+.. list-table:: Cycles to a loss of lock
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Loss count
+     - lol, above (tt, band 4)
+     - lol, below (tt, band 2)
+     - band_fail, above (ss, band 0)
+     - band_fail, below (ff, band 7)
+   * - 8
+     - 33
+     - 10
+     - 63
+     - 19
+   * - 32
+     - 77
+     - 90
+     - 87
+     - 43
+   * - 33
+     - 114
+     - 91
+     - 144
+     - 100
+   * - 255
+     - 673
+     - 704
+     - 702
+     - 658
+
+In the torn-read case TRIM was sampled in 264 ``pclk`` cycles while the sequencer set nine
+sets of codes, and the reads changed once, from the reset codes to the found ones. The fast
+``pclk`` cases held lock for 4 us with no clk_missing at 200 and 400 MHz.
+
+The model bench's cold start at tt and 500 MHz locked in 7.239 us (band 6, trim 1) with the
+default timing, on the model fitted in the same run to the extracted line and the other
+blocks' schematics (``signoff sim signoff/simq.toml model --corner tt``, 2026-12-23 from
+18:47 UTC, commit 61a33b4, 5.6 minutes). The same run gave an f_bw/f_in of 0.0183 to 0.02435.
+
 The planted fault ``tests/faults/logic_swap.patch`` drops the inversion of the swapped
-decision. The second search then runs to an end code. Applied to a copy of the tree, it gave
-``failures = 43`` in the same bench, with misses in every cold start, starting-band, trim,
-sensor-offset and guard case and in the clk8 case (an ``irq`` from trim_fail), against 0 for
-the clean tree.
+decision. The second search then runs to an end code. Applied to a copy of the tree at
+commit 61a33b4 (``benches/logic.py`` by hand, 2026-12-23 at 18:47 UTC), it gave
+``failures = 43``, with misses in every cold start, starting-band, trim, sensor-offset and
+guard case and in the clk8 case (an ``irq`` from trim_fail), against 0 for the clean tree.
