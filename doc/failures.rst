@@ -1493,30 +1493,32 @@ Logic
 Loss counts past one dwell never fired
    The lock step alternates the two window taps every 32 decisions, and an inside reading at
    either tap cleared the one count of outside readings. With ``vctrl`` outside one end, the
-   other tap's dwell therefore cleared the count every 32 decisions. In the logic bench (run by
-   hand on 2026-12-23 at 18:36 UTC, on the logic before the fix), loss counts 8 and 32 set lol
-   25 and 49 cycles after the rate change with ``vctrl`` above the window and 9 and 91 cycles
-   with it below, while 33 and 255 set neither lol nor, at an end band before the first
-   lock, band_fail within 240 and 720 cycles. Each tap now keeps its own count, which only an
-   inside reading at that tap clears, and the same cases fire after 91 to 704 cycles.
+   other tap's dwell therefore cleared the count every 32 decisions. In the logic bench (run
+   by hand on 2026-12-23 at 18:36 UTC, on the logic before the fix), loss counts 8 and 32
+   set lol 25 and 49 cycles after the rate change with ``vctrl`` above the window and 9 and
+   91 cycles with it below, while 33 and 255 set neither lol nor, at an end band before the
+   first lock, band_fail within 240 and 720 cycles. Each tap now keeps its own count, which
+   only an inside reading at that tap clears, and the same cases fire after 91 to 704
+   cycles.
 
 Found codes read torn
    band, trim, t0 and t1 crossed to ``pclk`` through a 15-bit synchroniser. In the plain
-   simulation every bit crosses on the same edge, so a case that reads TRIM in every ``pclk``
-   cycle found nothing. With the metastability model in the synchronisers, a run of that case
-   alone (by hand, 18:40 UTC, logic before the fix) read trim 3 with t0 2 at 3.310 us (the first search's last trial beside the t0 just found) and
-   trim 0 with t0 2 between +4 and +2 of the second search. The codes are now held on
-   ``clk8`` from band_done and trim_done and taken on ``pclk`` when the event arrives.
+   simulation every bit crosses on the same edge, so a case that reads TRIM in every
+   ``pclk`` cycle found nothing. With the metastability model in the synchronisers, a run of
+   that case alone (by hand, 18:40 UTC, logic before the fix) read trim 3 with t0 2 at 3.310
+   us (the first search's last trial beside the t0 just found) and trim 0 with t0 2 between
+   +4 and +2 of the second search. The codes are now held on ``clk8`` from band_done and
+   trim_done and taken on ``pclk`` when the event arrives.
 
 A check that accepted any code held at some time
-   The torn-read case first accepted every read that matched a set of codes the sequencer had
-   held at any time, and passed on the torn logic in the run of 18:36 UTC, because a binary search passes through
-   codes it holds elsewhere (0 at the start of each search, 3 as a trial of both). The case
-   now requires the reads to follow the held sets in order.
+   The torn-read case first accepted every read that matched a set of codes the sequencer
+   had held at any time, and passed on the torn logic in the run of 18:36 UTC, because a
+   binary search passes through codes it holds elsewhere (0 at the start of each search, 3
+   as a trial of both). The case now requires the reads to follow the held sets in order.
 
 Watchdog tripped with a fast pclk
-   The heartbeat was bit 3 of a counter on ``clk8``, a change every 8 cycles (128 ns at
-   500 MHz), against the watchdog's 50 ``pclk`` cycles, 125 ns at 400 MHz. The fast-pclk case
-   at 400 MHz set clk_missing and lol with ``clk8`` running in the run of 18:36 UTC. The heartbeat is now
-   the Gray code of bits 3 and 2, which steps every 4 cycles while each bit still holds for 8,
-   and the case holds at 200 and 400 MHz.
+   The heartbeat was bit 3 of a counter on ``clk8``, a change every 8 cycles (128 ns at 500
+   MHz), against the watchdog's 50 ``pclk`` cycles, 125 ns at 400 MHz. The fast-pclk case at
+   400 MHz set clk_missing and lol with ``clk8`` running in the run of 18:36 UTC. The
+   heartbeat is now the Gray code of bits 3 and 2, which steps every 4 cycles while each bit
+   still holds for 8, and the case holds at 200 and 400 MHz.
