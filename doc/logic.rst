@@ -451,10 +451,11 @@ reset test, lint and synthesis see the plain synchroniser.
    * - clk8 stopped
      - clk_missing after 1 us and not after 0.6 us, lol, ``locked`` low, ``irq``, then a
        relock once ``clk8`` returns.
-   * - fast pclk
-     - tt at 500 MHz with ``pclk`` at 200 MHz (the highest) and 400 MHz (twice that), and the
-       default ``MISSING_CYCLES``: lock, then 4 us with no clk_missing and no lol. At 200 MHz a
-       stopped ``clk8`` must then set clk_missing within 1 us.
+   * - pclk range
+     - tt with the default ``MISSING_CYCLES`` and ``pclk`` at 200 MHz (the highest) and 400 MHz
+       (twice that) at 500 MHz, and at 25 MHz (the lowest) at 800 MHz: lock, then 4 us with no
+       clk_missing and no lol, then a stopped ``clk8`` must set clk_missing within
+       ``MISSING_CYCLES`` ``pclk`` cycles and 0.5 us.
    * - torn reads
      - tt at 650 MHz. TRIM is read in back-to-back transfers and sampled in every ``pclk``
        cycle from the start to 40 cycles after trim_done. Every read must give a trim, t0 and
@@ -593,8 +594,8 @@ pulse, at the new rate's ``clk8``.
      - 658
 
 In the torn-read case TRIM was sampled in 264 ``pclk`` cycles while the sequencer set nine
-sets of codes, and the reads changed once, from the reset codes to the found ones. The fast
-``pclk`` cases held lock for 4 us with no clk_missing at 200 and 400 MHz.
+sets of codes, and the reads changed once, from the reset codes to the found ones. The
+``pclk`` cases held lock for 4 us with no clk_missing at 25, 200 and 400 MHz.
 
 The model bench's cold start at tt and 500 MHz locked in 7.239 us (band 6, trim 1) with the
 default timing, on the model fitted in the same run to the extracted line and the other

@@ -25,8 +25,10 @@ WINDOW_DWELL = 32
 # vctrl leaves the window after a lock in a middle band, or at an end band before the first lock
 LOSS_AFTER_LOCK = {"above": ("tt", 500e6, 800e6), "below": ("tt", 650e6, 400e6)}
 LOSS_AT_END_BAND = {"above": ("ss", 800e6, 900e6, 0), "below": ("ff", 500e6, 400e6, 7)}
-HIGHEST_PCLK_HZ = 200e6
-PCLK_MARGIN = 2
+MISSING_CYCLES = 50
+# the highest and lowest pclk that the logic states, and twice the highest for margin
+PCLK_CASES = ((200e6, 500e6, "the highest"), (400e6, 500e6, "twice the highest"),
+              (25e6, 800e6, "the lowest"))
 
 
 class Case:
@@ -445,7 +447,8 @@ class Bench:
                     case.check(f"lol within {loss_cycles(count, settle)} clk8 cycles", fired is not None)
                     if fired is None:
                         return
-                    case.check(f"vctrl {side} the window at the loss", outside(taps, side, vctrl), f"{vctrl:.3f} V")
+                    case.check(f"vctrl {side} the window at the loss", outside(taps, side, vctrl),
+                               f"{vctrl:.3f} V")
                     case.check(f"no lol before {count} outside readings", cycles >= count,
                                f"{cycles:.0f} cycles")
                     await plant.wait_pclk(10)
@@ -478,7 +481,8 @@ class Bench:
                     if found is None:
                         return
                     band = int(plant.dut.band.value)
-                    case.check(f"premise: the search ends in band {end_band}", band == end_band, f"band {band}")
+                    case.check(f"premise: the search ends in band {end_band}", band == end_band,
+                               f"band {band}")
                     loop = plant.loop
                     swapped = logic_plant.now_us()
                     plant.swap_loop(self.model.Loop(fit, after, vctrl=loop.vctrl, vdcc=loop.vdcc), after)
@@ -488,7 +492,8 @@ class Bench:
                     cycles = None if fired is None else (fired - swapped) / clk8_us
                     case.figures.update(band=band, vctrl_at_event=vctrl,
                                         cycles_to_band_fail=-1 if cycles is None else round(cycles))
-                    case.check(f"band_fail within {loss_cycles(count, settle)} clk8 cycles", fired is not None)
+                    case.check(f"band_fail within {loss_cycles(count, settle)} clk8 cycles",
+                               fired is not None)
                     await plant.wait_pclk(10)
                     status = await plant.status()
                     case.check("never locked", plant.lock_time_us is None)
@@ -557,13 +562,10 @@ class Bench:
                        f"read {reads[-1][1] if reads else None} against {final}")
         await self.run(f"TRIM read in every pclk cycle through a trim search, tt {mhz(fin)}", body)
 
-    async def fast_pclk(self):
+    async def pclk_range(self):
         fit = self.fits["tt"]
-        fin = 500e6
-        for factor in (1, PCLK_MARGIN):
-            pclk_hz = factor * HIGHEST_PCLK_HZ
-
-            async def body(case, pclk_hz=pclk_hz, factor=factor):
+        for pclk_hz, fin, label in PCLK_CASES:
+            async def body(case, pclk_hz=pclk_hz, fin=fin):
                 plant = self.plant
                 plant.set_pclk(1e12 / pclk_hz)
                 try:
@@ -574,16 +576,16 @@ class Bench:
                     case.check("no clk_missing with clk8 running", not status["clk_missing"])
                     case.check("no lol", not status["lol"])
                     case.check("still locked after 4 us", status["locked"])
-                    if factor == 1:
-                        plant.stop_loop()
-                        plant.stop_clk8()
-                        await plant.wait_us(1.0)
-                        status = await plant.status()
-                        case.check("clk_missing within 1 us of a stopped clk8", status["clk_missing"])
-                        case.check("locked output low", int(plant.dut.locked.value) == 0)
+                    limit_us = 1e6 * MISSING_CYCLES / pclk_hz + 0.5
+                    plant.stop_loop()
+                    plant.stop_clk8()
+                    await plant.wait_us(limit_us)
+                    status = await plant.status()
+                    case.check(f"clk_missing within {limit_us:.2f} us of a stopped clk8",
+                               status["clk_missing"])
+                    case.check("locked output low", int(plant.dut.locked.value) == 0)
                 finally:
                     plant.set_pclk(logic_plant.PCLK_PS)
-            label = "the highest" if factor == 1 else f"{factor} times the highest"
             await self.run(f"pclk {pclk_hz / 1e6:.0f} MHz ({label}), tt {mhz(fin)}", body)
 
     async def registers(self):
@@ -662,7 +664,7 @@ async def logic_bench(dut):
     bench = Bench(dut, model, fits)
     for part in (bench.cold_starts, bench.starting_bands, bench.out_of_range, bench.trim_ends,
                  bench.sensor_offsets, bench.guard_step, bench.loss_of_lock, bench.loss_counts,
-                 bench.clock_missing, bench.fast_pclk, bench.torn_reads, bench.registers, bench.forced):
+                 bench.clock_missing, bench.pclk_range, bench.torn_reads, bench.registers, bench.forced):
         await part()
         logic_plant.write_result({"cases": [case.as_dict() for case in bench.cases], "complete": False})
     logic_plant.write_result({"cases": [case.as_dict() for case in bench.cases], "complete": True})
