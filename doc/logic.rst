@@ -471,9 +471,9 @@ Results
 -------
 
 The figures below come from one run of ``signoff sim signoff/simq.toml logic --corner tt``
-(2026-12-23 from 18:57 UTC, commit 43699c5), on the model with the fits of ``tests/cases``
-(block benches on the schematic at each corner, from 2026-12-22). It took 45 s on one core
-and ended with ``failures = 0`` and ``unknown_outputs = 0`` over 52 cases and 400 checks. The
+(2026-12-23 from 19:04 UTC, commit 778dde9), on the model with the fits of ``tests/cases``
+(block benches on the schematic at each corner, from 2026-12-22). It took 41 s on one core
+and ended with ``failures = 0`` and ``unknown_outputs = 0`` over 53 cases and 408 checks. The
 lock time runs from the CTRL write that starts the sequence to the rising edge of
 ``locked``, and the phase is lane 0's mean quadrature interval after trim.
 
