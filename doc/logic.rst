@@ -604,6 +604,6 @@ blocks' schematics (``signoff sim signoff/simq.toml model --corner tt``, 2026-12
 
 The planted fault ``tests/faults/logic_swap.patch`` drops the inversion of the swapped
 decision. The second search then runs to an end code. Applied to a copy of the tree at
-commit 27eb0e0 (``benches/logic.py`` by hand, 2026-12-23 at 19:06 UTC), it gave
+commit 27eb0e0 (``benches/logic.py`` by hand, 2026-12-23 at 19:05 UTC), it gave
 ``failures = 43``, with misses in every cold start, starting-band, trim, sensor-offset and
 guard case and in the clk8 case (an ``irq`` from trim_fail), against 0 for the clean tree.
