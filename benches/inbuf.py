@@ -13,13 +13,24 @@ sys.path.insert(0, str(ROOT / "python"))
 from simq import inbuf_measure as im  # noqa: E402
 from simq import kit, spice  # noqa: E402
 
-CELLS = ("simq_inbuf", "simq_delay_line", "simq_detector", "simq_div8", "simq_lane_buffer")
+CELLS = ("simq_bias", "simq_inbuf", "simq_dcc", "simq_delay_line", "simq_detector", "simq_div8",
+         "simq_lane_buffer")
 PRESETS = ROOT / "benches" / "loop_presets.json"
 RATES = (800e6, 500e6)
 INPUT_DUTY = 0.45
 EDGE = 60e-12
-SETTLE_CYCLES = 8
-CYCLES = 4
+# the core's settled vdcc less the DCC bench's at 800 MHz (quad bench, seed 1 by hand), taken at
+# both rates; each sample's integrator then moves vdcc to its own level
+VDCC_CORE_SHIFT_V = {"tt": -0.025, "ss": -0.020, "ff": -0.023}
+# the slow nodes are flat once FLAT_BLOCKS successive block means each move less than FLAT_MV, and
+# the skews are read over the last CYCLES of those blocks. 40 mV of vdcc moved the skews at ss and
+# 800 MHz by 0.009 and 0.012 degree, so FLAT_MV is far inside what the figure can see.
+SLOW_NODES = ("vdcc", "xinbuf.pbias", "xinbuf.nbias")
+BLOCK_CYCLES = 2
+FLAT_BLOCKS = 2
+FLAT_MV = 0.5
+CAP_CYCLES = 40
+CYCLES = BLOCK_CYCLES * FLAT_BLOCKS
 STEPS_PER_CYCLE = 200
 LANES = 4
 CLOCKS = ("i", "ib", "q", "qb")
@@ -83,24 +94,27 @@ def gate_copies(node, kind, count=1):
     return lines
 
 
-def circuit(includes, vdd, setup):
-    """The input buffer with the core's loads on i and ib, one deck for every rate."""
+def circuit(includes, vdd, fin, preset_values, vdcc_start):
+    """The input buffer with the core's loads on i and ib and the DCC on lane 0, at one rate."""
+    period = 1 / fin
     lines = ["input buffer crossing skew", includes.rstrip(),
-             ".param period=1.25e-9 vcontrol=0.9 vduty=0.9 band0=0 band1=0 band2=0",
              "vsupply vdd 0 {vdd}",
              "vground vss 0 0",
-             f"vsource source 0 pulse(0 {{vdd}} {{period}} {EDGE:.3e} {EDGE:.3e} "
-             f"{{{INPUT_DUTY:g}*period-{EDGE:.3e}}} {{period}})",
+             f"vsource source 0 pulse(0 {{vdd}} 0 {EDGE:.3e} {EDGE:.3e} "
+             f"{INPUT_DUTY * period - EDGE:.6e} {period:.6e})",
              "rsource source ck_in 100",
              "csource ck_in vss 20f",
-             "vdcc vdcc vss {vduty}",
-             "vctrl vctrl vss {vcontrol}"]
+             f"vctrl vctrl vss {preset_values['vctrl_lock']:.4f}",
+             "vpd pd vss 0",
+             "vdcc_en dcc_en vss {vdd}"]
     for bit in range(3):
-        lines.append(f"vband{bit} band{bit} vss {{band{bit}}}")
+        lines.append(f"vband{bit} band{bit} vss {vdd if (preset_values['band'] >> bit) & 1 else 0:g}")
 
-    lines += ["xinbuf ck_in vdcc i ib pre preb vdd vss simq_inbuf",
+    lines += ["xbias pd vbn vbnc vbp vbpc vdd vss simq_bias",
+              "xinbuf ck_in vdcc i ib pre preb vdd vss simq_inbuf",
               "cw_pre pre vss 10f",
               "cw_preb preb vss 10f",
+              "xdcc dcc_en lane0_i lane0_ib vbn vbp vdcc vdd vss simq_dcc",
               "xline pre preb q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line",
               "xdet i ib q qb up upb dn dnb vdd vss simq_detector",
               "xdiv i clk8 vdd vss simq_div8"]
@@ -118,46 +132,116 @@ def circuit(includes, vdd, setup):
             lines.append(f"xlane{k}_{clock} {clock} {out} vdd vss simq_lane_buffer")
             lines.append(f"cload_{out} {out} vss 120f")
             lines += gate_copies(out, "sense", 2)
-            lines += gate_copies(out, "dcc")
+            if out not in ("lane0_i", "lane0_ib"):
+                lines += gate_copies(out, "dcc")
         lines.append(f"cw_{clock} {clock} vss 40f")
     lines += [f"cw_{node} {node} vss 10f" for node in ("d180", "d180b")]
-    lines.append(".options method=trap reltol=1e-4")
 
-    lines += [".control", "set wr_singlescale"]
-    for k, (fin, values) in enumerate(setup):
-        period = 1 / fin
-        step = period / STEPS_PER_CYCLE
-        stop = (1 + SETTLE_CYCLES + CYCLES + 0.5) * period
-        lines.append(f"alterparam period = {period:.6e}")
-        lines.append(f"alterparam vcontrol = {values['vctrl_lock']:.4f}")
-        lines.append(f"alterparam vduty = {values['vdcc_settled']:.4f}")
-        for bit in range(3):
-            lines.append(f"alterparam band{bit} = {vdd if (values['band'] >> bit) & 1 else 0:g}")
-        lines += ["reset", f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-                  f"wrdata skew{k}.dat v(i) v(ib)", "destroy all"]
-    lines += [".endc", ".end"]
+    # the dcc's dummy node copies vdcc in operation, so both start at the core's settled level
+    lines += [f".ic v(vdcc)={vdcc_start:.4f} v(xdcc.dummy)={vdcc_start:.4f}",
+              ".options method=trap reltol=1e-4"]
+
+    # blocks of whole cycles from the end of the first cycle; the input starts at once, because an
+    # idle first cycle let the dcc charge vdcc by 8 to 12 mV
+    step = period / STEPS_PER_CYCLE
+    lines += [".control",
+              f"let period = {period:.6e}",
+              f"let block = {BLOCK_CYCLES}*period",
+              f"let cap = {CAP_CYCLES + 2}*period",
+              f"let flat_v = {FLAT_MV / 1000:g}",
+              "let check = period + block",
+              "let blocks = 0",
+              "let flat = 0",
+              "let settled = 0"]
+    lines += [f"let last{k} = 0" for k in range(len(SLOW_NODES))]
+    lines += ["stop when time > $&check",
+              f"tran {step:.4e} $&cap 0 {step:.4e}",
+              "while settled = 0",
+              "  let begin = check - block",
+              "  let moved = 0"]
+    for k, node in enumerate(SLOW_NODES):
+        lines += [f"  meas tran block{k} avg v({node}) from=$&begin to=$&check",
+                  f"  if abs(block{k} - last{k}) >= flat_v",
+                  "    let moved = 1",
+                  "  end",
+                  f"  let last{k} = block{k}"]
+    lines += ["  if blocks > 0",
+              "    if moved = 0",
+              "      let flat = flat + 1",
+              "    else",
+              "      let flat = 0",
+              "    end",
+              "  end",
+              "  let blocks = blocks + 1",
+              f"  if flat >= {FLAT_BLOCKS}",
+              "    let settled = 1",
+              "  else",
+              "    if check + block > cap",
+              "      let settled = -1",
+              "    else",
+              "      let check = check + block",
+              "      delete all",
+              "      stop when time > $&check",
+              "      resume",
+              "    end",
+              "  end",
+              "end",
+              "let cycles_run = check/period",
+              "echo \"inbuf_settled = $&settled\"",
+              "echo \"inbuf_cycles_run = $&cycles_run\"",
+              "set wr_singlescale",
+              "set numdgt=12",
+              "wrdata skew.dat v(i) v(ib) " + " ".join(f"v({node})" for node in SLOW_NODES),
+              "quit",
+              ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def read_rate(folder, fin, vdd):
+    """Skews of one rate's run, read over the last cycles of the blocks in which the slow nodes went flat."""
+    rows = spice.read_wrdata(folder / "skew.dat")
+    if len(rows[0]) != 3 + len(SLOW_NODES):
+        raise im.MeasureError(f"{folder / 'skew.dat'} has {len(rows[0])} columns, {3 + len(SLOW_NODES)} expected")
+    times, true, comp, *slow = zip(*rows)
+    period = 1 / fin
+
+    # a meas that fails keeps its old value, so the flatness is judged again from the waveform
+    ends, vdcc = [], None
+    for node, values in zip(SLOW_NODES, slow):
+        means = im.block_means(times, values, period, period, BLOCK_CYCLES)
+        end = im.flat_end(means, FLAT_MV / 1000, FLAT_BLOCKS)
+        if end is None:
+            raise im.MeasureError(f"{node} at {fin / 1e6:.0f} MHz is not flat within {FLAT_MV:g} mV over "
+                                  f"{FLAT_BLOCKS} blocks of {BLOCK_CYCLES} cycles in {len(means)} blocks")
+        ends.append(end)
+        vdcc = means if vdcc is None else vdcc
+    end = max(ends)
+    stop = period + (end + 1) * BLOCK_CYCLES * period
+    found = im.skew_figures(times, true, comp, vdd, stop - CYCLES * period, period, CYCLES)
+    found["vdcc_v"] = vdcc[end]
+    found["flat_cycles"] = stop / period
+    return found
 
 
 def main():
     corner, vdd, folder, includes, rates = setting()
-    setup = [(fin, preset(corner, fin)) for fin in rates]
-    text = circuit(includes, vdd, setup)
-    spice.run(text, folder, name="inbuf")
-
     worst = []
-    for k, (fin, _) in enumerate(setup):
-        rows = spice.read_wrdata(folder / f"skew{k}.dat")
-        if len(rows[0]) != 3:
-            raise im.MeasureError(f"skew{k}.dat has {len(rows[0])} columns, 3 expected")
-        times, true, comp = zip(*rows)
-        period = 1 / fin
-        found = im.skew_figures(times, true, comp, vdd, (1 + SETTLE_CYCLES) * period, period, CYCLES)
+    for fin in rates:
         tag = f"{fin / 1e6:.0f}"
+        values = preset(corner, fin)
+        start = values["vdcc_settled"] + VDCC_CORE_SHIFT_V.get(corner, 0.0)
+        place = folder / f"rate_{tag}"
+        found, _ = spice.run(circuit(includes, vdd, fin, values, start), place, name="inbuf")
+        if found.get("inbuf_settled") != 1:
+            raise im.MeasureError(f"vdcc at {tag} MHz did not go flat within {CAP_CYCLES} cycles "
+                                  f"(settled = {found.get('inbuf_settled')})")
+        found = read_rate(place, fin, vdd)
         print(f"inbuf_skew_{tag}_deg = {found['worst_deg']:.4f}")
         print(f"inbuf_skew_{tag}_rise_deg = {found['rise_deg']:.4f}")
         print(f"inbuf_skew_{tag}_fall_deg = {found['fall_deg']:.4f}")
         print(f"inbuf_skew_{tag}_spread_deg = {max(found['rise_spread_deg'], found['fall_spread_deg']):.4f}")
+        print(f"inbuf_vdcc_{tag}_v = {found['vdcc_v']:.4f}")
+        print(f"inbuf_flat_cycles_{tag} = {found['flat_cycles']:.0f}")
         worst.append(found["worst_deg"])
     print(f"inbuf_skew_deg = {abs(im.lm.worst(worst)):.4f}")
 

@@ -105,3 +105,55 @@ def test_bad_supply_fails():
     times, true, comp = pair(0.0, 0.0)
     with pytest.raises(im.MeasureError):
         im.skew_figures(times, true, comp, 0.0, PERIOD, PERIOD, 4)
+
+
+def ramp(times, slope, level=0.9):
+    return [level + slope * t for t in times]
+
+
+def test_block_means_of_a_ramp_are_its_midpoints():
+    times = [k * 10e-12 for k in range(1001)]
+    means = im.block_means(times, ramp(times, 1e6), 1e-9, PERIOD, 2)
+    assert len(means) == 3
+    for k, mean in enumerate(means):
+        middle = 1e-9 + (k + 0.5) * 2 * PERIOD
+        assert mean == pytest.approx(0.9 + 1e6 * middle, abs=1e-9)
+
+
+def test_block_means_refuse_a_start_before_the_samples_and_no_whole_block():
+    times = [k * 10e-12 for k in range(200)]
+    with pytest.raises(im.MeasureError):
+        im.block_means(times, ramp(times, 0.0), -1e-9, PERIOD, 1)
+    with pytest.raises(im.MeasureError, match="no whole block"):
+        im.block_means(times, ramp(times, 0.0), 0.0, PERIOD, 2)
+
+
+def test_block_means_refuse_garbled_samples():
+    times = [k * 10e-12 for k in range(400)]
+    values = ramp(times, 0.0)
+    values[50] = float("nan")
+    with pytest.raises(im.MeasureError, match="finite"):
+        im.block_means(times, values, 0.0, PERIOD, 1)
+    with pytest.raises(im.MeasureError):
+        im.block_means(times, values[:-1], 0.0, PERIOD, 1)
+
+
+def test_flat_end_counts_successive_small_changes():
+    means = [0.90, 0.95, 0.951, 0.9512, 0.9513]
+    assert im.flat_end(means, 0.5e-3, 1) == 3
+    assert im.flat_end(means, 0.5e-3, 2) == 4
+    assert im.flat_end(means, 0.5e-3, 3) is None
+    assert im.flat_end(means, 2e-3, 2) == 3
+
+
+def test_flat_end_restarts_the_count_after_a_step_in_either_direction():
+    for sign in (1, -1):
+        means = [0.9, 0.9 + sign * 1e-4, 0.9 + sign * 2e-3, 0.9 + sign * 2.1e-3, 0.9 + sign * 2.2e-3]
+        assert im.flat_end(means, 0.5e-3, 2) == 4
+
+
+def test_flat_end_refuses_garbled_means_and_limits():
+    with pytest.raises(im.MeasureError):
+        im.flat_end([0.9, float("nan"), 0.9], 1e-3, 1)
+    with pytest.raises(im.MeasureError):
+        im.flat_end([0.9, 0.9], 0.0, 1)

@@ -5,7 +5,7 @@ import math
 from simq import lane_measure as lm
 from simq.lane_measure import MeasureError
 
-__all__ = ["MeasureError", "crossing_skews", "skew_figures"]
+__all__ = ["MeasureError", "block_means", "crossing_skews", "flat_end", "skew_figures"]
 
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 
@@ -58,3 +58,51 @@ def skew_figures(times, true, comp, vdd, start, period, cycles):
         figures[f"{edge}_spread_deg"] = max(degrees) - min(degrees)
     figures["worst_deg"] = lm.worst([figures["rise_deg"], figures["fall_deg"]], "crossing skews")
     return figures
+
+
+def block_means(times, values, start, period, cycles):
+    """Means of values over successive blocks of whole cycles from start, to the end of the samples.
+
+    Each mean is the trapezoid integral over its block, with the ends interpolated.
+    """
+    if period is None or not period > 0 or not math.isfinite(period):
+        raise MeasureError(f"period of {period!r} s")
+    if cycles < 1:
+        raise MeasureError(f"blocks of {cycles} cycles")
+    times, values = lm.check_waveform(times, values, "vdcc")
+    span = cycles * period
+    count = int(math.floor((times[-1] - start) / span + 1e-9))
+    if start < times[0] or count < 1:
+        raise MeasureError(f"no whole block of {cycles} cycles from {start:g} s")
+    means = []
+    for k in range(count):
+        begin, end = start + k * span, start + (k + 1) * span
+        inside = [(t, v) for t, v in zip(times, values) if begin < t < end]
+        points = [(begin, _level(times, values, begin))] + inside + [(end, _level(times, values, end))]
+        area = sum((b[0] - a[0]) * (a[1] + b[1]) / 2 for a, b in zip(points, points[1:]))
+        means.append(area / span)
+    return means
+
+
+def flat_end(means, limit, count):
+    """Index of the first block that ends count successive changes of the block mean within limit, or None."""
+    if not limit > 0 or count < 1:
+        raise MeasureError(f"a flatness of {limit!r} over {count!r} blocks")
+    run = 0
+    for k in range(1, len(means)):
+        if not all(math.isfinite(value) for value in means[k - 1:k + 1]):
+            raise MeasureError(f"block mean {k} is not a number")
+        run = run + 1 if abs(means[k] - means[k - 1]) < limit else 0
+        if run >= count:
+            return k
+    return None
+
+
+def _level(times, values, at):
+    for k in range(1, len(times)):
+        if times[k] >= at:
+            if times[k] == times[k - 1]:
+                return values[k]
+            share = (at - times[k - 1]) / (times[k] - times[k - 1])
+            return values[k - 1] + share * (values[k] - values[k - 1])
+    return values[-1]
