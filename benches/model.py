@@ -5,8 +5,10 @@ import argparse
 import json
 import math
 import os
+import re
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -20,11 +22,155 @@ from simq.line_measure import MeasureError  # noqa: E402
 RATES = [500e6 + 10e6 * k for k in range(31)]
 LOCK_RATE = 500e6
 
+# the line's lag shapes the step response but moves neither the landing nor the lock time
+# (ff, extracted line: bw_ratio_min 0.010741 with it and 0.010740 without), so it is not measured
+PARTS = ("trim", "preset", "loop_capacitor", "switched", "detector", "dcc", "sensor")
+# the model's band decisions read the settled delay at the search voltage and its guard reads the
+# settled vctrl, so these margins only cover interpolation between the tables' points
+SEARCH_MARGIN_DEG = 2.0
+GUARD_MARGIN_V = 0.02
+MISSING_BAND = re.compile(r"has no band (\d)")
+
 
 def folder_for(corner):
     if "SIGNOFF_DIR" in os.environ:
         return Path(os.environ["SIGNOFF_DIR"])
     return ROOT / "build" / "model" / corner
+
+
+def search_bands(phase, margin=SEARCH_MARGIN_DEG):
+    """Bands that the 3-bit band search from band 4 tries, and the bands it can end on.
+
+    phase(band) gives q's phase at the search voltage, or None for a band not measured yet, whose
+    branch is then left. A decision within margin of 90 degrees is followed both ways.
+    """
+    tried, ended = set(), set()
+
+    def walk(band, bit):
+        tried.add(band)
+        value = phase(band)
+        if value is None:
+            return
+        outcomes = ([True] if value > 90 - margin else []) + ([False] if value < 90 + margin else [])
+        for slow in outcomes:
+            kept = band & ~(1 << bit) if slow else band
+            if bit == 0:
+                ended.add(kept)
+            else:
+                walk(kept | (1 << (bit - 1)), bit - 1)
+
+    walk(model.RESET_BAND, 2)
+    return tried | ended, ended
+
+
+def guard_bands(lock, band, inner, margin=GUARD_MARGIN_V):
+    """Bands that the guard step can reach from band, at most two moves and never back.
+
+    lock(band) gives the settled vctrl at trim 0, None where the band holds nowhere in the tables
+    (both moves are then followed), or raises KeyError for a band not measured yet.
+    """
+    reached = set()
+
+    def walk(band, moves, direction):
+        reached.add(band)
+        if moves == 2:
+            return
+        try:
+            vctrl = lock(band)
+        except KeyError:
+            return
+        if direction >= 0 and band < 7 and (vctrl is None or vctrl < inner[0] + margin):
+            walk(band + 1, moves + 1, 1)
+        if direction <= 0 and band > 0 and (vctrl is None or vctrl > inner[1] - margin):
+            walk(band - 1, moves + 1, -1)
+
+    walk(band, 0, 0)
+    return reached
+
+
+def visited_bands(fit, rates):
+    """Every band that the cold start can use at these rates, on the bands measured so far."""
+    search = fit["preset"]["search_v"]
+    measured = fit["delay"]["bands"]
+    taps = fit["sensor"]["taps"]
+    inner = (taps["011"] * fit["vdd"], taps["100"] * fit["vdd"])
+    needed = set()
+    for fin in rates:
+        loop = model.Loop(fit, fin, vctrl=search)
+
+        def phase(band):
+            if band not in measured:
+                return None
+            return 360.0 * sum(loop.delays(band, search)) / 2 * fin
+
+        def lock(band):
+            if band not in measured:
+                raise KeyError(band)
+            return model.lock_vctrl(fit, fin, band)
+
+        tried, ended = search_bands(phase)
+        needed |= tried
+        for band in ended:
+            needed |= guard_bands(lock, band, inner)
+    return needed
+
+
+def band_tables(where, bands, tables):
+    """Delay and pump tables of the named bands, measured once each and merged in band order."""
+    points = block_fit.delay_points(where.vdd)
+    for band in sorted(set(bands) - set(tables)):
+        started = time.perf_counter()
+        place = replace(where, folder=where.folder / f"band{band}")
+        tables[band] = (block_fit.measure_delay(place, [band], points), block_fit.measure_pump(place, [band]))
+        print(f"model: delay and pump, band {band}: {time.perf_counter() - started:.1f} s", file=sys.stderr)
+    order = sorted(tables)
+    delay = {"bands": order, "vctrl_v": list(points), "rise_s": [], "fall_s": []}
+    pump = {"bands": order, "vctrl_v": tables[order[0]][1]["vctrl_v"], "up_a": [], "down_a": []}
+    for band in order:
+        band_delay, band_pump = tables[band]
+        if band_pump["vctrl_v"] != pump["vctrl_v"]:
+            raise block_fit.FitError(f"the pump sweep of band {band} ran on other points")
+        for key in ("rise_s", "fall_s"):
+            delay[key] += band_delay[key]
+        for key in ("up_a", "down_a"):
+            pump[key] += band_pump[key]
+    return delay, pump
+
+
+def measure_fit(corner, folder):
+    """The model's fit, with the delay and pump measured at the bands that the cold start can use."""
+    fit = block_fit.measure(corner, folder, parts=PARTS)
+    where = block_fit.setting(corner, folder)
+    tables, wanted = {}, {model.RESET_BAND}
+    started = time.perf_counter()
+    while wanted - set(tables):
+        fit["delay"], fit["pump"] = band_tables(where, wanted, tables)
+        wanted = visited_bands(fit, RATES)
+    fit["seconds"]["delay_pump"] = round(time.perf_counter() - started, 1)
+    bands = ", ".join(map(str, sorted(tables)))
+    fit["run"] = (f"simq.fit at {where.corner} ({where.vdd:g} V, {where.temp:g} C) on one core: "
+                  + ", ".join(f"{part} {value:.0f} s" for part, value in fit["seconds"].items())
+                  + f", {sum(fit['seconds'].values()):.0f} s in all; delay and pump at bands {bands} "
+                  f"from 0 to {where.vdd:g} V, the bands that the cold start can use at "
+                  f"{RATES[0] / 1e6:.0f} to {RATES[-1] / 1e6:.0f} MHz")
+    model.load_fit(fit)
+    return fit, where, tables
+
+
+def sweep(fit, where, tables, folder):
+    """The cold start at every rate; a band that the prediction left out is measured and the sweep run again."""
+    while True:
+        try:
+            return fit, logic_sim.sweep(fit, RATES, folder / "sweep")
+        except logic_sim.LogicSimError as exc:
+            found = MISSING_BAND.search(str(exc))
+            if not found or int(found.group(1)) in tables:
+                raise
+            band = int(found.group(1))
+            print(f"model: the cold start reached band {band}, which the band prediction left out; "
+                  f"measuring it and running again", file=sys.stderr)
+            fit["delay"], fit["pump"] = band_tables(where, [band], tables)
+            model.load_fit(fit)
 
 
 def sweep_figures(fit, results):
@@ -113,12 +259,13 @@ def main():
 
     started = time.perf_counter()
     try:
-        fit = block_fit.measure(None if "SIGNOFF_DIR" in os.environ else corner, folder / "fit")
+        fit, where, tables = measure_fit(None if "SIGNOFF_DIR" in os.environ else corner, folder / "fit")
         measured = time.perf_counter()
+        fit, results = sweep(fit, where, tables, folder)
         (folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
-        results = logic_sim.sweep(fit, RATES, folder / "sweep")
         figures, rows, unlocked = sweep_figures(fit, results)
-        cold = logic_sim.cold_start(fit, LOCK_RATE, folder / "cold")
+        # the cold start at the lock rate is the sweep's own run at that rate, with the same settings
+        cold = results[RATES.index(LOCK_RATE)]
         figures.update(fit_figures(fit, rows))
     except (block_fit.FitError, model.ModelError, spice.SimulationError, WaveformError, MeasureError,
             logic_sim.LogicSimError, FileNotFoundError) as exc:

@@ -1,3 +1,4 @@
+import copy
 import importlib.util
 from pathlib import Path
 
@@ -85,3 +86,142 @@ def test_ringing_rates_are_counted_and_left_out_of_the_step_check(bench, monkeyp
                         lambda *a, **k: (_ for _ in ()).throw(model.ModelError("band 4 does not lock")))
     with pytest.raises(model.ModelError, match="does not lock"):
         bench.sweep_figures(fit, rows)
+
+
+def test_search_follows_the_decisions_from_band_4(bench):
+    # slower bands lag more; band 4 is too slow, 2 is fast and 3 is fast
+    tried, ended = bench.search_bands(lambda band: 57.0 + 10.0 * band)
+    assert tried == {2, 3, 4} and ended == {3}
+    # a swapped sign sends the search the other way
+    tried, ended = bench.search_bands(lambda band: 127.0 - 10.0 * band)
+    assert tried == {4, 6, 7} and ended == {7}
+
+
+def test_search_can_end_on_a_band_it_never_tried(bench):
+    tried, ended = bench.search_bands(lambda band: 120.0)
+    assert ended == {0} and tried == {0, 1, 2, 4}
+
+
+def test_search_follows_a_decision_near_90_degrees_both_ways(bench):
+    tried, ended = bench.search_bands(lambda band: {4: 89.0}.get(band, 60.0 + 10.0 * band), margin=2.0)
+    assert tried == {2, 3, 4, 5, 6} and ended == {2, 3, 4}
+    tried, ended = bench.search_bands(lambda band: {4: 87.0}.get(band, 60.0 + 10.0 * band), margin=2.0)
+    assert 2 not in tried
+
+
+def test_search_leaves_a_branch_at_a_band_not_measured(bench):
+    tried, ended = bench.search_bands(lambda band: 80.0 if band == 4 else None)
+    assert tried == {4, 6} and ended == set()
+
+
+INNER = (0.65, 1.05)
+
+
+def test_guard_moves_up_below_the_inner_window_and_stops_inside(bench):
+    locks = {4: 0.60, 5: 0.80}
+    assert bench.guard_bands(locks.get, 4, INNER) == {4, 5}
+    locks = {4: 1.10, 3: 0.80}
+    assert bench.guard_bands(locks.get, 4, INNER) == {3, 4}
+
+
+def test_guard_never_moves_back_and_moves_at_most_twice(bench):
+    locks = {4: 0.60, 5: 1.10}
+    assert bench.guard_bands(locks.get, 4, INNER) == {4, 5}
+    locks = {2: 0.60, 3: 0.60, 4: 0.60, 5: 0.60}
+    assert bench.guard_bands(locks.get, 2, INNER) == {2, 3, 4}
+
+
+def test_guard_near_a_tap_and_without_a_lock_follows_both_moves(bench):
+    locks = {4: 0.66, 5: 0.80}
+    assert bench.guard_bands(locks.get, 4, INNER, margin=0.02) == {4, 5}
+    assert bench.guard_bands(locks.get, 4, INNER, margin=0.005) == {4}
+    locks = {4: None, 3: 0.8, 5: 0.8}
+    assert bench.guard_bands(lambda band: locks[band], 4, INNER) == {3, 4, 5}
+
+
+def test_guard_stops_at_a_band_not_measured(bench):
+    def lock(band):
+        if band != 4:
+            raise KeyError(band)
+        return 0.5
+    assert bench.guard_bands(lock, 4, INNER) == {4, 5}
+
+
+def test_visited_bands_follow_band_4s_decision(bench):
+    fit = ideal_fit(bands=(3, 4))
+    # band 4 holds T/4 at 0.9 V, so at a search voltage of 1.1 V it reads 7 degrees fast and the
+    # search tries band 6 next; 80 ps more delay makes it 7 degrees slow, and the search tries 2
+    fit["preset"]["search_v"] = 1.1
+    assert bench.visited_bands(fit, [FIN]) == {4, 6}
+    slow = copy.deepcopy(fit)
+    for key in ("rise_s", "fall_s"):
+        slow["delay"][key] = [[value + 80e-12 for value in row] for row in slow["delay"][key]]
+    assert bench.visited_bands(slow, [FIN]) == {2, 4}
+
+
+def band_table(band, points=(0.0, 0.9, 1.8)):
+    delay = {"bands": [band], "vctrl_v": list(points), "rise_s": [[1e-10 * (band + 1)] * len(points)],
+             "fall_s": [[1e-10 * (band + 1)] * len(points)]}
+    pump = {"bands": [band], "vctrl_v": list(points), "up_a": [[1e-4] * len(points)],
+            "down_a": [[1e-4] * len(points)]}
+    return delay, pump
+
+
+def test_band_tables_measure_each_band_once_and_merge_in_order(bench, monkeypatch, tmp_path):
+    measured = []
+
+    def delay(place, bands, points):
+        measured.append(bands[0])
+        return band_table(bands[0], points)[0]
+
+    monkeypatch.setattr(bench.block_fit, "measure_delay", delay)
+    monkeypatch.setattr(bench.block_fit, "measure_pump", lambda place, bands: band_table(bands[0])[1])
+    monkeypatch.setattr(bench.block_fit, "delay_points", lambda vdd: [0.0, 0.9, 1.8])
+    where = bench.block_fit.Setting("tt", 1.8, 27.0, tmp_path, "")
+    tables = {}
+    bench.band_tables(where, [6, 4], tables)
+    found_delay, found_pump = bench.band_tables(where, [4, 5], tables)
+    assert measured == [4, 6, 5]
+    assert found_delay["bands"] == [4, 5, 6] and found_pump["bands"] == [4, 5, 6]
+    assert [row[0] for row in found_delay["rise_s"]] == pytest.approx([5e-10, 6e-10, 7e-10])
+
+
+def test_band_tables_refuse_pump_sweeps_on_other_points(bench, monkeypatch, tmp_path):
+    monkeypatch.setattr(bench.block_fit, "measure_delay", lambda place, bands, points: band_table(bands[0])[0])
+    monkeypatch.setattr(bench.block_fit, "measure_pump",
+                        lambda place, bands: band_table(bands[0], (0.0, 0.9 + 0.1 * bands[0], 1.8))[1])
+    monkeypatch.setattr(bench.block_fit, "delay_points", lambda vdd: [0.0, 0.9, 1.8])
+    where = bench.block_fit.Setting("tt", 1.8, 27.0, tmp_path, "")
+    with pytest.raises(bench.block_fit.FitError, match="other points"):
+        bench.band_tables(where, [3, 4], {})
+
+
+def test_sweep_measures_a_band_left_out_and_runs_again(bench, monkeypatch, tmp_path):
+    calls, added = [], []
+
+    def sweep(fit, rates, folder):
+        calls.append(1)
+        if len(calls) == 1:
+            raise bench.logic_sim.LogicSimError("crashed: fit item delay.rise_s has no band 3 (measured: 4)")
+        return ["done"]
+
+    def tables(where, bands, known):
+        added.extend(bands)
+        known.update({band: None for band in bands})
+        return "delay", "pump"
+
+    monkeypatch.setattr(bench.logic_sim, "sweep", sweep)
+    monkeypatch.setattr(bench, "band_tables", tables)
+    monkeypatch.setattr(bench.model, "load_fit", lambda fit: fit)
+    fit, results = bench.sweep({}, None, {4: None}, tmp_path)
+    assert results == ["done"] and added == [3] and fit["delay"] == "delay"
+
+
+@pytest.mark.parametrize("message", ["the simulation failed", "fit item delay.rise_s has no band 4"])
+def test_sweep_fails_on_other_crashes_and_on_a_band_already_measured(bench, monkeypatch, tmp_path, message):
+    def sweep(fit, rates, folder):
+        raise bench.logic_sim.LogicSimError(message)
+
+    monkeypatch.setattr(bench.logic_sim, "sweep", sweep)
+    with pytest.raises(bench.logic_sim.LogicSimError):
+        bench.sweep({}, None, {4: None}, tmp_path)
