@@ -49,6 +49,22 @@ A bench that stopped on its model
    discarded the lock figures that the transistors had already given. The model's part now
    prints no ``step_error_pct`` and the transistor figures stand.
 
+Delay tables that followed the band measured before
+   The model bench first measured each band's delay table in a run of its own. The delay run
+   seeds each band's first period from the band before it, so a band measured alone started
+   from 750 ps and its fastest point ran at a period up to 6% away (band 4, ff, extracted
+   line). Its table moved by up to 1.1%, and bw_ratio_min and bw_ratio_max by +0.9% and
+   -0.6%. Points whose measurement period differed by only 0.1% moved by 0.4 to 0.6% (band 7,
+   0.5 to 0.7 V), so the table carries about half a percent of numerical spread at each point,
+   and the rows about 1% through its slope. The bands are still measured one at a time, and
+   the comparison stands in the bench's before and after figures.
+
+An idle first cycle charged vdcc
+   With the duty integrator in the input-buffer bench, the input's first edge came a period
+   after the start, and for that period the DCC sourced its full current into vdcc, which rose
+   8 to 12 mV above its start (ss, 800 and 500 MHz). The input now toggles from the start, and
+   vdcc stays within 2 mV of it.
+
 Delay line
 ----------
 
