@@ -6,12 +6,15 @@ import json
 import os
 import re
 import sys
+import time as clock
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from simq import kit, spice  # noqa: E402
+import numpy as np  # noqa: E402
+
+from simq import kit, ngshared, spice  # noqa: E402
 from simq import line_measure as measure  # noqa: E402
 
 INBUF = ROOT / "spice" / "simq_inbuf.spice"
@@ -25,16 +28,30 @@ LOCK_RATES = (500e6, 800e6)
 # inner points that lock near this span of rates run at their own lock period
 RERUN_RATES = (490e6, 815e6)
 BANDS = range(8)
+POINTS = (0.5, 0.65, 0.95, 1.05, 1.2)
 OUTPUTS = ("i", "ib", "q", "qb", "d180", "d180b")
 
 # bench clock
 EDGE = 60e-12
-CYCLES = 2.6
-# runs at the lock period take one more cycle and a tighter truncation, because the plain
-# settings read the rise and fall difference up to 1.5 ps off
-LOCK_CYCLES = 3.6
-LOCK_OPTIONS = "trtol=3"
-PLAIN_OPTIONS = "trtol=7"
+# a largest step of a hundredth of the band's fastest period, because at T/50 the delays
+# wander by 0.3 ps a cycle (4 ps at the slow end), which no flatness test can tell from drift
+STEPS = 100
+FIRST_DELAY = 250e-12
+LONGEST_PERIOD = 6e-9
+
+# settling of every point: read at least ten cycles after a step of vctrl, band or clock,
+# once three cycles' rise delays lie within 0.1 ps and so do their fall delays
+SETTLE_CYCLES = 10
+FLAT_CYCLES = 3
+FLAT_TOLERANCE = 0.1e-12
+CAP_CYCLES = 40
+# a point whose lock period the estimate missed is re-timed after a few cycles, when its
+# delay is within about 1% of its settled value, rather than after it settles
+EARLY_CYCLES = 4
+EARLY_MISS = 0.03
+LOCK_MISS = 0.02
+FIRST_MISS = 0.15
+RETIMES = 3
 
 LOAD_CELLS = """
 .subckt line_lane in vdd vss
@@ -68,13 +85,6 @@ cdown down vss 5f
 cup up vss 5f
 .ends line_next
 """
-
-
-def vctrl_points(vdd):
-    # 0.1 V steps over the window, the floor at 0 V for the presets' slow starts, and vdd
-    grid = [round(0.5 + 0.1 * k, 2) for k in range(8)]
-    points = set(grid) | {0.0, INNER[0], INNER[1], SEARCH, round(vdd, 3)}
-    return sorted(points)
 
 
 def setup(name="line", description=__doc__, netlist=EXTRACTED, argv=None):
@@ -127,20 +137,12 @@ def loads():
     return driver_copy() + LOAD_CELLS
 
 
-def transient(vdd, cycles=CYCLES):
-    return [
-        f"let width = period/2 - {EDGE:g}",
-        f"alter @vclock[pulse] = [ 0 {vdd} 0 {EDGE:g} {EDGE:g} $&width $&period ]",
-        f"alter @vclockb[pulse] = [ {vdd} 0 0 {EDGE:g} {EDGE:g} $&width $&period ]",
-        "let step = period/50",
-        f"let stop = {cycles}*period",
-        "tran $&step $&stop 0 $&step",
-    ]
-
-
-def driven_line(period, control):
+def driven_line(period, control, band=0, vdd=None):
     """Supplies, the two driven clocks, vctrl, the bands, the line and its loads."""
     width = period / 2 - EDGE
+    levels = [vdd if (band >> bit) & 1 else 0 for bit in range(3)]
+    if band and vdd is None:
+        raise measure.MeasureError(f"band {band} needs the supply for its band levels")
     lines = [
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
@@ -154,9 +156,9 @@ def driven_line(period, control):
         "cw_midi midi vss 10f",
         "cw_midib midib vss 10f",
         f"vcontrol vctrl 0 {control}",
-        "vband0 band0 0 0",
-        "vband1 band1 0 0",
-        "vband2 band2 0 0",
+        f"vband0 band0 0 {levels[0]:g}",
+        f"vband1 band1 0 {levels[1]:g}",
+        f"vband2 band2 0 {levels[2]:g}",
         "xline midib midi q qb d180 d180b vctrl band0 band1 band2 vdd vss simq_delay_line",
     ]
     lines += [f"xload_{name} {name} vdd vss line_load" for name in OUTPUTS]
@@ -164,168 +166,272 @@ def driven_line(period, control):
     return lines
 
 
-def deck(includes, vdd, points):
-    lines = ["line bench"]
-    lines += [f".include {path}" for path in includes]
-    lines.append(loads())
-    lines += driven_line(3e-9, 0.8)
-    lines += [".options method=trap klu", ".control", "set wr_singlescale", "let first = 750p"]
-    half = vdd / 2
-    lags = [
-        f"meas tran riselag trig v(i) val={half} rise=2 targ v(q) val={half} rise=2",
-        f"meas tran falllag trig v(i) val={half} fall=2 targ v(q) val={half} fall=2",
-        "let lockperiod = 2*(riselag + falllag)",
-    ]
-    locked = [f"option {LOCK_OPTIONS}", *transient(vdd, LOCK_CYCLES), f"option {PLAIN_OPTIONS}", *lags]
-    descending = list(reversed(points))
-    for band in BANDS:
-        for bit in range(3):
-            lines.append(f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}")
-        lines += ["let guess = 1.2*first", "let previous = guess"]
-        for index, point in enumerate(descending):
-            # each point runs near the rate it would lock, at a delay extrapolated from the last two points
-            lines.append(f"alter vcontrol dc = {point}")
-            if index >= 2:
-                slope = (point - descending[index - 1]) / (descending[index - 1] - descending[index - 2])
-                lines += [f"let estimate = guess + (guess - previous)*{slope:.6g}",
-                          "if estimate < guess", "let estimate = guess", "end"]
-            else:
-                lines.append("let estimate = guess")
-            lines += ["let period = 4*estimate", "if period > 6n", "let period = 6n", "end"]
-            if INNER[0] - 1e-9 <= point <= INNER[1] + 1e-9:
-                # a point that locks near the rate span runs at its lock period with tight truncation,
-                # again at the measured lock period if the estimate missed it by more than 2%
-                lines += [
-                    "let lockrun = 0",
-                    f"if period > {1 / RERUN_RATES[1]:.6e}",
-                    f"if period < {1 / RERUN_RATES[0]:.6e}",
-                    "let lockrun = 1",
-                    "end",
-                    "end",
-                    "if lockrun > 0.5",
-                    *locked,
-                    "else",
-                    *transient(vdd),
-                    *lags,
-                    "end",
-                    "let again = 0",
-                    f"if lockperiod > {1 / RERUN_RATES[1]:.6e}",
-                    f"if lockperiod < {1 / RERUN_RATES[0]:.6e}",
-                    "if lockrun < 0.5",
-                    "let again = 1",
-                    "end",
-                    "if abs(period - lockperiod) > 0.02*lockperiod",
-                    "let again = 1",
-                    "end",
-                    "end",
-                    "end",
-                    "if again > 0.5",
-                    "let period = lockperiod",
-                    *locked,
-                    "end",
-                ]
-            else:
-                lines += [*transient(vdd), *lags]
-            lines += ["let previous = guess", "let guess = lockperiod/4"]
-            if index == 0:
-                lines.append("let first = guess")
-            lines += [
-                f"wrdata point_{band}_{index}.txt " + " ".join(f"v({name})" for name in OUTPUTS),
-                f"echo period_{band}_{index} = $&period",
-            ]
-    lines += [".endc", ".end", ""]
+class Band:
+    """One band's transient, held open in libngspice and advanced a whole number of clock cycles at a time."""
+
+    def __init__(self, session, vdd, period):
+        self.session, self.vdd, self.period = session, vdd, period
+        self.boundary = 0.0
+        self.cycles = 0
+
+    def advance(self, count):
+        # stop in the clock's low phase, so that a re-timed clock starts cleanly at the boundary
+        self.boundary += count * self.period
+        self.cycles += count
+        self.session.run_until(self.boundary - self.period / 20)
+
+    def set_control(self, value):
+        self.session.alter("vcontrol", value)
+
+    def retime(self, period):
+        width = period / 2 - EDGE
+        for source, low, high in (("vclock", 0, self.vdd), ("vclockb", self.vdd, 0)):
+            self.session.command(f"alter @{source}[pulse] = [ {low:g} {high:g} {self.boundary:.12g} "
+                                 f"{EDGE:g} {EDGE:g} {width:.9g} {period:.9g} ]")
+        self.period = period
+
+    def waves(self, start):
+        time = self.session.vector("time")
+        # a resumed transient repeats its last time point
+        keep = np.append(np.diff(time) > 0, True)
+        first = max(int(np.searchsorted(time, start - self.period)) - 1, 0)
+        keep[:first] = False
+        waves = {"time": time[keep]}
+        for name in SAVED:
+            waves[name] = self.session.vector(f"v({name})")[keep]
+        return {key: list(value) for key, value in waves.items()}
+
+    def delays(self, start):
+        waves = self.waves(start)
+        half = self.vdd / 2
+        found = [measure.cycle_delays(waves["time"], waves["i"], waves["q"], half, edge, start, ("i", "q"))
+                 for edge in ("rise", "fall")]
+        return found[0], found[1], waves
+
+
+SAVED = ("i", "q", "qb", "d180")
+
+
+def band_deck(models, vdd, band, period, control, stop):
+    lines = ["line bench, one band", models, loads()]
+    lines += driven_line(period, control, band, vdd)
+    step = period / STEPS
+    lines += [".options method=trap klu", f".tran {step:.6g} {stop:.6g} 0 {step:.6g}", ".end", ""]
     return "\n".join(lines)
 
 
-def read_point(folder, band, index, vdd, period):
-    rows = spice.read_wrdata(folder / f"point_{band}_{index}.txt")
-    if len(rows[0]) != 1 + len(OUTPUTS):
-        raise measure.MeasureError(f"point {band}/{index}: expected {1 + len(OUTPUTS)} columns")
-    time = [r[0] for r in rows]
-    wave = {name: [r[1 + k] for r in rows] for k, name in enumerate(OUTPUTS)}
-    level = vdd / 2
-    start = period
-    first = measure.stage_delay(time, wave["i"], wave["q"], level, start, ("i", "q"))
-    second = measure.stage_delay(time, wave["q"], wave["d180"], level, start, ("q", "d180"))
-    # q rises as qb falls; their gap is the stage's half skew
-    skew = measure.edge_skew(time, wave["q"], "rise", wave["qb"], "fall", level, start, ("q", "qb"))
-    return first, second, skew
+def locks_in_range(period, rates):
+    return rates[0] <= 1.0 / period <= rates[1]
 
 
-def main():
-    corner, vdd, temp, folder, includes = setup()
-    points = vctrl_points(vdd)
+class FirstMissed(Exception):
+    """The band's first point runs far from its lock period, so its largest step is wrong."""
+
+    def __init__(self, delay):
+        super().__init__(delay)
+        self.delay = delay
+
+
+def settle(band, name, lock_rates, first=False):
+    """Advance one point until its stage is flat, re-timing the clock to the lock period where it locks in range."""
+    retimes = 0
+    start = band.boundary
+    begun = band.cycles
+    band.advance(EARLY_CYCLES)
+    rise, fall, waves = band.delays(start)
+    if rise and fall:
+        lock = 2.0 * (rise[-1] + fall[-1])
+        if first and abs(band.period - lock) > FIRST_MISS * lock:
+            raise FirstMissed(lock / 4)
+        if lock_rates and locks_in_range(lock, lock_rates) and abs(band.period - lock) > EARLY_MISS * lock:
+            band.retime(lock)
+            retimes += 1
+            start = band.boundary
+            rise, fall = [], []
+    while True:
+        band.advance(max(SETTLE_CYCLES - min(len(rise), len(fall)), 1))
+        rise, fall, waves = band.delays(start)
+        count = measure.flat_count(rise, fall, SETTLE_CYCLES, FLAT_CYCLES, FLAT_TOLERANCE)
+        if count is None and min(len(rise), len(fall)) < CAP_CYCLES:
+            continue
+        found = measure.settled_delays(rise, fall, SETTLE_CYCLES, FLAT_CYCLES, FLAT_TOLERANCE, CAP_CYCLES, name)
+        lock = 2.0 * (found["rise"] + found["fall"])
+        if (lock_rates and retimes < RETIMES and locks_in_range(lock, lock_rates)
+                and abs(band.period - lock) > LOCK_MISS * lock):
+            band.retime(lock)
+            retimes += 1
+            start = band.boundary
+            rise, fall = [], []
+            continue
+        break
+    found["period"] = band.period
+    found["retimes"] = retimes
+    found["run"] = band.cycles - begun
+    # the second stage and the half skew are read on the last whole cycle
+    level = band.vdd / 2
+    last = measure.crossings(waves["time"], waves["i"], level, "rise", "i")[-2]
+    second = measure.stage_delay(waves["time"], waves["q"], waves["d180"], level, last, ("q", "d180"))
+    found["second"] = second["mean"]
+    found["skew"] = measure.edge_skew(waves["time"], waves["q"], "rise", waves["qb"], "fall", level, last,
+                                      ("q", "qb"))
+    return found
+
+
+def estimate(order, done, previous, index, first_guess):
+    """Expected delay of the point order[index] from the band's points so far and the band before."""
+    if index == 0:
+        return first_guess
+    last = done[order[index - 1]]
+    if previous and order[index] in previous and order[index - 1] in previous:
+        return last * previous[order[index]] / previous[order[index - 1]]
+    if index >= 2:
+        before = done[order[index - 2]]
+        slope = (order[index] - order[index - 1]) / (order[index - 1] - order[index - 2])
+        return max(last + (last - before) * slope, last)
+    return 1.1 * last
+
+
+def run_band(models, vdd, band, order, period, folder, previous, lock_window, lock_rates, first):
+    """Delays of one band at the points in order, in one transient; lock_rates None holds the clock."""
+    stop = len(order) * (RETIMES + 1) * CAP_CYCLES * LONGEST_PERIOD
+    deck = Path(folder) / f"band_{band}" / "line_band.sp"
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text(band_deck(models, vdd, band, period, order[0], stop))
     try:
-        source = measure.netlist_source(includes[-1])
-        found, _ = spice.run(deck(includes, vdd, points), folder, name="line")
-    except (measure.MeasureError, spice.SimulationError) as exc:
-        print(f"line: {exc}", file=sys.stderr)
-        return 1
+        return _run_band(deck, vdd, band, order, period, previous, lock_window, lock_rates, first)
+    except ngshared.NgspiceError as exc:
+        raise measure.MeasureError(f"band {band}: {exc}") from exc
 
-    table = {"delay": [], "rise": [], "fall": [], "second": [], "skew": [], "period": []}
-    try:
-        for band in BANDS:
-            rows = {key: [] for key in table}
-            for index in range(len(points)):
-                period = found.get(f"period_{band}_{index}")
-                if period is None:
-                    raise measure.MeasureError(f"point {band}/{index}: period not printed")
-                first, second, skew = read_point(folder, band, index, vdd, period)
-                rows["delay"].append(first["mean"])
-                rows["rise"].append(first["rise"])
-                rows["fall"].append(first["fall"])
-                rows["second"].append(second["mean"])
-                rows["skew"].append(skew)
-                rows["period"].append(period)
-            for key in table:
-                table[key].append(list(reversed(rows[key])))
 
-        window = [measure.band_interval(points, d, *WINDOW) for d in table["delay"]]
-        inner = [measure.band_interval(points, d, *INNER) for d in table["delay"]]
-        search = [measure.interpolate(points, d, SEARCH) for d in table["delay"]]
-        f_low, f_high = measure.lock_range_mhz(window)
-        figures = {
-            "f_low_mhz": f_low,
-            "f_high_mhz": f_high,
-            "overlap_pct": measure.overlap_pct(window),
-            "inner_overlap_pct": measure.overlap_pct(inner),
-            "false_lock_margin_pct": measure.false_lock_margin_pct(search, FALSE_LOCK_FREQUENCY),
-            "spacing_ratio": measure.spacing_ratio(window),
-            "band_span_min": measure.span_min(window),
-        }
-        worst = measure.rise_fall_at_lock(points, table["rise"], table["fall"], INNER, LOCK_RATES, table["period"])
-        figures.update({
-            "rise_fall_pct": 100.0 * abs(worst["share"]),
-            "rise_fall_signed_pct": 100.0 * worst["share"],
-            "rise_fall_band": worst["band"],
-            "rise_fall_vctrl": worst["vctrl"],
-            "rise_fall_rate_mhz": worst["rate"] * 1e-6,
-        })
-    except (measure.MeasureError, spice.SimulationError) as exc:
-        print(f"line: {exc}", file=sys.stderr)
-        return 1
+def _run_band(deck, vdd, band, order, period, previous, lock_window, lock_rates, first):
+    done, found_points = {}, {}
+    with ngshared.Session(deck.parent) as session:
+        session.source(deck)
+        session.save([f"v({name})" for name in SAVED])
+        run = Band(session, vdd, period)
+        for index, point in enumerate(order):
+            if index:
+                run.set_control(point)
+                if lock_rates is not None:
+                    delay = estimate(order, done, previous, index, period / 4)
+                    run.retime(min(4 * delay, LONGEST_PERIOD))
+            inside = lock_window[0] - 1e-9 <= point <= lock_window[1] + 1e-9
+            found = settle(run, f"band {band} at {point:g} V", lock_rates if inside else None,
+                           first and index == 0 and lock_rates is not None)
+            done[point] = 0.5 * (found["rise"] + found["fall"])
+            found_points[point] = found
+    return done, found_points
 
-    gains = []
-    for delay in table["delay"]:
-        low, high = measure.interpolate(points, delay, 0.75), measure.interpolate(points, delay, 0.95)
-        gains.append((low - high) / 0.2)
+
+def settled_table(models, vdd, bands, points, folder, lock_window=INNER, lock_rates=RERUN_RATES, period=None,
+                  log=None):
+    """Settled stage delays of every band at every vctrl point, each point started from the one before.
+
+    Each band runs as one transient from the operating point at its fastest point, and vctrl then
+    steps down through the points at a clock boundary. A point runs near its lock period (four
+    delays), or at period when one is given, and is read once its stage is flat by count; one
+    that does not go flat within CAP_CYCLES fails the table.
+    """
+    points = sorted(points)
+    order = list(reversed(points))
+    keys = ("rise", "fall", "second", "skew", "period", "cycles", "retimes", "run")
+    table = {key: [] for key in keys}
+    first_delays = []
+    previous = None
+    for band in bands:
+        started = clock.perf_counter()
+        if period is None and len(first_delays) >= 2:
+            ratio = min(max(first_delays[-1] / first_delays[-2], 1.05), 1.5)
+            guess = first_delays[-1] * ratio
+        elif period is None and first_delays:
+            guess = 1.2 * first_delays[-1]
+        else:
+            guess = period / 4 if period else FIRST_DELAY
+        for attempt in range(2):
+            clock_period = period or min(4 * guess, LONGEST_PERIOD)
+            try:
+                done, found_points = run_band(models, vdd, band, order, clock_period, folder, previous,
+                                              lock_window, None if period else lock_rates, first=attempt == 0)
+                break
+            except FirstMissed as missed:
+                guess = missed.delay
+        first_delays.append(done[order[0]])
+        previous = done
+        for key in keys:
+            table[key].append([found_points[point][key] for point in points])
+        if log:
+            log(f"band {band}: {clock.perf_counter() - started:.1f} s, {sum(table['run'][-1])} cycles, "
+                f"flat after " + ", ".join(map(str, table["cycles"][-1])))
+    table["delay"] = [[0.5 * (r + f) for r, f in zip(rise, fall)] for rise, fall in zip(table["rise"], table["fall"])]
+    table["vctrl"] = points
+    table["bands"] = list(bands)
+    return table
+
+
+def band_figures(points, table):
+    """Range, overlaps, false-lock margin, spacing, span and D at lock from a settled table."""
+    window = [measure.band_interval(points, d, *WINDOW) for d in table["delay"]]
+    inner = [measure.band_interval(points, d, *INNER) for d in table["delay"]]
+    search = [measure.interpolate(points, d, SEARCH) for d in table["delay"]]
+    f_low, f_high = measure.lock_range_mhz(window)
+    figures = {
+        "f_low_mhz": f_low,
+        "f_high_mhz": f_high,
+        "overlap_pct": measure.overlap_pct(window),
+        "inner_overlap_pct": measure.overlap_pct(inner),
+        "false_lock_margin_pct": measure.false_lock_margin_pct(search, FALSE_LOCK_FREQUENCY),
+        "spacing_ratio": measure.spacing_ratio(window),
+        "band_span_min": measure.span_min(window),
+    }
+    worst = measure.rise_fall_at_lock(points, table["rise"], table["fall"], INNER, LOCK_RATES, table["period"])
+    figures.update({
+        "rise_fall_pct": 100.0 * abs(worst["share"]),
+        "rise_fall_signed_pct": 100.0 * worst["share"],
+        "rise_fall_band": worst["band"],
+        "rise_fall_vctrl": worst["vctrl"],
+        "rise_fall_rate_mhz": worst["rate"] * 1e-6,
+    })
+    return figures
+
+
+def write_table(folder, name, source, corner, vdd, temp, table, figures, seconds):
     result = {
         "source": source,
         "corner": corner,
         "vdd": vdd,
         "temp": temp,
-        "vctrl": points,
-        "bands": list(BANDS),
+        "vctrl": table["vctrl"],
+        "bands": table["bands"],
         "delay_s": table["delay"],
         "rise_s": table["rise"],
         "fall_s": table["fall"],
         "second_stage_s": table["second"],
         "half_skew_s": table["skew"],
         "period_s": table["period"],
-        "gain_mid_s_per_v": gains,
+        "settled_cycles": table["cycles"],
+        "settling": {"minimum_cycles": SETTLE_CYCLES, "flat_cycles": FLAT_CYCLES,
+                     "tolerance_s": FLAT_TOLERANCE, "cap_cycles": CAP_CYCLES},
         "figures": figures,
+        "seconds": round(seconds, 1),
     }
-    (folder / "line_table.json").write_text(json.dumps(result, indent=1) + "\n")
+    (Path(folder) / f"{name}_table.json").write_text(json.dumps(result, indent=1) + "\n")
+
+
+def main():
+    corner, vdd, temp, folder, includes = setup()
+    started = clock.perf_counter()
+    models = "\n".join(f".include {path}" for path in includes)
+    try:
+        source = measure.netlist_source(includes[-1])
+        table = settled_table(models, vdd, BANDS, POINTS, folder,
+                              log=lambda text: print(f"line: {text}", file=sys.stderr, flush=True))
+        figures = band_figures(table["vctrl"], table)
+    except (measure.MeasureError, spice.SimulationError, ngshared.NgspiceError) as exc:
+        print(f"line: {exc}", file=sys.stderr)
+        return 1
+    seconds = clock.perf_counter() - started
+    write_table(folder, "line", source, corner, vdd, temp, table, figures, seconds)
+    figures["settled_cycles"] = sum(map(sum, table["run"]))
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
     return 0

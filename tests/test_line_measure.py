@@ -232,3 +232,97 @@ def test_rise_fall_checks_the_period_run():
 def test_rise_fall_refuses_bad_tables(rise, fall, periods):
     with pytest.raises(measure.MeasureError):
         measure.rise_fall_at_lock(LOCK_VCTRL, rise, fall, INNER, RATES, periods)
+
+
+# settling
+
+def drift(cycles, start, settled, tau):
+    return [settled + (start - settled) * math.exp(-k / tau) for k in range(cycles)]
+
+
+def test_cycle_delays_of_each_edge():
+    time, source = square(0.0, 0.0, cycles=5)
+    _, target = square(200e-12, 260e-12, cycles=5)
+    rise = measure.cycle_delays(time, source, target, 0.9, "rise", start=PERIOD)
+    fall = measure.cycle_delays(time, source, target, 0.9, "fall", start=PERIOD)
+    assert rise == pytest.approx([200e-12] * len(rise), abs=1e-13)
+    assert fall == pytest.approx([260e-12] * len(fall), abs=1e-13)
+    assert len(rise) == 4 and len(fall) == 4
+
+
+def test_cycle_delays_refuse_a_missing_edge():
+    time, source = square(0.0, 0.0, cycles=4)
+    _, target = square(200e-12, 200e-12, cycles=4)
+    # the target holds high through its second falling edge
+    broken = [1.8 if 1.5 * PERIOD < t < 2.4 * PERIOD else v for t, v in zip(time, target)]
+    with pytest.raises(measure.MeasureError, match="no fall edge between"):
+        measure.cycle_delays(time, source, broken, 0.9, "fall")
+
+
+def test_flat_count_of_an_exponential_drift():
+    # rise drifts 30 ps with a 4-cycle time constant, fall stays put
+    rise = drift(40, 330e-12, 300e-12, 4.0)
+    fall = [380e-12] * 40
+    count = measure.flat_count(rise, fall, 10, 3, 0.1e-12)
+    # the two steps over three cycles are within 0.1 ps once 30 ps * exp(-k/4) * (1 - exp(-0.5)) <= 0.1 ps
+    expected = next(n for n in range(10, 41) if rise[n - 3] - rise[n - 1] <= 0.1e-12)
+    assert count == expected
+    assert 20 <= count <= 25
+    found = measure.settled_delays(rise, fall, 10, 3, 0.1e-12, 40)
+    assert found == {"rise": rise[count - 1], "fall": 380e-12, "cycles": count}
+    assert found["rise"] == pytest.approx(300e-12, abs=0.2e-12)
+
+
+def test_flat_count_waits_for_the_slower_edge_in_either_order():
+    slow, quick = drift(40, 330e-12, 300e-12, 6.0), drift(40, 330e-12, 300e-12, 2.0)
+    one = measure.flat_count(slow, quick, 10, 3, 0.1e-12)
+    other = measure.flat_count(quick, slow, 10, 3, 0.1e-12)
+    assert one == other
+    assert one == measure.flat_count(slow, slow, 10, 3, 0.1e-12)
+    assert one > measure.flat_count(quick, quick, 10, 3, 0.1e-12)
+
+
+def test_a_flat_record_is_read_at_the_minimum():
+    assert measure.flat_count([300e-12] * 12, [310e-12] * 12, 10, 3, 0.1e-12) == 10
+    assert measure.flat_count([300e-12] * 9, [310e-12] * 9, 10, 3, 0.1e-12) is None
+
+
+def test_a_record_that_never_settles_fails_at_the_cap():
+    # a slow drift of 0.2 ps a cycle never meets 0.1 ps over three cycles
+    rise = [300e-12 + 0.2e-12 * k for k in range(40)]
+    fall = [310e-12] * 40
+    assert measure.flat_count(rise, fall, 10, 3, 0.1e-12) is None
+    with pytest.raises(measure.MeasureError, match="not flat within 40 cycles"):
+        measure.settled_delays(rise, fall, 10, 3, 0.1e-12, 40, "band 0 at 0.8 V")
+    # a ringing record, flat on average, fails the same way
+    ringing = [300e-12 + (0.3e-12 if k % 2 else -0.3e-12) for k in range(40)]
+    with pytest.raises(measure.MeasureError, match="not flat"):
+        measure.settled_delays(fall, ringing, 10, 3, 0.1e-12, 40)
+
+
+def test_a_short_record_is_not_read():
+    rise = drift(15, 330e-12, 300e-12, 4.0)
+    with pytest.raises(measure.MeasureError, match="neither flat nor at the cap"):
+        measure.settled_delays(rise, [380e-12] * 15, 10, 3, 0.1e-12, 40)
+
+
+def test_flat_beyond_the_cap_fails():
+    rise = drift(40, 330e-12, 300e-12, 4.0)
+    count = measure.flat_count(rise, [380e-12] * 40, 10, 3, 0.1e-12)
+    with pytest.raises(measure.MeasureError, match=f"not flat within {count - 1} cycles"):
+        measure.settled_delays(rise, [380e-12] * 40, 10, 3, 0.1e-12, count - 1)
+
+
+@pytest.mark.parametrize("rise, fall, minimum, window, tolerance", [
+    ([300e-12] * 12, [300e-12] * 11 + [math.nan], 10, 3, 0.1e-12),
+    ([300e-12] * 12, [300e-12] * 11 + [None], 10, 3, 0.1e-12),
+    ([300e-12] * 12, [300e-12] * 11 + [-1e-12], 10, 3, 0.1e-12),
+    ("300e-12", [300e-12] * 12, 10, 3, 0.1e-12),
+    ([300e-12] * 12, [300e-12] * 12, 10, 1, 0.1e-12),
+    ([300e-12] * 12, [300e-12] * 12, 2, 3, 0.1e-12),
+    ([300e-12] * 12, [300e-12] * 12, 10, 3, 0.0),
+    ([300e-12] * 12, [300e-12] * 12, 10, 3, math.inf),
+])
+def test_flat_count_refuses_garbled_input(rise, fall, minimum, window, tolerance):
+    with pytest.raises(measure.MeasureError):
+        measure.flat_count(rise, fall, minimum, window, tolerance)

@@ -378,54 +378,23 @@ def _line_lines(title, setting, period, control_source):
             + [".options method=trap klu"])
 
 
+# the settled delay table runs these points inside the range asked for, and the range's ends
+DELAY_SETTLED = (0.5, 0.65, 0.85, 1.05, 1.2)
+DELAY_CLEARANCE = 0.05
+
+
+def delay_table_points(points):
+    """The ends of the range and the settled grid inside it, clear of the ends."""
+    low, high = points[0], points[-1]
+    inside = [v for v in DELAY_SETTLED if low + DELAY_CLEARANCE < v < high - DELAY_CLEARANCE]
+    return sorted({low, high, *inside})
+
+
 def measure_delay(setting, bands, points):
-    line_bench = _line_bench()
-
-    edge = line_bench.EDGE
-    half = setting.vdd / 2
-    body = _line_lines("SIMQ loop model: stage delay against vctrl and band", setting, 3e-9, "0.8")
-    body += [".control", "set wr_singlescale", "let first = 750p"]
-    for band in bands:
-        body += [f"alter vband{bit} dc = {setting.vdd if (band >> bit) & 1 else 0}" for bit in range(3)]
-        body.append("let guess = 1.2*first")
-        # the fastest point runs twice, the first time only to find the period for this band
-        for index, point in enumerate([points[-1]] + list(reversed(points))):
-            index -= 1
-            # the period follows the last delay, so each point runs near the rate it would lock
-            body += [f"alter vcontrol dc = {point}",
-                     "let period = 4*guess",
-                     "if period > 6n",
-                     "let period = 6n",
-                     "end",
-                     f"let width = period/2 - {edge:g}",
-                     f"alter @vclock[pulse] = [ 0 {setting.vdd} 0 {edge:g} {edge:g} $&width $&period ]",
-                     f"alter @vclockb[pulse] = [ {setting.vdd} 0 0 {edge:g} {edge:g} $&width $&period ]",
-                     "let step = period/50",
-                     f"let stop = {line_bench.CYCLES}*period",
-                     "tran $&step $&stop 0 $&step",
-                     f"meas tran guess trig v(i) val={half} rise=2 targ v(q) val={half} rise=2"]
-            if index == 0:
-                body.append("let first = guess")
-            if index >= 0:
-                body += [f"wrdata delay_{band}_{index}.txt v(i) v(q)", f"echo period_{band}_{index} = $&period"]
-    body += [".endc", ".end", ""]
-    found, _ = spice.run("\n".join(body), setting.folder, "delay")
-
-    rise, fall = [], []
-    for band in bands:
-        rows_rise, rows_fall = [], []
-        for index in range(len(points)):
-            period = found.get(f"period_{band}_{index}")
-            if period is None:
-                raise FitError(f"delay run printed no period for band {band}, point {index}")
-            time, columns = wave(setting.folder / f"delay_{band}_{index}.txt", ("i", "q"))
-            delays = line_measure.stage_delay(list(time), list(columns["i"]), list(columns["q"]), half,
-                                              period, ("i", "q"))
-            rows_rise.append(delays["rise"])
-            rows_fall.append(delays["fall"])
-        rise.append(list(reversed(rows_rise)))
-        fall.append(list(reversed(rows_fall)))
-    return {"bands": list(bands), "vctrl_v": list(points), "rise_s": rise, "fall_s": fall}
+    table = _line_bench().settled_table(setting.models, setting.vdd, bands, delay_table_points(points),
+                                        setting.folder / "delay")
+    return {"bands": list(bands), "vctrl_v": table["vctrl"], "rise_s": table["rise"], "fall_s": table["fall"],
+            "settled_cycles": table["cycles"]}
 
 
 def _pump_levels(vdd, band, trim=0, state="up"):

@@ -75,6 +75,67 @@ def stage_delay(time, source, target, level, start=0.0, names=("source", "target
     return {"rise": rise, "fall": fall, "mean": 0.5 * (rise + fall)}
 
 
+def cycle_delays(time, source, target, level, edge, start=0.0, names=("source", "target")):
+    """Delay from each source edge at or after start to the next target edge of the same direction."""
+    source_edges = [t for t in crossings(time, source, level, edge, names[0]) if t >= start]
+    target_edges = crossings(time, target, level, edge, names[1])
+    delays = []
+    for k, origin in enumerate(source_edges):
+        following = [t for t in target_edges if t > origin]
+        if not following:
+            break
+        # a target edge past the next source edge belongs to a later cycle
+        if k + 1 < len(source_edges) and following[0] > source_edges[k + 1]:
+            raise MeasureError(f"{names[1]}: no {edge} edge between the {names[0]} edges at "
+                               f"{origin:g} and {source_edges[k + 1]:g} s")
+        delays.append(following[0] - origin)
+    return delays
+
+
+def _series(values, name):
+    if not isinstance(values, (list, tuple)):
+        raise MeasureError(f"{name}: not a list of delays")
+    for k, value in enumerate(values):
+        if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0.0):
+            raise MeasureError(f"{name}: cycle {k} holds {value!r}, not a positive delay")
+    return list(values)
+
+
+def flat_count(rise, fall, minimum, window, tolerance):
+    """Fewest cycles, at least minimum, after which the last window cycles' rise delays lie within
+    tolerance of each other and so do their fall delays; None while they do not."""
+    rise, fall = _series(rise, "rise delays"), _series(fall, "fall delays")
+    if not (isinstance(window, int) and isinstance(minimum, int) and 2 <= window <= minimum):
+        raise MeasureError(f"a flatness window of {window!r} cycles within a minimum of {minimum!r} is not usable")
+    if not (isinstance(tolerance, (int, float)) and math.isfinite(tolerance) and tolerance > 0.0):
+        raise MeasureError(f"flatness tolerance {tolerance!r} is not a positive time")
+    cycles = min(len(rise), len(fall))
+    for count in range(minimum, cycles + 1):
+        recent = (rise[count - window:count], fall[count - window:count])
+        if all(max(values) - min(values) <= tolerance for values in recent):
+            return count
+    return None
+
+
+def settled_delays(rise, fall, minimum, window, tolerance, cap, name="point"):
+    """Rise and fall delays of the cycle at which the stage went flat, with that cycle count.
+
+    The record holds one rise and one fall delay a cycle from the last step on. A record
+    that is not flat within cap cycles fails, and so does a short one that has not yet
+    reached cap, because the caller must run on before it reads.
+    """
+    count = flat_count(rise, fall, minimum, window, tolerance)
+    if count is not None and count <= cap:
+        return {"rise": rise[count - 1], "fall": fall[count - 1], "cycles": count}
+    cycles = min(len(rise), len(fall))
+    if cycles < cap:
+        raise MeasureError(f"{name}: {cycles} cycles recorded, neither flat nor at the cap of {cap}")
+    last = (rise[cap - window:cap], fall[cap - window:cap])
+    spread = max(max(values) - min(values) for values in last)
+    raise MeasureError(f"{name}: not flat within {cap} cycles (rise or fall moved {spread * 1e12:.3g} ps "
+                       f"over the last {window}, against {tolerance * 1e12:.3g} ps)")
+
+
 def interpolate(vctrl, delay, point):
     """Delay at one control voltage, linear between table points."""
     if len(vctrl) != len(delay) or len(vctrl) < 2:
