@@ -14,55 +14,37 @@ import line  # noqa: E402
 
 VCTRL = line.WINDOW[1]
 PERIOD = 1.25e-9
-CYCLES = 4
-STEPS = 100
-SIGNALS = ("i", "q", "qb", "d180")
 
 
-def deck(includes, vdd):
-    lines = ["fast stage bench"]
-    lines += [f".include {path}" for path in includes]
-    lines.append(line.loads())
-    lines += line.driven_line(PERIOD, VCTRL)
-    step = PERIOD / STEPS
-    lines += [
-        ".options method=trap klu",
-        ".control",
-        "set wr_singlescale",
-        f"tran {step:g} {CYCLES * PERIOD:g} 0 {step:g}",
-        "wrdata fast.txt " + " ".join(f"v({name})" for name in SIGNALS),
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
-
-def figures(rows, vdd):
-    """Fast-stage figures in ps from wrdata rows of time and the SIGNALS, after the first two periods."""
-    if not rows or any(len(row) != 1 + len(SIGNALS) for row in rows):
-        raise measure.MeasureError(f"fast.txt: expected {1 + len(SIGNALS)} columns in every row")
-    time = [row[0] for row in rows]
-    wave = {name: [row[1 + k] for row in rows] for k, name in enumerate(SIGNALS)}
-    start = 2 * PERIOD
-    first = measure.stage_delay(time, wave["i"], wave["q"], vdd / 2, start, ("i", "q"))
-    second = measure.stage_delay(time, wave["q"], wave["d180"], vdd / 2, start, ("q", "d180"))
+def figures(table):
+    """Fast-stage figures in ps from the settled table of band 0 at VCTRL."""
+    if table.get("bands") != [0] or [round(v, 6) for v in table.get("vctrl", [])] != [VCTRL]:
+        raise measure.MeasureError(f"the fast-stage table must hold band 0 at {VCTRL} V alone")
+    try:
+        rise, fall, second = (table[key][0][0] for key in ("rise", "fall", "second"))
+    except (KeyError, IndexError, TypeError) as exc:
+        raise measure.MeasureError(f"the fast-stage table is incomplete: {exc}") from exc
+    for name, value in (("rise", rise), ("fall", fall), ("second", second)):
+        if not (isinstance(value, float) and 0.0 < value < PERIOD / 2):
+            raise measure.MeasureError(f"fast stage {name} delay {value!r} is missing or out of range")
     return {
-        "fast_stage_ps": first["mean"] * 1e12,
-        "fast_rise_ps": first["rise"] * 1e12,
-        "fast_fall_ps": first["fall"] * 1e12,
-        "fast_second_ps": second["mean"] * 1e12,
+        "fast_stage_ps": 0.5 * (rise + fall) * 1e12,
+        "fast_rise_ps": rise * 1e12,
+        "fast_fall_ps": fall * 1e12,
+        "fast_second_ps": second * 1e12,
     }
 
 
 def main():
     _, vdd, _, folder, includes = line.setup("line_fast", __doc__, ROOT / "spice" / "simq_delay_line.spice")
+    models = "\n".join(f".include {path}" for path in includes)
     try:
-        spice.run(deck(includes, vdd), folder, name="line_fast")
-        found = figures(spice.read_wrdata(folder / "fast.txt"), vdd)
+        table = line.settled_table(models, vdd, [0], [VCTRL], folder, period=PERIOD)
+        found = figures(table)
     except (measure.MeasureError, spice.SimulationError) as exc:
         print(f"line_fast: {exc}", file=sys.stderr)
         return 1
+    found["fast_settled_cycles"] = table["cycles"][0][0]
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
     return 0

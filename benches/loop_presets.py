@@ -1,22 +1,28 @@
 #!/usr/bin/env python3
 """Write benches/loop_presets.json: band, lock vctrl, a 30 degree start and the settled vdcc for each corner and rate.
 
-The delay table comes from the line bench run at each corner (build/line/CORNER), and the
-settled vdcc from the DCC bench (benches/dcc.sp) with the 45% input of the top-level benches.
+The delay table comes from the line bench run at each corner on the extracted line
+(build/line/CORNER), read once the stage is flat, and the settled vdcc from the DCC bench
+(benches/dcc.sp) with the 45% input of the top-level benches. The file records the netlists
+it was made from.
 """
 
 import argparse
 import json
+import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "python"))
 
 import dcc  # noqa: E402
+from simq import provenance  # noqa: E402
 
 PRESETS = ROOT / "benches" / "loop_presets.json"
 CORNERS = ("tt", "ss", "ff")
@@ -24,6 +30,26 @@ RATES = (500e6, 800e6)
 START_ERROR_DEG = 30.0
 WINDOW_MID = 0.85
 INPUT_DUTY = 0.45
+# one ngspice run a corner at a time
+PARALLEL = 3
+LINE_VIEW = "extracted line, capacitance only"
+LINE_DECKS = ("spice/simq_inbuf.spice", "benches/line.py")
+
+
+def deck_includes(deck):
+    """The project files that a bench deck includes, relative to the root."""
+    found = []
+    for target in re.findall(r"^\.include\s+(\S+)", Path(deck).read_text(), flags=re.M | re.I):
+        path = (Path(deck).parent / target).resolve()
+        if ROOT in path.parents:
+            found.append(str(path.relative_to(ROOT)))
+    return found
+
+
+def sources():
+    """Every netlist and deck that the presets are simulated from."""
+    bench = str(dcc.BENCH.relative_to(ROOT))
+    return sorted({*provenance.LINE_SOURCES, *LINE_DECKS, bench, *deck_includes(dcc.BENCH)})
 
 
 def vctrl_for_delay(vctrl, delay, target):
@@ -69,16 +95,24 @@ def choose(table, fin):
                 start_error_deg=round(error, 1))
 
 
+def line_table(corner):
+    subprocess.run([sys.executable, str(ROOT / "benches" / "line.py"), "--corner", corner],
+                   check=True, cwd=ROOT, stdout=subprocess.DEVNULL)
+    return json.loads((ROOT / "build" / "line" / corner / "line_table.json").read_text())
+
+
 def line_presets():
-    presets, sources = {}, {}
+    presets, views = {}, {}
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        tables = dict(zip(CORNERS, pool.map(line_table, CORNERS)))
     for corner in CORNERS:
-        subprocess.run([sys.executable, str(ROOT / "benches" / "line.py"), "--corner", corner],
-                       check=True, cwd=ROOT, stdout=subprocess.DEVNULL)
-        table = json.loads((ROOT / "build" / "line" / corner / "line_table.json").read_text())
-        sources[corner] = table.get("source", "schematic")
+        table = tables[corner]
+        views[corner] = table.get("source", "schematic")
+        if views[corner] != LINE_VIEW:
+            raise SystemExit(f"{corner}: the line bench ran on the {views[corner]}, not the {LINE_VIEW}")
         for fin in RATES:
-            presets[f"{corner}_{fin/1e6:.0f}"] = choose(table, fin)
-    return presets, sources
+            presets[f"{corner}_{fin/1e6:.0f}"] = dict(choose(table, fin), line=views[corner])
+    return presets, views
 
 
 def settled_vdcc(corner, fin):
@@ -102,23 +136,26 @@ def main():
     if args.keep_line:
         old = json.loads(PRESETS.read_text())
         presets = {key: {name: entry[name] for name in ("band", "vctrl_lock", "vctrl_start",
-                                                        "start_error_deg")}
+                                                        "start_error_deg", "line") if name in entry}
                    for key, entry in old["presets"].items()}
-        sources = old["source"]
+        views = old["source"]
     else:
-        presets, sources = line_presets()
-    for corner in CORNERS:
-        for fin in RATES:
-            figures = settled_vdcc(corner, fin)
-            entry = presets[f"{corner}_{fin/1e6:.0f}"]
-            entry["vdcc_settled"] = round(figures["vdcc_v"], 4)
-            entry["duty_settle_ns"] = round(figures["settle_ns"], 1)
-            print(f"{corner} {fin/1e6:.0f} MHz: vdcc {figures['vdcc_v']:.4f} V, "
-                  f"sp {figures['sp_duty_pct']:.2f}%, settled in {figures['settle_ns']:.0f} ns", flush=True)
+        presets, views = line_presets()
+    cases = [(corner, fin) for corner in CORNERS for fin in RATES]
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        settled = list(pool.map(lambda case: settled_vdcc(*case), cases))
+    for (corner, fin), figures in zip(cases, settled):
+        entry = presets[f"{corner}_{fin/1e6:.0f}"]
+        entry["vdcc_settled"] = round(figures["vdcc_v"], 4)
+        entry["duty_settle_ns"] = round(figures["settle_ns"], 1)
+        print(f"{corner} {fin/1e6:.0f} MHz: vdcc {figures['vdcc_v']:.4f} V, "
+              f"sp {figures['sp_duty_pct']:.2f}%, settled in {figures['settle_ns']:.0f} ns", flush=True)
     out = {
-        "generator": "benches/loop_presets.py: band and vctrl from the line bench's delay tables, "
-                     "vdcc_settled from the DCC bench with a 45% input, at tt, ss and ff",
-        "source": sources,
+        "generator": "benches/loop_presets.py (make presets): band and vctrl from the line bench's settled "
+                     "delay tables on the extracted line, vdcc_settled from the DCC bench with a 45% input, "
+                     "at tt, ss and ff",
+        "source": views,
+        "netlists": provenance.record(sources()),
         "dcc_input_duty": INPUT_DUTY,
         "presets": presets,
     }

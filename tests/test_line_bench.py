@@ -106,3 +106,69 @@ def test_missing_netlist_by_hand_fails(tmp_path, monkeypatch):
         monkeypatch.delenv(key, raising=False)
     with pytest.raises(SystemExit, match="absent.spice is missing"):
         line.setup("line_fast", argv=["--netlist", str(tmp_path / "absent.spice")])
+
+
+# settled tables
+
+import line_inner  # noqa: E402
+from simq import fit  # noqa: E402
+
+
+def test_band_levels_reach_the_deck():
+    lines = line.driven_line(1e-9, 0.8, band=5, vdd=1.8)
+    assert "vband0 band0 0 1.8" in lines
+    assert "vband1 band1 0 0" in lines
+    assert "vband2 band2 0 1.8" in lines
+    with pytest.raises(measure.MeasureError, match="supply"):
+        line.driven_line(1e-9, 0.8, band=3)
+
+
+def inner_table(delays, shares=None):
+    """Two-tap table of mean delays (slow tap first), each point at its lock period."""
+    rise, fall, period = [], [], []
+    for k, (slow, fast) in enumerate(delays):
+        share = shares[k] if shares else 0.0
+        rise.append([d * (1 + 2 * share) for d in (slow, fast)])
+        fall.append([d * (1 - 2 * share) for d in (slow, fast)])
+        period.append([4 * slow, 4 * fast])
+    mean = [[0.5 * (r + f) for r, f in zip(rows_r, rows_f)] for rows_r, rows_f in zip(rise, fall)]
+    return {"vctrl": [0.65, 1.05], "delay": mean, "rise": rise, "fall": fall, "period": period}
+
+
+def test_inner_overlap_known_answer_in_either_order():
+    # bands of 100 ps, the second sharing 40 ps with the first
+    bands = [(450e-12, 350e-12), (510e-12, 410e-12)]
+    assert line_inner.figures(inner_table(bands))["inner_overlap_pct"] == pytest.approx(40.0)
+    assert line_inner.figures(inner_table(bands[::-1]))["inner_overlap_pct"] == pytest.approx(40.0)
+    # swapped bank weights leave a gap
+    gap = [(450e-12, 350e-12), (560e-12, 470e-12)]
+    assert line_inner.figures(inner_table(gap))["inner_overlap_pct"] == pytest.approx(-20.0 / 90.0 * 100, rel=1e-6)
+
+
+def test_inner_rise_fall_at_the_taps():
+    # 1% of the period at the fast tap of the second band, which locks at 640 MHz
+    found = line_inner.figures(inner_table([(450e-12, 350e-12), (510e-12, 390e-12)], shares=[0.0, 0.01]))
+    assert found["tap_rise_fall_pct"] == pytest.approx(1.0)
+
+
+def test_inner_bench_refuses_other_points():
+    table = inner_table([(450e-12, 350e-12), (510e-12, 410e-12)])
+    table["vctrl"] = [0.65, 0.95]
+    with pytest.raises(measure.MeasureError, match="taps"):
+        line_inner.figures(table)
+
+
+def test_model_delay_points_keep_the_ends():
+    assert fit.delay_table_points([0.0, 0.5, 0.9, 1.8]) == [0.0, 0.5, 0.65, 0.85, 1.05, 1.2, 1.8]
+    assert fit.delay_table_points([0.64, 0.9, 1.14]) == [0.64, 0.85, 1.05, 1.14]
+    assert fit.delay_table_points([0.62, 0.9, 1.08]) == [0.62, 0.85, 1.08]
+
+
+def test_point_estimates_follow_the_band_before():
+    order = [1.2, 1.05, 0.95]
+    done = {1.2: 300e-12, 1.05: 330e-12}
+    previous = {1.2: 250e-12, 1.05: 275e-12, 0.95: 300e-12}
+    assert line.estimate(order, done, previous, 2, 0.0) == pytest.approx(330e-12 * 300 / 275)
+    # without a band before, the last two points are extrapolated
+    assert line.estimate(order, done, None, 2, 0.0) == pytest.approx(330e-12 + 30e-12 * 0.1 / 0.15)
+    assert line.estimate(order, done, None, 0, 123e-12) == 123e-12
