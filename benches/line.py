@@ -25,8 +25,9 @@ INNER = (0.65, 1.05)
 SEARCH = 0.95
 FALSE_LOCK_FREQUENCY = 800e6
 LOCK_RATES = (500e6, 800e6)
-# inner points that lock near this span of rates run at their own lock period
-RERUN_RATES = (490e6, 815e6)
+# every point runs within 2% of its own lock period, four delays, up to the longest period,
+# because the delay moves by a few ps with the period
+RETIME_RATES = (1 / 6e-9, 1e12)
 BANDS = range(8)
 POINTS = (0.5, 0.65, 0.95, 1.05, 1.2)
 OUTPUTS = ("i", "ib", "q", "qb", "d180", "d180b")
@@ -291,19 +292,19 @@ def estimate(order, done, previous, index, first_guess):
     return 1.1 * last
 
 
-def run_band(models, vdd, band, order, period, folder, previous, lock_window, lock_rates, first):
+def run_band(models, vdd, band, order, period, folder, previous, lock_rates, first):
     """Delays of one band at the points in order, in one transient; lock_rates None holds the clock."""
     stop = len(order) * (RETIMES + 1) * CAP_CYCLES * LONGEST_PERIOD
     deck = Path(folder) / f"band_{band}" / "line_band.sp"
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text(band_deck(models, vdd, band, period, order[0], stop))
     try:
-        return _run_band(deck, vdd, band, order, period, previous, lock_window, lock_rates, first)
+        return _run_band(deck, vdd, band, order, period, previous, lock_rates, first)
     except ngshared.NgspiceError as exc:
         raise measure.MeasureError(f"band {band}: {exc}") from exc
 
 
-def _run_band(deck, vdd, band, order, period, previous, lock_window, lock_rates, first):
+def _run_band(deck, vdd, band, order, period, previous, lock_rates, first):
     done, found_points = {}, {}
     with ngshared.Session(deck.parent) as session:
         session.source(deck)
@@ -315,16 +316,13 @@ def _run_band(deck, vdd, band, order, period, previous, lock_window, lock_rates,
                 if lock_rates is not None:
                     delay = estimate(order, done, previous, index, period / 4)
                     run.retime(min(4 * delay, LONGEST_PERIOD))
-            inside = lock_window[0] - 1e-9 <= point <= lock_window[1] + 1e-9
-            found = settle(run, f"band {band} at {point:g} V", lock_rates if inside else None,
-                           first and index == 0 and lock_rates is not None)
+            found = settle(run, f"band {band} at {point:g} V", lock_rates, first and index == 0 and lock_rates is not None)
             done[point] = 0.5 * (found["rise"] + found["fall"])
             found_points[point] = found
     return done, found_points
 
 
-def settled_table(models, vdd, bands, points, folder, lock_window=INNER, lock_rates=RERUN_RATES, period=None,
-                  log=None):
+def settled_table(models, vdd, bands, points, folder, lock_rates=RETIME_RATES, period=None, log=None):
     """Settled stage delays of every band at every vctrl point, each point started from the one before.
 
     Each band runs as one transient from the operating point at its fastest point, and vctrl then
@@ -351,7 +349,7 @@ def settled_table(models, vdd, bands, points, folder, lock_window=INNER, lock_ra
             clock_period = period or min(4 * guess, LONGEST_PERIOD)
             try:
                 done, found_points = run_band(models, vdd, band, order, clock_period, folder, previous,
-                                              lock_window, None if period else lock_rates, first=attempt == 0)
+                                              None if period else lock_rates, first=attempt == 0)
                 break
             except FirstMissed as missed:
                 guess = missed.delay
