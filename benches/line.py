@@ -25,7 +25,7 @@ INNER = (0.65, 1.05)
 SEARCH = 0.95
 FALSE_LOCK_FREQUENCY = 800e6
 LOCK_RATES = (500e6, 800e6)
-# every point runs within 2% of its own lock period, four delays, up to the longest period,
+# every point runs within 2.5% of its own lock period, four delays, up to the longest period,
 # because the delay moves by a few ps with the period
 RETIME_RATES = (1 / 6e-9, 1e12)
 BANDS = range(8)
@@ -41,16 +41,17 @@ FIRST_DELAY = 250e-12
 LONGEST_PERIOD = 6e-9
 
 # settling of every point: read at least ten cycles after a step of vctrl, band or clock,
-# once three cycles' rise delays lie within 0.1 ps and so do their fall delays
+# once three cycles' rise delays lie within 0.01% of the period (0.125 ps at 800 MHz) and so
+# do their fall delays; a fixed 0.1 ps failed one slow point at ss that moved 0.12 ps at 40 cycles
 SETTLE_CYCLES = 10
 FLAT_CYCLES = 3
-FLAT_TOLERANCE = 0.1e-12
+FLAT_SHARE = 1e-4
 CAP_CYCLES = 40
 # a point whose lock period the estimate missed is re-timed after a few cycles, when its
 # delay is within about 1% of its settled value, rather than after it settles
 EARLY_CYCLES = 4
 EARLY_MISS = 0.03
-LOCK_MISS = 0.02
+LOCK_MISS = 0.025
 FIRST_MISS = 0.15
 RETIMES = 3
 
@@ -252,10 +253,11 @@ def settle(band, name, lock_rates, first=False):
     while True:
         band.advance(max(SETTLE_CYCLES - min(len(rise), len(fall)), 1))
         rise, fall, waves = band.delays(start)
-        count = measure.flat_count(rise, fall, SETTLE_CYCLES, FLAT_CYCLES, FLAT_TOLERANCE)
+        tolerance = FLAT_SHARE * band.period
+        count = measure.flat_count(rise, fall, SETTLE_CYCLES, FLAT_CYCLES, tolerance)
         if count is None and min(len(rise), len(fall)) < CAP_CYCLES:
             continue
-        found = measure.settled_delays(rise, fall, SETTLE_CYCLES, FLAT_CYCLES, FLAT_TOLERANCE, CAP_CYCLES, name)
+        found = measure.settled_delays(rise, fall, SETTLE_CYCLES, FLAT_CYCLES, tolerance, CAP_CYCLES, name)
         lock = 2.0 * (found["rise"] + found["fall"])
         if (lock_rates and retimes < RETIMES and locks_in_range(lock, lock_rates)
                 and abs(band.period - lock) > LOCK_MISS * lock):
@@ -407,8 +409,10 @@ def write_table(folder, name, source, corner, vdd, temp, table, figures, seconds
         "half_skew_s": table["skew"],
         "period_s": table["period"],
         "settled_cycles": table["cycles"],
+        "cycles_run": table["run"],
+        "retimes": table["retimes"],
         "settling": {"minimum_cycles": SETTLE_CYCLES, "flat_cycles": FLAT_CYCLES,
-                     "tolerance_s": FLAT_TOLERANCE, "cap_cycles": CAP_CYCLES},
+                     "tolerance_share_of_period": FLAT_SHARE, "cap_cycles": CAP_CYCLES},
         "figures": figures,
         "seconds": round(seconds, 1),
     }
