@@ -160,6 +160,63 @@ Rise and fall difference read off by the bench
    0.3 ps at the points checked (tt band 1, ss band 0, ff band 7). The bench takes about 20%
    more transient iterations for it at ff.
 
+Delays read before the stage settled
+   The bench ran every band and vctrl point as its own transient of 2.6 or 3.6 cycles from
+   the operating point and read the second edge. At ss, band 0 and 0.80 V, run from the
+   operating point with a largest step of T/100, the stage's rise less fall read +1.2 ps at
+   the second edge, -28.3 ps at the tenth and -29.2 ps at the 23rd, while the mean delay went
+   from 357.9 to 365.0 and 365.2 ps (extracted line, run by hand). The off bank capacitors'
+   floating bottom plates carry most of the drift (design review, DR-31). Every point is now
+   read at least ten cycles after the last step of vctrl, band or clock, once three
+   successive cycles' rise delays lie within 0.01% of the period of each other and so do
+   their fall delays, and a point that is not flat within 40 cycles fails the bench. Each
+   band runs as one transient held open in libngspice from its fastest point down. vctrl
+   steps at a clock boundary, and the clock is re-timed there (its pulse delay set to the
+   boundary) to within 2.5% of the point's lock period, so each point starts from its
+   neighbour's settled state. The points are 0.5, 0.65, 0.95, 1.05 and 1.2 V, which the
+   range, overlap, false-lock and rise-and-fall figures need, where the bench ran 13 before.
+   The plans tried, at ss on the extraction (runs by hand):
+
+   =====================================================  ==============  ==========================================
+   Plan                                                   Time            Result
+   =====================================================  ==============  ==========================================
+   largest step T/50, one point held                      0.57 s a cycle  delays scatter 0.3 ps a cycle at band 0,
+                                                                          0.80 V and up to 8 ps at band 7, 0.50 V
+                                                                          (5.6 ns), so no point goes flat
+   T/50 with trtol=3                                      0.75 s a cycle  the same scatter
+   T/100                                                  0.57 s a cycle  no scatter, and at band 7, 0.50 V the
+                                                                          delays repeat exactly from cycle 9
+   T/250 at band 7, 0.50 V                                1.17 s a cycle  rise 5.5 ps below T/100's, 0.4% of the
+                                                                          delay
+   one transient a band, the inner points alone at        285 s,          the figures were read, but the inner-tap
+   their lock period, 0.1 ps tolerance                    498 cycles      bench read an inner overlap of 69.83%
+                                                                          against this bench's 73.10%, because the
+                                                                          delay moves with the period a point runs at
+   every point within 2% of its lock period               failed          band 5 at 0.65 V moved 0.119 ps over three
+                                                                          cycles at the 40-cycle cap
+   every point within 2.5%, tolerance 0.01% of T          315 s,          the figures below
+                                                          510 cycles
+   =====================================================  ==============  ==========================================
+
+   The last plan took 246, 315 and 241 s at tt, ss and ff with the three corners running
+   together beside other jobs (commit 90bfe70, make presets), 414 to 510 cycles a corner
+   against 400 for ten cycles at every point; the rest are re-timed points. The settled
+   figures, beside the early ones of the same line (the README's results table):
+
+   ======================  ===============  ===============  ===============
+   Figure                  tt early, now    ss early, now    ff early, now
+   ======================  ===============  ===============  ===============
+   line_rise_fall (%)      0.2823, 1.005    1.155, 2.382     0.2685, 0.371
+   range_low (MHz)         276.5, 285.6     177.9, 187.3     422.1, 431.8
+   range_high (MHz)        1128, 1118       891.4, 885.3     1389, 1382
+   band_overlap (%)        84.22, 84.53     81.48, 83.46     84.78, 85.01
+   inner_overlap (%)       74.46, 75.22     69.67, 72.77     75.71, 75.40
+   false_lock_margin (%)   44.12, 44.22     27.41, 27.76     58.49, 58.53
+   ======================  ===============  ===============  ===============
+
+   The settled D is negative at every corner: -1.005% at tt (band 0, 0.65 V, 723 MHz),
+   -2.382% at ss (band 0, 0.65 V, 592 MHz) and -0.371% at ff (band 4, 0.95 V, 796 MHz).
+
 Charge pump
 -----------
 
