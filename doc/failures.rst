@@ -216,6 +216,24 @@ Delays read before the stage settled
 
    The settled D is negative at every corner: -1.005% at tt (band 0, 0.65 V, 723 MHz),
    -2.382% at ss (band 0, 0.65 V, 592 MHz) and -0.371% at ff (band 4, 0.95 V, 796 MHz).
+   The ss run alone under ``signoff sim`` (commit 9425d87) gave the same figures in 306 s.
+
+   The inner-tap bench (``benches/line_inner.py``) runs every band at 0.65 and 1.05 V alone
+   in the same way, and row inner_overlap takes its figure from it. It read 73.96%, 72.11%
+   and 76.02% at tt, ss and ff in 157, 169 and 141 s, within 1.3% of the line bench's own
+   readings (signoff sim, commit 9425d87). On a copy with the planted band-weight fault it read -30.26% at ss
+   in 253 s, where the swapped bank leaves the bands out of order, so the period guesses
+   taken from the band before miss and more points are re-timed.
+
+   The loop model's delay table (``simq.fit``, part delay) runs on the same settled table,
+   at 0.5, 0.65, 0.85, 1.05 and 1.2 V and the ends of the range asked for, in place of the
+   0.1 V grid. Over 0 to 1.8 V at tt it took 149 s against 92 s before (schematic, run by
+   hand), and one band over 0.72 to 1.22 V at ss, as the quadrature bench asks, took 16 s.
+
+   With the table ending at 1.2 V the presets' ff start at 800 MHz can no longer lie at
+   1.47 V, 30 degrees fast of band 2's lock, so that preset moved to band 4 (lock 0.955 V,
+   start 0.704 V, 30 degrees slow), and ss at 500 MHz moved from band 3 to band 2 (lock
+   0.817 V).
 
 Charge pump
 -----------
