@@ -10,8 +10,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 setup:
 	bash scripts/setup.sh
 
-loop: setup
+# by hand on the line's extraction, as the presets and the settled values were made
+loop: setup extract
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_FIN=$(FIN) $(PYTHON) benches/loop.py
+
+# the core's settled slow nodes that the loop bench starts from, at every corner and rate
+.PHONY: loop_settled
+loop_settled: extract
+	$(PYTHON) benches/loop.py --settle tt_500 tt_800 ss_500 ss_800 ff_500 ff_800
 
 test: setup pytest layout signoff
 
@@ -42,7 +48,7 @@ tables:
 presets: extract
 	$(PYTHON) benches/loop_presets.py
 
-fits:
+fits: extract
 	$(PYTHON) tests/cases/make_fits.py
 
 plots:

@@ -1,15 +1,19 @@
 #!/usr/bin/env python3
-"""Closed loop on transistors from a preset band, vdcc and a vctrl 30 degrees off lock, run until vctrl and vdcc are flat."""
+"""Closed loop on transistors from a preset band and a vctrl 30 degrees off lock, every other slow node at its settled value, run until vctrl and vdcc are flat."""
 
+import argparse
+import json
 import sys
 import time as clock
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
 
 import numpy as np  # noqa: E402
 
-from simq import core_deck, fit, loop_measure, model, phase, spice  # noqa: E402
+from simq import core_deck, fit, kit, line_measure, loop_measure, model, phase, provenance, spice  # noqa: E402
 
 BLOCK_CYCLES = loop_measure.BLOCK_CYCLES
 FLAT_BLOCKS = loop_measure.FLAT_BLOCKS
@@ -18,6 +22,14 @@ HOLD_CYCLES = loop_measure.HOLD_CYCLES
 # about 6 minutes at one core; a run that is not flat by then fails
 CAP_CYCLES = 200
 DUTY_IN = 0.45
+
+# the settled run starts at the lock vctrl and waits for the DCC, whose time constant reaches
+# about 140 cycles, so it is held to a tighter flatness than the step run reads with
+SETTLE_FLAT_MV = 0.3
+SETTLE_CAP_CYCLES = 700
+CASES = tuple(f"{corner}_{rate}" for corner in ("tt", "ss", "ff") for rate in (500, 800))
+SETTLED = core_deck.SETTLED
+GENERATOR = "benches/loop.py --settle (make loop_settled)"
 
 # the vctrl loop alone: trim 0 needs no trim table, vdcc does not move the model's delay, and the
 # switched pump's table holds the detector's balance
@@ -32,6 +44,10 @@ PHASES_LATE = (85.0, 90.0, 100.0, 120.0)
 PHASES_EARLY = (60.0, 80.0, 90.0, 95.0)
 
 
+class BenchError(RuntimeError):
+    pass
+
+
 def model_span(start, lock, final, vdd):
     """vctrl range of the model's fits: the release step below the start, an overshoot past the lock."""
     volts = (start, lock, final)
@@ -40,15 +56,19 @@ def model_span(start, lock, final, vdd):
     return max(0.0, min(volts) - below), min(vdd, max(volts) + above)
 
 
-def model_response(corner, fin, vdd, setting, vctrl_final, cycles, folder):
+def model_response(corner, fin, vdd, setting, vctrl_final, cycles, folder, line=None, view=None):
     """The model's lane 0 error, a sample a cycle, from the bench's preset, on its own block fits."""
     band, start = setting["band"], setting["vctrl_start"]
     span = model_span(start, setting["vctrl_lock"], vctrl_final, vdd)
     phases = PHASES_LATE if setting["start_error_deg"] > 0 else PHASES_EARLY
     fitted = fit.measure(corner, Path(folder) / "fit", parts=MODEL_PARTS, bands=[band], vctrl=span,
-                         rates=[fin], phases=phases)
-    fit.write(fitted, Path(folder) / "fit.json")
-    loop = model.Loop(fitted, fin, vctrl=start, vdcc=setting["vdcc_settled"], duty_in=DUTY_IN)
+                         rates=[fin], phases=phases, line=line)
+    if view is not None and fitted["view"] != view:
+        raise BenchError(f"the model was fitted on the {fitted['view']}, the transistors ran on the {view}")
+    path = Path(folder) / "fit.json"
+    fit.write(fitted, path)
+    # the model runs from the written file, so a fit that can't be read back fails here
+    loop = model.Loop(model.load_fit(path), fin, vctrl=start, vdcc=setting["vdcc_start"], duty_in=DUTY_IN)
     times, errors = [loop.time], [loop.phase_deg - 90.0]
     for _ in range(cycles):
         loop.run(2, band=band)
@@ -57,16 +77,125 @@ def model_response(corner, fin, vdd, setting, vctrl_final, cycles, folder):
     return np.array(times), np.array(errors), fitted["run"]
 
 
+def line_view(corner, line):
+    """The view of the line the run simulates, which must be the one its presets were made on."""
+    view = line_measure.netlist_source(core_deck.line_netlist(line))
+    presets = core_deck.preset_view(corner)
+    if view != presets:
+        raise BenchError(f"the run would simulate the {view}, but the {corner} presets were made on "
+                         f"the {presets}")
+    return view
+
+
+def settled_start(corner, fin, view, path=SETTLED):
+    """Start values of the slow nodes in lock for this corner and rate, from the committed file."""
+    key = f"{corner}_{fin / 1e6:.0f}"
+    try:
+        table = json.loads(Path(path).read_text())
+    except OSError as exc:
+        raise FileNotFoundError(f"{path}: {exc.strerror}; {GENERATOR} writes it") from exc
+    except json.JSONDecodeError as exc:
+        raise BenchError(f"{path} is not JSON: {exc}") from exc
+    entry = table.get("settled", {}).get(key) if isinstance(table, dict) else None
+    if not isinstance(entry, dict):
+        raise KeyError(f"{path} has no settled values for {key}; {GENERATOR} writes them")
+    if entry.get("view") != view:
+        raise BenchError(f"{path}: {key} was settled on the {entry.get('view')}, the run simulates the {view}")
+    values = entry.get("values")
+    names = set(loop_measure.SLOW)
+    if not isinstance(values, dict) or set(values) != names or not all(
+            isinstance(v, (int, float)) and 0.0 <= v <= 2.0 for v in values.values()):
+        raise BenchError(f"{path}: {key} does not hold a value in volts for each of {', '.join(sorted(names))}")
+    return values
+
+
+def settle_sources(view):
+    """Project files that the settled run simulates or starts from, relative to the root."""
+    line = list(provenance.LINE_SOURCES) if view == line_measure.EXTRACTED else ["spice/simq_delay_line.spice"]
+    cells = [f"spice/{leaf}.spice" for leaf in core_deck.LEAVES if leaf != "simq_delay_line"]
+    return sorted(["benches/loop.sp", "benches/loop_presets.json", "spice/simq_core.spice", *cells, *line])
+
+
+def settle(key, line):
+    """One run from the lock vctrl until every slow node is flat; the values it holds there."""
+    corner, rate = key.split("_")
+    fin = float(rate) * 1e6
+    view = line_view(corner, line)
+    setting = core_deck.preset(corner, fin)
+    vdd = kit.CORNERS[corner]["vdd"]
+    period = 1.0 / fin
+    folder = ROOT / "build" / "loop_settled" / key
+    deck = core_deck.loop_deck(corner, fin, setting["band"], setting["vctrl_lock"], setting["vdcc_settled"],
+                               f"simq loop settled, {corner}, {rate} MHz",
+                               block_cycles=BLOCK_CYCLES, flat_blocks=FLAT_BLOCKS, flat_mv=SETTLE_FLAT_MV,
+                               hold_cycles=HOLD_CYCLES, cap_cycles=SETTLE_CAP_CYCLES,
+                               starts={"dump_start": setting["vctrl_lock"]}, line=line)
+    started = clock.time()
+    found, _ = spice.run(deck, folder, "loop", timeout=7200)
+    elapsed = clock.time() - started
+    if found.get("loop_settled", 0) <= 0:
+        raise loop_measure.NotSettled(f"{key}: vctrl and vdcc not flat within {SETTLE_CAP_CYCLES} cycles")
+    rows = spice.read_wrdata(folder / "loop_slow.wave")
+    values, drifts = loop_measure.settled_values(rows, period, SETTLE_FLAT_MV / 1000)
+    wave = loop_measure.columns(spice.read_wrdata(folder / "loop.wave"))
+    end = wave["time"][-1]
+    phases = loop_measure.lane_phases(wave, period, vdd, end - HOLD_CYCLES * period, end)
+    return {
+        "run": (f"benches/loop.py --settle {key} by hand on one core, {elapsed:.0f} s, "
+                f"{found['loop_cycles_run']:.0f} cycles from vctrl {setting['vctrl_lock']:.4f} V and vdcc "
+                f"{setting['vdcc_settled']:.4f} V, every node flat within {SETTLE_FLAT_MV:g} mV a block of "
+                f"{BLOCK_CYCLES} cycles for {FLAT_BLOCKS} blocks, values at the cycle boundaries of the "
+                f"last {HOLD_CYCLES}"),
+        "view": view,
+        "band": setting["band"],
+        "cycles_run": round(found["loop_cycles_run"]),
+        "values": {name: round(value, 5) for name, value in values.items()},
+        "drift_mv": {name: round(1e3 * value, 4) for name, value in drifts.items()},
+        "lock_error_deg": round(abs(loop_measure.worst_quadrature(phases)), 4),
+        "netlists": provenance.record(settle_sources(view)),
+    }
+
+
+def write_settled(keys, jobs):
+    line = core_deck.bench_line()
+    table = json.loads(SETTLED.read_text()) if SETTLED.is_file() else {}
+    settled = dict(table.get("settled", {}))
+    failed = []
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        futures = {key: pool.submit(settle, key, line) for key in keys}
+        for key, future in futures.items():
+            try:
+                settled[key] = future.result()
+                print(f"{key}: {settled[key]['run']}", flush=True)
+                print(json.dumps(settled[key]["values"]), flush=True)
+            except (spice.SimulationError, phase.WaveformError, BenchError, FileNotFoundError, KeyError,
+                    RuntimeError, ValueError) as error:
+                print(f"{key}: {error}", file=sys.stderr)
+                failed.append(key)
+    out = {
+        "generator": f"{GENERATOR}: the transistor core from the lock vctrl of benches/loop_presets.json "
+                     "until every slow node is flat; do not edit",
+        "settled": {key: settled[key] for key in CASES if key in settled},
+    }
+    SETTLED.write_text(json.dumps(out, indent=1) + "\n")
+    if failed:
+        raise BenchError(f"no settled values for {', '.join(failed)}")
+
+
 def main():
     corner, vdd, temp, fin, folder = core_deck.environment()
     period = 1.0 / fin
-    setting = core_deck.preset(corner, fin)
-    if "vdcc_settled" not in setting:
-        raise KeyError(f"preset {corner}_{fin/1e6:.0f} has no vdcc_settled; run make presets")
-    deck = core_deck.loop_deck(corner, fin, setting["band"], setting["vctrl_start"],
-                               setting["vdcc_settled"], f"simq loop, {corner}, {fin/1e6:.0f} MHz",
+    line = core_deck.bench_line()
+    view = line_view(corner, line)
+    print(f"# line: {view}")
+    setting = dict(core_deck.preset(corner, fin))
+    starts = settled_start(corner, fin, view)
+    setting["vdcc_start"] = starts["vdcc"]
+    slow = {name: value for name, value in starts.items() if name not in ("vctrl", "vdcc")}
+    deck = core_deck.loop_deck(corner, fin, setting["band"], setting["vctrl_start"], setting["vdcc_start"],
+                               f"simq loop, {corner}, {fin/1e6:.0f} MHz",
                                block_cycles=BLOCK_CYCLES, flat_blocks=FLAT_BLOCKS, flat_mv=FLAT_MV,
-                               hold_cycles=HOLD_CYCLES, cap_cycles=CAP_CYCLES)
+                               hold_cycles=HOLD_CYCLES, cap_cycles=CAP_CYCLES, starts=slow, line=line)
 
     started = clock.time()
     found, _ = spice.run(deck, folder, "loop")
@@ -87,25 +216,26 @@ def main():
                                   f"the deck ran {found['loop_cycles_run']:.0f}")
     result["loop_band"] = setting["band"]
     result["loop_vctrl_start_v"] = setting["vctrl_start"]
-    result["loop_vdcc_start_v"] = setting["vdcc_settled"]
+    result["loop_vdcc_start_v"] = setting["vdcc_start"]
     result["supply_mw"] = -1e3 * vdd * found["supply_current"]
     for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.6g}", flush=True)
 
-    # model against transistors; the transistor figures above stand whatever the model does, and a
-    # model that can't be fitted or run prints no step_error_pct, so row model_agreement has no value
+    # model against transistors; the transistor figures above stand, and a model part that
+    # crashes or can't be fitted fails the run
     started = clock.time()
-    wave = loop_measure.columns(rows)
-    trajectory = loop_measure.lane0_trajectory(wave, period, vdd)
     try:
+        wave = loop_measure.columns(rows)
+        trajectory = loop_measure.lane0_trajectory(wave, period, vdd)
         model_time, model_error, fit_run = model_response(
-            corner, fin, vdd, setting, result["vctrl_final_v"], int(result["cycles_run"]) + 2, folder)
-    except (fit.FitError, model.ModelError) as error:
-        print(f"loop bench: no model response, so no step_error_pct: {error}", file=sys.stderr)
-        print(f"# no model response: {error}")
-        return 0
-    agreement = loop_measure.step_agreement(trajectory["time"], trajectory["error"], model_time,
-                                            model_error, period, wave["time"][-1] - HOLD_CYCLES * period)
+            corner, fin, vdd, setting, result["vctrl_final_v"], int(result["cycles_run"]) + 2, folder,
+            line=line, view=view)
+        agreement = loop_measure.step_agreement(trajectory["time"], trajectory["error"], model_time,
+                                                model_error, period, wave["time"][-1] - HOLD_CYCLES * period)
+    except Exception as error:  # noqa: BLE001
+        print(f"loop bench failed in its model part, so no step_error_pct: {type(error).__name__}: {error}",
+              file=sys.stderr)
+        return 1
     print(f"# model fit: {fit_run}")
     for name, value in agreement.items():
         print(f"{name} = {value:.6g}")
@@ -113,10 +243,23 @@ def main():
     return 0
 
 
-if __name__ == "__main__":
+def command_line(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--settle", nargs="+", choices=CASES, metavar="CASE",
+                        help=f"write the settled values of these cases into {SETTLED.relative_to(ROOT)} "
+                             f"({', '.join(CASES)})")
+    parser.add_argument("--jobs", type=int, default=2)
+    args = parser.parse_args(argv)
     try:
-        sys.exit(main())
-    except (spice.SimulationError, phase.WaveformError, fit.FitError, model.ModelError,
-            FileNotFoundError, KeyError, RuntimeError, ValueError) as error:
+        if args.settle:
+            write_settled(args.settle, args.jobs)
+            return 0
+        return main()
+    except (spice.SimulationError, phase.WaveformError, fit.FitError, model.ModelError, BenchError,
+            line_measure.MeasureError, FileNotFoundError, KeyError, RuntimeError, ValueError) as error:
         print(f"loop bench failed: {error}", file=sys.stderr)
-        sys.exit(1)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(command_line())

@@ -14,6 +14,7 @@ SIMQ closed-loop testbench: the whole transistor core from a preset band, vctrl 
 .include ../spice/simq_core.spice
 
 .param fin=800e6 band=1 trim=0 vctrl_start=0.6446 vdcc_start=0.8622 duty_in=0.45
+.param dump_start=0.6446 dummy_start=0.8622
 .param block_cycles=10 flat_blocks=3 flat_mv=1 hold_cycles=20 cap_cycles=200
 .param period={1/fin} edge=60p
 .param trim_code={trim < 0 ? trim + 16 : trim}
@@ -71,14 +72,14 @@ cload_lane3_qb lane3_qb 0 120f
 cload_clk8 clk8 0 5f
 cload_dec dec 0 5f
 
-* the dump node of the pump and the dummy node of the dcc copy vctrl and vdcc in operation, so they
-* start with them; left to the operating point they sit near a rail and drag vdcc 100 mv off its
-* preset within 40 cycles
-.ic v(xcore.vctrl)={vctrl_start} v(xcore.xpump.dump)={vctrl_start}
-.ic v(xcore.vdcc)={vdcc_start} v(xcore.xdcc.dummy)={vdcc_start}
+* the pump's dump node and the dcc's dummy node start where they sit in lock; left to the operating
+* point they sit near a rail and drag vdcc 100 mv off its preset within 40 cycles
+.ic v(xcore.vctrl)={vctrl_start} v(xcore.xpump.dump)={dump_start}
+.ic v(xcore.vdcc)={vdcc_start} v(xcore.xdcc.dummy)={dummy_start}
 .save v(lane0_i) v(lane0_ib) v(lane0_q) v(lane0_qb) v(lane1_i) v(lane1_ib) v(lane1_q) v(lane1_qb)
 .save v(lane2_i) v(lane2_ib) v(lane2_q) v(lane2_qb) v(lane3_i) v(lane3_ib) v(lane3_q) v(lane3_qb)
 .save v(xcore.vctrl) v(xcore.vdcc) v(clk8) i(vsupply)
+.save v(xcore.xpump.dump) v(xcore.xdcc.dummy) v(xcore.xsense.flq1) v(xcore.xsense.flq) v(xcore.xsense.flqb1) v(xcore.xsense.flqb) v(xcore.xsense.fxr1) v(xcore.xsense.fxr) v(xcore.xsense.fxnr1) v(xcore.xsense.fxnr)
 .options method=trap klu
 
 .control
@@ -145,6 +146,7 @@ echo "loop_cycles_run = $&cycles_run"
 set wr_singlescale
 set numdgt=12
 wrdata loop.wave v(lane0_i) v(lane0_ib) v(lane0_q) v(lane0_qb) v(lane1_i) v(lane1_ib) v(lane1_q) v(lane1_qb) v(lane2_i) v(lane2_ib) v(lane2_q) v(lane2_qb) v(lane3_i) v(lane3_ib) v(lane3_q) v(lane3_qb) v(xcore.vctrl) v(xcore.vdcc) v(clk8)
+wrdata loop_slow.wave v(xcore.vctrl) v(xcore.vdcc) v(xcore.xpump.dump) v(xcore.xdcc.dummy) v(xcore.xsense.flq1) v(xcore.xsense.flq) v(xcore.xsense.flqb1) v(xcore.xsense.flqb) v(xcore.xsense.fxr1) v(xcore.xsense.fxr) v(xcore.xsense.fxnr1) v(xcore.xsense.fxnr)
 quit
 .endc
 .end

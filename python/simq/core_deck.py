@@ -12,7 +12,24 @@ LEAVES = ("simq_bias", "simq_inbuf", "simq_dcc", "simq_delay_line", "simq_detect
           "simq_charge_pump", "simq_sense", "simq_lane_buffer", "simq_div8")
 LANES = [f"lane{lane}_{name}" for lane in range(4) for name in ("i", "ib", "q", "qb")]
 PRESETS = ROOT / "benches" / "loop_presets.json"
+SETTLED = ROOT / "benches" / "loop_settled.json"
 BENCH = ROOT / "benches" / "loop.sp"
+LINE_SCHEMATIC = ROOT / "spice" / "simq_delay_line.spice"
+LINE_EXTRACTED = ROOT / "build" / "extracted" / "simq_delay_line.spice"
+
+# slow nodes besides vctrl that the loop deck starts from a preset, by deck parameter
+SLOW_NODES = {
+    "dump_start": "xcore.xpump.dump",
+    "dummy_start": "xcore.xdcc.dummy",
+    "latch_first_start": "xcore.xsense.flq1",
+    "latch_start": "xcore.xsense.flq",
+    "latchb_first_start": "xcore.xsense.flqb1",
+    "latchb_start": "xcore.xsense.flqb",
+    "xor_first_start": "xcore.xsense.fxr1",
+    "xor_start": "xcore.xsense.fxr",
+    "xnor_first_start": "xcore.xsense.fxnr1",
+    "xnor_start": "xcore.xsense.fxnr",
+}
 
 # the deck's own models, supply and leaf cells, which the corner's lines replace
 _OWN_MODELS = re.compile(r"^(\.lib .*|\.temp .*|\.param vdd=.*|\.include \.\./spice/(?!simq_core\.)\S+)$",
@@ -27,20 +44,55 @@ def environment(default_fin=800e6):
     return corner, vdd, temp, fin, folder
 
 
-def model_lines(corner):
-    """Models and leaf cells: signoff's files when it runs the bench, else the kit and spice/."""
+def _signoff_files():
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
-    if header or netlist:
-        if not (header and netlist):
-            raise FileNotFoundError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
-        for path in (header, netlist):
-            if not Path(path).is_file():
-                raise FileNotFoundError(f"{path} is missing")
-        return f".include {header}\n.include {netlist}\n"
+    if not (header or netlist):
+        return None
+    if not (header and netlist):
+        raise FileNotFoundError("SIGNOFF_HEADER and SIGNOFF_NETLIST must both be set")
+    for path in (header, netlist):
+        if not Path(path).is_file():
+            raise FileNotFoundError(f"{path} is missing")
+    return header, netlist
+
+
+def bench_line():
+    """The line a core bench gives model_lines: signoff's netlist (None), or by hand the extraction."""
+    if _signoff_files():
+        return None
+    if not LINE_EXTRACTED.is_file():
+        raise FileNotFoundError(f"{LINE_EXTRACTED} is missing; make extract writes the line's extraction")
+    return LINE_EXTRACTED
+
+
+def line_netlist(line=None):
+    """The netlist that holds the line: signoff's when it runs the bench, else line or the schematic."""
+    files = _signoff_files()
+    if files:
+        if line is not None:
+            raise ValueError(f"signoff's netlist holds the line, so {line} can't stand in for it")
+        return Path(files[1])
+    path = Path(line) if line is not None else LINE_SCHEMATIC
+    if not path.is_file():
+        hint = "; make extract writes the line's extraction" if path == LINE_EXTRACTED else ""
+        raise FileNotFoundError(f"{path} is missing{hint}")
+    return path
+
+
+def model_lines(corner, line=None):
+    """Models and leaf cells: signoff's files when it runs the bench, else the kit and spice/.
+
+    By hand, line replaces the schematic of the delay line (the extraction, for instance).
+    """
+    files = _signoff_files()
+    if files:
+        line_netlist(line)
+        return f".include {files[0]}\n.include {files[1]}\n"
     lines = kit.header(corner)
     for leaf in LEAVES:
-        lines += f".include {ROOT / 'spice' / (leaf + '.spice')}\n"
+        path = line_netlist(line) if leaf == "simq_delay_line" else ROOT / "spice" / f"{leaf}.spice"
+        lines += f".include {path}\n"
     return lines
 
 
@@ -55,9 +107,29 @@ def preset(corner, fin):
     return table["presets"][key]
 
 
+def preset_view(corner):
+    """The line view that the committed presets of this corner were made on."""
+    if not PRESETS.is_file():
+        raise FileNotFoundError(f"{PRESETS} is missing; run make presets")
+    sources = json.loads(PRESETS.read_text()).get("source", {})
+    if corner not in sources:
+        raise KeyError(f"{PRESETS} names no line view for {corner}")
+    return sources[corner]
+
+
 def loop_deck(corner, fin, band, vctrl_start, vdcc_start, title=None, trim=0, duty=0.45,
-              block_cycles=10, flat_blocks=3, flat_mv=1.0, hold_cycles=20, cap_cycles=200):
-    """benches/loop.sp at this corner with its parameters set."""
+              block_cycles=10, flat_blocks=3, flat_mv=1.0, hold_cycles=20, cap_cycles=200,
+              starts=None, line=None):
+    """benches/loop.sp at this corner with its parameters set.
+
+    starts gives slow nodes' start values by their SLOW_NODES parameter. Without it the dump and
+    dummy nodes start with vctrl and vdcc, and the sensor filters at the operating point. line
+    is the delay line's netlist by hand (see model_lines).
+    """
+    starts = dict(starts or {})
+    unknown = sorted(set(starts) - set(SLOW_NODES))
+    if unknown:
+        raise ValueError(f"no slow node is started by {', '.join(unknown)}")
     if not -8 <= trim <= 7:
         raise ValueError(f"trim code {trim} is outside -8 to 7")
     if band not in range(8):
@@ -70,10 +142,13 @@ def loop_deck(corner, fin, band, vctrl_start, vdcc_start, title=None, trim=0, du
                            f"found {len(found)}")
     body = _OWN_MODELS.sub("", body, count=len(found))
     body = body.replace(".include ../spice/simq_core.spice",
-                        model_lines(corner) + f".include {ROOT / 'spice' / 'simq_core.spice'}")
+                        model_lines(corner, line) + f".include {ROOT / 'spice' / 'simq_core.spice'}")
+    dump = starts.pop("dump_start", vctrl_start)
+    dummy = starts.pop("dummy_start", vdcc_start)
     lines = {
         "fin": f".param fin={fin:g} band={band} trim={trim} vctrl_start={vctrl_start:.4f} "
                f"vdcc_start={vdcc_start:.4f} duty_in={duty:g}",
+        "dump_start": f".param dump_start={dump:.4f} dummy_start={dummy:.4f}",
         "block_cycles": f".param block_cycles={block_cycles} flat_blocks={flat_blocks} "
                         f"flat_mv={flat_mv:g} hold_cycles={hold_cycles} cap_cycles={cap_cycles}",
     }
@@ -81,6 +156,11 @@ def loop_deck(corner, fin, band, vctrl_start, vdcc_start, title=None, trim=0, du
         body, count = re.subn(rf"^\.param {name}=.*$", line, body, flags=re.M)
         if count != 1:
             raise RuntimeError(f"{BENCH}: parameter line of {name} not found")
+    if starts:
+        held = " ".join(f"v({SLOW_NODES[name]})={value:.4f}" for name, value in sorted(starts.items()))
+        body, count = re.subn(r"^(\.ic v\(xcore\.vdcc\).*)$", rf"\g<1>\n.ic {held}", body, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"{BENCH}: the .ic line of vdcc not found")
     return f"{title or first}\n{body.lstrip()}"
 
 

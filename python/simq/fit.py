@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simq import core_deck, kit, model, spice
+from simq import core_deck, kit, model, provenance, spice
 from simq import line_measure
 from simq.phase import WaveformError, crossings
 
@@ -91,8 +91,11 @@ class Setting:
     models: str
 
 
-def setting(corner=None, folder=None):
-    """Corner, supply and models from signoff's environment, or the kit's corner when run by hand."""
+def setting(corner=None, folder=None, line=None):
+    """Corner, supply and models from signoff's environment, or the kit's corner when run by hand.
+
+    By hand, line is the delay line's netlist in place of its schematic (core_deck.model_lines).
+    """
     if corner is None:
         corner, vdd, temp = kit.corner_from_env()
     else:
@@ -104,7 +107,7 @@ def setting(corner=None, folder=None):
             ROOT / "build" / "fit" / corner)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    return Setting(corner, vdd, temp, folder, core_deck.model_lines(corner))
+    return Setting(corner, vdd, temp, folder, core_deck.model_lines(corner, line))
 
 
 def deck_text(name, setting, params=None, control=None, sources=None):
@@ -792,15 +795,72 @@ def delay_points(vdd, vctrl=None):
     return sorted({round(low, 4), round(high, 4)} | {v for v in grid if low < v < high})
 
 
+# decks each part simulates; "line" is the line bench's circuit, and the sensor's nominal values
+# stand for its netlist
+PART_DECKS = {
+    "delay": ("line",),
+    "line_lag": ("line",),
+    "pump": ("pump",),
+    "trim": ("pump",),
+    "preset": ("release",),
+    "loop_capacitor": ("capacitor",),
+    "detector": ("pump", "detector"),
+    "switched": ("pump", "detector"),
+    "dcc": ("inbuf", "dcc"),
+    "sensor": ("sense",),
+}
+
+
+def line_view(line=None):
+    """The view of the line netlist that a fit's decks include, read from that netlist."""
+    try:
+        path = core_deck.line_netlist(line)
+    except (FileNotFoundError, ValueError) as exc:
+        raise FitError(str(exc)) from exc
+    return line_measure.netlist_source(path)
+
+
+def netlist_files(parts, view, root=ROOT):
+    """Project files, relative to root, that the decks of these parts simulate on this view of the line."""
+    if view == line_measure.EXTRACTED:
+        line = set(provenance.LINE_SOURCES)
+    elif view == line_measure.SCHEMATIC:
+        line = {"spice/simq_delay_line.spice"}
+    else:
+        raise FitError(f"no netlists are known for the view {view!r}")
+    found = set()
+    for part in parts:
+        if part not in PART_DECKS:
+            raise FitError(f"unknown part {part!r}")
+        for deck in PART_DECKS[part]:
+            if deck == "line":
+                found |= {"benches/line.py", "spice/simq_inbuf.spice"} | line
+                continue
+            if deck == "sense":
+                found.add("spice/simq_sense.spice")
+                continue
+            name = f"benches/model_{deck}.sp"
+            try:
+                text = (Path(root) / name).read_text()
+            except OSError as exc:
+                raise FitError(f"{name}: {exc.strerror}") from exc
+            found.add(name)
+            for include in re.findall(r"^\.include\s+\.\./(\S+)", text, flags=re.M | re.I):
+                found |= line if include == "spice/simq_delay_line.spice" else {include}
+    return sorted(found)
+
+
 def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, rates=None, phases=None,
-            log=None):
+            log=None, line=None):
     """Measure the named parts at one corner and return the fit as a dict.
 
     bands limits the delay, pump, trim and release measurements to those bands, and vctrl, a pair of
     volts, limits the delay and pump tables to that range, so that a bench which needs one band near
     lock can measure it in well under a minute. With a subset of bands the line's lag is measured
     at those bands and the switched pump at the first, both at the ends of the vctrl range. rates
-    and phases choose the input rates of both and the phases of the switched pump.
+    and phases choose the input rates of both and the phases of the switched pump. line is the
+    delay line's netlist by hand (the schematic if None). The fit names the view of the line that
+    its decks included and records a digest of every file they simulated.
     """
     unknown = [part for part in parts if part not in PARTS]
     if unknown or not parts:
@@ -808,10 +868,12 @@ def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, r
     bands = sorted(set(bands))
     if not bands or any(b not in BANDS for b in bands):
         raise FitError(f"bands must be a choice of 0 to 7, not {bands}")
-    where = setting(corner, folder)
+    view = line_view(line)
+    where = setting(corner, folder, line)
     points = delay_points(where.vdd, vctrl)
     subset = list(bands) != list(BANDS)
-    fit = {"corner": where.corner, "vdd": where.vdd, "temp": where.temp, "source": "schematic"}
+    fit = {"corner": where.corner, "vdd": where.vdd, "temp": where.temp, "source": "simulation",
+           "view": view}
     seconds = {}
     for part in PARTS:
         if part not in parts:
@@ -854,6 +916,10 @@ def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, r
                   + f", {total:.0f} s in all; bands {', '.join(map(str, bands))}; "
                   f"delay and pump from {points[0]:g} to {points[-1]:g} V")
     fit["seconds"] = seconds
+    try:
+        fit["netlists"] = provenance.record(netlist_files(seconds, view))
+    except provenance.ProvenanceError as exc:
+        raise FitError(f"netlists of the fit: {exc}") from exc
     if "sensor" in parts:
         fit["note"] = "the sensor's filter poles and taps are nominal values of simq_sense, not measured"
     model.load_fit(fit)
@@ -865,6 +931,10 @@ def write(fit, path, note=None):
     if note:
         fit["note"] = f"{note}; {fit['note']}" if fit.get("note") else note
     model.load_fit(fit)
+    # a netlist edited while the blocks ran would leave a record that the tables do not match
+    changed = provenance.differences(fit["netlists"]) if "netlists" in fit else []
+    if changed:
+        raise FitError("the tree changed while the fit ran: " + "; ".join(changed))
     Path(path).write_text(json.dumps(fit, indent=1) + "\n")
 
 

@@ -9,6 +9,10 @@ LANES = 4
 OUTPUTS = ("i", "ib", "q", "qb")
 NAMES = tuple(f"lane{lane}_{name}" for lane in range(LANES) for name in OUTPUTS)
 COLUMNS = ("time",) + NAMES + ("vctrl", "vdcc", "clk8")
+# loop_slow.wave: vctrl, vdcc and the slow nodes that the deck starts by parameter
+SLOW = ("vctrl", "vdcc", "dump_start", "dummy_start", "latch_first_start", "latch_start",
+        "latchb_first_start", "latchb_start", "xor_first_start", "xor_start", "xnor_first_start",
+        "xnor_start")
 
 BLOCK_CYCLES = 10
 FLAT_BLOCKS = 3
@@ -263,3 +267,43 @@ def step_agreement(tran_time, tran_error, model_time, model_error, period, settl
         "model_tau_cycles": tau_model,
         "transistor_tau_cycles": tau_tran,
     }
+
+
+def settled_values(rows, period, flat_v, flat_blocks=FLAT_BLOCKS, block_cycles=BLOCK_CYCLES,
+                   hold_cycles=HOLD_CYCLES, names=SLOW):
+    """Every slow node's value at the cycle boundaries of the held window, once all are flat.
+
+    rows is loop_slow.wave. Each node's block means must have changed by less than flat_v for
+    flat_blocks blocks in a row before the held window. The values are read at whole periods,
+    the phase of the cycle at which the deck's .ic lines set them.
+    """
+    try:
+        data = np.asarray(rows, dtype=float)
+    except (TypeError, ValueError) as exc:
+        raise WaveformError("slow-node waveform is not numeric") from exc
+    if data.ndim != 2 or data.shape[1] != len(names) + 1:
+        raise WaveformError(f"expected {len(names) + 1} columns (time and {', '.join(names)}), "
+                            f"found shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise WaveformError("slow-node waveform holds a value that is not a number")
+    data = data[np.append(np.diff(data[:, 0]) != 0, True)]
+    time = data[:, 0]
+    cycles = int(np.floor(time[-1] / period * (1 + 1e-9)))
+    hold_start = cycles - hold_cycles
+    last_block = hold_start // block_cycles
+    if last_block < flat_blocks + 1:
+        raise NotSettled(f"{cycles} cycles leave fewer than {flat_blocks + 1} blocks before the "
+                         f"last {hold_cycles}")
+    values, drifts = {}, {}
+    for k, name in enumerate(names):
+        value = data[:, k + 1]
+        means = block_means(time, value, period, block_cycles)[:last_block]
+        steps = np.abs(np.diff(means[-(flat_blocks + 1):]))
+        if np.any(steps >= flat_v):
+            raise NotSettled(f"{name} moved by {1e3 * float(np.max(steps)):.3f} mV a block in the "
+                             f"last {flat_blocks} blocks before the held window, against "
+                             f"{1e3 * flat_v:g} mV")
+        boundaries = np.arange(hold_start, cycles + 1) * period
+        values[name] = float(np.mean(np.interp(boundaries, time, value)))
+        drifts[name] = float(np.max(steps))
+    return values, drifts

@@ -308,6 +308,24 @@ def load_fit(source):
     for key in ("temp", "note"):
         if key in source:
             fit[key] = source[key]
+
+    # tables written by hand for tests come from no netlist; every other fit must name the view of
+    # the line it simulated and carry a digest of each file it simulated
+    from simq.line_measure import EXTRACTED, SCHEMATIC
+    if fit["source"] not in ("hand-written", "ideal"):
+        view = source.get("view")
+        if view not in (EXTRACTED, SCHEMATIC):
+            raise ModelError(f"fit item view is {view!r}, not {EXTRACTED!r} or {SCHEMATIC!r}; a fit made "
+                             f"before it recorded its view and netlists must be made again (make fits)")
+        record = source.get("netlists")
+        if not isinstance(record, dict) or not record:
+            raise ModelError("fit item netlists is missing or empty, so the fit can't be matched with the "
+                             "tree; make it again (make fits)")
+        for name, value in record.items():
+            digest = isinstance(value, str) and len(value) == 64 and all(c in "0123456789abcdef" for c in value)
+            if not (isinstance(name, str) and name and not name.startswith("/") and digest):
+                raise ModelError(f"fit item netlists.{name} is not a path with a sha256 digest: {value!r}")
+        fit["view"], fit["netlists"] = view, dict(record)
     present = [name for name in PARTS if name in source]
     if not present:
         raise ModelError("the fit holds none of the parts " + ", ".join(PARTS))
