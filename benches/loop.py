@@ -87,9 +87,10 @@ def line_view(corner, line):
     return view
 
 
-def settled_start(corner, fin, view, path=SETTLED):
+def settled_start(corner, fin, view, path=None):
     """Start values of the slow nodes in lock for this corner and rate, from the committed file."""
     key = f"{corner}_{fin / 1e6:.0f}"
+    path = SETTLED if path is None else path
     try:
         table = json.loads(Path(path).read_text())
     except OSError as exc:
@@ -130,9 +131,13 @@ def settle(key, line):
                                block_cycles=BLOCK_CYCLES, flat_blocks=FLAT_BLOCKS, flat_mv=SETTLE_FLAT_MV,
                                hold_cycles=HOLD_CYCLES, cap_cycles=SETTLE_CAP_CYCLES,
                                starts={"dump_start": setting["vctrl_lock"]}, line=line)
+    netlists = provenance.record(settle_sources(view))
     started = clock.time()
     found, _ = spice.run(deck, folder, "loop", timeout=7200)
     elapsed = clock.time() - started
+    changed = provenance.differences(netlists)
+    if changed:
+        raise BenchError(f"{key}: the tree changed during the run: {'; '.join(changed)}")
     if found.get("loop_settled", 0) <= 0:
         raise loop_measure.NotSettled(f"{key}: vctrl and vdcc not flat within {SETTLE_CAP_CYCLES} cycles")
     rows = spice.read_wrdata(folder / "loop_slow.wave")
@@ -152,26 +157,27 @@ def settle(key, line):
         "values": {name: round(value, 5) for name, value in values.items()},
         "drift_mv": {name: round(1e3 * value, 4) for name, value in drifts.items()},
         "lock_error_deg": round(abs(loop_measure.worst_quadrature(phases)), 4),
-        "netlists": provenance.record(settle_sources(view)),
+        "netlists": netlists,
     }
 
 
 def write_settled(keys, jobs):
     line = core_deck.bench_line()
-    table = json.loads(SETTLED.read_text()) if SETTLED.is_file() else {}
-    settled = dict(table.get("settled", {}))
-    failed = []
+    made, failed = {}, []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {key: pool.submit(settle, key, line) for key in keys}
         for key, future in futures.items():
             try:
-                settled[key] = future.result()
-                print(f"{key}: {settled[key]['run']}", flush=True)
-                print(json.dumps(settled[key]["values"]), flush=True)
+                made[key] = future.result()
+                print(f"{key}: {made[key]['run']}", flush=True)
+                print(json.dumps(made[key]["values"]), flush=True)
             except (spice.SimulationError, phase.WaveformError, BenchError, FileNotFoundError, KeyError,
                     RuntimeError, ValueError) as error:
                 print(f"{key}: {error}", file=sys.stderr)
                 failed.append(key)
+    # the other cases' entries are read only now, so that runs of other cases may end meanwhile
+    table = json.loads(SETTLED.read_text()) if SETTLED.is_file() else {}
+    settled = {**table.get("settled", {}), **made}
     out = {
         "generator": f"{GENERATOR}: the transistor core from the lock vctrl of benches/loop_presets.json "
                      "until every slow node is flat; do not edit",
@@ -246,7 +252,7 @@ def main():
 def command_line(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--settle", nargs="+", choices=CASES, metavar="CASE",
-                        help=f"write the settled values of these cases into {SETTLED.relative_to(ROOT)} "
+                        help="write the settled values of these cases into benches/loop_settled.json "
                              f"({', '.join(CASES)})")
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args(argv)

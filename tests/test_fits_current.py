@@ -123,3 +123,33 @@ def test_a_schematic_fit_or_a_hand_written_table_does_not_stand_for_the_design(t
     data = current_fit(tmp_path)
     data["source"] = "hand-written"
     assert "hand-written table" in problems(written(tmp_path, data), tmp_path)[0]
+
+
+def test_each_part_records_the_decks_and_blocks_it_simulates():
+    extracted = fit.netlist_files(["pump", "preset", "dcc"], line_measure.EXTRACTED)
+    assert extracted == sorted(["benches/model_pump.sp", "benches/model_release.sp", "benches/model_inbuf.sp",
+                                "benches/model_dcc.sp", "benches/stage_input_load.spice",
+                                "spice/simq_bias.spice", "spice/simq_charge_pump.spice", "spice/simq_detector.spice",
+                                "spice/simq_inbuf.spice", "spice/simq_lane_buffer.spice", "spice/simq_dcc.spice",
+                                *provenance.LINE_SOURCES])
+    assert fit.netlist_files(["delay"], line_measure.SCHEMATIC) == [
+        "benches/line.py", "spice/simq_delay_line.spice", "spice/simq_inbuf.spice"]
+    with pytest.raises(fit.FitError, match="view"):
+        fit.netlist_files(["delay"], "schematic")
+
+
+def test_the_view_is_read_from_the_netlist_the_fit_includes(tmp_path, monkeypatch):
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(key, raising=False)
+    line = tmp_path / "simq_delay_line.spice"
+    line.write_text("* simq_delay_line, extracted by Magic\n"
+                    ".subckt simq_delay_line pre preb q qb d180 d180b vctrl band0 band1 band2 vdd vss\n.ends\n")
+    found = fit.measure("tt", tmp_path, parts=["sensor"], line=line)
+    assert found["view"] == line_measure.EXTRACTED
+    assert sorted(found["netlists"]) == ["spice/simq_sense.spice"]
+    assert fit.measure("tt", tmp_path, parts=["sensor"])["view"] == line_measure.SCHEMATIC
+    line.write_text("* not a line\n")
+    with pytest.raises(line_measure.MeasureError, match="no simq_delay_line"):
+        fit.measure("tt", tmp_path, parts=["sensor"], line=line)
+    with pytest.raises(fit.FitError, match="missing"):
+        fit.measure("tt", tmp_path, parts=["sensor"], line=tmp_path / "none.spice")

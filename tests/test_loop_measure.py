@@ -215,3 +215,82 @@ def test_loop_deck_sets_its_parameters_and_models():
         core_deck.loop_deck("tt", 800e6, 1, 0.7, 0.86, trim=8)
     with pytest.raises(ValueError, match="band"):
         core_deck.loop_deck("tt", 800e6, 9, 0.7, 0.86)
+
+
+def slow_table(values, drift=None, cycles=80, period=PERIOD):
+    """loop_slow.wave with every node at its value at whole periods and a ripple between them."""
+    drift = drift or {}
+    time = np.arange(0, cycles * period + STEP / 2, STEP)
+    ripple = 0.05 * np.sin(2 * np.pi * time / period)
+    columns = [time]
+    for name in loop_measure.SLOW:
+        columns.append(values[name] + ripple + drift.get(name, 0.0) * time / period)
+    return np.column_stack(columns)
+
+
+SLOW_VALUES = {name: 0.5 + 0.05 * k for k, name in enumerate(loop_measure.SLOW)}
+
+
+def test_settled_values_are_read_at_whole_periods():
+    values, drifts = loop_measure.settled_values(slow_table(SLOW_VALUES), PERIOD, 0.3e-3)
+    assert values == pytest.approx(SLOW_VALUES, abs=1e-6)
+    assert max(drifts.values()) < 1e-6
+
+
+@pytest.mark.parametrize("name", ["dump_start", "xnor_start"])
+def test_a_slow_node_still_moving_is_named(name):
+    # 0.05 mV a cycle is 0.5 mV a block of 10
+    with pytest.raises(loop_measure.NotSettled, match=name):
+        loop_measure.settled_values(slow_table(SLOW_VALUES, {name: 0.05e-3}), PERIOD, 0.3e-3)
+    values, _ = loop_measure.settled_values(slow_table(SLOW_VALUES, {name: 0.02e-3}), PERIOD, 0.3e-3)
+    assert values[name] == pytest.approx(SLOW_VALUES[name] + 0.02e-3 * 70, abs=1e-5)
+
+
+def test_a_short_or_garbled_slow_waveform_fails():
+    with pytest.raises(loop_measure.NotSettled, match="blocks"):
+        loop_measure.settled_values(slow_table(SLOW_VALUES, cycles=50), PERIOD, 0.3e-3)
+    rows = slow_table(SLOW_VALUES)
+    with pytest.raises(WaveformError, match="columns"):
+        loop_measure.settled_values(rows[:, :-1], PERIOD, 0.3e-3)
+    rows[10, 3] = np.nan
+    with pytest.raises(WaveformError, match="not a number"):
+        loop_measure.settled_values(rows, PERIOD, 0.3e-3)
+
+
+def test_loop_deck_starts_the_slow_nodes_and_takes_the_line(tmp_path, monkeypatch):
+    from simq import core_deck
+
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(key, raising=False)
+    line = tmp_path / "line.spice"
+    line.write_text(".subckt simq_delay_line pre preb q qb d180 d180b vctrl band0 band1 band2 vdd vss\n.ends\n")
+    deck = core_deck.loop_deck("ff", 500e6, 7, 1.0751, 0.99, starts={"dump_start": 0.76, "xor_start": 0.31},
+                               line=line)
+    lines = deck.splitlines()
+    assert ".param dump_start=0.7600 dummy_start=0.9900" in lines
+    assert ".ic v(xcore.xsense.fxr)=0.3100" in lines
+    assert f".include {line}" in lines
+    assert not any(l.endswith("spice/simq_delay_line.spice") for l in lines)
+    plain = core_deck.loop_deck("ff", 500e6, 7, 1.0751, 0.99).splitlines()
+    assert ".param dump_start=1.0751 dummy_start=0.9900" in plain
+    assert not any("xsense" in l for l in plain if l.startswith(".ic"))
+    assert any(l.endswith("spice/simq_delay_line.spice") for l in plain)
+    with pytest.raises(ValueError, match="no slow node"):
+        core_deck.loop_deck("ff", 500e6, 7, 1.0751, 0.99, starts={"vpc_start": 0.5})
+    with pytest.raises(FileNotFoundError, match="missing"):
+        core_deck.loop_deck("ff", 500e6, 7, 1.0751, 0.99, line=tmp_path / "none.spice")
+
+
+def test_under_signoff_its_netlist_holds_the_line(tmp_path, monkeypatch):
+    from simq import core_deck
+
+    header, netlist = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* header\n")
+    netlist.write_text("* cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    assert core_deck.line_netlist() == netlist
+    assert core_deck.bench_line() is None
+    assert core_deck.model_lines("tt") == f".include {header}\n.include {netlist}\n"
+    with pytest.raises(ValueError, match="signoff's netlist"):
+        core_deck.model_lines("tt", tmp_path / "other.spice")
