@@ -24,9 +24,15 @@ CAP_CYCLES = 200
 DUTY_IN = 0.45
 
 # the settled run starts at the lock vctrl and waits for the DCC, whose time constant reaches
-# about 140 cycles, so it is held to a tighter flatness than the step run reads with
+# about 140 cycles, so vctrl and vdcc are held to a tighter flatness than the step run reads with
 SETTLE_FLAT_MV = 0.3
 SETTLE_CAP_CYCLES = 700
+# the dump node's and the latch filters' block means dither with the lock's edges, by up to
+# 0.6 and 6 mV at ff and 500 MHz, about a flat mean; the latch filters do not feed the loop
+SETTLE_LIMITS_MV = {
+    "vctrl": SETTLE_FLAT_MV, "vdcc": SETTLE_FLAT_MV, "dump_start": 1.0, "dummy_start": 1.0,
+    **{name: 10.0 for name in loop_measure.SLOW[4:]},
+}
 CASES = tuple(f"{corner}_{rate}" for corner in ("tt", "ss", "ff") for rate in (500, 800))
 SETTLED = core_deck.SETTLED
 GENERATOR = "benches/loop.py --settle (make loop_settled)"
@@ -117,8 +123,12 @@ def settle_sources(view):
     return sorted(["benches/loop.sp", "benches/loop_presets.json", "spice/simq_core.spice", *cells, *line])
 
 
-def settle(key, line):
-    """One run from the lock vctrl until every slow node is flat; the values it holds there."""
+def settle(key, line, reuse=False):
+    """One run from the lock vctrl until every slow node is flat; the values it holds there.
+
+    With reuse, a finished run in the case's folder whose deck is exactly this one is read again
+    in place of a new run.
+    """
     corner, rate = key.split("_")
     fin = float(rate) * 1e6
     view = line_view(corner, line)
@@ -132,25 +142,34 @@ def settle(key, line):
                                hold_cycles=HOLD_CYCLES, cap_cycles=SETTLE_CAP_CYCLES,
                                starts={"dump_start": setting["vctrl_lock"]}, line=line)
     netlists = provenance.record(settle_sources(view))
-    started = clock.time()
-    found, _ = spice.run(deck, folder, "loop", timeout=7200)
-    elapsed = clock.time() - started
+    kept, log = folder / "loop.sp", folder / "loop.log"
+    if reuse and kept.is_file() and log.is_file() and kept.read_text() == deck:
+        found = spice.figures(log.read_text())
+        elapsed = log.stat().st_mtime - kept.stat().st_mtime
+        how = "read again from its finished run"
+    else:
+        started = clock.time()
+        found, _ = spice.run(deck, folder, "loop", timeout=7200)
+        elapsed = clock.time() - started
+        how = "run"
     changed = provenance.differences(netlists)
     if changed:
         raise BenchError(f"{key}: the tree changed during the run: {'; '.join(changed)}")
     if found.get("loop_settled", 0) <= 0:
         raise loop_measure.NotSettled(f"{key}: vctrl and vdcc not flat within {SETTLE_CAP_CYCLES} cycles")
     rows = spice.read_wrdata(folder / "loop_slow.wave")
-    values, drifts = loop_measure.settled_values(rows, period, SETTLE_FLAT_MV / 1000)
+    values, drifts = loop_measure.settled_values(rows, period, {name: limit / 1000 for name, limit in
+                                                                 SETTLE_LIMITS_MV.items()})
     wave = loop_measure.columns(spice.read_wrdata(folder / "loop.wave"))
     end = wave["time"][-1]
     phases = loop_measure.lane_phases(wave, period, vdd, end - HOLD_CYCLES * period, end)
     return {
-        "run": (f"benches/loop.py --settle {key} by hand on one core, {elapsed:.0f} s, "
+        "run": (f"benches/loop.py --settle {key} by hand on one core ({how}), {elapsed:.0f} s, "
                 f"{found['loop_cycles_run']:.0f} cycles from vctrl {setting['vctrl_lock']:.4f} V and vdcc "
-                f"{setting['vdcc_settled']:.4f} V, every node flat within {SETTLE_FLAT_MV:g} mV a block of "
+                f"{setting['vdcc_settled']:.4f} V, every node flat within its limit a block of "
                 f"{BLOCK_CYCLES} cycles for {FLAT_BLOCKS} blocks, values at the cycle boundaries of the "
                 f"last {HOLD_CYCLES}"),
+        "limits_mv": dict(SETTLE_LIMITS_MV),
         "view": view,
         "band": setting["band"],
         "cycles_run": round(found["loop_cycles_run"]),
@@ -161,11 +180,11 @@ def settle(key, line):
     }
 
 
-def write_settled(keys, jobs):
+def write_settled(keys, jobs, reuse=False):
     line = core_deck.bench_line()
     made, failed = {}, []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {key: pool.submit(settle, key, line) for key in keys}
+        futures = {key: pool.submit(settle, key, line, reuse) for key in keys}
         for key, future in futures.items():
             try:
                 made[key] = future.result()
@@ -255,10 +274,12 @@ def command_line(argv=None):
                         help="write the settled values of these cases into benches/loop_settled.json "
                              f"({', '.join(CASES)})")
     parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--reuse", action="store_true",
+                        help="read a finished settled run again where its deck is unchanged")
     args = parser.parse_args(argv)
     try:
         if args.settle:
-            write_settled(args.settle, args.jobs)
+            write_settled(args.settle, args.jobs, args.reuse)
             return 0
         return main()
     except (spice.SimulationError, phase.WaveformError, fit.FitError, model.ModelError, BenchError,
