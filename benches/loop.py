@@ -27,11 +27,13 @@ DUTY_IN = 0.45
 # about 140 cycles, so vctrl and vdcc are held to a tighter flatness than the step run reads with
 SETTLE_FLAT_MV = 0.3
 SETTLE_CAP_CYCLES = 700
-# the dump node's and the latch filters' block means dither with the lock's edges, by up to
-# 0.6 and 6 mV at ff and 500 MHz, about a flat mean; the latch filters do not feed the loop
+# the deck stops on ngspice's block averages, which differ from the waveform's by a few tens of
+# uV, so the reading allows vctrl and vdcc 0.5 mV, and the dump node's block means dither by up to
+# 0.6 mV about a flat mean. The sensor's filters are not judged: they still move by up to 40 mV a
+# block when the loop is flat, with an 8-cycle pattern from clk8, and feed neither vctrl nor vdcc.
 SETTLE_LIMITS_MV = {
-    "vctrl": SETTLE_FLAT_MV, "vdcc": SETTLE_FLAT_MV, "dump_start": 1.0, "dummy_start": 1.0,
-    **{name: 10.0 for name in loop_measure.SLOW[4:]},
+    "vctrl": 0.5, "vdcc": 0.5, "dump_start": 1.0, "dummy_start": 1.0,
+    **{name: None for name in loop_measure.SLOW[4:]},
 }
 CASES = tuple(f"{corner}_{rate}" for corner in ("tt", "ss", "ff") for rate in (500, 800))
 SETTLED = core_deck.SETTLED
@@ -158,17 +160,17 @@ def settle(key, line, reuse=False):
     if found.get("loop_settled", 0) <= 0:
         raise loop_measure.NotSettled(f"{key}: vctrl and vdcc not flat within {SETTLE_CAP_CYCLES} cycles")
     rows = spice.read_wrdata(folder / "loop_slow.wave")
-    values, drifts = loop_measure.settled_values(rows, period, {name: limit / 1000 for name, limit in
-                                                                 SETTLE_LIMITS_MV.items()})
+    values, drifts = loop_measure.settled_values(rows, period, {name: None if limit is None else limit / 1000
+                                                                 for name, limit in SETTLE_LIMITS_MV.items()})
     wave = loop_measure.columns(spice.read_wrdata(folder / "loop.wave"))
     end = wave["time"][-1]
     phases = loop_measure.lane_phases(wave, period, vdd, end - HOLD_CYCLES * period, end)
     return {
         "run": (f"benches/loop.py --settle {key} by hand on one core ({how}), {elapsed:.0f} s, "
                 f"{found['loop_cycles_run']:.0f} cycles from vctrl {setting['vctrl_lock']:.4f} V and vdcc "
-                f"{setting['vdcc_settled']:.4f} V, every node flat within its limit a block of "
-                f"{BLOCK_CYCLES} cycles for {FLAT_BLOCKS} blocks, values at the cycle boundaries of the "
-                f"last {HOLD_CYCLES}"),
+                f"{setting['vdcc_settled']:.4f} V, every node with a limit in limits_mv flat within it a block "
+                f"of {BLOCK_CYCLES} cycles for {FLAT_BLOCKS} blocks, values at the cycle boundaries of the "
+                f"last {HOLD_CYCLES}; drift_mv is each node's largest block step there"),
         "limits_mv": dict(SETTLE_LIMITS_MV),
         "view": view,
         "band": setting["band"],
@@ -217,6 +219,9 @@ def main():
     starts = settled_start(corner, fin, view)
     setting["vdcc_start"] = starts["vdcc"]
     slow = {name: value for name, value in starts.items() if name not in ("vctrl", "vdcc")}
+    # dump follows vctrl through its follower, so it starts at its settled offset from vctrl, as
+    # the model's pump starts as in lock
+    slow["dump_start"] = setting["vctrl_start"] + starts["dump_start"] - starts["vctrl"]
     deck = core_deck.loop_deck(corner, fin, setting["band"], setting["vctrl_start"], setting["vdcc_start"],
                                f"simq loop, {corner}, {fin/1e6:.0f} MHz",
                                block_cycles=BLOCK_CYCLES, flat_blocks=FLAT_BLOCKS, flat_mv=FLAT_MV,

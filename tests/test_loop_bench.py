@@ -32,7 +32,7 @@ from test_loop_measure import table  # noqa: E402
 from test_model import ideal_fit  # noqa: E402
 
 EXTRACTION = "* simq_delay_line, extracted by Magic\n.subckt simq_delay_line pre preb q qb d180 d180b vctrl band0 band1 band2 vdd vss\n.ends\n"
-SETTLED_VALUES = {name: 0.9 for name in loop.loop_measure.SLOW}
+SETTLED_VALUES = {**{name: 0.9 for name in loop.loop_measure.SLOW}, "vctrl": 0.88, "dump_start": 0.93}
 
 
 def settled_file(tmp_path, values=SETTLED_VALUES, view=line_measure.EXTRACTED):
@@ -77,6 +77,9 @@ def test_a_model_part_that_raises_fails_the_run_after_the_transistor_figures(ben
     assert "model part" in err and "planted crash" in err
     assert str(core_deck.LINE_EXTRACTED) in bench[0]
     assert "v(xcore.xsense.flq)=0.9000" in bench[0]
+    # tt_800 starts vctrl at 0.6045 V, and dump keeps its settled 50 mV above vctrl
+    assert ".param dump_start=0.6545 dummy_start=0.9000" in bench[0]
+    assert "vdcc_start=0.9000" in bench[0]
 
 
 def test_a_garbled_fit_file_fails_the_run(bench, monkeypatch, capsys):

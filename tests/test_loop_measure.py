@@ -294,3 +294,15 @@ def test_under_signoff_its_netlist_holds_the_line(tmp_path, monkeypatch):
     assert core_deck.model_lines("tt") == f".include {header}\n.include {netlist}\n"
     with pytest.raises(ValueError, match="signoff's netlist"):
         core_deck.model_lines("tt", tmp_path / "other.spice")
+
+
+def test_a_node_without_a_limit_is_read_but_not_judged():
+    limits = {name: 0.3e-3 for name in loop_measure.SLOW}
+    limits["latch_start"] = None
+    rows = slow_table(SLOW_VALUES, {"latch_start": 1e-3})
+    values, drifts = loop_measure.settled_values(rows, PERIOD, limits)
+    assert drifts["latch_start"] == pytest.approx(10e-3, rel=0.01)
+    with pytest.raises(loop_measure.NotSettled, match="latch_start"):
+        loop_measure.settled_values(rows, PERIOD, 0.3e-3)
+    with pytest.raises(ValueError, match="exactly"):
+        loop_measure.settled_values(rows, PERIOD, {"vctrl": 0.3e-3})

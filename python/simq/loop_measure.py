@@ -274,8 +274,9 @@ def settled_values(rows, period, flat_v, flat_blocks=FLAT_BLOCKS, block_cycles=B
     """Every slow node's value at the cycle boundaries of the held window, once all are flat.
 
     rows is loop_slow.wave. Each node's block means must have changed by less than flat_v (volts,
-    or a table of volts by name) for flat_blocks blocks in a row before the held window. The
-    values are read at whole periods, the phase of the cycle at which the deck's .ic lines set them.
+    or a table of volts by name, where None leaves a node unjudged) for flat_blocks blocks in a row
+    before the held window. The values are read at whole periods, the phase of the cycle at which
+    the deck's .ic lines set them, and each node's largest step is returned beside them.
     """
     limits = flat_v if isinstance(flat_v, dict) else {name: flat_v for name in names}
     if set(limits) != set(names):
@@ -302,7 +303,7 @@ def settled_values(rows, period, flat_v, flat_blocks=FLAT_BLOCKS, block_cycles=B
         value = data[:, k + 1]
         means = block_means(time, value, period, block_cycles)[:last_block]
         steps = np.abs(np.diff(means[-(flat_blocks + 1):]))
-        if np.any(steps >= limits[name]):
+        if limits[name] is not None and np.any(steps >= limits[name]):
             raise NotSettled(f"{name} moved by {1e3 * float(np.max(steps)):.3f} mV a block in the "
                              f"last {flat_blocks} blocks before the held window, against "
                              f"{1e3 * limits[name]:g} mV")
