@@ -898,6 +898,40 @@ Transistor loop bandwidth below the floor at ff
    the 1/100 floor, where the model gives 0.0185. The bandwidth rows are judged on the model,
    so they do not see it.
 
+A crash read as a miss
+   The loop bench printed its transistor figures and exited 0 when its model part raised a fit
+   or model error, so a model part that crashed left model_agreement without a value, which
+   read as a miss of the row instead of a failed run. The bench now exits 1 with the error on
+   stderr, after the transistor figures, whatever the model part raises, and runs the model from
+   the fit file that it writes, so a fit that can't be read back fails the run as well.
+
+Fits that named the wrong view
+   ``simq.fit.measure`` wrote "schematic" into every fit, including the loop and model benches'
+   own fits made under signoff on the extracted line, and by hand it simulated the line's
+   schematic while the loop presets come from the extraction. A by-hand loop run likewise
+   simulated the schematic line from the extraction's presets. Each fit now reads its view from
+   the line netlist that its decks include and records a digest of every deck and block that it
+   simulated, with the layout script and the line's schematic standing for the extraction, and
+   ``load_fit`` refuses a measured fit without both. The loop bench by hand takes the extraction,
+   and fails when it is missing or when its view is not the one its presets were made on.
+
+Slow nodes left to settle in the step run
+   The loop bench started vdcc at the DCC bench's level and the pump's dump node at vctrl's
+   start. The core's own settled values now come from a run at the presets' lock vctrl
+   (``benches/loop.py --settle``, by hand on the extraction), read at the cycle boundaries of
+   its last 20 cycles once vctrl and vdcc moved by less than 0.3 mV a block of 10 cycles for
+   three blocks. That took 130 and 110 cycles at tt (500 and 800 MHz), 100 and 90 at ss and
+   300 at ff and 500 MHz, and vdcc settled within 7 mV of the DCC bench's level in every case,
+   so that preset was already close. The dump node's block means dither by up to 0.6 mV about
+   a flat mean. The latch filters were still moving by 7 to 112 mV a block, with a pattern of
+   8 cycles (the period of clk8), when the loop was flat. They feed neither vctrl nor vdcc, so
+   their values are recorded without a flatness limit.
+
+   Started at its level in lock, 310 mV below vctrl's start at ff and 500 MHz, the dump node
+   moved step_error_pct from 20.82 to 27.98% (trajectory part), because the model's pump starts
+   with the dump offset of lock. Dump follows vctrl through its follower, so it now starts at
+   vctrl's start plus its settled offset from vctrl.
+
 Quadrature bench
 ----------------
 
