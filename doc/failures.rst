@@ -932,6 +932,14 @@ Slow nodes left to settle in the step run
    with the dump offset of lock. Dump follows vctrl through its follower, so it now starts at
    vctrl's start plus its settled offset from vctrl.
 
+   At ff and 500 MHz (``signoff sim`` on the extracted line, beside four to five other jobs on
+   the 8 cores) the bench ran 140 cycles, flat at 120, before (commit 4ce3194: transistor run
+   809 s, model part 121 s, lock_error_deg 1.815, step_error_pct 20.82) and 130 cycles, flat at
+   110, from the settled nodes (commit ef5162f: 690 s and 149 s, 1.880 degrees and 25.27%, the
+   trajectory part again). The transistors' step decays with a time constant of 15.6 cycles
+   over 310 mV of vctrl, so vctrl moves by 1 mV a block only about 80 cycles in, and the step's
+   own settling sets the cycle count there. The settled starts cut one block.
+
 Quadrature bench
 ----------------
 
