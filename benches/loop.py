@@ -119,10 +119,14 @@ def settled_start(corner, fin, view, path=None):
 
 
 def settle_sources(view):
-    """Project files that the settled run simulates or starts from, relative to the root."""
+    """Project files that the settled run simulates, relative to the root.
+
+    The presets give the run only its band, which each case records, and its start, which the
+    settled values do not depend on, so the preset file itself is not among them.
+    """
     line = list(provenance.LINE_SOURCES) if view == line_measure.EXTRACTED else ["spice/simq_delay_line.spice"]
     cells = [f"spice/{leaf}.spice" for leaf in core_deck.LEAVES if leaf != "simq_delay_line"]
-    return sorted(["benches/loop.sp", "benches/loop_presets.json", "spice/simq_core.spice", *cells, *line])
+    return sorted(["benches/loop.sp", "spice/simq_core.spice", *cells, *line])
 
 
 def settle(key, line, reuse=False):

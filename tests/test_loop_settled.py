@@ -69,7 +69,7 @@ def test_current_values_pass_and_a_changed_deck_is_named(tmp_path):
 def test_a_missing_case_record_or_band_fails(tmp_path):
     found = entry(tmp_path)
     assert "no settled values" in problems("tt_500", written(tmp_path, found), tmp_path)[0]
-    del found["netlists"]["benches/loop_presets.json"]
+    del found["netlists"]["benches/loop.sp"]
     assert "every file" in problems("ff_500", written(tmp_path, found), tmp_path)[0]
     found = entry(tmp_path)
     found["netlists"] = {}
