@@ -77,8 +77,9 @@ def test_a_model_part_that_raises_fails_the_run_after_the_transistor_figures(ben
     assert "model part" in err and "planted crash" in err
     assert str(core_deck.LINE_EXTRACTED) in bench[0]
     assert "v(xcore.xsense.flq)=0.9000" in bench[0]
-    # tt_800 starts vctrl at 0.6045 V, and dump keeps its settled 50 mV above vctrl
-    assert ".param dump_start=0.6545 dummy_start=0.9000" in bench[0]
+    # dump keeps its settled 50 mV above vctrl's start
+    start = core_deck.preset("tt", 800e6)["vctrl_start"]
+    assert f".param dump_start={start + 0.05:.4f} dummy_start=0.9000" in bench[0]
     assert "vdcc_start=0.9000" in bench[0]
 
 
@@ -144,6 +145,7 @@ def test_missing_or_garbled_settled_values_fail(bench, tmp_path, capsys, change,
 def test_settled_run_records_every_netlist_of_the_core():
     names = loop.settle_sources(line_measure.EXTRACTED)
     assert set(provenance.LINE_SOURCES) <= set(names)
-    assert {"benches/loop.sp", "benches/loop_presets.json", "spice/simq_core.spice"} <= set(names)
+    assert {"benches/loop.sp", "spice/simq_core.spice"} <= set(names)
+    assert "benches/loop_presets.json" not in names
     assert all(f"spice/{leaf}.spice" in names for leaf in core_deck.LEAVES)
     assert "layout/simq_delay_line.tcl" not in loop.settle_sources(line_measure.SCHEMATIC)
