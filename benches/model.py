@@ -124,10 +124,12 @@ def band_tables(where, bands, tables):
         tables[band] = (block_fit.measure_delay(place, [band], points), block_fit.measure_pump(place, [band]))
         print(f"model: delay and pump, band {band}: {time.perf_counter() - started:.1f} s", file=sys.stderr)
     order = sorted(tables)
-    delay = {"bands": order, "vctrl_v": list(points), "rise_s": [], "fall_s": []}
+    delay = {"bands": order, "vctrl_v": tables[order[0]][0]["vctrl_v"], "rise_s": [], "fall_s": []}
     pump = {"bands": order, "vctrl_v": tables[order[0]][1]["vctrl_v"], "up_a": [], "down_a": []}
     for band in order:
         band_delay, band_pump = tables[band]
+        if band_delay["vctrl_v"] != delay["vctrl_v"]:
+            raise block_fit.FitError(f"the delay table of band {band} ran on other points")
         if band_pump["vctrl_v"] != pump["vctrl_v"]:
             raise block_fit.FitError(f"the pump sweep of band {band} ran on other points")
         for key in ("rise_s", "fall_s"):

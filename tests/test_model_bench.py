@@ -196,6 +196,22 @@ def test_band_tables_refuse_pump_sweeps_on_other_points(bench, monkeypatch, tmp_
         bench.band_tables(where, [3, 4], {})
 
 
+def test_band_tables_take_the_delay_points_that_were_measured(bench, monkeypatch, tmp_path):
+    # the settled delay table runs on its own points, not on the grid it was asked for
+    measured = (0.5, 0.65, 0.95, 1.05, 1.2)
+    monkeypatch.setattr(bench.block_fit, "measure_delay", lambda place, bands, points: band_table(bands[0], measured)[0])
+    monkeypatch.setattr(bench.block_fit, "measure_pump", lambda place, bands: band_table(bands[0])[1])
+    monkeypatch.setattr(bench.block_fit, "delay_points", lambda vdd: [0.0, 0.9, 1.8])
+    where = bench.block_fit.Setting("tt", 1.8, 27.0, tmp_path, "")
+    found_delay, _ = bench.band_tables(where, [2, 3], {})
+    assert found_delay["vctrl_v"] == list(measured)
+    assert all(len(row) == len(measured) for row in found_delay["rise_s"])
+    monkeypatch.setattr(bench.block_fit, "measure_delay",
+                        lambda place, bands, points: band_table(bands[0], measured[bands[0] - 2:])[0])
+    with pytest.raises(bench.block_fit.FitError, match="delay table of band 3 ran on other points"):
+        bench.band_tables(where, [2, 3], {})
+
+
 def test_sweep_measures_a_band_left_out_and_runs_again(bench, monkeypatch, tmp_path):
     calls, added = [], []
 
