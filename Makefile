@@ -3,6 +3,7 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 FIN ?= 800e6
+SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live layout extract layout_plot clean
@@ -15,7 +16,7 @@ loop: setup extract
 	SIGNOFF_CORNER=$(CORNER) SIGNOFF_FIN=$(FIN) $(PYTHON) benches/loop.py
 
 # the core's settled slow nodes that the loop bench starts from, at every corner and rate
-.PHONY: loop_settled
+.PHONY: loop_settled quad_settled quad_presets
 loop_settled: extract
 	$(PYTHON) benches/loop.py --settle tt_500 tt_800 ss_500 ss_800 ff_500 ff_800
 
@@ -70,6 +71,14 @@ line: extract
 sense:
 	$(PYTHON) benches/sense.py --parts sweep
 	$(PYTHON) benches/sense.py --seeds 1 --parts plants decide signs starts swap_switch codes windows
+
+# the quad bench read once every slow node is flat, about 14 minutes a sample at tt, outside CI
+# until the duty integrator's fast mode shortens vdcc's settling
+quad_settled: extract
+	SIGNOFF_CORNER=$(CORNER) $(PYTHON) benches/quad_settled.py --seed $(SEED)
+
+quad_presets: extract
+	$(PYTHON) benches/quad_presets.py
 
 # the live trim search in d_cosim, about 30 minutes at tt, outside CI
 trim_live:

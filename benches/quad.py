@@ -28,7 +28,8 @@ SETTLE = 36
 READ = 12
 READ_SWAPPED = 24
 READ_CODE = 52
-MEASURE = 21
+# before and after trim are read over windows of this length in swap 0
+MEASURE = READ
 FILTER_MEAN = 8
 CHECK_CYCLES = 24
 RESOLUTION_DEG = 0.2
@@ -255,8 +256,8 @@ def main():
         core.advance(READ_SWAPPED)
         waves = core.waves()
         swap1 = sensor_window(core, waves, core.now)
-        untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, SETTLE * period, core.now,
-                                     READ + READ_SWAPPED - 1)
+        untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, SETTLE * period,
+                                     (SETTLE + MEASURE) * period, MEASURE - 1)
         note("read at trim 0", started)
 
         # the search on the model with the offsets of the trim 0 readings
@@ -275,6 +276,7 @@ def main():
         waves = core.waves()
         trimmed, means = qm.quadrature(waves["time"], waves, vdd, period, measure_start, measure_stop,
                                        MEASURE - 1)
+        edges = qm.intervals(waves["time"], waves, vdd, period, measure_start, measure_stop, MEASURE - 1)
         duty_low, duty_high, _ = qm.duty_range(waves["time"], waves, vdd, measure_start, measure_stop,
                                                MEASURE - 1)
         drift = np.ptp(qm.block_means(waves["time"], waves["vdcc"], period, SETTLE * period, BLOCK, "vdcc"))
@@ -332,6 +334,7 @@ def main():
     }
     for name, mean in means.items():
         figures[f"{name}_deg"] = mean
+        figures[f"{name}_worst_edge_deg"] = qm.worst_edge(edges[name])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if short:

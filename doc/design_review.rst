@@ -7,7 +7,10 @@ specification added two cases (R2-1 and R2-2). The first transistor loop was the
 review of its netlists, benches and waveforms with five diagnostic runs, and the revised plan
 by one more reviewer (DR-12 to DR-24). Feeding the line from the input buffer's pre-driver,
 taken when the first drawing of the line came out too slow (DR-25), was read by one more
-reviewer on its netlists with runs of that reviewer's own decks (DR-26 to DR-29). The table keeps each finding with its failing
+reviewer on its netlists with runs of that reviewer's own decks (DR-26 to DR-29). The
+calibrated loop on the extracted line was read at one more review, of its netlists, benches,
+configuration and pending list with short diagnostic runs on copies of the tree (DR-30 to
+DR-47), and the plan revised after it by one more reviewer (DR-48 to DR-52). The table keeps each finding with its failing
 case, severity, the fix taken, and the test or run that covers it. "Now" marks a test or
 run that exists in this tree; "later" marks one that comes with a part not yet built, and
 that part is listed in ``signoff/pending``. The line, psij, power, loop, lane, lane_chain,
@@ -294,3 +297,226 @@ hand with ``make blocks`` and ``make sense``, and the trim_live bench with ``mak
      - low
      - The input buffer's pre-driver is 1.5 times wider.
      - Now: the line bench's rise and fall row and the input-buffer bench.
+   * - DR-30
+     - The line bench read each point at its second edge. At ss, band 0 and 0.80 V the
+       stage's rise less fall read -4.8 ps there and -29.5 ps at the ninth edge, because the
+       switched-off bank plates drift for several cycles. Settled, D read -2.05 and -1.23% of
+       the period at ss, -0.60% at tt and +1.80 and +2.00% at ff against the 1.155, 0.28 and
+       0.27% reported, and the delay tables moved by about 6 ps.
+     - high
+     - Every figure of the line bench and of the model's delay table is read once the stage
+       has run at least ten cycles after its last step and is flat by count. The presets
+       and fits are made again from the settled tables.
+     - Now: the line, line_inner and line_fast benches and the model's delay table read every
+       point at least ten cycles after a step, once three successive cycles' rise and fall
+       delays each lie within 0.01% of the period, and fail a point not flat within 40
+       cycles; a unit test of the check on a drifting record. Row line_rise_fall reads
+       1.005, 2.382 and 0.371% settled at tt, ss and ff (``signoff/pending``), and the presets
+       were made again from the settled tables.
+   * - DR-31
+     - At ss, band 0, stage 1 the floating bottom plates of the off bank capacitors swing to
+       -0.49 to -0.66 V each cycle, so the off switch conducts in reverse and its junction
+       injects charge into the substrate.
+     - high
+     - Every off plate is held inside the rails at every corner, and the drawn line follows.
+     - Later: the line bench prints the lowest and highest off-plate voltage over a settled
+       cycle as a row (``bank_plates`` in ``signoff/pending``).
+   * - DR-32
+     - At ss the starved node was symmetric within 1.1 ps while the single-ended sharpening
+       inverter added -15.8 ps, so one pull-up ratio centres D at one corner only. Cross-coupled
+       inverters at the sharpener outputs cut the spread of D over the corners fourfold.
+     - high
+     - Cross-coupled inverters read the starved nodes, DCC_Q brings q's duty to i's, and the
+       band table is centred again for the slower stage.
+     - Later: rows line_rise_fall, duty_low, duty_high and quadrature, and range_high at ss
+       on the extraction (``q_duty_loop`` and ``symmetric_stage`` in ``signoff/pending``).
+   * - DR-33
+     - At ff, sample 10002, code 0, Q after I read +0.84 degree and QB after IB -3.04 in every
+       lane with q's duty at 52.7%. The intervals differ by the duty difference of i and q
+       (3.6 degrees for each 1% at 800 MHz), which no trim code moves.
+     - high
+     - DCC_Q (DR-32). The quad bench prints both intervals of every lane and each interval's
+       worst single edge beside its mean.
+     - Now: the quad bench prints the mean and the worst single edge of Q after I and QB
+       after IB at every lane. Later: DCC_Q, with rows quadrature and duty over five samples at every
+       corner.
+   * - DR-34
+     - At ff, sample 10001, code -3 moved lane 0's mean error by 0.77 degree a code where the
+       model expected 0.32, because the model's pump fit holds vctrl on an ideal source. The
+       same fault makes the model's step response the faster one (model_agreement 21 to 57%).
+     - high
+     - The quad bench's search takes the transistors' own degrees per LSB from the run's
+       code step. The model carries the pump's dump node and the steering nodes' charge
+       sharing, fitted with vctrl on the loop capacitor.
+     - Now: the settled quad bench (``make quad_settled``, outside CI) measures the
+       transistors' degrees a code from its own code step and searches on the model scaled to
+       it: -0.582 against the model's -0.366 at tt and -0.496 against -0.336 at ff
+       (``trim_model_gain`` in ``signoff/pending``). Later: the pump's large-signal model and row model_agreement.
+   * - DR-35
+     - 24 cycles after a swap the filtered reading had covered 56 to 65% of the step (the
+       circuit's poles lie near 24 and 4 ns, where the model carries 8 and 12 ns), so the
+       offsets that set the code were mostly filter lag.
+     - high
+     - The logic's default settle count covers five time constants of the slower pole at
+       800 MHz (12 cycles of clk8), and the quad bench takes settled sensor readings. The
+       model takes the circuit's poles.
+     - Now: TIMING resets to 0x0040070C (12 settle cycles), read by the logic bench's register
+       case, and the model bench's cold start at tt reads 7.239 us with it. The settled quad bench takes its trim-0 readings from the latch's means, which
+       equal the settled filter outputs within 0.05 degree on the nominal runs, and checks
+       decisions only once the filters lie within 0.05 degree of them; CI's quad bench
+       still reads at its cycle counts (``quad_settling``). Later: the model's filter poles.
+   * - DR-36
+     - The sensor bench's ramp moved 0.3 degree a decision against a filter delay of 2.3
+       decisions and was centred on the balanced threshold instead of the running zero, so it
+       reported a decision held 1.5 degrees either side where the comparator alone flips
+       within 0.6 mV.
+     - medium
+     - The ramp spans 3 degrees either side of the running zero over at least 40 decisions,
+       or holds each point for 10 decisions.
+     - Later: the sensor bench's thresholds in both swap states at every corner
+       (``sense_comparator`` in ``signoff/pending``).
+   * - DR-37
+     - The count of outside readings was cleared whenever the other tap's dwell read inside,
+       so with vctrl above the window a loss count of 8 gave 96 events, 32 gave 24, and 33 or
+       64 gave none. band_fail never fired either.
+     - high
+     - Each window tap keeps its own count of outside readings, cleared only by an inside
+       reading at that tap.
+     - Now: logic bench cases at loss counts 8, 32, 33 and 255 with vctrl above and below the
+       window, after a lock (lol) and at an end band before the first lock (band_fail), row
+       logic_bench.
+   * - DR-38
+     - band, trim, t0 and t1 crossed to pclk through synchronisers bit by bit, so a read of
+       TRIM while the code steps from 0111 to 1000 can return a code that was never set.
+     - medium
+     - The codes are held on clk8 from band_done and trim_done and taken on pclk together when
+       the event arrives.
+     - Now: with a metastability model in every synchroniser, the logic bench reads TRIM on
+       every pclk cycle through a trim search and requires the reads to follow the codes set,
+       in order (row logic_bench).
+   * - DR-39
+     - The watchdog's 50 pclk cycles against a heartbeat half period of 128 ns at 500 MHz
+       trip for pclk above about 390 MHz.
+     - medium
+     - A Gray-coded heartbeat that steps every 4 clk8 cycles, and a stated pclk range of 25 to
+       200 MHz.
+     - Now: logic bench cases at 200 and 400 MHz with a 500 MHz input and at 25 MHz with an
+       800 MHz input set no clk_missing, and a stopped clk8 sets it (row logic_bench).
+   * - DR-40
+     - The trim DAC's sign is one sink mirrored through its own pfet leg, so the step from
+       code -1 to 0 ranged from -1.04 to -0.02 LSB under mismatch, a dead code at ff sample 3.
+     - medium
+     - Offset binary, a constant sink of eight units against fifteen switched source units.
+     - Later: the pump bench prints every code's step with mismatch at every corner, and the
+       model takes the table (``trim_dac_carry`` in ``signoff/pending``).
+   * - DR-41
+     - A starved stage's delay follows the difference of its two rails. One stage read 34 to
+       35 ps peak to peak with 40 mV of anti-phase ripple at tt and 500 MHz and 1 to 2 ps in
+       phase, and the floor nfets' gates on raw vdd add about 22%. A 10 ohm, 150 pF filtered
+       rail cut the two stages to 7.4 and 9.3 ps.
+     - high
+     - The input buffer and the line run from a filtered rail, vddl, with every starving and
+       floor bias referred to the rail that its stage starves against.
+     - Later: row supply_jitter at every corner with each stage's share, and power and range
+       on vddl (``simq:spec:supply_jitter`` and ``line_supply_share`` in ``signoff/pending``).
+   * - DR-42
+     - The untrimmed figure was taken over 36 cycles that spanned both swap states and the
+       trimmed one over 21 cycles in swap 0, so the two rows could not be compared.
+     - medium
+     - Windows of equal length in the same swap state before and after trim.
+     - Now: the quad bench reads before and after trim over windows of 12 cycles in swap 0
+       (rows quadrature and quadrature_untrimmed).
+   * - DR-43
+     - Taking the worst error from interval means instead of every edge, and duty from each
+       output's mean instead of each cycle's extremes, both passed the quad measurement's 34
+       tests, and a window missing one q edge passed the edge count.
+     - medium
+     - Tests with unequal values on every edge and cycle, in both orders, and a missing edge
+       that must fail.
+     - Now: ``tests/test_quad_measure.py`` with the worst error of every edge, duty from each
+       cycle's extremes with unequal values in both orders, and a window missing one q edge,
+       which fails.
+   * - DR-44
+     - The logic bench closed its loops around fits made on 2026-12-22 with a 1.71 pF loop
+       capacitor and the earlier line, where the design has 1.09 pF and the extracted,
+       resized line.
+     - medium
+     - The fits record a digest of every file they were made from, a test fails when those
+       differ from the tree, and ``make fits`` makes them again on the extracted line.
+     - Now: ``tests/test_fits_current.py`` fails on a fit whose record differs from the tree,
+       lacks a file or is garbled, and ``load_fit`` refuses a fit without its view and record.
+       The fits were made again with ``make fits`` on the extracted line.
+   * - DR-45
+     - The psij and input-buffer benches hold vctrl and vdcc on ideal sources, with vdcc
+       taken from the DCC bench 20 to 25 mV above the core's settled level, so the ripple's
+       path through the pump and integrators is missing.
+     - medium
+     - Each control voltage sits on its own capacitor with its pump or integrator in place,
+       started at the core's settled value.
+     - Now: the input-buffer bench holds vdcc on the duty integrator's own capacitor, driven
+       from lane 0's loaded i and ib and started at the core's settled level, and reads once
+       vdcc and the adjuster's bias are flat by count (row inbuf_skew). Later: the psij bench,
+       which still holds vctrl and vdcc on ideal sources, and vctrl in the input-buffer bench.
+   * - DR-46
+     - The loop bench exited 0 without step_error_pct when its model part crashed, the fits
+       made on the extraction said "schematic", and by-hand quad runs took the schematic line
+       with the extraction's presets and did not lock at ff.
+     - medium
+     - A crash fails its run, every fit names the view it was simulated from, and a by-hand
+       run takes the same line view as its presets.
+     - Now: the loop bench exits non-zero after its transistor figures when its model part
+       raises or its fit is garbled (``tests/test_loop_bench.py``), every fit reads its view
+       from the netlist it simulated, and ``make loop`` takes the extraction and checks it
+       against the presets' view. By-hand settled quad runs take signoff's header and the extraction, as their presets.
+   * - DR-47
+     - The benches took 180 to 217 core-minutes under an 8-way load, and a fresh clone run on
+       two cores passed in 116.3 of its 120 minutes before the rj and flow benches existed.
+     - high
+     - Under 150 core-minutes by the 8-core report: the quad and loop runs start their slow
+       nodes at the core's settled values, the band-weight fault aims at a short bench, and
+       no bench reads more cycles than its settling needs.
+     - Now: the README's table of bench times from the last CI run's report, and
+       ``ci_time`` in ``signoff/pending`` while the whole is over 150 core-minutes.
+   * - DR-48
+     - With cross-coupled inverters reading the starved nodes, one control of both halves'
+       pull-up shifts both crossings of q alike, so only the mean delay moves and vctrl takes
+       it back. A 0.5% offset ramps such an integrator to a rail at about 60 mV/us.
+     - high
+     - vdq sets half a's pull-up against half b's, and the model and the line bench carry it.
+     - Later: the line bench's sweep of q's duty against vdq at every corner, and vdq settling
+       from its preset in the loop bench (``q_duty_loop`` in ``signoff/pending``).
+   * - DR-49
+     - Two integrators that each hold 50% leave D at the difference of their residuals. 0.4%
+       each way is 1.44 degrees of half-difference against a 0.2 degree share, and two copies
+       differ by about 1% of duty at 3 sigma.
+     - high
+     - DCC_Q integrates the difference of lane 0's q and qb duty and its i and ib duty through
+       one pair of current sources, with a residual of at most 0.11% of the period at 3 sigma.
+     - Later: rows quadrature and duty with five samples at every corner, and DCC_Q's residual
+       in the quad bench (``q_duty_loop``).
+   * - DR-50
+     - The fastest band reached 295 ps at ss only at the top of the window, so 800 MHz locks
+       above the 1.05 V tap, and ff at 500 MHz locks near 0.64 V, below the 0.65 V tap.
+     - medium
+     - The range targets stand at the inner taps (295 ps at ss at 1.05 V, 530 ps at ff at
+       0.65 V), and the line bench reports the lock vctrl at 500 and 800 MHz.
+     - Later: the line bench's lock vctrl figures and rows range_low and range_high
+       (``symmetric_stage``).
+   * - DR-51
+     - Each mismatch sample settles its own vdq and vdcc, with a time constant of 64 to 138
+       cycles at the DCC's bandwidth, 32 to 69 core-minutes over fifteen samples. The settled
+       quad bench confirmed it: 357 cycles for one sample at tt, and both ff samples stopped
+       at their caps with vdcc still moving.
+     - high
+     - A fast mode of the DCC and DCC_Q set by the logic during the duty step (dcc_fast), in
+       which the benches start.
+     - Later: the quad bench's cycle counts and the README's bench times, and the cold start
+       with the fast mode (``quad_settling`` in ``signoff/pending``).
+   * - DR-52
+     - At ff, sample 10001, after trim every interval's mean was within 0.88 degree while its
+       worst single edge read 1.84, about a degree of edge-to-edge spread of unknown source.
+     - medium
+     - Find the spread's period and remove it at the block that makes it. The row keeps the
+       worst single edge.
+     - Now: the quad bench prints each interval's worst edge beside its mean. Later: the
+       spread's period and source (``edge_spread`` in ``signoff/pending``).

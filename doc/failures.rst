@@ -1493,6 +1493,132 @@ Planted faults that the extracted line did not see
    capacitor, because 0.34 pF of the 1.43 pF on vctrl is not the capacitor. It is now a width
    typed with its decimal point one place off, caught at 0.092 at ss.
 
+Start-up kick from the operating point
+   Started by ``.ic`` alone at the nominal core's settled levels (tt, seed 1 by hand on the
+   extraction, 2026-12-23), vctrl fell from 0.8866 V to a mean of 0.8409 V over the first 8
+   cycles and took about 40 cycles to come back, and the latch read -13.8 degrees over that
+   block, which pushed the filters 2.6 degrees off. The operating point is solved with the
+   clock at rest, so the pump, detector and line start away from their running state. The
+   deck now holds vctrl, the dump node, vdcc, the dummy node and the four filter nodes
+   through 10 ohm switches at their presets for the first 2 cycles. The presets are the
+   levels at a cycle's start, not the means, because the pump's ripple puts vctrl 21 mV
+   above and the dump node 44 mV below their means there (tt). With both, the first block
+   read 0.8830 V and vctrl was flat (0.5 mV a block) from cycle 26.
+
+Settled presets of the nominal core
+   ``benches/quad_presets.py`` runs the core without mismatch at trim 0 in swap 1 and then in
+   swap 0 until vctrl, the dump node, vdcc, the dummy node and the filtered reading change by
+   less than 0.3 mV, 0.5 mV, 0.1 mV, 0.2 mV and 0.01 degree over three successive blocks of 8
+   cycles, at least 96 cycles after any node was last set. At tt (2026-12-23 19:31 UTC) it
+   took 259 cycles, and the nominal core settles vdcc at 0.858 V, 23 mV above the level that
+   the DCC bench's preset less the earlier core offset gave (0.834 V). The first estimate of
+   vdcc's settling level, from five blocks that still climbed almost linearly, read 1.088 V,
+   so an estimate now sets vdcc only where it lies within 15 mV. The first ff run stopped on
+   an estimate that could not be made and now goes on without it.
+
+Filters and latch at DC and after a swap
+   In the same tt run the filtered reading and the latch's mean differed by -0.005 and
+   +0.009 degree in swap 1 and swap 0, so the passive filters' DC output equals the latch's
+   mean within 0.01 degree and the comparator's kickback adds no offset of its own that the
+   latch does not see. After the swap from 1 to 0 (a step of -2.81 degrees) the latch's mean
+   over the first block was 36% of the step short, from the swap's first edges and the
+   filter's loading of the latch, and within 1.2% of its settled value from the second block
+   on. The filtered reading needed 7 blocks (56 cycles) to come within 5%. The bench therefore
+   takes its trim 0 readings from the latch's mean over 16 cycles after one block, and sets
+   the filters to the latch's mean (plus each node's ripple at a cycle's start in the nominal
+   core) before its checked decisions, which it takes only where the filtered reading then
+   lies within 0.05 degree of the latch's mean over the 16 cycles of the decisions.
+
+vdcc of a mismatch sample
+   At tt, seed 1 by hand, vdcc settled about 22 mV below the nominal core (near 0.835 V),
+   closing about 7% of its distance a block (a time constant near 110 cycles). The bench sets
+   vdcc to its estimated settling level whenever it still moves after 4 blocks, at most three
+   times. The estimate from the first four blocks put it at 0.8402 V, and vdcc read flat at
+   cycle 75, then fell again by 0.4 to 0.5 mV a block once the swap was set, so that trim 0
+   in swap 0 took until cycle 163. vdcc moves the sensor's reading as well (its swap 0 latch
+   reading rose from -0.80 to -0.41 degree while vdcc fell by 2.5 mV), so the DCC's settling
+   still sets the cost of a sample (``quad_settling``).
+
+Restricted fit centred on a cycle's start
+   Centred on vctrl's level at a cycle's start (0.908 V at tt, 21 mV above its mean), the
+   fit by hand left band 1 without a lock at trim 0 in its tables, and the bench stopped.
+   The fit is centred on the preset's mean again.
+
+Settled run at tt
+   At tt, seed 1 by hand (2026-12-23 from 20:14 UTC, extracted line, the fit on the sample's
+   own models, commit 74caf99, a load average near 1), every state was read once vctrl and
+   vdcc were flat by count (0.5 and 0.3 mV a block over two successive blocks of 8 cycles).
+   The run took 357 cycles at 81.6 accepted points a cycle, 781 s of transient and 819 s in
+   all (fit 33 s): 75 cycles to the first flat state in swap 1, 88 in swap 0 at trim 0 (vdcc
+   fell again after the swap), 80 after the step to the first code, 64 after the step to the
+   second, and 21 and 29 for the checked decisions in swap 0 and swap 1.
+
+   ==============================  ==============
+   Figure                          tt, seed 1
+   ==============================  ==============
+   error_deg                       1.30
+   untrimmed_deg                   2.01
+   duty_min_pct, duty_max_pct      49.17, 51.61
+   deg_per_lsb_measured, model     -0.582, -0.366
+   first code, step code           -3, -3
+   t0, t1, code                    -1, -3, -2
+   offset swap 0, swap 1           0.76, -0.34
+   lane 0 mean before, after       -1.26, 0.09
+   model after                     0.00
+   checked, failed                 4, 4
+   vdcc span of the run (mV)       20.6
+   ==============================  ==============
+
+   The model's degrees a code were 37% below the transistors' own (from the step from 0 to
+   -3), so the first search on the model's own trim overshot by one code, and the second
+   search on the measured slope set -2. At that code the comparator decided 0 in both states
+   with its filtered inputs at +0.81 and +0.30 degree, 0.006 and 0.023 degree from the latch's
+   means, so the filter had settled and the comparator decided against its own input by more
+   than the resolution in swap 0, as in the earlier runs (``quad_sensor_check``). After trim
+   Q after I read +0.98 to +1.17 degrees and QB after IB -0.87 to -1.16 in the four lanes,
+   so lane 0's two intervals differ by 1.9 degrees and set the row. The worst single edge of
+   each interval lay 0.04 to 0.15 degree beyond its mean over the 16 cycles. A settled sample
+   costs 2.4 times the cycles of the fixed cycle plan, because vdcc settles with a time
+   constant near 110 cycles from the nominal core's level and each code step needs 64 to 80
+   cycles.
+
+vdcc beyond the start's cap at ff
+   At ff, seed 1 by hand (2026-12-23 from 20:22 UTC, commit 74caf99), vdcc fell from the
+   nominal core's 0.9243 V by 1.5 mV a block at first and still by 0.6 mV a block after 144
+   cycles (0.9058 V), nearly linearly, so no estimate of its settling level came within the
+   15 mV that the bench accepts, and the run stopped at its start cap and exited non-zero
+   after printing its fit time. vctrl had been flat from about cycle 40. That sample's vdcc
+   settles more than 20 mV from the nominal core's, which the DCC closes at about 8% a block
+   of 8 cycles, so a cap that holds it would put the sample near 250 cycles before its first
+   reading. The fix belongs to the DCC (a fast mode during the duty step, DR-51).
+
+A code step kicks vctrl at ff
+   At ff, seed 2 by hand, the step from code 0 to -2 pulled vctrl from 0.797 V to a block
+   mean of 0.707 V and lane 0 to +4.7 degrees within the first 8 cycles, and vctrl came back
+   at about 18 mV a block.
+
+Filter residual against a dithering latch at ff
+   The same ff run (seed 2, from 20:29 UTC) was flat in swap 1 after 42 cycles and read
+   offsets of +0.37 and -0.42 degree. The step from 0 to -2 measured -0.496 degree a code
+   against the model's -0.336, and the search on the measured slope set -1, which took 72
+   more cycles to settle. At that code the latch's mean moved by up to 0.7 degree between
+   blocks of 8 cycles (-0.44, +0.30, -0.06, -0.15), so the filtered reading stayed 0.18
+   degree from the latch's mean over the 16 cycles of the decisions 60 cycles after the
+   filters were set, beyond the 0.05 degree that the bench accepts, and the run stopped
+   after about 300 cycles without its rows. At ff the residual has to be judged against the
+   latch's mean over the filter's own memory (about 60 cycles), not over the window of the
+   decisions, and the nominal core's own DC difference there is already 0.04 degree.
+
+Settled quad bench kept out of CI
+   The bench above, which reads every state only once vctrl and vdcc are flat, took 357
+   cycles and 13.6 minutes alone for one sample at tt and stopped at its caps on both ff
+   samples. Fifteen such samples would cost several times the whole of CI's budget, so it
+   stands as ``benches/quad_settled.py`` with its presets (``make quad_settled`` and ``make
+   quad_presets``), outside CI, until the DCC's fast mode shortens vdcc's settling. CI's
+   quad bench keeps its cycle plan and so still reads before vdcc is flat (quad_settling),
+   but reads before and after trim over equal windows of 12 cycles in swap 0 and prints
+   each interval's worst edge, and its measurement takes the tests of the settled bench.
+
 Delay line layout
 -----------------
 

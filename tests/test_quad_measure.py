@@ -9,14 +9,18 @@ EDGE = 40e-12
 TIME = np.arange(0, 30 * PERIOD, 2e-12)
 
 
-def clock(delay_deg, duty=0.5, skip=()):
-    """Trapezoid clock rising at delay_deg of every period, high for duty of it."""
+def clock(delay_deg, duty=0.5, skip=(), moves=None):
+    """Trapezoid clock rising at delay_deg of every period, high for duty of it.
+
+    duty may be a function of the cycle, and moves(cycle) adds degrees to that cycle's rising edge.
+    """
     points_t, points_v = [0.0], [0.0]
     for cycle in range(-1, 31):
         if cycle in skip:
             continue
-        rise = (cycle + delay_deg / 360) * PERIOD
-        fall = rise + duty * PERIOD
+        share = duty(cycle) if callable(duty) else duty
+        rise = (cycle + (delay_deg + (moves(cycle) if moves else 0.0)) / 360) * PERIOD
+        fall = rise + share * PERIOD
         points_t += [rise - EDGE / 2, rise + EDGE / 2, fall - EDGE / 2, fall + EDGE / 2]
         points_v += [0.0, VDD, VDD, 0.0]
     points_t, points_v = np.array(points_t), np.array(points_v)
@@ -120,12 +124,16 @@ def test_decisions_are_read_between_clk8_edges():
     dec = np.interp(TIME, [0, 4.2 * PERIOD, 4.3 * PERIOD, 12.2 * PERIOD, 12.3 * PERIOD],
                     [0, 0, VDD, VDD, 0])
     edges, bits = qm.decisions(TIME, clk8, dec, VDD, 0, 30 * PERIOD)
-    assert list(bits) == [1, 0]
+    assert list(bits) == [1, 0, 0]
     assert edges[0] == pytest.approx(4 * PERIOD + EDGE / 2, abs=1e-12)
     with pytest.raises(qm.MeasureError, match="neither"):
         qm.decisions(TIME, clk8, np.full_like(TIME, VDD / 2), VDD, 0, 30 * PERIOD)
-    with pytest.raises(qm.MeasureError, match="no whole clk8"):
+    with pytest.raises(qm.MeasureError, match="no clk8 decision"):
         qm.decisions(TIME, clk8, dec, VDD, 25 * PERIOD, 30 * PERIOD)
+    # the last edge is read once the samples reach half a clk8 period past it
+    short = TIME < 23 * PERIOD
+    _, bits = qm.decisions(TIME[short], clk8[short], dec[short], VDD, 0, 30 * PERIOD)
+    assert list(bits) == [1, 0]
 
 
 def test_block_means_of_a_settling_ramp():
@@ -246,12 +254,12 @@ def comparator_waves(levels_deg, bits):
 def test_filtered_decisions_read_the_comparator_input_at_each_edge():
     clk8, dec, high, low = comparator_waves([0.6, -0.1, -0.9], [1, 1, 0])
     edges, bits, readings = qm.filtered_decisions(TIME, clk8, dec, high, low, VDD, 0, 25 * PERIOD)
-    assert list(bits) == [1, 1]
-    assert readings == pytest.approx([0.6, -0.1], abs=1e-6)
+    assert list(bits) == [1, 1, 0]
+    assert readings == pytest.approx([0.6, -0.1, -0.9], abs=1e-6)
     assert edges[1] == pytest.approx(12 * PERIOD - EDGE / 2, abs=1e-12)
     # the pair exchanged reads the negative
     _, _, readings = qm.filtered_decisions(TIME, clk8, dec, low, high, VDD, 0, 25 * PERIOD)
-    assert readings == pytest.approx([-0.6, 0.1], abs=1e-6)
+    assert readings == pytest.approx([-0.6, 0.1, 0.9], abs=1e-6)
 
 
 def test_filtered_decisions_of_garbled_filters_fail():
@@ -294,3 +302,126 @@ def test_offsets_sit_at_each_state_zero_crossing_whatever_the_slopes(slopes):
     unit = qm.sensor_offsets(slopes[0] * 2.1, slopes[1] * 1.4, 1.7, 1.7)
     assert unit[0] == pytest.approx(0.4 + (slopes[0] - 1) * 2.1)
     assert unit[1] == pytest.approx(-(slopes[1] * 1.4) - 1.7)
+
+
+# spread edges: every edge differs, and the interval with the larger mean has the smaller worst edge
+def steady(cycle):
+    return 1.2 + 0.01 * (cycle % 7)
+
+
+def spiky(cycle):
+    return -1.75 if cycle == 15 else 0.03 * ((cycle * 5) % 7 - 3)
+
+
+@pytest.mark.parametrize("steady_at, spiky_at", [(("lane1", "q"), ("lane2", "qb")),
+                                                 (("lane2", "qb"), ("lane1", "q"))])
+def test_worst_error_is_the_worst_single_edge(steady_at, spiky_at):
+    waves = lanes()
+    for (lane, name), moves in ((steady_at, steady), (spiky_at, spiky)):
+        delay = 90.0 if name == "q" else 270.0
+        waves[f"{lane}_{name}"] = clock(delay, moves=moves)
+    worst, means = measure(waves)
+    assert worst == pytest.approx(1.75, abs=0.01)
+    steady_name = f"{steady_at[0]}_{'q_after_i' if steady_at[1] == 'q' else 'qb_after_ib'}"
+    spiky_name = f"{spiky_at[0]}_{'q_after_i' if spiky_at[1] == 'q' else 'qb_after_ib'}"
+    assert means[steady_name] > 1.2
+    assert abs(means[spiky_name]) < 0.15
+    found = qm.intervals(TIME, waves, VDD, PERIOD, 5 * PERIOD, 28 * PERIOD, 20)
+    assert qm.worst_edge(found[spiky_name]) == pytest.approx(-1.75, abs=0.01)
+    assert qm.worst_edge(found[steady_name]) == pytest.approx(1.26, abs=0.01)
+
+
+def wobble(cycle):
+    return 0.5 + 0.004 * ((cycle * 3) % 5 - 2)
+
+
+@pytest.mark.parametrize("low_name, high_name", [("lane0_i", "lane3_qb"), ("lane3_qb", "lane0_i")])
+def test_duty_extremes_come_from_single_cycles(low_name, high_name):
+    waves = lanes()
+    for name, extreme in ((low_name, 0.468), (high_name, 0.529)):
+        delay = {"i": 0.0, "ib": 180.0, "q": 90.0, "qb": 270.0}[name.split("_")[1]]
+        waves[name] = clock(delay, lambda cycle, extreme=extreme: extreme if cycle == 17 else wobble(cycle))
+    for name in ("lane1_q", "lane2_ib"):
+        delay = 90.0 if name.endswith("q") else 180.0
+        waves[name] = clock(delay, wobble)
+    low, high, each = qm.duty_range(TIME, waves, VDD, 5 * PERIOD, 28 * PERIOD, 20)
+    assert low == pytest.approx(46.8, abs=0.05)
+    assert high == pytest.approx(52.9, abs=0.05)
+    assert 49.5 < each[low_name] < 50.0
+    assert 50.0 < each[high_name] < 50.5
+    # every other cycle still differs from its neighbours, within 0.8%
+    assert 49.0 < min(each.values()) and max(each.values()) < 51.0
+
+
+def test_a_window_missing_one_q_edge_fails():
+    waves = lanes()
+    waves["lane2_q"] = clock(90.0, skip=(14,))
+    # the window holds 23 edges, so a count of 22 alone would pass it
+    with pytest.raises(qm.MeasureError, match="lane2_q_after_i: a delayed edge is missing"):
+        measure(waves, cycles=22)
+    with pytest.raises(qm.MeasureError, match="lane2_q"):
+        qm.duty_range(TIME, waves, VDD, 5 * PERIOD, 28 * PERIOD, 20)
+
+
+def test_a_missing_edge_at_the_window_end_is_not_counted_as_missing():
+    waves = lanes()
+    waves["lane1_qb"] = clock(270.0, skip=(28,))
+    worst, _ = measure(waves)
+    assert worst == pytest.approx(0.0, abs=0.01)
+
+
+@pytest.mark.parametrize("means, expected", [
+    ([0.90, 0.95, 0.9502, 0.9501], True),
+    ([0.90, 0.9502, 0.9501, 0.95], True),
+    ([0.90, 0.9502, 0.9501, 0.9510], False),
+    ([0.9510, 0.9502, 0.9501, 0.90], False),
+    ([0.95, 0.9501], False),
+])
+def test_flat_by_count_needs_every_recent_change_inside(means, expected):
+    assert qm.flat_by_count(means, 0.5e-3, 2) is expected
+
+
+def test_flat_by_count_of_garbled_input_fails():
+    with pytest.raises(qm.MeasureError, match="not a number"):
+        qm.flat_by_count([0.9, float("nan"), 0.9], 1e-3, 1)
+    with pytest.raises(qm.MeasureError, match="positive"):
+        qm.flat_by_count([0.9, 0.9], 0.0, 1)
+
+
+@pytest.mark.parametrize("final, start", [(0.83, 0.86), (0.86, 0.83)])
+def test_settling_level_of_an_exponential_approach(final, start):
+    blocks = final + (start - final) * np.exp(-np.arange(5) * 8 / 110)
+    assert qm.settling_level(blocks) == pytest.approx(final, abs=1e-6)
+
+
+def test_settling_level_refuses_blocks_that_run_away_or_stand_still():
+    with pytest.raises(qm.MeasureError, match="approach"):
+        qm.settling_level([0.80, 0.81, 0.83, 0.87])
+    with pytest.raises(qm.MeasureError, match="do not move"):
+        qm.settling_level([0.8, 0.8, 0.8])
+    with pytest.raises(qm.MeasureError, match="three"):
+        qm.settling_level([0.8, 0.81])
+
+
+@pytest.mark.parametrize("before, after, code, expected", [(0.4, -0.8, 3, -0.4), (-0.8, 0.4, -3, -0.4),
+                                                           (0.2, 1.0, 2, 0.4)])
+def test_degrees_per_lsb_from_one_step(before, after, code, expected):
+    assert qm.deg_per_lsb(before, after, code) == pytest.approx(expected)
+
+
+def test_degrees_per_lsb_without_a_step_fails():
+    with pytest.raises(qm.MeasureError, match="other than 0"):
+        qm.deg_per_lsb(0.4, 0.4, 0)
+    with pytest.raises(qm.MeasureError, match="not a number"):
+        qm.deg_per_lsb(float("nan"), 0.4, 1)
+
+
+@pytest.mark.parametrize("errors, expected", [([0.2, -0.9, 0.5], -0.9), ([-0.5, 0.9, 0.2], 0.9)])
+def test_worst_edge_keeps_its_sign(errors, expected):
+    assert qm.worst_edge(errors) == expected
+
+
+def test_duty_window_may_reach_the_last_whole_cycle():
+    low, high, _ = qm.duty_range(TIME, lanes(duties={"lane2_q": 0.49}), VDD, 20 * PERIOD, 30 * PERIOD, 9)
+    assert low == pytest.approx(49.0, abs=0.05)
+    assert high == pytest.approx(50.0, abs=0.05)

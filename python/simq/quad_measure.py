@@ -25,7 +25,11 @@ def _window(start, stop):
 
 
 def interval_errors(time, reference, delayed, vdd, period, start, stop, name="interval"):
-    """Lag of every rising edge of delayed in the window after the last rising edge of reference, less 90 degrees."""
+    """Lag of every rising edge of delayed in the window after the last rising edge of reference, less 90 degrees.
+
+    Every reference edge that has a whole period left in the window must be followed by a delayed
+    edge within that period, so a window that lacks one delayed edge fails.
+    """
     _window(start, stop)
     try:
         first = phase.crossings(time, reference, vdd / 2, "rise", f"{name} reference")
@@ -41,16 +45,15 @@ def interval_errors(time, reference, delayed, vdd, period, start, stop, name="in
         if lag > period:
             raise MeasureError(f"{name}: a reference edge is missing before {edge:.4e} s")
         errors.append(lag / period * 360.0 - 90.0)
+    for edge in first[(first >= start) & (first < stop - period)]:
+        if not np.any((second > edge) & (second <= edge + period)):
+            raise MeasureError(f"{name}: a delayed edge is missing after {edge:.4e} s")
     return np.array(errors)
 
 
-def quadrature(time, waves, vdd, period, start, stop, cycles, lanes=LANES):
-    """Errors of Q after I and QB after IB at every lane, each over at least cycles edges.
-
-    Returns the worst magnitude over every edge, lane and interval, with the mean error of
-    each interval by name (lane0_q_after_i, ...).
-    """
-    means, worst = {}, 0.0
+def intervals(time, waves, vdd, period, start, stop, cycles, lanes=LANES):
+    """Every edge's error of Q after I and QB after IB at every lane, by name (lane0_q_after_i, ...)."""
+    found = {}
     for lane in range(lanes):
         for label, first, second in INTERVALS:
             name = f"lane{lane}_{label}"
@@ -59,8 +62,27 @@ def quadrature(time, waves, vdd, period, start, stop, cycles, lanes=LANES):
                                      start, stop, name)
             if len(errors) < cycles:
                 raise MeasureError(f"{name}: {len(errors)} edges in the window, fewer than {cycles}")
-            means[name] = float(np.mean(errors))
-            worst = max(worst, float(np.max(np.abs(errors))))
+            found[name] = errors
+    return found
+
+
+def worst_edge(errors):
+    """The signed error of largest magnitude."""
+    errors = np.asarray(errors, dtype=float)
+    if errors.size == 0:
+        raise MeasureError("worst edge: no edges")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
+def quadrature(time, waves, vdd, period, start, stop, cycles, lanes=LANES):
+    """Errors of Q after I and QB after IB at every lane, each over at least cycles edges.
+
+    Returns the worst magnitude over every edge, lane and interval, with the mean error of
+    each interval by name (lane0_q_after_i, ...).
+    """
+    found = intervals(time, waves, vdd, period, start, stop, cycles, lanes)
+    means = {name: float(np.mean(errors)) for name, errors in found.items()}
+    worst = max(abs(worst_edge(errors)) for errors in found.values())
     return worst, means
 
 
@@ -74,7 +96,12 @@ def duty_range(time, waves, vdd, start, stop, cycles, names=OUTPUTS):
             starts, shares = duty.cycle_duty(time, wave, vdd / 2, name)
         except phase.WaveformError as exc:
             raise MeasureError(str(exc)) from exc
-        shares = shares[(starts >= start) & (starts < stop)]
+        lengths = np.diff(starts)
+        lengths = np.append(lengths, np.median(lengths) if len(lengths) else 0.0)
+        chosen = (starts >= start) & (starts < stop)
+        shares, lengths = shares[chosen], lengths[chosen]
+        if len(lengths) and np.any(np.abs(lengths / np.median(lengths) - 1) > 0.5):
+            raise MeasureError(f"{name}: a rising edge is missing in the window")
         if len(shares) < cycles:
             raise MeasureError(f"{name}: {len(shares)} whole cycles in the window, fewer than {cycles}")
         each[name] = 100.0 * float(np.mean(shares))
@@ -115,20 +142,25 @@ def latch_reading_deg(time, out, complement, vdd, period, start, stop):
 
 
 def decisions(time, clk8, dec, vdd, start, stop):
-    """The comparator's decision after every rising edge of clk8 in the window, read halfway to the next."""
+    """The comparator's decision after every rising edge of clk8 in the window, read halfway to the next.
+
+    The last edge needs no successor, only samples half a clk8 period past it.
+    """
     _window(start, stop)
     try:
         time, level = phase.samples(time, dec, "dec")
         edges = phase.crossings(time, clk8, vdd / 2, "rise", "clk8")
     except phase.WaveformError as exc:
         raise MeasureError(str(exc)) from exc
-    chosen = np.nonzero((edges >= start) & (edges < stop))[0]
-    chosen = chosen[chosen + 1 < len(edges)]
+    if len(edges) < 2:
+        raise MeasureError("clk8 has fewer than two rising edges")
+    half = float(np.median(np.diff(edges))) / 2
+    chosen = np.nonzero((edges >= start) & (edges < stop) & (edges + half <= time[-1]))[0]
     if len(chosen) == 0:
-        raise MeasureError(f"no whole clk8 cycle starts between {start:.4e} and {stop:.4e} s")
+        raise MeasureError(f"no clk8 decision can be read between {start:.4e} and {stop:.4e} s")
     bits = []
     for index in chosen:
-        middle = (edges[index] + edges[index + 1]) / 2
+        middle = edges[index] + half
         value = float(np.interp(middle, time, level))
         if value > 0.8 * vdd:
             bits.append(1)
@@ -268,3 +300,42 @@ def decision_check(bits, readings, expected, resolution):
         raise MeasureError(f"decision check: resolution {resolution!r} is not a positive number")
     checked = np.abs(readings) > resolution
     return int(np.count_nonzero(checked)), int(np.count_nonzero(checked & (bits != expected)))
+
+
+def flat_by_count(means, tolerance, count):
+    """True when each of the last count changes between successive block means is within tolerance."""
+    means = np.asarray(means, dtype=float)
+    if not np.all(np.isfinite(means)):
+        raise MeasureError("flatness: a block mean is not a number")
+    if not tolerance > 0 or count < 1:
+        raise MeasureError(f"flatness: tolerance {tolerance!r} and count {count!r} must be positive")
+    if len(means) < count + 1:
+        return False
+    return bool(np.all(np.abs(np.diff(means[-(count + 1):])) <= tolerance))
+
+
+def settling_level(means):
+    """Level at which a straight line through each block's change against its starting level gives no change.
+
+    The blocks must approach it, so the change must fall as the level rises, by less than the level's
+    own distance (a slope between -1 and 0), or the estimate means nothing.
+    """
+    means = np.asarray(means, dtype=float)
+    if len(means) < 3 or not np.all(np.isfinite(means)):
+        raise MeasureError("settling level: need three or more block means that are numbers")
+    levels, changes = means[:-1], np.diff(means)
+    if np.ptp(levels) == 0:
+        raise MeasureError("settling level: the blocks do not move")
+    slope, intercept = np.polyfit(levels, changes, 1)
+    if not -1.0 < slope < 0.0:
+        raise MeasureError(f"settling level: the blocks do not approach a level (slope {slope:.3f})")
+    return float(-intercept / slope)
+
+
+def deg_per_lsb(error_before, error_after, code):
+    """Degrees of lane 0's mean interval moved by each trim code, from one step from code 0 to code."""
+    if not isinstance(code, int) or code == 0:
+        raise MeasureError(f"degrees per LSB need a step to a code other than 0, not {code!r}")
+    if not (np.isfinite(error_before) and np.isfinite(error_after)):
+        raise MeasureError("degrees per LSB: an error is not a number")
+    return float((error_after - error_before) / code)

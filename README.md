@@ -161,7 +161,7 @@ Debian where they are missing):
 
 | Command | What it does |
 |---|---|
-| `make loop` | the closed transistor loop at tt and 800 MHz (`CORNER=ss FIN=500e6` for others), printing its lock figures |
+| `make loop` | the closed transistor loop at tt and 800 MHz on the line's extraction (`CORNER=ss FIN=500e6` for others), started from the core's settled slow nodes, printing its lock figures |
 | `make test` | the pytest suite, then `signoff run` on every configuration in `signoff/`, then the pending list |
 
 `signoff` is a tool that the project needs; it is installed on the machine and is not part of
@@ -170,11 +170,18 @@ limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that 
 item stands in `signoff/pending`, with its reason.
 
 Other targets: `make layout` (the delay line's GDS from its Magic script, in `build/layout/`),
-`make layout_plot` (`doc/plots/layout.png` from that GDS with KLayout's Python module), `make tables` (gm/ID and FO4 tables from the kit), `make presets` (the loop
-bench's band, start vctrl and settled vdcc from the line and DCC benches), `make fits` (block
-measurements at tt, ss and ff for the logic bench's model, in `tests/cases/`), `make plots`
-(the figures in `doc/plots/` from recorded runs), `make sense` (the sensor bench) and
-`make trim_live` (the live trim search in d_cosim, about 30 minutes).
+`make layout_plot` (`doc/plots/layout.png` from that GDS with KLayout's Python module), `make
+tables` (gm/ID and FO4 tables from the kit), `make presets` (the loop bench's band, start vctrl
+and settled vdcc from the line bench's settled tables and the DCC bench), `make loop_settled`
+(the core's settled vdcc, dump, DCC dummy and sensor filter levels at every corner and rate,
+in `benches/loop_settled.json`), `make fits` (block measurements at tt, ss and ff on the
+line's extraction for the logic bench's model, in `tests/cases/`), `make quad_presets` and
+`make quad_settled` (the nominal core's settled levels for the settled quad bench, and that
+bench at `CORNER` and `SEED`, about 14 minutes a sample at tt), `make plots` (the figures in
+`doc/plots/` from recorded runs), `make sense` (the sensor bench) and `make trim_live` (the
+live trim search in d_cosim, about 30 minutes). Every committed preset and fit records a
+digest of each file it was simulated from, and a test fails when one of them differs from
+the tree.
 
 ## Calibration sensor codes
 
