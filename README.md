@@ -39,55 +39,53 @@ dec, clk8 --> simq_logic (sequencer, band search, guard, trim, lock, APB3 regist
 
 ## Results
 
-Every figure in the table below comes from one CI run of `.ci/run` in a clean clone
-(2026-12-23, from 07:42 UTC, on 8 cores, commit 6850963), with the delay line simulated from
-its extraction (Magic, capacitance only) and every other block from its schematic
-(transistors with junction areas and estimated wire loads). Rows bandwidth_low,
-bandwidth_high and cold_start come from the sampled loop model fitted in that run to the
-blocks' simulations, and logic_bench and logic_reset from the logic in Icarus. Cells with
-mismatch samples give their range; a row's limit holds at every corner where its cells hold.
-Every row of the specification ran at ss on the extracted line in this run. The run took
-36.6 minutes and 191 core-minutes, and ended SIGNOFF PASS for `signoff/delay_line.toml` and
+Every figure in the table below comes from one CI run of `.ci/run` in a clean clone with a
+copy of the locked limits beside it (2026-12-23, from 21:31 UTC, on 8 cores, commit 6850284),
+with the delay line simulated from its extraction (Magic, capacitance only) and every other
+block from its schematic (transistors with junction areas and estimated wire loads). Rows
+bandwidth_low, bandwidth_high and cold_start come from the sampled loop model fitted in that
+run to the blocks' simulations, and logic_bench and logic_reset from the logic in Icarus.
+Cells with mismatch samples give their range; a row's limit holds at every corner where its
+cells hold. The run ended SIGNOFF PASS for `signoff/delay_line.toml` and
 SIGNOFF OPEN for `signoff/simq.toml`, with the three planted faults caught and every failing
-row in `signoff/pending`. The clone had no copy of the locked limits beside it, so the lock
-check was not applicable there.
+row in `signoff/pending`.
 
-The loop bench's model part gave no figure at tt and 500 MHz and at ff and 800 MHz in that
-run, because its fits were taken 100 mV past the start vctrl, where the line's delay is flat
-(tt) and the switched pump's dump offset does not settle (ff). The fits now reach the
-release step below the start and no further above it, and 100 mV past the lock. The next CI
-run in a clean clone (2026-12-23, from 08:32 UTC, commit c0a0f46) then gave a model figure at
-every corner and rate, and the model_agreement rows below come from it. That run took 34.7
-minutes and 181 core-minutes and ended as the first did, with every other figure the same.
-In that run the transistor loop's step response had time constants of 10.71 and 15.62 cycles
-at tt (500 and 800 MHz), 7.17 and 10.39 at ss and 15.34 and 13.01 at ff, an f_bw/f_in of
-0.0102 to 0.0222, so the transistors hold the 0.01 floor of bandwidth_low too, by 2% at tt
-and 800 MHz.
+The line bench reads every point at least ten cycles after a step and once three successive
+cycles' rise and fall delays each lie within 0.01% of the period, so line_rise_fall now reads
+its settled value, which misses at every corner. The quad bench reads at its cycle counts,
+before vdcc is flat, and gives before and after trim over equal windows of 12 cycles in swap
+0. A settled quad bench (`make quad_settled`) reads every state only once vctrl and vdcc are
+flat, but took 357 cycles and 13.6 minutes alone for one sample at tt and stopped at its caps
+at ff (runs by hand, 2026-12-23 from 20:14 UTC), because vdcc settles with a time constant
+near 110 cycles, so it stays outside CI until the duty integrator has a fast mode. The model
+fitted to the settled delay tables agrees with the transistors' step response far worse than
+the model of the earlier tables did (60 to 171% against 21 to 57%), and the cause has not
+been found yet.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
-| range_low (lowest rate locked) | at most 500 MHz | 276.5 | 177.9 | 422.1 | line (extracted line) |
-| range_high (highest rate locked) | at least 800 MHz | 1128 | 891.4 | 1389 | line (extracted line) |
-| band_overlap | at least 10% | 84.22 | 81.48 | 84.78 | line (extracted line) |
-| inner_overlap (within 0.65 to 1.05 V) | at least 5% | 74.46 | 69.67 | 75.71 | line (extracted line) |
-| false_lock_margin at the search voltage | at least 0% | 44.12 | 27.41 | 58.49 | line (extracted line) |
-| line_rise_fall (stage rise less fall at lock) | at most 0.3% of T | 0.2823 | 1.155 | 0.2685 | line (extracted line) |
+| range_low (lowest rate locked) | at most 500 MHz | 285.6 | 187.3 | 431.8 | line (extracted line) |
+| range_high (highest rate locked) | at least 800 MHz | 1118 | 885.3 | 1382 | line (extracted line) |
+| band_overlap | at least 10% | 84.53 | 83.46 | 85.01 | line (extracted line) |
+| inner_overlap (within 0.65 to 1.05 V) | at least 5% | 73.96 | 72.11 | 76.02 | line_inner (extracted line) |
+| false_lock_margin at the search voltage | at least 0% | 44.22 | 27.76 | 58.53 | line (extracted line) |
+| line_rise_fall (stage rise less fall at lock, settled) | at most 0.3% of T | 1.005 | 2.382 | 0.3712 | line (extracted line) |
 | power at 800 MHz, sixteen loads | at most 25 mW | 21.27 | 19.46 |  | power (extracted line) |
-| lock_typical and lock, 500 MHz | at most 5 deg | 1.089 | 1.906 | 1.815 | loop (extracted line) |
-| lock_typical and lock, 800 MHz | at most 5 deg | 2.1 | 1.072 | 0.9633 | loop (extracted line) |
-| model_agreement, 500 MHz | at most 20% | 25.72 | 24.91 | 20.82 | loop (model against extracted line, run from 08:32 UTC) |
-| model_agreement, 800 MHz | at most 20% | 57.13 | 57.26 | 32.28 | loop (model against extracted line, run from 08:32 UTC) |
-| bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | 0.0183 | 0.0223 | 0.01074 | model (model fitted to the extracted line) |
-| bandwidth_high (largest f_bw/f_in) | at most 0.05 | 0.02435 | 0.0332 | 0.01555 | model (model fitted to the extracted line) |
-| cold_start (band search and trim, 500 MHz) | at most 8 us | 6.283 | 6.283 | 6.283 | model (model with logic) |
-| supply_jitter, 500 MHz | at most 40 ps pp | 45.27 | 44.73 | 44.97 | psij (extracted line) |
-| supply_jitter, 800 MHz | at most 40 ps pp | 42 | 44.48 | 37.11 | psij (extracted line) |
-| quadrature (worst Q after I, QB after IB, four lanes) | at most 2 deg | 1.67 to 2.173 | 0.9772 to 2.228 | 2.045 to 4.392 | quad (extracted line) |
-| quadrature_untrimmed (stretch), before trim |  | 1.347 to 2.521 | 1.346 to 2.646 | 1.043 to 3.122 | quad (extracted line) |
-| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.2 to 49.62 | 48.46 to 49.91 | 47.45 to 49.21 | quad (extracted line) |
-| duty_high (highest of sixteen outputs) | at most 51.5% | 51.04 to 53.03 | 52.19 to 53.44 | 50.68 to 52.81 | quad (extracted line) |
-| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 0 to 4 | 0 to 2 | quad (extracted line and model) |
-| inbuf_skew (i and ib crossing, 500 and 800 MHz) | at most 0.2 deg | 0.3043 to 0.4442 | 1.285 to 1.633 | 1.484 to 1.586 | inbuf (schematic input buffer, extracted line) |
+| lock_typical and lock, 500 MHz | at most 5 deg | 1.131 | 1.179 | 1.772 | loop (extracted line) |
+| lock_typical and lock, 800 MHz | at most 5 deg | 2.017 | 0.9705 | 1.079 | loop (extracted line) |
+| model_agreement, 500 MHz | at most 20% | 65.35 | 170.9 | 20.87 | loop (model against extracted line) |
+| model_agreement, 800 MHz | at most 20% | 92.49 | 60.36 | 25.94 | loop (model against extracted line) |
+| bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | 0.02154 | 0.02731 | 0.01293 | model (model fitted to the extracted line) |
+| bandwidth_high (largest f_bw/f_in) | at most 0.05 | 0.02851 | 0.0391 | 0.01827 | model (model fitted to the extracted line) |
+| cold_start (band search and trim, 500 MHz) | at most 8 us | 7.239 | 7.239 | 7.239 | model (model with logic) |
+| supply_jitter, 500 MHz | at most 40 ps pp | 44.81 | 47.49 | 45.48 | psij (extracted line) |
+| supply_jitter, 800 MHz | at most 40 ps pp | 41.7 | 44.47 | 33.42 | psij (extracted line) |
+| quadrature (worst edge of Q after I, QB after IB, four lanes) | at most 2 deg | 1.368 to 1.949 | 0.9748 to 2.127 | 1.168 to 2.819 | quad (extracted line) |
+| quadrature_untrimmed (stretch), before trim |  | 1.317 to 2.46 | 1.344 to 2.417 | 1.363 to 2.942 | quad (extracted line) |
+| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.17 to 49.59 | 48.61 to 49.93 | 47.83 to 49.24 | quad (extracted line) |
+| duty_high (highest of sixteen outputs) | at most 51.5% | 51.04 to 53 | 52.2 to 53.21 | 50.72 to 52.18 | quad (extracted line) |
+| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 0 to 4 | 1 to 4 | quad (extracted line and model) |
+| inbuf_skew (i and ib crossing, 500 and 800 MHz) | at most 0.2 deg | 0.2706 to 0.4216 (4 of 5) | 1.047 to 1.538 (4 of 5) | 1.481 to 1.64 (4 of 5) | inbuf (schematic input buffer and duty integrator, extracted line) |
 | lane_skew, five mismatch samples | at most 2 ps | 0.724 to 1.21 | 0.908 to 1.649 | 0.53 to 0.816 | lane (schematic) |
 | lane_rise_fall, five mismatch samples | at most 5 ps | 2.373 to 2.814 | 1.035 to 1.239 | 3.333 to 3.567 | lane (schematic) |
 | lane_delay_sigma, 30 samples | at most 0.6 ps |  | 0.3823 |  | lane_chain (schematic) |
@@ -101,57 +99,78 @@ vdcc held at its settled value, the line at its searched lock and all sixteen la
 the core's loads, and 40 mV pp of ripple at 533 MHz on vdd and vss in phase and in
 anti-phase. Beside the transient it prints the slope-based estimate and each stage's share.
 Its shares put the input buffer at 17 to 27 ps and the line at 25 to 41 ps against their
-10 and 15 ps budgets in the CI run above, on the line fed from the pre-driver and simulated
-from its extraction.
+10 and 15 ps budgets (CI run of 2026-12-23 from 07:42 UTC, on the line fed from the
+pre-driver and simulated from its extraction). The bench still holds vctrl and vdcc on ideal
+sources (`psij_ideal_sources`).
+
+The inbuf bench drives ck_in the same way into the input buffer with the core's loads. vdcc
+sits on the duty integrator, which is driven from lane 0's loaded i and ib and started with
+its dummy node at the core's settled level, and the skews are read over four cycles once
+vdcc and the adjuster's bias each stay within 0.5 mV for two blocks of two cycles.
 
 The quad bench runs the whole core from the preset band, vctrl and vdcc (started at the
 core's own settled level) for 48 cycles at trim 0 in swap 0 and 24 in swap 1, searches the
 trim with the logic (`simq.logic_sim`, Icarus) on the model fitted to that run's blocks and
-offsets, and steps to the chosen code for 52 cycles in swap 0 and 24 in swap 1. The rows are
-measured over the last 21 cycles in swap 0. The bench reads at these counts and does not
-wait for vdcc to go flat (`quad_settling`).
+offsets, and steps to the chosen code for 52 cycles in swap 0 and 24 in swap 1. The rows
+before and after trim are measured over 12 cycles in swap 0 each (cycles 36 to 48, and the
+last 12 before the swap at the code), every edge counting, and the bench prints the mean and
+the worst edge of every interval. It reads at these counts and does not wait for vdcc to go
+flat (`quad_settling`). The settled quad bench (`benches/quad_settled.py`) starts every slow
+node from the nominal core's settled levels (`benches/quad_presets.json`), reads each state
+once vctrl and vdcc change by at most 0.5 and 0.3 mV over two blocks of 8 cycles, takes the
+sensor's trim-0 readings from the latch's means, measures the transistors' degrees a code
+from its own code step and searches on the model scaled to it.
+
+The loop bench starts every slow node but vctrl from the core's settled levels
+(`benches/loop_settled.json`), vctrl 30 degrees off lock, and runs until vctrl and vdcc are
+flat. A crash of its model part fails the run after the transistor figures.
 
 The delay line is drawn by `layout/simq_delay_line.tcl` from the kit's multi-finger devices,
 each stage half a cluster of columns with its banks beside the rows, and checked through
-`signoff/delay_line.toml`. `signoff run signoff/delay_line.toml` (2026-12-23, 01:10 UTC) gave
-SIGNOFF PASS: no error in Magic's or the kit's KLayout DRC, an LVS match, the planted latch
-fault caught by LVS, and the fastest stage (band 0, vctrl 1.2 V, 800 MHz) at 226.7, 284.0
-and 183.4 ps at tt, ss and ff on the extraction against the 295 ps row, where the schematic
-reads 196.4 ps at ss. The extraction (capacitance only) holds 1021 fF of wiring, 25.8 fF of it
-on each starved node. `signoff/simq.toml` simulates the line from that extraction in every
-bench.
+`signoff/delay_line.toml`, which gave SIGNOFF PASS in the CI run above: no error in Magic's
+or the kit's KLayout DRC, an LVS match, the planted latch fault caught by LVS, and the fastest
+stage (band 0, vctrl 1.2 V, 800 MHz, read settled) at 226.8, 284.5 and 183.4 ps at tt, ss
+and ff on the extraction against the 295 ps row. The extraction (capacitance only) holds 1021 fF of wiring,
+25.8 fF of it on each starved node. `signoff/simq.toml` simulates the line from that
+extraction in every bench.
 
-Bench times in that CI run (eight runs at a time on 8 cores), from its run folders:
+Bench times in that CI run (eight runs at a time on 8 cores), from its run folders, as the
+wall time of each run summed over its runs:
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| quad | 15 | 77.4 | 8.0 |
-| loop | 6 | 32.9 | 9.7 |
-| model | 3 | 16.4 | 7.0 |
-| psij | 6 | 13.4 | 2.8 |
-| inbuf | 15 | 11.0 | 0.9 |
-| line | 3 | 8.3 | 3.2 |
-| powerup | 3 | 4.9 | 2.0 |
-| power | 2 | 1.9 | 1.0 |
-| lane | 15 | 1.2 | 0.1 |
-| lane_chain | 30 | 0.5 | 0.0 |
-| logic | 1 | 0.4 | 0.4 |
+| quad | 15 | 142.5 | 15.2 |
+| loop | 6 | 67.4 | 20.6 |
+| model | 3 | 34.7 | 12.4 |
+| inbuf | 15 | 22.4 | 2.7 |
+| psij | 6 | 22.0 | 5.5 |
+| line | 3 | 15.4 | 5.5 |
+| line_inner | 3 | 9.0 | 3.6 |
+| powerup | 3 | 7.3 | 3.0 |
+| power | 2 | 4.5 | 2.4 |
+| lane | 15 | 1.6 | 0.1 |
+| logic | 1 | 0.9 | 0.9 |
+| lane_chain | 30 | 0.7 | 0.0 |
+| planted fault band_weights (line_inner) | 3 | 11.3 | 4.6 |
+| planted fault loop_capacitor (model) | 3 | 29.1 | 12.6 |
+| planted fault logic_swap (logic) | 1 | 1.0 | 1.0 |
 
-The spec group took 24 minutes and the planted faults 11 minutes. The whole run stayed
-under the 200 core-minutes that CI aims at, but took longer than its 30 minutes on 8 cores
-(`ci_time`). The same benches took about three times as long in the CI run of 2026-12-23
-from 02:30 UTC (quad 235 core-minutes). The quad bench runs a fixed count of cycles and its
-circuit did not change between the runs, so that difference lies in the machine's speed or
-load during the earlier run rather than in the design.
+The run took 70.9 minutes. The spec group took 47 minutes and about 328 core-minutes, and the
+planted faults 21 minutes and about 41
+core-minutes more. The whole is more than twice the 150 core-minutes that CI must stay under for a
+2-core machine to land it within its 120 minutes, so such a machine would not land this CI
+(`ci_time`). The quad bench's ff samples, which the settled presets now run at band 4, took
+13 to 15 minutes each, and the line, model and loop benches grew with their settled delay
+tables.
 
 ![band tuning at tt](doc/plots/tuning_tt.png)
 ![lock transient at tt](doc/plots/lock_tt.png)
 
 ![delay line layout](doc/plots/layout.png)
 
-The tuning and lock plots come from `doc/plots.py`, drawn from the line bench's table and the
-loop bench's waveform at tt (800 MHz for the loop) of the CI run of 2026-12-23 from 07:42 UTC,
-on the extracted line (`python3 doc/plots.py --line-table` and `--loop-wave` on that run's
+The tuning and lock plots come from `doc/plots.py`, drawn from the line bench's early table and
+the loop bench's waveform at tt (800 MHz for the loop) of the CI run of 2026-12-23 from 07:42
+UTC, on the extracted line, and have not been drawn again from the settled tables (`python3 doc/plots.py --line-table` and `--loop-wave` on that run's
 folders). The layout plot comes from `layout/plot.py` on the GDS that `make layout` draws.
 
 ## Use
