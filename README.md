@@ -156,10 +156,9 @@ wall time of each run summed over its runs:
 | planted fault logic_swap (logic) | 1 | 1.0 | 1.0 |
 
 The run took 70.9 minutes. The spec group took 47 minutes and about 328 core-minutes, and the
-planted faults 21 minutes and about 41
-core-minutes more. The whole is more than twice the 150 core-minutes that CI must stay under for a
-2-core machine to land it within its 120 minutes, so such a machine would not land this CI
-(`ci_time`). The quad bench's ff samples, which the settled presets now run at band 4, took
+planted faults 21 minutes and about 41 core-minutes more. The whole is more than twice the 150
+core-minutes that CI must stay under for a 2-core machine to land it within its 120 minutes,
+so such a machine would not land this CI (`ci_time`). The quad bench's ff samples, which the settled presets now run at band 4, took
 13 to 15 minutes each, and the line, model and loop benches grew with their settled delay
 tables.
 
