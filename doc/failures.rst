@@ -59,6 +59,18 @@ Delay tables that followed the band measured before
    and the rows about 1% through its slope. The bands are still measured one at a time, and
    the comparison stands in the bench's before and after figures.
 
+   The model bench now takes its block parts and the delay and pump tables from the committed
+   fits (``make fits``, every band in one run) wherever every file a part simulates still has
+   its recorded digest, and measures only the other parts. Against the per-band tables of the
+   CI run of 2026-12-23 from 21:31 UTC (extracted line), bw_ratio_min moved from 0.02154 to
+   0.02143 at tt, stayed at 0.02731 at ss and moved from 0.01293 to 0.01323 at ff, and
+   bw_ratio_max from 0.02851 to 0.02934, 0.0391 to 0.04166 and 0.01827 to 0.01845; lock_us stayed
+   at 7.239 us (signoff sim, 2026-12-24). The moves, up to +6.5% at ss, come from the delay
+   tables, which differ between the two by up to 5.6 ps (1.1%) at ff.
+   The bench took 18 s at ff in place of 10 to 12 minutes, and the planted loop-capacitor fault,
+   which changes the pump's netlist, measures the pump's six parts again in 115 s at tt and
+   reads bw_ratio_max 0.076.
+
 An idle first cycle charged vdcc
    With the duty integrator in the input-buffer bench, the input's first edge came a period
    after the start, and for that period the DCC sourced its full current into vdcc, which rose
