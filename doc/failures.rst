@@ -1631,6 +1631,17 @@ Settled quad bench kept out of CI
    but reads before and after trim over equal windows of 12 cycles in swap 0 and prints
    each interval's worst edge, and its measurement takes the tests of the settled bench.
 
+A block fit on every quad sample
+   Each quad sample measured its own delay, pump, loop capacitor and detector at the preset
+   band before its transient, 51 to 111 s a sample and about 20 of the quad bench's 142
+   core-minutes in the CI run of 2026-12-23 from 21:31 UTC. The sample's static error and
+   sensor offsets are fitted from its own transistor run, so the model now takes those four
+   parts of the nominal die from the committed fit while it stands for the tree, and measures
+   only the trim DAC on the sample, whose steps under mismatch decide the code. At tt, samples
+   1 and 2 (signoff sim, 2026-12-24, extracted line), the fit took 1 to 2 s, the search set
+   the same codes (-1 and -2) and every row read the same figures, and the model's trimmed
+   mean moved by 0.003 and 0.034 degree.
+
 Delay line layout
 -----------------
 

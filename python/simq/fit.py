@@ -898,16 +898,22 @@ def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, r
 COMMITTED = ROOT / "tests" / "cases"
 
 
-def _header_lines(text):
-    return [line.strip() for line in text.splitlines() if line.strip()]
+# a mismatch sample's header differs from the nominal one in its title, switch and seed alone
+_SAMPLE_LINES = re.compile(r"^(\*|\.param MC_MM_SWITCH=|\.option seed=)")
 
 
-def committed(corner=None, parts=PARTS, line=None, root=ROOT):
+def _header_lines(text, sample=False):
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    return [line for line in lines if not (sample and _SAMPLE_LINES.match(line))]
+
+
+def committed(corner=None, parts=PARTS, line=None, root=ROOT, sample=False):
     """The parts of the committed fit at this corner that still stand for the tree and this run.
 
     Returns the committed fit, the parts it can give and a line for each part it can't, which the
     caller measures. A part stands only where the run's corner, models and view of the line are
     those the fit was made with and every file that the part simulates has its recorded digest.
+    With sample set, a mismatch sample's run may take the nominal fit's parts.
     """
     if corner is None:
         corner, vdd, temp = kit.corner_from_env()
@@ -924,7 +930,7 @@ def committed(corner=None, parts=PARTS, line=None, root=ROOT):
     if (data.get("corner"), data.get("vdd"), data.get("temp")) != (corner, vdd, temp):
         found.append(f"{path.name} was made at {data.get('corner')}, {data.get('vdd')} V, {data.get('temp')} C")
     header = os.environ.get("SIGNOFF_HEADER")
-    if header and _header_lines(Path(header).read_text()) != _header_lines(kit.header(corner)):
+    if header and _header_lines(Path(header).read_text(), sample) != _header_lines(kit.header(corner), sample):
         found.append(f"this run's models ({header}) are not the kit's {corner} models the fit was made with")
     view = line_view(line)
     if data.get("view") != view:
