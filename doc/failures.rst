@@ -972,6 +972,16 @@ Loop bandwidth under the floor at ff
    1.3 pF, and the model bench by hand read 0.01055 at ff and 0.0158 at tt, with the largest
    f_bw/f_in at 0.0267 (ss, where the least read 0.01152).
 
+Model step four times faster than the transistors at ss
+   On the settled delay tables the loop bench's model part read step_error_pct 170.9% at ss
+   and 500 MHz (CI run of 2026-12-23 from 21:31 UTC), with a model time constant of 3.1 cycles
+   against the transistors' 11.6. Its delay table held only four points over the fit's span
+   (0.48, 0.65, 0.85 and 0.92 V). The model part was run again by hand on that run's own
+   transistor waveform, models and netlists, once as in CI, which gave 170.86% again, and once
+   with the delay table on a 0.05 V grid (nine points), which gave 184.3% and 2.9 cycles. So
+   the coarse table is not the cause, and the model's pump, fitted with vctrl held, stays the
+   suspect.
+
 Loop
 ----
 
