@@ -25,7 +25,6 @@ LOCK_RATE = 500e6
 # the line's lag shapes the step response but moves neither the landing nor the lock time
 # (ff, extracted line: bw_ratio_min 0.010741 with it and 0.010740 without), so it is not measured
 PARTS = ("trim", "preset", "loop_capacitor", "switched", "detector", "dcc", "sensor")
-TABLES = ("delay", "pump")
 # the model's band decisions read the settled delay at the search voltage and its guard reads the
 # settled vctrl, so these margins only cover interpolation between the tables' points
 SEARCH_MARGIN_DEG = 2.0
@@ -116,35 +115,14 @@ def visited_bands(fit, rates):
     return needed
 
 
-def band_slice(table, band, keys):
-    if band not in table["bands"]:
-        raise block_fit.FitError(f"the committed table has no band {band}")
-    index = table["bands"].index(band)
-    return {"bands": [band], "vctrl_v": table["vctrl_v"], **{key: [table[key][index]] for key in keys}}
-
-
-def band_tables(where, bands, tables, reused=None):
-    """Delay and pump tables of the named bands, taken once each and merged in band order.
-
-    reused holds the committed delay or pump tables that still stand for the tree; the others are
-    measured here.
-    """
-    reused = reused or {}
+def band_tables(where, bands, tables):
+    """Delay and pump tables of the named bands, measured once each and merged in band order."""
     points = block_fit.delay_points(where.vdd)
     for band in sorted(set(bands) - set(tables)):
         started = time.perf_counter()
         place = replace(where, folder=where.folder / f"band{band}")
-        if "delay" in reused:
-            delay = band_slice(reused["delay"], band, ("rise_s", "fall_s"))
-        else:
-            delay = block_fit.measure_delay(place, [band], points)
-        if "pump" in reused:
-            pump = band_slice(reused["pump"], band, ("up_a", "down_a"))
-        else:
-            pump = block_fit.measure_pump(place, [band])
-        tables[band] = (delay, pump)
-        if len(reused) < 2:
-            print(f"model: delay and pump, band {band}: {time.perf_counter() - started:.1f} s", file=sys.stderr)
+        tables[band] = (block_fit.measure_delay(place, [band], points), block_fit.measure_pump(place, [band]))
+        print(f"model: delay and pump, band {band}: {time.perf_counter() - started:.1f} s", file=sys.stderr)
     order = sorted(tables)
     delay = {"bands": order, "vctrl_v": tables[order[0]][0]["vctrl_v"], "rise_s": [], "fall_s": []}
     pump = {"bands": order, "vctrl_v": tables[order[0]][1]["vctrl_v"], "up_a": [], "down_a": []}
@@ -161,46 +139,22 @@ def band_tables(where, bands, tables, reused=None):
     return delay, pump
 
 
-def block_parts(corner, folder):
-    """The fit's block parts, from the committed fit where it still stands for the tree, else measured here."""
-    committed, current, stale = block_fit.committed(corner, PARTS + TABLES)
-    for line in stale:
-        print(f"model: measured here, {line}", file=sys.stderr)
-    wanted = [part for part in PARTS if part not in current]
-    if wanted:
-        fit = block_fit.measure(corner, folder, parts=wanted)
-    else:
-        fit = {key: committed[key] for key in ("corner", "vdd", "temp", "source", "view", "run")}
-        fit.update(seconds={}, netlists={})
-    reused = [part for part in current if part in PARTS]
-    for part in reused:
-        fit[part] = committed[part]
-    if current:
-        files = block_fit.netlist_files(current, committed["view"])
-        fit["netlists"] = {**{name: committed["netlists"][name] for name in files}, **fit["netlists"]}
-        fit["committed"] = {"parts": current, "run": committed["run"]}
-    return fit, {part: committed[part] for part in current if part in TABLES}
-
-
 def measure_fit(corner, folder):
-    """The model's fit, with the delay and pump taken at the bands that the cold start can use."""
-    fit, reused = block_parts(corner, folder)
+    """The model's fit, with the delay and pump measured at the bands that the cold start can use."""
+    fit = block_fit.measure(corner, folder, parts=PARTS)
     where = block_fit.setting(corner, folder)
     tables, wanted = {}, {model.RESET_BAND}
     started = time.perf_counter()
     while wanted - set(tables):
-        fit["delay"], fit["pump"] = band_tables(where, wanted, tables, reused)
+        fit["delay"], fit["pump"] = band_tables(where, wanted, tables)
         wanted = visited_bands(fit, RATES)
     fit["seconds"]["delay_pump"] = round(time.perf_counter() - started, 1)
     bands = ", ".join(map(str, sorted(tables)))
-    measured = ", ".join(f"{part} {value:.0f} s" for part, value in fit["seconds"].items())
-    fit["run"] = (f"simq.fit at {where.corner} ({where.vdd:g} V, {where.temp:g} C) on one core: {measured}, "
-                  f"{sum(fit['seconds'].values()):.0f} s in all; delay and pump at bands {bands} "
+    fit["run"] = (f"simq.fit at {where.corner} ({where.vdd:g} V, {where.temp:g} C) on one core: "
+                  + ", ".join(f"{part} {value:.0f} s" for part, value in fit["seconds"].items())
+                  + f", {sum(fit['seconds'].values()):.0f} s in all; delay and pump at bands {bands} "
                   f"from 0 to {where.vdd:g} V, the bands that the cold start can use at "
                   f"{RATES[0] / 1e6:.0f} to {RATES[-1] / 1e6:.0f} MHz")
-    if "committed" in fit:
-        fit["run"] += (f"; {', '.join(fit['committed']['parts'])} from the committed fit at {where.corner} "
-                       f"({fit['committed']['run']})")
     model.load_fit(fit)
     return fit, where, tables
 

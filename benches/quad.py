@@ -37,8 +37,7 @@ BLOCK = 8
 MODEL_CLK8 = 24
 CHECK_DECISIONS = 2
 FIT_SPAN_V = 0.25
-NOMINAL_PARTS = ("delay", "pump", "loop_capacitor", "detector", "sensor")
-SAMPLE_PARTS = ("trim",)
+FIT_PARTS = ("delay", "pump", "trim", "loop_capacitor", "detector", "sensor")
 
 LATCH = ("xcore.xsense.lq", "xcore.xsense.lqb")
 FILTERED = ("xcore.xsense.flq", "xcore.xsense.flqb")
@@ -142,35 +141,19 @@ def note(text, started):
 
 
 def restricted_fit(corner, band, vctrl, folder):
-    """This corner's loop blocks at the preset band near lock, for the trim search on the model.
+    """This corner's loop blocks at the preset band near lock, measured on this run's own models.
 
-    The trim DAC is measured on this run's own models, because its steps under mismatch decide the
-    code. The delay, pump, loop capacitor and detector are the nominal die's from the committed fit
-    while it stands for the tree, since the sample's own static error and sensor offsets are fitted
-    from its transistor run. The trim search holds the model until preset is released at the forced
-    band, and the latch reading does not depend on i's duty, so neither the reset band nor the
-    preset and dcc parts are taken.
+    The trim search holds the model until preset is released at the forced band, and the latch
+    reading does not depend on i's duty, so neither the reset band nor the preset and dcc parts
+    are measured.
     """
     try:
-        from simq import fit, model
+        from simq import fit
     except ImportError as exc:
-        raise BenchError(f"the block fit modules are missing: {exc}") from exc
+        raise BenchError(f"the block fit module simq.fit is missing: {exc}") from exc
 
-    span = (vctrl - FIT_SPAN_V, vctrl + FIT_SPAN_V)
-    committed, current, stale = fit.committed(corner, NOMINAL_PARTS, sample=True)
-    if stale:
-        for line in stale:
-            print(f"quad: measured on this run's models, {line}", file=sys.stderr)
-        return fit.measure(corner, folder, bands=[band], vctrl=span, parts=NOMINAL_PARTS + SAMPLE_PARTS)
-
-    found = fit.measure(corner, folder, bands=[band], vctrl=span, parts=SAMPLE_PARTS)
-    for part in NOMINAL_PARTS:
-        found[part] = committed[part]
-    files = fit.netlist_files(NOMINAL_PARTS, committed["view"])
-    found["netlists"] = {**{name: committed["netlists"][name] for name in files}, **found["netlists"]}
-    found["run"] += f"; {', '.join(NOMINAL_PARTS)} of the nominal die from the committed fit ({committed['run']})"
-    model.load_fit(found)
-    return found
+    return fit.measure(corner, folder, bands=[band], vctrl=(vctrl - FIT_SPAN_V, vctrl + FIT_SPAN_V),
+                       parts=FIT_PARTS)
 
 
 def model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets):

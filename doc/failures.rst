@@ -59,17 +59,19 @@ Delay tables that followed the band measured before
    and the rows about 1% through its slope. The bands are still measured one at a time, and
    the comparison stands in the bench's before and after figures.
 
-   The model bench now takes its block parts and the delay and pump tables from the committed
-   fits (``make fits``, every band in one run) wherever every file a part simulates still has
-   its recorded digest, and measures only the other parts. Against the per-band tables of the
-   CI run of 2026-12-23 from 21:31 UTC (extracted line), bw_ratio_min moved from 0.02154 to
-   0.02143 at tt, stayed at 0.02731 at ss and moved from 0.01293 to 0.01323 at ff, and
-   bw_ratio_max from 0.02851 to 0.02934, 0.0391 to 0.04166 and 0.01827 to 0.01845; lock_us stayed
-   at 7.239 us (signoff sim, 2026-12-24). The moves, up to +6.5% at ss, come from the delay
-   tables, which differ between the two by up to 5.6 ps (1.1%) at ff.
-   The bench took 18 s at ff in place of 10 to 12 minutes, and the planted loop-capacitor fault,
-   which changes the pump's netlist, measures the pump's six parts again in 115 s at tt and
-   reads bw_ratio_max 0.076.
+Committed fits in place of the model bench's own
+   To cut CI's cost, the model bench was made to take its block parts and its delay and pump
+   tables from the committed fits (``make fits``) wherever every file a part simulates still had
+   its recorded digest. It took 18 s at ff in place of 10 to 12 minutes, and the planted
+   loop-capacitor fault, which changes the pump's netlist, measured the pump's six parts again in
+   115 s at tt and read bw_ratio_max 0.076. Against the per-band tables of the CI run of
+   2026-12-23 from 21:31 UTC (extracted line), bw_ratio_min read 0.02143, 0.02731 and 0.01323 at
+   tt, ss and ff in place of 0.02154, 0.02731 and 0.01293, and bw_ratio_max 0.02934, 0.04166 and
+   0.01845 in place of 0.02851, 0.0391 and 0.01827, with lock_us at 7.239 us (signoff sim,
+   2026-12-24), because the two delay tables differ by up to 5.6 ps (1.1%) at ff. The change was
+   undone, because the specification has the model take its parameters from block simulations
+   that CI makes at the same corner, and a committed fit is made by hand. The quad bench's trial
+   of the same kind is under Quadrature bench.
 
 An idle first cycle charged vdcc
    With the duty integrator in the input-buffer bench, the input's first edge came a period
@@ -1642,15 +1644,14 @@ Settled quad bench kept out of CI
    each interval's worst edge, and its measurement takes the tests of the settled bench.
 
 A block fit on every quad sample
-   Each quad sample measured its own delay, pump, loop capacitor and detector at the preset
-   band before its transient, 51 to 111 s a sample and about 20 of the quad bench's 142
-   core-minutes in the CI run of 2026-12-23 from 21:31 UTC. The sample's static error and
-   sensor offsets are fitted from its own transistor run, so the model now takes those four
-   parts of the nominal die from the committed fit while it stands for the tree, and measures
-   only the trim DAC on the sample, whose steps under mismatch decide the code. At tt, samples
-   1 and 2 (signoff sim, 2026-12-24, extracted line), the fit took 1 to 2 s, the search set
-   the same codes (-1 and -2) and every row read the same figures, and the model's trimmed
-   mean moved by 0.003 and 0.034 degree.
+   Each quad sample measures its own delay, pump, loop capacitor, detector and trim DAC at the
+   preset band before its transient, 51 to 111 s a sample and about 20 of the quad bench's 142
+   core-minutes in the CI run of 2026-12-23 from 21:31 UTC. A trial took the first four parts
+   of the nominal die from the committed fit and measured only the trim DAC on the sample. At
+   tt, samples 1 and 2 (signoff sim, 2026-12-24, extracted line), the fit took 1 to 2 s, the
+   search set the same codes (-1 and -2), every row read the same figures, and the model's
+   trimmed mean moved by 0.003 and 0.034 degree. It was undone for the reason given under
+   Benches (committed fits in place of the model bench's own).
 
 Delay line layout
 -----------------

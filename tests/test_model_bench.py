@@ -186,32 +186,6 @@ def test_band_tables_measure_each_band_once_and_merge_in_order(bench, monkeypatc
     assert [row[0] for row in found_delay["rise_s"]] == pytest.approx([5e-10, 6e-10, 7e-10])
 
 
-def test_band_tables_take_reused_tables_by_band_and_measure_the_rest(bench, monkeypatch, tmp_path):
-    measured = []
-
-    def pump(place, bands):
-        measured.append(bands[0])
-        return band_table(bands[0])[1]
-
-    def delay(place, bands, points):
-        raise AssertionError("a reused delay table was measured")
-
-    monkeypatch.setattr(bench.block_fit, "measure_delay", delay)
-    monkeypatch.setattr(bench.block_fit, "measure_pump", pump)
-    monkeypatch.setattr(bench.block_fit, "delay_points", lambda vdd: [0.0, 0.9, 1.8])
-    committed = {"bands": [0, 1, 2, 3], "vctrl_v": [0.0, 0.9, 1.8],
-                 "rise_s": [[1e-10 * (k + 1)] * 3 for k in range(4)],
-                 "fall_s": [[2e-10 * (k + 1)] * 3 for k in range(4)]}
-    where = bench.block_fit.Setting("tt", 1.8, 27.0, tmp_path, "")
-    found_delay, found_pump = bench.band_tables(where, [3, 1], {}, {"delay": committed})
-    assert measured == [1, 3]
-    assert found_delay["bands"] == [1, 3]
-    assert [row[0] for row in found_delay["rise_s"]] == pytest.approx([2e-10, 4e-10])
-    assert [row[0] for row in found_delay["fall_s"]] == pytest.approx([4e-10, 8e-10])
-    with pytest.raises(bench.block_fit.FitError, match="no band 5"):
-        bench.band_tables(where, [5], {}, {"delay": committed})
-
-
 def test_band_tables_refuse_pump_sweeps_on_other_points(bench, monkeypatch, tmp_path):
     monkeypatch.setattr(bench.block_fit, "measure_delay", lambda place, bands, points: band_table(bands[0])[0])
     monkeypatch.setattr(bench.block_fit, "measure_pump",

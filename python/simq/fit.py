@@ -895,69 +895,6 @@ def measure(corner=None, folder=None, *, parts=PARTS, bands=BANDS, vctrl=None, r
     return fit
 
 
-COMMITTED = ROOT / "tests" / "cases"
-
-
-# a mismatch sample's header differs from the nominal one in its title, switch and seed alone
-_SAMPLE_LINES = re.compile(r"^(\*|\.param MC_MM_SWITCH=|\.option seed=)")
-
-
-def _header_lines(text, sample=False):
-    lines = [line.strip() for line in text.splitlines() if line.strip()]
-    return [line for line in lines if not (sample and _SAMPLE_LINES.match(line))]
-
-
-def committed(corner=None, parts=PARTS, line=None, root=ROOT, sample=False):
-    """The parts of the committed fit at this corner that still stand for the tree and this run.
-
-    Returns the committed fit, the parts it can give and a line for each part it can't, which the
-    caller measures. A part stands only where the run's corner, models and view of the line are
-    those the fit was made with and every file that the part simulates has its recorded digest.
-    With sample set, a mismatch sample's run may take the nominal fit's parts.
-    """
-    if corner is None:
-        corner, vdd, temp = kit.corner_from_env()
-    else:
-        vdd, temp = kit.CORNERS[corner]["vdd"], kit.CORNERS[corner]["temp"]
-    path = Path(root) / COMMITTED.relative_to(ROOT) / f"fit_{corner}.json"
-    try:
-        data = model.load_fit(json.loads(path.read_text()))
-    except (OSError, json.JSONDecodeError, model.ModelError) as exc:
-        return None, [], [f"{path.name}: {exc}"]
-
-    # whole-fit conditions
-    found = []
-    if (data.get("corner"), data.get("vdd"), data.get("temp")) != (corner, vdd, temp):
-        found.append(f"{path.name} was made at {data.get('corner')}, {data.get('vdd')} V, {data.get('temp')} C")
-    header = os.environ.get("SIGNOFF_HEADER")
-    if header and _header_lines(Path(header).read_text(), sample) != _header_lines(kit.header(corner), sample):
-        found.append(f"this run's models ({header}) are not the kit's {corner} models the fit was made with")
-    view = line_view(line)
-    if data.get("view") != view:
-        found.append(f"{path.name} was made on the {data.get('view')}, this run simulates the {view}")
-    if found:
-        return data, [], found
-
-    # per part, the digests of the files it simulates
-    recorded = data.get("netlists") or {}
-    current = []
-    for part in parts:
-        if part not in data:
-            found.append(f"{part}: not in {path.name}")
-            continue
-        files = netlist_files([part], view, root)
-        missing = [name for name in files if name not in recorded]
-        try:
-            changed = provenance.differences({name: recorded[name] for name in files if name in recorded}, root)
-        except provenance.ProvenanceError as exc:
-            changed = [str(exc)]
-        if missing or changed:
-            found.append(f"{part}: " + "; ".join(changed + [f"{name}: not recorded" for name in missing]))
-        else:
-            current.append(part)
-    return data, current, found
-
-
 def write(fit, path, note=None):
     fit = dict(fit)
     if note:
