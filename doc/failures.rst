@@ -1619,6 +1619,131 @@ Settled quad bench kept out of CI
    but reads before and after trim over equal windows of 12 cycles in swap 0 and prints
    each interval's worst edge, and its measurement takes the tests of the settled bench.
 
+Cost of a cycle at ff
+   In the CI run of 2026-12-23 from 21:31 UTC a quad sample cost 5.3 s a cycle at ff against
+   2.4 s at tt. The first 16 cycles of the quad deck from the 800 MHz presets (nominal die,
+   extracted line, batch runs by hand from 2026-12-23 23:57 UTC, up to three at a time) show
+   where it goes. The ff transient takes 24% more accepted time points a cycle and 46% more
+   Newton iterations a point than tt. Neither the ff models at 27 C nor the tt models at
+   -40 C raise the iterations a point. The transient times below come from runs two or three at
+   a time and vary by up to 40% between identical runs on this machine, so the variants are
+   compared by their points and iterations, and the times alone are given further down.
+
+   ==========================  ====  =====  ==========  ===========
+   16 cycles                   tt    ff     ff at 27 C  tt at -40 C
+   ==========================  ====  =====  ==========  ===========
+   accepted points a cycle     81.7  100.9  91.2        84.8
+   rejected points             269   442    416         315
+   iterations                  6966  13253  8388        7605
+   iterations a point          4.42  6.45   4.47        4.55
+   transient (s)               31.0  58.7   42.6        38.3
+   operating point iterations  594   7799   475         664
+   ==========================  ====  =====  ==========  ===========
+
+   The operating point at ff took 7799 iterations (about 48 s) through gmin stepping,
+   because the sensor's clocked comparators and clk8's divider sit at mid-rail DC solutions
+   there. With the comparators or the divider reduced to its input load it took 2110 and
+   1980.
+
+The sensor's pulse generators raise the iterations at ff
+   Each group of the core was replaced in turn by a stand-in (its input load, or a source at
+   its level) in a copy of the ff deck. Only the four rising-edge pulse generators of the
+   sensor matter. At tt the whole sensor costs 3% of the iterations (6781 against 6966).
+
+   ===============================================  ==========  ==============  =======
+   Stand-in at ff, 16 cycles                        iterations  points a cycle  a point
+   ===============================================  ==========  ==============  =======
+   none                                             13253       100.9           6.45
+   sensor reduced to its input slots                8773        95.7            4.42
+   clk8's divider reduced to its clock load         13254       100.9           6.46
+   comparators, their clocks and output latches     13267       100.8           6.44
+   window ladder, tap and vctrl filters             13180       100.6           6.48
+   band-search gates and xors                       13377       101.4           6.40
+   pulse outputs held high, latch static            8639        93.8            4.46
+   latch halves and filters replaced by gate loads  13342       100.9           6.32
+   ===============================================  ==========  ==============  =======
+
+   One input slot driving one pulse generator into 4 fF, alone, shows the same: 4.50
+   iterations a point at ff and -40 C against 3.35 at tt and 3.44 for the ff models at 27 C.
+   An ideal input to the pulse generator, with a rise of 60 to 400 ps, brings it to 3.22 to
+   3.28, and an ideal c, an ideal cd or no output NAND each bring it to 3.33 to 3.48, so it
+   needs the slot, both inner inverters and the output's full swing together. In the whole
+   deck, 2 fF on pn and pp (13152 iterations), the disable devices shorted (13048), the
+   output pfets' bodies on their sources (13183) and the slow pfet xwp at l = 0.24 or 0.3 um
+   (13122, 12910) left it, so neither the stack nodes' capacitance nor xwp's model bin
+   explains it. xwp at l = 0.15 um cut the iterations to 8743, but its pulses no longer fell
+   below 0.47 V and the latch stood still, so that is no fix. The node-level cause was not
+   found.
+
+   A narrower timed pull-down (xpn1, w = 1 um against 2 um) keeps full pulses and removes
+   the extra iterations: 8977 iterations over the 16 cycles at ff (4.67 a point, 93.2 points
+   a cycle), 6913 at tt against 6966. The pulses at the latch read 117 to 153 ps at ff (128
+   to 167 ps before), and alone 176 ps at tt and 186 ps at ss (186 and 216 ps before), with
+   full swing and the latch toggling at every edge. Narrowing xpn2 with it left the pulses'
+   lowest level at 0.18 to 0.38 V, and 2 fF more on c gave 10436 iterations. The circuits
+   are not changed here.
+
+   The iterations saved buy less time than their count suggests. Alone, in three alternating
+   pairs (2026-12-24 from 01:07 UTC), the 16 cycles at ff took 44.6, 60.6 and 64.3 s of
+   transient without the change and 41.9, 56.1 and 44.4 s with it (6 to 31% less, 16% on the
+   means), and tt took 25.5 and 25.0 s. The operating point at ff took 49 to 62 s in each.
+   The loop deck at ff and 500 MHz from its 30 degree start (band 7) took 19503 iterations
+   and 84.3 s of transient alone over 16 cycles, and 15510 iterations and 67.4 s with the
+   change. With the sensor reduced to its input slots it took 13327, against 9886 at tt, so
+   the sensor makes 32% of the iterations there and the change removes 20%.
+
+Quad runs with the narrower pulse pull-down
+   ``benches/quad.py --seed 1`` ran by hand on copies of the tree in which the schematic of
+   the line was replaced by its extraction, with and without xpn1 at 1 um (2026-12-24 from
+   00:30 UTC, three runs at a time):
+
+   =======================  ======  =============  ======  =============
+   Figure                   tt      tt, xpn1 1 um  ff      ff, xpn1 1 um
+   =======================  ======  =============  ======  =============
+   error_deg                1.368   1.374          1.168   1.220
+   untrimmed_deg            2.016   2.017          1.363   0.923
+   duty_min_pct             49.175  49.178         48.782  48.731
+   duty_max_pct             51.632  51.632         50.716  50.736
+   trim_code                -1      -1             2       1
+   lane 0 mean before trim  -1.264  -1.280         0.522   0.392
+   latch reading, swap 0    -0.70   -0.34          1.28    1.57
+   latch reading, swap 1    1.36    1.80           0.22    0.20
+   checked, failed          4, 2    4, 1           4, 4    3, 3
+   points a cycle           81.4    81.5           101.1   93.4
+   transient (s)            329     287            614     490
+   =======================  ======  =============  ======  =============
+
+   At tt the core's figures stay within 0.006 degree and 0.003%, the sensor's latch readings
+   move by 0.35 and 0.43 degree, and the search takes the same code. The tt transient times
+   differ by the machine's noise alone, since the iterations did not change. At ff the
+   core's trajectory moves with any change to the deck (below), so lane 0's mean before trim
+   moved by 0.13 degree and the search took code 1 against 2.
+
+Largest time step and shunts at ff
+   Over the same 16 cycles at ff, a largest step of T/100 took 9320 iterations (4.19 a
+   point, 122 points a cycle) and T/75 9157 against 13253 at T/50, because the Newton
+   iterations grow with the step there, while tt at T/100 took 7956 against 6966. rshunt of
+   1e12 or 1e10 ohm and gmin of 1e-10 left the transient's iterations within 1% (13309,
+   13164, 13274). rshunt of 1e12 ohm cut the operating point's iterations from 7799 to 1992,
+   but it settled the divider and the sensor's latch and comparator in other states (dec, lq
+   and c4 flipped), so every later edge would move.
+
+   Over cycles 7 to 14 of that stretch lane 0's Q after I moved by -1.05 degree with T/100,
+   -0.93 with T/75 and -0.49 with T/49 against T/50 at ff, and by -0.13 degree with T/49 at
+   tt. The loops still move from their presets there and the trajectory follows any change,
+   so the 0.02 degree of ``quad_time_step`` does not hold for such a window at ff.
+
+   Whole quad runs (seed 1, by hand on the extraction as above) set the spread of the
+   figures themselves. At ff a step of T/49 moved untrimmed_deg by 0.16 degree, lane 0's mean
+   before trim by 0.03 degree and duty_max_pct by 0.19%, while T/100 moved them by 1.09
+   degree, 0.37 degree and 0.30% (untrimmed_deg 0.274 against 1.363), so the T/50 figures at
+   ff carry several tenths of a degree of step error. That run took 548 s of transient
+   against 614 s at T/50, three runs at a time. At tt T/100 moved untrimmed_deg by 0.04
+   degree, lane 0's mean by 0.12 degree and duty_max_pct by 0.27% and took code -2 against
+   -1 (error_deg 0.866 against 1.368). Both exceed the stated spread, and tt took 398 s of
+   transient against 329 s, so the step stays at T/50 and no option of the quad or loop deck
+   was changed.
+
 Delay line layout
 -----------------
 
