@@ -48,7 +48,8 @@ run to the blocks' simulations, and logic_bench and logic_reset from the logic i
 Cells with mismatch samples give their range; a row's limit holds at every corner where its
 cells hold. The run ended SIGNOFF PASS for `signoff/delay_line.toml` and
 SIGNOFF OPEN for `signoff/simq.toml`, with the three planted faults caught and every failing
-row in `signoff/pending`.
+row in `signoff/pending`. The next CI run (2026-12-24 from 01:57 UTC, commit d851f42), whose
+circuits and benches were the same, gave every figure again unchanged and the same verdicts.
 
 The line bench reads every point at least ten cycles after a step and once three successive
 cycles' rise and fall delays each lie within 0.01% of the period, so line_rise_fall now reads
@@ -59,8 +60,8 @@ flat, but took 357 cycles and 13.6 minutes alone for one sample at tt and stoppe
 at ff (runs by hand, 2026-12-23 from 20:14 UTC), because vdcc settles with a time constant
 near 110 cycles, so it stays outside CI until the duty integrator has a fast mode. The model
 fitted to the settled delay tables agrees with the transistors' step response far worse than
-the model of the earlier tables did (60 to 171% against 21 to 57%), and the cause has not
-been found yet.
+the model of the earlier tables did (60 to 171% against 21 to 57%). A finer delay grid does
+not mend it, and the model's pump, fitted with vctrl held, is the suspect.
 
 | Row | Limit | tt | ss | ff | Bench (source) |
 |---|---|---|---|---|---|
@@ -134,33 +135,36 @@ and ff on the extraction against the 295 ps row. The extraction (capacitance onl
 25.8 fF of it on each starved node. `signoff/simq.toml` simulates the line from that
 extraction in every bench.
 
-Bench times in that CI run (eight runs at a time on 8 cores), from its run folders, as the
-wall time of each run summed over its runs:
+Bench times in the CI run of 2026-12-24 from 01:57 UTC (eight runs at a time on 8 cores, with
+nothing else running), from its run folders, as the wall time of each run summed over its
+runs:
 
 | Bench | Runs | Core-minutes | Longest run (min) |
 |---|---|---|---|
-| quad | 15 | 142.5 | 15.2 |
-| loop | 6 | 67.4 | 20.6 |
-| model | 3 | 34.7 | 12.4 |
-| inbuf | 15 | 22.4 | 2.7 |
-| psij | 6 | 22.0 | 5.5 |
-| line | 3 | 15.4 | 5.5 |
-| line_inner | 3 | 9.0 | 3.6 |
-| powerup | 3 | 7.3 | 3.0 |
-| power | 2 | 4.5 | 2.4 |
-| lane | 15 | 1.6 | 0.1 |
-| logic | 1 | 0.9 | 0.9 |
-| lane_chain | 30 | 0.7 | 0.0 |
-| planted fault band_weights (line_inner) | 3 | 11.3 | 4.6 |
-| planted fault loop_capacitor (model) | 3 | 29.1 | 12.6 |
-| planted fault logic_swap (logic) | 1 | 1.0 | 1.0 |
+| quad | 15 | 114.7 | 11.4 |
+| loop | 6 | 48.3 | 15.2 |
+| model | 3 | 27.5 | 9.8 |
+| psij | 6 | 17.9 | 3.5 |
+| inbuf | 15 | 15.8 | 2.1 |
+| line | 3 | 13.9 | 5.3 |
+| line_inner | 3 | 6.2 | 2.4 |
+| powerup | 3 | 5.9 | 2.4 |
+| power | 2 | 2.5 | 1.2 |
+| lane | 15 | 1.4 | 0.1 |
+| logic | 1 | 0.7 | 0.7 |
+| lane_chain | 30 | 0.6 | 0.0 |
+| planted fault band_weights (line_inner) | 3 | 9.6 | 3.8 |
+| planted fault loop_capacitor (model) | 3 | 26.7 | 9.8 |
+| planted fault logic_swap (logic) | 1 | 0.8 | 0.8 |
 
-The run took 70.9 minutes. The spec group took 47 minutes and about 328 core-minutes, and the
-planted faults 21 minutes and about 41 core-minutes more. The whole is more than twice the 150
-core-minutes that CI must stay under for a 2-core machine to land it within its 120 minutes,
-so such a machine would not land this CI (`ci_time`). The quad bench's ff samples, which the settled presets now run at band 4, took
-13 to 15 minutes each, and the line, model and loop benches grew with their settled delay
-tables.
+The run took 55.3 minutes. The spec group took 36 minutes and about 255 core-minutes, and the
+planted faults 17 minutes and about 37 core-minutes more. The run of 2026-12-23 from 21:31
+UTC, with the same benches beside other work on the machine, took 70.9 minutes and about 370
+core-minutes. Either is far over the 150 core-minutes that CI must stay under for a 2-core
+machine to land it within its 120 minutes, so such a machine would not land this CI
+(`ci_time`). A quad sample at ff costs about twice a tt sample's time a cycle, and most of the
+extra Newton iterations come from the sensor's pulse generators at -40 C (`sense_pulse_cost`).
+The line, model and loop benches grew with their settled delay tables.
 
 ![band tuning at tt](doc/plots/tuning_tt.png)
 ![lock transient at tt](doc/plots/lock_tt.png)
