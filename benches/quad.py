@@ -256,7 +256,7 @@ def main():
         core.advance(READ_SWAPPED)
         waves = core.waves()
         swap1 = sensor_window(core, waves, core.now)
-        untrimmed, _ = qm.quadrature(waves["time"], waves, vdd, period, SETTLE * period,
+        untrimmed, before = qm.quadrature(waves["time"], waves, vdd, period, SETTLE * period,
                                      (SETTLE + MEASURE) * period, MEASURE - 1)
         note("read at trim 0", started)
 
@@ -283,6 +283,16 @@ def main():
         cycles = core.cycles
         points = len(waves["time"]) / cycles
 
+    # the code's move of lane 0 over the two equal windows in swap 0, read before vdcc is flat
+    lane0_before = (before["lane0_q_after_i"] + before["lane0_qb_after_ib"]) / 2
+    lane0_after = (means["lane0_q_after_i"] + means["lane0_qb_after_ib"]) / 2
+    steps = {}
+    if code != 0:
+        from simq import model
+
+        steps["deg_per_lsb_measured"] = qm.deg_per_lsb(lane0_before, lane0_after, code)
+        steps["deg_per_lsb_model"] = model.trim_step_deg(fit, FIN, band, code)
+
     checked, failures, short = 0, 0, []
     for swap, window in ((0, check0), (1, check1)):
         bits, inputs = window["bits"][-CHECK_DECISIONS:], window["inputs"][-CHECK_DECISIONS:]
@@ -304,7 +314,9 @@ def main():
         "sensor_offset1_deg": offsets[1],
         "lane0_error_deg": lane0_error,
         "lane0_untrimmed_mean_deg": error0,
-        "lane0_trimmed_mean_deg": (means["lane0_q_after_i"] + means["lane0_qb_after_ib"]) / 2,
+        "lane0_trimmed_mean_deg": lane0_after,
+        "lane0_before_trim_deg": lane0_before,
+        **steps,
         "model_trimmed_mean_deg": predicted["error_swap0"],
         "sensor_reading0_deg": swap0["reading"],
         "sensor_reading1_deg": swap1["reading"],
@@ -337,6 +349,8 @@ def main():
         figures[f"{name}_worst_edge_deg"] = qm.worst_edge(edges[name])
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if not steps:
+        print("# code 0 was chosen, so the run has no code step to read degrees per LSB from")
     if short:
         raise BenchError("; ".join(short))
     return 0

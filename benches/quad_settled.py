@@ -301,27 +301,13 @@ def model_predictions(fit, band, vctrl, vdcc, code, lane0_error, offsets):
     return predicted
 
 
-def model_deg_per_lsb(fit, band, code):
-    """The model's move of lane 0's mean interval a code, between its locks at code 0 and at code."""
-    from simq import model
-
-    zero = model.lock_vctrl(fit, FIN, band, 0)
-    stepped = model.lock_vctrl(fit, FIN, band, code)
-    if zero is None or stepped is None:
-        raise BenchError(f"band {band} does not lock at code 0 and {code} in the fitted tables")
-    loop = model.Loop(fit, FIN, vctrl=zero)
-
-    def phase(vctrl):
-        return 360.0 * sum(loop.delays(band, vctrl)) / 2 / loop.period
-
-    return (phase(stepped) - phase(zero)) / code
-
-
 def scaled_fit(fit, band, code, measured):
     """A copy of the fit whose trim currents give the measured degrees a code."""
+    from simq import model
+
     scaled = copy.deepcopy(fit)
     for _ in range(4):
-        own = model_deg_per_lsb(scaled, band, code)
+        own = model.trim_step_deg(scaled, FIN, band, code)
         if own * measured <= 0:
             raise BenchError(f"the trim moves lane 0 by {measured:+.3f} degree a code where the model "
                              f"moves it by {own:+.3f}")
@@ -448,7 +434,7 @@ def main():
     ripple = {swap: {node: entry["starts"][f"swap{swap}"][node] - entry["means"][f"swap{swap}"][node]
                      for node in ("flq1", "flq", "flqb1", "flqb")} for swap in (0, 1)}
     try:
-        from simq import logic_sim
+        from simq import logic_sim, model
     except ImportError as exc:
         raise BenchError(f"the logic runner simq.logic_sim is missing: {exc}") from exc
 
@@ -510,7 +496,7 @@ def main():
             at_step = levels(core, tracker.waves, core.now - WINDOW * period, core.now)
             measured = qm.deg_per_lsb(swap0["error_deg"], at_step["error_deg"], step)
             figures["deg_per_lsb_measured"] = measured
-            figures["deg_per_lsb_model"] = model_deg_per_lsb(fit, band, step)
+            figures["deg_per_lsb_model"] = model.trim_step_deg(fit, FIN, band, step)
             fit, figures["deg_per_lsb_search"] = scaled_fit(fit, band, step, measured)
             found, code = search(logic_sim, fit, folder / "logic", band, swap0["vctrl"], swap0["vdcc"],
                                  lane0_error, offsets)

@@ -165,6 +165,27 @@ def test_trim_moves_lock_by_its_share_of_the_pump(code):
     assert loop.phase_deg - 90 == pytest.approx(-90 * code * LSB, abs=0.01)
 
 
+@pytest.mark.parametrize("code", [1, -1, 5, -8])
+def test_trim_step_reads_the_lock_shift_a_code(code):
+    assert model.trim_step_deg(ideal_fit(), FIN, 4, code) == pytest.approx(-90 * LSB, rel=1e-3)
+    doubled = ideal_fit()
+    doubled["trim"]["current_a"] = [[2 * value for value in row] for row in doubled["trim"]["current_a"]]
+    assert model.trim_step_deg(doubled, FIN, 4, code) == pytest.approx(-180 * LSB, rel=1e-3)
+
+
+def test_trim_step_needs_a_code_step_and_a_lock():
+    with pytest.raises(model.ModelError, match="other than 0"):
+        model.trim_step_deg(ideal_fit(), FIN, 4, 0)
+    with pytest.raises(model.ModelError, match="other than 0"):
+        model.trim_step_deg(ideal_fit(), FIN, 4, 1.0)
+    # half of T/4 more delay everywhere leaves no lock in the table
+    late = ideal_fit()
+    late["delay"]["rise_s"] = [[value + PERIOD / 8 for value in row] for row in late["delay"]["rise_s"]]
+    late["delay"]["fall_s"] = late["delay"]["rise_s"]
+    with pytest.raises(model.ModelError, match="does not lock"):
+        model.trim_step_deg(late, FIN, 4, 2)
+
+
 def test_detector_offset_moves_lock():
     loop = model.Loop(ideal_fit(offset_deg=1.5), FIN, vctrl=0.8)
     loop.run(800, band=4, **HOLD)

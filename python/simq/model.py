@@ -809,6 +809,22 @@ def lock_vctrl(fit, fin, band, trim=0, steps=400):
     return None
 
 
+def trim_step_deg(fit, fin, band, code):
+    """Degrees that lane 0's mean interval moves a code, between the locks at code 0 and at code."""
+    if not isinstance(code, int) or code == 0:
+        raise ModelError(f"a trim step needs a code other than 0, not {code!r}")
+    zero = lock_vctrl(fit, fin, band, 0)
+    stepped = lock_vctrl(fit, fin, band, code)
+    if zero is None or stepped is None:
+        raise ModelError(f"band {band} does not lock at codes 0 and {code} in the fitted tables")
+    loop = Loop(fit, fin, vctrl=zero)
+
+    def phase(vctrl):
+        return 360.0 * sum(loop.delays(band, vctrl)) / 2 / loop.period
+
+    return (phase(stepped) - phase(zero)) / code
+
+
 def bandwidth_ratio(fit, fin, band, vctrl):
     """Small-signal f_bw / f_in = (2 / pi) K_dl I_cp / C_loop at one lock point."""
     loop = Loop(fit, fin, vctrl=vctrl)

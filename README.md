@@ -115,7 +115,9 @@ trim with the logic (`simq.logic_sim`, Icarus) on the model fitted to that run's
 offsets, and steps to the chosen code for 52 cycles in swap 0 and 24 in swap 1. The rows
 before and after trim are measured over 12 cycles in swap 0 each (cycles 36 to 48, and the
 last 12 before the swap at the code), every edge counting, and the bench prints the mean and
-the worst edge of every interval. It reads at these counts and does not wait for vdcc to go
+the worst edge of every interval. Where the search chose a code other than 0, it also prints
+lane 0's move a code between those two windows (`deg_per_lsb_measured`) beside the model's
+(`deg_per_lsb_model`), though the search itself runs on the model's own trim step. It reads at these counts and does not wait for vdcc to go
 flat (`quad_settling`). The settled quad bench (`benches/quad_settled.py`) starts every slow
 node from the nominal core's settled levels (`benches/quad_presets.json`), reads each state
 once vctrl and vdcc change by at most 0.5 and 0.3 mV over two blocks of 8 cycles, takes the
