@@ -1,0 +1,211 @@
+SIMQ quadrature clock generator
+===============================
+
+SIMQ takes the chip PLL's 500 to 800 MHz clock and delivers I, Q, IB and QB to each of four
+receive lanes, sixteen outputs in all, for quarter-rate samplers at 2 to 3.2 Gb/s a lane. It
+is built on SKY130 (sky130_fd_pr devices, 1.8 V core) and contains a delay-locked loop, a
+duty-cycle corrector, a calibration sensor and the logic that runs the calibrations.
+
+Design
+------
+
+The input buffer squares ``ck_in`` through a current-starved duty adjuster and a
+complementary driver with cross-coupled pairs, and makes ``i`` and ``ib``. A pump-and-capacitor
+integrator (DCC) reads the duty of lane 0's loaded ``i`` and ``ib`` and sets the adjuster's
+control ``vdcc``. The pre-driver outputs feed the delay line, two latched pseudo-differential
+current-starved stages with a 3-bit MIM band bank on each starved node. Stage 1 makes ``q``
+and ``qb``, and stage 2 exists so that ``q`` and ``qb`` carry the load that ``i`` and ``ib``
+carry. An XOR detector compares ``i`` with ``q``, and a cascoded current-steering charge pump,
+scaled by band, drives the 1.09 pF loop capacitor on ``vctrl``, which sets both stages'
+starving current. The loop holds ``q`` 90 degrees after ``i``.
+
+Sixteen two-stage lane buffer chains drive the outputs. Their taper comes from the slope-based
+estimate of supply-induced timing error, which follows each stage's error with its sign along
+the chain. A TSPC divide-by-8 makes ``clk8`` for the logic and the sensor.
+
+The calibration sensor is an edge-set, edge-reset latch on lane 0's rising edges, set by
+``i`` and ``ib`` and reset by ``q`` and ``qb``, whose filtered output a clocked comparator
+decides on each ``clk8`` edge. A rotation swap makes the same measure with the opposite sign,
+so the mean of the two searched trim codes is free of the sensor's own offset. The trim is a
+signed 4-bit current (codes -8 to 7) added to the pump. The sensor's input mux also compares
+filtered ``vctrl`` with the window ends (0.5 and 1.2 V) and the inner taps (0.65 and
+1.05 V), which serve the band search, the guard step and lock detection.
+
+The logic (``simq_logic``) runs on ``clk8`` and has an APB3 register block on ``pclk``. After
+enable it starts the bias, lets the DCC settle, searches the band, acquires, checks the
+guard taps, searches the trim in both swap states and then watches lock. The logic chapter
+(``doc/logic.rst``) gives its sequence, timing and failure rules.
+
+.. code-block:: text
+
+   ck_in -> input buffer -> i, ib --------------> 16 lane buffers -> lane0..3 i, ib, q, qb
+              ^ vdcc          |  stage 1 -> q, qb -> stage 2 (load)
+             DCC <- lane 0    |     ^ vctrl
+                              +-> XOR detector -> charge pump, trim -> C_loop -> vctrl
+                              +-> divide-by-8 -> clk8 -> sensor, logic
+   lane 0 i, ib, q, qb -> sensor -> dec -> logic -> band, trim, swap, preset, dcc_en, sel, pd
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Quantity
+     - Least
+     - Typical
+     - Greatest
+   * - Supply ``vdd`` (V)
+     - 1.71
+     - 1.8
+     - 1.89
+   * - Junction temperature (C)
+     - -40
+     - 27
+     - 125
+   * - Input rate (MHz)
+     - 500
+     -
+     - 800
+   * - Input duty (%)
+     - 40
+     - 45
+     - 60
+   * - Input source, as characterised
+     - 100 ohm and 20 fF with 60 ps edges
+     -
+     -
+   * - Load on each output (fF)
+     -
+     - 120
+     -
+   * - ``pclk`` (MHz)
+     - 25
+     - 50
+     - 200
+
+The benches run at three corners: tt (1.8 V, 27 C), ss (1.71 V, 125 C, resistors and
+capacitors high) and ff (1.89 V, -40 C, resistors and capacitors low).
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 10 64
+
+   * - Port
+     - Direction
+     - Function
+   * - ``ck_in``
+     - in
+     - clock from the chip PLL, 500 to 800 MHz
+   * - ``laneN_i``, ``laneN_ib``, ``laneN_q``, ``laneN_qb`` (N = 0 to 3)
+     - out
+     - 0, 180, 90 and 270 degree clocks, 120 fF each
+   * - ``clk8``
+     - out
+     - input divided by 8, to the logic
+   * - ``band0`` to ``band2``
+     - in
+     - band code of the delay line and pump
+   * - ``trim0`` to ``trim3``
+     - in
+     - signed trim code
+   * - ``swap``
+     - in
+     - sensor rotation
+   * - ``preset``
+     - in
+     - holds ``vctrl`` at the search voltage
+   * - ``dcc_en``
+     - in
+     - enables the DCC, otherwise ``vdcc`` sits on its mid-supply divider
+   * - ``sel0`` to ``sel2``
+     - in
+     - sensor input select (latch, window ends, inner taps, band xor)
+   * - ``pd``
+     - in
+     - power-down of the bias
+   * - ``dec``
+     - out
+     - the sensor comparator's decision
+   * - ``vdd``, ``vss``
+     -
+     - 1.8 V supply and ground
+
+The logic's ports (APB3, ``clk8``, the analog-side codes, ``locked`` and ``irq``) are given
+in the logic chapter.
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 14 64
+
+   * - Address
+     - Register
+     - Reset value
+     - Content
+   * - 0x00
+     - ID
+     - 0x53494D51
+     - constant
+   * - 0x04
+     - CTRL
+     - 0x00000000
+     - enable, start, auto_restart, force_band, force_trim, irq_en
+   * - 0x08
+     - BAND
+     - 0x00000404
+     - forced band, found band
+   * - 0x0C
+     - TRIM
+     - 0x00000000
+     - forced trim, found trim, t0, t1
+   * - 0x10
+     - STATUS
+     - 0x00000000
+     - busy, band_done, trim_done, locked, lol, band_fail, trim_fail, clk_missing
+   * - 0x14
+     - TIMING
+     - 0x0040070C
+     - settle cycles, decisions a step, duty wait
+   * - 0x18
+     - LOCK
+     - 0x00000840
+     - lock count, loss count
+
+Bit fields, access rules and the sequence's timing are in the logic chapter.
+
+Results
+-------
+
+Every figure in the table comes from one CI run of the project's sign-off
+(``signoff run signoff/simq.toml``), named in the table's first line. The delay line is
+simulated from its extraction (Magic, capacitance only) and every other block from its
+schematic with junction areas and estimated wire loads. Rows with mismatch samples give the
+range over the samples. Rows ``bandwidth_low``, ``bandwidth_high`` and ``cold_start`` come
+from the sampled loop model fitted in the same run to the blocks' simulations, and the logic
+rows from the logic in Icarus. A missed row stands in ``signoff/pending`` with its reason.
+
+.. include:: results.rst
+
+Plots
+-----
+
+.. figure:: plots/tuning_tt.png
+
+   Stage delay against ``vctrl`` for the eight bands at tt, extracted line. The shaded
+   regions are the window and the inner taps, and the dashed lines the quarter periods at
+   500 and 800 MHz.
+
+.. figure:: plots/lock_tt.png
+
+   Closed loop on transistors at tt and 800 MHz from a 30 degree error, extracted line.
+
+.. figure:: plots/layout.png
+
+   The delay line as drawn by ``layout/simq_delay_line.tcl``.
