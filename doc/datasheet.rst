@@ -198,13 +198,14 @@ Plots
 
 .. figure:: plots/tuning_tt.png
 
-   Stage delay against ``vctrl`` for the eight bands at tt, extracted line. The shaded
-   regions are the window and the inner taps, and the dashed lines the quarter periods at
-   500 and 800 MHz.
+   Stage delay against ``vctrl`` for the eight bands at tt, read settled by the line bench on
+   the extracted line in the CI run named in the title. The shaded regions are the window
+   and the inner taps, and the dashed lines the quarter periods at 500 and 800 MHz.
 
 .. figure:: plots/lock_tt.png
 
-   Closed loop on transistors at tt and 800 MHz from a 30 degree error, extracted line.
+   Closed loop on transistors at tt and 800 MHz from a 30 degree error, extracted line, as
+   the loop bench ran it in the CI run named in the title.
 
 .. figure:: plots/layout.png
 

@@ -25,7 +25,7 @@ from simq import loop_measure, spice  # noqa: E402
 OUT = ROOT / "doc" / "plots"
 
 
-def tuning(table_path):
+def tuning(table_path, run):
     table = json.loads(Path(table_path).read_text())
     figure, axes = plt.subplots(figsize=(5.5, 3.6), dpi=90)
     for band, delay in zip(table["bands"], table["delay_s"]):
@@ -36,13 +36,13 @@ def tuning(table_path):
         axes.axhline(1e12 / rate / 4, color="k", lw=0.6, ls="--")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("stage delay (ps)")
-    axes.set_title(f"delay line bands, {table['corner']}, {table['source']}", fontsize=8)
+    axes.set_title(f"delay line bands, {table['corner']}, {table['source']}\n{run}", fontsize=8)
     axes.legend(fontsize=6, ncol=2)
     figure.tight_layout()
     figure.savefig(OUT / "tuning_tt.png")
 
 
-def lock(wave_path, period, vdd, source):
+def lock(wave_path, period, vdd, source, run):
     wave = loop_measure.columns(spice.read_wrdata(wave_path))
     time = wave["time"]
     lane = loop_measure.lane_phases(wave, period, vdd, time[0], time[-1])[0]
@@ -57,7 +57,7 @@ def lock(wave_path, period, vdd, source):
     bottom.set_ylabel("less 90 (deg)")
     bottom.set_xlabel("time (ns)")
     bottom.legend(fontsize=7)
-    top.set_title(f"closed loop on transistors, tt, 800 MHz, lane 0 outputs ({source})", fontsize=8)
+    top.set_title(f"closed loop on transistors, tt, 800 MHz, lane 0 outputs ({source})\n{run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(OUT / "lock_tt.png")
 
@@ -68,10 +68,12 @@ def main(argv=None):
     parser.add_argument("--loop-wave", default=ROOT / "build" / "core" / "tt_800" / "loop.wave")
     parser.add_argument("--loop-source", default="extracted line",
                         help="what the loop run simulated the delay line from")
+    parser.add_argument("--run", default="benches run by hand",
+                        help="the run that made both records, for the titles")
     args = parser.parse_args(argv)
     OUT.mkdir(parents=True, exist_ok=True)
-    tuning(args.line_table)
-    lock(args.loop_wave, 1.25e-9, 1.8, args.loop_source)
+    tuning(args.line_table, args.run)
+    lock(args.loop_wave, 1.25e-9, 1.8, args.loop_source, args.run)
     return 0
 
 
