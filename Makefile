@@ -6,7 +6,7 @@ FIN ?= 800e6
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live layout extract layout_plot clean
+.PHONY: setup loop test pytest signoff sw tables presets fits plots blocks line sense trim_live layout extract layout_plot clean
 
 setup:
 	bash scripts/setup.sh
@@ -20,7 +20,7 @@ loop: setup extract
 loop_settled: extract
 	$(PYTHON) benches/loop.py --settle tt_500 tt_800 ss_500 ss_800 ff_500 ff_800
 
-test: setup pytest layout signoff
+test: setup sw pytest layout signoff
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -31,6 +31,16 @@ pytest:
 signoff:
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# the bring-up code, also built by the logic bench and its tests into their own folders
+SW_BUILD ?= build/sw
+SW_CFLAGS := -std=c99 -pedantic -O2 -Wall -Wextra -Werror -fPIC
+
+sw: $(SW_BUILD)/libsimq.so
+
+$(SW_BUILD)/libsimq.so: sw/simq.c sw/simq.h
+	mkdir -p $(SW_BUILD)
+	$(CC) $(SW_CFLAGS) -shared -o $@ sw/simq.c
 
 layout:
 	rm -f build/layout/simq_delay_line.gds

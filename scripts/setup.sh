@@ -11,6 +11,7 @@ need_apt=()
 command -v ngspice >/dev/null || need_apt+=(ngspice)
 command -v patch >/dev/null || need_apt+=(patch)
 command -v rsync >/dev/null || need_apt+=(rsync)
+command -v cc >/dev/null || need_apt+=(gcc)
 if [ ${#need_apt[@]} -gt 0 ]; then
     apt-get update -qq
     DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
