@@ -9,7 +9,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from simq import logic_sim  # noqa: E402
+from simq import bringup, logic_sim  # noqa: E402
 from simq.model import ModelError, load_fit  # noqa: E402
 
 CORNERS = ("tt", "ss", "ff")
@@ -50,9 +50,16 @@ def main():
         return 1
 
     try:
+        library = bringup.build(folder / "sw")
+    except bringup.BringupError as error:
+        print(f"bring-up code: {error}", file=sys.stderr)
+        return 1
+
+    try:
         reset = logic_sim.reset_test(folder / "reset")
         result = logic_sim.simulate(folder / "bench", "logic_cases",
-                                    {"model": logic_sim.MODEL, "fits": {c: str(p) for c, p in paths.items()}},
+                                    {"model": logic_sim.MODEL, "fits": {c: str(p) for c, p in paths.items()},
+                                     "bringup": str(library)},
                                     metastability=True)
     except logic_sim.LogicSimError as error:
         print(f"logic simulation failed: {error}", file=sys.stderr)

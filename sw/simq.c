@@ -63,7 +63,11 @@ int simq_enable(const struct simq_host *host)
 
     if (code != SIMQ_OK)
         return code;
-    code = write_register(host, SIMQ_CTRL, SIMQ_CTRL_ENABLE);
+
+    /* old sticky flags would end the next wait at once */
+    code = write_register(host, SIMQ_STATUS, SIMQ_STATUS_STICKY);
+    if (code == SIMQ_OK)
+        code = write_register(host, SIMQ_CTRL, SIMQ_CTRL_ENABLE);
     if (code != SIMQ_OK)
         (void)simq_power_down(host);
     return code;

@@ -152,11 +152,11 @@ def test_bad_arguments_touch_no_register(library, options, polls, poll_cycles):
     assert registers.writes == [] and registers.status_reads == 0 and registers.waited == []
 
 
-def test_enable_and_power_down_write_ctrl_alone(library):
+def test_enable_clears_the_sticky_flags_and_power_down_writes_ctrl_alone(library):
     registers = Registers()
     device = host(library, registers)
-    assert device.enable() == "ok" and registers.writes == [(CTRL, 0x1)]
-    assert device.power_down() == "ok" and registers.writes == [(CTRL, 0x1), (CTRL, 0)]
+    assert device.enable() == "ok" and registers.writes == [(STATUS, 0xF6), (CTRL, 0x1)]
+    assert device.power_down() == "ok" and registers.writes[2:] == [(CTRL, 0)]
 
 
 def test_wait_lock_alone_reads_codes_without_starting(library):

@@ -5,13 +5,16 @@ import math
 import traceback
 
 import cocotb
+from cocotb.task import bridge, resume
 from cocotb.triggers import RisingEdge, Timer
 
 import logic_plant
+from simq import bringup
 
 LOCK_LIMIT_US = 8.0
 PHASE_TOLERANCE_DEG = 0.5
 RATES = (500e6, 650e6, 800e6)
+CORNERS = ("tt", "ss", "ff")
 END_BAND_CASES = {("ss", 800e6): 0, ("ff", 500e6): 7}
 OUT_OF_RANGE = (("ff", 400e6, 7), ("ss", 900e6, 0))
 SLOW_DIE = 1.2
@@ -29,6 +32,14 @@ MISSING_CYCLES = 50
 # the highest and lowest pclk that the logic states, and twice the highest for margin
 PCLK_CASES = ((200e6, 500e6, "the highest"), (400e6, 500e6, "twice the highest"),
               (25e6, 800e6, "the lowest"))
+# bring-up code: 20 polls 1 us apart at the bench's 50 MHz pclk, and 3 for the time-out
+BRINGUP_RATES = (500e6, 800e6)
+BRINGUP_POLLS = 20
+BRINGUP_POLL_CYCLES = 50
+BRINGUP_SHORT_POLLS = 3
+# lane 0's error that puts the trim crossing about 13 codes above +7 at tt and 650 MHz
+TRIM_FAIL_ERROR_DEG = 6.0
+CLOCK_STOP_AFTER_BAND_US = 1.0
 
 
 class Case:
@@ -161,12 +172,14 @@ def check_phase(case, result, target=90.0):
 
 
 class Bench:
-    def __init__(self, dut, model, fits):
+    def __init__(self, dut, model, fits, library):
         self.plant = logic_plant.Plant(dut)
         self.model = model
         self.fits = fits
+        self.library = library
         self.cases = []
         self.cold = {}
+        self.bringup_start_us = None
 
     def case(self, name):
         case = Case(name)
@@ -656,15 +669,181 @@ class Bench:
         await self.run(f"forced band and trim at tt {mhz(fin)}", body)
 
 
+    # bring-up code in C, its register calls run as APB transfers
+
+    def bringup_host(self):
+        plant = self.plant
+        bus_write = resume(plant.write)
+
+        def write(address, value):
+            start = address == logic_plant.ADDRESS["CTRL"] and value & logic_plant.CTRL["start"]
+            if start:
+                plant.lock_time_us = None
+                plant.lock_vctrl = None
+            error = bus_write(address, value)
+            if start:
+                self.bringup_start_us = logic_plant.now_us()
+            return error
+
+        return bringup.Host(self.library, resume(plant.read_error), write, resume(plant.wait_pclk))
+
+    async def bringup_run(self, fit, fin, polls=BRINGUP_POLLS, **loop_options):
+        plant = self.plant
+        await plant.reset()
+        plant.cycles = 0
+        plant.acquire_bands = []
+        plant.attach(self.model.Loop(fit, fin, **loop_options), fin)
+        self.bringup_start_us = None
+        host = self.bringup_host()
+        outcome = await bridge(host.calibrate)((), polls, BRINGUP_POLL_CYCLES)
+        return host, outcome
+
+    async def check_left_disabled(self, case, outcome, error, flag=None, start_pending=False):
+        plant = self.plant
+        case.check(f"returns {error}", outcome["error"] == error, outcome["error"])
+        await plant.wait_pclk(4)
+        control = await plant.read("CTRL")
+        expected = logic_plant.CTRL["start"] if start_pending else 0
+        case.check("CTRL left at 0" + (" but the pending start" if start_pending else ""), control == expected,
+                   f"CTRL 0x{control:02x}")
+        outputs = plant.outputs()
+        case.check("pd high", outputs["pd"] == 1)
+        case.check("preset held, dcc_en and swap low", outputs["preset"] == 1 and outputs["dcc_en"] == 0
+                   and outputs["swap"] == 0, f"preset {outputs['preset']}, dcc_en {outputs['dcc_en']}")
+        case.check("locked and irq low", int(plant.dut.locked.value) == 0 and int(plant.dut.irq.value) == 0)
+        status = await plant.status()
+        case.check("sequence stopped", not status["busy"])
+        if flag is not None:
+            case.check(f"STATUS.{flag} kept", status[flag])
+        band = await plant.read("BAND")
+        case.check("BAND read back as left", (band >> 8) & 0x7 == outcome["band"],
+                   f"band {(band >> 8) & 0x7} against {outcome['band']}")
+
+    async def bringup(self):
+        for corner in CORNERS:
+            for fin in BRINGUP_RATES:
+                async def body(case, corner=corner, fin=fin):
+                    plant = self.plant
+                    dut = plant.dut
+                    fit = self.fits[corner]
+                    host, outcome = await self.bringup_run(fit, fin)
+                    case.figures.update(error=outcome["error"], polls=outcome["polls"], band=outcome["band"],
+                                        trim=outcome["trim"], t0=outcome["t0"], t1=outcome["t1"])
+                    case.check("returns ok", outcome["error"] == "ok", outcome["error"])
+                    case.check("STATUS read locked", outcome["status"] & (1 << logic_plant.STATUS["locked"]),
+                               f"STATUS 0x{outcome['status']:02x}")
+                    held = (int(dut.band.value), logic_plant.signed(int(dut.trim.value)),
+                            logic_plant.signed(int(dut.ctrl.t0.value)), logic_plant.signed(int(dut.ctrl.t1.value)))
+                    found = (outcome["band"], outcome["trim"], outcome["t0"], outcome["t1"])
+                    case.check("band, trim, t0 and t1 as the sequencer holds them", found == held,
+                               f"{found} against {held}")
+                    status = await plant.status()
+                    result = await plant.results(self.bringup_start_us, status)
+                    case.record(result, "lock_us", "landing_vctrl", "phase_deg")
+                    check_lock(case, result, fit)
+                    lock_us = result["lock_us"]
+                    case.check(f"lock within {LOCK_LIMIT_US} us", lock_us is not None and lock_us <= LOCK_LIMIT_US,
+                               "no lock" if lock_us is None else f"{lock_us:.3f} us")
+                    check_phase(case, result)
+                    reference = self.cold.get((corner, fin))
+                    if reference is not None:
+                        case.check("same band and trim as the cold start",
+                                   (reference["band"], reference["trim"]) == found[:2],
+                                   f"band {found[0]} trim {found[1]} against {reference['band']} {reference['trim']}")
+                    control = await plant.read("CTRL")
+                    case.check("left enabled with no option", control == logic_plant.CTRL["enable"],
+                               f"CTRL 0x{control:02x}")
+                    case.check("pd low while locked", int(dut.pd.value) == 0)
+                    error = await bridge(host.power_down)()
+                    await plant.wait_pclk(4)
+                    outputs = plant.outputs()
+                    case.check("power-down returns ok", error == "ok", error)
+                    case.check("power-down sets pd and preset and drops locked",
+                               outputs["pd"] == 1 and outputs["preset"] == 1 and int(dut.locked.value) == 0)
+                await self.run(f"bring-up calibration {corner} {mhz(fin)}", body)
+
+        async def band_failure(case):
+            corner, fin, end_band = OUT_OF_RANGE[0]
+            _, outcome = await self.bringup_run(self.fits[corner], fin)
+            case.figures.update(error=outcome["error"], polls=outcome["polls"], band=outcome["band"])
+            await self.check_left_disabled(case, outcome, "band_fail", "band_fail")
+            case.check(f"reports end band {end_band}", outcome["band"] == end_band, f"band {outcome['band']}")
+        await self.run(f"bring-up band failure, ff {mhz(OUT_OF_RANGE[0][1])}", band_failure)
+
+        async def trim_failure(case):
+            fin = 650e6
+            _, outcome = await self.bringup_run(self.fits["tt"], fin, lane0_error_deg=TRIM_FAIL_ERROR_DEG)
+            case.figures.update(error=outcome["error"], polls=outcome["polls"], t0=outcome["t0"], t1=outcome["t1"])
+            await self.check_left_disabled(case, outcome, "trim_fail", "trim_fail")
+            case.check("t0 and t1 at +7", outcome["t0"] == 7 and outcome["t1"] == 7,
+                       f"t0 {outcome['t0']}, t1 {outcome['t1']}")
+        await self.run(f"bring-up trim failure, tt 650 MHz, lane 0 error {TRIM_FAIL_ERROR_DEG:+.1f} deg", trim_failure)
+
+        async def clock_stop(case):
+            plant = self.plant
+
+            async def stop_in_trim():
+                if await plant.wait_event("band_done", 20.0) is not None:
+                    await plant.wait_us(CLOCK_STOP_AFTER_BAND_US)
+                    plant.stop_loop()
+                    plant.stop_clk8()
+
+            stopper = cocotb.start_soon(stop_in_trim())
+            _, outcome = await self.bringup_run(self.fits["tt"], 650e6)
+            stopper.cancel()
+            case.figures.update(error=outcome["error"], polls=outcome["polls"])
+            case.check("clk8 stopped during the calibration", plant.clk8 is None)
+            await self.check_left_disabled(case, outcome, "clk_missing", "clk_missing")
+            status = await plant.status()
+            case.check("STATUS.lol kept", status["lol"])
+            case.check("band_done crossed before the stop", status["band_done"])
+        await self.run(f"bring-up with clk8 stopped {CLOCK_STOP_AFTER_BAND_US} us after band_done, tt 650 MHz",
+                       clock_stop)
+
+        # a start that clk8 never took stays pending through the power-down and runs at the next enable
+        async def clock_absent(case):
+            plant = self.plant
+            fin = 650e6
+            await plant.reset()
+            plant.stop_clk8()
+            host = self.bringup_host()
+            outcome = await bridge(host.calibrate)((), BRINGUP_POLLS, BRINGUP_POLL_CYCLES)
+            case.figures.update(error=outcome["error"], polls=outcome["polls"])
+            await self.check_left_disabled(case, outcome, "clk_missing", "clk_missing", start_pending=True)
+            plant.attach(self.model.Loop(self.fits["tt"], fin), fin)
+            await plant.wait_us(1.0)
+            case.check("nothing runs while disabled", not (await plant.status())["busy"])
+            error = await bridge(host.enable)()
+            case.check("enable returns ok", error == "ok", error)
+            outcome = await bridge(host.wait_lock)(BRINGUP_POLLS, BRINGUP_POLL_CYCLES)
+            case.figures.update(relock=outcome["error"], relock_polls=outcome["polls"])
+            case.check("the pending start runs at the enable and locks", outcome["error"] == "ok", outcome["error"])
+        await self.run("bring-up with clk8 absent, then an enable with clk8 at tt 650 MHz", clock_absent)
+
+        async def time_out(case):
+            plant = self.plant
+            _, outcome = await self.bringup_run(self.fits["tt"], 500e6, polls=BRINGUP_SHORT_POLLS)
+            case.figures.update(error=outcome["error"], polls=outcome["polls"])
+            await self.check_left_disabled(case, outcome, "timeout")
+            case.check(f"gave up after exactly {BRINGUP_SHORT_POLLS} polls", outcome["polls"] == BRINGUP_SHORT_POLLS,
+                       f"{outcome['polls']} polls")
+            case.check("no lock before the time-out", plant.lock_time_us is None)
+            status = await plant.status()
+            case.check("no failure flag", not any(status[name] for name in
+                                                  ("band_fail", "trim_fail", "clk_missing", "lol")))
+        await self.run(f"bring-up with {BRINGUP_SHORT_POLLS} polls, tt 500 MHz", time_out)
+
+
 @cocotb.test()
 async def logic_bench(dut):
     job = logic_plant.job()
     model = logic_plant.model(job["model"])
     fits = {corner: model.load_fit(path) for corner, path in job["fits"].items()}
-    bench = Bench(dut, model, fits)
+    bench = Bench(dut, model, fits, bringup.Library(job["bringup"]))
     for part in (bench.cold_starts, bench.starting_bands, bench.out_of_range, bench.trim_ends,
                  bench.sensor_offsets, bench.guard_step, bench.loss_of_lock, bench.loss_counts,
-                 bench.clock_missing, bench.pclk_range, bench.torn_reads, bench.registers, bench.forced):
+                 bench.clock_missing, bench.pclk_range, bench.torn_reads, bench.registers, bench.forced,
+                 bench.bringup):
         await part()
         logic_plant.write_result({"cases": [case.as_dict() for case in bench.cases], "complete": False})
     logic_plant.write_result({"cases": [case.as_dict() for case in bench.cases], "complete": True})
