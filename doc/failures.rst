@@ -1940,3 +1940,29 @@ Watchdog tripped with a fast pclk
    400 MHz set clk_missing and lol with ``clk8`` running in the run of 18:36 UTC. The
    heartbeat is now the Gray code of bits 3 and 2, which steps every 4 cycles while each bit
    still holds for 8, and the case holds at 200 and 400 MHz.
+
+Bring-up code
+-------------
+
+A wait after an enable ended on the old clk_missing
+   ``simq_enable`` first wrote CTRL alone and left STATUS as it was. In the case with
+   ``clk8`` absent (logic bench cases run alone by hand, 2026-12-24 at 05:36 UTC, commit
+   f14bd82's parent tree with the case added), the calibration returned clk_missing as it
+   should, but the ``simq_wait_lock`` after the next enable returned clk_missing at its first
+   poll, from the flag of the failure before, while the pending start went on to lock.
+   ``simq_enable`` now clears the sticky STATUS bits before it writes CTRL, as
+   ``simq_start`` does, and the wait locks in 6 polls.
+
+Lock time read from before the start transfer
+   The bench first took the start time when the C code called its write callback, before
+   the APB transfer ran, where the register-level cases take it after the transfer. In the
+   run of ``signoff sim`` at 05:35 UTC the calibrations read 7.291 us at tt and 500 MHz
+   against the cold start's 7.255 us. The time is now taken once the transfer ends, and the
+   same case reads 7.231 us, the difference within one ``clk8`` cycle of phase.
+
+A clock stop that left no found band
+   The case that stops ``clk8`` first stopped it on the sequencer's band_done pulse. That
+   event crosses to ``pclk`` only on later ``clk8`` edges, so band_done never reached STATUS
+   and BAND kept the reset band 4, and the case showed nothing of the codes read back after
+   a failure. ``clk8`` now stops 1 us after band_done, in the trim step, and BAND reads the
+   found band 3 with band_done set.

@@ -381,6 +381,129 @@ handshake's ``clk8`` side is reset by ``PRESETn`` alone, so a start written toge
 enable waits until the sequencer leaves reset, and a start still pending when enable falls is
 taken after the next enable.
 
+Bring-up
+--------
+
+The bring-up code in ``sw/`` (``simq.h`` and ``simq.c``) is plain C99. It programs the
+registers, runs the calibration and reports lock. It reaches the registers only through three
+callbacks of the host, so the same code runs on the chip's host processor and in the logic
+bench. ``simq.h`` gives every register's address and every field's mask and shift as
+``simq_regs`` decodes them. ``make sw`` builds ``build/sw/libsimq.so`` from source with
+``-std=c99 -pedantic -O2 -Wall -Wextra -Werror``.
+
+.. list-table:: Host callbacks in ``struct simq_host``
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Callback
+     - Function
+   * - ``int read(void *context, uint32_t address, uint32_t *value)``
+     - one APB read, returning nonzero where the transfer answered ``PSLVERR``
+   * - ``int write(void *context, uint32_t address, uint32_t value)``
+     - one APB write, with the same return
+   * - ``void wait(void *context, uint32_t cycles)``
+     - returns after the given number of ``pclk`` cycles
+
+A calibration is one call of ``simq_calibrate``, which runs these steps:
+
+1. ID is read. Unless it reads 0x53494D51, the call returns ``SIMQ_ERROR_ID`` and writes
+   nothing.
+2. The sticky STATUS bits are cleared, and CTRL is written with enable, start and the chosen
+   options (auto_restart and irq_en only, since a forced band or trim is no calibration).
+3. STATUS is polled at most the given number of times, with the given wait in ``pclk``
+   cycles before each read.
+4. Once a read shows locked together with trim_done, BAND and TRIM are read and the call
+   returns ``SIMQ_OK`` with the found band, trim, t0 and t1. The block is left enabled and
+   locked.
+
+Each poll looks at clk_missing first, then band_fail, then trim_fail, and only then at
+locked. A missing ``clk8`` stops the sequencer wherever it was, so it is reported ahead of
+the flags that it may leave. A trim_fail is reported as soon as it is seen, although the
+sequencer goes on to lock at the end code, because the trimmed quadrature then lies outside
+what the trim can correct. locked counts only together with trim_done, because a lock from
+before the start still reads until the sequencer takes the start.
+
+The polls bound the wait. A poll every 1 us (50 cycles at the default 50 MHz ``pclk``) and
+20 polls cover the 7.15 us cold start, a guard move and the end-code steps with margin. A
+read with a reserved bit set in STATUS, BAND or TRIM (an all-ones read from an empty bus, for
+example) returns ``SIMQ_ERROR_GARBLED``.
+
+.. list-table:: Functions
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Function
+     - Action
+   * - ``simq_check_id(host)``
+     - reads ID and compares it with 0x53494D51
+   * - ``simq_enable(host)``
+     - checks ID, clears the sticky STATUS bits and writes CTRL = enable, which releases
+       ``pd``
+   * - ``simq_power_down(host)``
+     - writes CTRL = 0
+   * - ``simq_start(host, options)``
+     - clears the sticky STATUS bits and writes CTRL = enable, start and the options
+   * - ``simq_wait_lock(host, polls, cycles, result)``
+     - polls STATUS as above and fills ``result``
+   * - ``simq_read_codes(host, result)``
+     - reads the found band, trim, t0 and t1 into ``result``, the codes signed
+   * - ``simq_calibrate(host, options, polls, cycles, result)``
+     - ``simq_check_id``, ``simq_start`` and ``simq_wait_lock``
+   * - ``simq_error_name(code)``
+     - the name of a return code
+
+``struct simq_result`` holds the last STATUS word read, the number of polls made, and the
+band, trim, t0 and t1 read back. The codes are read on every return after a start, failures
+included.
+
+.. list-table:: Return codes
+   :header-rows: 1
+   :widths: 24 8 68
+
+   * - Code
+     - Value
+     - Cause
+   * - ``SIMQ_OK``
+     - 0
+     - locked, with this run's trim_done
+   * - ``SIMQ_ERROR_ID``
+     - -1
+     - ID does not read 0x53494D51
+   * - ``SIMQ_ERROR_BUS``
+     - -2
+     - a transfer answered ``PSLVERR``
+   * - ``SIMQ_ERROR_GARBLED``
+     - -3
+     - a reserved bit of STATUS, BAND or TRIM read 1
+   * - ``SIMQ_ERROR_BAND``
+     - -4
+     - STATUS.band_fail
+   * - ``SIMQ_ERROR_TRIM``
+     - -5
+     - STATUS.trim_fail
+   * - ``SIMQ_ERROR_CLOCK``
+     - -6
+     - STATUS.clk_missing
+   * - ``SIMQ_ERROR_TIMEOUT``
+     - -7
+     - no lock within the given polls
+   * - ``SIMQ_ERROR_ARGUMENT``
+     - -8
+     - a null host or result, zero polls or cycles, or an option other than auto_restart and
+       irq_en
+
+Every error except ``SIMQ_ERROR_ID`` and ``SIMQ_ERROR_ARGUMENT`` leaves CTRL at 0. ``pd`` is
+then high, the sequencer is held in reset (``preset`` = 1, ``dcc_en`` = 0, ``swap`` = 0),
+``locked`` and ``irq`` are low, and auto_restart and irq_en are off. STATUS keeps its sticky
+flags and BAND and TRIM keep their codes for diagnosis until the next enable or start. An ID
+error, whether the read fails or gives another value, and an argument error write nothing.
+This is the rule for every host of the block.
+
+Note that a start which ``clk8`` never took stays pending through the power-down (CTRL.start
+reads 1) and runs at the next enable, as the reset rules above state. After an absent
+``clk8`` has been reported, ``simq_enable`` followed by ``simq_wait_lock`` therefore
+completes that calibration.
+
 Verification
 ------------
 
@@ -391,6 +514,12 @@ counts unknown bits, which shows that the count works (``tests/test_logic_reset.
 (``verilator --lint-only -Wall``) and a Yosys read and synthesis run in
 ``tests/test_logic_tools.py``.
 
+The bring-up code has its own tests (``tests/test_bringup.py``), which call the built
+library through ctypes on a register model in Python that plays a scripted STATUS word a
+read. They give a known answer for every return code, both orders of two failure flags, a
+wrong ID, garbled STATUS, BAND and TRIM words and a bus error, and they compare every address
+and field of ``simq.h`` with ``rtl/simq_regs.sv``.
+
 The logic bench (``benches/logic.py``) runs the reset test and then the cases of
 ``tests/logic/logic_cases.py`` in one Icarus run, with cocotb driving ``clk8`` at an
 eighth of the input rate, ``pclk`` at 50 MHz unless a case says otherwise and
@@ -400,6 +529,14 @@ one ``clk8`` cycle of the model, and drives its decision just after the next ris
 Each case is a list of checks, and a check that fails is printed as a miss and counted in
 ``failures``. The bench stops with an error when a fit is missing or garbled, when Icarus
 can't run, or when a case crashes.
+
+The bench builds the bring-up code from source into its run folder (``make sw`` with
+``SW_BUILD`` set there) and stops with an error when it does not build. The bring-up cases
+load the library through ctypes and call it in a thread made by cocotb's ``bridge``. The
+host callbacks wrap the plant's APB transfers and ``pclk`` waits with ``resume``, so every
+register call of the C code runs as one transfer on the simulated bus while the simulation
+waits for it. An exception in a callback answers the C code with a bus error and is raised
+again once the call returns, so it counts as a crash and never as a result.
 
 The bench compiles the logic with ``SIMQ_METASTABILITY`` defined. Every synchroniser then
 takes each changed bit one cycle late at random (a fixed seed, never twice running), as a
@@ -466,6 +603,19 @@ reset test, lint and synthesis see the plain synchroniser.
        six unmapped addresses (``PSLVERR``, nothing changed), start ignored while disabled.
    * - forced
      - Forced band and trim reach the outputs and the registers with no search made.
+   * - bring-up calibration
+     - The C code's ``simq_calibrate`` at tt, ss and ff at 500 and 800 MHz: ``SIMQ_OK``,
+       STATUS locked, band, trim, t0 and t1 as the sequencer holds them and as the cold start
+       found, lock within 8 us, landing inside the window, phase within 0.5 degree of 90, CTRL
+       left at enable alone. ``simq_power_down`` then sets ``pd`` and ``preset``.
+   * - bring-up failures
+     - ``SIMQ_ERROR_BAND`` at ff and 400 MHz, ``SIMQ_ERROR_TRIM`` at tt and 650 MHz with lane
+       0's error at +6 degrees, ``SIMQ_ERROR_CLOCK`` with ``clk8`` stopped 1 us after
+       band_done and with ``clk8`` absent, and ``SIMQ_ERROR_TIMEOUT`` after exactly 3 polls at
+       tt and 500 MHz. Each must leave CTRL at 0 (start still pending where ``clk8`` was
+       absent), ``pd`` and ``preset`` high, ``dcc_en``, ``swap``, ``locked`` and ``irq`` low,
+       the sequencer stopped, its flag kept and BAND as the result reports it. With ``clk8``
+       absent, a later ``simq_enable`` and ``simq_wait_lock`` must lock.
 
 Results
 -------
@@ -601,6 +751,108 @@ The model bench's cold start at tt and 500 MHz locked in 7.239 us (band 6, trim 
 default timing, on the model fitted in the same run to the extracted line and the other
 blocks' schematics (``signoff sim signoff/simq.toml model --corner tt``, 2026-12-23 from
 18:47 UTC, commit 61a33b4, 5.6 minutes). The same run gave an f_bw/f_in of 0.0183 to 0.02435.
+
+The bring-up cases come from a later run of ``signoff sim signoff/simq.toml logic --corner
+tt`` (2026-12-24 from 05:37 UTC, commit f14bd82) on the same fits. It took 60 s alone on one
+core and ended with ``failures = 0`` and ``unknown_outputs = 0`` over 64 cases and 542 checks,
+and the bring-up cases took about 7 s of it (the same cases run alone by hand). Each
+calibration found the band and trim of the cold start at the same corner and rate. The lock
+time runs from the end of the C code's CTRL write, and the host sees the lock at the next
+poll.
+
+.. list-table:: Calibrations by the bring-up code, 20 polls 1 us apart
+   :header-rows: 1
+   :widths: 10 12 10 8 12 8 18 14
+
+   * - Corner
+     - Input
+     - Return
+     - Polls
+     - Lock
+     - Band
+     - Trim (t0, t1)
+     - Phase
+   * - tt
+     - 500 MHz
+     - ok
+     - 7
+     - 7.23 us
+     - 5
+     - 1 (1, 1)
+     - 90.47 deg
+   * - tt
+     - 800 MHz
+     - ok
+     - 5
+     - 4.53 us
+     - 1
+     - 2 (2, 2)
+     - 90.13 deg
+   * - ss
+     - 500 MHz
+     - ok
+     - 7
+     - 7.23 us
+     - 2
+     - 3 (3, 3)
+     - 90.12 deg
+   * - ss
+     - 800 MHz
+     - ok
+     - 5
+     - 4.53 us
+     - 0
+     - 4 (4, 4)
+     - 90.20 deg
+   * - ff
+     - 500 MHz
+     - ok
+     - 7
+     - 7.25 us
+     - 7
+     - 2 (2, 2)
+     - 90.01 deg
+   * - ff
+     - 800 MHz
+     - ok
+     - 5
+     - 4.53 us
+     - 4
+     - 2 (2, 2)
+     - 90.15 deg
+
+.. list-table:: Failure paths of the bring-up code
+   :header-rows: 1
+   :widths: 46 18 10 26
+
+   * - Case
+     - Return
+     - Polls
+     - Codes read back
+   * - ff at 400 MHz
+     - band_fail
+     - 5
+     - band 7
+   * - tt at 650 MHz, lane 0's error +6 degrees
+     - trim_fail
+     - 5
+     - t0 7, t1 7
+   * - tt at 650 MHz, ``clk8`` stopped 1 us after band_done
+     - clk_missing
+     - 5
+     - band 3
+   * - ``clk8`` absent
+     - clk_missing
+     - 1
+     - band 4 (reset)
+   * - tt at 500 MHz, 3 polls
+     - timeout
+     - 3
+     - band 4 (reset)
+
+Every failure left CTRL at 0 (with the start pending where ``clk8`` was absent), ``pd`` and
+``preset`` high and its flag set. After the absent ``clk8`` returned, ``simq_enable`` and
+``simq_wait_lock`` locked in 6 polls.
 
 The planted fault ``tests/faults/logic_swap.patch`` drops the inversion of the swapped
 decision. The second search then runs to an end code. Applied to a copy of the tree at

@@ -150,3 +150,15 @@ def test_bench_fails_clearly_on_a_missing_fit(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(bench, "run_folder", lambda: tmp_path)
     assert bench.main() == 1
     assert "missing or garbled fit" in capsys.readouterr().err
+
+
+def test_bench_fails_when_the_bringup_code_does_not_build(tmp_path, capsys, monkeypatch):
+    bench = load_bench()
+    monkeypatch.setattr(bench, "run_folder", lambda: tmp_path)
+
+    def broken(folder):
+        raise bench.bringup.BringupError("simq.c:1: error")
+
+    monkeypatch.setattr(bench.bringup, "build", broken)
+    assert bench.main() == 1
+    assert "bring-up code" in capsys.readouterr().err
