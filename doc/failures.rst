@@ -1946,17 +1946,18 @@ Bring-up code
 
 A wait after an enable ended on the old clk_missing
    ``simq_enable`` first wrote CTRL alone and left STATUS as it was. In the case with
-   ``clk8`` absent (logic bench cases run alone by hand, 2026-12-24 at 05:36 UTC, commit
-   f14bd82's parent tree with the case added), the calibration returned clk_missing as it
+   ``clk8`` absent (the bring-up cases run alone by hand, 2026-12-24 near 05:37 UTC, on
+   commit bcf2c7e with the bench's cases added), the calibration returned clk_missing as it
    should, but the ``simq_wait_lock`` after the next enable returned clk_missing at its first
-   poll, from the flag of the failure before, while the pending start went on to lock.
+   poll, from the flag of the failure before.
    ``simq_enable`` now clears the sticky STATUS bits before it writes CTRL, as
    ``simq_start`` does, and the wait locks in 6 polls.
 
 Lock time read from before the start transfer
    The bench first took the start time when the C code called its write callback, before
-   the APB transfer ran, where the register-level cases take it after the transfer. In the
-   run of ``signoff sim`` at 05:35 UTC the calibrations read 7.291 us at tt and 500 MHz
+   the APB transfer ran, where the register-level cases take it after the transfer. In a
+   run of ``signoff sim`` (2026-12-24 from 05:35 UTC, on commit bcf2c7e with the bench's
+   cases added) the calibrations read 7.291 us at tt and 500 MHz
    against the cold start's 7.255 us. The time is now taken once the transfer ends, and the
    same case reads 7.231 us, the difference within one ``clk8`` cycle of phase.
 
