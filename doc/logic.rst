@@ -859,3 +859,6 @@ decision. The second search then runs to an end code. Applied to a copy of the t
 commit 27eb0e0 (``benches/logic.py`` by hand, 2026-12-23 at 19:05 UTC), it gave
 ``failures = 43``, with misses in every cold start, starting-band, trim, sensor-offset and
 guard case and in the clk8 case (an ``irq`` from trim_fail), against 0 for the clean tree.
+Applied in the same way to commit 4b69033, which has the bring-up cases (2026-12-24 at 05:40
+UTC), it gave ``failures = 98`` over 64 cases. Every calibration by the bring-up code then
+returned trim_fail with t1 at -8, and so did the enable after the absent ``clk8``.
