@@ -453,8 +453,8 @@ example) returns ``SIMQ_ERROR_GARBLED``.
      - the name of a return code
 
 ``struct simq_result`` holds the last STATUS word read, the number of polls made, and the
-band, trim, t0 and t1 read back. The codes are read on every return after a start, failures
-included.
+band, trim, t0 and t1 read back. ``simq_wait_lock`` reads the codes on every return but an
+argument error, failures included.
 
 .. list-table:: Return codes
    :header-rows: 1

@@ -100,11 +100,12 @@ struct simq_result {
 };
 
 /*
- * Every error but an argument or ID error leaves CTRL at 0, so pd is high, the sequencer is
+ * every error but an argument or ID error leaves CTRL at 0, so pd is high, the sequencer is
  * held in reset (preset 1, dcc_en 0, swap 0) and auto_restart and irq_en are off. STATUS
  * keeps its sticky flags and BAND and TRIM their codes for diagnosis. An argument error, or
  * an ID that fails to read or reads wrong, writes nothing.
- * A start that clk8 never took stays pending (CTRL.start reads 1) and runs at the next enable.
+ *
+ * a start that clk8 never took stays pending (CTRL.start reads 1) and runs at the next enable.
  */
 int simq_check_id(const struct simq_host *host);
 int simq_enable(const struct simq_host *host);

@@ -32,12 +32,12 @@ MISSING_CYCLES = 50
 # the highest and lowest pclk that the logic states, and twice the highest for margin
 PCLK_CASES = ((200e6, 500e6, "the highest"), (400e6, 500e6, "twice the highest"),
               (25e6, 800e6, "the lowest"))
-# bring-up code: 20 polls 1 us apart at the bench's 50 MHz pclk, and 3 for the time-out
+# bring-up polls, 1 us apart at the bench's 50 MHz pclk
 BRINGUP_RATES = (500e6, 800e6)
 BRINGUP_POLLS = 20
 BRINGUP_POLL_CYCLES = 50
 BRINGUP_SHORT_POLLS = 3
-# lane 0's error that puts the trim crossing about 13 codes above +7 at tt and 650 MHz
+# lane 0's error that puts the trim crossing near code +13 at tt and 650 MHz, past the end code
 TRIM_FAIL_ERROR_DEG = 6.0
 CLOCK_STOP_AFTER_BAND_US = 1.0
 
