@@ -118,6 +118,10 @@ int simq_wait_lock(const struct simq_host *host, uint32_t polls, uint32_t poll_c
         return SIMQ_ERROR_ARGUMENT;
     result->status = 0;
     result->polls = 0;
+    result->band = 0;
+    result->trim = 0;
+    result->t0 = 0;
+    result->t1 = 0;
 
     for (poll = 1; poll <= polls; poll++) {
         uint32_t status = 0;

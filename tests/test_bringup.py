@@ -138,6 +138,15 @@ def test_a_bus_error_while_polling_disables(library):
     assert registers.writes[-1] == (CTRL, 0) and registers.words[CTRL] == 0
 
 
+def test_codes_that_fail_to_read_are_left_at_zero(library):
+    registers = Registers([BUSY | BAND_FAIL], bus_errors={BAND})
+    device = host(library, registers)
+    outcome = device.calibrate()
+    assert outcome["error"] == "band_fail"
+    assert (outcome["band"], outcome["trim"], outcome["t0"], outcome["t1"]) == (0, 0, 0, 0)
+    assert registers.writes[-1] == (CTRL, 0)
+
+
 def test_a_bus_error_on_the_id_writes_nothing(library):
     registers = Registers([LOCKED_WORD], bus_errors={ID})
     assert host(library, registers).calibrate()["error"] == "bus"
