@@ -753,7 +753,7 @@ blocks' schematics (``signoff sim signoff/simq.toml model --corner tt``, 2026-12
 18:47 UTC, commit 61a33b4, 5.6 minutes). The same run gave an f_bw/f_in of 0.0183 to 0.02435.
 
 The bring-up cases come from a later run of ``signoff sim signoff/simq.toml logic --corner
-tt`` (2026-12-24 from 05:37 UTC, commit f14bd82) on the same fits. It took 60 s alone on one
+tt`` (2026-12-24 from 05:44 UTC, commit 67579e2) on the same fits. It took 59 s alone on one
 core and ended with ``failures = 0`` and ``unknown_outputs = 0`` over 64 cases and 542 checks,
 and the bring-up cases took about 7 s of it (the same cases run alone by hand). Each
 calibration found the band and trim of the cold start at the same corner and rate. The lock
