@@ -180,6 +180,47 @@ Registers
 
 Bit fields, access rules and the sequence's timing are in the logic chapter.
 
+Bring-up
+--------
+
+The host calibrates the block with the C code in ``sw/`` (``simq.h`` and ``simq.c``), which
+reaches the registers through the host's own read, write and wait callbacks. The sequence
+is:
+
+1. With ``ck_in`` running, ``simq_calibrate`` reads ID, clears the sticky STATUS bits and
+   writes CTRL with enable and start (and auto_restart or irq_en if chosen).
+2. The logic starts the bias, lets the DCC settle, searches the band, acquires, checks the
+   guard taps and searches the trim in both swap states. At 500 MHz this takes 7.15 us at
+   the default timing.
+3. The code polls STATUS a bounded number of times (20 polls 1 us apart cover a cold start
+   with a guard move) and returns ``SIMQ_OK`` once locked and trim_done read together, with
+   the found band, trim, t0 and t1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Return
+     - Cause
+   * - ``SIMQ_OK``
+     - locked after this start's trim
+   * - ``SIMQ_ERROR_BAND``
+     - no band holds ``vctrl`` inside the window (the input rate is out of range)
+   * - ``SIMQ_ERROR_TRIM``
+     - a trim search ended at an end code that still points outward
+   * - ``SIMQ_ERROR_CLOCK``
+     - ``clk8`` stopped for 1 us (no input clock)
+   * - ``SIMQ_ERROR_TIMEOUT``
+     - no lock within the given polls
+   * - ``SIMQ_ERROR_ID``, ``SIMQ_ERROR_BUS``, ``SIMQ_ERROR_GARBLED``, ``SIMQ_ERROR_ARGUMENT``
+     - the registers can't be read as expected, or a call's arguments are wrong
+
+On every error but an ID or argument error the code writes CTRL to 0, so the block is
+powered down with ``preset`` held and the DCC off, and STATUS, BAND and TRIM keep their
+values for diagnosis. The logic bench runs this code through cocotb on the model fitted at
+tt, ss and ff, at 500 and 800 MHz, and drives each error path (the logic chapter,
+Bring-up and Results).
+
 Results
 -------
 
