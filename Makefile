@@ -6,7 +6,7 @@ FIN ?= 800e6
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live layout extract layout_plot clean
+.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live layout extract layout_plot flow clean
 
 setup:
 	bash scripts/setup.sh
@@ -83,6 +83,10 @@ quad_presets: extract
 # the live trim search in d_cosim, about 30 minutes at tt, outside CI
 trim_live:
 	$(PYTHON) benches/trim_live.py --seed 1
+
+# the logic through the stock OpenROAD flow, in build/flow, printing slack, violations and power
+flow:
+	$(PYTHON) benches/flow.py
 
 clean:
 	rm -rf build
