@@ -1940,3 +1940,28 @@ Watchdog tripped with a fast pclk
    400 MHz set clk_missing and lol with ``clk8`` running in the run of 18:36 UTC. The
    heartbeat is now the Gray code of bits 3 and 2, which steps every 4 cycles while each bit
    still holds for 8, and the case holds at 200 and 400 MHz.
+
+Logic flow
+----------
+
+Figures come from the stock OpenROAD flow on the logic (``flow/run.sh``, by hand in
+``build/flow``, 2026-12-24), read at the slow and fast corners on the routed layout.
+
+Per-corner report stopped the final step
+   The final-report hook asked ``report_worst_slack`` for each corner with ``-corner``, which
+   the installed OpenROAD (26Q2) does not know, because its timer names corners as scenes.
+   The hook failed, so the flow's last step failed and no figure was written. The hook now
+   reports each corner with ``report_checks -scenes`` in the slack-only format and
+   ``report_power -scene``, and the bench fails whenever the flow's make fails.
+
+Read path missed setup at the slow corner
+   The first routed run read -0.024 ns of setup slack at the slow corner from ``PADDR`` to
+   ``PRDATA``, the combinational read of the APB register block, with 2.8 ns of logic between
+   the 1 ns input and output budgets of a 5 ns ``pclk``. Timing repair after global routing
+   left it at -0.079 ns with a 0.05 ns margin. A second run with the host pins gathered on one
+   edge and a 0.1 ns margin read -0.078 ns after the clock tree and was stopped there. The
+   host holds ``PADDR``, ``PSEL`` and ``PWRITE`` from the setup phase, a cycle before it takes
+   ``PRDATA``, so those paths now get two cycles for setup. The pins are placed freely again,
+   the margin stays at 0.1 ns, and the worst setup slack is 0.128 ns, from the start
+   handshake's request flop (read as CTRL.start) to ``PRDATA[1]``, where 0.91 ns of ``pclk``
+   insertion delay counts against the output budget.

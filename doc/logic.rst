@@ -607,3 +607,84 @@ decision. The second search then runs to an end code. Applied to a copy of the t
 commit 27eb0e0 (``benches/logic.py`` by hand, 2026-12-23 at 19:05 UTC), it gave
 ``failures = 43``, with misses in every cold start, starting-band, trim, sensor-offset and
 guard case and in the clk8 case (an ``irq`` from trim_fail), against 0 for the clean tree.
+
+Physical design
+---------------
+
+The logic is placed and routed by the kit's stock OpenROAD flow scripts for sky130hd, driven
+by ``flow/run.sh`` with the configuration ``flow/config.mk`` and the constraints
+``flow/simq_logic.sdc``. The script runs synthesis (Yosys with the slang front end), floorplan,
+placement, a clock tree for each of ``clk8`` and ``pclk``, global and detailed routing and the
+final extraction in a run folder of its own (``build/flow`` by hand, ``$SIGNOFF_DIR`` under
+signoff), on two threads. ``make flow`` runs it through the ``flow`` bench, which reads the
+reports and prints the figures below.
+
+The flow times two corners of the kit's sky130_fd_sc_hd Liberty together, and its timing
+repair works on both. No library is characterised at 125 C, so the slow corner is
+``ss_100C_1v60``, whose 1.60 V costs more delay than the last 25 C do at 1.71 V. The fast
+corner is ``ff_n40C_1v95``. Every cell and net delay carries a derate of 0.95 early and 1.05
+late, and the clocks a setup uncertainty of 0.2 ns and a hold uncertainty of 0.05 ns. Once
+the trees are built, the constraints are read again with the clocks propagated and timing is
+repaired with margins of 0.1 ns for setup and 0.05 ns for hold.
+
+.. list-table:: Constraints
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Ports or paths
+     - Constraint
+   * - ``clk8``, ``pclk``
+     - 10 ns (100 MHz) and 5 ns (200 MHz), the highest rates
+   * - APB inputs and ``PRESETn``
+     - 1 ns after ``pclk`` at most, 0 at least
+   * - ``PRDATA``, ``PREADY``, ``PSLVERR``, ``pd``, ``locked``, ``irq``
+     - 1 ns before ``pclk``
+   * - ``dec``
+     - 3 ns after ``clk8`` at most, 0 at least
+   * - ``band``, ``trim``, ``swap``, ``preset``, ``dcc_en``, ``sel``
+     - 2 ns before ``clk8``
+   * - ``PADDR``, ``PSEL`` and ``PWRITE`` to ``PRDATA``
+     - two ``pclk`` cycles for setup, because the host holds them from the setup phase
+   * - every path between ``clk8`` and ``pclk``
+     - 5 ns at most, with clock latency left out, and no hold check
+   * - inputs and outputs
+     - driven by ``sky130_fd_sc_hd__buf_2``, loaded with 20 fF
+
+The two clocks are asynchronous. Their paths meet only at the synchronisers, the handshakes,
+the found codes held still from their done events and the settings that the sequencer takes
+with a start, so each crossing is bounded by one ``pclk`` period rather than cut.
+
+The power is OpenSTA's estimate on the routed and extracted netlist with both clocks at their
+highest rates and every input toggling 0.1 times a clock period, propagated through the
+logic. The bench prints the higher of the two corners.
+
+.. list-table:: Flow results (``signoff sim signoff/simq.toml flow --corner tt``, 2026-12-24 from 05:53 UTC, commit 34c7ee5, routed and extracted layout)
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure
+     - slow
+     - fast
+     - Bench figure
+   * - worst setup slack (ns)
+     - 0.128 (CTRL.start to ``PRDATA[1]``)
+     - 2.140
+     - ``setup_slack_ns`` = 0.1283
+   * - worst hold slack (ns)
+     - 0.201
+     - 0.083
+     - ``hold_slack_ns`` = 0.0828
+   * - power (mW)
+     - 3.60
+     - 5.24
+     - ``logic_power_mw`` = 5.24
+   * - routing DRC and antenna violations
+     -
+     -
+     - ``violations`` = 0
+
+The worst ``clk8`` setup slack at the slow corner is 0.36 ns, on the sequencer's count of
+readings outside the window. The routed design holds 290 flip-flops, 1,195 other logic cells, 263 buffers added by
+timing repair and 48 clock buffers and inverters, in 18,742 um2 at 44% utilisation. The run
+took 410 s alone on two threads (10.7 minutes of CPU), most of it in detailed routing (254 s)
+and global routing (79 s).

@@ -1,10 +1,14 @@
+import importlib.util
+import subprocess
 from pathlib import Path
 
 import pytest
 
 from simq import flow_reports
 
-CASES = Path(__file__).resolve().parent / "cases" / "flow"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "flow"
+RUN_PATH = Path("sky130hd") / "simq_logic" / "base"
 
 
 def case(name):
@@ -99,3 +103,47 @@ def test_route_log_without_counts_fails():
         flow_reports.parse_route_log(without_antenna)
     with pytest.raises(flow_reports.FlowReportError):
         flow_reports.parse_corners("")
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def fake_flow(exit_status, reports=None, log=None):
+    def run(command, **kwargs):
+        folder = Path(command[1])
+        if reports is not None:
+            (folder / "reports" / RUN_PATH).mkdir(parents=True, exist_ok=True)
+            (folder / "reports" / RUN_PATH / "simq_corners.rpt").write_text(reports)
+        if log is not None:
+            (folder / "logs" / RUN_PATH).mkdir(parents=True, exist_ok=True)
+            (folder / "logs" / RUN_PATH / "5_2_route.log").write_text(log)
+        kwargs["stdout"].write("flow output\n")
+        return subprocess.CompletedProcess(command, exit_status)
+    return run
+
+
+@pytest.mark.parametrize("exit_status, reports, log, code", [
+    (0, "corners_slow_worse.rpt", "route_left.log", 0),
+    (2, "corners_slow_worse.rpt", "route_left.log", 1),
+    (0, None, "route_left.log", 1),
+    (0, "corners_slow_worse.rpt", None, 1),
+])
+def test_bench_fails_on_a_failed_step_or_a_missing_report(monkeypatch, tmp_path, capsys,
+                                                           exit_status, reports, log, code):
+    bench = load_bench()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setattr(bench.subprocess, "run", fake_flow(exit_status, reports and case(reports),
+                                                           log and case(log)))
+    assert bench.main() == code
+    printed = capsys.readouterr().out
+    if code == 0:
+        assert "setup_slack_ns = -0.0235" in printed
+        assert "hold_slack_ns = 0.0377" in printed
+        assert "violations = 9" in printed
+        assert "logic_power_mw = 5.269" in printed
+    else:
+        assert "setup_slack_ns" not in printed
