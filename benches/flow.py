@@ -46,7 +46,7 @@ def main():
               f"hold {found[f'hold_slack_{corner}_ns']:.4f} ns, power {found[f'power_{corner}_mw']:.3f} mW")
     print(f"flow took {time.monotonic() - begin:.0f} s")
     print(f"logic power at the {found['logic_power_corner']} corner, clk8 at 100 MHz and pclk at 200 MHz, "
-          f"every input toggling {found['input_activity']:g} times a clock period")
+          f"every input toggling {found['input_activity']:g} times a period of its clock")
     print(f"setup_slack_ns = {found['setup_slack_ns']:.4f}")
     print(f"hold_slack_ns = {found['hold_slack_ns']:.4f}")
     print(f"drc_violations = {found['drc_violations']}")

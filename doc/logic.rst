@@ -655,8 +655,8 @@ the found codes held still from their done events and the settings that the sequ
 with a start, so each crossing is bounded by one ``pclk`` period rather than cut.
 
 The power is OpenSTA's estimate on the routed and extracted netlist with both clocks at their
-highest rates and every input toggling 0.1 times a clock period, propagated through the
-logic. The bench prints the higher of the two corners.
+highest rates and every input toggling 0.1 times a period of the clock that it is timed to,
+propagated through the logic. The bench prints the higher of the two corners.
 
 .. list-table:: Flow results (``signoff sim signoff/simq.toml flow --corner tt``, 2026-12-24 from 05:53 UTC, commit 34c7ee5, routed and extracted layout)
    :header-rows: 1

@@ -1,4 +1,4 @@
-# toggles a clock period on every input, propagated through the logic, clocks at their own rates
+# toggles a period of its clock on every input, propagated through the logic
 set input_activity 0.1
 set_power_activity -input -activity $input_activity
 
