@@ -202,8 +202,11 @@ in `benches/loop_settled.json`), `make fits` (block measurements at tt, ss and f
 line's extraction for the logic bench's model, in `tests/cases/`), `make quad_presets` and
 `make quad_settled` (the nominal core's settled levels for the settled quad bench, and that
 bench at `CORNER` and `SEED`, about 14 minutes a sample at tt), `make plots` (the figures in
-`doc/plots/` from recorded runs), `make sense` (the sensor bench) and `make trim_live` (the
-live trim search in d_cosim, about 30 minutes). Every committed preset and fit records a
+`doc/plots/` from recorded runs), `make sense` (the sensor bench), `make trim_live` (the
+live trim search in d_cosim, about 30 minutes), `make sw` (the C bring-up code in `sw/` as
+`build/sw/libsimq.so`, which the logic bench also builds from source in its run folder) and
+`make flow` (the logic through the kit's stock OpenROAD flow in `build/flow`, printing its
+slack at the slow and fast corners, routing violations and power). Every committed preset and fit records a
 digest of each file it was simulated from, and a test fails when one of them differs from
 the tree.
 
@@ -226,6 +229,8 @@ rising edge of clk8.
 
 ## Documents
 
-`doc/design_review.rst` keeps the findings of the plan's reviews with the test or run that
-covers each, `doc/logic.rst` the logic's ports, registers and sequence, and `doc/failures.rst`
-the design failures met, with cause and fix.
+`doc/datasheet.rst` is the datasheet, with its results table written by `doc/results.py`
+from a CI run's sign-off report. `doc/design_review.rst` keeps the findings of the plan's
+reviews with the test or run that covers each, `doc/logic.rst` the logic's ports, registers,
+sequence, bring-up code and physical design, and `doc/failures.rst` the design failures met,
+with cause and fix.
