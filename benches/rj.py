@@ -32,7 +32,7 @@ STEPS_PER_CYCLE = 200
 PILOT_CYCLES = (12, 24)
 FLAT_PERIOD = 0.05e-12
 FLAT_VOLTS = 0.3e-3
-TAUS = 8
+TAUS = 10
 CHARGE = 1e-15
 PULSE_WIDTH = 4e-12
 PULSE_EDGE = 1e-12
@@ -220,7 +220,7 @@ def main():
     first = settle
     kicks = rj.schedule(groups, node_windows, TAUS, first, period)
     check_node = flattened(LINE[0], extracted)
-    single = next(k for k in kicks if k.node == check_node and k.polarity == "fall" and k.index == TAUS // 2)
+    single = next(k for k in kicks if k.node == check_node and k.polarity == "fall" and k.index == TAUS // 4)
     check_cycle = first + len(groups) * TAUS
 
     def cycle_of(kick):
@@ -248,6 +248,11 @@ def main():
         raise BenchError(f"a kick of twice the charge moved lane0_q by {ratio:.3f} times as much")
     sensitivity = rj.sensitivities(kicks, edges["clean"], edges["kicked"], reach, CHARGE)
 
+    # a window whose kicks all come after an output's edge is read at another output, or not at all
+    def isf(node, output, polarity):
+        found = sensitivity.get((node, output), {}).get(polarity)
+        return found if found is not None and found[0].size >= 2 else None
+
     # bias point of each window where its largest h lies, read from the pilot's last cycle
     windows_stacks, voltages, peaks = {}, {}, {}
     for node in nodes:
@@ -255,10 +260,15 @@ def main():
             label = f"{node} {window.polarity}"
             best = None
             for output in reach[node]:
-                tau, h = sensitivity[(node, output)][window.polarity]
+                found = isf(node, output, window.polarity)
+                if found is None:
+                    continue
+                tau, h = found
                 k = int(np.argmax(np.abs(h)))
                 if best is None or abs(h[k]) > best[0]:
                     best = (abs(h[k]), tau[k])
+            if best is None:
+                continue
             peaks[label] = best[1]
             chosen, free = stacks[node]
             windows_stacks[label] = (node, chosen, free)
@@ -280,9 +290,10 @@ def main():
             if output not in reach[node]:
                 continue
             for window in node_windows[node]:
-                label = f"{node} {window.polarity}"
-                tau, h = sensitivity[(node, output)][window.polarity]
-                sources[label] = (block_of(node), tau, h, *sources_psd[label])
+                found = isf(node, output, window.polarity)
+                if found is not None:
+                    sources[f"{node} {window.polarity}"] = (block_of(node), *found,
+                                                           *sources_psd[f"{node} {window.polarity}"])
         spectra[output] = rj.block_spectra(sources, FIN, grid, HIGHPASSED, corner_hz)
         totals[output] = rj.rms(grid, sum(spectra[output].values()))
     worst = rj.worst(totals)
@@ -305,10 +316,13 @@ def main():
     for node in nodes:
         for window in node_windows[node]:
             label = f"{node} {window.polarity}"
-            output = worst if worst in reach[node] else reach[node][0]
-            tau, h = sensitivity[(node, output)][window.polarity]
-            lines.append(f"{label + ' @' + output:>44}  {np.max(np.abs(h)) * 1e-12 / 1e15:12.3f}  "
-                         f"{rj.area(tau, h) * 1e12 * 1e-6:10.4f}  {sources_psd[label][0] ** 0.5 * 1e12:13.3f}")
+            for output in reach[node]:
+                found = isf(node, output, window.polarity)
+                if found is None:
+                    continue
+                tau, h = found
+                lines.append(f"{label + ' at ' + output:>44}  {np.max(np.abs(h)) * 1e-3:12.3f}  "
+                             f"{rj.area(tau, h) * 1e6:10.4f}  {sources_psd[label][0] ** 0.5 * 1e12:13.3f}")
     print("\n".join(lines))
     for output in OUTPUTS:
         print(f"jitter_{output}_ps = {totals[output] * 1e12:.4f}")
