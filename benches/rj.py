@@ -22,7 +22,8 @@ from simq import kit, line_measure, noise_deck, path_deck, psij, rj, spice  # no
 
 CORE = ROOT / "spice" / "simq_core.spice"
 PRESETS = ROOT / "benches" / "loop_presets.json"
-LEAVES = ("simq_inbuf", "simq_delay_line", "simq_detector", "simq_sense", "simq_lane_buffer", "simq_div8")
+LEAVES = ("simq_bias", "simq_inbuf", "simq_delay_line", "simq_detector", "simq_charge_pump", "simq_sense",
+          "simq_lane_buffer", "simq_div8")
 
 # 500 MHz is the worse rate: the line is slowest there and a white source folds 40% of
 # its edge variance into the band against 25% at 800 MHz
@@ -33,14 +34,17 @@ PILOT_CYCLES = (12, 24)
 FLAT_PERIOD = 0.05e-12
 FLAT_VOLTS = 0.3e-3
 TAUS = 10
-CHARGE = 1e-15
+CHARGE = 0.5e-15
 PULSE_WIDTH = 4e-12
 PULSE_EDGE = 1e-12
 LINEARITY = 0.1
 OUTPUTS = ("lane0_i", "lane0_ib", "lane0_q", "lane0_qb")
+DELAYED = ("lane0_q", "lane0_qb")
 SLOW_NODES = ("xinbuf.vref", "xinbuf.pbias", "xinbuf.nbias", "xinbuf.pfloor", "xinbuf.nfloor", "xline.vpc")
 HIGHPASSED = ("line",)
 LOOP_CORNER_RATIO = 100
+PUMP_BANDWIDTH_RATIO = 20
+BIAS_SWING = 30e-3
 
 INBUF = ["xinbuf.adj", "xinbuf.edge", "xinbuf.edgeb", "xinbuf.true", "xinbuf.comp", "preb", "pre", "i", "ib"]
 LINE = ["xline.xstage1.na", "xline.xstage1.nb", "xline.xstage1.sa", "xline.xstage1.sb",
@@ -104,7 +108,7 @@ def groups_and_reach(extracted):
     groups += [[node] for node in line[4:]]
     groups += [LANE_INNER[2:], list(OUTPUTS[2:])]
     reach = {node: OUTPUTS for node in INBUF}
-    reach.update({node: ("lane0_q", "lane0_qb") for node in line})
+    reach.update({node: DELAYED for node in line})
     reach.update({inner: (output,) for inner, output in zip(LANE_INNER, OUTPUTS)})
     reach.update({output: (output,) for output in OUTPUTS})
     return groups, reach
@@ -172,6 +176,34 @@ def kick_sources(kicks, gain):
     return "\n".join(lines) + "\n"
 
 
+def pump_deck(header, netlist, vdd, band, vctrl):
+    """The bias and pump with vctrl held at the lock point: sourcing, sinking, and both at once.
+
+    The noise is read with both on, since the lock moves with the difference of
+    the two currents, in which the bias's own noise cancels.
+    """
+    lines = ["rj pump noise", header.rstrip(), f".include {netlist}", "vinput input 0 dc 0 ac 1",
+             "rinput input 0 1k", f"vsupply vdd 0 {vdd}", "vpd pd 0 0"]
+    for state, up, down in (("up", True, False), ("dn", False, True), ("both", True, True)):
+        levels = {"up": up, "upb": not up, "dn": down, "dnb": not down}
+        lines.append(f"xbias_{state} pd vbn_{state} vbnc_{state} vbp_{state} vbpc_{state} vdd 0 simq_bias")
+        lines += [f"v{pin}_{state} {pin}_{state} 0 {vdd if high else 0}" for pin, high in levels.items()]
+        lines += [f"vband{bit}_{state} band{bit}_{state} 0 {vdd if (band >> bit) & 1 else 0}" for bit in range(3)]
+        lines += [f"vtrim{bit}_{state} trim{bit}_{state} 0 0" for bit in range(4)]
+        lines += [f"vpreset_{state} preset_{state} 0 0",
+                  f"vhold_{state} vctrl_{state} 0 dc {vctrl:.5f}",
+                  f"hread_{state} out_{state} 0 vhold_{state} 1",
+                  f"xpump_{state} up_{state} upb_{state} dn_{state} dnb_{state} vbn_{state} vbnc_{state} "
+                  f"vbp_{state} vbpc_{state} band0_{state} band1_{state} band2_{state} trim0_{state} "
+                  f"trim1_{state} trim2_{state} trim3_{state} preset_{state} vctrl_{state} vdd 0 simq_charge_pump"]
+
+    # as the pump fit's deck, because its held current otherwise falls back to gmin stepping
+    lines += [".options rshunt=1e9 itl1=500 itl2=500 gminsteps=0", ".control", "op",
+              "let pump_up_a = i(vhold_up)", "let pump_dn_a = i(vhold_dn)", "print pump_up_a pump_dn_a",
+              "noise v(out_both) vinput dec 10 1e4 1e10", "setplot noise1", "wrdata pump_both.txt onoise_spectrum"]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
 def interpolated(data, node, at):
     return float(np.interp(at, data["time"], vector(data, node)))
 
@@ -201,16 +233,24 @@ def main():
                                  cells)
     stops = {"vdd", "vss", "vctrl", "vdcc", "band0", "band1", "band2", "ck_in", *nodes}
     stacks = {node: noise_deck.stack(devices, node, stops) for node in nodes}
-    held = sorted({n for chosen, free in stacks.values() for d in chosen for n in d.nodes if n not in free}
-                  | set(SLOW_NODES) | set(OUTPUTS))
+    held = sorted({n for chosen, free in stacks.values() for d in chosen for n in d.nodes
+                   if n not in free or n == d.gate} | set(SLOW_NODES) | set(OUTPUTS))
 
     # noiseless pilot, flat by count
     saves = "\n".join(".save " + " ".join(f"v({n})" for n in held[k:k + 8]) for k in range(0, len(held), 8))
     pilot, settle = settled_pilot(text, folder, vdd, saves)
     last = (settle - 2) * period
+    inside = (pilot["time"] >= last) & (pilot["time"] <= last + period)
+
+    # a gate that the stacks leave free is a bias node, which must hold still over the cycle
+    for chosen, free in stacks.values():
+        for bias in {d.gate for d in chosen} & set(free):
+            swing = float(np.ptp(vector(pilot, bias)[inside]))
+            if swing > BIAS_SWING:
+                raise BenchError(f"{bias} swings {swing * 1e3:.1f} mV over a cycle, so its .noise bias point "
+                                 "does not stand for the cycle")
     node_windows = {}
     for node in nodes:
-        inside = (pilot["time"] >= last) & (pilot["time"] <= last + period)
         wave = vector(pilot, node)
         node_windows[node] = rj.windows(pilot["time"], wave, float(np.min(wave[inside])),
                                         float(np.max(wave[inside])), last, period, node)
@@ -278,6 +318,13 @@ def main():
     deck, files = noise_deck.deck("rj noise", header, windows_stacks, voltages)
     spice.run(deck, folder, name="noise")
     sources_psd = {label: rj.current_psd(*rj.read_noise(folder / name)) for label, name in files.items()}
+    figures, _ = spice.run(pump_deck(header, netlist, vdd, preset["band"], preset["vctrl_lock"]), folder,
+                           name="pump_noise")
+    if not figures.get("pump_up_a", 0) > 0 or not figures.get("pump_dn_a", 0) < 0:
+        raise BenchError(f"the pump does not source and sink at vctrl {preset['vctrl_lock']:.4f} V: "
+                         f"{figures.get('pump_up_a')} and {figures.get('pump_dn_a')} A")
+    pump_current = (figures["pump_up_a"] - figures["pump_dn_a"]) / 2
+    pump_psd = rj.current_psd(*rj.read_noise(folder / "pump_both.txt"))
     noise_seconds = time.perf_counter() - begun - pilot_seconds - kick_seconds
 
     # integration over the band for every output
@@ -295,6 +342,11 @@ def main():
                     sources[f"{node} {window.polarity}"] = (block_of(node), *found,
                                                            *sources_psd[f"{node} {window.polarity}"])
         spectra[output] = rj.block_spectra(sources, FIN, grid, HIGHPASSED, corner_hz)
+
+        # the pump moves the lock point, which only q and qb follow
+        if output in DELAYED:
+            spectra[output]["pump_bias"] = rj.pump_spectrum(grid, period, pump_current, pump_psd,
+                                                            FIN / PUMP_BANDWIDTH_RATIO)
         totals[output] = rj.rms(grid, sum(spectra[output].values()))
     worst = rj.worst(totals)
 
@@ -330,6 +382,7 @@ def main():
     print(f"jitter_rms_ps = {totals[worst] * 1e12:.4f}")
     for block in blocks:
         print(f"share_{block}_ps = {rj.rms(grid, spectra[worst][block]) * 1e12:.4f}")
+    print(f"pump_current_ua = {pump_current * 1e6:.3f}")
     print(f"kick_linearity = {ratio:.4f}")
     print(f"settle_cycles = {settle}")
     print(f"kick_cycles = {cycles}")

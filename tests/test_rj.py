@@ -73,6 +73,21 @@ def test_highpass_goes_to_the_line_alone():
     assert rj.integrate(grid, swapped["inbuf"]) == pytest.approx(passed, rel=5e-3)
 
 
+def test_pump_noise_moves_the_lock_point_below_the_bandwidth():
+    grid = rj.band_grid()
+    period, current, bandwidth = 2e-9, 20e-6, FIN / 20
+    spectrum = rj.pump_spectrum(grid, period, current, (6e-24, no_excess), bandwidth)
+    gain = (period / 4 / current) ** 2
+    expected = gain * 3e-24 * bandwidth * (math.atan(F2 / bandwidth) - math.atan(F1 / bandwidth))
+    assert rj.integrate(grid, spectrum) == pytest.approx(expected, rel=5e-3)
+
+    # a quarter of the slow difference, since each side reaches vctrl half the time
+    flicker = rj.pump_spectrum(np.array([1e4]), period, current, (0.0, lambda f: 1e-20 / f), bandwidth)
+    assert flicker[0] == pytest.approx(gain * 0.25 * 1e-24, rel=1e-6)
+    with pytest.raises(rj.RjError):
+        rj.pump_spectrum(grid, period, -current, (6e-24, no_excess), bandwidth)
+
+
 def test_sources_of_one_block_add_in_power():
     tau, h = rectangle()
     grid = rj.band_grid()
@@ -238,9 +253,12 @@ def test_edge_times_refuse_a_garbled_transient():
 
 CELLS = """
 .subckt inner a b vdd vss
-xn b a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
+xn b bias mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15
 xr mid vss vss sky130_fd_pr__res_high_po_0p35 l=2
 xc b vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xd bias bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1
+xfeed bias vdd vss sky130_fd_pr__res_high_po_0p35 l=40
+xcb bias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 .ends inner
 .subckt outer in out vdd vss
 xp out in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -249,12 +267,16 @@ xi in out vdd vss inner
 """
 
 
-def test_flatten_and_stack_follow_free_nodes_to_the_rails():
+def test_flatten_and_stack_follow_free_nodes_and_bias_gates_to_the_rails():
     devices = noise_deck.flatten(["xtop in out vdd vss outer ; top"], noise_deck.subcircuits(CELLS))
-    assert {d.name for d in devices} == {"xtop.xp", "xtop.xi.xn", "xtop.xi.xr"}
+    assert {d.name for d in devices} == {"xtop.xp", "xtop.xi.xn", "xtop.xi.xr", "xtop.xi.xc", "xtop.xi.xd",
+                                         "xtop.xi.xfeed", "xtop.xi.xcb"}
     chosen, free = noise_deck.stack(devices, "out", {"vdd", "vss", "in"})
-    assert {d.name for d in chosen} == {"xtop.xp", "xtop.xi.xn", "xtop.xi.xr"}
-    assert free == ["xtop.xi.mid"]
+
+    # the bias generator and its decoupling come in, the output's own capacitor is held
+    assert {d.name for d in chosen} == {"xtop.xp", "xtop.xi.xn", "xtop.xi.xr", "xtop.xi.xd", "xtop.xi.xfeed",
+                                        "xtop.xi.xcb"}
+    assert sorted(free) == ["xtop.xi.bias", "xtop.xi.mid"]
     with pytest.raises(rj.RjError, match="no device"):
         noise_deck.stack(devices, "nowhere", {"vdd"})
     with pytest.raises(rj.RjError, match="not in the netlist"):

@@ -17,10 +17,16 @@ class Device:
 
     @property
     def channel(self):
-        # a transistor's drain and source, a resistor's two ends
+        # a transistor's drain and source, a resistor's two ends, and no path through a capacitor
         if "fet" in self.model:
             return (self.nodes[0], self.nodes[2])
+        if "cap" in self.model:
+            return ()
         return (self.nodes[0], self.nodes[1])
+
+    @property
+    def gate(self):
+        return self.nodes[1] if "fet" in self.model else None
 
 
 def _joined(text):
@@ -84,32 +90,42 @@ def flatten(lines, cells, prefix="", mapping=None, depth=0):
             inner_map = {port: net(node) for port, node in zip(ports, nodes)}
             devices += flatten(inner, cells, f"{prefix}{name}.", inner_map, depth + 1)
         elif model.startswith(KIT_PREFIX):
-            if "cap_mim" in model:
-                continue
             devices.append(Device(f"{prefix}{name}", model, tuple(net(n) for n in nodes), parameters))
         else:
             raise RjError(f"{prefix}{name}: subcircuit {model} is not in the netlist")
     return devices
 
 
-def stack(devices, node, stops, limit=64):
-    """Devices whose channels join `node` to a stop (rails, held and timing nodes), through free nodes."""
+def stack(devices, node, stops, limit=96):
+    """Devices that drive `node`, and the nodes left free in their deck.
+
+    The stack takes every device whose channel joins `node` to a stop (rails,
+    held and timing nodes) through free nodes, and every free gate's own
+    generator in the same way, so a bias node's noise and its decoupling reach
+    the node. Capacitors on free nodes come with them.
+    """
     chosen, free, frontier = [], [], [node]
     seen = {node}
+
+    def release(other):
+        if other is not None and other not in seen and other not in stops:
+            seen.add(other)
+            free.append(other)
+            frontier.append(other)
+
     while frontier:
         current = frontier.pop()
         for device in devices:
             if current in device.channel and device not in chosen:
                 chosen.append(device)
                 for other in device.channel:
-                    if other not in seen and other not in stops:
-                        seen.add(other)
-                        free.append(other)
-                        frontier.append(other)
+                    release(other)
+                release(device.gate)
         if len(chosen) > limit:
             raise RjError(f"{node}: more than {limit} devices in its stack")
     if not chosen:
         raise RjError(f"{node}: no device drives it")
+    chosen += [d for d in devices if "cap" in d.model and set(d.nodes) & set(free) and d not in chosen]
     return chosen, free
 
 

@@ -366,6 +366,25 @@ def phase_noise_dbc(spectrum, fin):
     return 10 * np.log10(np.maximum((2 * np.pi * fin) ** 2 * spectrum / 2, 1e-300))
 
 
+def pump_spectrum(frequency, period, current, noise, bandwidth):
+    """Timing spectrum of the lock point from the pump's current noise, which the loop low-passes.
+
+    A current i_n moves the lock point by T/4 * i_n / I_cp. `noise` is the
+    (white, excess) pair of the pump's output with its source and sink both on,
+    whose difference is what moves the lock, so noise common to both (the
+    bias's flicker) cancels in it. In lock each side reaches vctrl half of every
+    period, which passes a quarter of the slow difference and, from the
+    harmonics of the switching, a quarter of both sides' white noise.
+    """
+    if current <= 0 or period <= 0 or bandwidth <= 0:
+        raise RjError("pump current, period and bandwidth must be positive")
+    frequency = np.asarray(frequency, dtype=float)
+    white, excess = noise
+    level = 0.5 * white + 0.25 * np.asarray(excess(frequency), dtype=float)
+    gain = (period / 4 / current) ** 2
+    return gain * level / (1 + (frequency / bandwidth) ** 2)
+
+
 def block_spectra(sources, fin, frequency, highpassed, corner):
     """Timing spectrum of each block, summed in power over its sources.
 
