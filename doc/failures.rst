@@ -1940,3 +1940,60 @@ Watchdog tripped with a fast pclk
    400 MHz set clk_missing and lol with ``clk8`` running in the run of 18:36 UTC. The
    heartbeat is now the Gray code of bits 3 and 2, which steps every 4 cycles while each bit
    still holds for 8, and the case holds at 200 and 400 MHz.
+
+Random jitter
+-------------
+
+Figures in this section come from the rj bench at tt and 500 MHz on the extracted line, run by
+hand (``benches/rj.py``) and through ``signoff sim`` on 2026-12-24 between 05:35 and 06:10 UTC.
+
+A one-period flatness test that never passed
+   The pilot first required each output's period to lie within 0.05 ps of T over its last
+   cycles. The noiseless run leaves an even and odd pattern on lane0_i's period (+0.121 and
+   -0.119 ps in every pair of cycles up to cycle 24), so the test failed after 8, 16 and 24
+   cycles. Flatness is now read on two periods, which cancels the pattern, and the pilot was
+   flat at 12 cycles.
+
+A last cycle that read a step on every slow node
+   The cycle means of the slow nodes all stepped by about 3.5 mV in the run's final cycle,
+   because the transient's last point falls short of its stop time. The final cycle is left
+   out of the flatness test.
+
+Kick windows that overlapped the other transition
+   A window first spread half its 10 to 90% span beyond each crossing. The starved nodes ramp
+   over about 700 ps at tt, so their windows were 1.4 to 1.5 ns long in a 2 ns period and
+   their rise and fall windows overlapped. Kicks of one transition were then read at the
+   other's edges, and h at xline.xstage1_na read 0.6, 1.6, 3.2, 3.1, 0.4, 0.4, 1.0 and 2.9
+   ps/fC over its eight taus. A window now starts a quarter of its span ahead of the 10%
+   crossing and ends at the 90% crossing, where the next stage has switched, and the same h
+   reads a smooth plateau near 3.2 ps/fC.
+
+A linearity check against a different cycle
+   The kick of twice the charge first stood alone in its cycle, while the single kick it was
+   compared with shared its cycle with the node's other window and a lane rider, and the
+   ratio read 0.29. The check now repeats every kick of the single kick's cycle at twice the
+   charge. At 1 fC it then read 1.86 and 1.83, within the 10% the bench allows but close to
+   it, while the next edge after the double kick moved by only 2% of its shift, so the loss
+   is nonlinearity, not memory. The kick is now 0.5 fC.
+
+A kick read at more than one edge
+   Each output edge went to the latest kick before it among the nodes that reach it, and the
+   bench stopped where a group's last kick was followed by the edges of the next groups'
+   cycles, whose kicks do not reach that output. A kick is now read at its first edge only.
+   Windows whose kicks all fall after an output's edge (the lane chains' rise, which leads to
+   a falling output) then had no reading and stopped the bench, and are now left out of that
+   output's sum.
+
+Pump noise counted the bias twice
+   The pump's current noise was first read with the source and the sink on in turn and
+   added, which gave 660 and 646 pA/sqrt(Hz) at 10 kHz and would have put about 0.6 ps on
+   q. Most of that flicker comes from the bias, which scales both currents alike and does not
+   move the lock. With both on, which reads their difference, the pump gives 181 pA/sqrt(Hz)
+   at 10 kHz and 7.5 at 10 GHz for 115 uA of I_cp.
+
+Run time over its budget
+   Nineteen groups of ten taus and the settling make 204 cycles in each of the kicked and
+   noiseless runs. At 1.9 s a cycle beside other work the bench took 7.3 minutes at tt
+   against the 3 minutes planned. Group sharing is already at its bound, since every group
+   holds one kick that reaches q and one that reaches qb, and a 40-cycle trial showed the
+   kicks add only 12% to a cycle's cost, so the time is the core deck's own.
