@@ -364,6 +364,9 @@ def main():
     lines = [f"{corner} {FIN / 1e6:.0f} MHz, band {preset['band']}, vctrl {preset['vctrl_lock']:.4f} V, "
              f"vdcc {preset['vdcc_settled']:.4f} V, delay line {'extracted' if extracted else 'from its schematic'}, "
              "other cells from their schematics; an estimate from kicks and .noise, not a noisy transient",
+             "left out: noise between the bias points (one a window), kick memory past the next edge, the "
+             "correlation of a node's two windows and of the shared vpc, the duty integrator, detector, divider "
+             "and sensor, and supply noise",
              f"{'source':>44}  {'h peak ps/fC':>12}  {'area ps/uA':>10}  {'white pA/rtHz':>13}"]
     for node in nodes:
         for window in node_windows[node]:
