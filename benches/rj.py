@@ -254,6 +254,19 @@ def main():
         wave = vector(pilot, node)
         node_windows[node] = rj.windows(pilot["time"], wave, float(np.min(wave[inside])),
                                         float(np.max(wave[inside])), last, period, node)
+
+    # the edge of each output that each transition drives
+    edges_in_cycle = {}
+    for output in OUTPUTS:
+        found = rj.edge_times(pilot["time"], vector(pilot, output), vdd / 2, output) - last
+        found = found[(found >= 0) & (found < period)]
+        if found.size != 1:
+            raise BenchError(f"{output}: {found.size} rising edges in the pilot's last cycle")
+        edges_in_cycle[output] = float(found[0])
+    # q and qb come from the same input edges as i and ib, a quarter period later, and the path
+    # from an input buffer node to q runs past half a period at ss
+    anchors = {node: {"lane0_q": "lane0_i", "lane0_qb": "lane0_ib"} for node in INBUF}
+    drives = rj.targets(node_windows, edges_in_cycle, period, reach, anchors)
     pilot_seconds = time.perf_counter() - begun
 
     # kicks, one tau of every group a cycle, then the linearity pair
@@ -282,13 +295,15 @@ def main():
 
     edges = {name: {output: rj.edge_times(data["time"], vector(data, output), vdd / 2, output)
                     for output in OUTPUTS} for name, data in (("clean", clean), ("kicked", kicked))}
+    at = drives[(check_node, "fall", "lane0_q")]
     ratio = rj.linearity(edges["clean"], edges["kicked"],
-                         *[("lane0_q", int(np.searchsorted(edges["clean"]["lane0_q"], k.time))) for k in (single, double)])
+                         *[("lane0_q", int(np.argmin(np.abs(edges["clean"]["lane0_q"] - cycle_of(k) * period - at))))
+                           for k in (single, double)])
     if abs(ratio - 2) > 2 * LINEARITY:
         raise BenchError(f"a kick of twice the charge moved lane0_q by {ratio:.3f} times as much")
-    sensitivity = rj.sensitivities(kicks, edges["clean"], edges["kicked"], reach, CHARGE)
+    sensitivity = rj.sensitivities(kicks, edges["clean"], edges["kicked"], drives, CHARGE, period)
 
-    # a window whose kicks all come after an output's edge is read at another output, or not at all
+    # a transition that drives only an output's falling edge has no reading there
     def isf(node, output, polarity):
         found = sensitivity.get((node, output), {}).get(polarity)
         return found if found is not None and found[0].size >= 2 else None

@@ -1984,6 +1984,18 @@ A kick read at more than one edge
    a falling output) then had no reading and stopped the bench, and are now left out of that
    output's sum.
 
+Kicks read at the edge of the other transition
+   With both windows of a node kicked in every cycle, an edge still went to the latest kick
+   before it. At ss the path from xinbuf.adj to lane0_q is about 1.25 ns, longer than the 1 ns
+   between the node's two transitions, so q's edges went to the kicks of adj's rise, which
+   drives qb. The table then read h of 3.5 ps/fC for adj's rise at lane0_q and 4.8 for its
+   fall at lane0_qb, and lane0_qb came out worst at 0.659 ps. Each transition is now read at
+   the edge it drives: the one whose midpoint comes closest before the edge for paths under
+   half a period, and for the input buffer's nodes at q and qb the transition that drives i
+   and ib, since q and qb come from the same input edges a quarter period later. Read again
+   from the same transients, lane0_q is the worst output at 0.559 ps and every node's two
+   transitions pair i with q and ib with qb.
+
 Pump noise counted the bias twice
    The pump's current noise was first read with the source and the sink on in turn and
    added, which gave 660 and 646 pA/sqrt(Hz) at 10 kHz and would have put about 0.6 ps on

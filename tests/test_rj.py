@@ -211,29 +211,62 @@ def test_schedule_puts_each_group_tau_in_its_own_cycle():
         [0.125e-9, 0.175e-9, 0.225e-9, 0.275e-9])
 
 
-def test_sensitivities_take_the_latest_kick_of_a_reaching_node():
+def test_targets_take_the_transition_closest_before_each_edge():
     period = 2e-9
-    kicks = [rj.Kick("a", "rise", k, 0.2e-9, (4 + k) * period + 0.2e-9) for k in range(2)]
-    kicks += [rj.Kick("b", "rise", k, 0.8e-9, (4 + k) * period + 0.8e-9) for k in range(2)]
-    clean = {"x": np.arange(7) * period + 1.0e-9, "y": np.arange(7) * period + 1.5e-9}
-    kicked = {"x": clean["x"] + np.array([0, 0, 0, 0, 2e-12, -1e-12, 0]),
-              "y": clean["y"] + np.array([0, 0, 0, 0, 3e-12, 4e-12, 0])}
-    result = rj.sensitivities(kicks, clean, kicked, {"a": ("x",), "b": ("y",)}, 1e-15)
-    assert result[("a", "x")]["rise"][1] == pytest.approx([2e3, -1e3])
-    assert result[("b", "y")]["rise"][1] == pytest.approx([3e3, 4e3])
-    assert ("a", "y") not in result
+    windows = {"a": [rj.Window("a", "rise", 0.1e-9, 0.3e-9, 0.2e-9), rj.Window("a", "fall", 1.1e-9, 1.3e-9, 1.2e-9)],
+               "x": [rj.Window("x", "rise", 0.6e-9, 0.8e-9, 0.7e-9), rj.Window("x", "fall", 1.6e-9, 1.8e-9, 1.7e-9)]}
+    # x's own rise drives x, a's rise drives x, and a's fall drives y's edge in the next cycle
+    found = rj.targets(windows, {"x": 0.7e-9, "y": 0.05e-9}, period, {"a": ("x", "y"), "x": ("x",)})
+    assert found == {("a", "rise", "x"): pytest.approx(0.7e-9), ("a", "fall", "y"): pytest.approx(2.05e-9),
+                     ("x", "rise", "x"): pytest.approx(0.7e-9)}
 
-    # the same kicks read with a reaching both outputs hand y's edges to b, the later kick
-    both = rj.sensitivities(kicks, clean, kicked, {"a": ("x", "y"), "b": ("y",)}, 1e-15)
-    assert ("a", "y") not in both and both[("b", "y")]["rise"][1] == pytest.approx([3e3, 4e3])
+    # swapping the edges swaps the transitions
+    swapped = rj.targets(windows, {"x": 1.3e-9, "y": 0.15e-9}, period, {"a": ("x",)})
+    assert swapped == {("a", "fall", "x"): pytest.approx(1.3e-9)}
+    with pytest.raises(rj.RjError, match="no edge time"):
+        rj.targets(windows, {}, period, {"a": ("x",)})
+
+
+def test_a_long_path_takes_the_transition_of_its_anchor():
+    period = 2e-9
+    windows = {"a": [rj.Window("a", "rise", 0.1e-9, 0.3e-9, 0.2e-9), rj.Window("a", "fall", 1.1e-9, 1.3e-9, 1.2e-9)]}
+    edges = {"i": 0.5e-9, "q": 1.6e-9}
+
+    # q lies 1.4 ns after a's rise, past half a period, so the closest midpoint is the fall's
+    assert list(rj.targets(windows, edges, period, {"a": ("q",)})) == [("a", "fall", "q")]
+    found = rj.targets(windows, edges, period, {"a": ("i", "q")}, anchors={"a": {"q": "i"}})
+    assert found == {("a", "rise", "i"): pytest.approx(0.5e-9), ("a", "rise", "q"): pytest.approx(1.6e-9)}
+
+
+def test_sensitivities_read_each_kick_at_the_edge_its_transition_drives():
+    period = 2e-9
+    kicks = [rj.Kick("a", polarity, k, tau, (4 + k) * period + tau)
+             for k in range(2) for polarity, tau in (("rise", 0.2e-9), ("fall", 1.2e-9))]
+    kicks.append(rj.Kick("a", "rise", 0, 0.2e-9, 7 * period + 0.2e-9, 2.0))
+    clean = {"x": np.arange(9) * period + 1.0e-9}
+    kicked = {"x": clean["x"] + np.array([0, 0, 0, 0, 0, 2e-12, -1e-12, 0, 0])}
+
+    # the rise drives x's edge a period and 0.8 ns later, so cycle 4's kick reads cycle 5's edge
+    drives = {("a", "rise", "x"): 2.8e-9}
+    result = rj.sensitivities(kicks, clean, kicked, drives, 1e-15, period)
+    assert list(result) == [("a", "x")] and list(result[("a", "x")]) == ["rise"]
+    tau, h = result[("a", "x")]["rise"]
+    assert tau == pytest.approx([0.2e-9, 0.2e-9]) and h == pytest.approx([2e3, -1e3])
+
+    # read in the wrong cycle, the same kicks give nothing
+    early = rj.sensitivities(kicks, clean, kicked, {("a", "rise", "x"): 0.8e-9}, 1e-15, period)
+    assert early[("a", "x")]["rise"][1] == pytest.approx([0.0, 2e3])
 
 
 def test_sensitivities_refuse_missing_or_unequal_edges():
     kicks = [rj.Kick("a", "rise", 0, 0.2e-9, 0.2e-9)]
+    drives = {("a", "rise", "x"): 1e-9}
     with pytest.raises(rj.RjError, match="edges missing"):
-        rj.sensitivities(kicks, {}, {}, {"a": ("x",)}, 1e-15)
+        rj.sensitivities(kicks, {}, {}, drives, 1e-15, 2e-9)
     with pytest.raises(rj.RjError, match="against"):
-        rj.sensitivities(kicks, {"x": np.array([1e-9, 3e-9])}, {"x": np.array([1e-9])}, {"a": ("x",)}, 1e-15)
+        rj.sensitivities(kicks, {"x": np.array([1e-9, 3e-9])}, {"x": np.array([1e-9])}, drives, 1e-15, 2e-9)
+    with pytest.raises(rj.RjError, match="no edge near"):
+        rj.sensitivities(kicks, {"x": np.array([1.9e-9])}, {"x": np.array([1.9e-9])}, drives, 1e-15, 2e-9)
 
 
 def test_linearity_is_the_ratio_of_the_two_shifts():
@@ -313,3 +346,30 @@ def test_nodes_that_share_a_cycle_reach_different_outputs(bench, extracted):
         assert len(outputs) == len(set(outputs)), group
     assert bench.block_of("xline.xstage1_na") == "line" and bench.block_of("q") == "line"
     assert bench.block_of("pre") == "inbuf" and bench.block_of("xlane0_q.stage1") == "lanes"
+
+
+@pytest.fixture(scope="module")
+def plot():
+    path = Path(__file__).resolve().parents[1] / "doc" / "phase_noise.py"
+    spec = importlib.util.spec_from_file_location("phase_noise", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_phase_noise_plot_reads_the_recorded_spectra(plot, tmp_path):
+    (tmp_path / "rj_run.json").write_text('{"corner": "tt", "fin_hz": 5e8, "output": "lane0_q", '
+                                          '"line": "extracted line", "loop_corner_hz": 5e6}')
+    (tmp_path / "rj_spectrum.csv").write_text("frequency_hz,line_s2_per_hz\n1e4,1e-33\n1e8,1e-34\n")
+    run, frequency, parts = plot.spectra(tmp_path)
+    assert run["output"] == "lane0_q" and list(parts) == ["line"]
+    assert parts["line"] == pytest.approx([1e-33, 1e-34]) and frequency == pytest.approx([1e4, 1e8])
+
+
+@pytest.mark.parametrize("table", [None, "frequency,line\n1e4,1\n1e8,1\n", "frequency_hz,line_s2_per_hz\n1e4,x\n1e8,1\n"])
+def test_phase_noise_plot_refuses_a_missing_or_garbled_table(plot, tmp_path, table):
+    (tmp_path / "rj_run.json").write_text("{}")
+    if table is not None:
+        (tmp_path / "rj_spectrum.csv").write_text(table)
+    with pytest.raises(SystemExit):
+        plot.spectra(tmp_path)

@@ -35,6 +35,7 @@ class Window:
     polarity: str
     start: float
     stop: float
+    middle: float = None
 
     def taus(self, count):
         step = (self.stop - self.start) / count
@@ -88,7 +89,8 @@ def windows(time, voltage, low, high, begin, period, name, lead=0.25):
         if first.size == 0 or last.size == 0:
             raise RjError(f"{name}: {polarity} does not span 10 to 90% of its swing")
         span = last[0] - first[-1]
-        found.append(Window(name, polarity, first[-1] - lead * span - begin, last[0] - begin))
+        found.append(Window(name, polarity, first[-1] - lead * span - begin, last[0] - begin,
+                            middle[0] - begin))
     return found
 
 
@@ -148,42 +150,87 @@ def edge_times(time, voltage, level, name):
     return _cross(time, voltage, level, True)
 
 
-def sensitivities(kicks, clean, kicked, reach, charge):
+def targets(node_windows, edges, period, reach, anchors=None, slack=0.05):
+    """The output edge that each node's transitions drive, as a time in the cycle.
+
+    `edges` maps each output to its rising edge's time in the same cycle as the
+    windows. Of a node's two transitions, the one whose midpoint comes closest
+    before the edge drives it, since the other drives the output's falling
+    edge. That holds while the path is shorter than half a period. A longer
+    path is read through an anchor: `anchors` maps a node to {output: anchor},
+    and the node drives the output with the transition that drives the anchor,
+    whose edge comes from the same input edge, at the output's own delay after
+    the anchor's edge. A midpoint up to `slack` of a period after the edge still
+    counts as before it, which covers the output node's own transition. The
+    result maps (node, polarity, output) to the edge's time, midpoint plus delay.
+    """
+    anchors = anchors or {}
+    found = {}
+
+    def closest(node, output):
+        if output not in edges:
+            raise RjError(f"{output}: no edge time")
+        delays = {}
+        for window in node_windows[node]:
+            if window.middle is None:
+                raise RjError(f"{node}: {window.polarity} window has no midpoint")
+            delays[window] = (edges[output] - window.middle + slack * period) % period - slack * period
+        window = min(delays, key=delays.get)
+        return window, window.middle + delays[window]
+
+    for node, outputs in reach.items():
+        if node not in node_windows:
+            raise RjError(f"no windows for {node}")
+        for output in outputs:
+            anchor = anchors.get(node, {}).get(output)
+            if anchor is None:
+                window, at = closest(node, output)
+            else:
+                window, at = closest(node, anchor)
+                if output not in edges:
+                    raise RjError(f"{output}: no edge time")
+                at += (edges[output] - edges[anchor]) % period
+            found[(node, window.polarity, output)] = at
+    return found
+
+
+def sensitivities(kicks, clean, kicked, drives, charge, period):
     """h(tau) of each node at each output, in s/C, from edge shifts against the noiseless run.
 
-    `clean` and `kicked` map each output to its rising edge times, `reach` maps
-    each node to the outputs that its kicks are read at. A kick is read at the
-    first edge of an output after it, unless a later kick of a node that reaches
-    that output comes between them, so a kick's effect on later edges (its
-    memory) is left out. The result maps
+    `clean` and `kicked` map each output to its rising edge times, and `drives`
+    maps (node, polarity, output) to the time in the cycle of the output edge
+    that the transition drives (see targets). Each kick is read at that edge of
+    its own cycle. Kicks of the other transition are read nowhere, and a kick's
+    effect on later edges (its memory) is left out. The result maps
     (node, output) to {polarity: (taus, h)}.
     """
     if charge <= 0:
         raise RjError("kick charge must be positive")
-    result = {}
-    for output in sorted({o for outputs in reach.values() for o in outputs}):
+    outputs = sorted({key[2] for key in drives})
+    shifts = {}
+    for output in outputs:
         if output not in clean or output not in kicked:
             raise RjError(f"{output}: edges missing")
         before = np.asarray(clean[output], dtype=float)
         after = np.asarray(kicked[output], dtype=float)
-        if before.size == 0 or abs(before.size - after.size) > 0:
+        if before.size == 0 or before.size != after.size:
             raise RjError(f"{output}: {after.size} kicked rising edges against {before.size} noiseless")
-        shifts = after - before
-        mine = sorted((k for k in kicks if output in reach.get(k.node, ())), key=lambda k: k.time)
-        times = np.array([k.time for k in mine])
-        taken = {}
-        for edge, shift in zip(before, shifts):
-            position = int(np.searchsorted(times, edge)) - 1
-            if position < 0:
+        shifts[output] = (before, after - before)
+    result = {}
+    for kick in kicks:
+        if kick.scale != 1.0:
+            continue
+        cycle = round((kick.time - kick.tau) / period)
+        for (node, polarity, output), at in drives.items():
+            if node != kick.node or polarity != kick.polarity:
                 continue
-            kick = mine[position]
-            if kick.scale != 1.0:
-                continue
-            if id(kick) not in taken:
-                taken[id(kick)] = (kick, shift)
-        for kick, shift in taken.values():
-            entry = result.setdefault((kick.node, output), {}).setdefault(kick.polarity, {})
-            entry[kick.index] = (kick.tau, shift / charge)
+            before, shift = shifts[output]
+            expected = cycle * period + at
+            index = int(np.argmin(np.abs(before - expected)))
+            if abs(before[index] - expected) > period / 4:
+                raise RjError(f"{output}: no edge near {expected:.4e} s for the kick on {node}")
+            entry = result.setdefault((node, output), {}).setdefault(polarity, {})
+            entry[kick.index] = (kick.tau, shift[index] / charge)
     packed = {}
     for key, polarities in result.items():
         packed[key] = {}
