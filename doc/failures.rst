@@ -1945,7 +1945,8 @@ Random jitter
 -------------
 
 Figures in this section come from the rj bench at tt and 500 MHz on the extracted line, run by
-hand (``benches/rj.py``) and through ``signoff sim`` on 2026-12-24 between 05:35 and 06:10 UTC.
+hand (``benches/rj.py``) and through ``signoff sim`` on 2026-12-24 between 05:35 and 06:40 UTC, and
+at ss where named.
 
 A one-period flatness test that never passed
    The pilot first required each output's period to lie within 0.05 ps of T over its last
