@@ -67,6 +67,14 @@ blocks:
 line: extract
 	$(PYTHON) benches/line.py --corner $(CORNER)
 
+# the random-jitter estimate by hand on the line's extraction, and its phase-noise plot
+.PHONY: rj phase_noise
+rj: extract
+	$(PYTHON) benches/rj.py --corner $(CORNER)
+
+phase_noise:
+	$(PYTHON) doc/phase_noise.py build/rj/$(CORNER) --run "benches/rj.py --corner $(CORNER) by hand"
+
 # thresholds at every corner with three seeds, the other parts at seed 1
 sense:
 	$(PYTHON) benches/sense.py --parts sweep

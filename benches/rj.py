@@ -263,6 +263,7 @@ def main():
         if found.size != 1:
             raise BenchError(f"{output}: {found.size} rising edges in the pilot's last cycle")
         edges_in_cycle[output] = float(found[0])
+
     # q and qb come from the same input edges as i and ib, a quarter period later, and the path
     # from an input buffer node to q runs past half a period at ss
     anchors = {node: {"lane0_q": "lane0_i", "lane0_qb": "lane0_ib"} for node in INBUF}
@@ -309,7 +310,7 @@ def main():
         return found if found is not None and found[0].size >= 2 else None
 
     # bias point of each window where its largest h lies, read from the pilot's last cycle
-    windows_stacks, voltages, peaks = {}, {}, {}
+    windows_stacks, voltages = {}, {}
     for node in nodes:
         for window in node_windows[node]:
             label = f"{node} {window.polarity}"
@@ -324,7 +325,6 @@ def main():
                     best = (abs(h[k]), tau[k])
             if best is None:
                 continue
-            peaks[label] = best[1]
             chosen, free = stacks[node]
             windows_stacks[label] = (node, chosen, free)
             at = last + best[1]

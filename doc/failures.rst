@@ -1995,7 +1995,9 @@ Kicks read at the edge of the other transition
    half a period, and for the input buffer's nodes at q and qb the transition that drives i
    and ib, since q and qb come from the same input edges a quarter period later. Read again
    from the same transients, lane0_q is the worst output at 0.559 ps and every node's two
-   transitions pair i with q and ib with qb.
+   transitions pair i with q and ib with qb. At tt, where the path is shorter, the kicks of
+   adj's rise that fell before q's edge had still taken it, and the total rose from 0.447 to
+   0.535 ps with the fix.
 
 Pump noise counted the bias twice
    The pump's current noise was first read with the source and the sink on in turn and

@@ -118,12 +118,12 @@ Results
      - pump and bias
      - run time (min)
    * - tt
-     - TT_TOTAL
-     - TT_INBUF
-     - TT_LINE
-     - TT_LANES
-     - TT_PUMP
-     - TT_TIME
+     - 0.535 (lane0_q)
+     - 0.418
+     - 0.196
+     - 0.015
+     - 0.271
+     - 5.9
    * - ss
      - 0.559 (lane0_q)
      - 0.450
@@ -132,10 +132,11 @@ Results
      - 0.209
      - 7.3
 
-The figures come from ``signoff sim signoff/simq.toml rj`` at each corner on SIMQ_COMMIT
-(2026-12-24, RUN_TIMES UTC, beside other work on the machine), with the line from its
+The figures come from ``signoff sim signoff/simq.toml rj`` at each corner on commit b384f0a
+(2026-12-24, ss from 06:40 and tt from 06:48 UTC, beside other work on the machine), with the line from its
 extraction and every other cell from its schematic. The stretch limit of 2.5 ps holds at both.
-ff was not run by hand.
+ff was not run by hand. At both corners the input buffer's share is mostly flicker, and the
+plot shows it ahead of every other block below about 5 MHz.
 
 .. image:: plots/phase_noise_ss.png
 
