@@ -136,7 +136,7 @@ The figures come from ``signoff sim signoff/simq.toml rj`` at each corner on com
 (2026-12-24, ss from 06:40 and tt from 06:48 UTC, beside other work on the machine), with the line from its
 extraction and every other cell from its schematic. The stretch limit of 2.5 ps holds at both.
 ff was not run by hand. At both corners the input buffer's share is mostly flicker, and the
-plot shows it ahead of every other block below about 5 MHz.
+plot shows it ahead of every other block over most of the band.
 
 .. image:: plots/phase_noise_ss.png
 

@@ -1,15 +1,8 @@
-"""Random jitter of a clock path from impulse sensitivities and device noise.
+"""Random jitter from impulse sensitivities and device noise, an estimate.
 
-ngspice's devices are silent in transient, so the jitter is an estimate. Small
-charge kicks in a transient give each timing node's impulse sensitivity
-h(tau), in seconds of output edge per coulomb, and `.noise` at the cycle's
-bias points gives the current noise that drives the node. The output edges
-are samples at the input rate of the noise filtered by h, so every alias
-of the noise folds into the band below half the rate. Phase noise and jitter
-follow the definitions of "Jitter" (lecture notes on jitter definitions,
-phase noise and their conversions), sections "Phase Noise to Jitter" and
-"Absolute Jitter": L(f) = (2 pi f_in)^2 S_x(f) / 2 for a one-sided timing
-spectrum S_x.
+ngspice's devices are silent in transient, so no transient gives random jitter. Phase noise
+and jitter follow "Jitter" (lecture notes on jitter definitions, phase noise and their
+conversions), sections "Phase Noise to Jitter" and "Absolute Jitter".
 """
 
 import math
