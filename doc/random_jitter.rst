@@ -89,7 +89,8 @@ through the loop's low-pass at the ceiling f_in/20, again the larger estimate, s
 reaches vctrl for half of every period. Blocks add in power, and the bench prints each
 output's total, the worst (``jitter_rms_ps``) and each block's share at the worst output.
 Phase noise is ``L(f) = (2 pi f_in)^2 S_x(f) / 2``, after "Jitter" (lecture notes on jitter
-definitions, phase noise and their conversions), section "Phase Noise to Jitter".
+definitions, phase noise and their conversions), sections "Phase Noise to Jitter" and "Phase
+Noise Modeling".
 
 What the estimate leaves out
 ----------------------------

@@ -373,3 +373,10 @@ def test_phase_noise_plot_refuses_a_missing_or_garbled_table(plot, tmp_path, tab
         (tmp_path / "rj_spectrum.csv").write_text(table)
     with pytest.raises(SystemExit):
         plot.spectra(tmp_path)
+
+
+def test_phase_noise_of_independent_edges():
+    # sigma_a^2 = L0 / (4 pi^2 f0) for independent edges, whose one-sided spectrum is 2 sigma^2 / f0
+    sigma, rate = 1e-12, 500e6
+    level = rj.phase_noise_dbc(np.array([2 * sigma ** 2 / rate]), rate)[0]
+    assert 10 ** (level / 10) / (4 * math.pi ** 2 * rate) == pytest.approx(sigma ** 2)

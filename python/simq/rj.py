@@ -2,7 +2,8 @@
 
 ngspice's devices are silent in transient, so no transient gives random jitter. Phase noise
 and jitter follow "Jitter" (lecture notes on jitter definitions, phase noise and their
-conversions), sections "Phase Noise to Jitter" and "Absolute Jitter".
+conversions), sections "Phase Noise to Jitter" and "Phase Noise Modeling" (a flat L(f) of
+independent edges has sigma^2 = L / (4 pi^2 f0)).
 """
 
 import math
