@@ -21,8 +21,8 @@ Impulse sensitivity
 -------------------
 
 A noiseless pilot runs until every slow node (the input buffer's bias nodes and the line's
-vpc) changes by at most 0.3 mV a cycle and each output's period, read over two periods, is
-within 0.05 ps of its own. Its last cycle gives each timing node's two kick windows, from a
+vpc) changes by at most 0.3 mV a cycle and each output's edges two periods apart lie within
+0.05 ps of two input periods. Its last cycle gives each timing node's two kick windows, from a
 quarter of the transition's 10 to 90% span ahead of its 10% crossing up to its 90% crossing.
 
 The kicked run injects 0.5 fC pulses of 4 ps at ten taus across each window, twenty kicks a
