@@ -132,11 +132,19 @@ Results
      - 0.021
      - 0.209
      - 7.3
+   * - ff
+     - 0.515 (lane0_q)
+     - 0.330
+     - 0.195
+     - 0.013
+     - 0.343
+     - 7.9
 
 The figures come from ``signoff sim signoff/simq.toml rj`` at each corner on commit b384f0a
 (2026-12-24, ss from 06:40 and tt from 06:48 UTC, beside other work on the machine), with the line from its
-extraction and every other cell from its schematic. The stretch limit of 2.5 ps holds at both.
-ff was not run by hand. At both corners the input buffer's share is mostly flicker, and the
+extraction and every other cell from its schematic, and at ff on commit d67f8ce (from
+07:01 UTC, with the crossings' runs beside it). The stretch limit of 2.5 ps holds at every
+corner. At ff the kick linearity read 2.15, inside its 10% bound, and the pump current 78.8 uA. At both corners the input buffer's share is mostly flicker, and the
 plot shows it ahead of every other block over most of the band.
 
 .. image:: plots/phase_noise_ss.png
