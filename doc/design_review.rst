@@ -14,7 +14,7 @@ DR-47), and the plan revised after it by one more reviewer (DR-48 to DR-52). The
 case, severity, the fix taken, and the test or run that covers it. "Now" marks a test or
 run that exists in this tree; "later" marks one that comes with a part not yet built, and
 that part is listed in ``signoff/pending``. The line, psij, rj, power, loop, lane, lane_chain,
-input-buffer, power-up, model, logic and quad benches run in CI through ``signoff run``, with
+input-buffer, power-up, model, logic, flow and quad benches run in CI through ``signoff run``, with
 the drawn line's DRC, LVS and fast-stage bench, and the estimator's, model's
 and logic's tests through pytest. The bias, input buffer, DCC, pump and sensor benches run by
 hand with ``make blocks`` and ``make sense``, and the trim_live bench with ``make trim_live``.
