@@ -6,7 +6,7 @@ FIN ?= 800e6
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live layout extract layout_plot clean
+.PHONY: setup loop test pytest signoff tables presets fits plots blocks line sense trim_live layout extract layout_plot crossings clean
 
 setup:
 	bash scripts/setup.sh
@@ -79,6 +79,11 @@ quad_settled: extract
 
 quad_presets: extract
 	$(PYTHON) benches/quad_presets.py
+
+# each block's shortest bench once at the crossings of the supply and temperature ranges and
+# with the passives swapped, outside CI, into doc/crossings.csv
+crossings: extract
+	$(PYTHON) benches/crossings.py
 
 # the live trim search in d_cosim, about 30 minutes at tt, outside CI
 trim_live:

@@ -29,9 +29,16 @@ STEP_ALLOWANCE = 1.0e-6
 STEP_ENABLE = 1e-12
 
 
+def supply(corner, condition=None):
+    """The corner's supply, or the one that condition gives in its place."""
+    vdd = (condition or {}).get("vdd")
+    return kit.CORNERS[corner]["vdd"] if vdd is None else vdd
+
+
 def deck(corner, fin, share, tstop, share_after=None, step_time=None, vdcc_start=None,
-         enable=ENABLE_TIME):
-    vdd = kit.CORNERS[corner]["vdd"]
+         enable=ENABLE_TIME, condition=None):
+    """benches/dcc.sp at one case; condition may replace the corner's vdd, temp and passives."""
+    vdd = supply(corner, condition)
     share_after = share if share_after is None else share_after
     # the first source gives this many pulses before the second takes over
     step_cycles = 100000 if step_time is None else int(round(step_time * fin)) - 1
@@ -45,17 +52,17 @@ def deck(corner, fin, share, tstop, share_after=None, step_time=None, vdcc_start
         body, count = re.subn(pattern, line, body, flags=re.M)
         if count != 1:
             raise RuntimeError(f"{BENCH}: parameter line {pattern} not found")
-    return f"{title}\n{kit.header(corner)}{body}"
+    return f"{title}\n{kit.header(corner, **(condition or {}))}{body}"
 
 
-def measure(folder, corner, fin, origin=ENABLE_TIME, fit=True):
+def measure(folder, corner, fin, origin=ENABLE_TIME, fit=True, condition=None):
     rows = np.array(spice.read_wrdata(folder / "dcc.wave"))
     if rows.ndim != 2 or rows.shape[1] != 5:
         raise spice.SimulationError(f"{folder}/dcc.wave: expected 5 columns, found {rows.shape[-1]}")
     # wrdata can print neighbouring time points alike near breakpoints, so only the last of them is kept
     rows = rows[np.append(np.diff(rows[:, 0]) > 0, True)]
     time, sp, sn, vdcc = rows[:, 0], rows[:, 1], rows[:, 2], rows[:, 3]
-    vdd = kit.CORNERS[corner]["vdd"]
+    vdd = supply(corner, condition)
     stop = time[-1]
     tail = stop - FINAL_WINDOW
     starts, shares = duty.cycle_duty(time, sp, vdd / 2, "sp")
@@ -80,24 +87,24 @@ def measure(folder, corner, fin, origin=ENABLE_TIME, fit=True):
 
 
 def run_case(corner, fin, share, folder, tstop=TSTOP, share_after=None, step_time=None,
-             vdcc_start=None):
+             vdcc_start=None, condition=None):
     """Figures of one run: settling from enable, or from the duty step where step_time is given."""
-    vdd = kit.CORNERS[corner]["vdd"]
+    vdd = supply(corner, condition)
     folder = Path(folder)
     if step_time is None:
-        text = deck(corner, fin, share, tstop)
+        text = deck(corner, fin, share, tstop, condition=condition)
         origin = ENABLE_TIME
         # a 50% input starts too close to its final duty for a fit, so its bandwidth is not read
         fit = abs(share - 0.5) >= 0.05
     else:
-        text = deck(corner, fin, share, tstop, share_after, step_time, vdcc_start, STEP_ENABLE)
+        text = deck(corner, fin, share, tstop, share_after, step_time, vdcc_start, STEP_ENABLE, condition)
         origin = step_time
         fit = True
     found, _ = spice.run(text, folder, "dcc")
     for name in ("dcc_current", "inbuf_current"):
         if name not in found:
             raise spice.SimulationError(f"{folder}: {name} not measured")
-    figures = measure(folder, corner, fin, origin, fit)
+    figures = measure(folder, corner, fin, origin, fit, condition)
     figures["dcc_power_uw"] = -1e6 * vdd * found["dcc_current"]
     figures["inbuf_dcc_power_uw"] = -1e6 * vdd * (found["dcc_current"] + found["inbuf_current"])
     return figures
@@ -120,11 +127,15 @@ def main():
     parser.add_argument("--step", action="store_true",
                         help="add the duty step from 45 to 55%% at the preset vdcc")
     parser.add_argument("--tstop", type=float, default=TSTOP)
+    kit.condition_options(parser)
     args = parser.parse_args()
+    condition = {key: value for key, value in (("vdd", args.vdd), ("temp", args.temp), ("passives", args.passives))
+                 if value is not None}
 
     failures = []
     for corner in args.corner:
-        print(f"# corner {corner}", flush=True)
+        label = kit.condition_label(corner, args.vdd, args.temp, args.passives)
+        print(f"# corner {label}", flush=True)
         for fin in args.fin:
             cases = [(f"f{fin / 1e6:.0f}_d{100 * share:.0f}", dict(share=share, tstop=args.tstop))
                      for share in args.duty]
@@ -134,9 +145,9 @@ def main():
                               dict(share=before, share_after=after, step_time=STEP_TIME,
                                    tstop=STEP_TIME + STEP_ALLOWANCE, vdcc_start=preset_vdcc(corner, fin))))
             for case, options in cases:
-                folder = ROOT / "build" / "dcc" / f"{corner}_{case}"
+                folder = ROOT / "build" / "dcc" / f"{label}_{case}"
                 try:
-                    figures = run_case(corner, fin, folder=folder, **options)
+                    figures = run_case(corner, fin, folder=folder, condition=condition, **options)
                 except (spice.SimulationError, duty.WaveformError) as exc:
                     failures.append(f"{corner} {case}: {exc}")
                     print(f"# {corner} {case} failed: {exc}", flush=True)

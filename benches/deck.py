@@ -15,12 +15,15 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck")
     parser.add_argument("--corner", default="tt", choices=sorted(kit.CORNERS))
+    kit.condition_options(parser)
     args = parser.parse_args()
     path = Path(args.deck).resolve()
     title, body = path.read_text().split("\n", 1)
     body = spice.bench_includes(body, ROOT)
-    folder = ROOT / "build" / "deck" / f"{path.stem}_{args.corner}"
-    figures, _ = spice.run(f"{title}\n{kit.header(args.corner)}{body}", folder, path.stem)
+    label = kit.condition_label(args.corner, args.vdd, args.temp, args.passives)
+    folder = ROOT / "build" / "deck" / f"{path.stem}_{label}"
+    models = kit.header(args.corner, temp=args.temp, vdd=args.vdd, passives=args.passives)
+    figures, _ = spice.run(f"{title}\n{models}{body}", folder, path.stem)
     if not figures:
         raise spice.SimulationError(f"{path}: no figure was printed")
     for name, value in figures.items():

@@ -55,11 +55,12 @@ def steps(knots, vdd):
 
 
 class Bench:
-    def __init__(self, corner, seed, frequency, folder):
+    def __init__(self, corner, seed, frequency, folder, condition=None):
+        condition = condition or {}
         self.corner = corner
         self.seed = seed
-        self.vdd = kit.CORNERS[corner]["vdd"]
-        self.header = kit.header(corner, seed=seed, mismatch=True)
+        self.vdd = condition.get("vdd") or kit.CORNERS[corner]["vdd"]
+        self.header = kit.header(corner, seed=seed, mismatch=True, **condition)
         self.period = 1 / frequency
         self.frequency = frequency
         self.folder = Path(folder)
@@ -442,9 +443,10 @@ class Bench:
         return figures
 
 
-def run_case(corner, seed, frequency, parts):
-    label = f"{corner}_{frequency / 1e6:.0f}_s{seed}"
-    bench = Bench(corner, seed, frequency, ROOT / "build" / "sense" / label)
+def run_case(corner, seed, frequency, parts, condition=None):
+    condition = condition or {}
+    label = f"{kit.condition_label(corner, **condition)}_{frequency / 1e6:.0f}_s{seed}"
+    bench = Bench(corner, seed, frequency, ROOT / "build" / "sense" / label, condition)
     figures, tables, failures = {}, {}, []
     began = clock.perf_counter()
     for part in parts:
@@ -478,7 +480,10 @@ def main():
                         default=["sweep", "plants", "decide", "signs", "starts", "swap_switch", "codes", "windows"])
     parser.add_argument("--rates", type=float, nargs="+", help="input rates in Hz instead of each corner's own")
     parser.add_argument("--jobs", type=int, default=2, help="concurrent ngspice runs, at most 2")
+    kit.condition_options(parser)
     args = parser.parse_args()
+    condition = {key: value for key, value in (("vdd", args.vdd), ("temp", args.temp), ("passives", args.passives))
+                 if value is not None}
     for corner in args.corners:
         if corner not in kit.CORNERS:
             raise sm.MeasureError(f"unknown corner {corner!r}")
@@ -486,7 +491,7 @@ def main():
              for seed in args.seeds]
     failures = []
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
-        for label, figures, tables, missed in pool.map(lambda case: run_case(*case, args.parts), cases):
+        for label, figures, tables, missed in pool.map(lambda case: run_case(*case, args.parts, condition), cases):
             for key, value in figures.items():
                 print(f"sense_{key}_{label} = {value:.4f}", flush=True)
             print_signs(label, tables)

@@ -16,12 +16,21 @@ CORNERS = {
 _PARAM_NAMES = {"typical": "nom", "high": "high", "low": "low"}
 
 
-def header(corner, temp=None, vdd=None, seed=1, mismatch=False, params=None):
-    """Return the model, temperature and supply lines of one corner."""
+def header(corner, temp=None, vdd=None, seed=1, mismatch=False, params=None, passives=None):
+    """Return the model, temperature and supply lines of one corner.
+
+    temp, vdd and passives (the kit's resistor and capacitor corner, both alike) replace the
+    corner's own where they are given.
+    """
     if corner not in CORNERS:
         raise ValueError(f"unknown corner {corner!r}; known: {', '.join(CORNERS)}")
+    if passives is not None and passives not in _PARAM_NAMES:
+        raise ValueError(f"unknown passive corner {passives!r}; known: {', '.join(_PARAM_NAMES)}")
     spec = CORNERS[corner]
-    process, res, cap = spec["process"], spec["res"], spec["cap"]
+    process = spec["process"]
+    res = cap = passives
+    if passives is None:
+        res, cap = spec["res"], spec["cap"]
     temp = spec["temp"] if temp is None else temp
     vdd = spec["vdd"] if vdd is None else vdd
     cont = COMBINED / "continuous"
@@ -51,6 +60,29 @@ def header(corner, temp=None, vdd=None, seed=1, mismatch=False, params=None):
     for name, value in (params or {}).items():
         lines.append(f".param {name}={value}")
     return "\n".join(lines) + "\n"
+
+
+def condition_options(parser):
+    """Supply, temperature and passive corner options of a bench run by hand."""
+    parser.add_argument("--vdd", type=float, help="supply in place of the corner's own")
+    parser.add_argument("--temp", type=float, help="temperature in place of the corner's own")
+    parser.add_argument("--passives", choices=sorted(_PARAM_NAMES),
+                        help="the kit's resistor and capacitor corner in place of the corner's own")
+
+
+def condition_label(corner, vdd=None, temp=None, passives=None):
+    """A folder name for a corner with any of its supply, temperature or passives replaced."""
+    def word(value):
+        return f"{value:g}".replace("-", "m").replace(".", "p")
+
+    parts = [corner]
+    if vdd is not None:
+        parts.append(f"vdd{word(vdd)}")
+    if temp is not None:
+        parts.append(f"temp{word(temp)}")
+    if passives is not None:
+        parts.append(f"rc_{passives}")
+    return "_".join(parts)
 
 
 def corner_from_env():

@@ -1,0 +1,136 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import crossings  # noqa: E402
+from simq import kit  # noqa: E402
+
+
+def result(name, bench, figures, error=""):
+    return crossings.Result(name, bench, figures=figures, error=error)
+
+
+# judging against a row
+
+def test_lone_min_and_max():
+    assert crossings.judge(4.0, {"name": "a", "min": 5}) == "miss"
+    assert crossings.judge(10.0, {"name": "a", "min": 5}) == "pass"
+    assert crossings.judge(600.0, {"name": "b", "max": 500}) == "miss"
+    assert crossings.judge(300.0, {"name": "b", "max": 500}) == "pass"
+
+
+def test_both_limits_either_side():
+    row = {"name": "c", "min": 1, "max": 2}
+    assert crossings.judge(0.5, row) == "miss"
+    assert crossings.judge(2.5, row) == "miss"
+    assert crossings.judge(1.5, row) == "pass"
+
+
+def test_missing_figure_misses_and_row_without_limit_is_reported():
+    assert crossings.judge(None, {"name": "a", "min": 5}) == "miss"
+    assert crossings.judge(1.0, {"name": "s", "stretch": True}) == "reported"
+
+
+# the passive swap's header
+
+def test_passive_header_changes_only_res_and_cap():
+    crossing = crossings.CROSSINGS["slow_passives_low"]
+    text = crossings.passive_header(crossing)
+    own = kit.header("ss", temp=crossing.temp, vdd=crossing.vdd)
+    assert "res_low__cap_low" in text and "parameters_res_low" in text and "parameters_cap_low" in text
+    assert "res_high__cap_high" in own and "res_high" not in text
+    changed = set(text.splitlines()) ^ set(own.splitlines())
+    assert changed and all("res" in line or "cap" in line for line in changed)
+    assert ".temp 125" in text and ".param vdd=1.71" in text
+    assert "parameters_fet_ss" in text
+
+
+def test_fast_passives_high_keeps_the_fast_corner_supply_and_temperature():
+    text = crossings.passive_header(crossings.CROSSINGS["fast_passives_high"])
+    assert "parameters_fet_ff" in text and "res_high__cap_high" in text
+    assert ".temp -40" in text and ".param vdd=1.89" in text
+
+
+def test_crossing_without_passives_has_no_passive_header():
+    with pytest.raises(crossings.CrossingError):
+        crossings.passive_header(crossings.CROSSINGS["slow_cold"])
+
+
+def test_kit_rejects_an_unknown_passive_corner():
+    with pytest.raises(ValueError):
+        kit.header("ss", passives="medium")
+
+
+def test_condition_label_is_a_figure_word():
+    assert kit.condition_label("ss", 1.71, -40.0) == "ss_vdd1p71_tempm40"
+    assert kit.condition_label("ff", passives="high") == "ff_rc_high"
+    assert kit.condition_label("tt") == "tt"
+
+
+# the crossings themselves
+
+def test_crossings_are_the_specification_extremes():
+    found = {(c.corner, c.vdd, c.temp, c.passives) for c in crossings.CROSSINGS.values()}
+    assert found == {("ss", 1.71, -40.0, None), ("ff", 1.71, 125.0, None),
+                     ("ss", 1.71, 125.0, "low"), ("ff", 1.89, -40.0, "high")}
+
+
+def test_passive_swaps_of_signoff_benches_run_after_signoff_runs():
+    first, later = crossings.schedule(list(crossings.BENCHES.values()), list(crossings.CROSSINGS))
+    assert later and all(bench.signoff and crossings.CROSSINGS[name].passives for bench, name in later)
+    assert not any(bench.signoff and crossings.CROSSINGS[name].passives for bench, name in first)
+    assert len(first) + len(later) == len(crossings.BENCHES) * len(crossings.CROSSINGS)
+
+
+# rows and output
+
+def test_rows_read_the_locked_limits_through_the_include():
+    found = crossings.rows()
+    assert found["line.f_low_mhz"][0]["max"] == 500
+    assert found["line.f_high_mhz"][0]["min"] == 800
+    assert found["powerup.clk8_edges_min"][0]["min"] == 5
+
+
+def test_garbled_configuration_fails(tmp_path):
+    path = tmp_path / "broken.toml"
+    path.write_text("[[spec]\nname = ")
+    with pytest.raises(crossings.CrossingError):
+        crossings.rows(path)
+
+
+def test_output_without_figures_fails():
+    with pytest.raises(crossings.CrossingError):
+        crossings.read_figures("ngspice crashed\n", "bench")
+    assert crossings.read_figures("a = 1.5\nb = -2e-3\n", "bench") == {"a": 1.5, "b": -2e-3}
+
+
+def test_table_marks_each_figure_against_its_row():
+    limits = {"line.f_low_mhz": [{"name": "range_low", "max": 500}],
+              "line.f_high_mhz": [{"name": "range_high", "min": 800}],
+              "line.overlap_pct": [{"name": "band_overlap", "min": 10}]}
+    lines = crossings.table([result("slow_cold", "line", {"f_low_mhz": 520.0, "f_high_mhz": 900.0,
+                                                          "settled_cycles": 400.0})], limits)
+    status = {line["figure"]: line["status"] for line in lines}
+    assert status == {"f_low_mhz": "miss", "f_high_mhz": "pass", "overlap_pct": "miss",
+                      "settled_cycles": "no row"}
+    assert all(line["passives"] == "high" and line["temp_c"] == "-40" for line in lines)
+
+
+def test_table_keeps_a_failed_run():
+    lines = crossings.table([result("fast_hot_low_supply", "bias", {}, error="bias exited 1")], {})
+    assert [line["status"] for line in lines] == ["failed: bias exited 1"]
+
+
+def test_csv_names_its_generator(tmp_path):
+    path = tmp_path / "crossings.csv"
+    crossings.write_csv(crossings.table([result("slow_passives_low", "bias", {"iref_n_ua": 20.0})], {}), path,
+                        "generated by benches/crossings.py")
+    text = path.read_text().splitlines()
+    assert text[0].startswith("# generated by benches/crossings.py")
+    assert text[1].split(",") == list(crossings.COLUMNS)
+    assert "20" in text[2] and "low" in text[2]
