@@ -174,10 +174,25 @@ def run_signoff(bench, name, crossing):
     folder = runs[0].parent
     text = runs[0].read_text()
     if proc.returncode != 0:
-        tail = (proc.stdout + proc.stderr).strip().splitlines()[-1:]
-        raise CrossingError(f"signoff sim {bench.signoff} exited {proc.returncode}: {' '.join(tail)}",
-                            spice.figures(text), folder)
+        unexplained = signoff_trouble(proc.stdout + proc.stderr, bench.signoff)
+        if unexplained:
+            raise CrossingError(f"signoff sim {bench.signoff} exited {proc.returncode}: {unexplained[-1]}",
+                                spice.figures(text), folder)
     return read_figures(text, f"{bench.signoff} at {name}"), folder
+
+
+def signoff_trouble(text, bench):
+    """Lines of signoff sim's output other than the bench's figures and its rows' verdicts.
+
+    signoff sim exits non-zero where a row misses, so only a line beyond those marks a failed run.
+    """
+    found = []
+    for line in text.strip().splitlines():
+        if "exited with" in line or "timed out" in line:
+            found.append(line.strip())
+        elif not (line.startswith(f"{bench} ") or line.startswith("row ") or line.startswith("Not a sign-off")):
+            found.append(line.strip())
+    return found
 
 
 def run_command(command, env, folder, source):
