@@ -85,6 +85,7 @@ def test_passive_swaps_of_signoff_benches_run_after_signoff_runs():
     assert later and all(bench.signoff and crossings.CROSSINGS[name].passives for bench, name in later)
     assert not any(bench.signoff and crossings.CROSSINGS[name].passives for bench, name in first)
     assert len(first) + len(later) == len(crossings.BENCHES) * len(crossings.CROSSINGS)
+    assert first[0][0].name == "dcc" and first[-1][0].name == "bias"
 
 
 # rows and output
