@@ -1940,3 +1940,52 @@ Watchdog tripped with a fast pclk
    400 MHz set clk_missing and lol with ``clk8`` running in the run of 18:36 UTC. The
    heartbeat is now the Gray code of bits 3 and 2, which steps every 4 cycles while each bit
    still holds for 8, and the case holds at 200 and 400 MHz.
+
+Crossings
+---------
+
+Figures in this section come from ``make crossings`` (``benches/crossings.py``) on
+2026-12-24, whose runs ``doc/crossings.rst`` names, and from runs by hand on copies outside
+the tree where an entry says so.
+
+A missed row read as a failed run
+   signoff sim exits non-zero where a row misses as well as where its bench fails. The
+   first crossings run therefore counted the line runs at ss, 1.71 V, -40 C and at ff,
+   1.71 V, 125 C as failed, although both printed every figure and missed only
+   line_rise_fall. The script now counts a signoff run as failed only where signoff prints
+   more than the bench's figures and its rows' verdicts.
+
+Bias current spread over the crossings
+   The beta multiplier gave 20.0, 20.3 and 20.2 uA at tt, ss and ff, but 12.9 uA at ss and
+   -40 C, 30.1 uA at ff, 1.71 V and 125 C, 32.3 uA at ss with the kit's resistors and
+   capacitors low and 12.5 uA at ff with them high. Its current falls with the resistor and
+   rises with temperature, and the sign-off corners pair the high resistor with 125 C and the
+   low one with -40 C, so the two cancel there and add at the crossings. The pump, the DCC
+   and the sensor mirror this current. The DCC's bandwidth fell to 1/1160 of the input at ff
+   with high passives and 500 MHz, where a 40% input settled 1056 ns after enable against
+   the 1.0 us duty wait. The bias was not changed.
+
+DCC range at ff, low supply and 125 C
+   At ff, 1.71 V and 125 C the DCC left lane 0's i at 48.31% from a 40% input and 51.88%
+   from a 60% input at 500 MHz, with vdcc at 1.24 and 0.47 V after 1.2 us and still moving
+   by 7 and 1 mV in the last 200 ns while the duty stood still, so the adjuster had run out
+   of range. At ss with low passives a 60% input at 500 MHz ended at 51.95% with vdcc at
+   0.48 V. At ff and 1.89 V the same inputs reach 50% at 1.19 and 0.51 V. The adjuster was
+   not changed.
+
+Lane rise and fall at ss and -40 C
+   A lane chain's rising delay ran 8.41 ps longer than its falling delay at ss, 1.71 V and
+   -40 C, against 5 ps (lane bench, no mismatch), where it reads +0.26 ps at ss and 125 C.
+   The chain is sized for equal rise and fall at ss and 125 C, and at -40 C its pfets lose
+   more drive than its nfets. The same difference shortened both lane 0 outputs at the
+   crossing, so the DCC, which balances i against ib, held i at 48.86 to 49.55% and ib at
+   49.44 to 49.52% in the three cases that printed. On a copy of the chain with the output pfet widened by 7% (24.3 um), the
+   difference read +4.32 ps at ss and -40 C, -3.24 ps at ss, -0.97 ps at tt, +0.49 ps at ff
+   and -0.33 ps at ff, 1.71 V and 125 C (lane bench by hand, no mismatch). The chain was not
+   changed.
+
+A DCC case that gave no time constant
+   At ss and -40 C the DCC bench lost its 40%, 500 MHz case, because the input buffer at the
+   mid-supply preset already gave 48.3% at enable, so the error never spanned the bench's
+   fit band of 0.1 to 2%. The case's duty and settling were not printed. The waveform read
+   by hand settles to 49.4% in the last 100 ns with vdcc at 0.851 V.
