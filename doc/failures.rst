@@ -1989,3 +1989,21 @@ A DCC case that gave no time constant
    mid-supply preset already gave 48.3% at enable, so the error never spanned the bench's
    fit band of 0.1 to 2%. The case's duty and settling were not printed. The waveform read
    by hand settles to 49.4% in the last 100 ns with vdcc at 0.851 V.
+
+Input buffer bench capped before vdcc went flat
+   The input-buffer bench stopped at its cap of 40 cycles at ss and -40 C and at ff, 1.71 V
+   and 125 C at 500 MHz, and at ss with low passives at 800 MHz, with vdcc still moving by
+   more than 0.5 mV a block. It starts vdcc at the sign-off corner's settled level, which is
+   not the crossing's own. On a copy of the bench outside the tree with a cap of 200 cycles,
+   vdcc went flat after 63, 49 and 87 cycles at 0.816, 0.983 and 0.821 V, and the skew read
+   1.14, 1.72 and 1.45 degrees (by hand, 2026-12-24 06:22 UTC). The bench was not changed.
+
+Sensor offset with low passives
+   At seed 1 the sensor's residual after the rotation moved from -0.871 degree at ss to
+   -1.389 degrees at ss with low passives (swap 0 from -2.334 to -2.768 degrees, swap 1
+   from +0.592 to -0.009), beyond the -0.91 to +0.79 degree that three seeds gave at the
+   sign-off corners. At ff it moved from +0.040 to -0.366 degree with high passives, and at
+   ss and -40 C and ff, 1.71 V and 125 C it read +0.053 and +0.029 degree. The reference
+   runs at ss and ff were made by hand with the same part and seed. The latch filters'
+   resistors and capacitors are the only passives that the corner moves in the block, and
+   the cause was not found.

@@ -1,0 +1,161 @@
+Crossings
+=========
+
+The sign-off corners pair the slow process with 1.71 V, 125 C and the kit's resistors and
+capacitors high, and the fast process with 1.89 V, -40 C and them low. The specification's
+ranges (1.71 to 1.89 V, -40 to 125 C) also allow the four crossings below, at which each
+block's shortest bench was run once, outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - Resistors and capacitors
+   * - slow_cold
+     - ss
+     - 1.71 V
+     - -40 C
+     - high, as at ss
+   * - fast_hot_low_supply
+     - ff
+     - 1.71 V
+     - 125 C
+     - low, as at ff
+   * - slow_passives_low
+     - ss
+     - 1.71 V
+     - 125 C
+     - low
+   * - fast_passives_high
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+
+Runs
+----
+
+``make crossings`` runs ``benches/crossings.py``, three jobs at a time, and writes every
+figure of every run to ``doc/crossings.csv`` with the limit of the row that carries it and
+its verdict (pass, miss, no row, or failed with the bench's error). The figures below come
+from its run of 2026-12-24 from 06:25 UTC at commit e8f9b8e, which took 36 minutes on three
+cores. The line ran on its extraction (Magic, capacitance only) and every other block on its
+schematic. The benches that ``signoff/simq.toml`` holds ran under ``signoff sim`` with
+``--at vdd`` and ``--at temp`` and no mismatch samples. At the two passive swaps, which signoff sim can't set, the same
+bench command ran with signoff's cells from its run at the same process and a header that
+differs from the corner's own only in the kit's res and cap files. The benches run by hand
+took the supply, temperature and passive corner on their command lines.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Bench
+     - Netlist
+     - Minutes a crossing
+   * - simq_bias
+     - ``benches/deck.py benches/bias.sp``
+     - schematic
+     - 0.1
+   * - simq_inbuf
+     - inbuf, both rates, no mismatch
+     - schematic, with the extracted line
+     - 0.9 to 2.6
+   * - simq_dcc
+     - ``benches/dcc.py``, 40 and 60% inputs at 500 and 800 MHz
+     - schematic
+     - 11.3 to 12.8
+   * - simq_delay_line
+     - line
+     - extracted line
+     - 4.0 to 5.4
+   * - simq_detector, simq_charge_pump
+     - ``benches/pump.py``
+     - schematic
+     - 0.6 to 2.6
+   * - simq_sense
+     - ``benches/sense.py``, thresholds of both swap states, seed 1, 800 MHz
+     - schematic
+     - 1.0 to 1.5
+   * - simq_lane_buffer
+     - lane, no mismatch
+     - schematic
+     - 0.1
+   * - simq_div8
+     - powerup
+     - schematic
+     - 1.6 to 2.2
+
+Results
+-------
+
+The line held every range row at every crossing. Its lowest f_high_mhz was 844.5 MHz at
+slow_cold and its highest f_low_mhz 359.6 MHz at fast_passives_high, band_overlap stayed at
+74.1% or more and false_lock_margin at 14.96% or more (slow_cold). The power-up bench gave 6
+clk8 edges at every crossing. The blocks below stopped working or missed a row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Crossing
+     - Figure
+     - Cause
+   * - simq_bias (and every block it feeds)
+     - all four
+     - reference current 12.9, 30.1, 32.3 and 12.5 uA at slow_cold, fast_hot_low_supply,
+       slow_passives_low and fast_passives_high, against 20.0 to 20.3 uA at tt, ss and ff
+     - the beta multiplier's current falls with the resistor and rises with temperature, and
+       only the sign-off corners pair the two so that they cancel
+   * - simq_dcc
+     - fast_hot_low_supply
+     - lane 0's i at 48.31% from a 40% input and 51.88% from a 60% input at 500 MHz
+     - the adjuster runs out of range (vdcc 1.24 and 0.47 V, the duty no longer moving)
+   * - simq_dcc
+     - slow_passives_low
+     - i at 51.95% from a 60% input at 500 MHz
+     - as above, vdcc at 0.48 V
+   * - simq_dcc
+     - fast_passives_high
+     - a 40% input at 500 MHz settles 1056 ns after enable (f_bw/f_in 1/1160), past the
+       1.0 us duty wait
+     - the DCC's current follows the bias current, 12.5 uA here
+   * - simq_dcc
+     - slow_cold
+     - the 40%, 500 MHz case gave no figure (the bench failed), and i read 48.86 to 49.55%
+       in the other cases
+     - the bench's fit needs a larger starting error, and the lanes' rise and fall
+       difference below shortens every output
+   * - simq_lane_buffer
+     - slow_cold
+     - lane_rise_fall 8.406 ps against 5 ps
+     - the chain is balanced at ss and 125 C, and its pfets lose more drive at -40 C
+   * - simq_delay_line
+     - all four
+     - line_rise_fall 1.972, 1.558, 0.806 and 1.547% against 0.3%
+     - as at every sign-off corner
+   * - simq_inbuf
+     - all four
+     - inbuf_skew 1.79 and 2.74 degrees at 800 MHz at slow_cold and fast_hot_low_supply,
+       1.59 degrees at fast_passives_high, against 0.2 degree
+     - as at every sign-off corner, larger at low supply and 125 C
+   * - simq_inbuf
+     - slow_cold, fast_hot_low_supply (500 MHz), slow_passives_low (800 MHz)
+     - the bench failed, vdcc not flat within its 40 cycles
+     - the bench starts vdcc at the sign-off corner's settled level; with a 200-cycle cap
+       (a copy outside the tree) vdcc went flat after 49 to 87 cycles and the skew read 1.14
+       to 1.72 degrees
+   * - simq_sense
+     - slow_passives_low
+     - residual -1.389 degrees (swap 0 offset -2.768 degrees) at seed 1, against -0.871
+       (-2.334) at ss with the same seed (by hand, 06:20 UTC)
+     - not found; the latch's filters are the block's only resistors and capacitors
+
+The pump bench stayed monotonic with an up and down mismatch of 0.16 to 1.38% over the inner
+taps at every crossing, and its trim LSB read 0.415 to 0.465% of the pump current. Its
+reference is an ideal 20 uA, so its figures leave out the bias current's spread, which
+moves the pump current and the loop bandwidth with it. The model bench was not run at the
+crossings.
