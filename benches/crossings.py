@@ -23,7 +23,7 @@ CONFIG = ROOT / "signoff" / "simq.toml"
 CSV = ROOT / "doc" / "crossings.csv"
 FOLDER = ROOT / "build" / "crossings"
 PYTHON = sys.executable or "python3"
-# signoff's runs count as ngspice processes, so three jobs at a time use the three cores allowed
+# every job, signoff's runs included, holds one ngspice process at a time
 JOBS = 3
 
 

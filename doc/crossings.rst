@@ -110,6 +110,16 @@ clk8 edges at every crossing. The blocks below stopped working or missed a row.
        slow_passives_low and fast_passives_high, against 20.0 to 20.3 uA at tt, ss and ff
      - the beta multiplier's current falls with the resistor and rises with temperature, and
        only the sign-off corners pair the two so that they cancel
+   * - loop (model)
+     - fast_passives_high
+     - bw_ratio_min 0.0074 and bw_ratio_max 0.0092 against at least 0.01 (bandwidth_low)
+     - the pump current follows the bias current (fitted 48 to 107 uA), and the loop
+       capacitor is at its high corner
+   * - loop (model)
+     - slow_passives_low
+     - bw_ratio_min 0.060 and bw_ratio_max 0.088 against at most 0.05 (bandwidth_high), the
+       step response ringing at 17 of 31 rates
+     - as above, with the pump at 246 to 326 uA and the capacitor at its low corner
    * - simq_dcc
      - fast_hot_low_supply
      - lane 0's i at 48.31% from a 40% input and 51.88% from a 60% input at 500 MHz
@@ -154,8 +164,10 @@ clk8 edges at every crossing. The blocks below stopped working or missed a row.
        (-2.334) at ss with the same seed (by hand, 06:20 UTC)
      - not found; the latch's filters are the block's only resistors and capacitors
 
-The pump bench stayed monotonic with an up and down mismatch of 0.16 to 1.38% over the inner
-taps at every crossing, and its trim LSB read 0.415 to 0.465% of the pump current. Its
-reference is an ideal 20 uA, so its figures leave out the bias current's spread, which
-moves the pump current and the loop bandwidth with it. The model bench was not run at the
-crossings.
+The two loop rows come from the model bench, which is no block bench and is not part of
+``make crossings``. It was run by hand at the two passive swaps alone (2026-12-24 from 07:02
+UTC), with the same kind of header and the blocks' netlists with the extracted line, and its
+model was fitted to block simulations at that crossing. The pump bench stayed monotonic with
+an up and down mismatch of 0.16 to 1.38% over the inner taps at every crossing, and its trim
+LSB read 0.415 to 0.465% of the pump current. Its reference is an ideal 20 uA, so its
+figures leave out the bias current's spread.

@@ -2007,3 +2007,15 @@ Sensor offset with low passives
    runs at ss and ff were made by hand with the same part and seed. The latch filters'
    resistors and capacitors are the only passives that the corner moves in the block, and
    the cause was not found.
+
+Loop bandwidth out of its window with the passives swapped
+   The model bench, run by hand on a header that swaps only the kit's res and cap files and
+   on the blocks' netlists with the extracted line (2026-12-24 from 07:02 UTC, model fitted to
+   that crossing's block simulations), gave bw_ratio_min 0.0074 and bw_ratio_max 0.0092 at ff
+   with high passives, below the 0.01 of bandwidth_low at every rate, and 0.060 and 0.088 at
+   ss with low passives, above the 0.05 of bandwidth_high at every rate, with the model's step
+   response ringing at 17 of its 31 rates. The fitted pump current ran 48 to 107 uA and 246 to
+   326 uA and the loop capacitance 1.69 and 1.41 pF. The pump mirrors the bias current
+   (12.5 and 32.3 uA there), and the loop capacitor follows the capacitor corner, so both
+   move the bandwidth the same way. At the sign-off corners the rows read 0.0129 to 0.0391.
+   Both runs locked, and the cold start read 7.239 us. Nothing was changed.
