@@ -148,6 +148,12 @@ clk8 edges at every crossing. The blocks below stopped working or missed a row.
      - line_rise_fall 1.972, 1.558, 0.806 and 1.547% against 0.3%
      - as at every sign-off corner
    * - simq_inbuf
+     - slow_cold
+     - at 800 MHz with vdcc held, i toggles only at 0.7 and 0.9 V with a 45% input and not
+       at 0.9 V with a 55% input (the model bench's duty fit, which then stopped)
+     - likely the stall known at ss and 125 C, where the weak edge's floor current can't finish
+       the adjusted node's ramp in a half period; not checked at -40 C
+   * - simq_inbuf
      - all four
      - inbuf_skew 1.79 and 2.74 degrees at 800 MHz at slow_cold and fast_hot_low_supply,
        1.59 degrees at fast_passives_high, against 0.2 degree
@@ -167,7 +173,9 @@ clk8 edges at every crossing. The blocks below stopped working or missed a row.
 The two loop rows come from the model bench, which is no block bench and is not part of
 ``make crossings``. It was run by hand at the two passive swaps alone (2026-12-24 from 07:02
 UTC), with the same kind of header and the blocks' netlists with the extracted line, and its
-model was fitted to block simulations at that crossing. The pump bench stayed monotonic with
+model was fitted to block simulations at that crossing. Under signoff sim at slow_cold
+(from 07:15 UTC) it stopped in its input-buffer fit, which gave the stuck input buffer
+above. The pump bench stayed monotonic with
 an up and down mismatch of 0.16 to 1.38% over the inner taps at every crossing, and its trim
 LSB read 0.415 to 0.465% of the pump current. Its reference is an ideal 20 uA, so its
 figures leave out the bias current's spread.

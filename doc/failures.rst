@@ -2019,3 +2019,13 @@ Loop bandwidth out of its window with the passives swapped
    (12.5 and 32.3 uA there), and the loop capacitor follows the capacitor corner, so both
    move the bandwidth the same way. At the sign-off corners the rows read 0.0129 to 0.0391.
    Both runs locked, and the cold start read 7.239 us. Nothing was changed.
+
+Input buffer stuck at ss and -40 C and 800 MHz
+   The model bench under signoff sim at ss, 1.71 V and -40 C (2026-12-24 from 07:15 UTC)
+   stopped in its duty fit, because lane 0's i did not toggle at 800 MHz. With vdcc held and
+   a 45% input, i toggled at 0.7 and 0.9 V and stood still at 0.5 V (low) and at 1.1 and
+   1.3 V (high), and with a 55% input it stood high at 0.9 V. At 500 MHz it toggled at every
+   point from 0.5 to 1.3 V. The DCC bench at the same crossing settled with vdcc at 0.68 to
+   0.81 V at 800 MHz, inside that window, so the closed DCC kept i running from its
+   mid-supply preset. The window is narrower than at ss and 125 C (inbuf_toggle), and the
+   adjuster was not changed.
