@@ -120,6 +120,12 @@ clk8 edges at every crossing. The blocks below stopped working or missed a row.
      - bw_ratio_min 0.060 and bw_ratio_max 0.088 against at most 0.05 (bandwidth_high), the
        step response ringing at 17 of 31 rates
      - as above, with the pump at 246 to 326 uA and the capacitor at its low corner
+   * - loop (model)
+     - fast_hot_low_supply
+     - bw_ratio_min 0.0566 and bw_ratio_max 0.0694 against at most 0.05 (bandwidth_high),
+       ringing at 30 of 31 rates; cold start 7.847 us, ending at trim code 7 with a fitted
+       detector offset of 5.28 degrees
+     - the pump at 163 to 318 uA with the bias at 30.1 uA; the offset's cause was not found
    * - simq_dcc
      - fast_hot_low_supply
      - lane 0's i at 48.31% from a 40% input and 51.88% from a 60% input at 500 MHz
@@ -170,12 +176,12 @@ clk8 edges at every crossing. The blocks below stopped working or missed a row.
        (-2.334) at ss with the same seed (by hand, 06:20 UTC)
      - not found; the latch's filters are the block's only resistors and capacitors
 
-The two loop rows come from the model bench, which is no block bench and is not part of
-``make crossings``. It was run by hand at the two passive swaps alone (2026-12-24 from 07:02
+The loop rows come from the model bench, which is no block bench and is not part of
+``make crossings``. It was run by hand at the two passive swaps (2026-12-24 from 07:02
 UTC), with the same kind of header and the blocks' netlists with the extracted line, and its
-model was fitted to block simulations at that crossing. Under signoff sim at slow_cold
-(from 07:15 UTC) it stopped in its input-buffer fit, which gave the stuck input buffer
-above. The pump bench stayed monotonic with
+model was fitted to block simulations at that crossing. It was also run under signoff sim
+at fast_hot_low_supply and slow_cold (from 07:15 UTC), and at slow_cold it stopped in its
+input-buffer fit, which gave the stuck input buffer above. The pump bench stayed monotonic with
 an up and down mismatch of 0.16 to 1.38% over the inner taps at every crossing, and its trim
 LSB read 0.415 to 0.465% of the pump current. Its reference is an ideal 20 uA, so its
 figures leave out the bias current's spread.

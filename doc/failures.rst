@@ -2018,7 +2018,11 @@ Loop bandwidth out of its window with the passives swapped
    326 uA and the loop capacitance 1.69 and 1.41 pF. The pump mirrors the bias current
    (12.5 and 32.3 uA there), and the loop capacitor follows the capacitor corner, so both
    move the bandwidth the same way. At the sign-off corners the rows read 0.0129 to 0.0391.
-   Both runs locked, and the cold start read 7.239 us. Nothing was changed.
+   Both runs locked, and the cold start read 7.239 us. Under signoff sim at ff, 1.71 V and
+   125 C (from 07:15 UTC) the bench read 0.0566 to 0.0694, ringing at 30 of 31 rates, with
+   the pump at 163 to 318 uA and the bias at 30.1 uA, and its cold start took 7.847 us and
+   ended at trim code 7, an end code, with a fitted detector offset of 5.28 degrees against
+   the trim's span of -3.2 to +2.8 degrees. Nothing was changed.
 
 Input buffer stuck at ss and -40 C and 800 MHz
    The model bench under signoff sim at ss, 1.71 V and -40 C (2026-12-24 from 07:15 UTC)
