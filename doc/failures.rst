@@ -2064,3 +2064,96 @@ Run time over its budget
    against the 3 minutes planned. Group sharing is already at its bound, since every group
    holds one kick that reaches q and one that reaches qb, and a 40-cycle trial showed the
    kicks add only 12% to a cycle's cost, so the time is the core deck's own.
+
+Crossings
+---------
+
+Figures in this section come from ``make crossings`` (``benches/crossings.py``) on
+2026-12-24, whose runs ``doc/crossings.rst`` names, and from runs by hand on copies outside
+the tree where an entry says so.
+
+A missed row read as a failed run
+   signoff sim exits non-zero where a row misses as well as where its bench fails. The
+   first crossings run therefore counted the line runs at ss, 1.71 V, -40 C and at ff,
+   1.71 V, 125 C as failed, although both printed every figure and missed only
+   line_rise_fall. The script now counts a signoff run as failed only where signoff prints
+   more than the bench's figures and its rows' verdicts.
+
+Bias current spread over the crossings
+   The beta multiplier gave 20.0, 20.3 and 20.2 uA at tt, ss and ff, but 12.9 uA at ss and
+   -40 C, 30.1 uA at ff, 1.71 V and 125 C, 32.3 uA at ss with the kit's resistors and
+   capacitors low and 12.5 uA at ff with them high. Its current falls with the resistor and
+   rises with temperature, and the sign-off corners pair the high resistor with 125 C and the
+   low one with -40 C, so the two cancel there and add at the crossings. The pump, the DCC
+   and the sensor mirror this current. The DCC's bandwidth fell to 1/1160 of the input at ff
+   with high passives and 500 MHz, where a 40% input settled 1056 ns after enable against
+   the 1.0 us duty wait. The bias was not changed.
+
+DCC range at ff, low supply and 125 C
+   At ff, 1.71 V and 125 C the DCC left lane 0's i at 48.31% from a 40% input and 51.88%
+   from a 60% input at 500 MHz, with vdcc at 1.24 and 0.47 V after 1.2 us and still moving
+   by 7 and 1 mV in the last 200 ns while the duty stood still, so the adjuster had run out
+   of range. At ss with low passives a 60% input at 500 MHz ended at 51.95% with vdcc at
+   0.48 V. At ff and 1.89 V the same inputs reach 50% at 1.19 and 0.51 V. The adjuster was
+   not changed.
+
+Lane rise and fall at ss and -40 C
+   A lane chain's rising delay ran 8.41 ps longer than its falling delay at ss, 1.71 V and
+   -40 C, against 5 ps (lane bench, no mismatch), where it reads +0.26 ps at ss and 125 C.
+   The chain is sized for equal rise and fall at ss and 125 C, and at -40 C its pfets lose
+   more drive than its nfets. The same difference shortened both lane 0 outputs at the
+   crossing, so the DCC, which balances i against ib, held i at 48.86 to 49.55% and ib at
+   49.44 to 49.52% in the three cases that printed. On a copy of the chain with the output pfet widened by 7% (24.3 um), the
+   difference read +4.32 ps at ss and -40 C, -3.24 ps at ss, -0.97 ps at tt, +0.49 ps at ff
+   and -0.33 ps at ff, 1.71 V and 125 C (lane bench by hand, no mismatch). The chain was not
+   changed.
+
+A DCC case that gave no time constant
+   At ss and -40 C the DCC bench lost its 40%, 500 MHz case, because the input buffer at the
+   mid-supply preset already gave 48.3% at enable, so the error never spanned the bench's
+   fit band of 0.1 to 2%. The case's duty and settling were not printed. The waveform read
+   by hand settles to 49.4% in the last 100 ns with vdcc at 0.851 V.
+
+Input buffer bench capped before vdcc went flat
+   The input-buffer bench stopped at its cap of 40 cycles at ss and -40 C and at ff, 1.71 V
+   and 125 C at 500 MHz, and at ss with low passives at 800 MHz, with vdcc still moving by
+   more than 0.5 mV a block. It starts vdcc at the sign-off corner's settled level, which is
+   not the crossing's own. On a copy of the bench outside the tree with a cap of 200 cycles,
+   vdcc went flat after 63, 49 and 87 cycles at 0.816, 0.983 and 0.821 V, and the skew read
+   1.14, 1.72 and 1.45 degrees (by hand, 2026-12-24 06:22 UTC). The bench was not changed.
+
+Sensor offset with low passives
+   At seed 1 the sensor's residual after the rotation moved from -0.871 degree at ss to
+   -1.389 degrees at ss with low passives (swap 0 from -2.334 to -2.768 degrees, swap 1
+   from +0.592 to -0.009), beyond the -0.91 to +0.79 degree that three seeds gave at the
+   sign-off corners. At ff it moved from +0.040 to -0.366 degree with high passives, and at
+   ss and -40 C and ff, 1.71 V and 125 C it read +0.053 and +0.029 degree. The reference
+   runs at ss and ff were made by hand with the same part and seed. The latch filters'
+   resistors and capacitors are the only passives that the corner moves in the block, and
+   the cause was not found.
+
+Loop bandwidth out of its window with the passives swapped
+   The model bench, run by hand on a header that swaps only the kit's res and cap files and
+   on the blocks' netlists with the extracted line (2026-12-24 from 07:02 UTC, model fitted to
+   that crossing's block simulations), gave bw_ratio_min 0.0074 and bw_ratio_max 0.0092 at ff
+   with high passives, below the 0.01 of bandwidth_low at every rate, and 0.060 and 0.088 at
+   ss with low passives, above the 0.05 of bandwidth_high at every rate, with the model's step
+   response ringing at 17 of its 31 rates. The fitted pump current ran 48 to 107 uA and 246 to
+   326 uA and the loop capacitance 1.69 and 1.41 pF. The pump mirrors the bias current
+   (12.5 and 32.3 uA there), and the loop capacitor follows the capacitor corner, so both
+   move the bandwidth the same way. At the sign-off corners the rows read 0.0129 to 0.0391.
+   Both runs locked, and the cold start read 7.239 us. Under signoff sim at ff, 1.71 V and
+   125 C (from 07:15 UTC) the bench read 0.0566 to 0.0694, ringing at 30 of 31 rates, with
+   the pump at 163 to 318 uA and the bias at 30.1 uA, and its cold start took 7.847 us and
+   ended at trim code 7, an end code, with a fitted detector offset of 5.28 degrees against
+   the trim's span of -3.2 to +2.8 degrees. Nothing was changed.
+
+Input buffer stuck at ss and -40 C and 800 MHz
+   The model bench under signoff sim at ss, 1.71 V and -40 C (2026-12-24 from 07:15 UTC)
+   stopped in its duty fit, because lane 0's i did not toggle at 800 MHz. With vdcc held and
+   a 45% input, i toggled at 0.7 and 0.9 V and stood still at 0.5 V (low) and at 1.1 and
+   1.3 V (high), and with a 55% input it stood high at 0.9 V. At 500 MHz it toggled at every
+   point from 0.5 to 1.3 V. The DCC bench at the same crossing settled with vdcc at 0.68 to
+   0.81 V at 800 MHz, inside that window, so the closed DCC kept i running from its
+   mid-supply preset. The window is narrower than at ss and 125 C (inbuf_toggle), and the
+   adjuster was not changed.
