@@ -17,7 +17,9 @@ that part is listed in ``signoff/pending``. The line, psij, rj, power, loop, lan
 input-buffer, power-up, model, logic, flow and quad benches run in CI through ``signoff run``, with
 the drawn line's DRC, LVS and fast-stage bench, and the estimator's, model's
 and logic's tests through pytest. The bias, input buffer, DCC, pump and sensor benches run by
-hand with ``make blocks`` and ``make sense``, and the trim_live bench with ``make trim_live``.
+hand with ``make blocks`` and ``make sense``, the trim_live bench with ``make trim_live``, and
+each block's shortest bench at the crossings of the supply and temperature ranges with ``make
+crossings``.
 
 .. list-table::
    :header-rows: 1

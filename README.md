@@ -206,7 +206,11 @@ bench at `CORNER` and `SEED`, about 14 minutes a sample at tt), `make plots` (th
 live trim search in d_cosim, about 30 minutes), `make sw` (the C bring-up code in `sw/` as
 `build/sw/libsimq.so`, which the logic bench also builds from source in its run folder) and
 `make flow` (the logic through the kit's stock OpenROAD flow in `build/flow`, printing its
-slack at the slow and fast corners, routing violations and power). Every committed preset and fit records a
+slack at the slow and fast corners, routing violations and power), `make rj` and `make
+phase_noise` (the random-jitter bench at `CORNER` by hand, and its phase-noise plot) and `make
+crossings` (each block's shortest bench once at the four crossings of the supply and
+temperature ranges and the passive swaps, about 36 minutes on three cores, into
+`doc/crossings.csv`). Every committed preset and fit records a
 digest of each file it was simulated from, and a test fails when one of them differs from
 the tree.
 
@@ -232,5 +236,7 @@ rising edge of clk8.
 `doc/datasheet.rst` is the datasheet, with its results table written by `doc/results.py`
 from a CI run's sign-off report. `doc/design_review.rst` keeps the findings of the plan's
 reviews with the test or run that covers each, `doc/logic.rst` the logic's ports, registers,
-sequence, bring-up code and physical design, and `doc/failures.rst` the design failures met,
-with cause and fix.
+sequence, bring-up code and physical design, `doc/random_jitter.rst` the random-jitter
+estimate's method and what it leaves out, `doc/crossings.rst` the runs at the crossings of the
+supply and temperature ranges and every block that missed there, and `doc/failures.rst` the
+design failures met, with cause and fix.
