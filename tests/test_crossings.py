@@ -15,25 +15,21 @@ def result(name, bench, figures, error=""):
     return crossings.Result(name, bench, figures=figures, error=error)
 
 
-# judging against a row
+# signoff sim's verdicts
 
-def test_lone_min_and_max():
-    assert crossings.judge(4.0, {"name": "a", "min": 5}) == "miss"
-    assert crossings.judge(10.0, {"name": "a", "min": 5}) == "pass"
-    assert crossings.judge(600.0, {"name": "b", "max": 500}) == "miss"
-    assert crossings.judge(300.0, {"name": "b", "max": 500}) == "pass"
-
-
-def test_both_limits_either_side():
-    row = {"name": "c", "min": 1, "max": 2}
-    assert crossings.judge(0.5, row) == "miss"
-    assert crossings.judge(2.5, row) == "miss"
-    assert crossings.judge(1.5, row) == "pass"
+def test_verdicts_are_read_from_signoff_sims_rows():
+    text = ("line ss: f_low_mhz=520, f_high_mhz=900\n"
+            "row range_low, missed on the schematic: 520 MHz (at most 500) at ss\n"
+            "row range_high, met: 900 MHz (at least 800) at ss\n"
+            "row band_spacing, measured: 0.6 (no limit) at ss\n"
+            "row random_jitter, not measured: there is no [[bench]] named rj yet\n"
+            "Not a sign-off.\n")
+    assert crossings.verdicts(text) == {"range_low": "missed", "range_high": "met", "band_spacing": "measured",
+                                        "random_jitter": "not measured"}
 
 
-def test_missing_figure_misses_and_row_without_limit_is_reported():
-    assert crossings.judge(None, {"name": "a", "min": 5}) == "miss"
-    assert crossings.judge(1.0, {"name": "s", "stretch": True}) == "reported"
+def test_no_row_lines_give_no_verdicts():
+    assert crossings.verdicts("line ss: f_low_mhz=520\nNot a sign-off.\n") == {}
 
 
 # the passive swap's header
@@ -110,16 +106,22 @@ def test_output_without_figures_fails():
     assert crossings.read_figures("a = 1.5\nb = -2e-3\n", "bench") == {"a": 1.5, "b": -2e-3}
 
 
-def test_table_marks_each_figure_against_its_row():
+def test_table_takes_signoff_sims_verdict_and_leaves_other_runs_unjudged():
     limits = {"line.f_low_mhz": [{"name": "range_low", "max": 500}],
               "line.f_high_mhz": [{"name": "range_high", "min": 800}],
               "line.overlap_pct": [{"name": "band_overlap", "min": 10}]}
-    lines = crossings.table([result("slow_cold", "line", {"f_low_mhz": 520.0, "f_high_mhz": 900.0,
-                                                          "settled_cycles": 400.0})], limits)
+    judged = crossings.Result("slow_cold", "line", figures={"f_low_mhz": 520.0, "f_high_mhz": 900.0,
+                                                             "settled_cycles": 400.0},
+                              verdicts={"range_low": "missed", "range_high": "met"})
+    lines = crossings.table([judged], limits)
     status = {line["figure"]: line["status"] for line in lines}
-    assert status == {"f_low_mhz": "miss", "f_high_mhz": "pass", "overlap_pct": "miss",
+    assert status == {"f_low_mhz": "missed", "f_high_mhz": "met", "overlap_pct": "no verdict",
                       "settled_cycles": "no row"}
     assert all(line["passives"] == "high" and line["temp_c"] == "-40" for line in lines)
+    swapped = result("slow_passives_low", "line", {"f_low_mhz": 520.0})
+    lines = crossings.table([swapped], limits)
+    assert {line["figure"]: (line["status"], line["limit"]) for line in lines}["f_low_mhz"] == ("not judged",
+                                                                                              "<= 500")
 
 
 def test_table_keeps_a_failed_run():
