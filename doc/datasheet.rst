@@ -234,6 +234,31 @@ rows from the logic in Icarus. A missed row stands in ``signoff/pending`` with i
 
 .. include:: results.rst
 
+The random-jitter rows are estimates, because ngspice's devices are silent in transient. The
+rj bench reads each timing node's impulse sensitivity from small charge kicks in a transient
+and the current noise of the devices that drive it from ``.noise`` at the cycle's bias points,
+and integrates from 10 kHz to 100 MHz with the line's share through the loop's high-pass
+(``doc/random_jitter.rst`` gives the method and what it leaves out). The flow bench routes
+the logic with the kit's stock OpenROAD flow and times it at the slow and fast Liberty
+corners with a 5% derate (the logic chapter, Physical design). The logic's own power is
+reported beside the power row from the flow (``logic_power_mw``).
+
+Limitations
+-----------
+
+The rows marked missed stand in ``signoff/pending`` with their reasons. The quadrature and
+duty rows miss because the delay stage's rise and fall difference (``line_rise_fall``) lies
+outside every loop, the supply-jitter row because the input buffer and line have no filtered
+rail yet, and the model's agreement with the transistors because the model's pump is fitted
+with ``vctrl`` held. The input buffer's crossing skew gives no figure for one mismatch sample
+at each corner, whose ``vdcc`` does not settle within the bench's count.
+
+Between the characterised corners, the specification's ranges also allow slow process at
+-40 C, fast process at 1.71 V and 125 C, and each process with the other passive corner. At
+these crossings (``doc/crossings.rst``) the bias current spreads from 12.5 to 32.3 uA against
+about 20 uA at the characterised corners, and the loop bandwidth falls out of its window at
+three of the four. Each miss there stands in ``signoff/pending``.
+
 Plots
 -----
 
@@ -247,6 +272,11 @@ Plots
 
    Closed loop on transistors at tt and 800 MHz from a 30 degree error, extracted line, as
    the loop bench ran it in the CI run named in the title.
+
+.. figure:: plots/phase_noise_ss.png
+
+   Phase noise at lane 0's worst output by source at ss and 500 MHz, an estimate from charge
+   kicks and ``.noise`` on the rj bench's run named in the title.
 
 .. figure:: plots/layout.png
 
