@@ -146,7 +146,8 @@ def test_noise_listing_reads_and_splits_white_from_flicker(tmp_path):
 @pytest.mark.parametrize("text, message", [
     (None, "missing"),
     ("1e4 1e-12\n1e5 oops\n", "unparsed"),
-    ("1e4 1e-12 3\n1e5 1e-12\n", "expected frequency"),
+    ("1e4 1e-12 3\n1e5 1e-12 3\n", "expected frequency"),
+    ("1e4 1e-12 3\n1e5 1e-12\n", "unequal width"),
     ("1e4 1e-12\n", "fewer than two"),
     ("1e4 1e-12\n1e5 -1e-12\n", "not positive"),
     ("1e4 1e-12\n1e5 nan\n", "not finite"),

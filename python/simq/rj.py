@@ -12,6 +12,8 @@ from pathlib import Path
 
 import numpy as np
 
+from simq import spice
+
 BAND = (1e4, 1e8)
 BAND_POINTS = 400
 ALIAS_LIMIT = 200e9
@@ -257,19 +259,12 @@ def linearity(clean, kicked, single, double):
 def read_noise(path):
     """Frequency and one-sided density of an ngspice wrdata noise listing."""
     path = Path(path)
-    if not path.is_file():
-        raise RjError(f"{path}: noise listing missing")
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        parts = line.split()
-        if not parts:
-            continue
-        if len(parts) != 2:
-            raise RjError(f"{path}:{number}: expected frequency and density, got {line!r}")
-        try:
-            rows.append([float(part) for part in parts])
-        except ValueError as exc:
-            raise RjError(f"{path}:{number}: unparsed line {line!r}") from exc
+    try:
+        rows = spice.read_wrdata(path)
+    except spice.SimulationError as exc:
+        raise RjError(f"noise listing: {exc}") from exc
+    if len(rows[0]) != 2:
+        raise RjError(f"{path}: expected frequency and density, got {len(rows[0])} columns")
     if len(rows) < 2:
         raise RjError(f"{path}: fewer than two points")
     table = np.array(rows)
