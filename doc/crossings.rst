@@ -38,11 +38,15 @@ block's shortest bench was run once, outside CI.
 Runs
 ----
 
-``make crossings`` runs ``benches/crossings.py``, three jobs at a time, and writes every
-figure of every run to ``doc/crossings.csv`` with the limit of the row that carries it and
-its verdict (pass, miss, no row, or failed with the bench's error). The figures below come
-from its run of 2026-12-24 from 06:25 UTC at commit e8f9b8e, which took 36 minutes on three
-cores. The line ran on its extraction (Magic, capacitance only) and every other block on its
+``make crossings`` runs ``benches/crossings.py``, three jobs at a time unless ``--jobs`` says
+otherwise, and writes every figure of every run to ``doc/crossings.csv`` beside the limit of
+the row that carries it. Where ``signoff sim`` made the run, the status column holds its own
+verdict on the row ("no verdict" for rows with mismatch samples, which it skips without
+them). The runs that it can't make, the passive swaps and the benches run by hand, are marked
+"not judged", and their misses in the table below were labelled by reading each figure
+against its row's limit. The figures below come from its run of 2026-12-24 from 07:29 UTC at
+commit 6dc45fa, which took 21 minutes with five jobs at a time and gave every figure of the
+run from 06:25 UTC at commit e8f9b8e again unchanged. The line ran on its extraction (Magic, capacitance only) and every other block on its
 schematic. The benches that ``signoff/simq.toml`` holds ran under ``signoff sim`` with
 ``--at vdd`` and ``--at temp`` and no mismatch samples. At the two passive swaps, which signoff sim can't set, the same
 bench command ran with signoff's cells from its run at the same process and a header that
