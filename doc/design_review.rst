@@ -195,8 +195,9 @@ crossings``.
      - i and ib cross within 0.2 degree at every corner, and the latch sensor's trim halves
        what is left.
      - Now: row inbuf_skew (inbuf bench, five mismatch samples at tt, ss and ff, 500 and
-       800 MHz) and the quad bench, which measures QB after IB at every lane. Later: the
-       input-buffer bench at the crossings of the ranges (``crossings`` in ``signoff/pending``).
+       800 MHz) and the quad bench, which measures QB after IB at every lane, and the
+       input-buffer bench at the four crossings of the ranges (``make crossings``), which read
+       1.59 to 2.74 degrees where it settled (``crossing_inbuf_settling``).
    * - DR-18
      - Releasing preset steps vctrl down by 46 to 95 mV, and the cold-start margin rested on the
        plan's table alone.
