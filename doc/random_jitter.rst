@@ -149,4 +149,5 @@ plot shows it ahead of every other block over most of the band.
 
 .. image:: plots/phase_noise_ss.png
 
-The plot comes from ``doc/phase_noise.py`` on the ss run's recorded spectra.
+The CI run of 2026-12-24 from 07:52 UTC (commit a5d2801) gave the same three figures. The
+plot comes from ``doc/phase_noise.py`` on that run's recorded spectra at ss.

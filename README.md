@@ -48,8 +48,11 @@ run to the blocks' simulations, and logic_bench and logic_reset from the logic i
 Cells with mismatch samples give their range; a row's limit holds at every corner where its
 cells hold. The run ended SIGNOFF PASS for `signoff/delay_line.toml` and
 SIGNOFF OPEN for `signoff/simq.toml`, with the three planted faults caught and every failing
-row in `signoff/pending`. The next CI run (2026-12-24 from 01:57 UTC, commit d851f42), whose
-circuits and benches were the same, gave every figure again unchanged and the same verdicts.
+row in `signoff/pending`. The CI runs of 2026-12-24 from 01:57 UTC (commit d851f42) and from
+07:52 UTC (commit a5d2801), whose circuits were the same, gave every figure again unchanged and
+the same verdicts. The run of 07:52 UTC added the rj and flow benches, whose rows come from
+it, and the logic bench's bring-up cases. The datasheet (`doc/datasheet.rst`) gives the same
+figures from that run.
 
 The line bench reads every point at least ten cycles after a step and once three successive
 cycles' rise and fall delays each lie within 0.01% of the period, so line_rise_fall now reads
@@ -81,6 +84,8 @@ not mend it, and the model's pump, fitted with vctrl held, is the suspect.
 | cold_start (band search and trim, 500 MHz) | at most 8 us | 7.239 | 7.239 | 7.239 | model (model with logic) |
 | supply_jitter, 500 MHz | at most 40 ps pp | 44.81 | 47.49 | 45.48 | psij (extracted line) |
 | supply_jitter, 800 MHz | at most 40 ps pp | 41.7 | 44.47 | 33.42 | psij (extracted line) |
+| random_jitter (added, 10 kHz to 100 MHz, worst of lane 0, 500 MHz) | at most 4 ps rms | 0.5354 | 0.5588 | 0.5151 | rj (estimate from charge kicks and .noise, extracted line) |
+| random_jitter_stretch | at most 2.5 ps rms | 0.5354 | 0.5588 | 0.5151 | rj (as above) |
 | quadrature (worst edge of Q after I, QB after IB, four lanes) | at most 2 deg | 1.368 to 1.949 | 0.9748 to 2.127 | 1.168 to 2.819 | quad (extracted line) |
 | quadrature_untrimmed (stretch), before trim |  | 1.317 to 2.46 | 1.344 to 2.417 | 1.363 to 2.942 | quad (extracted line) |
 | duty_low (lowest of sixteen outputs) | at least 48.5% | 48.17 to 49.59 | 48.61 to 49.93 | 47.83 to 49.24 | quad (extracted line) |
@@ -94,6 +99,31 @@ not mend it, and the model's pump, fitted with vctrl held, is the suspect.
 | powerup_clk8 (clk8 edges after 2 us without input) | at least 5 | 6 | 6 | 6 | powerup (schematic, no line) |
 | logic_bench (failures) | 0 | 0 |  |  | logic (Icarus) |
 | logic_reset (unknown outputs after reset) | 0 | 0 |  |  | logic (Icarus) |
+| logic_setup_slack (routed logic, worst of the slow and fast Liberty corners, 5% derate) | at least 0 ns | 0.1283 |  |  | flow (OpenROAD, routed logic) |
+| logic_hold_slack (as above) | at least 0 ns | 0.0828 |  |  | flow (OpenROAD, routed logic) |
+| logic_route (routing DRC and antenna violations) | 0 | 0 |  |  | flow (OpenROAD, routed logic) |
+
+The rj bench estimates the random jitter that the input buffer, line, lane chains and pump
+with its bias add to lane 0's outputs at 500 MHz, because ngspice's devices are silent in
+transient. It kicks each timing node with 0.5 fC at twenty points across its two transitions
+and reads the output edges against a noiseless run on the same time grid, and `.noise` decks
+of the devices that drive each node, held at the transient's voltages, give their current
+noise. The line's share passes the loop's high-pass at f_in/100 and the pump's share its
+low-pass at f_in/20, and the shares add in power. The input buffer's flicker is the largest
+share at every corner. `doc/random_jitter.rst` gives the method and what it leaves out.
+
+The flow bench takes the logic through the kit's stock OpenROAD flow for sky130hd and times it
+at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate. The flow puts the
+logic's own power at 5.24 mW at the fast corner (clk8 at 100 MHz, pclk at 200 MHz), reported
+beside the power row. The logic bench also runs the C bring-up code (`sw/`) through cocotb,
+which calibrates and locks at tt, ss and ff at 500 and 800 MHz and answers band failure, trim
+failure, a stopped or absent clk8 and a time-out each with its error code, leaving CTRL at 0.
+
+At the crossings of the supply and temperature ranges (`make crossings`, 2026-12-24 from 07:29
+UTC, commit 6dc45fa) the line held every range row, but the bias current spread from 12.5 to
+32.3 uA against about 20 uA at the three corners. That took the model's loop bandwidth out of
+its window at both passive swaps and at ff with 1.71 V and 125 C (model bench by hand).
+`doc/crossings.rst` lists every block that missed there, and `signoff/pending` each miss.
 
 The psij bench drives a clean ck_in through 100 ohm and 20 fF into the input buffer, with
 vdcc held at its settled value, the line at its searched lock and all sixteen lanes with
@@ -137,32 +167,34 @@ and ff on the extraction against the 295 ps row. The extraction (capacitance onl
 25.8 fF of it on each starved node. `signoff/simq.toml` simulates the line from that
 extraction in every bench.
 
-Bench times in the CI run of 2026-12-24 from 01:57 UTC (eight runs at a time on 8 cores, with
+Bench times in the CI run of 2026-12-24 from 07:52 UTC (eight runs at a time on 8 cores, with
 nothing else running), from its run folders, as the wall time of each run summed over its
-runs:
+runs. Each rj run keeps two ngspice processes busy and the flow runs OpenROAD on two threads,
+so their cores are about twice their wall time:
 
-| Bench | Runs | Core-minutes | Longest run (min) |
+| Bench | Runs | Wall minutes summed | Longest run (min) |
 |---|---|---|---|
-| quad | 15 | 114.7 | 11.4 |
-| loop | 6 | 48.3 | 15.2 |
-| model | 3 | 27.5 | 9.8 |
-| psij | 6 | 17.9 | 3.5 |
-| inbuf | 15 | 15.8 | 2.1 |
-| line | 3 | 13.9 | 5.3 |
-| line_inner | 3 | 6.2 | 2.4 |
-| powerup | 3 | 5.9 | 2.4 |
-| power | 2 | 2.5 | 1.2 |
+| quad | 15 | 114.0 | 13.6 |
+| loop | 6 | 47.3 | 13.2 |
+| model | 3 | 31.1 | 11.1 |
+| rj | 3 | 27.8 (about 56 core-minutes) | 10.1 |
+| psij | 6 | 16.7 | 3.8 |
+| inbuf | 15 | 13.5 | 1.8 |
+| line | 3 | 12.8 | 4.8 |
+| line_inner | 3 | 6.7 | 2.5 |
+| powerup | 3 | 5.6 | 2.3 |
+| flow | 1 | 5.4 (about 11 core-minutes) | 5.4 |
+| power | 2 | 3.7 | 2.0 |
 | lane | 15 | 1.4 | 0.1 |
-| logic | 1 | 0.7 | 0.7 |
+| logic | 1 | 0.8 | 0.8 |
 | lane_chain | 30 | 0.6 | 0.0 |
-| planted fault band_weights (line_inner) | 3 | 9.6 | 3.8 |
-| planted fault loop_capacitor (model) | 3 | 26.7 | 9.8 |
-| planted fault logic_swap (logic) | 1 | 0.8 | 0.8 |
+| planted fault band_weights (line_inner) | 3 | 9.1 | |
+| planted fault loop_capacitor (model) | 3 | 26.6 | |
+| planted fault logic_swap (logic) | 1 | 0.9 | |
 
-The run took 55.3 minutes. The spec group took 36 minutes and about 255 core-minutes, and the
-planted faults 17 minutes and about 37 core-minutes more. The run of 2026-12-23 from 21:31
-UTC, with the same benches beside other work on the machine, took 70.9 minutes and about 370
-core-minutes. Either is far over the 150 core-minutes that CI must stay under for a 2-core
+The run took 59.1 minutes. The spec group took 40 minutes and the planted faults 17 minutes.
+By its run folders it cost about 324 core-minutes, or about 357 with the second process of
+each rj and flow run, far over the 150 core-minutes that CI must stay under for a 2-core
 machine to land it within its 120 minutes, so such a machine would not land this CI
 (`ci_time`). A quad sample at ff costs about twice a tt sample's time a cycle, and most of the
 extra Newton iterations come from the sensor's pulse generators at -40 C (`sense_pulse_cost`).
@@ -170,13 +202,15 @@ The line, model and loop benches grew with their settled delay tables.
 
 ![band tuning at tt](doc/plots/tuning_tt.png)
 ![lock transient at tt](doc/plots/lock_tt.png)
+![phase noise by source at ss](doc/plots/phase_noise_ss.png)
 
 ![delay line layout](doc/plots/layout.png)
 
-The tuning and lock plots come from `doc/plots.py`, drawn from the line bench's early table and
-the loop bench's waveform at tt (800 MHz for the loop) of the CI run of 2026-12-23 from 07:42
-UTC, on the extracted line, and have not been drawn again from the settled tables (`python3 doc/plots.py --line-table` and `--loop-wave` on that run's
-folders). The layout plot comes from `layout/plot.py` on the GDS that `make layout` draws.
+The tuning and lock plots come from `doc/plots.py`, drawn from the line bench's settled table
+and the loop bench's waveform at tt (800 MHz for the loop) of the CI run of 2026-12-24 from
+07:52 UTC, on the extracted line (`python3 doc/plots.py --line-table` and `--loop-wave` on
+that run's folders, `--run` naming it). The phase-noise plot comes from `doc/phase_noise.py`
+on the same run's rj folder at ss. The layout plot comes from `layout/plot.py` on the GDS that `make layout` draws.
 
 ## Use
 
