@@ -225,7 +225,9 @@ Results
 -------
 
 Every figure in the table comes from one CI run of the project's sign-off
-(``signoff run signoff/simq.toml``), named in the table's first line. The delay line is
+(``signoff run signoff/simq.toml``), the CI run of 2026-12-24 from 07:52 UTC at commit
+a5d2801 on 8 cores, which ended SIGNOFF OPEN with every missed row in ``signoff/pending`` and
+the three planted faults caught. The delay line is
 simulated from its extraction (Magic, capacitance only) and every other block from its
 schematic with junction areas and estimated wire loads. Rows with mismatch samples give the
 range over the samples. Rows ``bandwidth_low``, ``bandwidth_high`` and ``cold_start`` come
