@@ -328,13 +328,17 @@ def test_noise_deck_reads_a_resistor_current_noise(tmp_path):
         noise_deck.deck("t", "", {"n": ("n", [device], [])}, {"n": {"n": 0.5}})
 
 
-@pytest.fixture(scope="module")
-def bench():
-    path = Path(__file__).resolve().parents[1] / "benches" / "rj.py"
-    spec = importlib.util.spec_from_file_location("rj_bench", path)
+def script(folder, name, module_name):
+    path = Path(__file__).resolve().parents[1] / folder / name
+    spec = importlib.util.spec_from_file_location(module_name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
+
+
+@pytest.fixture(scope="module")
+def bench():
+    return script("benches", "rj.py", "rj_bench")
 
 
 @pytest.mark.parametrize("extracted", [False, True])
@@ -351,11 +355,7 @@ def test_nodes_that_share_a_cycle_reach_different_outputs(bench, extracted):
 
 @pytest.fixture(scope="module")
 def plot():
-    path = Path(__file__).resolve().parents[1] / "doc" / "phase_noise.py"
-    spec = importlib.util.spec_from_file_location("phase_noise", path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return script("doc", "phase_noise.py", "phase_noise")
 
 
 def test_phase_noise_plot_reads_the_recorded_spectra(plot, tmp_path):
