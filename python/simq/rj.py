@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from simq import spice
+from simq import psij, spice
 
 BAND = (1e4, 1e8)
 BAND_POINTS = 400
@@ -51,11 +51,11 @@ def _finite(time, voltage, name):
 
 
 def _cross(time, voltage, level, rising):
-    above = voltage >= level
-    index = np.nonzero((~above[:-1] & above[1:]) if rising else (above[:-1] & ~above[1:]))[0]
-    t0, t1 = time[index], time[index + 1]
-    v0, v1 = voltage[index], voltage[index + 1]
-    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    """Crossing times of a waveform that _finite has checked, none where it never crosses."""
+    try:
+        return psij.crossings(time, voltage, level, "rising" if rising else "falling")[0]
+    except psij.WaveformError:
+        return np.array([])
 
 
 def windows(time, voltage, low, high, begin, period, name, lead=0.25):
