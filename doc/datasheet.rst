@@ -191,7 +191,8 @@ is:
    writes CTRL with enable and start (and auto_restart or irq_en if chosen).
 2. The logic starts the bias, lets the DCC settle, searches the band, acquires, checks the
    guard taps and searches the trim in both swap states. At 500 MHz this takes 7.15 us at
-   the default timing.
+   the default timing, counted from the sequence's cycles (the model's cold start read
+   7.239 us in the CI run named under Results).
 3. The code polls STATUS a bounded number of times (20 polls 1 us apart cover a cold start
    with a guard move) and returns ``SIMQ_OK`` once locked and trim_done read together, with
    the found band, trim, t0 and t1.
@@ -257,7 +258,8 @@ at each corner, whose ``vdcc`` does not settle within the bench's count.
 
 Between the characterised corners, the specification's ranges also allow slow process at
 -40 C, fast process at 1.71 V and 125 C, and each process with the other passive corner. At
-these crossings (``doc/crossings.rst``) the bias current spreads from 12.5 to 32.3 uA against
+these crossings (``make crossings``, 2026-12-24 from 07:29 UTC, schematic blocks with the
+extracted line, and the model bench by hand, ``doc/crossings.rst``) the bias current spreads from 12.5 to 32.3 uA against
 about 20 uA at the characterised corners, and the loop bandwidth falls out of its window at
 three of the four. Each miss there stands in ``signoff/pending``.
 

@@ -2157,3 +2157,10 @@ Input buffer stuck at ss and -40 C and 800 MHz
    0.81 V at 800 MHz, inside that window, so the closed DCC kept i running from its
    mid-supply preset. The window is narrower than at ss and 125 C (inbuf_toggle), and the
    adjuster was not changed.
+
+Verdicts made by the crossings script
+   The first ``benches/crossings.py`` compared each figure with its row's limit itself and
+   wrote pass or miss, which repeats a check that signoff makes. It now takes signoff sim's
+   own verdict on each row where signoff sim made the run, and marks the passive swaps and the
+   benches run by hand "not judged", with the row's limit beside the figure. The run of
+   2026-12-24 from 07:29 UTC gave every figure of the earlier run again.

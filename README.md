@@ -110,13 +110,15 @@ and reads the output edges against a noiseless run on the same time grid, and `.
 of the devices that drive each node, held at the transient's voltages, give their current
 noise. The line's share passes the loop's high-pass at f_in/100 and the pump's share its
 low-pass at f_in/20, and the shares add in power. The input buffer's flicker is the largest
-share at every corner. `doc/random_jitter.rst` gives the method and what it leaves out.
+share at every corner (CI run of 2026-12-24 from 07:52 UTC, extracted line, vctrl and vdcc
+held on ideal sources as in the psij bench). `doc/random_jitter.rst` gives the method and
+what it leaves out.
 
 The flow bench takes the logic through the kit's stock OpenROAD flow for sky130hd and times it
-at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate. The flow puts the
-logic's own power at 5.24 mW at the fast corner (clk8 at 100 MHz, pclk at 200 MHz), reported
-beside the power row. The logic bench also runs the C bring-up code (`sw/`) through cocotb,
-which calibrates and locks at tt, ss and ff at 500 and 800 MHz and answers band failure, trim
+at the ss_100C_1v60 and ff_n40C_1v95 Liberty corners with a 5% derate. In the CI run of
+07:52 UTC the flow put the logic's own power at 5.24 mW at the fast corner (clk8 at 100 MHz,
+pclk at 200 MHz, routed logic), reported beside the power row. The logic bench also runs the C bring-up code (`sw/`) through cocotb,
+which in that run calibrated the model fitted at tt, ss and ff and locked at 500 and 800 MHz, and answered band failure, trim
 failure, a stopped or absent clk8 and a time-out each with its error code, leaving CTRL at 0.
 
 At the crossings of the supply and temperature ranges (`make crossings`, 2026-12-24 from 07:29
