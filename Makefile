@@ -3,10 +3,11 @@ CORNER ?= tt
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 FIN ?= 800e6
+BAND ?= 4
 SEED ?= 1
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup loop test pytest signoff sw tables presets fits plots blocks line sense trim_live layout extract layout_plot flow crossings clean
+.PHONY: setup loop test pytest signoff sw tables presets fits plots blocks line sense trim_live layout extract layout_plot flow crossings band_step clean
 
 setup:
 	bash scripts/setup.sh
@@ -20,7 +21,14 @@ loop: setup extract
 loop_settled: extract
 	$(PYTHON) benches/loop.py --settle tt_500 tt_800 ss_500 ss_800 ff_500 ff_800
 
-test: setup sw pytest layout signoff
+# the unit tests run beside the layout and sign-off, which keep the machine's other cores busy,
+# and their log is printed once both have ended; either failing fails the target
+test: setup sw
+	@mkdir -p build
+	@$(MAKE) --no-print-directory pytest > build/pytest.log 2>&1 & tests=$$!; \
+	status=0; $(MAKE) --no-print-directory layout signoff || status=1; \
+	wait $$tests || status=1; \
+	echo "unit tests (build/pytest.log):"; cat build/pytest.log; exit $$status
 
 pytest:
 	$(PYTHON) -m pytest -q
@@ -102,6 +110,12 @@ quad_presets: extract
 # with the passives swapped, outside CI, into doc/crossings.csv
 crossings: extract
 	$(PYTHON) benches/crossings.py
+
+# the core held in the band search at one band until its slow nodes are flat, outside CI;
+# up to 50 minutes at slow_cold, e.g. make band_step CORNER=ss VDD=1.71 TEMP=-40 BAND=4
+band_step: extract
+	$(PYTHON) benches/band_step.py --corner $(CORNER) --fin $(FIN) --band $(BAND) \
+		$(if $(VDD),--vdd $(VDD)) $(if $(TEMP),--temp $(TEMP))
 
 # the live trim search in d_cosim, about 30 minutes at tt, outside CI
 trim_live:

@@ -49,6 +49,28 @@ CROSSINGS = {
 
 
 @dataclass(frozen=True)
+class OwnRow:
+    name: str
+    figures: tuple
+    equal: float = None
+    min: float = None
+
+    def limit(self):
+        if self.equal is not None:
+            return f"= {self.equal:g}"
+        return f">= {self.min:g}"
+
+    def judge(self, value, failed=False):
+        if failed:
+            return "failed: the run failed"
+        if value is None:
+            return "failed: no figure"
+        if self.equal is not None:
+            return "met" if value == self.equal else "missed"
+        return "met" if value >= self.min else "missed"
+
+
+@dataclass(frozen=True)
 class Bench:
     name: str
     block: str
@@ -56,6 +78,28 @@ class Bench:
     signoff: str = None
     command: tuple = ()
     own_header: bool = False
+    crossings: tuple = None
+    own_rows: tuple = ()
+
+    def runs_at(self, names):
+        return [name for name in names if self.crossings is None or name in self.crossings]
+
+
+# the project's own rows, which signoff sim does not hold; this script judges them itself
+BAND_STEP_EDGES = OwnRow("band_step_q_edges", ("q_edges_per_i", "qb_edges_per_ib"), equal=1)
+# band 0 alone reaches 800 MHz at slow_cold, so the search must read 1 (too slow) at every other band
+BAND_STEP_DECISION = OwnRow("band_step_decision", ("decision_share",), min=0.5)
+COLD_START_LOCK = OwnRow("cold_start_lock", ("cold_start_locked_500_mhz", "cold_start_locked_800_mhz"), equal=1)
+BAND_STEP_BANDS = range(1, 8)
+DECISION_BANDS = (4, 2)
+
+
+def band_step(band):
+    rows = (BAND_STEP_EDGES, BAND_STEP_DECISION) if band in DECISION_BANDS else (BAND_STEP_EDGES,)
+    return Bench(f"band_step_{band}", "simq_core", "schematic with the extracted line",
+                 command=("benches/band_step.py", "--corner", "{corner}", "--fin", "800e6", "--band", str(band),
+                          "--out", "{folder}"),
+                 crossings=("slow_cold",), own_rows=rows)
 
 
 BENCHES = {
@@ -72,11 +116,15 @@ BENCHES = {
     "pump": Bench("pump", "simq_charge_pump", "schematic", command=("benches/pump.py",), own_header=True),
     "bias": Bench("bias", "simq_bias", "schematic",
                   command=("benches/deck.py", "benches/bias.sp", "--corner", "{corner}")),
+    **{f"band_step_{band}": band_step(band) for band in BAND_STEP_BANDS},
+    "model": Bench("model", "simq_core", "sampled model with the logic in Icarus", signoff="model",
+                   crossings=("slow_cold",), own_rows=(COLD_START_LOCK,)),
 }
 
 PUMP_CELLS = ("simq_detector", "simq_delay_line", "simq_charge_pump")
 # longest first, so that the slow jobs do not finish last
-RUN_ORDER = ("dcc", "line", "inbuf", "powerup", "sense", "pump", "lane", "bias")
+RUN_ORDER = (*(f"band_step_{band}" for band in BAND_STEP_BANDS), "model", "dcc", "line", "inbuf", "powerup",
+             "sense", "pump", "lane", "bias")
 
 
 class CrossingError(RuntimeError):
@@ -246,8 +294,8 @@ def run_hand(bench, name, crossing):
                    SIGNOFF_TEMP=f"{crossing.temp:g}")
         command = [PYTHON, *bench.command]
     else:
-        command = [PYTHON, *(part.format(corner=crossing.corner) for part in bench.command),
-                   "--vdd", f"{crossing.vdd:g}", "--temp", f"{crossing.temp:g}"]
+        parts = (part.format(corner=crossing.corner, folder=folder / "run") for part in bench.command)
+        command = [PYTHON, *parts, "--vdd", f"{crossing.vdd:g}", "--temp", f"{crossing.temp:g}"]
         if crossing.passives:
             command += ["--passives", crossing.passives]
     return run_command(command, env, folder, f"{bench.name} at {name}")
@@ -284,9 +332,9 @@ def source_netlist(futures, bench, crossing):
 def schedule(benches, names):
     """Jobs in order: signoff's own runs first, because the passive swaps reuse their cells."""
     ordered = sorted(benches, key=lambda bench: RUN_ORDER.index(bench.name))
-    first = [(bench, name) for bench in ordered for name in names
+    first = [(bench, name) for bench in ordered for name in bench.runs_at(names)
              if not (bench.signoff and not CROSSINGS[name].own_condition())]
-    later = [(bench, name) for bench in ordered for name in names
+    later = [(bench, name) for bench in ordered for name in bench.runs_at(names)
              if bench.signoff and not CROSSINGS[name].own_condition()]
     return first, later
 
@@ -294,8 +342,9 @@ def schedule(benches, names):
 def table(results, limits):
     """One line for each figure of each run, with its row and limit, and signoff sim's verdict where it ran.
 
-    Runs that signoff sim can't make (the passive swaps and the benches run by hand) are not judged here,
-    so their figures stand beside the row's limit for reading.
+    Runs that signoff sim can't make (the passive swaps and the benches run by hand) are not judged against
+    signoff's rows, so their figures stand beside the row's limit for reading. The project's own rows are
+    judged here, and a figure that is missing or comes from a failed run fails its row.
     """
     lines = []
     for result in results:
@@ -307,14 +356,19 @@ def table(results, limits):
                       run=str(result.folder.relative_to(ROOT)) if result.folder else "")
         named = {}
         if bench.signoff:
-            named = {figure.split(".", 1)[1]: rows_ for figure, rows_ in limits.items()
+            named = {figure.split(".", 1)[1]: list(rows_) for figure, rows_ in limits.items()
                      if figure.split(".", 1)[0] == bench.signoff}
+        for own in bench.own_rows:
+            for figure in own.figures:
+                named.setdefault(figure, []).append(own)
         for figure in sorted(set(result.figures) | set(named)):
             value = result.figures.get(figure)
             for row in named.get(figure, [None]):
                 line = dict(common, figure=figure, value="" if value is None else f"{value:.6g}")
                 if row is None:
                     line.update(row="", limit="", status="no row")
+                elif isinstance(row, OwnRow):
+                    line.update(row=row.name, limit=row.limit(), status=row.judge(value, bool(result.error)))
                 else:
                     status = "not judged" if result.verdicts is None else result.verdicts.get(row["name"], "no verdict")
                     line.update(row=row["name"], limit=limit_text(row), status=status)
@@ -380,7 +434,8 @@ def main():
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
         for bench, name in first + later:
             futures[(name, bench.name)] = pool.submit(job, bench, name)
-        ordered = [futures[(name, bench.name)].result() for bench in benches for name in args.crossings]
+        ordered = [futures[(name, bench.name)].result() for bench in benches
+                   for name in bench.runs_at(args.crossings)]
     lines = table(ordered, limits)
     note = (f"generated by benches/crossings.py (make crossings), run of {began:%Y-%m-%d %H:%M} UTC "
             f"at commit {revision}; do not edit")
@@ -389,8 +444,9 @@ def main():
     for line in misses:
         print(f"{line['crossing']} {line['bench']} {line['figure']} = {line['value']} "
               f"({line['row']} {line['limit']}): {line['status']}")
-    print(f"crossings: {len(ordered)} runs, {len(misses)} figures that signoff sim missed or runs that failed, "
-          f"written to {args.csv}; the runs it can't make are not judged")
+    print(f"crossings: {len(ordered)} runs, {len(misses)} figures that signoff sim or the project's own rows "
+          f"missed or runs that failed, written to {args.csv}; the runs signoff sim can't make are not judged "
+          f"against its rows")
     return 0
 
 

@@ -21,6 +21,11 @@ FLAT_MV = loop_measure.FLAT_MV
 HOLD_CYCLES = loop_measure.HOLD_CYCLES
 # about 6 minutes at one core; a run that is not flat by then fails
 CAP_CYCLES = 200
+# the deck stops on ngspice's block averages, which differ from the waveform's by a few tens of
+# uV, so it asks for 0.1 mV more flatness than the reading does and a run that it stops reads
+# flat from the waveform too (ff, 500 MHz: the deck stopped flat at 110 cycles where the
+# waveform read flat only at 120, with no hold window left)
+DECK_FLAT_MARGIN_MV = 0.1
 DUTY_IN = 0.45
 
 # the settled run starts at the lock vctrl and waits for the DCC, whose time constant reaches
@@ -228,8 +233,9 @@ def main():
     slow["dump_start"] = setting["vctrl_start"] + starts["dump_start"] - starts["vctrl"]
     deck = core_deck.loop_deck(corner, fin, setting["band"], setting["vctrl_start"], setting["vdcc_start"],
                                f"simq loop, {corner}, {fin/1e6:.0f} MHz",
-                               block_cycles=BLOCK_CYCLES, flat_blocks=FLAT_BLOCKS, flat_mv=FLAT_MV,
-                               hold_cycles=HOLD_CYCLES, cap_cycles=CAP_CYCLES, starts=slow, line=line)
+                               block_cycles=BLOCK_CYCLES, flat_blocks=FLAT_BLOCKS,
+                               flat_mv=FLAT_MV - DECK_FLAT_MARGIN_MV, hold_cycles=HOLD_CYCLES,
+                               cap_cycles=CAP_CYCLES, starts=slow, line=line)
 
     started = clock.time()
     found, _ = spice.run(deck, folder, "loop")

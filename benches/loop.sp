@@ -16,6 +16,8 @@ SIMQ closed-loop testbench: the whole transistor core from a preset band, vctrl 
 .param fin=800e6 band=1 trim=0 vctrl_start=0.6446 vdcc_start=0.8622 duty_in=0.45
 .param dump_start=0.6446 dummy_start=0.8622
 .param block_cycles=10 flat_blocks=3 flat_mv=1 hold_cycles=20 cap_cycles=200
+* largest time step a cycle; the bench script takes 100 at ff (simq.core_deck.steps_per_cycle)
+.param steps=50
 .param period={1/fin} edge=60p
 .param trim_code={trim < 0 ? trim + 16 : trim}
 
@@ -25,6 +27,7 @@ SIMQ closed-loop testbench: the whole transistor core from a preset band, vctrl 
 .csparam flat_mv={flat_mv}
 .csparam hold_cycles={hold_cycles}
 .csparam cap_cycles={cap_cycles}
+.csparam steps={steps}
 
 * supply and input
 vsupply vdd 0 {vdd}
@@ -87,7 +90,7 @@ let period = 1/fin
 let block = block_cycles*period
 let hold = hold_cycles*period
 let cap = cap_cycles*period
-let step = period/50
+let step = period/steps
 let flat_v = flat_mv/1000
 let check = block
 let blocks = 0

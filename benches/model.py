@@ -4,10 +4,13 @@
 import argparse
 import json
 import math
+import multiprocessing
 import os
 import re
 import sys
 import time
+from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures.process import BrokenProcessPool
 from dataclasses import replace
 from pathlib import Path
 
@@ -30,6 +33,11 @@ PARTS = ("trim", "preset", "loop_capacitor", "switched", "detector", "dcc", "sen
 SEARCH_MARGIN_DEG = 2.0
 GUARD_MARGIN_V = 0.02
 MISSING_BAND = re.compile(r"has no band (\d)")
+# processes for the bands' delay and pump tables, each band a deck of its own in a folder of its
+# own; band 4's tables run beside the other parts, since nothing of theirs feeds them
+BAND_JOBS = 4
+# the longest part, and the detector read from it, run in a process of their own beside the rest
+ALONGSIDE = ("switched", "detector")
 
 
 def folder_for(corner):
@@ -115,14 +123,38 @@ def visited_bands(fit, rates):
     return needed
 
 
-def band_tables(where, bands, tables):
-    """Delay and pump tables of the named bands, measured once each and merged in band order."""
+def next_bands(band):
+    """The two bands that the 3-bit search from band 4 may try after this one; none after its last bit."""
+    lowest = band & -band
+    if lowest < 2:
+        return set()
+    return {band - lowest // 2, band + lowest // 2}
+
+
+def band_table(where, band, points):
+    """Delay and pump tables of one band in its own folder, and the seconds they took."""
+    started = time.perf_counter()
+    place = replace(where, folder=where.folder / f"band{band}")
+    return (block_fit.measure_delay(place, [band], points), block_fit.measure_pump(place, [band]),
+            time.perf_counter() - started)
+
+
+def band_tables(where, bands, tables, pool=None, running=None):
+    """Delay and pump tables of the named bands, measured once each and merged in band order.
+
+    With a pool, the bands not measured yet run in it at once; running holds bands already
+    submitted to it. Without one, they run here, one after another.
+    """
     points = block_fit.delay_points(where.vdd)
-    for band in sorted(set(bands) - set(tables)):
-        started = time.perf_counter()
-        place = replace(where, folder=where.folder / f"band{band}")
-        tables[band] = (block_fit.measure_delay(place, [band], points), block_fit.measure_pump(place, [band]))
-        print(f"model: delay and pump, band {band}: {time.perf_counter() - started:.1f} s", file=sys.stderr)
+    new = sorted(set(bands) - set(tables))
+    running = dict(running or {})
+    for band in new:
+        if band not in running and pool is not None:
+            running[band] = pool.submit(band_table, where, band, points)
+    for band in new:
+        delay, pump, seconds = running[band].result() if band in running else band_table(where, band, points)
+        tables[band] = (delay, pump)
+        print(f"model: delay and pump, band {band}: {seconds:.1f} s", file=sys.stderr)
     order = sorted(tables)
     delay = {"bands": order, "vctrl_v": tables[order[0]][0]["vctrl_v"], "rise_s": [], "fall_s": []}
     pump = {"bands": order, "vctrl_v": tables[order[0]][1]["vctrl_v"], "up_a": [], "down_a": []}
@@ -139,22 +171,57 @@ def band_tables(where, bands, tables):
     return delay, pump
 
 
-def measure_fit(corner, folder):
-    """The model's fit, with the delay and pump measured at the bands that the cold start can use."""
-    fit = block_fit.measure(corner, folder, parts=PARTS)
+def merged(fit, other):
+    """One fit of the parts of two fits measured apart at the same corner, on the same view of the line."""
+    for key in ("corner", "vdd", "temp", "view"):
+        if fit.get(key) != other.get(key):
+            raise block_fit.FitError(f"the two fits differ in {key}: {fit.get(key)!r} and {other.get(key)!r}")
+    both = dict(fit)
+    seconds = {**fit["seconds"], **other["seconds"]}
+    for part in PARTS:
+        if part in other["seconds"]:
+            both[part] = other[part]
+    both["seconds"] = {part: seconds[part] for part in PARTS if part in seconds}
+    both["netlists"] = dict(sorted({**fit["netlists"], **other["netlists"]}.items()))
+    return both
+
+
+def measure_fit(corner, folder, jobs=BAND_JOBS):
+    """The model's fit, with the delay and pump measured at the bands that the cold start can use.
+
+    Band 4, where every search starts, and the switched pump run beside the other parts, each in
+    a process of its own; each later round of bands runs at once, up to jobs processes, with the
+    two bands that may follow each one of them. The fit can so hold a band that no cold start
+    uses, whose tables the cold start never reads.
+    """
     where = block_fit.setting(corner, folder)
+    points = block_fit.delay_points(where.vdd)
     tables, wanted = {}, {model.RESET_BAND}
-    started = time.perf_counter()
-    while wanted - set(tables):
-        fit["delay"], fit["pump"] = band_tables(where, wanted, tables)
+    with ProcessPoolExecutor(max_workers=jobs, mp_context=multiprocessing.get_context("spawn")) as pool:
+        started = time.perf_counter()
+        first = {model.RESET_BAND: pool.submit(band_table, where, model.RESET_BAND, points)}
+        beside = pool.submit(block_fit.measure, corner, folder, parts=ALONGSIDE)
+        fit = merged(block_fit.measure(corner, folder, parts=tuple(p for p in PARTS if p not in ALONGSIDE)),
+                     beside.result())
+        fit["delay"], fit["pump"] = band_tables(where, wanted, tables, pool, first)
         wanted = visited_bands(fit, RATES)
-    fit["seconds"]["delay_pump"] = round(time.perf_counter() - started, 1)
+        while wanted - set(tables):
+            # whichever way a band not measured yet decides, the search tries one of the two
+            # bands after it next, so both run beside it
+            ahead = set().union(*(next_bands(band) for band in wanted - set(tables)))
+            fit["delay"], fit["pump"] = band_tables(where, wanted | ahead, tables, pool)
+            wanted = visited_bands(fit, RATES)
+        fit["seconds"]["delay_pump"] = round(time.perf_counter() - started, 1)
     bands = ", ".join(map(str, sorted(tables)))
-    fit["run"] = (f"simq.fit at {where.corner} ({where.vdd:g} V, {where.temp:g} C) on one core: "
-                  + ", ".join(f"{part} {value:.0f} s" for part, value in fit["seconds"].items())
-                  + f", {sum(fit['seconds'].values()):.0f} s in all; delay and pump at bands {bands} "
-                  f"from 0 to {where.vdd:g} V, the bands that the cold start can use at "
-                  f"{RATES[0] / 1e6:.0f} to {RATES[-1] / 1e6:.0f} MHz")
+    parts = {part: value for part, value in fit["seconds"].items() if part != "delay_pump"}
+    fit["run"] = (f"simq.fit at {where.corner} ({where.vdd:g} V, {where.temp:g} C): "
+                  + ", ".join(f"{part} {value:.0f} s" for part, value in parts.items())
+                  + f" ({', '.join(ALONGSIDE)} beside the others), {sum(parts.values()):.0f} s in all; "
+                  f"beside them and after, "
+                  f"delay and pump at bands {bands} from 0 to {where.vdd:g} V, up to {jobs} bands at once, "
+                  f"{fit['seconds']['delay_pump']:.0f} s from the first band's start to the last's end; "
+                  f"the bands that the cold start can use at {RATES[0] / 1e6:.0f} to {RATES[-1] / 1e6:.0f} MHz "
+                  f"and those that the search might have tried after them")
     model.load_fit(fit)
     return fit, where, tables
 
@@ -224,6 +291,17 @@ def sweep_figures(fit, results):
     return figures, rows, unlocked
 
 
+def cold_start_figures(results, rates=(RATES[0], RATES[-1])):
+    """1 where the cold start at the range's ends locked, 0 where it did not."""
+    found = {result["fin"]: result for result in results}
+    figures = {}
+    for fin in rates:
+        if fin not in found:
+            raise model.ModelError(f"the sweep has no cold start at {fin / 1e6:.0f} MHz")
+        figures[f"cold_start_locked_{fin / 1e6:.0f}_mhz"] = int(bool(found[fin]["locked"]))
+    return figures
+
+
 def fit_figures(fit, rows):
     """The fitted figures behind the bandwidth: delay gain and pump current at each landing."""
     loop = model.Loop(fit, RATES[0], vctrl=rows[0]["landing"])
@@ -270,7 +348,7 @@ def main():
         cold = results[RATES.index(LOCK_RATE)]
         figures.update(fit_figures(fit, rows))
     except (block_fit.FitError, model.ModelError, spice.SimulationError, WaveformError, MeasureError,
-            logic_sim.LogicSimError, FileNotFoundError) as exc:
+            logic_sim.LogicSimError, FileNotFoundError, BrokenProcessPool) as exc:
         print(f"model: {exc}", file=sys.stderr)
         return 1
 
@@ -279,6 +357,8 @@ def main():
     figures["model_s"] = time.perf_counter() - measured
     for name, value in figures.items():
         print(f"{name} = {value:.4g}")
+    for name, value in cold_start_figures(results).items():
+        print(f"{name} = {value}")
     failed = False
     if unlocked:
         print("model: no lock at " + ", ".join(f"{fin / 1e6:.0f}" for fin in unlocked) + " MHz", file=sys.stderr)

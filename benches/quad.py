@@ -61,7 +61,7 @@ def run_deck(corner, setting, seed, stop):
     band = setting["band"]
     line = (f".param band0={band & 1} band1={band >> 1 & 1} band2={band >> 2 & 1} "
             f"vctrl_start={setting['vctrl_lock']:.4f} vdcc_start={setting['vdcc_settled']:.4f} "
-            f"tstop={stop:.6g}")
+            f"tstop={stop:.6g} steps={core_deck.steps_per_cycle(corner)}")
     body, count = re.subn(r"^\.param band0=.*$", line, body, count=1, flags=re.M)
     if count != 1:
         raise BenchError(f"{DECK}: the parameter line of band, vctrl and vdcc is missing")

@@ -10,7 +10,8 @@ SIMQ quadrature testbench: the whole core at 800 MHz from its preset band, vctrl
 .include ../spice/simq_div8.spice
 .include ../spice/simq_core.spice
 
-.param band0=1 band1=0 band2=0 vctrl_start=0.9307 vdcc_start=0.9 tstop=500n
+* steps is the largest time step a cycle; the bench script takes 100 at ff
+.param band0=1 band1=0 band2=0 vctrl_start=0.9307 vdcc_start=0.9 tstop=500n steps=50
 .param fin=800e6 period={1/fin} edge=60p duty_in=0.45
 
 * supply and input
@@ -67,5 +68,5 @@ cload_dec dec 0 5f
 .ic v(xcore.xsense.flq1)={vdd/2} v(xcore.xsense.flq)={vdd/2}
 .ic v(xcore.xsense.flqb1)={vdd/2} v(xcore.xsense.flqb)={vdd/2}
 .options method=trap klu
-.tran {period/50} {tstop} 0 {period/50}
+.tran {period/steps} {tstop} 0 {period/steps}
 .end

@@ -53,6 +53,18 @@ bench command ran with signoff's cells from its run at the same process and a he
 differs from the corner's own only in the kit's res and cap files. The benches run by hand
 took the supply, temperature and passive corner on their command lines.
 
+At slow_cold the script also holds the whole transistor core in the calibration's band step
+(preset, sel 101, dcc_en high) at 800 MHz, one run for each band from 1 to 7, and reads it
+once vctrl, vdcc and the sensor's XOR filters are flat by count. It also runs the model
+bench there, whose cold start at every rate from 500 to 800 MHz goes through the band
+search, acquire, guard and trim with the logic in Icarus. These rows are the project's own,
+and the script judges them itself. At every band q must make one rising edge per rising
+edge of i, and qb per ib. At bands 4 and 2 the sensor must read late (dec 1) at half of its
+decisions or more, because band 0 alone reaches 800 MHz at slow_cold. The cold start must
+lock at 500 and at 800 MHz. These runs come from ``make crossings`` with ``--benches
+band_step_1`` to ``band_step_7`` and ``model`` at slow_cold (2026-12-24 from 22:02 UTC at commit 698529c, six jobs at a time, the last hour beside a CI run), and their figures
+stand in ``doc/crossings_calibration.csv``.
+
 .. list-table::
    :header-rows: 1
 
@@ -92,9 +104,32 @@ took the supply, temperature and passive corner on their command lines.
      - powerup
      - schematic
      - 1.6 to 2.2
+   * - simq_core, band step
+     - ``benches/band_step.py``, slow_cold only, 800 MHz, bands 1 to 7
+     - schematic, with the extracted line
+     - 44 to 61, each band a run
+   * - simq_core, cold start
+     - model, slow_cold only
+     - sampled model fitted to the schematic blocks and the extracted line
+     - 5.9, to its stop
 
 Results
 -------
+
+The calibration fails at slow_cold at 800 MHz, so the block does not lock there. Held in the band step at 800 MHz, the sensor read
+late at all 15 decisions at bands 1, 2 and 3 and at none at bands 5, 6 and 7, where q still
+made one rising edge per i edge, at 126 to 127 degrees. Band 4's filters did not go flat
+within the bench's 800-cycle cap, so its rows failed, and the last 15 decisions of its
+waveform, read by hand, were all early.
+At bands 4 to 7 the XOR filter sat 230 to 425 mV above the XNOR filter, the late sign,
+but both below the n-input comparator's threshold, so the comparator is the likelier cause
+(``doc/failures.rst``). Since that run the bench holds the four filter nodes to 3 mV a block
+(vctrl and vdcc still to 1 mV), under which band 4's saved waveform is flat after 360 cycles
+and reads one q edge per i edge and no late decision. The search from band 4 therefore walks to the slow end, away from band 0, the
+only band that locks at 800 MHz there. The model bench stopped in its input-buffer duty fit
+(``crossing_inbuf_stall``), so the cold-start rows have no figure and fail. Four attempts at
+a mend failed (``doc/failures.rst``), and the fault stands in ``signoff/pending``
+(``crossing_band_search``).
 
 The line held every range row at every crossing. Its lowest f_high_mhz was 844.5 MHz at
 slow_cold and its highest f_low_mhz 359.6 MHz at fast_passives_high, band_overlap stayed at
@@ -108,6 +143,12 @@ clk8 edges at every crossing. The blocks below stopped working or missed a row.
      - Crossing
      - Figure
      - Cause
+   * - simq_core, band step and cold start
+     - slow_cold
+     - the sensor reads early at bands 5, 6 and 7 (decision_share 0), band 4 is not flat within
+       800 cycles and its last 15 decisions read early, and the cold start gives no figure
+     - q comes out late but distorted, the filters sit below the n-input comparator's
+       threshold, and the model bench stops in its input-buffer fit
    * - simq_bias (and every block it feeds)
      - all four
      - reference current 12.9, 30.1, 32.3 and 12.5 uA at slow_cold, fast_hot_low_supply,
@@ -130,6 +171,13 @@ clk8 edges at every crossing. The blocks below stopped working or missed a row.
        ringing at 30 of 31 rates; cold start 7.847 us, ending at trim code 7 with a fitted
        detector offset of 5.28 degrees
      - the pump at 163 to 318 uA with the bias at 30.1 uA; the offset's cause was not found
+   * - loop (transistors)
+     - slow_cold
+     - the closed loop at band 0, run by hand from a trim step outside ``make crossings``,
+       settles too slowly for the bandwidth floor (bandwidth_low) at 800 MHz; the model
+       bench gives no figure there
+     - the pump current follows the bias current, 12.9 uA there, with the loop capacitor at
+       its high corner, as at fast_passives_high
    * - simq_dcc
      - fast_hot_low_supply
      - lane 0's i at 48.31% from a 40% input and 51.88% from a 60% input at 500 MHz
@@ -160,7 +208,9 @@ clk8 edges at every crossing. The blocks below stopped working or missed a row.
    * - simq_inbuf
      - slow_cold
      - at 800 MHz with vdcc held, i toggles only at 0.7 and 0.9 V with a 45% input and not
-       at 0.9 V with a 55% input (the model bench's duty fit, which then stopped)
+       at 0.9 V with a 55% input (the model bench's duty fit, which then stopped); at 800 MHz
+       a 60% input fails to start the block, since before enable i stays static with vdcc at
+       its mid-supply preset, so clk8 never runs and the sequencer never enables the DCC
      - likely the stall known at ss and 125 C, where the weak edge's floor current can't finish
        the adjusted node's ramp in a half period; not checked at -40 C
    * - simq_inbuf

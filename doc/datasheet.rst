@@ -68,7 +68,9 @@ Operating conditions
      - 500
      -
      - 800
-   * - Input duty (%)
+   * - Input duty (%); at slow process, 1.71 V, -40 C and 800 MHz a 60% input fails to
+       start the block: ``i`` stays static with ``vdcc`` at its mid-supply preset, so
+       ``clk8`` never runs and the sequencer never enables the DCC
      - 40
      - 45
      - 60
@@ -226,8 +228,8 @@ Results
 -------
 
 Every figure in the table comes from one CI run of the project's sign-off
-(``signoff run signoff/simq.toml``), the CI run of 2026-12-24 from 07:52 UTC at commit
-a5d2801 on 8 cores, which ended SIGNOFF OPEN with every missed row in ``signoff/pending`` and
+(``signoff run signoff/simq.toml``), the CI run of 2026-12-25 from 13:00 UTC at commit
+691a866 on 8 cores, which ended SIGNOFF OPEN with every missed row in ``signoff/pending`` and
 the three planted faults caught. The delay line is
 simulated from its extraction (Magic, capacitance only) and every other block from its
 schematic with junction areas and estimated wire loads. Rows with mismatch samples give the
@@ -261,7 +263,11 @@ Between the characterised corners, the specification's ranges also allow slow pr
 these crossings (``make crossings``, 2026-12-24 from 07:29 UTC, schematic blocks with the
 extracted line, and the model bench by hand, ``doc/crossings.rst``) the bias current spreads from 12.5 to 32.3 uA against
 about 20 uA at the characterised corners, and the loop bandwidth falls out of its window at
-three of the four. Each miss there stands in ``signoff/pending``.
+all four: at slow process, 1.71 V and -40 C the closed loop on transistors settles too
+slowly for the bandwidth floor at 800 MHz. At slow process, 1.71 V and -40 C the calibration fails at 800 MHz, so
+the block does not lock there. At the search voltage the sensor reads bands 4 to 7 early,
+so the band search walks away from band 0, the only band that locks there. Each miss there stands in
+``signoff/pending``.
 
 Plots
 -----

@@ -523,3 +523,15 @@ crossings``.
        worst single edge.
      - Now: the quad bench prints each interval's worst edge beside its mean. Later: the
        spread's period and source (``edge_spread`` in ``signoff/pending``).
+   * - slow_cold
+     - At ss, 1.71 V, -40 C and 800 MHz the band step reads bands 4 to 7 early, so the search
+       leaves band 0.
+     - high
+     - None yet, after four attempts.
+     - Now: the crossings' band step and cold-start rows.
+   * - slow_cold start
+     - At ss, 1.71 V, -40 C and 800 MHz a 60% input leaves i static before enable, and the
+       loop settles too slowly.
+     - high
+     - None yet.
+     - Now: the datasheet's duty row and Limitations.

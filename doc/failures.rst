@@ -73,11 +73,40 @@ Committed fits in place of the model bench's own
    that CI makes at the same corner, and a committed fit is made by hand. The quad bench's trial
    of the same kind is under Quadrature bench.
 
+Planted faults run one after another
+   In the CI run of 2026-12-25 from 06:34 UTC (commit a64e6a8) the three planted faults took
+   2356 s after the specification's 4953 s. They run one after another, and the loop-capacitor
+   fault's three model runs (1142 to 1454 s) and the band-weight fault's three inner line runs
+   (362 to 566 s) each had most of the eight cores idle beside them. The model bench now
+   measures band 4's tables and the switched pump in processes of their own beside its other
+   parts, and each later round of bands at once, with the two bands that the search may try
+   after each. At tt by hand (schematic line, 2026-12-25) it took 3.6 minutes in place of 8.2,
+   with the same fit and figures. The inner line bench runs bands 0 to 3 and 4 to 7 as two
+   processes; at ss by hand (extracted line) it read inner_overlap_pct 72.11 and
+   tap_rise_fall_pct 2.402 as the run of all eight bands in one process did, in 279 settled
+   cycles against 256 (eight processes of one band each took 417 cycles and read 72.58 and
+   2.398, because each band then starts with no band before it to guess its periods from).
+   In the CI run of 2026-12-25 from 13:00 UTC (commit 691a866) the planted faults took 1108 s
+   after the specification's 5172 s, the loop-capacitor fault's model runs 397 to 722 s and the
+   band-weight fault's inner line runs 226 to 310 s, and the whole run 105.3 minutes. Every
+   row of the model bench and the inner line bench read the same as in the CI run of
+   2026-12-24 from 07:52 UTC, when each ran in one process. Memory in use reached about 19.4
+   GB of the machine's 24 while the three model runs measured their bands at once beside the
+   rj and loop runs, since each process that measures a band keeps up to 2.3 GB.
+
 An idle first cycle charged vdcc
    With the duty integrator in the input-buffer bench, the input's first edge came a period
    after the start, and for that period the DCC sourced its full current into vdcc, which rose
    8 to 12 mV above its start (ss, 800 and 500 MHz). The input now toggles from the start, and
    vdcc stays within 2 mV of it.
+
+CI beside the crossings' band step runs
+   Two runs of ``.ci/run`` on 2026-12-24 shared the machine with the crossings' band step
+   runs at slow_cold, about 1 GB each. In the first (from 22:08 UTC) memory ran out and the
+   kernel ended one of the line bench's processes, so that run was stopped. In the second
+   (from 22:53 UTC) the model bench at tt and one quad sample at ff passed signoff's
+   30-minute time-out while the band steps ran beside them, so their rows gave no value.
+   Neither was a fault of the design. CI was run again alone.
 
 Delay line
 ----------
@@ -264,6 +293,51 @@ Delays read before the stage settled
    1.47 V, 30 degrees fast of band 2's lock, so that preset moved to band 4 (lock 0.955 V,
    start 0.704 V, 30 degrees slow), and ss at 500 MHz moved from band 3 to band 2 (lock
    0.817 V).
+
+Band search lost at ss, -40 C and 800 MHz, four attempts
+   At ss, 1.71 V and -40 C with the resistors and capacitors high, the search voltage (9/17
+   of vdd, 0.90 V with the detector running) lies near the starving nfet's threshold, so the
+   stage runs on its floor currents there. At 800 MHz the slow bands' starved nodes can't
+   finish their swing in a half period, and the rising node (the pull-up) falls shortest, so
+   q comes out distorted or stops. With the whole core held in the band step, lane 0's q made
+   no rising edge at bands 4 and 7 over the first 60 cycles (by hand, vdcc started at
+   mid-supply). Once vctrl, vdcc and the sensor's filters were flat the sensor read late at
+   bands 1, 2 and 3 and early at bands 5, 6 and 7 with q toggling at 126 to 127 degrees, and
+   band 4's filters did not go flat within 800 cycles while its last 15 decisions read early
+   (band step bench in ``make crossings``, 2026-12-24 from 22:02 UTC). Band 0 alone locks at
+   800 MHz there, so the search from band 4 walks to the slow end. The line bench had not
+   shown it, because it drives every band near its own lock period, and its false-lock
+   margin reads the delay at a fixed 0.95 V.
+
+   The attempts below ran by hand on copies of the extraction with one device changed
+   (2026-12-24 from 21:00 UTC). Their core runs held the band step for 150 cycles with the
+   sensor's filters started at mid-supply and read the decisions from cycle 75 on, without
+   the bench's flatness test. Attempt 1 doubled both floor nfets, the stage's and the
+   replica's. Bands 0 to 4 then passed edges at the search voltage (line fed from the input
+   buffer), but band 7 at ff and 0.5 V locked near 650 MHz (line alone, ideal drive), above
+   the 500 MHz of range_low. Attempt 2 doubled the replica's floor alone, which lifts only
+   the pull-up. In the core bands 4, 2 and 1 made a q edge every cycle and read late at all
+   13 decisions, but the line bench gave f_low_mhz 381.2, 264.7 and 555.2 at tt, ss and ff,
+   the last above 500, and a rise and fall difference of 10.3, 9.3 and 9.9% of the period at
+   the window's low end. Attempt 3 raised the replica's floor by 1.4 instead. Band 4 read
+   late at 4 of 13 decisions, and at ff f_low_mhz read 487.9 and the rise and fall
+   difference 5.2%. Attempt 4 kept the line and moved the search tap to 10/17 of vdd
+   (1.00 V there). Band 4 toggled every cycle at 120 degrees but read early at all 13
+   decisions, and at tt that tap would lie at 1.06 V, above the 1.05 V inner tap.
+
+   Every floor that rescues the slow bands at ss and -40 C also speeds the slowest band at
+   ff and -40 C, whose low end runs on the same floors. The fault stands and is listed
+   (``crossing_band_search``).
+
+   The settled band step waveforms point at the sensor as well. At bands 4 to 7 the XOR
+   filter sat 230 to 425 mV above the XNOR filter, which is the late sign, yet every
+   decision read early. Both filters sat at 0.22 to 0.65 V there, below the threshold of the
+   n-input comparator that sel 101 uses at ss and -40 C, while at bands 1 to 3 the XOR filter
+   sat at 0.77 to 0.89 V and the decisions read late. Attempt 2 raised the XOR filter's level
+   along with q's duty. This was read from the waveforms and not proven by a run. A
+   comparator that resolves the filters' whole range at ss and -40 C is the mend to try
+   next, and a search voltage that follows the starving nfet's threshold the one after it.
+   Neither is built.
 
 Charge pump
 -----------
@@ -1030,6 +1104,17 @@ Fits that named the wrong view
    ``load_fit`` refuses a measured fit without both. The loop bench by hand takes the extraction,
    and fails when it is missing or when its view is not the one its presets were made on.
 
+Deck and waveform read flatness one block apart
+   In the CI run of 2026-12-25 from 06:34 UTC (commit a64e6a8), with the deck at T/100 at ff
+   and its new settled start values, the loop run at ff and 500 MHz stopped 20 cycles after
+   the deck's block averages read vctrl and vdcc flat at 110 cycles, while the waveform's
+   block means read them flat only at 120, so no hold window was left and the run failed. The
+   two averages differ by a few tens of uV, and one block's step lay that close to 1 mV. The
+   deck now stops on 0.9 mV a block and the reading keeps 1 mV. Under signoff sim on a clean
+   clone of commit ceeb23f (2026-12-25 from 08:19 UTC, six runs at a time beside CI's planted
+   faults) all six runs gave figures: lock_error_deg 1.143 and 2.020 at tt, 1.179 and 0.970 at
+   ss and 0.954 and 1.011 at ff at 500 and 800 MHz, flat after 80 to 120 cycles.
+
 Slow nodes left to settle in the step run
    The loop bench started vdcc at the DCC bench's level and the pump's dump node at vctrl's
    start. The core's own settled values now come from a run at the presets' lock vctrl
@@ -1679,6 +1764,17 @@ Cost of a cycle at ff
    there. With the comparators or the divider reduced to its input load it took 2110 and
    1980.
 
+Solver options tried on the core deck
+   Two ngspice options were tried on the quad deck at tt (seed 1, schematic line, by hand,
+   2026-12-25), against the deck as it stands. Device bypass (bypass=1) cut the transient of
+   10 cycles from 32 to 18 s and of 40 cycles from 136 to 102 s, but moved lane0_i's rising
+   edges, which the loop does not steer, by up to 0.89 ps, and lane0_q's by up to 2.9 ps, far
+   beyond the 0.2 degree (0.7 ps) that the quadrature reading resolves, so it was not taken.
+   An itl1 of 1000 let the operating point converge by Newton's method alone, in 137
+   iterations and 1.0 s in place of 1727 iterations and 8.7 s with gmin stepping, but it put
+   the sensor's latches (qn, qnb, sethn and resethn among them) at the other rail, so every
+   transient would start from another state, and it was not taken either.
+
 The sensor's pulse generators raise the iterations at ff
    Each group of the core was replaced in turn by a stand-in (its input load, or a source at
    its level) in a copy of the ff deck. Only the four rising-edge pulse generators of the
@@ -1777,6 +1873,37 @@ Largest time step and shunts at ff
    -1 (error_deg 0.866 against 1.368). Both exceed the stated spread, and tt took 398 s of
    transient against 329 s, so the step stays at T/50 and no option of the quad or loop deck
    was changed.
+
+Time step of the core decks at ff
+   A CI run on a slower machine (2026-12-25, commit 64c3cc4) took every bench two to three
+   times as long as the runs of 2026-12-24 and did not finish within CI's 120 minutes, and the
+   ff runs of the quad and loop benches were among the longest. Two copies of commit 142d6d1,
+   one with the largest step of the quad and loop decks at T/100 in place of T/50, ran
+   ``signoff sim`` at ff side by side (2026-12-25 from 05:28 UTC, eight runs at a time,
+   extracted line): the quad bench's samples 1 and 2 and the loop bench at 500 and 800 MHz.
+
+   ======================================  ===============  ===============
+   Figure                                  T/50             T/100
+   ======================================  ===============  ===============
+   quad sample 1 transient (s)             1301             1013
+   quad sample 2 transient (s)             1266             992
+   quad points a cycle                     101              122
+   quad error_deg, samples 1 and 2         1.168, 1.295     1.027, 0.817
+   quad untrimmed_deg, samples 1 and 2     1.363, 2.215     0.274, 2.285
+   quad duty_min_pct, samples 1 and 2      48.78, 47.83     48.86, 47.94
+   quad duty_max_pct, samples 1 and 2      50.72, 52.18     50.42, 52.08
+   quad trim code, samples 1 and 2         2, -2            2, -2
+   loop run, 500 and 800 MHz (s)           1769, 1308       1337, 963
+   loop lock_error_deg, 500 and 800 MHz    1.772, 1.079     1.061, 1.009
+   loop tau (cycles), 500 and 800 MHz      14.50, 18.96     14.63, 17.45
+   ======================================  ===============  ===============
+
+   At ff T/100 took 22% less time in the quad transient and 24 to 26% less in the loop's
+   transistor run, because the Newton iterations grow with the step there, and its figures
+   are the nearer ones to a finer step: the quad sample 1 untrimmed_deg of 0.274 is the
+   T/100 figure of the earlier run by hand. Both decks now take the step as a parameter,
+   which ``simq.core_deck.steps_per_cycle`` sets to 100 at ff and 50 at tt and ss, where T/100
+   costs more. ``benches/loop_settled.json`` was made again with the new deck.
 
 Delay line layout
 -----------------
@@ -2063,7 +2190,10 @@ Run time over its budget
    noiseless runs. At 1.9 s a cycle beside other work the bench took 7.3 minutes at tt
    against the 3 minutes planned. Group sharing is already at its bound, since every group
    holds one kick that reaches q and one that reaches qb, and a 40-cycle trial showed the
-   kicks add only 12% to a cycle's cost, so the time is the core deck's own.
+   kicks add only 12% to a cycle's cost, so the time is the core deck's own. A copy of the
+   bench with 100 steps a cycle in place of 200 (tt by hand, extracted line, 2026-12-25)
+   stopped in its noiseless pilot: after 24 cycles the periods were still up to 0.331 ps off
+   against the 0.05 ps that the pilot's flatness asks, so the finer grid stays.
 
 Crossings
 ---------

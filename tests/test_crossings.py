@@ -80,8 +80,26 @@ def test_passive_swaps_of_signoff_benches_run_after_signoff_runs():
     first, later = crossings.schedule(list(crossings.BENCHES.values()), list(crossings.CROSSINGS))
     assert later and all(bench.signoff and crossings.CROSSINGS[name].passives for bench, name in later)
     assert not any(bench.signoff and crossings.CROSSINGS[name].passives for bench, name in first)
-    assert len(first) + len(later) == len(crossings.BENCHES) * len(crossings.CROSSINGS)
-    assert first[0][0].name == "dcc" and first[-1][0].name == "bias"
+    # eight block benches at every crossing, and the seven band steps and the model at slow_cold alone
+    assert len(first) + len(later) == 8 * len(crossings.CROSSINGS) + 7 + 1
+    assert first[0][0].name == "band_step_1" and first[-1][0].name == "bias"
+
+
+def test_band_steps_and_the_cold_start_run_only_at_slow_cold():
+    first, later = crossings.schedule(list(crossings.BENCHES.values()), list(crossings.CROSSINGS))
+    own = [(bench.name, name) for bench, name in first + later if bench.own_rows]
+    assert sorted(own) == sorted([(f"band_step_{band}", "slow_cold") for band in range(1, 8)]
+                                 + [("model", "slow_cold")])
+    assert crossings.schedule([crossings.BENCHES["band_step_4"]], ["fast_hot_low_supply"]) == ([], [])
+
+
+def test_each_band_step_is_its_own_run_at_800_mhz():
+    for band in range(1, 8):
+        command = crossings.BENCHES[f"band_step_{band}"].command
+        assert command[0] == "benches/band_step.py"
+        assert command[command.index("--band") + 1] == str(band)
+        assert command[command.index("--fin") + 1] == "800e6"
+    assert crossings.BENCHES["model"].signoff == "model"
 
 
 # rows and output
@@ -155,3 +173,79 @@ def test_failed_command_and_stray_lines_are_trouble():
     assert len(crossings.signoff_trouble(failed, "inbuf")) == 1
     assert crossings.signoff_trouble("SIGNOFF ERROR: no such bench\n", "inbuf") == ["SIGNOFF ERROR: no such bench"]
     assert crossings.signoff_trouble("line ss: a=1\n", "lane") == ["line ss: a=1"]
+
+
+# the project's own rows, judged by the script
+
+def own_status(lines):
+    return {(line["figure"], line["row"]): (line["value"], line["limit"], line["status"]) for line in lines}
+
+
+def test_own_row_meets_and_misses_its_limit():
+    assert crossings.BAND_STEP_EDGES.judge(1.0) == "met"
+    assert crossings.BAND_STEP_EDGES.judge(0.5) == "missed"
+    assert crossings.BAND_STEP_EDGES.judge(2.0) == "missed"
+    assert crossings.BAND_STEP_DECISION.judge(0.5) == "met"
+    assert crossings.BAND_STEP_DECISION.judge(0.4) == "missed"
+    assert crossings.BAND_STEP_DECISION.judge(None) == "failed: no figure"
+    assert crossings.BAND_STEP_DECISION.judge(1.0, failed=True) == "failed: the run failed"
+    assert crossings.BAND_STEP_EDGES.limit() == "= 1" and crossings.BAND_STEP_DECISION.limit() == ">= 0.5"
+
+
+def test_band_step_rows_are_judged_figure_by_figure_in_either_order():
+    for q, qb in ((1.0, 0.0), (0.0, 1.0)):
+        found = own_status(crossings.table([result("slow_cold", "band_step_4", {
+            "q_edges_per_i": q, "qb_edges_per_ib": qb, "decision_share": 0.0, "i_edges": 129.0})], {}))
+        assert found[("q_edges_per_i", "band_step_q_edges")][2] == ("met" if q == 1 else "missed")
+        assert found[("qb_edges_per_ib", "band_step_q_edges")][2] == ("met" if qb == 1 else "missed")
+        assert found[("decision_share", "band_step_decision")] == ("0", ">= 0.5", "missed")
+        assert found[("i_edges", "")][2] == "no row"
+
+
+def test_band_steps_off_the_decision_bands_carry_no_decision_row():
+    found = own_status(crossings.table([result("slow_cold", "band_step_6", {
+        "q_edges_per_i": 1.0, "qb_edges_per_ib": 1.0, "decision_share": 0.0})], {}))
+    assert found[("decision_share", "")][2] == "no row"
+    assert found[("q_edges_per_i", "band_step_q_edges")] == ("1", "= 1", "met")
+    lines = crossings.table([result("slow_cold", "band_step_2", {
+        "q_edges_per_i": 1.0, "qb_edges_per_ib": 1.0, "decision_share": 0.75})], {})
+    assert own_status(lines)[("decision_share", "band_step_decision")][2] == "met"
+    assert {line["bench"] for line in lines} == {"band_step_2"}
+
+
+def test_a_failed_band_step_fails_every_own_row():
+    lines = crossings.table([result("slow_cold", "band_step_4", {"run_s": 1800.0},
+                                    error="band_step_4 at slow_cold exited 1: not flat")], {})
+    found = own_status(lines)
+    assert found[("q_edges_per_i", "band_step_q_edges")] == ("", "= 1", "failed: the run failed")
+    assert found[("decision_share", "band_step_decision")][2] == "failed: the run failed"
+    assert lines[-1]["status"] == "failed: band_step_4 at slow_cold exited 1: not flat"
+
+
+def test_cold_start_rows_beside_signoffs_model_rows():
+    limits = {"model.lock_us": [{"name": "cold_start", "max": 8}]}
+    for at_500, at_800 in ((1.0, 0.0), (0.0, 1.0)):
+        run = crossings.Result("slow_cold", "model", figures={"lock_us": 2.5, "cold_start_locked_500_mhz": at_500,
+                                                              "cold_start_locked_800_mhz": at_800},
+                               verdicts={"cold_start": "met"})
+        found = own_status(crossings.table([run], limits))
+        assert found[("lock_us", "cold_start")][2] == "met"
+        assert found[("cold_start_locked_500_mhz", "cold_start_lock")][2] == ("met" if at_500 else "missed")
+        assert found[("cold_start_locked_800_mhz", "cold_start_lock")][2] == ("met" if at_800 else "missed")
+
+
+def test_a_missing_cold_start_figure_fails_its_row():
+    run = crossings.Result("slow_cold", "model", figures={"rates_unlocked": 0.0, "lock_us": 2.5,
+                                                          "cold_start_locked_500_mhz": 1.0}, verdicts={})
+    found = own_status(crossings.table([run], {}))
+    assert found[("cold_start_locked_500_mhz", "cold_start_lock")][2] == "met"
+    assert found[("cold_start_locked_800_mhz", "cold_start_lock")] == ("", "= 1", "failed: no figure")
+
+
+def test_a_model_run_stopped_before_the_cold_start_fails_both_rows():
+    run = result("slow_cold", "model", {}, error="signoff sim model exited 1: model: input-buffer duty fit")
+    lines = crossings.table([run], {"model.lock_us": [{"name": "cold_start", "max": 8}]})
+    found = own_status(lines)
+    assert found[("cold_start_locked_500_mhz", "cold_start_lock")][2].startswith("failed")
+    assert found[("cold_start_locked_800_mhz", "cold_start_lock")][2].startswith("failed")
+    assert found[("lock_us", "cold_start")][2] == "not judged"

@@ -158,6 +158,44 @@ def test_inner_bench_refuses_other_points():
         line_inner.figures(table)
 
 
+def full_table(bands, delays):
+    """A settled table in the bench's own form, each band's rows from its delays at the two taps."""
+    table = {key: [] for key in line_inner.TABLE_LISTS if key != "bands"}
+    for slow, fast in delays:
+        for key in ("rise", "fall", "second", "skew", "delay"):
+            table[key].append([slow, fast])
+        table["period"].append([4 * slow, 4 * fast])
+        for key in ("cycles", "retimes", "run"):
+            table[key].append([10, 0])
+    table["bands"] = list(bands)
+    table["vctrl"] = [0.65, 1.05]
+    return table
+
+
+def test_inner_chains_cover_every_band_once_in_order():
+    assert [band for run in line_inner.CHAINS for band in run] == list(line.BANDS)
+
+
+def test_inner_runs_join_in_the_order_given():
+    low = full_table([0, 1], [(450e-12, 350e-12), (510e-12, 410e-12)])
+    high = full_table([2, 3], [(570e-12, 470e-12), (630e-12, 530e-12)])
+    both = line_inner.joined([low, high])
+    assert both["bands"] == [0, 1, 2, 3] and both["vctrl"] == [0.65, 1.05]
+    assert [row[0] for row in both["delay"]] == pytest.approx([450e-12, 510e-12, 570e-12, 630e-12])
+    assert [row[1] for row in both["period"]] == pytest.approx([1.4e-9, 1.64e-9, 1.88e-9, 2.12e-9])
+    assert line_inner.joined([high, low])["bands"] == [2, 3, 0, 1]
+
+
+def test_inner_runs_on_other_points_are_refused():
+    low = full_table([0], [(450e-12, 350e-12)])
+    high = full_table([1], [(510e-12, 410e-12)])
+    high["vctrl"] = [0.65, 0.95]
+    with pytest.raises(measure.MeasureError, match="other points"):
+        line_inner.joined([low, high])
+    with pytest.raises(measure.MeasureError, match="other points"):
+        line_inner.joined([high, low])
+
+
 def test_model_delay_points_keep_the_ends():
     assert fit.delay_table_points([0.0, 0.5, 0.9, 1.8]) == [0.0, 0.5, 0.65, 0.85, 1.05, 1.2, 1.8]
     assert fit.delay_table_points([0.64, 0.9, 1.14]) == [0.64, 0.85, 1.05, 1.14]

@@ -149,3 +149,9 @@ def test_settled_run_records_every_netlist_of_the_core():
     assert "benches/loop_presets.json" not in names
     assert all(f"spice/{leaf}.spice" in names for leaf in core_deck.LEAVES)
     assert "layout/simq_delay_line.tcl" not in loop.settle_sources(line_measure.SCHEMATIC)
+
+
+def test_the_deck_stops_on_a_tighter_flatness_than_the_reading(bench, capsys):
+    loop.command_line([])
+    assert f"flat_mv={loop.FLAT_MV - loop.DECK_FLAT_MARGIN_MV:g} " in bench[0]
+    assert 0 < loop.DECK_FLAT_MARGIN_MV < loop.FLAT_MV

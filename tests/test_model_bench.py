@@ -1,3 +1,4 @@
+import concurrent.futures
 import copy
 import importlib.util
 from pathlib import Path
@@ -60,6 +61,19 @@ def test_unlocked_rates_are_counted_and_none_locked_fails(bench):
     assert figures["rates_unlocked"] == 1 and unlocked == [FIN]
     with pytest.raises(model.ModelError, match="no input rate locked"):
         bench.sweep_figures(fit, [result(FIN, 4, 0.3, locked=False)])
+
+
+def test_cold_start_figures_name_each_end_of_the_range(bench):
+    results = [result(500e6, 4, LOCK), result(650e6, 2, LOCK), result(800e6, 6, 0.3, locked=False)]
+    assert bench.cold_start_figures(results) == {"cold_start_locked_500_mhz": 1, "cold_start_locked_800_mhz": 0}
+    assert bench.cold_start_figures(results[::-1]) == {"cold_start_locked_500_mhz": 1, "cold_start_locked_800_mhz": 0}
+    results[0]["locked"], results[2]["locked"] = False, True
+    assert bench.cold_start_figures(results) == {"cold_start_locked_500_mhz": 0, "cold_start_locked_800_mhz": 1}
+
+
+def test_cold_start_figures_fail_without_an_end_rate(bench):
+    with pytest.raises(model.ModelError, match="800 MHz"):
+        bench.cold_start_figures([result(500e6, 4, LOCK)])
 
 
 def test_ringing_rates_are_counted_and_left_out_of_the_step_check(bench, monkeypatch):
@@ -159,6 +173,48 @@ def test_visited_bands_follow_band_4s_decision(bench):
     assert bench.visited_bands(slow, [FIN]) == {2, 4}
 
 
+def test_next_bands_follow_the_search_bit_by_bit(bench):
+    assert bench.next_bands(4) == {2, 6}
+    assert bench.next_bands(6) == {5, 7}
+    assert bench.next_bands(2) == {1, 3}
+    assert all(bench.next_bands(band) == set() for band in (0, 1, 3, 5, 7))
+    # every band the search can try from band 4 is reached, and none twice
+    reached, front = {4}, {4}
+    while front:
+        front = set().union(*(bench.next_bands(band) for band in front))
+        assert not front & reached
+        reached |= front
+    assert reached == set(range(1, 8))
+
+
+def part_fit(parts, seconds, netlists, **keys):
+    fit = {"corner": "tt", "vdd": 1.8, "temp": 27.0, "view": "extracted line, capacitance only",
+           "seconds": dict(zip(parts, seconds)), "netlists": netlists, **keys}
+    fit.update({part: {"part": part} for part in parts})
+    return fit
+
+
+def test_merged_takes_each_part_once_in_order_and_every_netlist(bench):
+    main = part_fit(("trim", "preset", "dcc", "sensor"), (3.0, 26.0, 24.0, 0.0),
+                    {"b.sp": "2" * 64, "a.sp": "1" * 64}, note="nominal sensor")
+    other = part_fit(("switched", "detector"), (70.0, 0.0), {"c.sp": "3" * 64, "a.sp": "1" * 64})
+    both = bench.merged(main, other)
+    assert list(both["seconds"]) == ["trim", "preset", "switched", "detector", "dcc", "sensor"]
+    assert both["seconds"]["switched"] == 70.0 and both["seconds"]["dcc"] == 24.0
+    assert both["switched"] == {"part": "switched"} and both["trim"] == {"part": "trim"}
+    assert list(both["netlists"]) == ["a.sp", "b.sp", "c.sp"] and both["note"] == "nominal sensor"
+
+
+@pytest.mark.parametrize("key, value", [("corner", "ss"), ("vdd", 1.71), ("view", "schematic")])
+def test_merged_refuses_fits_of_other_corners_or_views(bench, key, value):
+    main = part_fit(("trim",), (3.0,), {"a.sp": "1" * 64})
+    other = part_fit(("switched",), (70.0,), {"c.sp": "3" * 64}, **{key: value})
+    with pytest.raises(bench.block_fit.FitError, match=key):
+        bench.merged(main, other)
+    with pytest.raises(bench.block_fit.FitError, match=key):
+        bench.merged(other, main)
+
+
 def band_table(band, points=(0.0, 0.9, 1.8)):
     delay = {"bands": [band], "vctrl_v": list(points), "rise_s": [[1e-10 * (band + 1)] * len(points)],
              "fall_s": [[1e-10 * (band + 1)] * len(points)]}
@@ -184,6 +240,45 @@ def test_band_tables_measure_each_band_once_and_merge_in_order(bench, monkeypatc
     assert measured == [4, 6, 5]
     assert found_delay["bands"] == [4, 5, 6] and found_pump["bands"] == [4, 5, 6]
     assert [row[0] for row in found_delay["rise_s"]] == pytest.approx([5e-10, 6e-10, 7e-10])
+
+
+def fake_band_measures(bench, monkeypatch, tmp_path, delay):
+    """The bench's band measurements replaced by delay and a flat pump, and a setting in tmp_path."""
+    monkeypatch.setattr(bench.block_fit, "measure_delay", delay)
+    monkeypatch.setattr(bench.block_fit, "measure_pump", lambda place, bands: band_table(bands[0])[1])
+    monkeypatch.setattr(bench.block_fit, "delay_points", lambda vdd: [0.0, 0.9, 1.8])
+    return bench.block_fit.Setting("tt", 1.8, 27.0, tmp_path, "")
+
+
+def test_band_tables_in_a_pool_take_a_band_already_running_and_merge_in_order(bench, monkeypatch, tmp_path):
+    measured = []
+
+    def delay(place, bands, points):
+        measured.append(bands[0])
+        assert place.folder == tmp_path / f"band{bands[0]}"
+        return band_table(bands[0], points)[0]
+
+    where = fake_band_measures(bench, monkeypatch, tmp_path, delay)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=3) as pool:
+        # band 4 was submitted before and is not measured again; 7 and 5 run in the pool
+        first = {4: pool.submit(bench.band_table, where, 4, [0.0, 0.9, 1.8])}
+        tables = {}
+        found_delay, found_pump = bench.band_tables(where, [7, 4, 5], tables, pool, first)
+    assert sorted(measured) == [4, 5, 7] and len(measured) == 3
+    assert found_delay["bands"] == [4, 5, 7] and found_pump["bands"] == [4, 5, 7]
+    assert [row[0] for row in found_delay["rise_s"]] == pytest.approx([5e-10, 6e-10, 8e-10])
+
+
+def test_band_tables_in_a_pool_fail_with_a_band_that_fails(bench, monkeypatch, tmp_path):
+    def delay(place, bands, points):
+        if bands[0] == 6:
+            raise bench.block_fit.FitError("band 6 did not go flat")
+        return band_table(bands[0], points)[0]
+
+    where = fake_band_measures(bench, monkeypatch, tmp_path, delay)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        with pytest.raises(bench.block_fit.FitError, match="band 6 did not go flat"):
+            bench.band_tables(where, [5, 6], {}, pool)
 
 
 def test_band_tables_refuse_pump_sweeps_on_other_points(bench, monkeypatch, tmp_path):

@@ -25,3 +25,6 @@ def test_psij_chain_comparison_runs_and_lists_its_misses():
     for case in ("supply_317", "ground_317", "both_317", "supply_533", "ground_533", "both_533"):
         assert any(line.startswith(case) for line in lines), f"case {case} not reported"
     assert (ROOT / "build" / "psij_chain" / "results.json").exists()
+    # the estimator reads its large raw file once and removes it; its deck and log stay
+    estimate = ROOT / "build" / "psij_chain" / "both_533" / "estimate"
+    assert (estimate / "noiseless.sp").exists() and not (estimate / "psij.raw").exists()

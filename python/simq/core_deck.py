@@ -31,6 +31,18 @@ SLOW_NODES = {
     "xnor_start": "xcore.xsense.fxnr",
 }
 
+# time steps a cycle in the core decks: at ff the Newton iterations grow with a longer step, so
+# T/100 there costs less than T/50 and reads closer to a finer step; at tt T/100 costs more
+# (doc/failures.rst, time step of the core decks at ff)
+STEPS_PER_CYCLE = {"ff": 100}
+DEFAULT_STEPS_PER_CYCLE = 50
+
+
+def steps_per_cycle(corner):
+    """Largest time step of the core decks at this corner, as steps a clock cycle."""
+    return STEPS_PER_CYCLE.get(corner, DEFAULT_STEPS_PER_CYCLE)
+
+
 # the deck's own models, supply and leaf cells, which the corner's lines replace
 _OWN_MODELS = re.compile(r"^(\.lib .*|\.temp .*|\.param vdd=.*|\.include \.\./spice/(?!simq_core\.)\S+)$",
                          re.M)
@@ -80,20 +92,38 @@ def line_netlist(line=None):
     return path
 
 
-def model_lines(corner, line=None):
+def model_lines(corner, line=None, vdd=None, temp=None, passives=None):
     """Models and leaf cells: signoff's files when it runs the bench, else the kit and spice/.
 
-    By hand, line replaces the schematic of the delay line (the extraction, for instance).
+    By hand, line replaces the schematic of the delay line (the extraction, for instance), and
+    vdd, temp and passives replace the corner's own.
     """
     files = _signoff_files()
     if files:
         line_netlist(line)
         return f".include {files[0]}\n.include {files[1]}\n"
-    lines = kit.header(corner)
+    lines = kit.header(corner, temp=temp, vdd=vdd, passives=passives)
     for leaf in LEAVES:
         path = line_netlist(line) if leaf == "simq_delay_line" else ROOT / "spice" / f"{leaf}.spice"
         lines += f".include {path}\n"
     return lines
+
+
+def with_models(bench, corner, line=None, **conditions):
+    """A core bench's title and body, its own models and leaf cells replaced by model_lines'."""
+    text = Path(bench).read_text()
+    first, body = text.split("\n", 1)
+    found = _OWN_MODELS.findall(body)
+    if len(found) != 3 + len(LEAVES):
+        raise RuntimeError(f"{bench}: expected the .lib, .temp, vdd and {len(LEAVES)} leaf lines, "
+                           f"found {len(found)}")
+    body = _OWN_MODELS.sub("", body, count=len(found))
+    core = ".include ../spice/simq_core.spice"
+    if body.count(core) != 1:
+        raise RuntimeError(f"{bench}: expected one {core} line")
+    body = body.replace(core, model_lines(corner, line, **conditions)
+                        + f".include {ROOT / 'spice' / 'simq_core.spice'}")
+    return first, body
 
 
 def preset(corner, fin):
@@ -117,6 +147,15 @@ def preset_view(corner):
     return sources[corner]
 
 
+def set_parameters(body, lines, bench):
+    """body with each '.param NAME=...' line replaced by lines[NAME]; each must stand exactly once."""
+    for name, line in lines.items():
+        body, count = re.subn(rf"^\.param {name}=.*$", line, body, flags=re.M)
+        if count != 1:
+            raise RuntimeError(f"{bench}: parameter line of {name} not found")
+    return body
+
+
 def loop_deck(corner, fin, band, vctrl_start, vdcc_start, title=None, trim=0, duty=0.45,
               block_cycles=10, flat_blocks=3, flat_mv=1.0, hold_cycles=20, cap_cycles=200,
               starts=None, line=None):
@@ -134,15 +173,7 @@ def loop_deck(corner, fin, band, vctrl_start, vdcc_start, title=None, trim=0, du
         raise ValueError(f"trim code {trim} is outside -8 to 7")
     if band not in range(8):
         raise ValueError(f"band {band} is outside 0 to 7")
-    text = BENCH.read_text()
-    first, body = text.split("\n", 1)
-    found = _OWN_MODELS.findall(body)
-    if len(found) != 3 + len(LEAVES):
-        raise RuntimeError(f"{BENCH}: expected the .lib, .temp, vdd and {len(LEAVES)} leaf lines, "
-                           f"found {len(found)}")
-    body = _OWN_MODELS.sub("", body, count=len(found))
-    body = body.replace(".include ../spice/simq_core.spice",
-                        model_lines(corner, line) + f".include {ROOT / 'spice' / 'simq_core.spice'}")
+    first, body = with_models(BENCH, corner, line)
     dump = starts.pop("dump_start", vctrl_start)
     dummy = starts.pop("dummy_start", vdcc_start)
     lines = {
@@ -151,11 +182,9 @@ def loop_deck(corner, fin, band, vctrl_start, vdcc_start, title=None, trim=0, du
         "dump_start": f".param dump_start={dump:.4f} dummy_start={dummy:.4f}",
         "block_cycles": f".param block_cycles={block_cycles} flat_blocks={flat_blocks} "
                         f"flat_mv={flat_mv:g} hold_cycles={hold_cycles} cap_cycles={cap_cycles}",
+        "steps": f".param steps={steps_per_cycle(corner)}",
     }
-    for name, line in lines.items():
-        body, count = re.subn(rf"^\.param {name}=.*$", line, body, flags=re.M)
-        if count != 1:
-            raise RuntimeError(f"{BENCH}: parameter line of {name} not found")
+    body = set_parameters(body, lines, BENCH)
     if starts:
         held = " ".join(f"v({SLOW_NODES[name]})={value:.4f}" for name, value in sorted(starts.items()))
         body, count = re.subn(r"^(\.ic v\(xcore\.vdcc\).*)$", rf"\g<1>\n.ic {held}", body, flags=re.M)

@@ -28,22 +28,28 @@ class NotSettled(WaveformError):
     pass
 
 
-def columns(rows):
-    """Named columns of a loop.wave table, with repeated time points dropped."""
+def named_columns(rows, names, what):
+    """Columns of a wrdata table by name, with the repeated time points of stop and resume dropped."""
     try:
         data = np.asarray(rows, dtype=float)
     except (TypeError, ValueError) as exc:
-        raise WaveformError("loop waveform is not numeric") from exc
-    if data.ndim != 2 or data.shape[1] != len(COLUMNS):
-        raise WaveformError(f"expected {len(COLUMNS)} columns (time, sixteen outputs, vctrl, "
-                            f"vdcc, clk8), found shape {data.shape}")
+        raise WaveformError(f"{what} waveform is not numeric") from exc
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise WaveformError(f"expected {len(names)} columns ({', '.join(names)}), found shape {data.shape}")
+    if len(data) < 2:
+        raise WaveformError(f"{what} waveform has fewer than two samples")
     if not np.all(np.isfinite(data)):
-        raise WaveformError("loop waveform holds a value that is not a number")
+        raise WaveformError(f"{what} waveform holds a value that is not a number")
     # stop and resume write the time point where the run paused twice
     data = data[np.append(np.diff(data[:, 0]) != 0, True)]
     if np.any(np.diff(data[:, 0]) < 0):
-        raise WaveformError("loop waveform: time goes backwards")
-    return {name: data[:, k] for k, name in enumerate(COLUMNS)}
+        raise WaveformError(f"{what} waveform: time goes backwards")
+    return {name: data[:, k] for k, name in enumerate(names)}
+
+
+def columns(rows):
+    """Named columns of a loop.wave table."""
+    return named_columns(rows, COLUMNS, "loop")
 
 
 def block_means(time, value, period, block_cycles=BLOCK_CYCLES):

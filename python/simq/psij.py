@@ -576,7 +576,10 @@ def estimate_deck(circuit, nodes, period, ripple_hz, supply_pp, ground_pp, groun
             f".options {options}\n.control\nset filetype=binary\n"
             f"tran {step:.4g} {stop:.6g} {start:.6g} {min(step, max_step):.4g}\nwrite psij.raw\n.endc\n.end\n")
     spice.run(deck, folder, name="noiseless")
+    # the raw file holds every device's small-signal values at every point, 40 to 300 MB a run,
+    # and nothing reads it after this
     data = read_raw(folder / "psij.raw")
+    (folder / "psij.raw").unlink()
     times = data["time"]
     keep = np.concatenate(([True], np.diff(times) > 0))
     data = {key: value[keep] for key, value in data.items()}

@@ -40,7 +40,7 @@ dec, clk8 --> simq_logic (sequencer, band search, guard, trim, lock, APB3 regist
 ## Results
 
 Every figure in the table below comes from one CI run of `.ci/run` in a clean clone with a
-copy of the locked limits beside it (2026-12-23, from 21:31 UTC, on 8 cores, commit 6850284),
+copy of the locked limits beside it (2026-12-25, from 13:00 UTC, on 8 cores, commit 691a866),
 with the delay line simulated from its extraction (Magic, capacitance only) and every other
 block from its schematic (transistors with junction areas and estimated wire loads). Rows
 bandwidth_low, bandwidth_high and cold_start come from the sampled loop model fitted in that
@@ -48,11 +48,11 @@ run to the blocks' simulations, and logic_bench and logic_reset from the logic i
 Cells with mismatch samples give their range; a row's limit holds at every corner where its
 cells hold. The run ended SIGNOFF PASS for `signoff/delay_line.toml` and
 SIGNOFF OPEN for `signoff/simq.toml`, with the three planted faults caught and every failing
-row in `signoff/pending`. The CI runs of 2026-12-24 from 01:57 UTC (commit d851f42) and from
-07:52 UTC (commit a5d2801), whose circuits were the same, gave every figure again unchanged and
-the same verdicts. The run of 07:52 UTC added the rj and flow benches, whose rows come from
-it, and the logic bench's bring-up cases. The datasheet (`doc/datasheet.rst`) gives the same
-figures from that run.
+row in `signoff/pending`. The CI runs from 2026-12-23 21:31 UTC to 2026-12-24 07:52 UTC, with
+the same circuits, read the same figures except in the quad and loop benches at ff, whose
+largest time step is now T/100 in place of T/50 (doc/failures.rst, time step of the core
+decks at ff), and in the loop bench at tt, whose deck now stops on 0.9 mV a block. The
+datasheet (`doc/datasheet.rst`) takes its results table (`doc/results.rst`) from this run.
 
 The line bench reads every point at least ten cycles after a step and once three successive
 cycles' rise and fall delays each lie within 0.01% of the period, so line_rise_fall now reads
@@ -75,10 +75,10 @@ not mend it, and the model's pump, fitted with vctrl held, is the suspect.
 | false_lock_margin at the search voltage | at least 0% | 44.22 | 27.76 | 58.53 | line (extracted line) |
 | line_rise_fall (stage rise less fall at lock, settled) | at most 0.3% of T | 1.005 | 2.382 | 0.3712 | line (extracted line) |
 | power at 800 MHz, sixteen loads | at most 25 mW | 21.27 | 19.46 |  | power (extracted line) |
-| lock_typical and lock, 500 MHz | at most 5 deg | 1.131 | 1.179 | 1.772 | loop (extracted line) |
-| lock_typical and lock, 800 MHz | at most 5 deg | 2.017 | 0.9705 | 1.079 | loop (extracted line) |
-| model_agreement, 500 MHz | at most 20% | 65.35 | 170.9 | 20.87 | loop (model against extracted line) |
-| model_agreement, 800 MHz | at most 20% | 92.49 | 60.36 | 25.94 | loop (model against extracted line) |
+| lock_typical and lock, 500 MHz | at most 5 deg | 1.143 | 1.179 | 0.9539 | loop (extracted line) |
+| lock_typical and lock, 800 MHz | at most 5 deg | 2.02 | 0.9705 | 1.011 | loop (extracted line) |
+| model_agreement, 500 MHz | at most 20% | 65.46 | 170.9 | 21.53 | loop (model against extracted line) |
+| model_agreement, 800 MHz | at most 20% | 91.89 | 60.36 | 21.53 | loop (model against extracted line) |
 | bandwidth_low (least f_bw/f_in, 500 to 800 MHz) | at least 0.01 | 0.02154 | 0.02731 | 0.01293 | model (model fitted to the extracted line) |
 | bandwidth_high (largest f_bw/f_in) | at most 0.05 | 0.02851 | 0.0391 | 0.01827 | model (model fitted to the extracted line) |
 | cold_start (band search and trim, 500 MHz) | at most 8 us | 7.239 | 7.239 | 7.239 | model (model with logic) |
@@ -86,11 +86,11 @@ not mend it, and the model's pump, fitted with vctrl held, is the suspect.
 | supply_jitter, 800 MHz | at most 40 ps pp | 41.7 | 44.47 | 33.42 | psij (extracted line) |
 | random_jitter (added, 10 kHz to 100 MHz, worst of lane 0, 500 MHz) | at most 4 ps rms | 0.5354 | 0.5588 | 0.5151 | rj (estimate from charge kicks and .noise, extracted line) |
 | random_jitter_stretch | at most 2.5 ps rms | 0.5354 | 0.5588 | 0.5151 | rj (as above) |
-| quadrature (worst edge of Q after I, QB after IB, four lanes) | at most 2 deg | 1.368 to 1.949 | 0.9748 to 2.127 | 1.168 to 2.819 | quad (extracted line) |
-| quadrature_untrimmed (stretch), before trim |  | 1.317 to 2.46 | 1.344 to 2.417 | 1.363 to 2.942 | quad (extracted line) |
-| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.17 to 49.59 | 48.61 to 49.93 | 47.83 to 49.24 | quad (extracted line) |
-| duty_high (highest of sixteen outputs) | at most 51.5% | 51.04 to 53 | 52.2 to 53.21 | 50.72 to 52.18 | quad (extracted line) |
-| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 0 to 4 | 1 to 4 | quad (extracted line and model) |
+| quadrature (worst edge of Q after I, QB after IB, four lanes) | at most 2 deg | 1.368 to 1.949 | 0.9748 to 2.127 | 0.8173 to 1.893 | quad (extracted line) |
+| quadrature_untrimmed (stretch), before trim |  | 1.317 to 2.46 | 1.344 to 2.417 | 0.2737 to 2.606 | quad (extracted line) |
+| duty_low (lowest of sixteen outputs) | at least 48.5% | 48.17 to 49.59 | 48.61 to 49.93 | 47.94 to 49.37 | quad (extracted line) |
+| duty_high (highest of sixteen outputs) | at most 51.5% | 51.04 to 53 | 52.2 to 53.21 | 50.42 to 52.08 | quad (extracted line) |
+| quad_sensor_check (decisions at the code against the model's) | 0 | 0 to 4 | 0 to 4 | 0 to 3 | quad (extracted line and model) |
 | inbuf_skew (i and ib crossing, 500 and 800 MHz) | at most 0.2 deg | 0.2706 to 0.4216 (4 of 5) | 1.047 to 1.538 (4 of 5) | 1.481 to 1.64 (4 of 5) | inbuf (schematic input buffer and duty integrator, extracted line) |
 | lane_skew, five mismatch samples | at most 2 ps | 0.724 to 1.21 | 0.908 to 1.649 | 0.53 to 0.816 | lane (schematic) |
 | lane_rise_fall, five mismatch samples | at most 5 ps | 2.373 to 2.814 | 1.035 to 1.239 | 3.333 to 3.567 | lane (schematic) |
@@ -125,6 +125,10 @@ At the crossings of the supply and temperature ranges (`make crossings`, 2026-12
 UTC, commit 6dc45fa) the line held every range row, but the bias current spread from 12.5 to
 32.3 uA against about 20 uA at the three corners. That took the model's loop bandwidth out of
 its window at both passive swaps and at ff with 1.71 V and 125 C (model bench by hand).
+At ss, 1.71 V and -40 C the calibration fails at 800 MHz, so the block does not lock there.
+At the search voltage the sensor reads bands 4 to 7 early, so the band search walks away
+from band 0, the only band that locks there (band step bench on transistors,
+`doc/crossings.rst`).
 `doc/crossings.rst` lists every block that missed there, and `signoff/pending` each miss.
 
 The psij bench drives a clean ck_in through 100 ohm and 20 fF into the input buffer, with
@@ -169,38 +173,40 @@ and ff on the extraction against the 295 ps row. The extraction (capacitance onl
 25.8 fF of it on each starved node. `signoff/simq.toml` simulates the line from that
 extraction in every bench.
 
-Bench times in the CI run of 2026-12-24 from 07:52 UTC (eight runs at a time on 8 cores, with
-nothing else running), from its run folders, as the wall time of each run summed over its
-runs. Each rj run keeps two ngspice processes busy and the flow runs OpenROAD on two threads,
-so their cores are about twice their wall time:
+Bench times in the CI run of 2026-12-25 from 13:00 UTC (commit 691a866, eight runs at a time on
+8 cores, with nothing else running, on a machine whose benches all ran two to three times as
+long as on 2026-12-24), from its run folders, as the wall time of each run summed over its runs.
+Each rj run keeps two ngspice processes busy, the flow runs OpenROAD on two threads, and the
+model bench runs up to four bands and its switched pump in processes beside its main one, so
+their cores are more than their wall time:
 
 | Bench | Runs | Wall minutes summed | Longest run (min) |
 |---|---|---|---|
-| quad | 15 | 114.0 | 13.6 |
-| loop | 6 | 47.3 | 13.2 |
-| model | 3 | 31.1 | 11.1 |
-| rj | 3 | 27.8 (about 56 core-minutes) | 10.1 |
-| psij | 6 | 16.7 | 3.8 |
-| inbuf | 15 | 13.5 | 1.8 |
-| line | 3 | 12.8 | 4.8 |
-| line_inner | 3 | 6.7 | 2.5 |
-| powerup | 3 | 5.6 | 2.3 |
-| flow | 1 | 5.4 (about 11 core-minutes) | 5.4 |
-| power | 2 | 3.7 | 2.0 |
-| lane | 15 | 1.4 | 0.1 |
-| logic | 1 | 0.8 | 0.8 |
-| lane_chain | 30 | 0.6 | 0.0 |
-| planted fault band_weights (line_inner) | 3 | 9.1 | |
-| planted fault loop_capacitor (model) | 3 | 26.6 | |
-| planted fault logic_swap (logic) | 1 | 0.9 | |
+| quad | 15 | 238.6 | 25.5 |
+| loop | 6 | 102.8 | 22.1 |
+| rj | 3 | 89.3 | 32.6 |
+| model | 3 | 62.3 | 21.9 |
+| psij | 6 | 51.5 | 13.0 |
+| line | 3 | 38.1 | 14.7 |
+| inbuf | 15 | 28.1 | 3.7 |
+| line_inner | 3 | 11.2 | 4.4 |
+| flow | 1 | 10.9 | 10.9 |
+| powerup | 3 | 10.6 | 4.2 |
+| power | 2 | 7.7 | 4.2 |
+| lane | 15 | 2.5 | 0.2 |
+| logic | 1 | 1.2 | 1.2 |
+| lane_chain | 30 | 0.5 | 0.0 |
+| planted fault band_weights (line_inner) | 3 | 13.0 | 5.2 |
+| planted fault logic_swap (logic) | 1 | 1.7 | 1.7 |
+| planted fault loop_capacitor (model) | 3 | 30.4 | 12.0 |
 
-The run took 59.1 minutes. The spec group took 40 minutes and the planted faults 17 minutes.
-By its run folders it cost about 324 core-minutes, or about 357 with the second process of
-each rj and flow run, far over the 150 core-minutes that CI must stay under for a 2-core
-machine to land it within its 120 minutes, so such a machine would not land this CI
-(`ci_time`). A quad sample at ff costs about twice a tt sample's time a cycle, and most of the
-extra Newton iterations come from the sensor's pulse generators at -40 C (`sense_pulse_cost`).
-The line, model and loop benches grew with their settled delay tables.
+The run took 105.3 minutes, inside CI's 120 with little margin: the specification took 86.2
+minutes and the planted faults, which run one after another, 18.5 (39.3 in the run of 06:34 UTC
+that day, before the model bench ran its bands at once). By its run folders it cost about 701
+core-minutes, far over the 150 that CI must stay under for a 2-core machine to land it within
+its 120 minutes, so such a machine would not land this CI (`ci_time`). A quad sample at ff
+costs about twice a tt sample's time a cycle, and most of the extra Newton iterations come
+from the sensor's pulse generators at -40 C (`sense_pulse_cost`).
 
 ![band tuning at tt](doc/plots/tuning_tt.png)
 ![lock transient at tt](doc/plots/lock_tt.png)
@@ -222,7 +228,7 @@ Debian where they are missing):
 | Command | What it does |
 |---|---|
 | `make loop` | the closed transistor loop at tt and 800 MHz on the line's extraction (`CORNER=ss FIN=500e6` for others), started from the core's settled slow nodes, printing its lock figures |
-| `make test` | the pytest suite, then `signoff run` on every configuration in `signoff/`, then the pending list |
+| `make test` | `signoff run` on every configuration in `signoff/`, then the pending list, with the pytest suite running beside them; its log (`build/pytest.log`) is printed at the end, and either failing fails the target |
 
 `signoff` is a tool that the project needs; it is installed on the machine and is not part of
 this tree. It runs the benches at tt, ss and ff and holds each figure to the specification's
@@ -246,7 +252,10 @@ slack at the slow and fast corners, routing violations and power), `make rj` and
 phase_noise` (the random-jitter bench at `CORNER` by hand, and its phase-noise plot) and `make
 crossings` (each block's shortest bench once at the four crossings of the supply and
 temperature ranges and the passive swaps, about 36 minutes on three cores, into
-`doc/crossings.csv`). Every committed preset and fit records a
+`doc/crossings.csv`, and at ss, 1.71 V and -40 C the core held in the band step, 44 to 61
+minutes a band, and the model's cold start, whose run of 2026-12-24 stands in
+`doc/crossings_calibration.csv`), `make band_step` (the transistor core held in the calibration's band
+step at `CORNER`, `VDD`, `TEMP`, `FIN` and `BAND`, up to 50 minutes at ss and -40 C). Every committed preset and fit records a
 digest of each file it was simulated from, and a test fails when one of them differs from
 the tree.
 
