@@ -38,6 +38,10 @@ CHARGE = 0.5e-15
 PULSE_WIDTH = 4e-12
 PULSE_EDGE = 1e-12
 LINEARITY = 0.1
+# a guard against a hung ngspice run; under signoff the whole run stops at signoff's own limit
+# (30 minutes, times the configuration's patience of 2), and the kicked and noiseless runs of
+# about 210 cycles have taken up to half an hour each on a slow machine
+RUN_TIMEOUT_S = 3600
 OUTPUTS = ("lane0_i", "lane0_ib", "lane0_q", "lane0_qb")
 DELAYED = ("lane0_q", "lane0_qb")
 SLOW_NODES = ("xinbuf.vref", "xinbuf.pbias", "xinbuf.nbias", "xinbuf.pfloor", "xinbuf.nfloor", "xline.vpc")
@@ -119,7 +123,7 @@ def transient(text, cycles, folder, name, saves, sources=""):
     step = period / STEPS_PER_CYCLE
     deck = (f"rj {name}\n{text}{sources}{saves}\n.options {OPTIONS}\n.control\nset filetype=binary\n"
             f"tran {step:.3e} {cycles * period:.6e} 0 {step:.3e}\nwrite {name}.raw\n.endc\n.end\n")
-    spice.run(deck, folder, name=name)
+    spice.run(deck, folder, name=name, timeout=RUN_TIMEOUT_S)
     return psij.read_raw(Path(folder) / f"{name}.raw")
 
 

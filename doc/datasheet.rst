@@ -228,8 +228,8 @@ Results
 -------
 
 Every figure in the table comes from one CI run of the project's sign-off
-(``signoff run signoff/simq.toml``), the CI run of 2026-12-25 from 13:00 UTC at commit
-691a866 on 8 cores, which ended SIGNOFF OPEN with every missed row in ``signoff/pending`` and
+(``signoff run signoff/simq.toml``), the CI run of 2026-12-25 from 19:06 UTC at commit
+7a2c1f3 on 8 cores, which ended SIGNOFF OPEN with every missed row in ``signoff/pending`` and
 the three planted faults caught. The delay line is
 simulated from its extraction (Magic, capacitance only) and every other block from its
 schematic with junction areas and estimated wire loads. Rows with mismatch samples give the

@@ -73,9 +73,9 @@ Committed fits in place of the model bench's own
    that CI makes at the same corner, and a committed fit is made by hand. The quad bench's trial
    of the same kind is under Quadrature bench.
 
-Planted faults run one after another
+Planted faults with idle cores
    In the CI run of 2026-12-25 from 06:34 UTC (commit a64e6a8) the three planted faults took
-   2356 s after the specification's 4953 s. They run one after another, and the loop-capacitor
+   2356 s after the specification's 4953 s. The loop-capacitor
    fault's three model runs (1142 to 1454 s) and the band-weight fault's three inner line runs
    (362 to 566 s) each had most of the eight cores idle beside them. The model bench now
    measures band 4's tables and the switched pump in processes of their own beside its other
@@ -93,6 +93,28 @@ Planted faults run one after another
    2026-12-24 from 07:52 UTC, when each ran in one process. Memory in use reached about 19.4
    GB of the machine's 24 while the three model runs measured their bands at once beside the
    rj and loop runs, since each process that measures a band keeps up to 2.3 GB.
+   The faults' runs go side by side, at most two of one fault at a time: in the CI run of
+   2026-12-25 from 19:06 UTC (commit 7a2c1f3) the logic fault, two model runs and two inner
+   line runs started together, and the model run at ff waited for the one at ss, so the
+   faults took 537 s.
+
+Every band's tables at once in the model bench
+   A trial measured all eight bands' delay and pump tables and the preset's release in six
+   worker processes from the start, in place of band 4 first and then each round of the
+   search. At ss and ff (signoff sim, 2026-12-25 from 20:12 UTC, two runs on the extracted
+   line) every figure read as in CI and both runs took 4.6 minutes, but 28 minutes of CPU,
+   and memory in use reached 13.3 GB, up to 1.3 GB a band process. With two faulted model
+   runs at a time beside the inner line runs the faults would be bound by the cores, for a
+   saving of about 1.5 minutes, against one to three more bands a corner in the
+   specification's runs and half as much memory again while every core is busy. It was not
+   kept.
+
+The rj bench's own time-out
+   On a slower machine the rj bench's kicked and noiseless runs at ss passed the 1800 s that
+   the project's ngspice runner allows a run by default, so the bench gave no figure there
+   while signoff's own limit for the run (30 minutes times the configuration's patience of 2)
+   had not been reached. The rj bench now gives its runs 3600 s, and signoff's limit bounds
+   the run.
 
 An idle first cycle charged vdcc
    With the duty integrator in the input-buffer bench, the input's first edge came a period

@@ -40,7 +40,7 @@ dec, clk8 --> simq_logic (sequencer, band search, guard, trim, lock, APB3 regist
 ## Results
 
 Every figure in the table below comes from one CI run of `.ci/run` in a clean clone with a
-copy of the locked limits beside it (2026-12-25, from 13:00 UTC, on 8 cores, commit 691a866),
+copy of the locked limits beside it (2026-12-25, from 19:06 UTC, on 8 cores, commit 7a2c1f3),
 with the delay line simulated from its extraction (Magic, capacitance only) and every other
 block from its schematic (transistors with junction areas and estimated wire loads). Rows
 bandwidth_low, bandwidth_high and cold_start come from the sampled loop model fitted in that
@@ -173,40 +173,41 @@ and ff on the extraction against the 295 ps row. The extraction (capacitance onl
 25.8 fF of it on each starved node. `signoff/simq.toml` simulates the line from that
 extraction in every bench.
 
-Bench times in the CI run of 2026-12-25 from 13:00 UTC (commit 691a866, eight runs at a time on
-8 cores, with nothing else running, on a machine whose benches all ran two to three times as
-long as on 2026-12-24), from its run folders, as the wall time of each run summed over its runs.
-Each rj run keeps two ngspice processes busy, the flow runs OpenROAD on two threads, and the
-model bench runs up to four bands and its switched pump in processes beside its main one, so
-their cores are more than their wall time:
+Bench times in the CI run of 2026-12-25 from 19:06 UTC (commit 7a2c1f3, eight runs at a time on
+8 cores, with nothing else running), from its run folders, as the wall time of each run summed
+over its runs. Each rj run keeps two ngspice processes busy, the flow runs OpenROAD on two
+threads, and the model bench runs up to four bands and its switched pump in processes beside
+its main one, so their cores are more than their wall time:
 
 | Bench | Runs | Wall minutes summed | Longest run (min) |
 |---|---|---|---|
-| quad | 15 | 238.6 | 25.5 |
-| loop | 6 | 102.8 | 22.1 |
-| rj | 3 | 89.3 | 32.6 |
-| model | 3 | 62.3 | 21.9 |
-| psij | 6 | 51.5 | 13.0 |
-| line | 3 | 38.1 | 14.7 |
-| inbuf | 15 | 28.1 | 3.7 |
-| line_inner | 3 | 11.2 | 4.4 |
-| flow | 1 | 10.9 | 10.9 |
-| powerup | 3 | 10.6 | 4.2 |
-| power | 2 | 7.7 | 4.2 |
-| lane | 15 | 2.5 | 0.2 |
-| logic | 1 | 1.2 | 1.2 |
-| lane_chain | 30 | 0.5 | 0.0 |
-| planted fault band_weights (line_inner) | 3 | 13.0 | 5.2 |
-| planted fault logic_swap (logic) | 1 | 1.7 | 1.7 |
-| planted fault loop_capacitor (model) | 3 | 30.4 | 12.0 |
+| quad | 15 | 144.7 | 14.3 |
+| loop | 6 | 70.0 | 16.5 |
+| rj | 3 | 50.2 | 17.4 |
+| model | 3 | 35.0 | 12.3 |
+| psij | 6 | 24.1 | 5.8 |
+| inbuf | 15 | 22.7 | 3.0 |
+| line | 3 | 19.4 | 7.3 |
+| flow | 1 | 7.5 | 7.5 |
+| powerup | 3 | 7.0 | 2.7 |
+| line_inner | 3 | 6.5 | 2.6 |
+| power | 2 | 5.4 | 2.9 |
+| lane | 15 | 1.9 | 0.2 |
+| logic | 1 | 0.9 | 0.9 |
+| lane_chain | 30 | 0.7 | 0.0 |
+| planted fault band_weights (line_inner) | 3 | 6.8 | 2.6 |
+| planted fault logic_swap (logic) | 1 | 1.0 | 1.0 |
+| planted fault loop_capacitor (model) | 3 | 14.9 | 6.0 |
 
-The run took 105.3 minutes, inside CI's 120 with little margin: the specification took 86.2
-minutes and the planted faults, which run one after another, 18.5 (39.3 in the run of 06:34 UTC
-that day, before the model bench ran its bands at once). By its run folders it cost about 701
-core-minutes, far over the 150 that CI must stay under for a 2-core machine to land it within
-its 120 minutes, so such a machine would not land this CI (`ci_time`). A quad sample at ff
-costs about twice a tt sample's time a cycle, and most of the extra Newton iterations come
-from the sensor's pulse generators at -40 C (`sense_pulse_cost`).
+The run took 62.6 minutes: the specification 53.1, with every core busy until its last four
+minutes, and the planted faults 9.0, whose runs go side by side, at most two of one fault at a
+time. By its run folders it cost about 419 core-minutes, far over the 150 that CI must stay
+under for a 2-core machine to land it within its 120 minutes, so such a machine would not land
+this CI (`ci_time`). A run of the same benches on 2026-12-25 from 13:00 UTC (commit 691a866)
+read the same figures and took 105.3 minutes, 1.7 times as long, with each bench's runs 1.2 to
+2.1 times as long, on a machine that was slower that day. A quad sample at ff costs about twice
+a tt sample's time a cycle, and most of the extra Newton iterations come from the sensor's
+pulse generators at -40 C (`sense_pulse_cost`).
 
 ![band tuning at tt](doc/plots/tuning_tt.png)
 ![lock transient at tt](doc/plots/lock_tt.png)
