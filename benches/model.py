@@ -33,8 +33,9 @@ PARTS = ("trim", "preset", "loop_capacitor", "switched", "detector", "dcc", "sen
 SEARCH_MARGIN_DEG = 2.0
 GUARD_MARGIN_V = 0.02
 MISSING_BAND = re.compile(r"has no band (\d)")
-# processes for the bands' delay and pump tables, each band a deck of its own in a folder of its
-# own; band 4's tables run beside the other parts, since nothing of theirs feeds them
+# worker processes of the fit: the bands' delay and pump tables, each band a deck of its own in a
+# folder of its own, and the parts of ALONGSIDE; band 4's tables run beside the other parts,
+# since nothing of theirs feeds them
 BAND_JOBS = 4
 # the longest part, and the detector read from it, run in a process of their own beside the rest
 ALONGSIDE = ("switched", "detector")

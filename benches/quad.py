@@ -221,6 +221,9 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     period = 1.0 / FIN
     started = clock.time()
+    # by hand, the sample's models and the extracted line for the fit and the deck alike
+    if "SIGNOFF_HEADER" not in os.environ:
+        core_deck.hand_inputs(corner, args.seed, folder)
 
     setting = dict(core_deck.preset(corner, FIN))
     for key in ("band", "vctrl_lock", "vdcc_settled"):

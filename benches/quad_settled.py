@@ -397,19 +397,6 @@ def settled_decisions(core, tracker, label, ripple, skip=0):
                              f"{core.cycles - begun} cycles after it was set, beyond {FILTER_RESIDUAL_DEG}")
 
 
-def by_hand(corner, seed, folder):
-    """Give the fit and the deck signoff's inputs: the sample's models and the cells with the extracted line."""
-    if not EXTRACTED.is_file():
-        raise FileNotFoundError(f"{EXTRACTED} is missing; make extract writes the line's extraction")
-    header = folder / "header.spice"
-    header.write_text(kit.header(corner, seed=seed, mismatch=True))
-    cells = folder / "cells.spice"
-    cells.write_text("".join(f".include {EXTRACTED if leaf == 'simq_delay_line' else ROOT / 'spice' / (leaf + '.spice')}\n"
-                             for leaf in core_deck.LEAVES))
-    os.environ["SIGNOFF_HEADER"] = str(header)
-    os.environ["SIGNOFF_NETLIST"] = str(cells)
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--seed", type=int, default=int(os.environ.get("SIGNOFF_SEED", 1)),
@@ -424,7 +411,7 @@ def main():
     started = clock.time()
     figures = {}
     if "SIGNOFF_HEADER" not in os.environ:
-        by_hand(corner, args.seed, folder)
+        core_deck.hand_inputs(corner, args.seed, folder)
 
     entry = presets(corner)
     band, first_swap = entry["band"], entry["start_swap"]

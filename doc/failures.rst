@@ -1927,6 +1927,16 @@ Time step of the core decks at ff
    which ``simq.core_deck.steps_per_cycle`` sets to 100 at ff and 50 at tt and ss, where T/100
    costs more. ``benches/loop_settled.json`` was made again with the new deck.
 
+A quad sample by hand on the schematic line
+   Run by hand, the quad bench simulated the schematic line and fitted its model without the
+   sample's mismatch, while its presets were made on the extraction, so at tt seed 1 the
+   model's band 1 did not lock at trim 0 and the run stopped (2026-12-25). The settled quad
+   bench by hand named its cells by .include lines, which the fit's reading of the line's view
+   can't follow. Both now write the sample's models and the cells' text with the extraction,
+   as signoff gives them (``simq.core_deck.hand_inputs``), and the quad bench by hand at tt
+   seed 1 read error_deg 1.368, untrimmed_deg 2.016, duty 49.17 to 51.63% and code -1, as the
+   CI run of 2026-12-25 from 19:06 UTC did.
+
 Delay line layout
 -----------------
 

@@ -78,6 +78,25 @@ def bench_line():
     return LINE_EXTRACTED
 
 
+def hand_inputs(corner, seed, folder, mismatch=True):
+    """By hand, signoff's inputs for a sampled core bench, so that its fit and its deck take them alike.
+
+    The sample's models go into folder/header.spice and the leaf cells' text, with the line's
+    extraction, on which the presets were made, into folder/cells.spice; SIGNOFF_HEADER and
+    SIGNOFF_NETLIST then name them, as signoff's do when it runs the bench.
+    """
+    if not LINE_EXTRACTED.is_file():
+        raise FileNotFoundError(f"{LINE_EXTRACTED} is missing; make extract writes the line's extraction")
+    folder = Path(folder)
+    header = folder / "header.spice"
+    header.write_text(kit.header(corner, seed=seed, mismatch=mismatch))
+    cells = folder / "cells.spice"
+    cells.write_text("".join((LINE_EXTRACTED if leaf == "simq_delay_line" else ROOT / "spice" / f"{leaf}.spice")
+                             .read_text() + "\n" for leaf in LEAVES))
+    os.environ["SIGNOFF_HEADER"] = str(header)
+    os.environ["SIGNOFF_NETLIST"] = str(cells)
+
+
 def line_netlist(line=None):
     """The netlist that holds the line: signoff's when it runs the bench, else line or the schematic."""
     files = _signoff_files()
