@@ -306,3 +306,12 @@ def test_a_node_without_a_limit_is_read_but_not_judged():
         loop_measure.settled_values(rows, PERIOD, 0.3e-3)
     with pytest.raises(ValueError, match="exactly"):
         loop_measure.settled_values(rows, PERIOD, {"vctrl": 0.3e-3})
+
+
+def test_hold_start_is_the_last_hold_cycles_after_the_flat_point():
+    stop = 100 * PERIOD
+    assert loop_measure.hold_start(60, 20, stop, PERIOD) == pytest.approx(80 * PERIOD, rel=1e-12)
+    assert loop_measure.hold_start(80, 20, stop, PERIOD) == pytest.approx(80 * PERIOD, rel=1e-12)
+    # flat too late for a whole hold window before the end
+    with pytest.raises(loop_measure.NotSettled, match="flat only at 81 cycles"):
+        loop_measure.hold_start(81, 20, stop, PERIOD)

@@ -143,10 +143,7 @@ def band_step_figures(rows, period, vdd, block_cycles, flat_mv, flat_blocks, hol
                          f"blocks of {block_cycles} cycles "
                          f"in {cycles_run:.0f} cycles; {name} still moved {1e3 * step:.3g} mV a block")
     flat_cycles = flat_blocks_run * block_cycles
-    if flat_cycles + hold_cycles > cycles_run + 0.5:
-        raise NotSettled(f"flat only at {flat_cycles} cycles, with no {hold_cycles} cycles left before the end "
-                         f"at {cycles_run:.0f}")
-    start = stop - hold_cycles * period
+    start = loop_measure.hold_start(flat_cycles, hold_cycles, stop, period)
 
     q_ratio, i_edges = edges_per_edge(time, wave["i"], wave["q"], vdd / 2, start, stop, ("lane0_i", "lane0_q"))
     qb_ratio, ib_edges = edges_per_edge(time, wave["ib"], wave["qb"], vdd / 2, start, stop,

@@ -85,6 +85,15 @@ def flat_point(vctrl_means, vdcc_means, flat_v, flat_blocks=FLAT_BLOCKS):
     return None
 
 
+def hold_start(flat_cycles, hold_cycles, stop, period):
+    """Start of the last hold_cycles of a run that ends at stop, which must lie after flat_cycles."""
+    cycles_run = stop / period
+    if flat_cycles + hold_cycles > cycles_run + 0.5:
+        raise NotSettled(f"flat only at {flat_cycles} cycles, with no {hold_cycles} cycles "
+                         f"left before the end at {cycles_run:.0f}")
+    return stop - hold_cycles * period
+
+
 def _next_after(edges, times):
     """First edge after each of times, nan where there is none."""
     index = np.searchsorted(edges, times, side="right")
@@ -181,10 +190,7 @@ def loop_figures(rows, period, vdd, block_cycles=BLOCK_CYCLES, flat_mv=FLAT_MV,
         raise NotSettled(f"vctrl and vdcc are not flat within {flat_mv} mV for {flat_blocks} "
                          f"blocks of {block_cycles} cycles in {cycles_run:.0f} cycles")
     flat_cycles = flat_blocks_run * block_cycles
-    if flat_cycles + hold_cycles > cycles_run + 0.5:
-        raise NotSettled(f"flat only at {flat_cycles} cycles, with no {hold_cycles} cycles "
-                         f"left before the end at {cycles_run:.0f}")
-    start = stop - hold_cycles * period
+    start = hold_start(flat_cycles, hold_cycles, stop, period)
 
     phases = lane_phases(wave, period, vdd, start, stop)
     for lane, values in enumerate(phases):
